@@ -1,0 +1,67 @@
+"""linmath: the model's linear math (model/loop.py) on the 130 nm worked example and on the
+closed form of the sampling delay (design review R5). Command bench, no corners.
+
+Prints:
+    fc_khz, pm_deg             the 130 nm worked example, continuous form as that design computed it
+                               (7 uA, 310.8 MHz/V, N = 433, 300 kOhm, C1 10.613 pF, C2 663 fF)
+    delay_check_err_deg        |PM(tau) - (PM(0) - w_c tau)| on LAZOR's first-cut loop: a pure
+                               delay leaves |G| and so w_c alone and removes w_c tau of margin
+    lazor_fc_mhz, lazor_pm_deg LAZOR's first cut with tau = T_ref/2 + t_div = 5 ns + 1 ns
+
+Exits non-zero if a figure is not finite, if the example falls outside 224 kHz and 63 deg +-5 %,
+or if the delay check is off by more than 1e-6 deg.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import loop  # noqa: E402  (model/loop.py)
+
+# The 130 nm worked example (the 130 nm thesis, section 3.3.1, Table 3.3; K_vco as the
+# specification states it, requirement 3).
+EXAMPLE = dict(icp=7e-6, kvco_hz=310.8e6, n=433, r=300e3, c1=10.613e-12, c2=663e-15)
+
+# LAZOR's first cut (the architecture, section Frequency plan and loop).
+F_REF = 100e6
+T_DIV = 1e-9
+LAZOR = dict(icp=220e-6, kvco_hz=48e6, n=24, r=30e3, c1=13e-12, c2=0.53e-12)
+
+
+def main():
+    failures = []
+
+    fc, pm = loop.margin(**EXAMPLE)
+    print(f"fc_khz = {fc / 1e3:.2f}")
+    print(f"pm_deg = {pm:.2f}")
+    if not (0.95 * 224.0 <= fc / 1e3 <= 1.05 * 224.0):
+        failures.append("worked example crossover outside 224 kHz +-5 %")
+    if not (0.95 * 63.0 <= pm <= 1.05 * 63.0):
+        failures.append("worked example margin outside 63 deg +-5 %")
+
+    tau = loop.sampling_delay(F_REF, T_DIV)
+    fc0, pm0 = loop.margin(**LAZOR, tau=0.0)
+    fc1, pm1 = loop.margin(**LAZOR, tau=tau)
+    wc = 2.0 * math.pi * fc0
+    err = abs(pm1 - (pm0 - math.degrees(wc * tau)))
+    print(f"delay_check_err_deg = {err:.3e}")
+    print(f"lazor_fc_mhz = {fc1 / 1e6:.4f}")
+    print(f"lazor_pm_deg = {pm1:.2f}")
+    if not err < 1e-6:
+        failures.append("margin with a delay is not the margin without it less w_c tau")
+    if fc1 != fc0:
+        failures.append("a pure delay moved the crossover")
+
+    for name, value in (("fc", fc), ("pm", pm), ("err", err), ("lazor_fc", fc1),
+                        ("lazor_pm", pm1)):
+        if not math.isfinite(value):
+            failures.append(f"{name} is not finite")
+
+    for f in failures:
+        print(f"linmath: FAIL: {f}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

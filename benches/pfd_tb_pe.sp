@@ -1,0 +1,137 @@
+* pfd_tb_pe: the detector's phase-error flag pe, its reset width and its sampling window (R4)
+* Six copies of pfd see one ideal 100 MHz ref and six fb cases at once (one transient):
+*   1 fb lags 0.3 ns (pe stays 0)      2 fb leads 0.3 ns (pe stays 0)
+*   3 fb lags 3 ns (pe stays 1)        4 fb leads 3 ns (pe stays 1)
+*   5 fb in phase (up, dn = reset width only)
+*   6 fb in phase, then held low from 137 ns (stalled divider): pe must rise within 2 ref cycles
+* Each output drives 0.12 pF, the steering-switch gates of cp (31 x 2 um pfet or 31 x 1 um nfet
+* at L = 0.15 with their wiring). signoff supplies models, temperature, {vdd} and the cells.
+* Prints: pe_lag_short pe_lead_short (max state, 0 = never high), pe_lag_long pe_lead_long (min
+* state, 1 = never low), reset_ps (up pulse width in phase), reset_dn_ps, skew_ps (worst up/upb
+* and dn/dnb crossing skew), pe_stall (1 = rose within 2 cycles and stayed), pe_stall_ns (from the
+* first missing fb edge), pe_window_ok (1 = no pe crossing from 1 ns before to 2 ns after any
+* rising ref edge, cases 1-6, after 40 ns) and pe_margin_ns (least distance of a pe crossing to
+* that window).
+
+.param tper=10n trise=50p tref=10n
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vref ref 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper})
+Vfb1 fb1 0 PULSE(0 {vdd} {tref+0.3n} {trise} {trise} {tper/2-trise} {tper})
+Vfb2 fb2 0 PULSE(0 {vdd} {tref-0.3n} {trise} {trise} {tper/2-trise} {tper})
+Vfb3 fb3 0 PULSE(0 {vdd} {tref+3n} {trise} {trise} {tper/2-trise} {tper})
+Vfb4 fb4 0 PULSE(0 {vdd} {tref-3n} {trise} {trise} {tper/2-trise} {tper})
+Vfb5 fb5 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper})
+* stalled divider: the in-phase clock gated off at 137 ns, while it is low (no edge is made)
+Bfb6 fb6 0 V = v(fb5) * (time < 137n ? 1 : 0)
+
+X1 vdd vss ref fb1 up1 upb1 dn1 dnb1 pe1 pfd
+X2 vdd vss ref fb2 up2 upb2 dn2 dnb2 pe2 pfd
+X3 vdd vss ref fb3 up3 upb3 dn3 dnb3 pe3 pfd
+X4 vdd vss ref fb4 up4 upb4 dn4 dnb4 pe4 pfd
+X5 vdd vss ref fb5 up5 upb5 dn5 dnb5 pe5 pfd
+X6 vdd vss ref fb6 up6 upb6 dn6 dnb6 pe6 pfd
+* load of the pump's steering gates on every output, 10 fF of ctrl input on pe
+Cu1 up1 0 0.12p
+Cub1 upb1 0 0.12p
+Cd1 dn1 0 0.12p
+Cdb1 dnb1 0 0.12p
+Cu2 up2 0 0.12p
+Cub2 upb2 0 0.12p
+Cd2 dn2 0 0.12p
+Cdb2 dnb2 0 0.12p
+Cu3 up3 0 0.12p
+Cub3 upb3 0 0.12p
+Cd3 dn3 0 0.12p
+Cdb3 dnb3 0 0.12p
+Cu4 up4 0 0.12p
+Cub4 upb4 0 0.12p
+Cd4 dn4 0 0.12p
+Cdb4 dnb4 0 0.12p
+Cu5 up5 0 0.12p
+Cub5 upb5 0 0.12p
+Cd5 dn5 0 0.12p
+Cdb5 dnb5 0 0.12p
+Cu6 up6 0 0.12p
+Cub6 upb6 0 0.12p
+Cd6 dn6 0 0.12p
+Cdb6 dnb6 0 0.12p
+Cp1 pe1 0 10f
+Cp2 pe2 0 10f
+Cp3 pe3 0 10f
+Cp4 pe4 0 10f
+Cp5 pe5 0 10f
+Cp6 pe6 0 10f
+
+.option method=trap
+.control
+set num_threads=1
+* 10 ps steps: 1000 a ref cycle, enough for pulse widths of 150-300 ps
+tran 2p 200n 0 10p
+let vh = vecmax(v(vdd))/2
+* pe states after the start-up (40 ns on)
+meas tran pe1max MAX v(pe1) from=40n to=200n
+meas tran pe2max MAX v(pe2) from=40n to=200n
+meas tran pe3min MIN v(pe3) from=40n to=200n
+meas tran pe4min MIN v(pe4) from=40n to=200n
+let pe_lag_short = pe1max gt vh
+let pe_lead_short = pe2max gt vh
+let pe_lag_long = pe3min gt vh
+let pe_lead_long = pe4min gt vh
+* reset width: the in-phase up and dn pulses after 150 ns
+meas tran wup TRIG v(up5) VAL=$&vh RISE=1 TD=150n TARG v(up5) VAL=$&vh FALL=1 TD=150n
+meas tran wdn TRIG v(dn5) VAL=$&vh RISE=1 TD=150n TARG v(dn5) VAL=$&vh FALL=1 TD=150n
+let reset_ps = wup*1e12
+let reset_dn_ps = wdn*1e12
+* alignment of the complementary pairs (fb lagging 3 ns: long up pulse, dn at reset width)
+meas tran tu1 WHEN v(up3)=$&vh RISE=1 TD=150n
+meas tran tub1 WHEN v(upb3)=$&vh FALL=1 TD=150n
+meas tran tu2 WHEN v(up3)=$&vh FALL=1 TD=150n
+meas tran tub2 WHEN v(upb3)=$&vh RISE=1 TD=150n
+meas tran td1 WHEN v(dn4)=$&vh RISE=1 TD=150n
+meas tran tdb1 WHEN v(dnb4)=$&vh FALL=1 TD=150n
+meas tran td2 WHEN v(dn4)=$&vh FALL=1 TD=150n
+meas tran tdb2 WHEN v(dnb4)=$&vh RISE=1 TD=150n
+let sk = vector(4)
+let sk[0] = abs(tu1 - tub1)
+let sk[1] = abs(tu2 - tub2)
+let sk[2] = abs(td1 - tdb1)
+let sk[3] = abs(td2 - tdb2)
+let skew_ps = vecmax(sk)*1e12
+* stalled divider: the first missing fb edge is at 140 ns
+meas tran pe6pre MAX v(pe6) from=40n to=137n
+meas tran pe6post MIN v(pe6) from=160n to=200n
+let pe_stall = (pe6pre lt vh) * (pe6post gt vh)
+let hit = (time gt 140n) * (v(pe6) gt vh)
+let pe_stall_ns = (vecmin(hit*time + (1-hit)*1) - 140n)*1e9
+* sampling window: every crossing of pe in cases 1-6 after 40 ns, its phase after the
+* rising ref edge (at tref + k tper), and its distance to the forbidden [-1 ns, +2 ns]
+let n = length(time)
+let t = time[1,n-1]
+let ph = t - 10n - 10n*floor((t - 10n)/10n)
+let dist = (ph - 2n) * (ph lt 5.5n) + (9n - ph) * (ph ge 5.5n)
+let late = t gt 40n
+let margin = 1
+foreach k 1 2 3 4 5 6
+  let p = v(pe$k) gt vh
+  let c = abs(p[1,n-1] - p[0,n-2]) * late
+  let m = vecmin(c*dist + (1-c)*1)
+  if m lt margin
+    let margin = m
+  end
+end
+let pe_window_ok = margin gt 0
+let pe_margin_ns = margin*1e9
+echo "pe_lag_short = $&pe_lag_short"
+echo "pe_lead_short = $&pe_lead_short"
+echo "pe_lag_long = $&pe_lag_long"
+echo "pe_lead_long = $&pe_lead_long"
+echo "reset_ps = $&reset_ps"
+echo "reset_dn_ps = $&reset_dn_ps"
+echo "skew_ps = $&skew_ps"
+echo "pe_stall = $&pe_stall"
+echo "pe_stall_ns = $&pe_stall_ns"
+echo "pe_window_ok = $&pe_window_ok"
+echo "pe_margin_ns = $&pe_margin_ns"
+.endc
+.end
