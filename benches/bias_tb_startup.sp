@@ -82,18 +82,19 @@ end
 let bad3 = (abs(i(vm3cp)/fcp-1) gt 0.05) + (abs(i(vm3vco)/fvco-1) gt 0.05) + (abs(i(vm3buf)/fbuf-1) gt 0.05) + (abs(i(vm3div)/fdiv-1) gt 0.05)
 let t3 = vecmax((bad3 gt 0) * time) - 2.002u
 let t_wake_ns = 1e9 * t3 * (t3 gt 0)
-meas tran ipd_sup find i(vb3) at=1.9u
-meas tran ipd_cp find i(vm3cp) at=1.9u
-meas tran ipd_vco find i(vm3vco) at=1.9u
-meas tran ipd_buf find i(vm3buf) at=1.9u
-meas tran ipd_div find i(vm3div) at=1.9u
-let i_pd_na = 1e9 * (abs(ipd_sup) + abs(ipd_cp) + abs(ipd_vco) + abs(ipd_buf) + abs(ipd_div))
+let wpd = (time gt 1.8u) * (time lt 1.9u)
+let ipd_sup = mean(wpd * i(vb3)) / mean(wpd)
+let ipd_out = mean(wpd * (abs(i(vm3cp)) + abs(i(vm3vco)) + abs(i(vm3buf)) + abs(i(vm3div)))) / mean(wpd)
+let i_pd_na = 1e9 * (abs(ipd_sup) + ipd_out)
 * power of the bias cell's own supply (the sunk output currents are drawn by the fed blocks)
-meas tran isup avg i(vb1) from=4.5u to=5u
+let wend = time gt 4.5u
+let isup = mean(wend * i(vb1)) / mean(wend)
 let p_bias_mw = isup * v(s1)[n-1] * 1e3
 * I_cp * R of the filter resistor at this corner (a DC source: constant over the run)
 let r_filter = 1/(-i(vrf)[n-1])
 let icp_r_v = fcp * r_filter
+* and as a share of its design value vdd/3 (the supply's part is intended: the taps are fractions of vdd too)
+let icp_r_norm = icp_r_v / (v(s1)[n-1] / 3)
 echo "i_cp_ua = $&i_cp_ua"
 echo "i_vco_ua = $&i_vco_ua"
 echo "i_buf_ua = $&i_buf_ua"
@@ -105,5 +106,6 @@ echo "t_wake_ns = $&t_wake_ns"
 echo "i_pd_na = $&i_pd_na"
 echo "p_bias_mw = $&p_bias_mw"
 echo "icp_r_v = $&icp_r_v"
+echo "icp_r_norm = $&icp_r_norm"
 .endc
 .end

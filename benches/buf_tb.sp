@@ -42,16 +42,42 @@ foreach fin 2.4e9 2.1e9 2.7e9
   let vh = vsup/2
   let v20 = 0.2*vsup
   let v80 = 0.8*vsup
-  * 20-80 % edges: worst of three consecutive rises and falls on each output
+  * 20-80 % edges: worst of three consecutive rises and falls on each output; each edge is
+  * timed from its own 20 % (or 80 %) crossing, so the window start may fall inside an edge
   let edge = 0
   foreach k 1 2 3
-    meas tran trp TRIG v(clk_p) VAL=$&v20 RISE=$k TD=$&t0 TARG v(clk_p) VAL=$&v80 RISE=$k TD=$&t0
-    meas tran tfp TRIG v(clk_p) VAL=$&v80 FALL=$k TD=$&t0 TARG v(clk_p) VAL=$&v20 FALL=$k TD=$&t0
-    meas tran trn TRIG v(clk_n) VAL=$&v20 RISE=$k TD=$&t0 TARG v(clk_n) VAL=$&v80 RISE=$k TD=$&t0
-    meas tran tfn TRIG v(clk_n) VAL=$&v80 FALL=$k TD=$&t0 TARG v(clk_n) VAL=$&v20 FALL=$k TD=$&t0
-    let edge = max(edge, max(max(trp, tfp), max(trn, tfn)))
+    * a failed measure keeps its old value: start each pair 1 s apart, which fails the edge row
+    let ta = 0
+    let tb = 1
+    meas tran ta WHEN v(clk_p)=$&v20 RISE=$k TD=$&t0
+    meas tran tb WHEN v(clk_p)=$&v80 RISE=1 TD=$&ta
+    let edge = max(edge, tb - ta)
+    let ta = 0
+    let tb = 1
+    meas tran ta WHEN v(clk_p)=$&v80 FALL=$k TD=$&t0
+    meas tran tb WHEN v(clk_p)=$&v20 FALL=1 TD=$&ta
+    let edge = max(edge, tb - ta)
+    let ta = 0
+    let tb = 1
+    meas tran ta WHEN v(clk_n)=$&v20 RISE=$k TD=$&t0
+    meas tran tb WHEN v(clk_n)=$&v80 RISE=1 TD=$&ta
+    let edge = max(edge, tb - ta)
+    let ta = 0
+    let tb = 1
+    meas tran ta WHEN v(clk_n)=$&v80 FALL=$k TD=$&t0
+    meas tran tb WHEN v(clk_n)=$&v20 FALL=1 TD=$&ta
+    let edge = max(edge, tb - ta)
   end
   * duty at vdd/2, high time of the first and the eleventh cycle over the mean period of ten
+  * a failed crossing leaves the high time at zero, which fails the duty row
+  let rpa = 0
+  let rpb = 1
+  let rna = 0
+  let rnb = 1
+  let fpa = 0
+  let fpb = 1
+  let fna = 0
+  let fnb = 1
   meas tran rpa WHEN v(clk_p)=$&vh RISE=1 TD=$&t0
   meas tran rpb WHEN v(clk_p)=$&vh RISE=11 TD=$&t0
   meas tran fpa WHEN v(clk_p)=$&vh FALL=1 TD=$&rpa
@@ -71,7 +97,7 @@ foreach fin 2.4e9 2.1e9 2.7e9
   let edge_ps = edge*1e12
   if $fin = 2.4e9
     * delay: input differential zero crossing (inp rising through vcm) to bp, then bp to clk_p
-    meas tran tin WHEN v(inp)=0.9 RISE=1 TD=$&t0
+    meas tran tin WHEN v(inp)=$&vcm RISE=1 TD=$&t0
     meas tran tbp WHEN v(bp)=$&vh RISE=1 TD=$&tin
     meas tran tcp WHEN v(clk_p)=$&vh RISE=1 TD=$&tbp
     meas tran tcn WHEN v(clk_n)=$&vh FALL=1 TD=$&tbp
@@ -97,16 +123,18 @@ foreach fin 2.4e9 2.1e9 2.7e9
     echo "p_buf_mw = $&p_buf_mw"
     echo "p_drv_mw = $&p_drv_mw"
     echo "cin_ff = $&cin_ff"
-  else
-    if $fin = 2.1e9
-      set sfx = 2g1
-    else
-      set sfx = 2g7
-    end
-    echo "edge_{$sfx}_ps = $&edge_ps"
-    echo "duty_p_{$sfx}_pct = $&dp"
-    echo "duty_n_{$sfx}_pct = $&dn"
-    echo "duty_{$sfx}_pct = $&dw"
+  end
+  if $fin = 2.1e9
+    echo "edge_2g1_ps = $&edge_ps"
+    echo "duty_p_2g1_pct = $&dp"
+    echo "duty_n_2g1_pct = $&dn"
+    echo "duty_2g1_pct = $&dw"
+  end
+  if $fin = 2.7e9
+    echo "edge_2g7_ps = $&edge_ps"
+    echo "duty_p_2g7_pct = $&dp"
+    echo "duty_n_2g7_pct = $&dn"
+    echo "duty_2g7_pct = $&dw"
   end
 end
 .endc

@@ -1,16 +1,19 @@
 * pfd_tb_pe: the detector's phase-error flag pe, its reset width and its sampling window (R4)
-* Six copies of pfd see one ideal 100 MHz ref and six fb cases at once (one transient):
+* Seven copies of pfd see one ideal 100 MHz ref and seven fb cases at once (one transient):
 *   1 fb lags 0.3 ns (pe stays 0)      2 fb leads 0.3 ns (pe stays 0)
 *   3 fb lags 3 ns (pe stays 1)        4 fb leads 3 ns (pe stays 1)
 *   5 fb in phase (up, dn = reset width only)
-*   6 fb in phase, then held low from 137 ns (stalled divider): pe must rise within 2 ref cycles
+*   6 fb in phase, then held low from 77 ns (stalled divider): pe must rise within 2 ref cycles
+*   7 fb lags 3 ns and 0.3 ns in turn: pe must follow, set after each long pulse and cleared
+*     after each short one (it changes at every falling ref edge)
 * Each output drives 0.12 pF, the steering-switch gates of cp (31 x 2 um pfet or 31 x 1 um nfet
 * at L = 0.15 with their wiring). signoff supplies models, temperature, {vdd} and the cells.
 * Prints: pe_lag_short pe_lead_short (max state, 0 = never high), pe_lag_long pe_lead_long (min
 * state, 1 = never low), reset_ps (up pulse width in phase), reset_dn_ps, skew_ps (worst up/upb
 * and dn/dnb crossing skew), pe_stall (1 = rose within 2 cycles and stayed), pe_stall_ns (from the
-* first missing fb edge), pe_window_ok (1 = no pe crossing from 1 ns before to 2 ns after any
-* rising ref edge, cases 1-6, after 40 ns) and pe_margin_ns (least distance of a pe crossing to
+* first missing fb edge), pe_alt_ok (1 = case 7 changes pe at each of its 10 falling ref edges),
+* pe_window_ok (1 = no pe crossing from 1 ns before to 2 ns after any rising ref edge, cases 1-7,
+* after 30 ns) and pe_margin_ns (least distance of a pe crossing to
 * that window).
 
 .param tper=10n trise=50p tref=10n
@@ -22,8 +25,12 @@ Vfb2 fb2 0 PULSE(0 {vdd} {tref-0.3n} {trise} {trise} {tper/2-trise} {tper})
 Vfb3 fb3 0 PULSE(0 {vdd} {tref+3n} {trise} {trise} {tper/2-trise} {tper})
 Vfb4 fb4 0 PULSE(0 {vdd} {tref-3n} {trise} {trise} {tper/2-trise} {tper})
 Vfb5 fb5 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper})
-* stalled divider: the in-phase clock gated off at 137 ns, while it is low (no edge is made)
-Bfb6 fb6 0 V = v(fb5) * (time < 137n ? 1 : 0)
+* stalled divider: the in-phase clock gated off at 77 ns, while it is low (no edge is made)
+Bfb6 fb6 0 V = v(fb5) * (time < 77n ? 1 : 0)
+* alternating: edges 0.3 ns late in cycles at 10, 30, 50 ns ..., 3 ns late at 20, 40, 60 ns ...
+Vfa fa 0 PULSE(0 {vdd} {tref+0.3n} {trise} {trise} 2n {2*tper})
+Vfc fc 0 PULSE(0 {vdd} {tref+tper+3n} {trise} {trise} 2n {2*tper})
+Bfb7 fb7 0 V = max(v(fa), v(fc))
 
 X1 vdd vss ref fb1 up1 upb1 dn1 dnb1 pe1 pfd
 X2 vdd vss ref fb2 up2 upb2 dn2 dnb2 pe2 pfd
@@ -31,6 +38,7 @@ X3 vdd vss ref fb3 up3 upb3 dn3 dnb3 pe3 pfd
 X4 vdd vss ref fb4 up4 upb4 dn4 dnb4 pe4 pfd
 X5 vdd vss ref fb5 up5 upb5 dn5 dnb5 pe5 pfd
 X6 vdd vss ref fb6 up6 upb6 dn6 dnb6 pe6 pfd
+X7 vdd vss ref fb7 up7 upb7 dn7 dnb7 pe7 pfd
 * load of the pump's steering gates on every output, 10 fF of ctrl input on pe
 Cu1 up1 0 0.12p
 Cub1 upb1 0 0.12p
@@ -56,71 +64,84 @@ Cu6 up6 0 0.12p
 Cub6 upb6 0 0.12p
 Cd6 dn6 0 0.12p
 Cdb6 dnb6 0 0.12p
+Cu7 up7 0 0.12p
+Cub7 upb7 0 0.12p
+Cd7 dn7 0 0.12p
+Cdb7 dnb7 0 0.12p
 Cp1 pe1 0 10f
 Cp2 pe2 0 10f
 Cp3 pe3 0 10f
 Cp4 pe4 0 10f
 Cp5 pe5 0 10f
 Cp6 pe6 0 10f
+Cp7 pe7 0 10f
 
-.option method=trap
+.option method=trap klu
+* start every detector with both flip-flops clear (in the loop the history sets the state; a
+* tristate detector left with dn set at power-up would read fb 0.3 ns late as 9.7 ns early)
+.ic v(x1.qu)=0 v(x1.qd)=0 v(x2.qu)=0 v(x2.qd)=0 v(x3.qu)=0 v(x3.qd)=0
+.ic v(x4.qu)=0 v(x4.qd)=0 v(x5.qu)=0 v(x5.qd)=0 v(x6.qu)=0 v(x6.qd)=0
+.ic v(x7.qu)=0 v(x7.qd)=0
 .control
 set num_threads=1
-* 10 ps steps: 1000 a ref cycle, enough for pulse widths of 150-300 ps
-tran 2p 200n 0 10p
+* steps of at most 50 ps (200 a ref cycle); the sources' edges are breakpoints
+tran 2p 130n 0 50p
 let vh = vecmax(v(vdd))/2
-* pe states after the start-up (40 ns on)
-meas tran pe1max MAX v(pe1) from=40n to=200n
-meas tran pe2max MAX v(pe2) from=40n to=200n
-meas tran pe3min MIN v(pe3) from=40n to=200n
-meas tran pe4min MIN v(pe4) from=40n to=200n
+* pe states after the start-up (30 ns on)
+meas tran pe1max MAX v(pe1) from=30n to=130n
+meas tran pe2max MAX v(pe2) from=30n to=130n
+meas tran pe3min MIN v(pe3) from=30n to=130n
+meas tran pe4min MIN v(pe4) from=30n to=130n
 let pe_lag_short = pe1max gt vh
 let pe_lead_short = pe2max gt vh
 let pe_lag_long = pe3min gt vh
 let pe_lead_long = pe4min gt vh
-* reset width: the in-phase up and dn pulses after 150 ns
-meas tran wup TRIG v(up5) VAL=$&vh RISE=1 TD=150n TARG v(up5) VAL=$&vh FALL=1 TD=150n
-meas tran wdn TRIG v(dn5) VAL=$&vh RISE=1 TD=150n TARG v(dn5) VAL=$&vh FALL=1 TD=150n
+* reset width: the in-phase up and dn pulses after 100 ns
+meas tran wup TRIG v(up5) VAL=$&vh RISE=1 TD=100n TARG v(up5) VAL=$&vh FALL=1 TD=100n
+meas tran wdn TRIG v(dn5) VAL=$&vh RISE=1 TD=100n TARG v(dn5) VAL=$&vh FALL=1 TD=100n
 let reset_ps = wup*1e12
 let reset_dn_ps = wdn*1e12
 * alignment of the complementary pairs (fb lagging 3 ns: long up pulse, dn at reset width)
-meas tran tu1 WHEN v(up3)=$&vh RISE=1 TD=150n
-meas tran tub1 WHEN v(upb3)=$&vh FALL=1 TD=150n
-meas tran tu2 WHEN v(up3)=$&vh FALL=1 TD=150n
-meas tran tub2 WHEN v(upb3)=$&vh RISE=1 TD=150n
-meas tran td1 WHEN v(dn4)=$&vh RISE=1 TD=150n
-meas tran tdb1 WHEN v(dnb4)=$&vh FALL=1 TD=150n
-meas tran td2 WHEN v(dn4)=$&vh FALL=1 TD=150n
-meas tran tdb2 WHEN v(dnb4)=$&vh RISE=1 TD=150n
+meas tran tu1 WHEN v(up3)=$&vh RISE=1 TD=100n
+meas tran tub1 WHEN v(upb3)=$&vh FALL=1 TD=100n
+meas tran tu2 WHEN v(up3)=$&vh FALL=1 TD=100n
+meas tran tub2 WHEN v(upb3)=$&vh RISE=1 TD=100n
+meas tran td1 WHEN v(dn4)=$&vh RISE=1 TD=100n
+meas tran tdb1 WHEN v(dnb4)=$&vh FALL=1 TD=100n
+meas tran td2 WHEN v(dn4)=$&vh FALL=1 TD=100n
+meas tran tdb2 WHEN v(dnb4)=$&vh RISE=1 TD=100n
 let sk = vector(4)
 let sk[0] = abs(tu1 - tub1)
 let sk[1] = abs(tu2 - tub2)
 let sk[2] = abs(td1 - tdb1)
 let sk[3] = abs(td2 - tdb2)
 let skew_ps = vecmax(sk)*1e12
-* stalled divider: the first missing fb edge is at 140 ns
-meas tran pe6pre MAX v(pe6) from=40n to=137n
-meas tran pe6post MIN v(pe6) from=160n to=200n
+* stalled divider: the first missing fb edge is at 80 ns
+meas tran pe6pre MAX v(pe6) from=30n to=77n
+meas tran pe6post MIN v(pe6) from=100n to=130n
 let pe_stall = (pe6pre lt vh) * (pe6post gt vh)
-let hit = (time gt 140n) * (v(pe6) gt vh)
-let pe_stall_ns = (vecmin(hit*time + (1-hit)*1) - 140n)*1e9
-* sampling window: every crossing of pe in cases 1-6 after 40 ns, its phase after the
-* rising ref edge (at tref + k tper), and its distance to the forbidden [-1 ns, +2 ns]
+let hit = (time gt 80n) * (v(pe6) gt vh)
+let pe_stall_ns = (vecmin(hit*time + (1-hit)*1) - 80n)*1e9
+* sampling window: every crossing of pe in cases 1-7 after 30 ns, its phase after the
+* rising ref edge (at 10 ns + k 10 ns), and its distance to the forbidden [-1 ns, +2 ns]
 let n = length(time)
 let t = time[1,n-1]
 let ph = t - 10n - 10n*floor((t - 10n)/10n)
 let dist = (ph - 2n) * (ph lt 5.5n) + (9n - ph) * (ph ge 5.5n)
-let late = t gt 40n
+let late = t gt 30n
 let margin = 1
-foreach k 1 2 3 4 5 6
+foreach k 1 2 3 4 5 6 7
   let p = v(pe$k) gt vh
   let c = abs(p[1,n-1] - p[0,n-2]) * late
   let m = vecmin(c*dist + (1-c)*1)
+  let edges$k = mean(c)*length(c)
   if m lt margin
     let margin = m
   end
 end
 let pe_window_ok = margin gt 0
+* case 7: one change at each of the 10 falling ref edges from 35 to 125 ns
+let pe_alt_ok = abs(edges7 - 10) lt 0.5
 let pe_margin_ns = margin*1e9
 echo "pe_lag_short = $&pe_lag_short"
 echo "pe_lead_short = $&pe_lead_short"
@@ -131,6 +152,7 @@ echo "reset_dn_ps = $&reset_dn_ps"
 echo "skew_ps = $&skew_ps"
 echo "pe_stall = $&pe_stall"
 echo "pe_stall_ns = $&pe_stall_ns"
+echo "pe_alt_ok = $&pe_alt_ok"
 echo "pe_window_ok = $&pe_window_ok"
 echo "pe_margin_ns = $&pe_margin_ns"
 .endc

@@ -5,8 +5,10 @@
 *       from c1top, C2 = 0.5 pF from vctrl; ideal C): code 01 (0.7 V) 0-3 us, 10 (1.1 V) 3-6 us,
 *       01 6-9 us, 00 (0.9 V) 9-12 us.
 *   XB, XC: tap_en = 0, vctrl and c1top held at 0.4 V and 1.4 V: off leakage.
-*   XD: tap_en = 0, vctrl (and c1top) ramped 0.2 -> 1.6 V over 40 us and back: comparator trips.
+*   XD: tap_en = 0, vctrl (and c1top) ramped 0.2 -> 1.6 V over 20 us and back (70 mV/us): comparator trips.
 *   XE: tap_en = 0, vctrl = c1top = 0.9 V: power in lock, and the vctrl port capacitance (ac).
+*   XF, XG: tap_en = 1, code 00 (the 0.9 V tap, highest ladder resistance), vctrl (XF) or c1top (XG)
+*       driven at vdd/2 with 1 V ac, the other output open: source impedance of each output (ac).
 
 * XA: taps into the filter load
 VsA sa 0 {vdd}
@@ -35,7 +37,7 @@ VcC c1C 0 1.4
 VsD sd 0 {vdd}
 XD sd 0 0 0 0 ibD vcD vcD vloD vhiD vtap
 IbD ibD 0 20u
-VrD vcD 0 PWL(0 0.2 1u 0.2 41u 1.6 42u 1.6 82u 0.2)
+VrD vcD 0 PWL(0 0.2 1u 0.2 21u 1.6 22u 1.6 42u 0.2)
 
 * XE: in lock (taps off, vctrl at mid-range)
 VsE se 0 {vdd}
@@ -43,26 +45,38 @@ XE se 0 0 0 0 ibE vcE vcE vloE vhiE vtap
 IbE ibE 0 20u
 VvE vcE 0 DC 0.9 AC 1
 
+* XF, XG: source impedance of each output at the 0.9 V tap
+VsF sf 0 {vdd}
+XF sf 0 sf 0 0 ibF vcF c1F vloF vhiF vtap
+IbF ibF 0 20u
+VvF vcF 0 DC {vdd/2} AC 1
+VsG sg 0 {vdd}
+XG sg 0 sg 0 0 ibG vcG c1G vloG vhiG vtap
+IbG ibG 0 20u
+VvG c1G 0 DC {vdd/2} AC 1
+
 .option method=trap xmu=0.49
 .control
 set num_threads=1
-tran 1n 83u 0 5n
+tran 1n 43u 0 5n
 let vs = v(sa)
 let vh = vs[0]/2
-* tap voltages at the end of each code (mean of vctrl and c1top)
-meas tran v_tap_0p7 find v(c1A) at=2.99u
-meas tran v_tap_1p1 find v(c1A) at=5.99u
-meas tran v_tap_0p9 find v(c1A) at=11.99u
-meas tran vc07 find v(vcA) at=2.99u
-meas tran vc11 find v(vcA) at=5.99u
-meas tran vc09 find v(vcA) at=11.99u
+* tap voltages at the end of each code (c1top, the slower node)
+let e07 = (time gt 2.95u) * (time lt 2.99u)
+let e11 = (time gt 5.95u) * (time lt 5.99u)
+let e09 = (time gt 11.95u) * (time lt 11.99u)
+let v_tap_0p7 = mean(e07 * v(c1A)) / mean(e07)
+let v_tap_1p1 = mean(e11 * v(c1A)) / mean(e11)
+let v_tap_0p9 = mean(e09 * v(c1A)) / mean(e09)
+let vc11 = mean(e11 * v(vcA)) / mean(e11)
 * settling to 1 mV: last time, after the step, either node is more than 1 mV off its value at the end of the code
 let w1 = (time gt 3u) * (time lt 5.995u)
 let b1 = w1 * ((abs(v(c1A) - v_tap_1p1) gt 1m) + (abs(v(vcA) - vc11) gt 1m))
 let s1 = vecmax((b1 gt 0) * time) - 3u
 let w2 = (time gt 6u) * (time lt 8.995u)
-meas tran v07b find v(c1A) at=8.99u
-meas tran vc07b find v(vcA) at=8.99u
+let e07b = (time gt 8.95u) * (time lt 8.99u)
+let v07b = mean(e07b * v(c1A)) / mean(e07b)
+let vc07b = mean(e07b * v(vcA)) / mean(e07b)
 let b2 = w2 * ((abs(v(c1A) - v07b) gt 1m) + (abs(v(vcA) - vc07b) gt 1m))
 let s2 = vecmax((b2 gt 0) * time) - 6u
 let settle_up_ns = s1 * 1e9
@@ -72,10 +86,11 @@ if settle_down_ns gt settle_up_ns
   let settle_ns = settle_down_ns
 end
 * off leakage into vctrl and c1top (mean over the last 2 us)
-meas tran lbv avg i(vvB) from=80u to=82u
-meas tran lbc avg i(vcB) from=80u to=82u
-meas tran lcv avg i(vvC) from=80u to=82u
-meas tran lcc avg i(vcC) from=80u to=82u
+let wl = (time gt 40u) * (time lt 42u)
+let lbv = mean(wl * i(vvB)) / mean(wl)
+let lbc = mean(wl * i(vcB)) / mean(wl)
+let lcv = mean(wl * i(vvC)) / mean(wl)
+let lcc = mean(wl * i(vcC)) / mean(wl)
 let leak_v04_na = abs(lbv) * 1e9
 let leak_c04_na = abs(lbc) * 1e9
 let leak_v14_na = abs(lcv) * 1e9
@@ -90,9 +105,9 @@ end
 if leak_c14_na gt leak_na
   let leak_na = leak_c14_na
 end
-* comparator trips: up ramp 1-41 us, down ramp 42-82 us
-let up = (time gt 1u) * (time lt 41u)
-let dn = (time gt 42u) * (time lt 82u)
+* comparator trips: up ramp 1-21 us, down ramp 22-42 us
+let up = (time gt 1u) * (time lt 21u)
+let dn = (time gt 22u) * (time lt 42u)
 let lo = v(vloD) gt vh
 let hi = v(vhiD) gt vh
 * vlo rises on the way down where vctrl is highest with vlo = 1; it clears on the way up
@@ -104,7 +119,7 @@ let vhi_clear_v = vecmin(v(vcD) + 10 * (1 - dn * hi))
 let vlo_hyst_mv = (vlo_clear_v - vlo_trip_v) * 1e3
 let vhi_hyst_mv = (vhi_trip_v - vhi_clear_v) * 1e3
 * power in lock: taps off, vctrl at 0.9 V, including the 20 uA of the ibias diode
-meas tran ise avg i(vsE) from=80u to=82u
+let ise = mean(wl * i(vsE)) / mean(wl)
 let p_vtap_uw = abs(ise) * vs[0] * 1e6
 echo "v_tap_0p7 = $&v_tap_0p7"
 echo "v_tap_0p9 = $&v_tap_0p9"
@@ -121,8 +136,14 @@ echo "vhi_clear_v = $&vhi_clear_v"
 echo "vhi_hyst_mv = $&vhi_hyst_mv"
 echo "p_vtap_uw = $&p_vtap_uw"
 * capacitance of the vctrl port with the taps off (part of C2, R5)
+* and the source impedance of each output with the taps on (at 10 kHz: the port capacitance is negligible)
 ac lin 1 1meg 1meg
 let c_vctrl_ff = abs(imag(i(vvE))) / (2 * 3.14159265 * 1e6) * 1e15
-echo "c_vctrl_ff = $&c_vctrl_ff"
+ac lin 1 10k 10k
+let r_vctrl_kohm = 1 / abs(i(vvF)) / 1e3
+let r_c1top_kohm = 1 / abs(i(vvG)) / 1e3
+echo "c_vctrl_ff = $&ac1.c_vctrl_ff"
+echo "r_vctrl_kohm = $&r_vctrl_kohm"
+echo "r_c1top_kohm = $&r_c1top_kohm"
 .endc
 .end

@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1420 -10 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 20 0 0 {name=l40 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1420 50 0 1 {name=l41 sig_type=std_logic lab=sx}
 C {devices/lab_pin.sym} 1420 20 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {MS1: W=1 L=0.5: start-up injector, weak: on only while st is low} 1460 60 0 0 0.2 0.2 {}
+T {MS1: W=1 L=0.5: start-up injector: tens of uA into MN1 while st is low, off once st is at vdd} 1460 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 20 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -10 0 1 {name=l43 sig_type=std_logic lab=sx}
 C {devices/lab_pin.sym} 2080 20 0 0 {name=l44 sig_type=std_logic lab=pd}
@@ -209,19 +209,19 @@ C {devices/lab_pin.sym} 20 1550 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1580 0 0 {name=l122 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 20 1610 0 1 {name=l123 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 20 1580 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {MPC: W=10 L=1 m=4: copy of MPR; its drain sits near vy's Vsd} 60 1620 0 0 0.2 0.2 {}
+T {MPC: W=10 L=1 m=4: copy of MPR; its drain (nd, 0.75 V) within 0.2 V of vy (0.6 V)} 60 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1580 0 0 {name=MND L=4 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1550 0 1 {name=l125 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 680 1580 0 0 {name=l126 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 720 1610 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1580 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {MND: W=4 L=4 m=4: nfet diode for 20 uA, same density as the core} 760 1620 0 0 0.2 0.2 {}
+T {MND: W=4 L=4 m=4: nfet diode for 20 uA; L=4 for output resistance at iref_cp (2 %/V)} 760 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1580 0 0 {name=MO4 L=4 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1550 0 1 {name=l129 sig_type=std_logic lab=iref_cp}
 C {devices/lab_pin.sym} 1380 1580 0 0 {name=l130 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1420 1610 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1580 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {MO4: W=4 L=4 m=4: iref_cp = 20 uA sunk} 1460 1620 0 0 0.2 0.2 {}
+T {MO4: W=4 L=4 m=4: iref_cp = 20 uA sunk; Vov about 0.15 V, saturated down to 0.35 V} 1460 1620 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2100 1580 0 0 {name=CW_na m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2100 1550 0 1 {name=l133 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 2100 1610 0 1 {name=l134 sig_type=std_logic lab=vss}

@@ -16,18 +16,18 @@ C {devices/ipin.sym} -400 -580 0 0 {name=p3 lab=inn}
 C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=ibias}
 C {devices/opin.sym} -400 -500 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 -460 0 0 {name=p6 lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP0 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP0 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l101 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l102 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l103 sig_type=std_logic lab=vdd}
-T {MP0: W=8 L=0.5: diode for the 50 uA sunk by bias; L=0.5 for mirror accuracy} 60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MP1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MP0: W=16 L=0.5: diode for the 50 uA sunk by bias; L=0.5 for mirror accuracy; wide so the bias cell's drain keeps 0.6 V} 60 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MP1 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l105 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l106 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 720 -500 0 1 {name=l107 sig_type=std_logic lab=vdd}
-T {MP1: W=8 L=0.5: copies the 50 uA into the nfet diode MN0} 760 -460 0 0 0.2 0.2 {}
+T {MP1: W=16 L=0.5: copies the 50 uA into the nfet diode MN0} 760 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MN0 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -530 0 1 {name=l108 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1380 -500 0 0 {name=l109 sig_type=std_logic lab=nb}
@@ -40,23 +40,23 @@ C {devices/lab_pin.sym} 2080 -500 0 0 {name=l113 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2120 -470 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 -500 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {MN1: W=5 L=0.5 x6: stage-1 tail, 300 uA; may enter triode at a 0.7 V input common mode, stage 2 then restores the symmetry} 2160 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MN2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MN2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l116 sig_type=std_logic lab=c_n}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l117 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l118 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {MN2: W=4 L=0.15: input pair on the tank; small for about 5 fF on each tank node, switches fully at 0.3 V per side} 60 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -140 0 0 {name=MN3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN2: W=8 L=0.15: input pair on the tank; about 10 fF on each tank node (limit 20 fF), switches fully at 0.3 V per side} 60 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -140 0 0 {name=MN3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l120 sig_type=std_logic lab=c_p}
 C {devices/lab_pin.sym} 680 -140 0 0 {name=l121 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 720 -110 0 1 {name=l122 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 720 -140 0 1 {name=l123 sig_type=std_logic lab=vss}
-T {MN3: W=4 L=0.15: matches MN2} 760 -100 0 0 0.2 0.2 {}
+T {MN3: W=8 L=0.15: matches MN2} 760 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -140 0 0 {name=R1 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -170 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1400 -110 0 1 {name=l125 sig_type=std_logic lab=c_n}
 C {devices/lab_pin.sym} 1380 -140 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {R1: W=1 L=4: stage-1 load, about 1.9 kOhm: 0.6 V swing, common mode high enough to keep the stage-2 tail saturated} 1460 -100 0 0 0.2 0.2 {}
+T {R1: W=1 L=4: stage-1 load, 1.65 kOhm: 0.50 V swing; output common mode high so the stage-2 tail stays saturated} 1460 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 -140 0 0 {name=R2 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -170 0 1 {name=l127 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2100 -110 0 1 {name=l128 sig_type=std_logic lab=c_p}
@@ -84,7 +84,7 @@ C {sky130_fd_pr/res_high_po.sym} 2100 220 0 0 {name=R5 W=1 L=3 model=res_high_po
 C {devices/lab_pin.sym} 2100 190 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2100 250 0 1 {name=l143 sig_type=std_logic lab=d_n}
 C {devices/lab_pin.sym} 2080 220 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {R5: W=1 L=3: stage-2 load, about 1.6 kOhm; RC above 5 GHz with the coupling load} 2160 260 0 0 0.2 0.2 {}
+T {R5: W=1 L=3: stage-2 load, 1.32 kOhm: 0.53 V swing; RC pole above 5 GHz with about 20 fF} 2160 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 580 0 0 {name=R6 W=1 L=3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 550 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 610 0 1 {name=l146 sig_type=std_logic lab=d_p}
@@ -93,69 +93,69 @@ T {R6: W=1 L=3: matches R5} 60 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 580 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 550 0 1 {name=l148 sig_type=std_logic lab=d_p}
 C {devices/lab_pin.sym} 700 610 0 1 {name=l149 sig_type=std_logic lab=a_p}
-T {C1: W=L=5: about 50 fF AC coupling, several times the inverter gate so little swing is lost} 760 620 0 0 0.2 0.2 {}
+T {C1: W=L=5: 52 fF AC coupling, several times the inverter gate so little swing is lost} 760 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 580 0 0 {name=R3 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 550 0 1 {name=l150 sig_type=std_logic lab=b_p}
 C {devices/lab_pin.sym} 1400 610 0 1 {name=l151 sig_type=std_logic lab=a_p}
 C {devices/lab_pin.sym} 1380 580 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {R3: L=40: about 45 kOhm feedback: biases the inverter at its own threshold (duty near 50 %); high-pass corner far below 2.1 GHz} 1460 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 580 0 0 {name=MP2 L=0.15 W=3.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {R3: L=40: 46 kOhm feedback: biases the inverter at its own threshold (duty near 50 %); high-pass corner far below 2.1 GHz} 1460 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 580 0 0 {name=MP2 L=0.15 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2080 580 0 0 {name=l154 sig_type=std_logic lab=a_p}
 C {devices/lab_pin.sym} 2120 610 0 1 {name=l155 sig_type=std_logic lab=b_p}
 C {devices/lab_pin.sym} 2120 580 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {MP2: W=3.9 L=0.15: self-biased inverter, class-A gain at 2.4 GHz over its fixed wire and resistor loads} 2160 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MN4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP2: W=6.5 L=0.15: self-biased inverter, class-A gain at 2.4 GHz over its fixed wire and resistor loads} 2160 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MN4 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l157 sig_type=std_logic lab=b_p}
 C {devices/lab_pin.sym} -20 940 0 0 {name=l158 sig_type=std_logic lab=a_p}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 940 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {MN4: W=1.5 L=0.15: self-biased inverter, nfet half} 60 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 940 0 0 {name=MP4 L=0.15 W=3.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN4: W=2.5 L=0.15: self-biased inverter, nfet half} 60 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 940 0 0 {name=MP4 L=0.15 W=10.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 910 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 940 0 0 {name=l162 sig_type=std_logic lab=b_p}
 C {devices/lab_pin.sym} 720 970 0 1 {name=l163 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 720 940 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {MP4: W=3.9 L=0.15: squares the signal to the rails; drives clk_drv's first stage} 760 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 940 0 0 {name=MN6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP4: W=10.4 L=0.15: squares the signal to the rails; drives clk_drv's first stage} 760 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 940 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 910 0 1 {name=l165 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1380 940 0 0 {name=l166 sig_type=std_logic lab=b_p}
 C {devices/lab_pin.sym} 1420 970 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 940 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {MN6: W=1.5 L=0.15: nfet half, same p/n ratio as the first inverter so the thresholds match} 1460 980 0 0 0.2 0.2 {}
+T {MN6: W=4 L=0.15: nfet half, same p/n ratio as the first inverter so the thresholds match} 1460 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 940 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 910 0 1 {name=l169 sig_type=std_logic lab=d_n}
 C {devices/lab_pin.sym} 2100 970 0 1 {name=l170 sig_type=std_logic lab=a_n}
-T {C2: W=L=5: about 50 fF AC coupling, several times the inverter gate so little swing is lost} 2160 980 0 0 0.2 0.2 {}
+T {C2: W=L=5: 52 fF AC coupling, several times the inverter gate so little swing is lost} 2160 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R4 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l171 sig_type=std_logic lab=b_n}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l172 sig_type=std_logic lab=a_n}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l173 sig_type=std_logic lab=vss}
-T {R4: L=40: about 45 kOhm feedback: biases the inverter at its own threshold (duty near 50 %); high-pass corner far below 2.1 GHz} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1300 0 0 {name=MP3 L=0.15 W=3.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {R4: L=40: 46 kOhm feedback: biases the inverter at its own threshold (duty near 50 %); high-pass corner far below 2.1 GHz} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1300 0 0 {name=MP3 L=0.15 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1270 0 1 {name=l174 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 1300 0 0 {name=l175 sig_type=std_logic lab=a_n}
 C {devices/lab_pin.sym} 720 1330 0 1 {name=l176 sig_type=std_logic lab=b_n}
 C {devices/lab_pin.sym} 720 1300 0 1 {name=l177 sig_type=std_logic lab=vdd}
-T {MP3: W=3.9 L=0.15: self-biased inverter, class-A gain at 2.4 GHz over its fixed wire and resistor loads} 760 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1300 0 0 {name=MN5 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP3: W=6.5 L=0.15: self-biased inverter, class-A gain at 2.4 GHz over its fixed wire and resistor loads} 760 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1300 0 0 {name=MN5 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1270 0 1 {name=l178 sig_type=std_logic lab=b_n}
 C {devices/lab_pin.sym} 1380 1300 0 0 {name=l179 sig_type=std_logic lab=a_n}
 C {devices/lab_pin.sym} 1420 1330 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1300 0 1 {name=l181 sig_type=std_logic lab=vss}
-T {MN5: W=1.5 L=0.15: self-biased inverter, nfet half} 1460 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1300 0 0 {name=MP5 L=0.15 W=3.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN5: W=2.5 L=0.15: self-biased inverter, nfet half} 1460 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1300 0 0 {name=MP5 L=0.15 W=10.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1270 0 1 {name=l182 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2080 1300 0 0 {name=l183 sig_type=std_logic lab=b_n}
 C {devices/lab_pin.sym} 2120 1330 0 1 {name=l184 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2120 1300 0 1 {name=l185 sig_type=std_logic lab=vdd}
-T {MP5: W=3.9 L=0.15: squares the signal to the rails; drives clk_drv's first stage} 2160 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1660 0 0 {name=MN7 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP5: W=10.4 L=0.15: squares the signal to the rails; drives clk_drv's first stage} 2160 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1660 0 0 {name=MN7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l186 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 1660 0 0 {name=l187 sig_type=std_logic lab=b_n}
 C {devices/lab_pin.sym} 20 1690 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1660 0 1 {name=l189 sig_type=std_logic lab=vss}
-T {MN7: W=1.5 L=0.15: nfet half, same p/n ratio as the first inverter so the thresholds match} 60 1700 0 0 0.2 0.2 {}
+T {MN7: W=4 L=0.15: nfet half, same p/n ratio as the first inverter so the thresholds match} 60 1700 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 1660 0 0 {name=C10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 700 1630 0 1 {name=l190 sig_type=std_logic lab=c_p}
 C {devices/lab_pin.sym} 700 1690 0 1 {name=l191 sig_type=std_logic lab=vss}

@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+"""osc: the LAZOR oscillator's tuning over every band and its clock at the converter's load.
+
+A command bench of signoff (bench `osc`): run once per corner from the project's root, with
+SIGNOFF_HEADER (models, corner, temperature, .param vdd), SIGNOFF_NETLIST (the leaf cells),
+SIGNOFF_DIR (the run folder), SIGNOFF_VDD and SIGNOFF_CORNER in the environment.
+
+Circuit: netlist/vco.spice (vco_core, tank_caps, coil) into cml_buf and clk_drv, 0.5 pF on clk_p
+and clk_n, 10 fF on div_clk; ideal sinks of 100 uA (ibias_vco) and 50 uA (ibias_buf).
+
+One ngspice session, one transient (trap, at least 50 steps a cycle up to 2.9 GHz):
+  * the 32 bands in Gray-code order (one bank bit toggles at a time), each held while the switch
+    nodes settle (4 time constants of the toggled bit), then
+  * f measured over 3 ns at the band's first vctrl end, vctrl ramped over 30 ns to the other end
+    (direction alternating band to band), held 12 ns, f measured over 3 ns at that end, corrected
+    by the remaining lag of the varactor gates times the slope there;
+  * last, the vctrl port charge: vctrl held at 0.875 V, stepped to 0.925 V, and the charge drawn
+    from the vctrl source integrated over whole oscillation periods (R5).
+Frequencies come from the differential zero crossings. On the ramp, K_vco at V0 is df/dt over
+dvctrl/dt at the time vctrl passes V0: f and df/dt from a cubic fit of the phase (crossing count)
+against time over +-0.1 V of vctrl. vctrl is corrected by the lag of the varactor gates (their
+cycle-mean voltage against its value at rest), so that K is the static slope.
+
+Prints (name = number): f_low_ghz (band 31 at vctrl 1.35 V), f_high_ghz (band 0 at 0.45 V),
+overlap_pct (least overlap of adjacent bands, % of the step between their centres), duty_pct (duty
+of clk_p or clk_n farthest from 50 %, over every band's hold windows), edge_ps (worst 20-80 % rise
+or fall of clk_p and clk_n there), cport_ff (vctrl port capacitance at 0.9 V, band 16), and per band
+f_bNN_v0p45_ghz, f_bNN_v0p9_ghz, f_bNN_v1p35_ghz and kvco_bNN_v{0p6,0p9,1p2}_mhzv.
+Also writes tuning.csv (band, vctrl, f) in the run folder for doc/plots/plot_tuning.py.
+Exits non-zero when the simulation fails or a figure can't be measured.
+"""
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+VLO, VHI = 0.45, 1.35          # usable vctrl range (the window comparators' thresholds)
+KPTS = (0.6, 0.9, 1.2)         # where K_vco is read
+TMAX = 6.9e-12                 # max time step: 50 steps a cycle up to 2.9 GHz
+T0 = 40e-9                     # start-up and settling of the first band
+TM = 3e-9                      # frequency window (6 to 8 cycles)
+TR = 30e-9                     # vctrl ramp, one end to the other
+TH = 12e-9                     # hold after the ramp (gate time constants about 5 and 11 ns)
+TE = 50e-12                    # band-bit and step edges
+# band switch settling: the switch nodes (10 kOhm x 85 fF per unit) and the kick that their charge
+# gives the varactor gates through the tank's common mode; at least 10 ns
+SETTLE = {0: 10e-9, 1: 12e-9, 2: 20e-9, 3: 40e-9, 4: 80e-9}
+W_STAG = 0.25                  # share of K from the staggered varactor group (for the lag correction)
+
+
+def fail(msg):
+    print(f"osc: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def gray(i):
+    return i ^ (i >> 1)
+
+
+def schedule():
+    """PWL points of vctrl and of each band bit, and the measurement windows."""
+    vc = [(0.0, VLO)]
+    bits = {k: [(0.0, 0.0)] for k in range(5)}
+    win = []                  # (kind, band, t0, t1, v0, v1)
+    t = 0.0
+    v = VLO
+    prev = None
+    for i in range(32):
+        b = gray(i)
+        if prev is None:
+            t += T0
+        else:
+            k = int(np.log2(b ^ prev))
+            for j in range(5):
+                old, new = (prev >> j) & 1, (b >> j) & 1
+                if old != new:
+                    bits[j] += [(t, old), (t + TE, new)]
+            t += SETTLE[k]
+        va, vb = (VLO, VHI) if v == VLO else (VHI, VLO)
+        win.append(("end", b, t, t + TM, va, va))
+        t += TM
+        vc += [(t, va), (t + TR, vb)]
+        win.append(("ramp", b, t, t + TR, va, vb))
+        t += TR + TH
+        win.append(("end", b, t, t + TM, vb, vb))
+        t += TM
+        v = vb
+        prev = b
+    # vctrl port charge at 0.9 V on the last band (band 16): hold at 0.875, step to 0.925
+    t += 1e-9
+    vc += [(t, v), (t + 20e-9, 0.875)]
+    t += 20e-9 + 40e-9
+    tstep = t
+    vc += [(t, 0.875), (t + 1e-9, 0.925)]
+    t += 60e-9
+    win.append(("cport", prev, tstep, t, 0.875, 0.925))
+    vc.append((t, 0.925))
+    for j in range(5):
+        bits[j].append((t, bits[j][-1][1]))
+    return vc, bits, win, t
+
+
+def pwl(points, scale=1.0):
+    return "pwl(" + " ".join(f"{tt:.6e} {vv * scale:.6g}" for tt, vv in points) + ")"
+
+
+def read_raw(path):
+    with open(path, "rb") as f:
+        data = f.read()
+    head, _, body = data.partition(b"Binary:\n")
+    lines = head.decode("latin-1").splitlines()
+    nvar = npt = None
+    names = []
+    for n, line in enumerate(lines):
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npt = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            names = [lines[n + 1 + j].split()[1] for j in range(nvar)]
+    arr = np.frombuffer(body[: nvar * npt * 8], dtype="<f8").reshape(npt, nvar)
+    return {nm.lower(): arr[:, j] for j, nm in enumerate(names)}
+
+
+def crossings(t, y, level=0.0, rising=True):
+    y = y - level
+    if rising:
+        i = np.where((y[:-1] < 0) & (y[1:] >= 0))[0]
+    else:
+        i = np.where((y[:-1] >= 0) & (y[1:] < 0))[0]
+    return t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def cyc_mean(t, y, tc):
+    """Mean of y over each cycle between consecutive crossing times tc."""
+    integ = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    it = np.interp(tc, t, integ)
+    return np.diff(it) / np.diff(tc)
+
+
+def main():
+    env = os.environ
+    try:
+        header, netlist, rundir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+        vdd = float(env["SIGNOFF_VDD"])
+    except KeyError as e:
+        fail(f"{e.args[0]} is not set (run through signoff)")
+    root = os.getcwd()
+    cells = open(netlist).read().lower()
+    chain = ".subckt cml_buf " in cells and ".subckt clk_drv " in cells
+
+    vc, bits, win, tstop = schedule()
+    deck = [
+        "* osc: LAZOR oscillator over every band (written by benches/osc.py)",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(root, 'netlist/coil.spice')}",
+        f".include {os.path.join(root, 'netlist/vco.spice')}",
+        f"Vvco vdd 0 {vdd}",
+        f"Vc vctrl 0 {pwl(vc)}",
+        "Vpd pd 0 0",
+        "Ib ibias 0 100u",
+    ]
+    deck += [f"Vb{j} band{j} 0 {pwl(bits[j], vdd)}" for j in range(5)]
+    deck += ["Xvco vdd 0 outp outn vctrl band4 band3 band2 band1 band0 ibias pd vco",
+             "Ikick outn outp pulse(0 100u 0.1n 10p 10p 90p 1)"]
+    if chain:
+        deck += [f"Vbuf vddb 0 {vdd}", f"Vdrv vddd 0 {vdd}", "Ibuf ibuf 0 50u",
+                 "Xbuf vddb 0 outp outn ibuf bufp bufn cml_buf",
+                 "Xdrv vddd 0 bufp bufn clk_p clk_n div_clk clk_drv",
+                 "Cldp clk_p 0 0.5p", "Cldn clk_n 0 0.5p", "Cldd div_clk 0 10f"]
+    else:
+        deck += ["* stand-in for the cml_buf input until it exists", "Clsp outp 0 20f", "Clsn outn 0 20f"]
+    saves = "v(outp) v(outn) v(vctrl) i(vc) v(xvco.xtank.gp) v(xvco.xtank.gp2) v(xvco.vb)"
+    if chain:
+        saves += " v(clk_p) v(clk_n)"
+    raw = os.path.join(rundir, "osc.raw")
+    deck += [".option method=trap", ".control", "set num_threads=1", f"save {saves}",
+             f"tran 1p {tstop:.6e} 0 {TMAX:.3e}", "set filetype=binary", f"write {raw}", ".endc", ".end"]
+    deckpath = os.path.join(rundir, "osc.sp")
+    with open(deckpath, "w") as f:
+        f.write("\n".join(deck) + "\n")
+    if os.path.exists(raw):
+        os.remove(raw)
+    t_start = time.time()
+    r = subprocess.run(["ngspice", "-b", deckpath], cwd=rundir, capture_output=True, text=True)
+    with open(os.path.join(rundir, "osc.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode != 0 or not os.path.exists(raw):
+        fail(f"ngspice failed (exit {r.returncode}); see {rundir}/osc.log")
+    print(f"osc: ngspice {time.time() - t_start:.0f} s", file=sys.stderr)
+
+    d = read_raw(raw)
+    t = d["time"]
+    vd = d["v(outp)"] - d["v(outn)"]
+    vctl = d["v(vctrl)"]
+    ivc = d["i(vc)"]
+    g1, g2 = d["v(xvco.xtank.gp)"], d["v(xvco.xtank.gp2)"]
+    tc = crossings(t, vd)                       # rising differential zero crossings
+    if len(tc) < 100:
+        fail("the oscillator did not start")
+    fcyc = 1.0 / np.diff(tc)
+    tmid = 0.5 * (tc[1:] + tc[:-1])
+    g1c, g2c = cyc_mean(t, g1, tc), cyc_mean(t, g2, tc)
+
+    # lag of the varactor gates against rest: their cycle means are vss (main group, through Rg)
+    # and vb (staggered group, through Rh) when nothing moves
+    vb0 = d["v(xvco.vb)"][0]
+    lag = (1 - W_STAG) * g1c + W_STAG * (g2c - vb0)     # vctrl_eff = vctrl - lag
+
+    def kfit(tw, veff, V0, half=0.1):
+        """f and K at vctrl_eff = V0 from the cycles within +-half of V0 on a ramp."""
+        s_ = np.abs(veff - V0) <= half + 1e-9
+        if s_.sum() < 8:
+            return None
+        pv = np.polyfit(tw[s_] - tw[s_].mean(), veff[s_], 1)
+        tv = tw[s_].mean() + (V0 - pv[1]) / pv[0]
+        cc = (tc > tw[s_].min()) & (tc < tw[s_].max())
+        pp = np.polyfit(tc[cc] - tv, np.where(cc)[0].astype(float), 3)
+        return pp[2], 2 * pp[1] / pv[0]
+
+    fend = {}                                   # (band, v) -> Hz, as measured
+    lagend = {}                                 # (band, v) -> mean gate lag in the window
+    kv = {}                                     # (band, V0) -> (f at V0, K)
+    curves = {}                                 # band -> (vctrl_eff, f) on the ramp, for plots
+    duty, edge = [], []
+    errors = []
+    for kind, b, w0, w1, v0, v1 in win:
+        m = (tmid > w0) & (tmid < w1)
+        if kind == "end":
+            if m.sum() < 5:
+                errors.append(f"band {b}: no oscillation at vctrl {v0}")
+                continue
+            cw = tc[(tc > w0) & (tc < w1)]
+            fend[(b, v0)] = (len(cw) - 1) / (cw[-1] - cw[0])
+            lagend[(b, v0)] = lag[m].mean()
+            if chain:
+                for node in ("v(clk_p)", "v(clk_n)"):
+                    y = d[node]
+                    mm = (t > w0) & (t < w1)
+                    r_ = crossings(t[mm], y[mm], vdd / 2, True)
+                    f_ = crossings(t[mm], y[mm], vdd / 2, False)
+                    if len(r_) < 3 or len(f_) < 3:
+                        errors.append(f"band {b}: no clock on {node} at vctrl {v0}")
+                        continue
+                    per = (r_[-1] - r_[0]) / (len(r_) - 1)
+                    highs = [f_[f_ > x][0] - x for x in r_[:-1] if (f_ > x).any()]
+                    duty.append(100 * np.mean(highs) / per)
+                    for lo, hi, rising in ((0.2, 0.8, True), (0.8, 0.2, False)):
+                        a_ = crossings(t[mm], y[mm], lo * vdd, rising)
+                        z_ = crossings(t[mm], y[mm], hi * vdd, rising)
+                        dts = [z_[z_ > x][0] - x for x in a_ if (z_ > x).any()]
+                        dts = [x for x in dts if x < 0.5 * per]
+                        if dts:
+                            edge.append(max(dts))
+        elif kind == "ramp":
+            if m.sum() < 20:
+                errors.append(f"band {b}: no oscillation on the ramp")
+                continue
+            veff = np.interp(tmid[m], t, vctl) - lag[m]
+            curves[b] = (veff, fcyc[m])
+            for V0 in KPTS:
+                r_ = kfit(tmid[m], veff, V0)
+                if r_ is None:
+                    errors.append(f"band {b}: too few cycles for K at {V0} V")
+                else:
+                    kv[(b, V0)] = r_
+            for V0 in (VLO, VHI):                 # slope at the ends, for the lag correction there
+                r_ = kfit(tmid[m], veff, V0, 0.15)
+                if r_ is None:
+                    errors.append(f"band {b}: too few cycles at the {V0} V end")
+                else:
+                    kv[(b, V0)] = r_
+        elif kind == "cport":
+            # whole periods before and after the step
+            pre = tc[(tc > w0 - 20e-9) & (tc < w0 - 0.5e-9)]
+            post = tc[(tc > w0 - 2e-9) & (tc < w1 - 1e-9)]
+            if len(pre) < 5 or len(post) < 5:
+                errors.append("cport: no oscillation around the step")
+                continue
+            integ = np.concatenate(([0.0], np.cumsum(0.5 * (ivc[1:] + ivc[:-1]) * np.diff(t))))
+            q = lambda a, z: np.interp(z, t, integ) - np.interp(a, t, integ)
+            ileak = q(pre[0], pre[-1]) / (pre[-1] - pre[0])
+            dq = -(q(post[0], post[-1]) - ileak * (post[-1] - post[0]))
+            cport = dq / (v1 - v0)
+    if errors:
+        for e in errors:
+            print(f"osc: {e}", file=sys.stderr)
+        fail("a figure can't be measured")
+
+    # static frequency at the ends: the measured one moved by the remaining gate lag (a few mV)
+    fst = {key: fend[key] + kv[key][1] * lagend[key] for key in fend}
+    # range and overlap: band b covers [f(b, VHI), f(b, VLO)]; band b+1 is the next lower band
+    lo = np.array([fst[(b, VHI)] for b in range(32)])
+    hi = np.array([fst[(b, VLO)] for b in range(32)])
+    ctr = 0.5 * (lo + hi)
+    step = ctr[:-1] - ctr[1:]
+    ovl = hi[1:] - lo[:-1]
+    if (step <= 0).any():
+        print("osc: the bands are not monotonic at " + ", ".join(
+            f"{b}->{b + 1}" for b in np.where(step <= 0)[0]), file=sys.stderr)
+        overlap_pct = -100.0
+    else:
+        overlap_pct = float(np.min(100 * ovl / step))
+
+    out = [("f_low_ghz", lo[31] / 1e9), ("f_high_ghz", hi[0] / 1e9), ("overlap_pct", overlap_pct),
+           ("cport_ff", cport * 1e15)]
+    if chain:
+        dw = max(duty, key=lambda x: abs(x - 50))
+        out += [("duty_pct", dw), ("edge_ps", max(edge) * 1e12)]
+    for b in range(32):
+        out.append((f"f_b{b:02d}_v0p45_ghz", hi[b] / 1e9))
+        out.append((f"f_b{b:02d}_v0p9_ghz", kv[(b, 0.9)][0] / 1e9))
+        out.append((f"f_b{b:02d}_v1p35_ghz", lo[b] / 1e9))
+        for V0 in KPTS:
+            out.append((f"kvco_b{b:02d}_v{str(V0).replace('.', 'p')}_mhzv", kv[(b, V0)][1] / 1e6))
+    for name, val in out:
+        print(f"{name} = {val:.6g}")
+    # the tuning curves, for doc/plots/plot_tuning.py: per band, the ends and the ramp's cycles
+    with open(os.path.join(rundir, "tuning.csv"), "w") as f:
+        f.write(f"# osc tuning curves, corner {env.get('SIGNOFF_CORNER', '?')}: band, vctrl_v, f_ghz\n")
+        for b in range(32):
+            pts = [(VLO, hi[b])] + list(zip(*curves[b])) + [(VHI, lo[b])]
+            for v_, f_ in sorted(pts):
+                f.write(f"{b},{v_:.4f},{f_ / 1e9:.6f}\n")
+    if not chain:
+        fail("cml_buf or clk_drv is missing: duty_pct and edge_ps unmeasured (tank loaded by 20 fF stand-ins)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""LAZOR start-up bench (second review, case 3): bias, oscillator, output chain and the first
+divider stage from 0 V.
+
+    python3 benches/startup.py      (signoff command bench `startup`)
+
+The supply ramps from 0 V to vdd in RAMP; the transistor bias cell feeds the oscillator (band 15,
+vctrl held at 0.9 V, the middle tap) and cml_buf; clk_drv drives both 0.5 pF loads and div2 from
+its div_clk tap. Prints, as `name = number`:
+    t_start_ns   time from the supply's 90 % point until div2's output runs at its final period:
+                 every later period within 1 % of the mean of the last 100 ns
+    f_final_ghz  the oscillator frequency at the end of the run (twice div2's)
+The cold-start sequencer gives bias, oscillator and divider 50 reference cycles (0.5 us at
+100 MHz; the architecture, section Logic, the cold-start timeline): the own row `startup` holds
+t_start_ns to that at every corner. A run that never settles prints no t_start_ns (the row fails).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice import ROOT, BenchError, corner_env, run, read_raw, rising_edges  # noqa: E402
+
+RAMP = 100e-9     # supply ramp, s
+TSTOP = 800e-9    # run, s
+STEPS = 50        # time steps a cycle at 2.4 GHz
+BAND = 15
+
+
+def main():
+    env = corner_env()
+    vdd = env["vdd"]
+    tstep = 1.0 / (2.4e9 * STEPS)
+    inc = "".join(".include %s\n" % os.path.join(ROOT, p)
+                  for p in ("netlist/coil.spice", "netlist/vco.spice"))
+    band = "".join("Vb%d b%d 0 %g\n" % (i, i, vdd if (BAND >> i) & 1 else 0.0)
+                   for i in reversed(range(5)))
+    deck = ("startup bench: bias, oscillator, output chain and div2 from 0 V\n"
+            ".include %s\n.include %s\n%s.param vdd=%g\n.option method=trap\n"
+            % (env["header"], env["netlist"], inc, vdd) +
+            "Vdd vdd 0 pwl(0 0 %g {vdd})\n" % RAMP + band +
+            "Vpd pd 0 0\nVc vctrl 0 0.9\n"
+            "* bias: the pump and divider references are sunk from vdd here (no load needed)\n"
+            "xbias vdd 0 pd vdd ibv ibb vdd bias\n"
+            "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
+            "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
+            "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\n"
+            "xd2 vdd 0 div_clk vdd q div2\n"
+            "Cp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
+            ".control\nset num_threads=1\nset filetype=binary\n"
+            "tran %g %g 0 %g uic\nwrite startup.raw v(q) v(vdd)\n.endc\n.end\n"
+            % (tstep, TSTOP, tstep))
+    run(deck, "startup", env["dir"])
+    w = read_raw(os.path.join(env["dir"], "startup.raw"))
+    t, q = w["time"], w["v(q)"]
+    t90 = 0.9 * RAMP
+    edges = rising_edges(t, q, vdd / 2)
+    tail = edges[edges >= TSTOP - 100e-9]
+    if len(tail) < 10:
+        raise BenchError("div2 gave %d edges in the last 100 ns: no start" % len(tail))
+    p_final = (tail[-1] - tail[0]) / (len(tail) - 1)
+    per = np.diff(edges)
+    bad = np.nonzero(np.abs(per / p_final - 1.0) > 0.01)[0]
+    print("f_final_ghz = %.4f" % (2.0 / p_final / 1e9))
+    t_ok = edges[bad[-1] + 1] if bad.size else edges[0]
+    if bad.size and bad[-1] >= len(per) - 1:
+        print("startup bench: div2's period never settled", file=sys.stderr)
+        return
+    print("t_start_ns = %.2f" % ((t_ok - t90) * 1e9))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as e:  # a failed simulation or an unreadable result: the bench fails
+        import traceback
+        traceback.print_exc()
+        print("startup bench: %s" % e, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+LAZOR: cases from the second review of the plan
+===============================================
+
+A second review read the plan and the specification (nothing was simulated) and raised five
+cases. Each is entered here in short, with what the project did about it and the run or row that
+now guards it. The first design review's findings (R1-R8) and their tests are in
+doc/design-review.md.
+
+1. One vlo or vhi event steps the band several times
+----------------------------------------------------
+After a band step the loop needs several reference cycles before vctrl moves, and the
+two-flip-flop synchroniser holds the old flag for two more, so a plain edge-free recovery rule
+would step on every cycle and throw the loop out of lock.
+
+Status: not built yet. The recovery logic is part of ctrl (next issue). The rule is written into
+the plan for ctrl: after each band step, vlo and vhi are ignored until the loop has settled (a
+hold-off of the order of 64 reference cycles), and the model bench gets a slow drift through both
+thresholds with the loop closed. On signoff/pending under ``ctrl`` and ``model``.
+
+2. The transistor counter and taps are never exercised by the loop
+------------------------------------------------------------------
+The model took its tuning from the oscillator bench and the transistor loop started from codes
+already calibrated, so a counter that missed edges, or taps that sat off their values, could
+mis-calibrate the band with every row met.
+
+Status: partly built. fcnt_tb counts a gated window of a 1.2 GHz clock at every corner and
+vtap_tb measures the three tap voltages and their settling at every corner (own rows
+``fcnt_count`` and ``vtap_taps``). Still open: a transistor bench with vtap, vco, buffers, div2
+and fcnt together, whose measured counts and tap voltages feed the model; it comes with the
+model bench (next issue) and is on signoff/pending.
+
+3. Lock time assumes a 0.5 us start-up that no bench measures
+-------------------------------------------------------------
+The sequencer allows 50 reference cycles for bias, oscillator and divider to start from 0 V; a
+slower start would corrupt the coarse band counts.
+
+Status: built in part. benches/startup.py starts the transistor bias cell, oscillator, cml_buf,
+clk_drv and div2 from a 0 V supply at every corner and prints t_start_ns; the own row ``startup``
+holds it to 500 ns (the 50-cycle bias step). Feeding the measured time into the model's cold start
+waits for the model bench (next issue), on signoff/pending.
+
+4. Lock stays high when the divided clock stops
+-----------------------------------------------
+If pe were only updated at the end of a pulse, a stalled divider (UP high for ever) would leave
+pe low, so loss of lock would never be reported and a stall during acquisition would pass as lock.
+
+Status: fixed in the pfd. pe is sampled on the falling ref edge from "a pulse longer than about
+1 ns happened, or is still under way", so a pulse that never ends raises it within two reference
+cycles, and it still changes only away from the rising edge (R4). benches/pfd_tb_pe.sp holds fb
+low after a few cycles and prints pe_stall (own row ``pfd_stall``).
+
+5. Slow process at -40 C and 1.71 V is never simulated
+------------------------------------------------------
+The three locked corners never combine slow devices with cold and low supply, where thresholds
+are highest and headroom least: the oscillator stack, bias start-up and mid-supply tap switches.
+
+Status: built as own rows. The project's configuration reruns the start-up bench, the bias
+start-up, the oscillator's range and the taps at ss, 1.71 V and -40 C (the ss_hot corner with the
+temperature set to -40 C), held to the same limits as the locked corners; the three locked
+corners stay as they are.
