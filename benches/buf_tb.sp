@@ -1,13 +1,16 @@
 * buf_tb: cml_buf + clk_drv from an ideal 2.4 GHz differential sine into the converter's clock load
-* inp/inn: 0.4 V per side around 0.9 V (the tank as cml_buf sees it); ibias: ideal 50 uA sink.
-* Each cell on its own supply source, so each cell's power is read alone. 0.5 pF on clk_p and
-* clk_n (the converter's clock input and its wire), 10 fF on div_clk (the divider's first TSPC
-* stage); the cells carry their own wire loads. Also run at 2.1 and 2.7 GHz (the band edges).
-* Prints, at 2.4 GHz: edge_ps (worst 20-80 % rise or fall of clk_p, clk_n), duty_p_pct,
-* duty_n_pct, duty_pct (the one farther from 50 %), skew_ps (clk_p rising to clk_n falling),
-* delay_ps (input zero crossing to clk_p at vdd/2), p_buf_mw, p_drv_mw, cin_ff (cml_buf input
-* capacitance per side, from the fundamental of the input current); at 2.1 and 2.7 GHz the same
-* edge and duty figures with _2g1 and _2g7 in their names.
+* inp/inn: 0.4 V a side around 0.9 V (cml_buf's inputs are AC-coupled, so the tank's own common
+* mode, about 0.47 V, gives the same figures); ibias: an ideal 50 uA sink.
+* Each cell has its own supply source, so each cell's power is read alone. The bench places
+* 0.5 pF on clk_p and clk_n (the converter's clock input and its wire) and 10 fF on div_clk (the
+* divider's first TSPC stage); the cells carry their own wire loads. The run is repeated at 2.1
+* and 2.7 GHz (beyond the 2.34-2.46 GHz of the loop).
+* Prints, at 2.4 GHz: edge_ps (worst 20-80 % rise or fall of clk_p and clk_n, three cycles each),
+* duty_p_pct and duty_n_pct (at vdd/2, mean of two cycles over the mean period of ten),
+* duty_pct (the one farther from 50 %), skew_ps (clk_p rising to clk_n falling), delay_ps (inp
+* rising through its common mode to clk_p rising through vdd/2), p_buf_mw and p_drv_mw, and
+* cin_ff (cml_buf's input capacitance per side, from the quadrature fundamental of the current
+* into inp). At 2.1 and 2.7 GHz it prints the same edge and duty figures, named with _2g1 and _2g7.
 
 .param fin=2.4g vcm=0.9 va=0.4
 

@@ -10,7 +10,7 @@ and clk_n, 10 fF on div_clk; ideal sinks of 100 uA (ibias_vco) and 50 uA (ibias_
 
 One ngspice session, one transient (trap, at least 50 steps a cycle up to 2.9 GHz):
   * the 32 bands in Gray-code order (one bank bit toggles at a time), each held while the switch
-    nodes settle (4 time constants of the toggled bit), then
+    nodes and the varactor gates settle (10 to 80 ns by the toggled bit, SETTLE), then
   * f measured over 3 ns at the band's first vctrl end, vctrl ramped over 30 ns to the other end
     (direction alternating band to band), held 12 ns, f measured over 3 ns at that end, corrected
     by the remaining lag of the varactor gates times the slope there;
@@ -268,7 +268,7 @@ def main():
                 else:
                     kv[(b, V0)] = r_
             for V0 in (VLO, VHI):                 # slope at the ends, for the lag correction there
-                r_ = kfit(tmid[m], veff, V0, 0.15)
+                r_ = kfit(tmid[m], veff, V0, 0.25)
                 if r_ is None:
                     errors.append(f"band {b}: too few cycles at the {V0} V end")
                 else:
@@ -285,6 +285,8 @@ def main():
             ileak = q(pre[0], pre[-1]) / (pre[-1] - pre[0])
             dq = -(q(post[0], post[-1]) - ileak * (post[-1] - post[0]))
             cport = dq / (v1 - v0)
+    if fend and max(fend.values()) * 50 * TMAX > 1:
+        errors.append(f"f = {max(fend.values()) / 1e9:.3f} GHz: fewer than 50 steps a cycle at TMAX")
     if errors:
         for e in errors:
             print(f"osc: {e}", file=sys.stderr)

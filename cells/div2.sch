@@ -8,121 +8,122 @@ T {div2: TSPC divide-by-2 (first cut, schematic)} 0 -420 0 0 0.5 0.5 {}
 T {True single-phase clock flip-flop with its inverted output fed back: qo toggles on each rising clk edge.} 0 -370 0 0 0.25 0.25 {}
 T {Input: CMOS clock from clk_drv div_clk, 1.5-2.7 GHz. q = NOT qo, a rail-to-rail clock at half the input.} 0 -348 0 0 0.25 0.25 {}
 T {rstb = 0 (clock running): x is held high, so qo = 1 and q = 0 from the next rising edge on.} 0 -326 0 0 0.25 0.25 {}
-C {devices/iopin.sym} 40 -264 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 160 -264 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 280 -264 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} 400 -264 0 0 {name=p4 lab=rstb}
-C {devices/opin.sym} 520 -264 0 0 {name=p5 lab=q}
-T {Stage 1: x = NAND(qo, rstb) while clk is low (rstb = 0 forces x high, so qo = 1 and q = 0)} 0 -144 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -64 0 0 {name=M1 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 -94 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 -64 0 0 {name=l2 sig_type=std_logic lab=qo}
-C {devices/lab_pin.sym} 80 -34 0 0 {name=l3 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 80 -64 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {All devices at L = 0.15 um: at twice minimum the cell stops dividing at 2.7 GHz at ss_hot (design note: div2, twice-minimum length too slow).} 0 -304 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 40 -242 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 160 -242 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 280 -242 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} 400 -242 0 0 {name=p4 lab=rstb}
+C {devices/opin.sym} 520 -242 0 0 {name=p5 lab=q}
+T {Stage 1: x = NAND(qo, rstb) while clk is low (rstb = 0 forces x high, so qo = 1 and q = 0)} 0 -122 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -42 0 0 {name=M1 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -72 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 -42 0 0 {name=l2 sig_type=std_logic lab=qo}
+C {devices/lab_pin.sym} 80 -12 0 0 {name=l3 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 80 -42 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {M1: W=1.5 L=0.15
-feedback pull-up: x must rise within the 185 ps low phase at 2.7 GHz} 0 -19 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -64 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -94 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 -64 0 0 {name=l6 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 340 -34 0 0 {name=l7 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 340 -64 0 0 {name=l8 sig_type=std_logic lab=vdd}
+feedback pull-up: x must rise within the 185 ps low phase at 2.7 GHz} 0 3 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -42 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -72 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -42 0 0 {name=l6 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 340 -12 0 0 {name=l7 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 340 -42 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {M2: W=0.42 L=0.15
-reset path only: minimum} 260 -19 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -64 0 0 {name=M3 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -94 0 0 {name=l9 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 560 -64 0 0 {name=l10 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 600 -34 0 0 {name=l11 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 600 -64 0 0 {name=l12 sig_type=std_logic lab=vdd}
+reset path only: minimum} 260 3 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -42 0 0 {name=M3 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -72 0 0 {name=l9 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 560 -42 0 0 {name=l10 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 600 -12 0 0 {name=l11 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 600 -42 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {M3: W=1.5 L=0.15
-clocked pull-up in series with M1: same width} 520 -19 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -64 0 0 {name=M4 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 -94 0 0 {name=l13 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 820 -64 0 0 {name=l14 sig_type=std_logic lab=qo}
-C {devices/lab_pin.sym} 860 -34 0 0 {name=l15 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 860 -64 0 0 {name=l16 sig_type=std_logic lab=vss}
+clocked pull-up in series with M1: same width} 520 3 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -42 0 0 {name=M4 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -72 0 0 {name=l13 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 820 -42 0 0 {name=l14 sig_type=std_logic lab=qo}
+C {devices/lab_pin.sym} 860 -12 0 0 {name=l15 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 860 -42 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {M4: W=1.0 L=0.15
-two in series; x falls over a whole period} 780 -19 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -64 0 0 {name=M5 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -94 0 0 {name=l17 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1080 -64 0 0 {name=l18 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 1120 -34 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 -64 0 0 {name=l20 sig_type=std_logic lab=vss}
+two in series; x falls over a whole period} 780 3 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -42 0 0 {name=M5 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -72 0 0 {name=l17 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1080 -42 0 0 {name=l18 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1120 -12 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -42 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {M5: W=1.0 L=0.15
-reset gate in the pull-down stack} 1040 -19 0 0 0.16 0.16 {}
-T {Stage 2: y precharged while clk is low, y = NOT x while clk is high} 0 196 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 276 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 246 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 276 0 0 {name=l22 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 80 306 0 0 {name=l23 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 80 276 0 0 {name=l24 sig_type=std_logic lab=vdd}
+reset gate in the pull-down stack} 1040 3 0 0 0.16 0.16 {}
+T {Stage 2: y precharged while clk is low, y = NOT x while clk is high} 0 218 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 298 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 268 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 298 0 0 {name=l22 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 80 328 0 0 {name=l23 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 80 298 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {M6: W=1.5 L=0.15
-precharge of y in the low phase} 0 321 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 276 0 0 {name=M7 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 246 0 0 {name=l25 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 300 276 0 0 {name=l26 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 340 306 0 0 {name=l27 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 340 276 0 0 {name=l28 sig_type=std_logic lab=vss}
+precharge of y in the low phase} 0 343 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 298 0 0 {name=M7 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 268 0 0 {name=l25 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 300 298 0 0 {name=l26 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 340 328 0 0 {name=l27 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 340 298 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {M7: W=1.5 L=0.15
-evaluate: y must fall early in the high phase} 260 321 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 276 0 0 {name=M8 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 600 246 0 0 {name=l29 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 560 276 0 0 {name=l30 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 600 306 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 276 0 0 {name=l32 sig_type=std_logic lab=vss}
+evaluate: y must fall early in the high phase} 260 343 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 298 0 0 {name=M8 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 600 268 0 0 {name=l29 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 560 298 0 0 {name=l30 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 600 328 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 298 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {M8: W=1.5 L=0.15
-clocked foot, same width as M7} 520 321 0 0 0.16 0.16 {}
-T {Stage 3: qo = NOT y while clk is high, held while clk is low} 0 536 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 616 0 0 {name=M9 L=0.15 W=2.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 586 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 616 0 0 {name=l34 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 80 646 0 0 {name=l35 sig_type=std_logic lab=qo}
-C {devices/lab_pin.sym} 80 616 0 0 {name=l36 sig_type=std_logic lab=vdd}
+clocked foot, same width as M7} 520 343 0 0 0.16 0.16 {}
+T {Stage 3: qo = NOT y while clk is high, held while clk is low} 0 558 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 638 0 0 {name=M9 L=0.15 W=2.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 608 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 638 0 0 {name=l34 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 80 668 0 0 {name=l35 sig_type=std_logic lab=qo}
+C {devices/lab_pin.sym} 80 638 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {M9: W=2.0 L=0.15
-drives qo, the feedback and the buffer} 0 661 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 616 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 586 0 0 {name=l37 sig_type=std_logic lab=qo}
-C {devices/lab_pin.sym} 300 616 0 0 {name=l38 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 340 646 0 0 {name=l39 sig_type=std_logic lab=e}
-C {devices/lab_pin.sym} 340 616 0 0 {name=l40 sig_type=std_logic lab=vss}
+drives qo, the feedback and the buffer} 0 683 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 638 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 608 0 0 {name=l37 sig_type=std_logic lab=qo}
+C {devices/lab_pin.sym} 300 638 0 0 {name=l38 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 340 668 0 0 {name=l39 sig_type=std_logic lab=e}
+C {devices/lab_pin.sym} 340 638 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {M10: W=1.5 L=0.15
-series pair: qo must fall early in the high phase} 260 661 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 616 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 600 586 0 0 {name=l41 sig_type=std_logic lab=e}
-C {devices/lab_pin.sym} 560 616 0 0 {name=l42 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 600 646 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 616 0 0 {name=l44 sig_type=std_logic lab=vss}
+series pair: qo must fall early in the high phase} 260 683 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 638 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 600 608 0 0 {name=l41 sig_type=std_logic lab=e}
+C {devices/lab_pin.sym} 560 638 0 0 {name=l42 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 600 668 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 638 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {M11: W=1.5 L=0.15
-clocked foot, same width} 520 661 0 0 0.16 0.16 {}
-T {Output buffer: q = NOT qo drives the first div23 clock, fcnt clock and 10 fF wire} 0 876 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 956 0 0 {name=M12 L=0.15 W=3.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 926 0 0 {name=l45 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 956 0 0 {name=l46 sig_type=std_logic lab=qo}
-C {devices/lab_pin.sym} 80 986 0 0 {name=l47 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 80 956 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {M12: W=3.0 L=0.15
-about 30 fF load with 50 ps edges} 0 1001 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 956 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 926 0 0 {name=l49 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 300 956 0 0 {name=l50 sig_type=std_logic lab=qo}
-C {devices/lab_pin.sym} 340 986 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 340 956 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {M13: W=1.5 L=0.15
-half the pfet width for equal edges} 260 1001 0 0 0.16 0.16 {}
-C {devices/capa.sym} 580 956 0 0 {name=C1
+clocked foot, same width} 520 683 0 0 0.16 0.16 {}
+T {Output buffer: q = NOT qo drives the first div23 clock, the fcnt clock and their wires} 0 898 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 978 0 0 {name=M12 L=0.15 W=6.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 948 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 978 0 0 {name=l46 sig_type=std_logic lab=qo}
+C {devices/lab_pin.sym} 80 1008 0 0 {name=l47 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 80 978 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {M12: W=6.0 L=0.15
+about 50 fF (div23 and fcnt clocks, wires): 80 ps edges at ss_hot} 0 1023 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 978 0 0 {name=M13 L=0.15 W=3.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 948 0 0 {name=l49 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 300 978 0 0 {name=l50 sig_type=std_logic lab=qo}
+C {devices/lab_pin.sym} 340 1008 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 978 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {M13: W=3.0 L=0.15
+half the pfet width for equal edges} 260 1023 0 0 0.16 0.16 {}
+C {devices/capa.sym} 580 978 0 0 {name=C1
 m=1
 value=10f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 580 926 0 0 {name=l53 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 580 986 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 948 0 0 {name=l53 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 580 1008 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {C1: 10f
-wire load: divider clock to div23 and fcnt} 520 1001 0 0 0.16 0.16 {}
-C {devices/capa.sym} 840 956 0 0 {name=C2
+wire load: divider clock to div23 and fcnt} 520 1023 0 0 0.16 0.16 {}
+C {devices/capa.sym} 840 978 0 0 {name=C2
 m=1
 value=5f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 840 926 0 0 {name=l55 sig_type=std_logic lab=qo}
-C {devices/lab_pin.sym} 840 986 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 948 0 0 {name=l55 sig_type=std_logic lab=qo}
+C {devices/lab_pin.sym} 840 1008 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {C2: 5f
-wire load: feedback and buffer run} 780 1001 0 0 0.16 0.16 {}
+wire load: feedback and buffer run} 780 1023 0 0 0.16 0.16 {}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {vco_core: complementary cross-coupled pair of the LAZOR LC oscillator, pfet tail mirrored from ibias} 0 -700 0 0 0.4 0.4 {}
-T {ibias: 100 uA sunk by the bias cell into the diode XM6; tail = 24 x 100 uA. pd = 1 pulls the mirror gate to vdd (tail off).} 0 -650 0 0 0.3 0.3 {}
-T {Start-up margin is read by benches/vco_tb.sp (G_core over G_tank at the worst band, ss_hot). Wire loads until drawn.} 0 -610 0 0 0.3 0.3 {}
+T {ibias: 100 uA sunk by the bias cell from the diode M6; tail = 24 x 100 uA. pd = 1 pulls the mirror gate to vdd (tail off).} 0 -650 0 0 0.3 0.3 {}
+T {Start-up margin is read by benches/vco_tb.sp (-G_core over G_tank at band 31, vctrl 1.35 V). Tank common mode about 0.5 V (0.65 V at rest). Wire loads until drawn.} 0 -610 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -460 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -420 0 0 {name=p3 lab=outp}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {M1: W=160 L=0.15 nf=32: nfet half; lvt leaves headroom for the pfet and tail at 1.71 V; start-up margin 2x at ss_hot} 60 280 0 0 0.2 0.2 {}
+T {M1: W=160 L=0.15 nf=32: nfet half, lvt: leaves headroom for the pfet (|Vth| about 0.9 V) and the tail at 1.71 V; start-up margin 2x at ss_hot} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=M2 L=0.15 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l23 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l24 sig_type=std_logic lab=vss}
