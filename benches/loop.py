@@ -43,12 +43,14 @@ LOCK_PPM = 10.0        # locked: mean frequency error over WINDOW at most this
 V_START = 0.9          # vctrl and c1top at the start (the middle tap)
 STEPS = 50             # time steps a cycle of the oscillator
 
-# Fixed codes, read from the osc bench at each corner (band at vctrl 0.9 V nearest N*f_ref) and the
-# nominal pump code 14 (224 uA). The control logic replaces this table (next issue).
+# Fixed codes, one set a corner: the band whose frequency at vctrl = 0.9 V is nearest N*f_ref in
+# the osc bench at that corner (tt: band 13, 2.398 GHz; ss_hot: band 7; ff_cold: band 20), and the
+# pump code that puts the crossover near 2 MHz with that band's K_vco and the filter (model/loop.py,
+# icp_for_crossover). The control logic's band search and trim replace this table (next issue).
 CODES = {
-    "tt": {"band": 15, "icp": 14},
-    "ss_hot": {"band": 15, "icp": 14},
-    "ff_cold": {"band": 15, "icp": 14},
+    "tt": {"band": 13, "icp": 12},
+    "ss_hot": {"band": 7, "icp": 15},
+    "ff_cold": {"band": 20, "icp": 12},
 }
 
 SUPPLIES = ["vdd", "vdd_vco", "vdd_buf", "vdd_drv", "vdd_div"]
@@ -100,11 +102,11 @@ def measure_pump(env, code, vctrl):
             "xbias vdd 0 pd iref ibv ibb ibd bias\n"
             "Vbv ibv 0 1.0\nVbb ibb 0 1.0\nVbd ibd 0 1.0\n"
             "xcp vdd 0 up upb dn dnb en icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
-            "Vc vctrl 0 %g\n.control\nset num_threads=1\nop\nlet i = -i(Vc)*1e6\n"
+            "Vc vctrl 0 %g\n.control\nset num_threads=1\nop\nlet i = i(Vc)*1e6\n"
             "echo \"i_ua = $&i\"\n.endc\n.end\n" % vctrl)
         v = values(run(deck, "pump_" + name, env["dir"]), ["i_ua"])
         out.append(v["i_ua"])
-    i_up, i_dn = out[0], -out[1]   # up sources into vctrl (positive), dn sinks (i negative)
+    i_up, i_dn = out[0], -out[1]   # i(Vc) > 0: current delivered into vctrl (up); dn gives < 0
     return i_up * 1e-6, i_dn * 1e-6
 
 
@@ -112,11 +114,10 @@ def measure_filter(env):
     """R, C1 and C2 of the filter cell, from its impedance at vctrl at three frequencies."""
     deck = head(env, "loop bench: filter impedance") + (
         "Iac 0 vctrl dc 0 ac 1\nxlpf vctrl c1top 0 lpf\nRdc vctrl 0 1e12\n"
-        ".control\nset num_threads=1\nac lin 1 1k 1k\nlet zl = v(vctrl)\n"
-        "let c12 = -1/(2*pi*1e3*imag(zl))\n"
-        "ac lin 1 1g 1g\nlet zh = v(vctrl)\nlet c2 = -1/(2*pi*1e9*imag(zh))\n"
-        "ac lin 1 2meg 2meg\nlet zm = v(vctrl)\nlet re = real(zm)\nlet im = imag(zm)\n"
-        "echo \"c12_f = $&c12\"\necho \"c2_f = $&c2\"\n"
+        ".control\nset num_threads=1\n"
+        "ac lin 1 1k 1k\nlet c12 = -1/(2*pi*1e3*imag(v(vctrl)))\necho \"c12_f = $&c12\"\n"
+        "ac lin 1 1g 1g\nlet c2 = -1/(2*pi*1e9*imag(v(vctrl)))\necho \"c2_f = $&c2\"\n"
+        "ac lin 1 2meg 2meg\nlet re = real(v(vctrl))\nlet im = imag(v(vctrl))\n"
         "echo \"zre = $&re\"\necho \"zim = $&im\"\n.endc\n.end\n")
     v = values(run(deck, "filter", env["dir"]), ["c12_f", "c2_f", "zre", "zim"])
     c2 = v["c2_f"]
@@ -151,6 +152,7 @@ def transistor_loop(env, band, icp):
         "xlz vdd vdd_vco vdd_buf vdd_drv vdd_div 0 ref clk_p clk_n vctrl c1top fdiv pe vlo vhi lazor"
         " band=%d icp=%d p=%d\n" % (band, icp, P_DIV) +
         "* the converter's clock load\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
+        "* KLU: about 1.2 times faster on this deck of some 900 devices\n.option klu\n"
         ".ic v(vctrl)=%g v(c1top)=%g v(xlz.xpll.outp)=1.0 v(xlz.xpll.outn)=0.8\n" % (V_START, V_START) +
         ".control\nset num_threads=1\nset filetype=binary\n"
         "tran %g %g 0 %g\n" % (tstep, TSTOP, tstep) +

@@ -1,16 +1,23 @@
 LAZOR polarity bench (the design review, R2): ref leading fdiv must move vctrl toward a higher frequency
 * The detector, pump and filter of netlist/pll.spice (detpump) drive the transistor oscillator of
-* netlist/vco.spice. fdiv is an ideal clock at f_ref lagging ref by 1 ns: the oscillator is "slow", so
-* the loop must raise its frequency. The bench prints the oscillator's frequency change over 80 ns
-* (df_mhz, positive when the sense is right) and the vctrl change that caused it (dv_mv).
+* netlist/vco.spice. Two runs in one session: in the first, fdiv is an ideal clock whose period
+* is 20 ps longer than ref's, both rising together at t = 0, so ref leads fdiv by a phase that
+* grows 20 ps a cycle (0.2 ns at 100 ns): the oscillator is "slow" and the loop must raise its
+* frequency; in the second, fdiv runs at ref's frequency (no phase error). The bench prints the
+* oscillator's frequency over cycles 200-224 (about 85-95 ns) in the first run less that in the
+* second, df_mhz, positive when the sense is right, and the vctrl difference that caused it, dv_mv.
+* ref and fdiv are smooth squares (tanh of a sine, 20-80 % edges of about 50 ps) rather than
+* pulse sources: with the oscillator in the deck, ngspice stopped with "timestep too small" at a
+* pulse source's breakpoint (doc/notes/polarity-breakpoints.md).
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/vco.spice
 .include $ROOT/netlist/pll.spice
 
-.param fref=100e6 tlag=1n band=15
+.param fref=100e6 dtfb=20p
 Vdd   vdd   0 {vdd}
-Vref  ref   0 pulse(0 {vdd} 5n 50p 50p {0.5/fref-50p} {1/fref})
-Vfb   fdiv  0 pulse(0 {vdd} {5n+tlag} 50p 50p {0.5/fref-50p} {1/fref})
+.param sharp=44
+Bref  ref   0 v = {vdd/2} * (1 + tanh(sharp * sin(2*pi*fref*time)))
+Bfb   fdiv  0 v = {vdd/2} * (1 + tanh(sharp * sin(2*pi*time/(1/fref+dtfb))))
 * pump code 14 (224 uA) and its 20 uA reference, which the bias cell sinks in the PLL
 Ven   en    0 {vdd}
 Vc4   icp4  0 0
@@ -37,16 +44,22 @@ Cbn   outn 0 20f
 .option method=trap
 .control
 set num_threads=1
-tran 8p 110n
-* frequency early (cycles 24..72, about 10-30 ns) and late (cycles 216..264, about 90-110 ns)
-meas tran ta when v(outp,outn)=0 rise=24
-meas tran tb when v(outp,outn)=0 rise=72
-meas tran tc when v(outp,outn)=0 rise=216
-meas tran td when v(outp,outn)=0 rise=264
-meas tran va avg v(vctrl) from=10n to=30n
-meas tran vb avg v(vctrl) from=90n to=110n
-let df = (48/(td-tc) - 48/(tb-ta))/1e6
-let dv = (vb - va)*1e3
+tran 8p 100n
+let vd = v(outp) - v(outn)
+meas tran tc when vd=0 rise=200
+meas tran td when vd=0 rise=224
+meas tran vb avg v(vctrl) from=85n to=95n
+let f_lag = 24/(td-tc)
+let v_lag = vb
+alterparam dtfb=0
+reset
+tran 8p 100n
+let vd = v(outp) - v(outn)
+meas tran tc0 when vd=0 rise=200
+meas tran td0 when vd=0 rise=224
+meas tran vb0 avg v(vctrl) from=85n to=95n
+let df = (tran1.f_lag - 24/(td0-tc0))/1e6
+let dv = (tran1.v_lag - vb0)*1e3
 echo "df_mhz = $&df"
 echo "dv_mv = $&dv"
 .endc
