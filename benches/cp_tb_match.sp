@@ -1,13 +1,18 @@
 * cp_tb_match: charge-pump currents, up/dn matching and leakage over vctrl 0.3-1.5 V
-* Four copies of cp share the code bits and the forced vctrl (Vc, swept by dc), each with its own
-* ideal 20 uA iref sink and its own ammeter:
+* Six copies of cp share the code bits and vctrl (Vc, swept by dc), each with its own ideal 20 uA
+* iref sink and its own ammeter:
 *   X1 up only (I_up)   X2 dn only (I_dn)   X3 up and dn both on (net)   X4 en = 0, both on (off)
-* Codes 4, 14 and 31 in turn (alter), one ngspice session. signoff supplies models, {vdd}, cells.
+*   X5, X6 (transient at code 14): ideal up and dn pulses each 10 ns, 0.35 ns and 0.45 ns wide in
+*   turn (50 ps edges), into vctrl = 0.9 V through 100 Ohm and 100 pF; the difference of their charge
+*   per cycle over the 0.2 ns difference of widths is the pump's effective gain.
+* Codes 4, 31 and 14 in turn (alter), one ngspice session. signoff supplies models, {vdd}, cells.
 * Prints: iup_ua idn_ua (code 14, 0.9 V), iup4_ua iup31_ua (codes 4 and 31, 0.9 V), mismatch_pct
 * (worst 200 |I_up - I_dn| / (I_up + I_dn) over 0.4-1.4 V and the three codes), ileak_na (net
 * current into vctrl with up and dn both on, code 14, 0.9 V; signed), ioff_na (current into vctrl
 * with en = 0, code 14, 0.9 V; signed), icomp_pct (code 14: worst change of I_up or I_dn over
-* 0.3-1.5 V from its 0.9 V value, the compliance).
+* 0.3-1.5 V from its 0.9 V value, the compliance), kcp_ua (effective gain: charge per second of
+* up-minus-dn width, code 14, 0.9 V) and kcp_ratio (kcp_ua / iup_ua: how far the DC current
+* stands for the loop gain; the dummy node's finite buffer makes it below 1).
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -33,8 +38,27 @@ X1 vdd vss hi lo lo hi hi b4 b3 b2 b1 b0 i1 v1 cp
 X2 vdd vss lo hi hi lo hi b4 b3 b2 b1 b0 i2 v2 cp
 X3 vdd vss hi lo hi lo hi b4 b3 b2 b1 b0 i3 v3 cp
 X4 vdd vss hi lo hi lo lo b4 b3 b2 b1 b0 i4 v4 cp
+* pulsed pair: X5 up 0.1 ns wider than dn, X6 dn 0.1 ns wider than up (0 V at dc: both idle)
+Vu5 u5 0 PULSE(0 {vdd} 10n 50p 50p 0.4n 10n)
+Vub5 ub5 0 PULSE({vdd} 0 10n 50p 50p 0.4n 10n)
+Vd5 d5 0 PULSE(0 {vdd} 10n 50p 50p 0.3n 10n)
+Vdb5 db5 0 PULSE({vdd} 0 10n 50p 50p 0.3n 10n)
+Vu6 u6 0 PULSE(0 {vdd} 10n 50p 50p 0.3n 10n)
+Vub6 ub6 0 PULSE({vdd} 0 10n 50p 50p 0.3n 10n)
+Vd6 d6 0 PULSE(0 {vdd} 10n 50p 50p 0.4n 10n)
+Vdb6 db6 0 PULSE({vdd} 0 10n 50p 50p 0.4n 10n)
+Vm5 vc r5 0
+Vm6 vc r6 0
+R5 r5 v5 100
+R6 r6 v6 100
+C5 v5 0 100p
+C6 v6 0 100p
+I5 i5 0 20u
+I6 i6 0 20u
+X5 vdd vss u5 ub5 d5 db5 hi b4 b3 b2 b1 b0 i5 v5 cp
+X6 vdd vss u6 ub6 d6 db6 hi b4 b3 b2 b1 b0 i6 v6 cp
 
-.option klu
+.option klu method=trap
 .control
 set num_threads=1
 op
@@ -55,9 +79,23 @@ let mm = vecmax(m * abs(200 * (iu - idn) / (iu + idn)))
 set mm4 = "$&mm"
 let iup4_ua = iu[12] * 1e6
 echo "iup4_ua = $&iup4_ua"
-* ---- code 14 = 01110 ----
+* ---- code 31 = 11111 ----
+alter @vb4[dc] = $vdv
 alter @vb3[dc] = $vdv
 alter @vb1[dc] = $vdv
+alter @vb0[dc] = $vdv
+dc vc 0.3 1.5 0.05
+let s = v(vc)
+let m = (s ge 0.3999) * (s le 1.4001)
+let iu = -i(vm1)
+let idn = i(vm2)
+let mm = vecmax(m * abs(200 * (iu - idn) / (iu + idn)))
+set mm31 = "$&mm"
+let iup31_ua = iu[12] * 1e6
+echo "iup31_ua = $&iup31_ua"
+* ---- code 14 = 01110 ----
+alter @vb4[dc] = 0
+alter @vb0[dc] = 0
 dc vc 0.3 1.5 0.05
 let s = v(vc)
 let m = (s ge 0.3999) * (s le 1.4001)
@@ -66,6 +104,7 @@ let idn = i(vm2)
 let mm = vecmax(m * abs(200 * (iu - idn) / (iu + idn)))
 set mm14 = "$&mm"
 let iup_ua = iu[12] * 1e6
+set iup14 = "$&iup_ua"
 let idn_ua = idn[12] * 1e6
 let ileak_na = -i(vm3)[12] * 1e9
 let ioff_na = -i(vm4)[12] * 1e9
@@ -80,18 +119,14 @@ echo "idn_ua = $&idn_ua"
 echo "ileak_na = $&ileak_na"
 echo "ioff_na = $&ioff_na"
 echo "icomp_pct = $&icomp_pct"
-* ---- code 31 = 11111 ----
-alter @vb4[dc] = $vdv
-alter @vb0[dc] = $vdv
-dc vc 0.3 1.5 0.05
-let s = v(vc)
-let m = (s ge 0.3999) * (s le 1.4001)
-let iu = -i(vm1)
-let idn = i(vm2)
-let mm = vecmax(m * abs(200 * (iu - idn) / (iu + idn)))
-set mm31 = "$&mm"
-let iup31_ua = iu[12] * 1e6
-echo "iup31_ua = $&iup31_ua"
+* effective gain at code 14: 6 cycles, the charge of the last two
+tran 2p 60n 0 20p
+meas tran q5 INTEG i(vm5) from=39.9n to=59.9n
+meas tran q6 INTEG i(vm6) from=39.9n to=59.9n
+let kcp_ua = -(q5 - q6) / 2 / 0.2n * 1e6
+let kcp_ratio = kcp_ua / $iup14
+echo "kcp_ua = $&kcp_ua"
+echo "kcp_ratio = $&kcp_ratio"
 * ---- worst mismatch of the three codes ----
 let w = vector(3)
 let w[0] = $mm4

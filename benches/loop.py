@@ -24,6 +24,7 @@ the osc bench at each corner (CODES below); the bench does not search for them.
 """
 import os
 import sys
+import time
 
 import numpy as np
 
@@ -148,7 +149,10 @@ def transistor_loop(env, band, icp):
     sup = "".join("V%s %s 0 {vdd}\n" % (n, n) for n in SUPPLIES)
     deck = head(env, "loop bench: the whole transistor PLL, codes fixed (band %d, icp %d)"
                 % (band, icp)) + sup + (
-        "Vref ref 0 pulse(0 {vdd} 2n 50p 50p %g %g)\n" % (0.5 / F_REF - 50e-12, 1.0 / F_REF) +
+        "* ref: a smooth square (tanh of a sine, 20-80 %% edges near 50 ps), first rising edge at\n"
+        "* 2 ns; a pulse source's breakpoints stopped ngspice beside the oscillator\n"
+        "* (doc/notes/polarity-breakpoints.md)\n"
+        "Bref ref 0 v = {vdd/2} * (1 + tanh(44 * sin(2*pi*%g*(time - 2n))))\n" % F_REF +
         "xlz vdd vdd_vco vdd_buf vdd_drv vdd_div 0 ref clk_p clk_n vctrl c1top fdiv pe vlo vhi lazor"
         " band=%d icp=%d p=%d\n" % (band, icp, P_DIV) +
         "* the converter's clock load\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
@@ -196,7 +200,9 @@ def main():
     print("cport_pf = %.4f" % (cport * 1e12))
 
     # 2. the whole transistor loop from vctrl = c1top = V_START
+    wall0 = time.time()
     w = transistor_loop(env, band, icp)
+    wall = time.time() - wall0
     t = w["time"]
     edges = rising_edges(t, w["v(fdiv)"], vdd / 2)
     ref_edges = rising_edges(t, w["v(ref)"], vdd / 2)
@@ -240,6 +246,8 @@ def main():
     print("vctrl_final_tr = %.4f" % float(np.mean(w["v(vctrl)"][last])))
     for k, v in p.items():
         print("p_%s_mw = %.3f" % (k, v))
+    print("pll_points = %d" % len(t))
+    print("pll_wall_s = %.0f" % wall)
     print("locked = %d" % locked)
     print("power_mw = %.3f" % sum(p.values()))
     if t_tr is None or t_beh is None:

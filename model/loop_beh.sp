@@ -85,6 +85,9 @@ Adiv vcod fdiv fdiv_n
 pre_osdi build/model/vco.osdi
 set num_threads=1
 tran $&tstep $&tstop 0 $&tstep
+* vctrl for the lock plot (doc/plots/plot_lock.py)
+set filetype=binary
+write loop_beh.raw v(vctrl)
 let t_end_us = vecmax(time) * 1e6
 * vctrl_final: the mean over the last 0.25 us
 let tfin = tstop - 0.25e-6
