@@ -156,7 +156,9 @@ def transistor_loop(env, band, icp):
         "xlz vdd vdd_vco vdd_buf vdd_drv vdd_div 0 ref clk_p clk_n vctrl c1top fdiv pe vlo vhi lazor"
         " band=%d icp=%d p=%d\n" % (band, icp, P_DIV) +
         "* the converter's clock load\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
-        "* KLU: about 1.2 times faster on this deck of some 900 devices\n.option klu\n"
+        "* KLU: about 1.2 times faster on this deck of some 900 devices; gmin 1e-10 S (10 GOhm):\n"
+        "* with KLU and the default gmin the operating point failed at ff_cold\n"
+        "* (doc/notes/loop-op-ff-cold.md)\n.option klu gmin=1e-10\n"
         ".ic v(vctrl)=%g v(c1top)=%g v(xlz.xpll.outp)=1.0 v(xlz.xpll.outn)=0.8\n" % (V_START, V_START) +
         ".control\nset num_threads=1\nset filetype=binary\n"
         "tran %g %g 0 %g\n" % (tstep, TSTOP, tstep) +

@@ -1,15 +1,17 @@
 * pfd_tb_pe: the detector's phase-error flag pe, its reset width and its sampling window (R4)
-* Seven copies of pfd see one ideal 100 MHz ref and seven fb cases at once (one transient):
+* Nine copies of pfd see one ideal 100 MHz ref and nine fb cases at once (one transient):
 *   1 fb lags 0.3 ns (pe stays 0)      2 fb leads 0.3 ns (pe stays 0)
 *   3 fb lags 3 ns (pe stays 1)        4 fb leads 3 ns (pe stays 1)
 *   5 fb in phase (up, dn = reset width only)
 *   6 fb in phase, then held low from 77 ns (stalled divider): pe must rise within 2 ref cycles
 *   7 fb lags 3 ns and 0.3 ns in turn: pe must follow, set after each long pulse and cleared
 *     after each short one (it changes at every falling ref edge)
+*   8, 9 fb lags and leads 20 ps: the detector's gain near lock (up-minus-dn width per phase)
 * Each output drives 0.12 pF, the steering-switch gates of cp (31 x 2 um pfet or 31 x 1 um nfet
 * at L = 0.15 with their wiring). signoff supplies models, temperature, {vdd} and the cells.
 * Prints: pe_lag_short pe_lead_short (max state, 0 = never high), pe_lag_long pe_lead_long (min
-* state, 1 = never low), reset_ps (up pulse width in phase), reset_dn_ps, skew_ps (worst up/upb
+* state, 1 = never low), reset_ps (up pulse width in phase), reset_dn_ps, pfd_gain (up-minus-dn
+* width per phase difference at +-20 ps, 1 = ideal), skew_ps (worst up/upb
 * and dn/dnb crossing skew), pe_stall (1 = rose within 2 cycles and stayed), pe_stall_ns (from the
 * first missing fb edge), pe_alt_ok (1 = case 7 changes pe at each of its 10 falling ref edges),
 * pe_window_ok (1 = no pe crossing from 1 ns before to 2 ns after any rising ref edge, cases 1-7,
@@ -31,6 +33,8 @@ Bfb6 fb6 0 V = v(fb5) * (time < 77n ? 1 : 0)
 Vfa fa 0 PULSE(0 {vdd} {tref+0.3n} {trise} {trise} 2n {2*tper})
 Vfc fc 0 PULSE(0 {vdd} {tref+tper+3n} {trise} {trise} 2n {2*tper})
 Bfb7 fb7 0 V = max(v(fa), v(fc))
+Vfb8 fb8 0 PULSE(0 {vdd} {tref+20p} {trise} {trise} {tper/2-trise} {tper})
+Vfb9 fb9 0 PULSE(0 {vdd} {tref-20p} {trise} {trise} {tper/2-trise} {tper})
 
 X1 vdd vss ref fb1 up1 upb1 dn1 dnb1 pe1 pfd
 X2 vdd vss ref fb2 up2 upb2 dn2 dnb2 pe2 pfd
@@ -39,6 +43,8 @@ X4 vdd vss ref fb4 up4 upb4 dn4 dnb4 pe4 pfd
 X5 vdd vss ref fb5 up5 upb5 dn5 dnb5 pe5 pfd
 X6 vdd vss ref fb6 up6 upb6 dn6 dnb6 pe6 pfd
 X7 vdd vss ref fb7 up7 upb7 dn7 dnb7 pe7 pfd
+X8 vdd vss ref fb8 up8 upb8 dn8 dnb8 pe8 pfd
+X9 vdd vss ref fb9 up9 upb9 dn9 dnb9 pe9 pfd
 * load of the pump's steering gates on every output, 10 fF of ctrl input on pe
 Cu1 up1 0 0.12p
 Cub1 upb1 0 0.12p
@@ -68,6 +74,14 @@ Cu7 up7 0 0.12p
 Cub7 upb7 0 0.12p
 Cd7 dn7 0 0.12p
 Cdb7 dnb7 0 0.12p
+Cu8 up8 0 0.12p
+Cub8 upb8 0 0.12p
+Cd8 dn8 0 0.12p
+Cdb8 dnb8 0 0.12p
+Cu9 up9 0 0.12p
+Cub9 upb9 0 0.12p
+Cd9 dn9 0 0.12p
+Cdb9 dnb9 0 0.12p
 Cp1 pe1 0 10f
 Cp2 pe2 0 10f
 Cp3 pe3 0 10f
@@ -75,13 +89,15 @@ Cp4 pe4 0 10f
 Cp5 pe5 0 10f
 Cp6 pe6 0 10f
 Cp7 pe7 0 10f
+Cp8 pe8 0 10f
+Cp9 pe9 0 10f
 
 .option method=trap klu
 * start every detector with both flip-flops clear (in the loop the history sets the state; a
 * tristate detector left with dn set at power-up would read fb 0.3 ns late as 9.7 ns early)
 .ic v(x1.qu)=0 v(x1.qd)=0 v(x2.qu)=0 v(x2.qd)=0 v(x3.qu)=0 v(x3.qd)=0
 .ic v(x4.qu)=0 v(x4.qd)=0 v(x5.qu)=0 v(x5.qd)=0 v(x6.qu)=0 v(x6.qd)=0
-.ic v(x7.qu)=0 v(x7.qd)=0
+.ic v(x7.qu)=0 v(x7.qd)=0 v(x8.qu)=0 v(x8.qd)=0 v(x9.qu)=0 v(x9.qd)=0
 .control
 set num_threads=1
 * steps of at most 50 ps (200 a ref cycle); the sources' edges are breakpoints
@@ -101,6 +117,12 @@ meas tran wup TRIG v(up5) VAL=$&vh RISE=1 TD=100n TARG v(up5) VAL=$&vh FALL=1 TD
 meas tran wdn TRIG v(dn5) VAL=$&vh RISE=1 TD=100n TARG v(dn5) VAL=$&vh FALL=1 TD=100n
 let reset_ps = wup*1e12
 let reset_dn_ps = wdn*1e12
+* gain near lock: (up - dn width at +20 ps) - (the same at -20 ps), over 40 ps (1 = ideal)
+meas tran wu8 TRIG v(up8) VAL=$&vh RISE=1 TD=100n TARG v(up8) VAL=$&vh FALL=1 TD=100n
+meas tran wd8 TRIG v(dn8) VAL=$&vh RISE=1 TD=100n TARG v(dn8) VAL=$&vh FALL=1 TD=100n
+meas tran wu9 TRIG v(up9) VAL=$&vh RISE=1 TD=100n TARG v(up9) VAL=$&vh FALL=1 TD=100n
+meas tran wd9 TRIG v(dn9) VAL=$&vh RISE=1 TD=100n TARG v(dn9) VAL=$&vh FALL=1 TD=100n
+let pfd_gain = ((wu8 - wd8) - (wu9 - wd9)) / 40p
 * alignment of the complementary pairs (fb lagging 3 ns: long up pulse, dn at reset width)
 meas tran tu1 WHEN v(up3)=$&vh RISE=1 TD=100n
 meas tran tub1 WHEN v(upb3)=$&vh FALL=1 TD=100n
@@ -149,6 +171,7 @@ echo "pe_lag_long = $&pe_lag_long"
 echo "pe_lead_long = $&pe_lead_long"
 echo "reset_ps = $&reset_ps"
 echo "reset_dn_ps = $&reset_dn_ps"
+echo "pfd_gain = $&pfd_gain"
 echo "skew_ps = $&skew_ps"
 echo "pe_stall = $&pe_stall"
 echo "pe_stall_ns = $&pe_stall_ns"
