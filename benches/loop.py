@@ -142,13 +142,24 @@ def measure_port(env, band):
     return values(run(deck, "port", env["dir"]), ["cport_f"])["cport_f"]
 
 
+# fcnt is gated off in lock (en = 0, its clock stopped at the gate), so the lock deck holds it as
+# the load that its clock pin puts on the divider's /2 output; its 306 idle devices were 40 % of
+# the deck's run time (doc/notes/run-times.md). fcnt_tb measures the counter itself at every corner.
+FCNT_IDLE = """* fcnt, gated off in lock: its clock-gate and retiming inputs (about 10 fF) and 10 fF of wire
+.subckt fcnt vdd vss clk en clr cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
+Cclk clk vss 20f
+.ends fcnt
+"""
+
+
 def transistor_loop(env, band, icp):
-    """The whole transistor PLL from vctrl = c1top = V_START; returns its waveforms."""
+    """The whole transistor PLL, fcnt held as its idle load, from vctrl = c1top = V_START;
+    returns its waveforms."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
     sup = "".join("V%s %s 0 {vdd}\n" % (n, n) for n in SUPPLIES)
     deck = head(env, "loop bench: the whole transistor PLL, codes fixed (band %d, icp %d)"
-                % (band, icp)) + sup + (
+                % (band, icp)) + FCNT_IDLE + sup + (
         "* ref: a smooth square (tanh of a sine, 20-80 %% edges near 50 ps), first rising edge at\n"
         "* 2 ns; a pulse source's breakpoints stopped ngspice beside the oscillator\n"
         "* (doc/notes/polarity-breakpoints.md)\n"

@@ -4,7 +4,8 @@ LAZOR polarity bench (the design review, R2): ref leading fdiv must move vctrl t
 * is 20 ps longer than ref's, both rising together at t = 0, so ref leads fdiv by a phase that
 * grows 20 ps a cycle (0.2 ns at 100 ns): the oscillator is "slow" and the loop must raise its
 * frequency; in the second, fdiv runs at ref's frequency (no phase error). The bench prints the
-* oscillator's frequency over cycles 200-224 (about 85-95 ns) in the first run less that in the
+* oscillator's frequency over cycles 150-190 (about 65-85 ns at 2.35 GHz, 75-95 ns at 2.0 GHz) in
+* the first run less that in the
 * second, df_mhz, positive when the sense is right, and the vctrl difference that caused it, dv_mv.
 * ref and fdiv are smooth squares (tanh of a sine, 20-80 % edges of about 50 ps) rather than
 * pulse sources: with the oscillator in the deck, ngspice stopped with "timestep too small" at a
@@ -46,19 +47,19 @@ Cbn   outn 0 20f
 set num_threads=1
 tran 8p 100n
 let vd = v(outp) - v(outn)
-meas tran tc when vd=0 rise=200
-meas tran td when vd=0 rise=224
-meas tran vb avg v(vctrl) from=85n to=95n
-let f_lag = 24/(td-tc)
+meas tran tc when vd=0 rise=150
+meas tran td when vd=0 rise=190
+meas tran vb avg v(vctrl) from=70n to=90n
+let f_lag = 40/(td-tc)
 let v_lag = vb
 alterparam dtfb=0
 reset
 tran 8p 100n
 let vd = v(outp) - v(outn)
-meas tran tc0 when vd=0 rise=200
-meas tran td0 when vd=0 rise=224
-meas tran vb0 avg v(vctrl) from=85n to=95n
-let df = (tran1.f_lag - 24/(td0-tc0))/1e6
+meas tran tc0 when vd=0 rise=150
+meas tran td0 when vd=0 rise=190
+meas tran vb0 avg v(vctrl) from=70n to=90n
+let df = (tran1.f_lag - 40/(td0-tc0))/1e6
 let dv = (tran1.v_lag - vb0)*1e3
 echo "df_mhz = $&df"
 echo "dv_mv = $&dv"
