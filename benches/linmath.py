@@ -8,8 +8,9 @@ Prints:
                                delay leaves |G| and so w_c alone and removes w_c tau of margin
     lazor_fc_mhz, lazor_pm_deg LAZOR's first cut with tau = T_ref/2 + t_div = 5 ns + 1 ns
 
-Exits non-zero if a figure is not finite, if the example falls outside 224 kHz and 63 deg +-5 %,
-or if the delay check is off by more than 1e-6 deg.
+Exits non-zero if a figure is not finite or a pure delay moved the crossover (the model could not
+be evaluated); the limits themselves are signoff's rows (example_crossover, example_phase_margin,
+delay_check).
 """
 
 import math
@@ -35,10 +36,6 @@ def main():
     fc, pm = loop.margin(**EXAMPLE)
     print(f"fc_khz = {fc / 1e3:.2f}")
     print(f"pm_deg = {pm:.2f}")
-    if not (0.95 * 224.0 <= fc / 1e3 <= 1.05 * 224.0):
-        failures.append("worked example crossover outside 224 kHz +-5 %")
-    if not (0.95 * 63.0 <= pm <= 1.05 * 63.0):
-        failures.append("worked example margin outside 63 deg +-5 %")
 
     tau = loop.sampling_delay(F_REF, T_DIV)
     fc0, pm0 = loop.margin(**LAZOR, tau=0.0)
@@ -48,10 +45,8 @@ def main():
     print(f"delay_check_err_deg = {err:.3e}")
     print(f"lazor_fc_mhz = {fc1 / 1e6:.4f}")
     print(f"lazor_pm_deg = {pm1:.2f}")
-    if not err < 1e-6:
-        failures.append("margin with a delay is not the margin without it less w_c tau")
     if fc1 != fc0:
-        failures.append("a pure delay moved the crossover")
+        failures.append("a pure delay moved the crossover: the model is broken")
 
     for name, value in (("fc", fc), ("pm", pm), ("err", err), ("lazor_fc", fc1),
                         ("lazor_pm", pm1)):

@@ -7,8 +7,9 @@
 *   7 fb lags 3 ns and 0.3 ns in turn: pe must follow, set after each long pulse and cleared
 *     after each short one (it changes at every falling ref edge)
 *   8, 9 fb lags and leads 20 ps: the detector's gain near lock (up-minus-dn width per phase)
-* Each output drives 0.12 pF, the steering-switch gates of cp (31 x 2 um pfet or 31 x 1 um nfet
-* at L = 0.15 with their wiring). signoff supplies models, temperature, {vdd} and the cells.
+* Outputs load as in pll, where the detector is crossed into the pump: up and upb drive the pump's
+* nfet steering gates (31 x 1 um, 60 fF here), dn and dnb its pfet ones (31 x 2 um, 120 fF); cases 8
+* and 9 drive two real pumps (cp, code 14, vctrl 0.9 V). signoff supplies models, {vdd} and cells.
 * Prints: pe_lag_short pe_lead_short (max state, 0 = never high), pe_lag_long pe_lead_long (min
 * state, 1 = never low), reset_ps (up pulse width in phase), reset_dn_ps, pfd_gain (up-minus-dn
 * width per phase difference at +-20 ps, 1 = ideal), skew_ps (worst up/upb
@@ -45,43 +46,35 @@ X6 vdd vss ref fb6 up6 upb6 dn6 dnb6 pe6 pfd
 X7 vdd vss ref fb7 up7 upb7 dn7 dnb7 pe7 pfd
 X8 vdd vss ref fb8 up8 upb8 dn8 dnb8 pe8 pfd
 X9 vdd vss ref fb9 up9 upb9 dn9 dnb9 pe9 pfd
-* load of the pump's steering gates on every output, 10 fF of ctrl input on pe
-Cu1 up1 0 0.12p
-Cub1 upb1 0 0.12p
-Cd1 dn1 0 0.12p
-Cdb1 dnb1 0 0.12p
-Cu2 up2 0 0.12p
-Cub2 upb2 0 0.12p
-Cd2 dn2 0 0.12p
-Cdb2 dnb2 0 0.12p
-Cu3 up3 0 0.12p
-Cub3 upb3 0 0.12p
-Cd3 dn3 0 0.12p
-Cdb3 dnb3 0 0.12p
-Cu4 up4 0 0.12p
-Cub4 upb4 0 0.12p
-Cd4 dn4 0 0.12p
-Cdb4 dnb4 0 0.12p
-Cu5 up5 0 0.12p
-Cub5 upb5 0 0.12p
-Cd5 dn5 0 0.12p
-Cdb5 dnb5 0 0.12p
-Cu6 up6 0 0.12p
-Cub6 upb6 0 0.12p
-Cd6 dn6 0 0.12p
-Cdb6 dnb6 0 0.12p
-Cu7 up7 0 0.12p
-Cub7 upb7 0 0.12p
-Cd7 dn7 0 0.12p
-Cdb7 dnb7 0 0.12p
-Cu8 up8 0 0.12p
-Cub8 upb8 0 0.12p
-Cd8 dn8 0 0.12p
-Cdb8 dnb8 0 0.12p
-Cu9 up9 0 0.12p
-Cub9 upb9 0 0.12p
-Cd9 dn9 0 0.12p
-Cdb9 dnb9 0 0.12p
+* the pump's steering gates on every output (cases 1-7), 10 fF of ctrl input on pe
+Cu1 up1 0 60f
+Cub1 upb1 0 60f
+Cd1 dn1 0 120f
+Cdb1 dnb1 0 120f
+Cu2 up2 0 60f
+Cub2 upb2 0 60f
+Cd2 dn2 0 120f
+Cdb2 dnb2 0 120f
+Cu3 up3 0 60f
+Cub3 upb3 0 60f
+Cd3 dn3 0 120f
+Cdb3 dnb3 0 120f
+Cu4 up4 0 60f
+Cub4 upb4 0 60f
+Cd4 dn4 0 120f
+Cdb4 dnb4 0 120f
+Cu5 up5 0 60f
+Cub5 upb5 0 60f
+Cd5 dn5 0 120f
+Cdb5 dnb5 0 120f
+Cu6 up6 0 60f
+Cub6 upb6 0 60f
+Cd6 dn6 0 120f
+Cdb6 dnb6 0 120f
+Cu7 up7 0 60f
+Cub7 upb7 0 60f
+Cd7 dn7 0 120f
+Cdb7 dnb7 0 120f
 Cp1 pe1 0 10f
 Cp2 pe2 0 10f
 Cp3 pe3 0 10f
@@ -91,6 +84,12 @@ Cp6 pe6 0 10f
 Cp7 pe7 0 10f
 Cp8 pe8 0 10f
 Cp9 pe9 0 10f
+* cases 8 and 9 drive the pump itself, crossed as in pll (up -> cp dn), code 14, vctrl held at 0.9 V
+Vvc vc 0 0.9
+Ir8 ir8 0 20u
+Ir9 ir9 0 20u
+XC8 vdd vss dn8 dnb8 up8 upb8 vdd vss vdd vdd vdd vss ir8 vc cp
+XC9 vdd vss dn9 dnb9 up9 upb9 vdd vss vdd vdd vdd vss ir9 vc cp
 
 .option method=trap klu
 * start every detector with both flip-flops clear (in the loop the history sets the state; a

@@ -42,7 +42,8 @@ Cbp   outp 0 20f
 Cbn   outn 0 20f
 .ic v(vctrl)=0.9 v(c1top)=0.9 v(outp)=1.0 v(outn)=0.8
 
-.option method=trap
+* gmin 1e-10 S: at ff_cold the operating point converges only with it (doc/notes/loop-op-ff-cold.md)
+.option method=trap gmin=1e-10
 .control
 set num_threads=1
 tran 8p 100n
