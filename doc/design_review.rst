@@ -54,7 +54,11 @@ low after a few cycles and prints pe_stall (own row ``pfd_stall``).
 The three locked corners never combine slow devices with cold and low supply, where thresholds
 are highest and headroom least: the oscillator stack, bias start-up and mid-supply tap switches.
 
-Status: built as own rows. The project's configuration reruns the start-up bench, the bias
-start-up, the oscillator's range and the taps at ss, 1.71 V and -40 C (the ss_hot corner with the
-temperature set to -40 C), held to the same limits as the locked corners; the three locked
-corners stay as they are.
+Status: built as own rows, and the case held. The project's configuration reruns the start-up
+bench, the bias start-up and I_cp R, the oscillator's start-up margin and range, and the middle
+tap at ss, 1.71 V and -40 C (the ss_hot corner with the temperature set to -40 C), held to the
+same limits as the locked corners; the three locked corners stay as they are. The oscillator's
+start-up margin there is 1.76 against 2 (vco_tb; 2.19 at ss_hot), because the constant-gm bias
+gives the core 67 uA instead of 100 uA in the cold: still open, on signoff/pending
+(vco_startup_sscold). Range, overlap, bias start-up, I_cp R, the tap and the whole start-up meet
+their limits there.

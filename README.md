@@ -29,7 +29,34 @@ corner (netlist/lazor.spice, benches/loop.py).
 
 ## Results
 
-RESULTS
+Every figure below is from one `signoff run signoff/lazor.toml` of commit 09993c7 on a clean
+clone with an empty HOME (schematic netlists with wire loads), by bench and corner; "ss cold" is
+ss, 1.71 V, -40 °C (the ss_hot corner run cold, second review case 5). Later commits changed the
+polarity and loop decks' solver options and added own rows, not circuits.
+
+| row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
+|---|---|---|---|---|---|
+| range_low: f_low (≤ 2.34 GHz) | osc | 2.099 | 1.985 | 2.219 | 1.999 |
+| range_high: f_high (≥ 2.46 GHz) | osc | 2.700 | 2.579 | 2.814 | 2.634 |
+| band_overlap (≥ 25 %, 100 % designed) | osc | 153.7 | 104.0 | 170.9 | 124.6 |
+| clock_duty (45-55 %) | osc | 50.88 | 50.68 | 50.15 | 49.29 |
+| clock_edge (≤ 60 ps) | osc | 43.9 | 52.5 | 36.0 | 54.7 |
+| vctrl port of the oscillator (pF, C2 of the loop) | osc | 0.759 | 0.782 | 0.728 | 0.633 |
+| example_crossover (212.8-235.2 kHz) | linmath | 223.74 | | | |
+| example_phase_margin (59.85-66.15°) | linmath | 62.66 | | | |
+| polarity: df with ref leading (≥ 1 MHz) | polarity | 2.66 | 2.31 | not measured in that run: no operating point; fixed in 46f384c (2.79, `signoff sim` at ff_cold) | |
+| lock_typical, lock_corners, model_match, power | loop | still running when this README was written: see signoff/pending and CI | | | |
+| bandwidth, phase_margin, lock_time, locked_frequency, jitter, ref_spur, static_phase_error, logic rows | | not built: on signoff/pending | | | |
+| start-up from 0 V (own, ≤ 500 ns) | startup | 65.8 | 63.1 | 64.2 | 73.0 |
+| oscillator start-up margin (own, ≥ 2) | vco_tb | 3.03 | 2.19 | 3.94 | **1.76, open** |
+| vco_core power (own, ≤ 5 mW at tt) | vco_tb | 4.45 | | | |
+| cml_buf / clk_drv power (own, ≤ 3 / 20 mW at tt) | buf_tb | 2.22 / 19.12 | | | |
+| divider N = 16, 24, 30 at 2.7 GHz (own) | div_tb_speed | yes | yes | yes | |
+| fcnt count error, 1536 cycles (own, ±1) | fcnt_tb | 0 | 0 | 0 | |
+| pump mismatch over 0.4-1.4 V (own, ≤ 5 %) | cp_tb_match | 0.58 | 0.93 | 0.46 | |
+| pe raised by a stalled divider (own) | pfd_tb_pe | yes | yes | yes | |
+| bias I_cp R over vdd/3 (own, 0.95-1.05) | bias_tb_startup | 0.986 | 0.993 | 0.984 | 0.965 |
+| tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 259 | 168 | 261 |
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. The project is open.
@@ -45,7 +72,7 @@ band's tuning curve, osc bench, tt), doc/plots/lock_tt.png (lock transient, loop
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
 OpenVAF; the sky130A kit under $PDK_ROOT; Python 3 with numpy (matplotlib only to redraw plots).
-`make test` takes about CI_MINUTES minutes on 8 cores: the three 2 us transistor loops set it.
+`make test` takes more than an hour on 8 cores: the three 2 us transistor loops set it (doc/notes/run-times.md).
 
 ## What changed from the 130 nm design, and why
 
