@@ -9,7 +9,9 @@ MIM bank, calibration taps and window comparators, and (not built yet) the contr
 searches the band and trims the pump.
 
 This is the first complete loop: every analog and mixed-signal block is a first-cut transistor
-circuit, and the whole transistor PLL is run at each corner from the calibrated state. Until the
+circuit, and the whole transistor PLL is run at each corner from the calibrated state. It does
+not lock yet: at tt it ends its 2 us run near the lock voltage with its divided clock 449 ppm off
+(doc/notes/loop-no-lock-tt.md), so lock_typical is open. Until the
 control logic exists the band and pump codes are fixed levels, read from the osc bench at each
 corner (netlist/lazor.spice, benches/loop.py).
 
@@ -45,7 +47,9 @@ polarity and loop decks' solver options and added own rows, not circuits.
 | example_crossover (212.8-235.2 kHz) | linmath | 223.74 | | | |
 | example_phase_margin (59.85-66.15°) | linmath | 62.66 | | | |
 | polarity: df with ref leading (≥ 1 MHz) | polarity | 2.66 | 2.31 | not measured in that run: no operating point; fixed in 46f384c (2.79, `signoff sim` at ff_cold) | |
-| lock_typical, lock_corners, model_match, power | loop | still running when this README was written: see signoff/pending and CI | | | |
+| lock_typical, lock_corners (locked = 1) | loop | **0**: mean fdiv rate 449 ppm off after 2 us | **0**: 212 ppm off | not finished when this README was written | |
+| model_match (settling ratio 0.7-1.4) | loop | not measured: the transistor loop did not settle (model 0.90 us) | | | |
+| power (≤ 36 mW at tt) | loop | 27.2 (clk_drv 19.1, vco 4.4, cml_buf 2.2, divider 0.55, bias/pfd/cp/vtap 0.92) | | | |
 | bandwidth, phase_margin, lock_time, locked_frequency, jitter, ref_spur, static_phase_error, logic rows | | not built: on signoff/pending | | | |
 | start-up from 0 V (own, ≤ 500 ns) | startup | 65.8 | 63.1 | 64.2 | 73.0 |
 | oscillator start-up margin (own, ≥ 2) | vco_tb | 3.03 | 2.19 | 3.94 | **1.76, open** |
