@@ -10,8 +10,9 @@ searches the band and trims the pump.
 
 This is the first complete loop: every analog and mixed-signal block is a first-cut transistor
 circuit, and the whole transistor PLL is run at each corner from the calibrated state. It does
-not lock yet: at tt it ends its 2 us run near the lock voltage with its divided clock 449 ppm off
-(doc/notes/loop-no-lock-tt.md), so lock_typical is open. Until the
+not lock yet: at tt it first drives vctrl the wrong way, slips a reference cycle and is still
+converging (449 ppm off on average) at the end of its 2 us run (doc/notes/loop-no-lock-tt.md),
+so lock_typical is open. Until the
 control logic exists the band and pump codes are fixed levels, read from the osc bench at each
 corner (netlist/lazor.spice, benches/loop.py).
 
