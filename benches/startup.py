@@ -26,6 +26,27 @@ RAMP = 100e-9     # supply ramp, s
 TSTOP = 800e-9    # run, s
 STEPS = 50        # time steps a cycle at 2.4 GHz
 BAND = 15
+TAIL = 100e-9     # the final period is the mean over this end of the run, s
+
+
+def startup_figures(edges, t_end, t_ref):
+    """f_final_ghz and t_start_ns from div2's rising edges (s): the oscillator runs at twice div2's
+    final period, and start-up is from t_ref to the edge after the last period more than 1 % off
+    it. t_start_ns is None when the last period is still off."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise BenchError("div2's edges hold a value that is not finite")
+    tail = edges[edges >= t_end - TAIL]
+    if len(tail) < 10:
+        raise BenchError("div2 gave %d edges in the last 100 ns: no start" % len(tail))
+    p_final = (tail[-1] - tail[0]) / (len(tail) - 1)
+    per = np.diff(edges)
+    bad = np.nonzero(np.abs(per / p_final - 1.0) > 0.01)[0]
+    f_final = 2.0 / p_final / 1e9
+    if bad.size and bad[-1] >= len(per) - 1:
+        return f_final, None
+    t_ok = edges[bad[-1] + 1] if bad.size else edges[0]
+    return f_final, (t_ok - t_ref) * 1e9
 
 
 def main():
@@ -46,7 +67,7 @@ def main():
             "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
             "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
             "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\n"
-            "xd2 vdd 0 div_clk vdd q div2\n"
+            "xd2 vdd 0 div_clk q div2\n"
             "Cp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
             ".control\nset num_threads=1\nset filetype=binary\n"
             "tran %g %g 0 %g uic\nwrite startup.raw v(q) v(vdd)\n.endc\n.end\n"
@@ -54,20 +75,12 @@ def main():
     run(deck, "startup", env["dir"])
     w = read_raw(os.path.join(env["dir"], "startup.raw"))
     t, q = w["time"], w["v(q)"]
-    t90 = 0.9 * RAMP
-    edges = rising_edges(t, q, vdd / 2)
-    tail = edges[edges >= TSTOP - 100e-9]
-    if len(tail) < 10:
-        raise BenchError("div2 gave %d edges in the last 100 ns: no start" % len(tail))
-    p_final = (tail[-1] - tail[0]) / (len(tail) - 1)
-    per = np.diff(edges)
-    bad = np.nonzero(np.abs(per / p_final - 1.0) > 0.01)[0]
-    print("f_final_ghz = %.4f" % (2.0 / p_final / 1e9))
-    t_ok = edges[bad[-1] + 1] if bad.size else edges[0]
-    if bad.size and bad[-1] >= len(per) - 1:
+    f_final, t_start = startup_figures(rising_edges(t, q, vdd / 2), TSTOP, 0.9 * RAMP)
+    print("f_final_ghz = %.4f" % f_final)
+    if t_start is None:
         print("startup bench: div2's period never settled", file=sys.stderr)
         return
-    print("t_start_ns = %.2f" % ((t_ok - t90) * 1e9))
+    print("t_start_ns = %.2f" % t_start)
 
 
 if __name__ == "__main__":

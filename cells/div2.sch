@@ -7,14 +7,13 @@ E {}
 T {div2: TSPC divide-by-2 (first cut, schematic)} 0 -420 0 0 0.5 0.5 {}
 T {True single-phase clock flip-flop with its inverted output fed back: qo toggles on each rising clk edge.} 0 -370 0 0 0.25 0.25 {}
 T {Input: CMOS clock from clk_drv div_clk, 1.5-2.7 GHz. q = NOT qo, a rail-to-rail clock at half the input.} 0 -348 0 0 0.25 0.25 {}
-T {rstb = 0 (clock running): x is held high, so qo = 1 and q = 0 from the next rising edge on.} 0 -326 0 0 0.25 0.25 {}
+T {No reset: fcnt counts q during calibration while the 2/3 chain is held, so this stage runs whenever its clock does.} 0 -326 0 0 0.25 0.25 {}
 T {All devices at L = 0.15 um: at twice minimum the cell stops dividing at 2.7 GHz at ss_hot (design note: div2, twice-minimum length too slow).} 0 -304 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 -242 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 160 -242 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 280 -242 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} 400 -242 0 0 {name=p4 lab=rstb}
-C {devices/opin.sym} 520 -242 0 0 {name=p5 lab=q}
-T {Stage 1: x = NAND(qo, rstb) while clk is low (rstb = 0 forces x high, so qo = 1 and q = 0)} 0 -122 0 0 0.3 0.3 {}
+C {devices/opin.sym} 400 -242 0 0 {name=p4 lab=q}
+T {Stage 1: x = NOT qo while clk is low} 0 -122 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -42 0 0 {name=M1 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -72 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 40 -42 0 0 {name=l2 sig_type=std_logic lab=qo}
@@ -22,34 +21,20 @@ C {devices/lab_pin.sym} 80 -12 0 0 {name=l3 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 80 -42 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {M1: W=1.5 L=0.15
 feedback pull-up: x must rise within the 185 ps low phase at 2.7 GHz} 0 3 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -42 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -72 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 -42 0 0 {name=l6 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 340 -12 0 0 {name=l7 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 340 -42 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {M2: W=0.42 L=0.15
-reset path only: minimum} 260 3 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -42 0 0 {name=M3 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -72 0 0 {name=l9 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 560 -42 0 0 {name=l10 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 600 -12 0 0 {name=l11 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 600 -42 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -42 0 0 {name=M3 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -72 0 0 {name=l9 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 300 -42 0 0 {name=l10 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 340 -12 0 0 {name=l11 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 340 -42 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {M3: W=1.5 L=0.15
-clocked pull-up in series with M1: same width} 520 3 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -42 0 0 {name=M4 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 -72 0 0 {name=l13 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 820 -42 0 0 {name=l14 sig_type=std_logic lab=qo}
-C {devices/lab_pin.sym} 860 -12 0 0 {name=l15 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 860 -42 0 0 {name=l16 sig_type=std_logic lab=vss}
+clocked pull-up in series with M1: same width} 260 3 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -42 0 0 {name=M4 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -72 0 0 {name=l13 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 560 -42 0 0 {name=l14 sig_type=std_logic lab=qo}
+C {devices/lab_pin.sym} 600 -12 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 -42 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {M4: W=1.0 L=0.15
-two in series; x falls over a whole period} 780 3 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -42 0 0 {name=M5 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -72 0 0 {name=l17 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1080 -42 0 0 {name=l18 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 1120 -12 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 -42 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {M5: W=1.0 L=0.15
-reset gate in the pull-down stack} 1040 3 0 0 0.16 0.16 {}
+x falls over a whole period} 520 3 0 0 0.16 0.16 {}
 T {Stage 2: y precharged while clk is low, y = NOT x while clk is high} 0 218 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 298 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 268 0 0 {name=l21 sig_type=std_logic lab=vdd}

@@ -11,21 +11,24 @@ T {  mo' = Q1 AND modin               (end-of-cycle: one clk period wide, once p
 T {Divides by 2, or by 3 once per chain cycle when p = 1. Three cells (first p = p0) divide by 8 + 4 p2 + 2 p1 + p0; the last cell's modin is high.} 0 -304 0 0 0.25 0.25 {}
 T {The first cell's modout is the chain's cleanest output: retimed by its own clk, the highest clock of the chain.} 0 -282 0 0 0.25 0.25 {}
 T {All devices at L = 0.15 um: modin must cross a cell within one clk period (design note: div23, modin setup path missed at twice-minimum length).} 0 -260 0 0 0.25 0.25 {}
-C {devices/iopin.sym} 40 -198 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 160 -198 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 280 -198 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} 400 -198 0 0 {name=p4 lab=p}
-C {devices/ipin.sym} 520 -198 0 0 {name=p5 lab=modin}
-C {devices/opin.sym} 640 -198 0 0 {name=p6 lab=modout}
-C {devices/opin.sym} 760 -198 0 0 {name=p7 lab=q}
-T {Static inverter on the program bit: pb = NOT p} 0 -78 0 0 0.3 0.3 {}
+T {rstb = 0 holds every cell at Q1 = 0, mo = 1 (q low, modout high), the chain's state just after an fdiv rise: fdiv stays high, and after release it rises again about N input periods later.} 0 -238 0 0 0.25 0.25 {}
+T {The first cell's clock keeps running, so it is held through stage 1 (pb and x2) and let go on a clk edge; the other cells' clocks stop low, and M37 and M38 hold their outputs.} 0 -216 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 40 -170 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 160 -170 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 280 -170 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} 400 -170 0 0 {name=p4 lab=p}
+C {devices/ipin.sym} 520 -170 0 0 {name=p5 lab=modin}
+C {devices/opin.sym} 640 -170 0 0 {name=p6 lab=modout}
+C {devices/opin.sym} 760 -170 0 0 {name=p7 lab=q}
+C {devices/ipin.sym} 880 -170 0 0 {name=p8 lab=rstb}
+T {Static gates: pb = NOT(p OR rst), rst = NOT rstb (rst = 1 turns the swallow branch of FF1 on)} 0 -78 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 2 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 -28 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -28 0 0 {name=l1 sig_type=std_logic lab=j}
 C {devices/lab_pin.sym} 40 2 0 0 {name=l2 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 80 32 0 0 {name=l3 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 80 2 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {M1: W=0.42 L=0.15
-static level: minimum} 0 47 0 0 0.16 0.16 {}
+NOR with M33; static level: minimum} 0 47 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 2 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -28 0 0 {name=l5 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 300 2 0 0 {name=l6 sig_type=std_logic lab=p}
@@ -33,6 +36,35 @@ C {devices/lab_pin.sym} 340 32 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 2 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {M2: W=0.42 L=0.15
 static level: minimum} 260 47 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 2 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -28 0 0 {name=l129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 560 2 0 0 {name=l130 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 600 32 0 0 {name=l131 sig_type=std_logic lab=j}
+C {devices/lab_pin.sym} 600 2 0 0 {name=l132 sig_type=std_logic lab=vdd}
+T {M33: W=0.84 L=0.15
+in series with M1: rst = 1 takes pb low, so x1 stays high while mb is low (Q1 = 0);
+twice minimum for a quicker pb edge at release} 520 47 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -28 0 0 {name=l133 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 820 2 0 0 {name=l134 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 860 32 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 2 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {M34: W=0.42 L=0.15
+NOR pull-down beside M2: minimum} 780 47 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -28 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 2 0 0 {name=l138 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1120 32 0 0 {name=l139 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1120 2 0 0 {name=l140 sig_type=std_logic lab=vdd}
+T {M31: W=0.42 L=0.15
+rst = NOT rstb, for the forcing nfets and M33, M35: minimum} 1040 47 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -28 0 0 {name=l141 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1340 2 0 0 {name=l142 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1380 32 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 2 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {M32: W=0.42 L=0.15
+minimum} 1300 47 0 0 0.16 0.16 {}
 T {FF1 (the divide-by-2/3 toggle), stage 1: x1 = NOT(o1 AND (mb OR pb)) while clk is low} 0 262 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 342 0 0 {name=M3 L=0.15 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 312 0 0 {name=l9 sig_type=std_logic lab=vdd}
@@ -83,7 +115,7 @@ C {devices/lab_pin.sym} 80 612 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 582 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {M9: W=1.0 L=0.15
 p = 0: pb = 1, plain divide-by-2; same width as M7} 0 627 0 0 0.16 0.16 {}
-T {FF1, stage 2 (y1 precharged while clk is low) and stage 3 (o1 = NOT y1 while clk is high)} 0 842 0 0 0.3 0.3 {}
+T {FF1, stage 2 (y1 precharged while clk is low) and stage 3 (o1 = NOT y1 while clk is high); M37 holds o1 high while rstb = 0} 0 842 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 922 0 0 {name=M10 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 892 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 40 922 0 0 {name=l38 sig_type=std_logic lab=clk}
@@ -126,6 +158,14 @@ C {devices/lab_pin.sym} 1380 952 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 922 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {M15: W=1.0 L=0.15
 clocked foot, same width as M14} 1300 967 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 922 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 892 0 0 {name=l145 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1600 922 0 0 {name=l146 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1640 952 0 0 {name=l147 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 1640 922 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {M37: W=0.42 L=0.15
+rstb = 0 holds o1 high (q = 0) where clk has stopped (second and third cell);
+no fight where clk runs, since x1 is then high: minimum} 1560 967 0 0 0.16 0.16 {}
 T {Output q = NOT o1: the cell's divided clock (next cell's clk) and FF2's input} 0 1182 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1262 0 0 {name=M16 L=0.15 W=2.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 1232 0 0 {name=l61 sig_type=std_logic lab=vdd}
@@ -141,9 +181,9 @@ C {devices/lab_pin.sym} 340 1292 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 1262 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {M17: W=1.0 L=0.15
 half the pfet} 260 1307 0 0 0.16 0.16 {}
-T {FF2 (end-of-cycle), stage 1: x2 = NAND(q, modin) while clk is low} 0 1522 0 0 0.3 0.3 {}
+T {FF2 (end-of-cycle), stage 1: x2 = NAND(q, modin) while clk is low, held low while rst = 1} 0 1522 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1602 0 0 {name=M18 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 1572 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 1572 0 0 {name=l69 sig_type=std_logic lab=u}
 C {devices/lab_pin.sym} 40 1602 0 0 {name=l70 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 80 1632 0 0 {name=l71 sig_type=std_logic lab=h}
 C {devices/lab_pin.sym} 80 1602 0 0 {name=l72 sig_type=std_logic lab=vdd}
@@ -177,7 +217,22 @@ C {devices/lab_pin.sym} 1120 1632 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 1602 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {M22: W=1.0 L=0.15
 as M21} 1040 1647 0 0 0.16 0.16 {}
-T {FF2, stages 2 and 3: mb = NOT(q AND modin) sampled on the rising clk edge} 0 1862 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1602 0 0 {name=M35 L=0.15 W=2.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1572 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1340 1602 0 0 {name=l150 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1380 1632 0 0 {name=l151 sig_type=std_logic lab=u}
+C {devices/lab_pin.sym} 1380 1602 0 0 {name=l152 sig_type=std_logic lab=vdd}
+T {M35: W=2.0 L=0.15
+in series with M18 only: rst = 1 cuts the q branch, and modin, high in the hold, keeps M19 off;
+the modin branch (the critical path) stays two pfets deep; twice M18 for the q branch's speed} 1300 1647 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 1602 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1572 0 0 {name=l153 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1600 1602 0 0 {name=l154 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1640 1632 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 1602 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {M36: W=0.42 L=0.15
+rst = 1 holds x2 low, so each clk edge samples mb = 0 (mo = 1): minimum} 1560 1647 0 0 0.16 0.16 {}
+T {FF2, stages 2 and 3: mb = NOT(q AND modin) sampled on the rising clk edge; M38 holds mb low while rst = 1} 0 1862 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1942 0 0 {name=M23 L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 1912 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 40 1942 0 0 {name=l90 sig_type=std_logic lab=clk}
@@ -220,6 +275,14 @@ C {devices/lab_pin.sym} 1380 1972 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1942 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {M28: W=1.0 L=0.15
 clocked foot, same width as M27} 1300 1987 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 1942 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1912 0 0 {name=l157 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 1600 1942 0 0 {name=l158 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1640 1972 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 1942 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {M38: W=0.42 L=0.15
+rst = 1 holds mb low (modout = 1) where clk has stopped;
+no fight where clk runs, since x2 is then low: minimum} 1560 1987 0 0 0.16 0.16 {}
 T {Output modout = NOT mb: previous cell's modin, or fdiv to the PFD (first cell)} 0 2202 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 2282 0 0 {name=M29 L=0.15 W=2.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 2252 0 0 {name=l113 sig_type=std_logic lab=vdd}
