@@ -1,12 +1,15 @@
 # LAZOR: 2.4 GHz integer-N charge-pump PLL with an LC oscillator (SKY130)
 #   make        netlists the leaf cells, runs the typical lock (loop bench, tt) and prints the results
-#   make test   the project's sign-off: signoff run signoff/lazor.toml, then the pending list
+#   make test   the known-answer tests, then the project's sign-off: signoff run signoff/lazor.toml and
+#               the pending list
+#   make check  the known-answer tests alone (tests/, pytest)
+#   make lock-full  the 2 us whole transistor loop at tt (over an hour of one core; not in CI)
 SHELL := /bin/bash
 SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells lock osc test plots clean
+.PHONY: all cells lock lock-full osc test check plots clean
 
 all: cells lock
 
@@ -19,12 +22,21 @@ cells/%.spice: cells/%.sch cells/netlist.sh
 lock: cells
 	signoff sim $(CONFIG) loop --corner tt
 
+# The whole transistor PLL for 2 us from vctrl = c1top = 0.9 V and the sequencer's release, with
+# the codes of the calibration arithmetic; it reads the corner from the loop bench's run folder.
+LOOP_TT := build/signoff/lazor.sim.loop/spec/loop/tt
+lock-full: lock
+	mkdir -p build; set -o pipefail; python3 benches/loop.py full $(LOOP_TT) | tee build/lock-full-tt.txt
+
 osc: cells
 	signoff sim $(CONFIG) osc --corner tt
 
-test: cells
+test: cells check
 	mkdir -p build; set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff-run.txt; rc=$$?; \
 	echo; echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
+
+check:
+	python3 -m pytest -q tests
 
 plots:
 	python3 doc/plots/plot_tuning.py

@@ -1,28 +1,30 @@
 #!/usr/bin/env python3
-"""LAZOR loop bench: the behavioural loop and the whole transistor loop at this corner.
+"""LAZOR loop bench: calibration, the settling run, ten cycles on transistors, and the model.
 
-    python3 benches/loop.py loop     (signoff command bench `loop`, every leaf cell)
+    python3 benches/loop.py loop        signoff command bench `loop` (every leaf cell)
+    python3 benches/loop.py full DIR    the 2 us whole transistor loop (make lock-full), with the
+                                        header and cells of a loop run's folder DIR
 
-At the corner that signoff sets (its header and the leaf cells' netlist), it
- 1. measures the blocks that the behavioural loop needs, with the same cells: the oscillator's
-    tuning at the fixed band (frequency at vctrl 0.7, 0.9 and 1.1 V), the pump current at the fixed
-    code from the bias cell's reference, the filter's R, C1 and C2 and the oscillator's vctrl port;
- 2. runs the behavioural loop (model/loop_beh.sp through model/beh.py) with those values, from
-    vctrl = c1top = 0.9 V (the middle tap, where calibration leaves the loop);
- 3. runs the whole transistor PLL (netlist/pll.spice) from the same start (the same codes, vctrl and
-    c1top by .ic) for TSTOP, and measures both runs the same way from their fdiv edges.
-It prints, as `name = number`:
-    locked        1 when the transistor loop's mean frequency over the last 0.5 us is within 10 ppm
-                  of N*f_ref and pe stays low over that window, else 0
-    settle_ratio  the transistor loop's settling time over the behavioural loop's (fdiv periods
-                  within SETTLE_PPM of 1/f_ref from then on)
-    power_mw      supply power of the locked transistor PLL with both 0.5 pF loads (last 0.5 us)
-and beside them the measured block values, each block's power and both settling times.
+At the corner that signoff sets:
+ cal    the calibration arithmetic of model/cal.py on this corner's transistor oscillator: the band
+        search by count at the 0.9 V tap with the neighbour check, the pump code from the counts
+        at the 0.7 and 1.1 V taps; the chosen band's tuning, the divider's delay, the oscillator's
+        vctrl port, the pump current, the filter and the rest of the vctrl node
+ a      settling run: transistor bias, pfd, cp, lpf and vtap around model/vcodiv.va (oscillator and
+        divider, fitted above), from vctrl = c1top = 0.9 V and the sequencer's release, 3 us
+ b      the whole transistor loop (every leaf cell), started in lock from run a's vctrl and c1top:
+        the oscillator starts with the pump enabled and idle (detector held), then the release,
+        and after three compared edges the reference's phase steps; the error at each of the ten
+        ref edges after the step
+ model  the behavioural loop (model/loop_beh.sp) with the same start and step
 
-Until the control logic exists (next issue), the band and pump codes are fixed levels read from
-the osc bench at each corner (CODES below); the bench does not search for them.
+locked = 1 when run a holds its mean frequency within 10 ppm with pe low over its last 0.5 us,
+every fdiv period of run b holds N oscillator cycles, and run b's error falls after the step by at
+least half the model's fall. step_ratio is run b's fall over the model's. power_mw is run b's
+supply power over its last five reference cycles, both 0.5 pF loads included.
 """
 import os
+import re
 import sys
 import time
 
@@ -31,36 +33,45 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import ROOT, BenchError, corner_env, run, values, read_raw, rising_edges, \
     settle_time, mean_freq  # noqa: E402
+import loopmeas  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import cal  # noqa: E402  (model/cal.py)
+import beh  # noqa: E402  (model/beh.py)
 
-F_REF = 100e6          # reference, Hz (the specification's nominal 100 MHz)
-P_DIV = 4              # divider setting: N = 2*(8+p) = 24
+F_REF = 100e6
+T_REF = 1.0 / F_REF
+P_DIV = 4
 N_DIV = 2 * (8 + P_DIV)
-TSTOP = 2e-6           # transistor run, s (the design review, R8: at most 2 us)
-WINDOW = 0.5e-6        # the lock window at the end of the run, s
-SETTLE_PPM = 100.0     # settling: every fdiv period within this of 1/f_ref from then on
-LOCK_PPM = 10.0        # locked: mean frequency error over WINDOW at most this
-V_START = 0.9          # vctrl and c1top at the start (the middle tap)
-STEPS = 50             # time steps a cycle of the oscillator
+STEPS = 50                    # time steps a 2.4 GHz cycle on the transistor oscillator
+T_OSC = 150e-9                # an oscillator run; the varactor gates settle within 100 ns
+T_MEAS = 100e-9               # its frequency is read from here to the end
 
-# Fixed codes, one set a corner: the band whose frequency at vctrl = 0.9 V is nearest N*f_ref in
-# the osc bench at that corner (tt: band 13, 2.398 GHz; ss_hot: band 7; ff_cold: band 20), and the
-# pump code that puts the crossover near 2 MHz with that band's K_vco and the filter (model/loop.py,
-# icp_for_crossover). The control logic's band search and trim replace this table (next issue).
-CODES = {
-    "tt": {"band": 13, "icp": 12},
-    "ss_hot": {"band": 7, "icp": 15},
-    "ff_cold": {"band": 20, "icp": 12},
-}
+T0 = 3e-9                     # first rising ref edge
+K_REL = 3                     # div_rstb released on this ref edge, pfd_rst half a period later
+T_CLKQ = 0.1e-9               # the sequencer's flip-flop delay after the ref edge
+T_REL = T0 + K_REL * T_REF
+N_PRE = 3                     # compared edges before the phase step
+N_AFTER = 10                  # compared edges after it
+STEP = 300e-12                # the step: ref edges come this much earlier
+T_SWITCH = T_REL + (N_PRE + 0.75) * T_REF     # in the low half of ref
+T_B = T_REL + (N_PRE + N_AFTER) * T_REF + 3e-9
 
-SUPPLIES = ["vdd", "vdd_vco", "vdd_buf", "vdd_drv", "vdd_div"]
-INCLUDES = ["netlist/coil.spice", "netlist/vco.spice", "netlist/divider.spice", "netlist/pll.spice",
-            "netlist/lazor.spice"]
+T_A = 3e-6                    # settling run
+T_FULL = 2e-6                 # make lock-full
+WINDOW = 0.5e-6               # lock window at the end of a settling run
+LOCK_PPM = 10.0
+SETTLE_PPM = 100.0            # reported settling time: every period within this from then on
+V_POINTS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+
+SUPPLIES = (("vdd", "bias_pfd_cp_vtap"), ("vdd_vco", "vco"), ("vdd_buf", "cml_buf"),
+            ("vdd_drv", "clk_drv"), ("vdd_div", "divider_fcnt"))
+INCLUDES = ("netlist/coil.spice", "netlist/vco.spice", "netlist/divider.spice",
+            "netlist/pll.spice", "netlist/lazor.spice", "benches/refbuf.spice")
 
 
 def bits(value, width, prefix, vdd):
-    """Voltage sources that tie a code's bits to fixed levels, MSB first."""
+    """Sources that tie a code's bits to fixed levels, MSB first."""
     return "".join("V%s%d %s%d 0 %g\n" % (prefix, i, prefix, i, vdd if (value >> i) & 1 else 0.0)
                    for i in reversed(range(width)))
 
@@ -71,28 +82,175 @@ def head(env, title):
             % (title, env["header"], env["netlist"], inc, env["vdd"]))
 
 
-def measure_vco(env, band):
-    """Oscillator frequency at the fixed band for vctrl = 0.7, 0.9, 1.1 V (tank loaded by cml_buf)."""
+def smooth_step(t, rising, width=30e-12):
+    """A B-source expression stepping 0 -> vdd (or vdd -> 0) at t."""
+    sign = 1 if rising else -1
+    return "{vdd}*0.5*(1 + %d*tanh((time - %.6e)/%.3e))" % (sign, t, width)
+
+
+def reference(node, tswitch=None, dstep=0.0):
+    """The reference: a smooth clock (first rising edge at T0) through refbuf onto `node`. After
+    tswitch its edges come dstep earlier, the phase moved over about 1 ns of ref's low half."""
+    shift = "0" if tswitch is None else "%.6e*0.5*(1 + tanh((time - %.6e)/0.2n))" % (dstep, tswitch)
+    return ("Bref refs 0 v = {vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e + %s))))\n"
+            "xrb vdd 0 refs %s refbuf\n" % (F_REF, T0, shift, node))
+
+
+def sequencer():
+    """The release that ctrl will make: div_rstb on a rising ref edge, pfd_rst on the falling edge
+    after it. The pump is enabled from the start and idle while the detector is held: its
+    current-matching loop (vbn, 2 pF) needs far longer than a reference cycle to settle after
+    cp_en rises (doc/notes/loop-cp-enable.md)."""
+    return ("Bdrst div_rstb 0 v = %s\n" % smooth_step(T_REL + T_CLKQ, True) +
+            "Vcpen cp_en 0 {vdd}\n" +
+            "Bprst pfd_rst 0 v = %s\n" % smooth_step(T_REL + 0.5 * T_REF + T_CLKQ, False))
+
+
+# ---- the transistor oscillator: frequencies for the calibration ----
+
+def osc_freqs(env, band, vctrls, tag):
+    """Frequency of the transistor oscillator at `band` for each vctrl, each from its own start
+    (tank loaded by cml_buf and clk_drv into both 0.5 pF loads, biased by the bias cell)."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
-    deck = head(env, "loop bench: oscillator tuning at the fixed band") + (
-        "Vdd vdd 0 {vdd}\n" + bits(band, 5, "b", vdd) +
-        "Vpd pdn 0 0\nIvco ibv 0 100u\nIbuf ibb 0 50u\n"
-        "Vc vctrl 0 pwl(0 0.7 30n 0.7 30.1n 0.9 60n 0.9 60.1n 1.1 90n 1.1)\n"
-        "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pdn vco\n"
+    lines = [head(env, "loop bench: oscillator at band %d" % band),
+             "Vdd vdd 0 {vdd}\n", bits(band, 5, "b", vdd),
+             "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n",
+             "Vc vctrl 0 %g\n" % vctrls[0],
+             "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n",
+             "xbuf vdd 0 outp outn ibb bp bn cml_buf\n",
+             "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
+             "Cd div_clk 0 10f\n",
+             ".ic v(outp)=1.0 v(outn)=0.8\n",
+             ".control\nset num_threads=1\nset filetype=binary\n"]
+    for k, v in enumerate(vctrls):
+        lines.append("alter vc dc = %.6g\ntran %g %g 0 %g\nwrite %s_%d.raw v(outp) v(outn)\n"
+                     "destroy all\n" % (v, tstep, T_OSC, tstep, tag, k))
+    lines.append(".endc\n.end\n")
+    run("".join(lines), tag, env["dir"])
+    out = []
+    for k in range(len(vctrls)):
+        r = read_raw(os.path.join(env["dir"], "%s_%d.raw" % (tag, k)))
+        edges = rising_edges(r["time"], r["v(outp)"] - r["v(outn)"], 0.0)
+        out.append(mean_freq(edges, T_MEAS, T_OSC))
+    return np.array(out)
+
+
+def calibrate(env):
+    """Band search and trim on this corner's transistor oscillator (model/cal.py)."""
+    vdd = env["vdd"]
+    mid = {}
+
+    def count_at(band, cycles):
+        if band not in mid:
+            mid[band] = osc_freqs(env, band, [cal.TAP_MID * vdd], "band%02d" % band)[0]
+        return cal.count(mid[band], F_REF, cycles)
+
+    band, found, trace = cal.band_search(count_at, N_DIV)
+    taps = [cal.TAP_LOW * vdd, cal.TAP_HIGH * vdd]
+    f_taps = osc_freqs(env, band, taps, "taps")
+    code, dcount, in_range = cal.trim_code(cal.count(f_taps[0], F_REF, cal.TRIM_CYCLES),
+                                           cal.count(f_taps[1], F_REF, cal.TRIM_CYCLES), N_DIV)
+    return {"band": band, "found": found, "trace": trace, "f_mid": mid, "code": code,
+            "dcount": dcount, "in_range": in_range}
+
+
+def fit_tuning(v, f, f_target):
+    """Where the tuning curve crosses f_target, and a quadratic through the points within 0.25 V
+    of it: (v_lock, f0, kvco, k2) about v0 = v_lock."""
+    order = np.argsort(v)
+    v, f = np.asarray(v)[order], np.asarray(f)[order]
+    if not (f.min() <= f_target <= f.max()):
+        raise BenchError("the band spans %.4f-%.4f GHz over %.2f-%.2f V, not %.4f GHz"
+                         % (f.min() / 1e9, f.max() / 1e9, v[0], v[-1], f_target / 1e9))
+    if np.any(np.diff(f) >= 0):
+        raise BenchError("the tuning curve is not monotonic falling: %s"
+                         % ", ".join("%.4f" % (x / 1e9) for x in f))
+    v_lock = float(np.interp(f_target, f[::-1], v[::-1]))
+    near = np.abs(v - v_lock) <= 0.25
+    if near.sum() < 3:
+        near = np.argsort(np.abs(v - v_lock))[:3]
+    k2, k1, f0 = np.polyfit(v[near] - v_lock, f[near], 2)
+    return v_lock, float(f0), float(k1), float(k2)
+
+
+def chain_deck(env, band, vlock):
+    """Oscillator at band and vlock into cml_buf, clk_drv and the divider (p = P_DIV), fdiv into a
+    held pfd. The 2/3 chain is released at t_rel, once the oscillator has settled: the time to the
+    first fdiv edge, then the hops of the divider's delay, then a 20 mV step of vctrl for the
+    oscillator's port charge."""
+    vdd = env["vdd"]
+    tstep = 1.0 / (2.4e9 * STEPS)
+    t_rel, t_step, t_end = 100e-9, 160e-9, 230e-9
+    deck = head(env, "loop bench: oscillator, buffers and divider at band %d" % band) + (
+        "Vdd vdd 0 {vdd}\n" + bits(band, 5, "b", vdd) + bits(P_DIV, 3, "p", vdd) +
+        "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n"
+        "Vc vctrl 0 pwl(0 %.6g %.6e %.6g %.6e %.6g)\n" % (vlock, t_step, vlock, t_step + 1e-9,
+                                                           vlock + 0.02) +
+        "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
         "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
+        "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
+        "Brb rstb 0 v = %s\nxdiv vdd 0 div_clk rstb p2 p1 p0 fdiv clk2 divider\n"
+        % smooth_step(t_rel, True) +
+        "Vrf ref 0 0\nVpr prst 0 {vdd}\nxpfd vdd 0 ref fdiv prst up upb dn dnb pe pfd\n"
         ".ic v(outp)=1.0 v(outn)=0.8\n"
         ".control\nset num_threads=1\nset filetype=binary\n"
-        "tran %g 90n 0 %g\nwrite vco.raw v(outp) v(outn)\n.endc\n.end\n" % (tstep, tstep))
-    run(deck, "vco", env["dir"])
-    r = read_raw(os.path.join(env["dir"], "vco.raw"))
-    edges = rising_edges(r["time"], r["v(outp)"] - r["v(outn)"], 0.0)
-    f = [mean_freq(edges, t0 + 15e-9, t0 + 29.5e-9) for t0 in (0.0, 30e-9, 60e-9)]
-    return np.array([0.7, 0.9, 1.1]), np.array(f)
+        "tran %g %g 0 %g\nwrite chain.raw v(outp) v(outn) v(bp) v(div_clk) v(clk2) v(fdiv) i(vc)"
+        "\n.endc\n.end\n" % (tstep, t_end, tstep))
+    run(deck, "chain", env["dir"])
+    r = read_raw(os.path.join(env["dir"], "chain.raw"))
+    t = r["time"]
+    vd = r["v(outp)"] - r["v(outn)"]
+
+    first = rising_edges(t, r["v(fdiv)"], vdd / 2)
+    if first.size == 0 or first[0] < t_rel:
+        raise BenchError("the held divider gave an fdiv edge before its release, or none after it")
+    t_first = float(first[0] - t_rel)
+
+    win = (t > t_rel + 10e-9) & (t < t_step)
+    tw = t[win]
+
+    # each hop: from the latest edge of the stage before; every stage is faster than its input's
+    # period, so that edge is the one that caused it
+    tank = np.sort(np.concatenate((rising_edges(tw, vd[win], 0.0), rising_edges(tw, -vd[win], 0.0))))
+    stages = [("bp", rising_edges(tw, r["v(bp)"][win], vdd / 2)),
+              ("div_clk", rising_edges(tw, r["v(div_clk)"][win], vdd / 2)),
+              ("clk2", rising_edges(tw, r["v(clk2)"][win], vdd / 2)),
+              ("fdiv", rising_edges(tw, r["v(fdiv)"][win], vdd / 2))]
+    if len(stages[-1][1]) < 3:
+        raise BenchError("the divider gave %d fdiv edges at band %d" % (len(stages[-1][1]), band))
+    hops = {}
+    prev_name, prev = "tank", tank
+    for name, edges in stages:
+        d = []
+        for e in edges:
+            before = prev[prev < e]
+            if before.size:
+                d.append(e - before[-1])
+        if not d:
+            raise BenchError("no %s edge follows a %s edge" % (name, prev_name))
+        period = np.median(np.diff(prev))
+        if max(d) > 0.9 * period:
+            raise BenchError("%s follows %s by %.0f ps, near its period (%.0f ps): ambiguous"
+                             % (name, prev_name, max(d) * 1e12, period * 1e12))
+        hops[name] = float(np.mean(d))
+        prev_name, prev = name, edges
+    t_div = sum(hops.values())
+
+    # port charge: whole oscillator periods before and after the step
+    tc = rising_edges(t, vd, 0.0)
+    pre = tc[(tc > 120e-9) & (tc < t_step - 0.5e-9)]
+    post = tc[(tc > t_step - 1e-9) & (tc < t_end - 1e-9)]
+    i = r["i(vc)"]
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    charge = lambda a, b: np.interp(b, t, q) - np.interp(a, t, q)  # noqa: E731
+    i_leak = charge(pre[0], pre[-1]) / (pre[-1] - pre[0])
+    dq = -(charge(post[0], post[-1]) - i_leak * (post[-1] - post[0]))
+    return t_div, t_first, hops, dq / 0.02
 
 
 def measure_pump(env, code, vctrl):
-    """Pump current at the fixed code from the bias cell's reference, up and down, at vctrl."""
+    """Pump current at the code from the bias cell's reference, up and down, at vctrl."""
     vdd = env["vdd"]
     out = []
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
@@ -105,170 +263,270 @@ def measure_pump(env, code, vctrl):
             "xcp vdd 0 up upb dn dnb en icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
             "Vc vctrl 0 %g\n.control\nset num_threads=1\nop\nlet i = i(Vc)*1e6\n"
             "echo \"i_ua = $&i\"\n.endc\n.end\n" % vctrl)
-        v = values(run(deck, "pump_" + name, env["dir"]), ["i_ua"])
-        out.append(v["i_ua"])
-    i_up, i_dn = out[0], -out[1]   # i(Vc) > 0: current delivered into vctrl (up); dn gives < 0
-    return i_up * 1e-6, i_dn * 1e-6
+        out.append(values(run(deck, "pump_" + name, env["dir"]), ["i_ua"])["i_ua"])
+    # i(Vc) > 0: current delivered into vctrl (up); dn gives < 0
+    return out[0] * 1e-6, -out[1] * 1e-6
 
 
-def measure_filter(env):
-    """R, C1 and C2 of the filter cell, from its impedance at vctrl at three frequencies."""
-    deck = head(env, "loop bench: filter impedance") + (
-        "Iac 0 vctrl dc 0 ac 1\nxlpf vctrl c1top 0 lpf\nRdc vctrl 0 1e12\n"
+def measure_node(env, code):
+    """R, C1 and the rest of the vctrl node (filter C2, pump output, taps and comparators, the
+    oscillator's port left out), from the impedance at vctrl with the loop held: detector reset,
+    pump on and idle, taps off."""
+    vdd = env["vdd"]
+    deck = head(env, "loop bench: the vctrl node") + (
+        "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\nVrst prst 0 {vdd}\nVref ref 0 0\n"
+        "Vfd fdiv 0 0\n" + bits(code, 5, "icp", vdd) +
+        "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\n"
+        "xdp vdd 0 ref fdiv prst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
+        "Vte tap_en 0 0\nVt1 tap1 0 0\nVt0 tap0 0 0\n"
+        "xtap vdd 0 tap_en tap1 tap0 ibd vctrl c1top vlo vhi vtap\n"
+        "* the operating point through a choke, open at the measuring frequencies\n"
+        "Vdc vdc 0 %g\nLdc vdc vctrl 1e8\nIac 0 vctrl dc 0 ac 1\n"
         ".control\nset num_threads=1\n"
         "ac lin 1 1k 1k\nlet c12 = -1/(2*pi*1e3*imag(v(vctrl)))\necho \"c12_f = $&c12\"\n"
         "ac lin 1 1g 1g\nlet c2 = -1/(2*pi*1e9*imag(v(vctrl)))\necho \"c2_f = $&c2\"\n"
         "ac lin 1 2meg 2meg\nlet re = real(v(vctrl))\nlet im = imag(v(vctrl))\n"
-        "echo \"zre = $&re\"\necho \"zim = $&im\"\n.endc\n.end\n")
-    v = values(run(deck, "filter", env["dir"]), ["c12_f", "c2_f", "zre", "zim"])
+        "echo \"zre = $&re\"\necho \"zim = $&im\"\n.endc\n.end\n" % (cal.TAP_MID * vdd))
+    v = values(run(deck, "node", env["dir"]), ["c12_f", "c2_f", "zre", "zim"])
     c2 = v["c2_f"]
     c1 = v["c12_f"] - c2
-    # Z = 1/(jw C2) || (R + 1/(jw C1)): solve for R at 2 MHz from the admittance
+    # Z = 1/(jw C2) || (R + 1/(jw C1)): R from the admittance at 2 MHz
     w = 2 * np.pi * 2e6
     y = 1.0 / complex(v["zre"], v["zim"]) - 1j * w * c2
-    r = (1.0 / y).real
-    return r, c1, c2
+    return (1.0 / y).real, c1, c2
 
 
-def measure_port(env, band):
-    """Small-signal capacitance of the oscillator's vctrl port at 0.9 V (oscillator powered down)."""
+# ---- run a: the settling run ----
+
+def settling_run(env, code, fit, cport, t_div, t_first):
     vdd = env["vdd"]
-    deck = head(env, "loop bench: vctrl port") + (
-        "Vdd vdd 0 {vdd}\n" + bits(band, 5, "b", vdd) +
-        "Vpd pdn 0 {vdd}\nIvco ibv 0 0\n"
-        "Vc vctrl 0 dc 0.9 ac 1\nxvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pdn vco\n"
-        ".control\nset num_threads=1\nac lin 1 10meg 10meg\nlet c = -imag(i(Vc))/(2*pi*1e7)\n"
-        "echo \"cport_f = $&c\"\n.endc\n.end\n")
-    return values(run(deck, "port", env["dir"]), ["cport_f"])["cport_f"]
+    v_lock, f0, kvco, k2 = fit
+    osdi = beh.compile_va(env["dir"])
+    deck = head(env, "loop bench, run a: transistor detector, pump, filter, taps and bias around "
+                     "the behavioural oscillator and divider") + (
+        "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + bits(code, 5, "icp", vdd) +
+        reference("ref") + sequencer() +
+        "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\n"
+        "xdp vdd 0 ref fdiv pfd_rst cp_en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
+        "Vte tap_en 0 0\nVt1 tap1 0 0\nVt0 tap0 0 0\n"
+        "xtap vdd 0 tap_en tap1 tap0 ibd vctrl c1top vlo vhi vtap\n"
+        "* the behavioural oscillator and divider, its output through the 1 kOhm of a divider stage\n"
+        "Nvd vctrl div_rstb fdivs 0 vcodiv_m\n"
+        ".model vcodiv_m lazor_vcodiv f0=%.9g kvco=%.6g v0=%.6g k2=%.6g cin=%.6g vdd=%g n=%d "
+        "tdiv=%.6g tfirst=%.6g tedge=0\n" % (f0, kvco, v_lock, k2, cport, vdd, N_DIV, t_div,
+                                               t_first) +
+        "Rfd fdivs fdiv 1k\n"
+        "* trtol 1: at the default 7 the pump's charge a cycle varied with where the time points\n"
+        "* fell, and the phase wandered by 40 ps over microseconds (doc/notes/loop-run-a-steps.md)\n"
+        ".option trtol=1\n"
+        ".ic v(vctrl)=%.6g v(c1top)=%.6g\n" % (cal.TAP_MID * vdd, cal.TAP_MID * vdd) +
+        ".control\npre_osdi %s\nset num_threads=1\nset filetype=binary\n"
+        "tran 10p %g 0 100p\nwrite run_a.raw v(ref) v(fdiv) v(vctrl) v(c1top) v(pe)\n.endc\n.end\n"
+        % (osdi, T_A))
+    run(deck, "run_a", env["dir"])
+    return read_raw(os.path.join(env["dir"], "run_a.raw"))
 
 
-# fcnt is gated off in lock (en = 0, its clock stopped at the gate), so the lock deck holds it as
-# the load that its clock pin puts on the divider's /2 output; its 306 idle devices were 40 % of
-# the deck's run time (doc/notes/run-times.md). fcnt_tb measures the counter itself at every corner.
-FCNT_IDLE = """* fcnt, gated off in lock: its clock-gate and retiming inputs (about 10 fF) and 10 fF of wire
-.subckt fcnt vdd vss clk en clr cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
-Cclk clk vss 20f
-.ends fcnt
-"""
+def lock_window(w, t_stop, vdd):
+    """Mean frequency error (ppm), whether pe rose, and the settling time over a run's end."""
+    t = w["time"]
+    edges = rising_edges(t, w["v(fdiv)"], vdd / 2)
+    f_err = (mean_freq(edges, t_stop - WINDOW, t_stop) / F_REF - 1.0) * 1e6
+    last = t >= t_stop - WINDOW
+    pe_high = bool(np.max(w["v(pe)"][last]) > vdd / 2)
+    return f_err, pe_high, settle_time(edges[edges > T_REL], F_REF, SETTLE_PPM)
 
 
-def transistor_loop(env, band, icp):
-    """The whole transistor PLL, fcnt held as its idle load, from vctrl = c1top = V_START;
-    returns its waveforms."""
+# ---- run b and lock-full: the whole transistor loop ----
+
+def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, step, name):
+    """The whole transistor PLL (every leaf cell) from vctrl0 and c1top0, released by the
+    sequencer; with `step`, the reference's phase steps at T_SWITCH."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
-    sup = "".join("V%s %s 0 {vdd}\n" % (n, n) for n in SUPPLIES)
-    deck = head(env, "loop bench: the whole transistor PLL, codes fixed (band %d, icp %d)"
-                % (band, icp)) + FCNT_IDLE + sup + (
-        "* ref: a smooth square (tanh of a sine, 20-80 %% edges near 50 ps), first rising edge at\n"
-        "* 2 ns; a pulse source's breakpoints stopped ngspice beside the oscillator\n"
-        "* (doc/notes/polarity-breakpoints.md)\n"
-        "Bref ref 0 v = {vdd/2} * (1 + tanh(44 * sin(2*pi*%g*(time - 2n))))\n" % F_REF +
-        "xlz vdd vdd_vco vdd_buf vdd_drv vdd_div 0 ref clk_p clk_n vctrl c1top fdiv pe vlo vhi lazor"
-        " band=%d icp=%d p=%d\n" % (band, icp, P_DIV) +
+    sup = "".join("V%s %s 0 {vdd}\n" % (n, n) for n, _ in SUPPLIES)
+    deck = head(env, "loop bench, %s: the whole transistor PLL (band %d, icp %d)"
+                % (name, band, code)) + sup + (
+        reference("ref", T_SWITCH if step else None, STEP if step else 0.0) + sequencer() +
+        "xlz vdd vdd_vco vdd_buf vdd_drv vdd_div 0 ref pfd_rst div_rstb cp_en clk_p clk_n vctrl "
+        "c1top fdiv pe vlo vhi lazor band=%d icp=%d p=%d\n" % (band, code, P_DIV) +
         "* the converter's clock load\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
-        "* KLU: about 1.2 times faster on this deck of some 900 devices; gmin 1e-10 S (10 GOhm):\n"
-        "* with KLU and the default gmin the operating point failed at ff_cold\n"
+        "* KLU; gmin 1e-10 S: with KLU and the default gmin the operating point failed at ff_cold\n"
         "* (doc/notes/loop-op-ff-cold.md)\n.option klu gmin=1e-10\n"
-        ".ic v(vctrl)=%g v(c1top)=%g v(xlz.xpll.outp)=1.0 v(xlz.xpll.outn)=0.8\n" % (V_START, V_START) +
+        ".ic v(vctrl)=%.6g v(c1top)=%.6g v(xlz.xpll.outp)=1.0 v(xlz.xpll.outn)=0.8\n"
+        % (vctrl0, c1top0) +
         ".control\nset num_threads=1\nset filetype=binary\n"
-        "tran %g %g 0 %g\n" % (tstep, TSTOP, tstep) +
-        "write pll.raw v(ref) v(fdiv) v(vctrl) v(pe) v(clk_p) %s\n.endc\n.end\n"
-        % " ".join("i(V%s)" % n for n in SUPPLIES))
-    run(deck, "pll", env["dir"])
-    return read_raw(os.path.join(env["dir"], "pll.raw"))
+        "tran %g %g 0 %g\n" % (tstep, t_stop, tstep) +
+        "write %s.raw v(ref) v(fdiv) v(vctrl) v(c1top) v(pe) v(xlz.xpll.outp) v(xlz.xpll.outn) %s"
+        "\n.endc\n.end\n" % (name, " ".join("i(V%s)" % n for n, _ in SUPPLIES)))
+    run(deck, name, env["dir"])
+    return read_raw(os.path.join(env["dir"], "%s.raw" % name))
+
+
+def model_step(env, params, vctrl0, c1top0, t0):
+    """The behavioural loop from the same start and with the same step as run b; t0 is run b's
+    first ref edge at the detector."""
+    p = dict(params, t0=t0, trel=T_REL + T_CLKQ, tswitch=T_SWITCH, dstep=STEP, vctrl0=vctrl0,
+             c1top0=c1top0, tstop=T_B, tmax=20e-12)
+    return beh.run(p, os.path.join(env["dir"], "model"))
+
+
+def print_fig(name, value, fmt="%.6g"):
+    print(("%s = " + fmt) % (name, value))
+
+
+def measure_blocks(env):
+    """The calibration and every block figure that runs a and b and the model need."""
+    vdd = env["vdd"]
+    f_target = N_DIV * F_REF
+    c = calibrate(env)
+    band, code = c["band"], c["code"]
+    print_fig("cal_band", band, "%d")
+    print_fig("cal_found", int(c["found"]), "%d")
+    for k, (b, cycles, cnt, tgt) in enumerate(c["trace"]):
+        print("cal_count%d = %d" % (k, cnt))
+        print("cal_count%d_band = %d" % (k, b))
+        print("cal_count%d_target = %d" % (k, tgt))
+    print_fig("cal_dcount", c["dcount"], "%d")
+    print_fig("cal_code", code, "%d")
+    print_fig("cal_code_in_range", int(c["in_range"]), "%d")
+    if not c["found"]:
+        raise BenchError("the band search found no band around %.4f GHz" % (f_target / 1e9))
+
+    vs = sorted(set(V_POINTS) | {round(x * vdd, 4) for x in (cal.TAP_LOW, cal.TAP_MID,
+                                                              cal.TAP_HIGH)})
+    f = osc_freqs(env, band, vs, "tuning")
+    for v_, f_ in zip(vs, f):
+        print("tune_v%s_ghz = %.6f" % (("%.4g" % v_).replace(".", "p"), f_ / 1e9))
+    fit = fit_tuning(vs, f, f_target)
+    v_lock, f0, kvco, k2 = fit
+    print_fig("v_lock_est", v_lock, "%.4f")
+    print_fig("kvco_lock_mhzv", kvco / 1e6, "%.3f")
+    print_fig("k2_mhzv2", k2 / 1e6, "%.3f")
+
+    t_div, t_first, hops, cport = chain_deck(env, band, v_lock)
+    for k, v in hops.items():
+        print_fig("tdiv_%s_ps" % k, v * 1e12, "%.1f")
+    print_fig("tdiv_ps", t_div * 1e12, "%.1f")
+    print_fig("tfirst_ns", t_first * 1e9, "%.4f")
+    print_fig("cport_pf", cport * 1e12, "%.4f")
+    i_up, i_dn = measure_pump(env, code, v_lock)
+    r, c1, c2 = measure_node(env, code)
+    print_fig("icp_up_ua", i_up * 1e6, "%.3f")
+    print_fig("icp_dn_ua", i_dn * 1e6, "%.3f")
+    print_fig("r_kohm", r / 1e3, "%.3f")
+    print_fig("c1_pf", c1 * 1e12, "%.4f")
+    print_fig("c2_rest_pf", c2 * 1e12, "%.4f")
+    params = {"fref": F_REF, "n": N_DIV, "icp": 0.5 * (i_up + i_dn), "r": r, "c1": c1, "c2": c2,
+              "f0": f0, "kvco": kvco, "v0": v_lock, "k2": k2, "cin": cport, "vdd": vdd,
+              "tdiv": t_div, "tfirst": t_first}
+    return band, code, fit, cport, params
+
+
+def main_loop(env):
+    vdd = env["vdd"]
+    band, code, fit, cport, params = measure_blocks(env)
+
+    # run a
+    wall = time.time()
+    wa = settling_run(env, code, fit, cport, params["tdiv"], params["tfirst"])
+    print_fig("a_wall_s", time.time() - wall, "%.0f")
+    f_err_a, pe_a, t_set_a = lock_window(wa, T_A, vdd)
+    va = float(np.interp(T_A, wa["time"], wa["v(vctrl)"]))
+    ca = float(np.interp(T_A, wa["time"], wa["v(c1top)"]))
+    a_ok = loopmeas.settled(f_err_a, pe_a, LOCK_PPM)
+    print_fig("a_f_err_ppm", f_err_a, "%.3f")
+    print_fig("a_pe_high", int(pe_a), "%d")
+    if t_set_a is not None:
+        print_fig("a_t_settle_us", t_set_a * 1e6, "%.4f")
+    print_fig("a_vctrl_end", va, "%.5f")
+    print_fig("a_c1top_end", ca, "%.5f")
+    print_fig("a_settled", int(a_ok), "%d")
+
+    # run b
+    wall = time.time()
+    wb = transistor_loop(env, band, code, va, ca, T_B, True, "run_b")
+    print_fig("b_wall_s", time.time() - wall, "%.0f")
+    t = wb["time"]
+    ref_b = rising_edges(t, wb["v(ref)"], vdd / 2)
+    fdiv_b = rising_edges(t, wb["v(fdiv)"], vdd / 2)
+    osc_b = rising_edges(t, wb["v(xlz.xpll.outp)"] - wb["v(xlz.xpll.outn)"], 0.0)
+    e_b = loopmeas.edge_errors(ref_b, fdiv_b, T_REL + 0.5 * T_REF, T_REF)
+    for k, e in enumerate(e_b[:N_PRE + N_AFTER]):
+        print("b_err%02d_ps = %.2f" % (k + 1, e * 1e12))
+    fall_b = loopmeas.step_fall(e_b, N_PRE, N_AFTER)
+    print_fig("b_fall_ps", fall_b * 1e12, "%.2f")
+    counts = loopmeas.cycles_per_period(osc_b, fdiv_b[fdiv_b > T_REL])
+
+    # the model, from the same start and with the same step: its first ref edge and its
+    # divider's first edge after the release on run b's
+    t_first_b = float(fdiv_b[fdiv_b > T_REL][0] - (T_REL + T_CLKQ))
+    print_fig("b_tfirst_ns", t_first_b * 1e9, "%.4f")
+    m = model_step(env, dict(params, tfirst=t_first_b), va, ca, ref_b[0])
+    e_m = loopmeas.edge_errors(m["ref_edges"], m["fdiv_edges"], T_REL + 0.5 * T_REF, T_REF)
+    fall_m = loopmeas.step_fall(e_m, N_PRE, N_AFTER)
+    for k, e in enumerate(e_m[:N_PRE + N_AFTER]):
+        print("model_err%02d_ps = %.2f" % (k + 1, e * 1e12))
+    print_fig("model_fall_ps", fall_m * 1e12, "%.2f")
+    print_fig("b_count_min", int(counts.min()), "%d")
+    print_fig("b_count_max", int(counts.max()), "%d")
+
+    # power over the last five reference cycles of run b
+    tr = ref_b[ref_b > T_REL]
+    t1, t0 = tr[-1], tr[-6]
+    total = 0.0
+    for src, block in SUPPLIES:
+        p = loopmeas.mean_power_mw(t, wb["i(v%s)" % src], vdd, t0, t1)
+        print_fig("b_p_%s_mw" % block, p, "%.3f")
+        total += p
+
+    print_fig("locked", loopmeas.locked(a_ok, counts, N_DIV, fall_b, fall_m), "%d")
+    print_fig("step_ratio", fall_b / fall_m, "%.4f")
+    print_fig("power_mw", total, "%.3f")
+
+
+def main_full(env):
+    """make lock-full: the 2 us whole transistor loop from vctrl = c1top = 0.9 V and the release."""
+    vdd = env["vdd"]
+    band, code, fit, cport, params = measure_blocks(env)
+    wall = time.time()
+    w = transistor_loop(env, band, code, cal.TAP_MID * vdd, cal.TAP_MID * vdd, T_FULL, False,
+                        "full")
+    print_fig("full_wall_s", time.time() - wall, "%.0f")
+    f_err, pe_high, t_set = lock_window(w, T_FULL, vdd)
+    print_fig("full_f_err_ppm", f_err, "%.3f")
+    print_fig("full_pe_high", int(pe_high), "%d")
+    if t_set is not None:
+        print_fig("full_t_settle_us", t_set * 1e6, "%.4f")
+    print_fig("full_locked", int(loopmeas.settled(f_err, pe_high, LOCK_PPM)), "%d")
+
+
+def env_from_folder(folder):
+    """The corner of a finished loop run from its folder (header.spice, cells.spice)."""
+    header = os.path.join(folder, "header.spice")
+    netlist = os.path.join(folder, "cells.spice")
+    for p in (header, netlist):
+        if not os.path.isfile(p):
+            raise BenchError("%s is missing: run `signoff sim signoff/lazor.toml loop` first" % p)
+    text = open(header).read()
+    vdd = re.search(r"^\.param vdd=([-+0-9.eE]+)", text, re.M)
+    temp = re.search(r"^\.temp ([-+0-9.eE]+)", text, re.M)
+    if not vdd or not temp:
+        raise BenchError("no .param vdd or .temp in %s" % header)
+    out = os.path.join(folder, "full")
+    os.makedirs(out, exist_ok=True)
+    return {"corner": os.path.basename(os.path.normpath(folder)), "header": header,
+            "netlist": netlist, "dir": out, "vdd": float(vdd.group(1)),
+            "temp": float(temp.group(1))}
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("loop",):
-        raise SystemExit("usage: loop.py loop")
-    env = corner_env()
-    if env["corner"] not in CODES:
-        raise BenchError("no fixed codes for corner %s" % env["corner"])
-    band, icp = CODES[env["corner"]]["band"], CODES[env["corner"]]["icp"]
-    vdd = env["vdd"]
-    f_out = N_DIV * F_REF
-
-    # 1. blocks
-    vc, fv = measure_vco(env, band)
-    a2, a1, a0 = np.polyfit(vc, fv, 2)
-    roots = np.roots([a2, a1, a0 - f_out])
-    roots = [x.real for x in roots if abs(x.imag) < 1e-9 and 0.3 <= x.real <= 1.5]
-    if not roots:
-        raise BenchError("band %d does not reach %.4g GHz within 0.3-1.5 V (f = %s)"
-                         % (band, f_out / 1e9, ", ".join("%.4f" % (x / 1e9) for x in fv)))
-    v_lock = min(roots, key=lambda x: abs(x - 0.9))
-    k_lock = 2 * a2 * v_lock + a1
-    i_up, i_dn = measure_pump(env, icp, v_lock)
-    r, c1, c2 = measure_filter(env)
-    cport = measure_port(env, band)
-    print("f_v0p9_ghz = %.6f" % (fv[1] / 1e9))
-    print("kvco_mhzv = %.3f" % (k_lock / 1e6))
-    print("v_lock_est = %.4f" % v_lock)
-    print("icp_up_ua = %.3f" % (i_up * 1e6))
-    print("icp_dn_ua = %.3f" % (i_dn * 1e6))
-    print("r_kohm = %.3f" % (r / 1e3))
-    print("c1_pf = %.4f" % (c1 * 1e12))
-    print("c2_pf = %.4f" % (c2 * 1e12))
-    print("cport_pf = %.4f" % (cport * 1e12))
-
-    # 2. the whole transistor loop from vctrl = c1top = V_START
-    wall0 = time.time()
-    w = transistor_loop(env, band, icp)
-    wall = time.time() - wall0
-    t = w["time"]
-    edges = rising_edges(t, w["v(fdiv)"], vdd / 2)
-    ref_edges = rising_edges(t, w["v(ref)"], vdd / 2)
-    if len(edges) < 3 or len(ref_edges) < 3:
-        raise BenchError("the transistor loop gave %d fdiv and %d ref edges" % (len(edges), len(ref_edges)))
-    t_tr = settle_time(edges, F_REF, SETTLE_PPM)
-    f_mean = mean_freq(edges, TSTOP - WINDOW, TSTOP)
-    f_err_ppm = (f_mean / F_REF - 1.0) * 1e6
-    last = t >= TSTOP - WINDOW
-    pe_max = float(np.max(w["v(pe)"][last]))
-    locked = int(abs(f_err_ppm) <= LOCK_PPM and pe_max < vdd / 2)
-
-    # 3. the behavioural loop with the measured values, from the same start: the same vctrl and
-    # c1top, and its first reference edge placed at the transistor run's offset from fdiv's first edge
-    import beh  # model/beh.py
-    bdir = os.path.join(env["dir"], "beh")
-    os.makedirs(bdir, exist_ok=True)
-    t_div = 1e-9
-    f0 = fv[1]
-    t_fd1_model = t_div + (N_DIV - N_DIV // 2 - 1) / f0
-    offset = edges[0] - ref_edges[0]          # fdiv's first edge after ref's, transistor run
-    tdref = (t_fd1_model - offset - 2e-9) % (1.0 / F_REF) + 2e-9
-    params = {"fref": F_REF, "icp": 0.5 * (i_up + i_dn), "kvco": 2 * a2 * vc[1] + a1, "v0": vc[1],
-              "f0": f0, "k2": a2, "cin": cport, "r": r, "c1": c1, "c2": c2, "n": N_DIV,
-              "tdiv": t_div, "tdref": tdref, "vctrl0": V_START, "c1top0": V_START, "tstop": TSTOP,
-              "settle_ppm": SETTLE_PPM}
-    b = beh.run(params, bdir)
-    t_beh = b["t_settle_fdiv_us"]
-
-    def power(src):
-        return float(-np.trapezoid(w["i(v%s)" % src][last], t[last]) / WINDOW * vdd * 1e3)
-    p = {k: power(s) for k, s in (("bias_pfd_cp_vtap", "vdd"), ("vco", "vdd_vco"),
-                                  ("cml_buf", "vdd_buf"), ("clk_drv", "vdd_drv"),
-                                  ("divider_fcnt", "vdd_div"))}
-    if t_beh is not None:
-        print("t_settle_beh_us = %.4f" % t_beh)
-    print("f_err_ppm_beh = %.3f" % b["f_err_fdiv_ppm"])
-    if t_tr is not None:
-        print("t_settle_tr_us = %.4f" % (t_tr * 1e6))
-    print("f_err_ppm_tr = %.3f" % f_err_ppm)
-    print("vctrl_final_tr = %.4f" % float(np.mean(w["v(vctrl)"][last])))
-    for k, v in p.items():
-        print("p_%s_mw = %.3f" % (k, v))
-    print("pll_points = %d" % len(t))
-    print("pll_wall_s = %.0f" % wall)
-    print("locked = %d" % locked)
-    print("power_mw = %.3f" % sum(p.values()))
-    if t_tr is None or t_beh is None:
-        # not a failed simulation: a loop did not settle, so the ratio has no value (the row fails)
-        print("loop bench: a loop did not settle within %g us (transistor %s, model %s); "
-              "settle_ratio unmeasured" % (TSTOP * 1e6, t_tr, t_beh), file=sys.stderr)
+    if len(sys.argv) == 2 and sys.argv[1] == "loop":
+        main_loop(corner_env())
+    elif len(sys.argv) == 3 and sys.argv[1] == "full":
+        main_full(env_from_folder(sys.argv[2]))
     else:
-        print("settle_ratio = %.3f" % (t_tr / (t_beh * 1e-6)))
+        raise SystemExit("usage: loop.py loop | loop.py full RUN_FOLDER")
 
 
 if __name__ == "__main__":

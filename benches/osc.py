@@ -106,25 +106,48 @@ def pwl(points, scale=1.0):
     return "pwl(" + " ".join(f"{tt:.6e} {vv * scale:.6g}" for tt, vv in points) + ")"
 
 
+class MeasureError(ValueError):
+    """A figure can't be measured from the waveform given."""
+
+
+def finite(*arrays):
+    for a in arrays:
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("the waveform holds a value that is not finite")
+
+
 def read_raw(path):
+    """An ngspice binary raw file (one real plot) as {name: array}; fails on anything else."""
     with open(path, "rb") as f:
         data = f.read()
-    head, _, body = data.partition(b"Binary:\n")
+    head, sep, body = data.partition(b"Binary:\n")
+    if not sep:
+        fail(f"{path} is not a binary raw file")
     lines = head.decode("latin-1").splitlines()
     nvar = npt = None
     names = []
-    for n, line in enumerate(lines):
-        if line.startswith("No. Variables:"):
-            nvar = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            npt = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            names = [lines[n + 1 + j].split()[1] for j in range(nvar)]
+    try:
+        for n, line in enumerate(lines):
+            if line.startswith("Flags:") and "complex" in line:
+                fail(f"{path} is complex")
+            if line.startswith("No. Variables:"):
+                nvar = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                npt = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                names = [l.split()[1] for l in lines[n + 1:] if l.strip()]
+    except (ValueError, IndexError):
+        fail(f"unreadable raw header in {path}")
+    if nvar is None or npt is None or len(names) != nvar or npt < 1:
+        fail(f"unreadable raw header in {path}")
+    if len(body) < nvar * npt * 8:
+        fail(f"{path} is cut short")
     arr = np.frombuffer(body[: nvar * npt * 8], dtype="<f8").reshape(npt, nvar)
     return {nm.lower(): arr[:, j] for j, nm in enumerate(names)}
 
 
 def crossings(t, y, level=0.0, rising=True):
+    finite(t, y)
     y = y - level
     if rising:
         i = np.where((y[:-1] < 0) & (y[1:] >= 0))[0]
@@ -135,9 +158,121 @@ def crossings(t, y, level=0.0, rising=True):
 
 def cyc_mean(t, y, tc):
     """Mean of y over each cycle between consecutive crossing times tc."""
+    finite(t, y, tc)
+    if len(tc) < 2:
+        raise MeasureError("fewer than two crossings: no whole cycle")
     integ = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
     it = np.interp(tc, t, integ)
     return np.diff(it) / np.diff(tc)
+
+
+def gate_lag(g1c, g2c, vb0):
+    """Lag of the varactor gates behind vctrl (vctrl_eff = vctrl - lag), from their cycle means.
+    At rest the main group's mean sits at vss (through Rg) and the staggered group's at vb
+    (through Rh)."""
+    return (1 - W_STAG) * g1c + W_STAG * (g2c - vb0)
+
+
+def window_freq(tc, w0, w1):
+    """Whole cycles between the first and last crossing in (w0, w1) over the time between them."""
+    finite(tc)
+    cw = tc[(tc > w0) & (tc < w1)]
+    if len(cw) < 2:
+        raise MeasureError(f"fewer than two crossings between {w0:.4g} and {w1:.4g} s")
+    return (len(cw) - 1) / (cw[-1] - cw[0])
+
+
+def kfit(tc, tw, veff, v0, half=0.1):
+    """f and K at vctrl_eff = v0 from the cycles within +-half of v0 on a ramp: vctrl_eff against
+    the cycle times tw is fitted by a line, the crossing count against time by a cubic."""
+    finite(tc, tw, veff)
+    s_ = np.abs(veff - v0) <= half + 1e-9
+    if s_.sum() < 8:
+        raise MeasureError(f"fewer than 8 cycles within {half} V of {v0} V")
+    pv = np.polyfit(tw[s_] - tw[s_].mean(), veff[s_], 1)
+    tv = tw[s_].mean() + (v0 - pv[1]) / pv[0]
+    cc = (tc > tw[s_].min()) & (tc < tw[s_].max())
+    pp = np.polyfit(tc[cc] - tv, np.where(cc)[0].astype(float), 3)
+    return pp[2], 2 * pp[1] / pv[0]
+
+
+def duty_edge(t, y, vdd):
+    """Duty (%) of a clock between the supply's halves, and its slowest 20-80 % rise and slowest
+    80-20 % fall, in that order (s; one left out when the window holds none)."""
+    r_ = crossings(t, y, vdd / 2, True)
+    f_ = crossings(t, y, vdd / 2, False)
+    if len(r_) < 3 or len(f_) < 3:
+        raise MeasureError("fewer than three rising or falling crossings")
+    per = (r_[-1] - r_[0]) / (len(r_) - 1)
+    highs = [f_[f_ > x][0] - x for x in r_[:-1] if (f_ > x).any()]
+    duty = 100 * np.mean(highs) / per
+    edge = []
+    for lo, hi, rising in ((0.2, 0.8, True), (0.8, 0.2, False)):
+        a_ = crossings(t, y, lo * vdd, rising)
+        z_ = crossings(t, y, hi * vdd, rising)
+        dts = [z_[z_ > x][0] - x for x in a_ if (z_ > x).any()]
+        dts = [x for x in dts if x < 0.5 * per]
+        if dts:
+            edge.append(max(dts))
+    return duty, edge
+
+
+def worst_clock(duty, edge):
+    """The duty farthest from 50 % and the slowest edge, over every window and node."""
+    if not duty or not edge:
+        raise MeasureError("no clock duty or edge was measured")
+    finite(duty, edge)
+    return max(duty, key=lambda x: abs(x - 50)), max(edge)
+
+
+def static_ends(fend, lagend, kv):
+    """Static frequency at each (band, vctrl) end: the measured one moved by the remaining gate
+    lag there (a few mV) times the slope."""
+    return {key: fend[key] + kv[key][1] * lagend[key] for key in fend}
+
+
+def band_ranges(fst):
+    """Bottom (vctrl at VHI) and top (VLO) of every band, band 0 first."""
+    lo = np.array([fst[(b, VHI)] for b in range(32)])
+    hi = np.array([fst[(b, VLO)] for b in range(32)])
+    finite(lo, hi)
+    return lo, hi
+
+
+def unordered_bands(lo, hi):
+    """Indices b whose next band b + 1 does not have a lower centre."""
+    ctr = 0.5 * (lo + hi)
+    return np.where(ctr[:-1] - ctr[1:] <= 0)[0]
+
+
+def overlap_pct(lo, hi):
+    """Least overlap of adjacent bands, % of the step between their centres; -100 when the
+    centres do not step down band by band. Band b covers [lo[b], hi[b]]."""
+    finite(lo, hi)
+    if len(lo) != len(hi) or len(lo) < 2:
+        raise MeasureError("band ends of unequal count, or fewer than two bands")
+    ctr = 0.5 * (lo + hi)
+    step = ctr[:-1] - ctr[1:]
+    ovl = hi[1:] - lo[:-1]
+    if (step <= 0).any():
+        return -100.0
+    return float(np.min(100 * ovl / step))
+
+
+def port_cap(t, ivc, tc, w0, w1, v0, v1):
+    """Capacitance of the vctrl port from a step of its source from v0 to v1 at w0: the charge
+    drawn from the source over whole periods after the step, less the leakage of whole periods
+    before it, over the step."""
+    finite(t, ivc, tc)
+    pre = tc[(tc > w0 - 20e-9) & (tc < w0 - 0.5e-9)]
+    post = tc[(tc > w0 - 2e-9) & (tc < w1 - 1e-9)]
+    if len(pre) < 5 or len(post) < 5:
+        raise MeasureError("fewer than five crossings before or after the step")
+    integ = np.concatenate(([0.0], np.cumsum(0.5 * (ivc[1:] + ivc[:-1]) * np.diff(t))))
+    q = lambda a, z: np.interp(z, t, integ) - np.interp(a, t, integ)
+    ileak = q(pre[0], pre[-1]) / (pre[-1] - pre[0])
+    dq = -(q(post[0], post[-1]) - ileak * (post[-1] - post[0]))
+    return dq / (v1 - v0)
 
 
 def main():
@@ -205,21 +340,7 @@ def main():
     tmid = 0.5 * (tc[1:] + tc[:-1])
     g1c, g2c = cyc_mean(t, g1, tc), cyc_mean(t, g2, tc)
 
-    # lag of the varactor gates against rest: their cycle means are vss (main group, through Rg)
-    # and vb (staggered group, through Rh) when nothing moves
-    vb0 = d["v(xvco.vb)"][0]
-    lag = (1 - W_STAG) * g1c + W_STAG * (g2c - vb0)     # vctrl_eff = vctrl - lag
-
-    def kfit(tw, veff, V0, half=0.1):
-        """f and K at vctrl_eff = V0 from the cycles within +-half of V0 on a ramp."""
-        s_ = np.abs(veff - V0) <= half + 1e-9
-        if s_.sum() < 8:
-            return None
-        pv = np.polyfit(tw[s_] - tw[s_].mean(), veff[s_], 1)
-        tv = tw[s_].mean() + (V0 - pv[1]) / pv[0]
-        cc = (tc > tw[s_].min()) & (tc < tw[s_].max())
-        pp = np.polyfit(tc[cc] - tv, np.where(cc)[0].astype(float), 3)
-        return pp[2], 2 * pp[1] / pv[0]
+    lag = gate_lag(g1c, g2c, d["v(xvco.vb)"][0])       # vctrl_eff = vctrl - lag
 
     fend = {}                                   # (band, v) -> Hz, as measured
     lagend = {}                                 # (band, v) -> mean gate lag in the window
@@ -233,28 +354,18 @@ def main():
             if m.sum() < 5:
                 errors.append(f"band {b}: no oscillation at vctrl {v0}")
                 continue
-            cw = tc[(tc > w0) & (tc < w1)]
-            fend[(b, v0)] = (len(cw) - 1) / (cw[-1] - cw[0])
+            fend[(b, v0)] = window_freq(tc, w0, w1)
             lagend[(b, v0)] = lag[m].mean()
             if chain:
                 for node in ("v(clk_p)", "v(clk_n)"):
-                    y = d[node]
                     mm = (t > w0) & (t < w1)
-                    r_ = crossings(t[mm], y[mm], vdd / 2, True)
-                    f_ = crossings(t[mm], y[mm], vdd / 2, False)
-                    if len(r_) < 3 or len(f_) < 3:
+                    try:
+                        duty_, edge_ = duty_edge(t[mm], d[node][mm], vdd)
+                    except MeasureError:
                         errors.append(f"band {b}: no clock on {node} at vctrl {v0}")
                         continue
-                    per = (r_[-1] - r_[0]) / (len(r_) - 1)
-                    highs = [f_[f_ > x][0] - x for x in r_[:-1] if (f_ > x).any()]
-                    duty.append(100 * np.mean(highs) / per)
-                    for lo, hi, rising in ((0.2, 0.8, True), (0.8, 0.2, False)):
-                        a_ = crossings(t[mm], y[mm], lo * vdd, rising)
-                        z_ = crossings(t[mm], y[mm], hi * vdd, rising)
-                        dts = [z_[z_ > x][0] - x for x in a_ if (z_ > x).any()]
-                        dts = [x for x in dts if x < 0.5 * per]
-                        if dts:
-                            edge.append(max(dts))
+                    duty.append(duty_)
+                    edge += edge_
         elif kind == "ramp":
             if m.sum() < 20:
                 errors.append(f"band {b}: no oscillation on the ramp")
@@ -262,29 +373,20 @@ def main():
             veff = np.interp(tmid[m], t, vctl) - lag[m]
             curves[b] = (veff, fcyc[m])
             for V0 in KPTS:
-                r_ = kfit(tmid[m], veff, V0)
-                if r_ is None:
+                try:
+                    kv[(b, V0)] = kfit(tc, tmid[m], veff, V0)
+                except MeasureError:
                     errors.append(f"band {b}: too few cycles for K at {V0} V")
-                else:
-                    kv[(b, V0)] = r_
             for V0 in (VLO, VHI):                 # slope at the ends, for the lag correction there
-                r_ = kfit(tmid[m], veff, V0, 0.25)
-                if r_ is None:
+                try:
+                    kv[(b, V0)] = kfit(tc, tmid[m], veff, V0, 0.25)
+                except MeasureError:
                     errors.append(f"band {b}: too few cycles at the {V0} V end")
-                else:
-                    kv[(b, V0)] = r_
         elif kind == "cport":
-            # whole periods before and after the step
-            pre = tc[(tc > w0 - 20e-9) & (tc < w0 - 0.5e-9)]
-            post = tc[(tc > w0 - 2e-9) & (tc < w1 - 1e-9)]
-            if len(pre) < 5 or len(post) < 5:
+            try:
+                cport = port_cap(t, ivc, tc, w0, w1, v0, v1)
+            except MeasureError:
                 errors.append("cport: no oscillation around the step")
-                continue
-            integ = np.concatenate(([0.0], np.cumsum(0.5 * (ivc[1:] + ivc[:-1]) * np.diff(t))))
-            q = lambda a, z: np.interp(z, t, integ) - np.interp(a, t, integ)
-            ileak = q(pre[0], pre[-1]) / (pre[-1] - pre[0])
-            dq = -(q(post[0], post[-1]) - ileak * (post[-1] - post[0]))
-            cport = dq / (v1 - v0)
     if fend and max(fend.values()) * 50 * TMAX > 1:
         errors.append(f"f = {max(fend.values()) / 1e9:.3f} GHz: fewer than 50 steps a cycle at TMAX")
     if errors:
@@ -292,26 +394,17 @@ def main():
             print(f"osc: {e}", file=sys.stderr)
         fail("a figure can't be measured")
 
-    # static frequency at the ends: the measured one moved by the remaining gate lag (a few mV)
-    fst = {key: fend[key] + kv[key][1] * lagend[key] for key in fend}
-    # range and overlap: band b covers [f(b, VHI), f(b, VLO)]; band b+1 is the next lower band
-    lo = np.array([fst[(b, VHI)] for b in range(32)])
-    hi = np.array([fst[(b, VLO)] for b in range(32)])
-    ctr = 0.5 * (lo + hi)
-    step = ctr[:-1] - ctr[1:]
-    ovl = hi[1:] - lo[:-1]
-    if (step <= 0).any():
+    lo, hi = band_ranges(static_ends(fend, lagend, kv))
+    wrong = unordered_bands(lo, hi)
+    if wrong.size:
         print("osc: the bands are not monotonic at " + ", ".join(
-            f"{b}->{b + 1}" for b in np.where(step <= 0)[0]), file=sys.stderr)
-        overlap_pct = -100.0
-    else:
-        overlap_pct = float(np.min(100 * ovl / step))
+            f"{b}->{b + 1}" for b in wrong), file=sys.stderr)
 
-    out = [("f_low_ghz", lo[31] / 1e9), ("f_high_ghz", hi[0] / 1e9), ("overlap_pct", overlap_pct),
-           ("cport_ff", cport * 1e15)]
+    out = [("f_low_ghz", lo[31] / 1e9), ("f_high_ghz", hi[0] / 1e9),
+           ("overlap_pct", overlap_pct(lo, hi)), ("cport_ff", cport * 1e15)]
     if chain:
-        dw = max(duty, key=lambda x: abs(x - 50))
-        out += [("duty_pct", dw), ("edge_ps", max(edge) * 1e12)]
+        dw, ew = worst_clock(duty, edge)
+        out += [("duty_pct", dw), ("edge_ps", ew * 1e12)]
     for b in range(32):
         out.append((f"f_b{b:02d}_v0p45_ghz", hi[b] / 1e9))
         out.append((f"f_b{b:02d}_v0p9_ghz", kv[(b, 0.9)][0] / 1e9))
@@ -332,4 +425,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as e:
+        fail(str(e))

@@ -9,16 +9,22 @@ LAZOR polarity bench (the design review, R2): ref leading fdiv must move vctrl t
 * second, df_mhz, positive when the sense is right, and the vctrl difference that caused it, dv_mv.
 * ref and fdiv are smooth squares (tanh of a sine, 20-80 % edges of about 50 ps) rather than
 * pulse sources: with the oscillator in the deck, ngspice stopped with "timestep too small" at a
-* pulse source's breakpoint (doc/notes/polarity-breakpoints.md).
+* pulse source's breakpoint (doc/notes/polarity-breakpoints.md). Each reaches the detector through
+* benches/refbuf.spice (50 Ohm, pad, two inverters). The detector is held reset until 7.5 ns, in
+* the low half of the first cycle, so both runs start from the same clear state (R9).
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/vco.spice
 .include $ROOT/netlist/pll.spice
+.include $ROOT/benches/refbuf.spice
 
 .param fref=100e6 dtfb=20p
 Vdd   vdd   0 {vdd}
 .param sharp=44
-Bref  ref   0 v = {vdd/2} * (1 + tanh(sharp * sin(2*pi*fref*time)))
-Bfb   fdiv  0 v = {vdd/2} * (1 + tanh(sharp * sin(2*pi*time/(1/fref+dtfb))))
+Bref  refs  0 v = {vdd/2} * (1 + tanh(sharp * sin(2*pi*fref*time)))
+Bfb   fdivs 0 v = {vdd/2} * (1 + tanh(sharp * sin(2*pi*time/(1/fref+dtfb))))
+xrb   vdd 0 refs ref refbuf
+xfb   vdd 0 fdivs fdiv refbuf
+Brst  prst  0 v = {vdd/2} * (1 - tanh((time - 7.5n) / 30p))
 * pump code 14 (224 uA) and its 20 uA reference, which the bias cell sinks in the PLL
 Ven   en    0 {vdd}
 Vc4   icp4  0 0
@@ -27,7 +33,7 @@ Vc2   icp2  0 {vdd}
 Vc1   icp1  0 {vdd}
 Vc0   icp0  0 0
 Iref  iref  0 20u
-xdp   vdd 0 ref fdiv en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump
+xdp   vdd 0 ref fdiv prst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump
 * oscillator at a middle band (01111), its 100 uA bias sunk as the bias cell does
 Vb4   b4 0 0
 Vb3   b3 0 {vdd}

@@ -13,6 +13,13 @@ class BenchError(RuntimeError):
     """A simulation failed or a figure could not be measured: the bench exits non-zero."""
 
 
+def finite(name, *arrays):
+    """Raise BenchError unless every value of every array is a finite number."""
+    for a in arrays:
+        if not np.all(np.isfinite(np.asarray(a, dtype=float))):
+            raise BenchError("%s: a value is not a finite number" % name)
+
+
 def corner_env():
     """The corner that signoff runs this bench at, from its environment (all keys required)."""
     need = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
@@ -20,13 +27,18 @@ def corner_env():
     missing = [k for k in need if not os.environ.get(k)]
     if missing:
         raise BenchError("not run by signoff: %s unset" % ", ".join(missing))
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+    finite("SIGNOFF_VDD and SIGNOFF_TEMP", [vdd, temp])
     return {
         "corner": os.environ["SIGNOFF_CORNER"],
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "dir": os.environ["SIGNOFF_DIR"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vdd": vdd,
+        "temp": temp,
     }
 
 
@@ -96,6 +108,7 @@ def read_raw(path):
 
 def rising_edges(t, v, level):
     """Times at which v crosses level upward, by linear interpolation between time points."""
+    finite("rising_edges", t, v, [level])
     above = v >= level
     idx = np.nonzero(~above[:-1] & above[1:])[0]
     t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
@@ -106,7 +119,8 @@ def settle_time(edges, f_target, ppm):
     """Time after which every period between successive edges stays within ppm of 1/f_target.
     Returns None when the last period is still outside (not settled in the run)."""
     if len(edges) < 3:
-        return None
+        raise BenchError("settle_time: %d edges, at least 3 needed" % len(edges))
+    finite("settle_time", edges, [f_target, ppm])
     err = (1.0 / np.diff(edges)) / f_target - 1.0
     out = np.nonzero(np.abs(err) > ppm * 1e-6)[0]
     if out.size == 0:
@@ -120,6 +134,7 @@ def settle_time(edges, f_target, ppm):
 def mean_freq(edges, t_from, t_to):
     """Mean frequency over [t_from, t_to]: whole cycles between the first and last edge in the
     window over the exact time between them, so that it resolves parts per million."""
+    finite("mean_freq", edges, [t_from, t_to])
     e = edges[(edges >= t_from) & (edges <= t_to)]
     if len(e) < 2:
         raise BenchError("fewer than two edges between %.3g and %.3g s" % (t_from, t_to))

@@ -1,55 +1,44 @@
-"""Run LAZOR's behavioural loop (model/loop_beh.sp) with given parameters and read its lock figures.
+"""Run LAZOR's behavioural loop (model/loop_beh.sp) with given parameters and read its edges.
 
     from beh import run
-    figs = run({"kvco": -52e6, "cin": 0.41e-12}, "build/model/beh_tt")
+    out = run({"kvco": -52e6, "cin": 0.76e-12}, "build/model/beh_tt")
 
-run() copies model/loop_beh.sp into workdir with the given .param values, compiles model/vco.va
-there with OpenVAF (each run its own: nothing is shared or cached between benches), runs
-`ngspice -b` in workdir and returns the figures. A failed compile or simulation, an error in the
-log, a run that stopped before tstop, or a figure that is missing or not a finite number raises
-BehError: a check that can't run fails.
+run() copies model/loop_beh.sp into workdir with the given .param values, compiles
+model/vcodiv.va there with OpenVAF (each run its own: nothing is shared or cached between
+benches), runs `ngspice -b` in workdir and returns the edges of ref and fdiv and the end state. A
+failed compile or simulation, an error in the log, a run that stopped before tstop, or a figure
+that is missing or not a finite number raises BehError: a check that can't run fails.
 
 Parameters (SI units; any left out keeps the deck's value, shown in brackets):
     fref        reference frequency, Hz [100e6]
     n           divide ratio, an integer [24]
     icp         pump current, A [224e-6, code 14 of 16 uA]
-    r           filter resistor, vctrl to c1top, ohm [30e3]
-    c1          filter C1, c1top to ground, F [13e-12]
-    c2          filter C2 alone, vctrl to ground, F [0.23e-12]; the vctrl node is c2 + cin
-    f0          VCO frequency at v0, Hz [2.39e9: 10 MHz below n*fref]
-    kvco        VCO gain at v0, Hz/V, negative [-48e6]: the deck crosses the detector into the
-                pump (design review R2), so a positive value is refused
-    v0          control voltage of f0, V [0.9]
-    k2          VCO curvature, Hz/V^2 [0]: f = f0 + kvco (v - v0) + k2 (v - v0)^2
-    cin         VCO control-port capacitance on vctrl, F [0.3e-12]
-    vdd         VCO output swing, V [1.8]
-    tdiv        divider delay, s [1e-9]
-    trst        PFD reset-path delay, s [200e-12]
-    tdref       time of the first reference edge, s, 2 ... 12 ns [on the first divider edge,
-                tdiv + (n - floor(n/2) - 1)/f0]: another value starts with a phase error
+    r, c1       filter resistor (vctrl to c1top) and C1, ohm and F [24e3, 20e-12]
+    c2          the vctrl node less the oscillator's port, F [0.1e-12]
+    f0, v0      oscillator frequency at control voltage v0, Hz and V [2.39e9, 0.9]
+    kvco        oscillator gain at v0, Hz/V, negative [-48e6]: the deck crosses the detector into
+                the pump (design review R2), so a positive value is refused
+    k2          curvature, Hz/V^2 [0]: f = f0 + kvco (v - v0) + k2 (v - v0)^2
+    cin         the oscillator's vctrl port, F [0.76e-12]
+    vdd         supply and logic swing, V [1.8]
+    tdiv        oscillator edge to fdiv edge, s [0.5e-9]
+    tfirst      the divider's release to its first fdiv edge, s [0: n/f0 + tdiv]
+    trst        detector reset path, s [340e-12]
+    t0          first rising ref edge, s, 2 ... 12 ns [3e-9]
+    trel        release of the divider, on a rising ref edge, s [33e-9]; the detector follows
+                half a reference period later
+    tswitch     time of the reference's phase step, in a low half of ref, s [1: none]
+    dstep       the step: ref edges come this much earlier after tswitch, s [0]
     vctrl0      initial vctrl, V (.ic) [0.9]
     c1top0      initial c1top, V (.ic) [0.9]
-    tstop       length of the run, s, at least 1 us [2e-6]
-    settle_ppm  settling bound, ppm of n*fref, mapped onto vctrl through the local |K_vco| [100]
-    tstep       time step, s [1/(50 n fref): 50 steps a VCO cycle]
+    tstop       length of the run, s [2e-6]
+    tmax        largest time step, s [50e-12]
 
-Figures returned:
-    t_settle_us  the last time |vctrl - vctrl_final| exceeds settle_ppm of n*fref through the
-                 local |K_vco| at vctrl_final, us (0 if it never does)
-    f_err_ppm    mean output frequency error over the last 0.5 us: the VCO's cycles (its phase
-                 over 2 pi) over the exact time, against n*fref, ppm
-    f_out_ghz    that mean output frequency, GHz
-    vctrl_final  mean vctrl over the last 0.25 us, V
-    t_end_us     the time the run reached, us
-    t_settle_fdiv_us  the time after which every fdiv period stays within settle_ppm of 1/fref,
-                 from the divider's rising edges (as a transistor run is read), us; None if the
-                 last period is still outside
-    f_err_fdiv_ppm  mean fdiv frequency error over the last 0.5 us: whole fdiv cycles between the
-                 first and last edge in the window over the exact time between them, ppm
-    locked       1 if settled before the last 0.5 us and |f_err_ppm| <= settle_ppm, else 0
+Returned: ref_edges and fdiv_edges (rising edges, s, as the detector sees them), vctrl_end and
+c1top_end (V, at tstop), t_end_us.
 
-CLI: python3 model/beh.py [--workdir DIR] [name=value ...]; prints the figures as name = value;
-exit 0 locked, 1 not locked, 2 a run that failed or could not be read.
+CLI: python3 model/beh.py [--workdir DIR] [name=value ...]; prints the end state and the edge
+counts; exit 0 on a run, 2 on a run that failed or could not be read.
 """
 
 import math
@@ -61,11 +50,10 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 DECK = os.path.join(HERE, "loop_beh.sp")
-VCO_VA = os.path.join(HERE, "vco.va")
+VA = os.path.join(HERE, "vcodiv.va")
 
-FIGURES = ("t_settle_us", "f_err_ppm", "f_out_ghz", "vctrl_final", "t_end_us")
-WINDOW_US = 0.5                      # the f_err window at the end of the run
-EDGES = "fdiv_events.txt"            # the divider's events, written by the copy of the deck
+FIGURES = ("vctrl_end", "c1top_end", "t_end_us")
+EVENTS = {"ref": "ref_events.txt", "fdiv": "fdiv_events.txt"}
 
 
 class BehError(RuntimeError):
@@ -80,7 +68,9 @@ def deck_params(text):
 def deck_value(text, name):
     """The value of one .param of the deck as written (a number or a {expression})."""
     m = re.search(rf"^\.param\s+{name}\s*=\s*([^;\n]*?)\s*(;.*)?$", text, re.M)
-    return m.group(1) if m else None
+    if not m:
+        raise BehError(f"the deck has no .param {name}")
+    return m.group(1)
 
 
 def write_deck(params, workdir, osdi):
@@ -106,25 +96,21 @@ def write_deck(params, workdir, osdi):
     text, count = re.subn(r"^pre_osdi\s+\S+", f"pre_osdi {osdi}", text, flags=re.M)
     if count != 1:
         raise BehError("the deck has no single pre_osdi line")
-    text, count = re.subn(r"^(echo \"t_settle_us)", rf"eprint fdiv > {EDGES}\n\1", text,
-                          flags=re.M)
-    if count != 1:
-        raise BehError("the deck has no single t_settle_us line")
     path = os.path.join(workdir, "loop_beh.sp")
     with open(path, "w") as f:
         f.write(text)
     return path
 
 
-def compile_vco(workdir):
-    """openvaf model/vco.va into workdir/vco.osdi; returns its path."""
+def compile_va(workdir, source=VA):
+    """openvaf on a Verilog-A file into workdir; returns the .osdi path."""
     openvaf = shutil.which("openvaf")
     if openvaf is None:
         raise BehError("openvaf not found on PATH")
-    osdi = os.path.join(workdir, "vco.osdi")
-    p = subprocess.run([openvaf, VCO_VA, "-o", osdi], capture_output=True, text=True)
+    osdi = os.path.join(workdir, os.path.splitext(os.path.basename(source))[0] + ".osdi")
+    p = subprocess.run([openvaf, source, "-o", osdi], capture_output=True, text=True)
     if p.returncode != 0 or not os.path.isfile(osdi):
-        raise BehError(f"openvaf failed on {VCO_VA}:\n{p.stdout}{p.stderr}")
+        raise BehError(f"openvaf failed on {source}:\n{p.stdout}{p.stderr}")
     return osdi
 
 
@@ -145,59 +131,39 @@ def parse(log):
     return figs
 
 
-def fdiv_edges(path):
-    """Rising edges of fdiv (s) from an eprint listing: lines of `time state`, states 0s/1s/Us."""
+def rising_events(path, least=3):
+    """Rising edges (s) from an eprint listing of one digital node: lines of `time state`,
+    states 0s, 1s or Us. Fewer than `least` edges, or no listing, raises BehError."""
     if not os.path.isfile(path):
-        raise BehError(f"no divider events in {path}")
+        raise BehError(f"no event listing {path}")
     edges, last = [], None
     for line in open(path):
         m = re.match(r"^\s*(\d\.\d+e[-+]\d+)\s+([01U])\w*\s*$", line)
         if not m:
-            continue
+            # eprint's own header lines; anything else is a listing we can't read
+            if re.match(r"^\s*(\*|$|[A-Za-z])", line) and not re.match(r"^\s*[-+.\d]", line):
+                continue
+            raise BehError(f"unreadable event line in {path}: {line.strip()!r}")
         state = m.group(2)
         if state == "1" and last == "0":
             edges.append(float(m.group(1)))
         last = state
-    if len(edges) < 3:
-        raise BehError(f"fewer than three fdiv edges in {path}")
+    if len(edges) < least:
+        raise BehError(f"fewer than {least} rising edges in {path}")
     return edges
-
-
-def fdiv_settle(edges, fref, ppm):
-    """Time (s) after which every fdiv period stays within ppm of 1/fref; None if the last is
-    outside. The same reading as a transistor run's divider edges."""
-    err = [(1.0 / (b - a)) / fref - 1.0 for a, b in zip(edges, edges[1:])]
-    out = [i for i, e in enumerate(err) if abs(e) > ppm * 1e-6]
-    if not out:
-        return edges[0]
-    if out[-1] >= len(err) - 1:
-        return None
-    return edges[out[-1] + 1]
-
-
-def fdiv_mean_freq(edges, t_from, t_to):
-    """Whole fdiv cycles between the first and last edge in [t_from, t_to] over their time."""
-    e = [t for t in edges if t_from <= t <= t_to]
-    if len(e) < 2:
-        raise BehError(f"fewer than two fdiv edges between {t_from:.3g} and {t_to:.3g} s")
-    return (len(e) - 1) / (e[-1] - e[0])
 
 
 def run(params, workdir, timeout=900):
     """Run the behavioural loop with params (see the module's docstring) in workdir.
 
-    Returns a dict of t_settle_us, f_err_ppm, f_out_ghz, vctrl_final, t_end_us, locked (0/1).
-    Raises BehError on a run that failed or could not be read, ValueError on a bad parameter."""
+    Returns a dict of ref_edges, fdiv_edges, vctrl_end, c1top_end, t_end_us. Raises BehError on
+    a run that failed or could not be read, ValueError on a bad parameter."""
     os.makedirs(workdir, exist_ok=True)
     workdir = os.path.abspath(workdir)
-    osdi = compile_vco(workdir)
+    osdi = compile_va(workdir)
     deck = write_deck(params, workdir, osdi)
-
     text = open(deck).read()
     tstop = float(params.get("tstop", deck_value(text, "tstop")))
-    settle_ppm = float(params.get("settle_ppm", deck_value(text, "settle_ppm")))
-    if tstop < 1e-6:
-        raise ValueError("tstop must be at least 1 us (a 0.5 us window and 0.25 us mean)")
 
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -217,18 +183,12 @@ def run(params, workdir, timeout=900):
     if errors:
         raise BehError("ngspice reported:\n" + "\n".join(errors[:10]))
 
-    figs = parse(log)
-    if figs["t_end_us"] < tstop * 1e6 * (1 - 1e-9):
-        raise BehError(f"the run stopped at {figs['t_end_us']} us, before {tstop * 1e6} us")
-    fref = float(params.get("fref", deck_value(text, "fref")))
-    edges = fdiv_edges(os.path.join(workdir, EDGES))
-    ts = fdiv_settle(edges, fref, settle_ppm)
-    figs["t_settle_fdiv_us"] = None if ts is None else ts * 1e6
-    f = fdiv_mean_freq(edges, tstop - WINDOW_US * 1e-6, tstop)
-    figs["f_err_fdiv_ppm"] = (f / fref - 1.0) * 1e6
-    settled = figs["t_settle_us"] < tstop * 1e6 - WINDOW_US
-    figs["locked"] = int(settled and abs(figs["f_err_ppm"]) <= settle_ppm)
-    return figs
+    out = parse(log)
+    if out["t_end_us"] < tstop * 1e6 * (1 - 1e-9):
+        raise BehError(f"the run stopped at {out['t_end_us']} us, before {tstop * 1e6} us")
+    for node, name in EVENTS.items():
+        out[node + "_edges"] = rising_events(os.path.join(workdir, name))
+    return out
 
 
 def main(argv):
@@ -253,16 +213,15 @@ def main(argv):
                   file=sys.stderr)
             return 2
     try:
-        figs = run(params, workdir)
+        out = run(params, workdir)
     except (BehError, ValueError) as e:
         print(f"beh: {e}", file=sys.stderr)
         return 2
-    for name in FIGURES + ("t_settle_fdiv_us", "f_err_fdiv_ppm", "locked"):
-        if figs[name] is None:
-            print(f"beh: {name} has no value (not settled within the run)", file=sys.stderr)
-        else:
-            print(f"{name} = {figs[name]:g}")
-    return 0 if figs["locked"] else 1
+    for name in FIGURES:
+        print(f"{name} = {out[name]:g}")
+    print(f"ref_edges = {len(out['ref_edges'])}")
+    print(f"fdiv_edges = {len(out['fdiv_edges'])}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,89 @@
+"""The loop bench's measurements: phase error at each reference edge, its fall after a phase step,
+oscillator cycles in each divider period, supply power, and the lock decision. Each takes plain
+arrays of times or samples and raises BenchError where it can't measure."""
+import numpy as np
+
+from spice import BenchError, finite
+
+
+def edge_errors(ref_edges, fdiv_edges, t_from, period):
+    """fdiv's nearest rising edge minus each ref rising edge at or after t_from (s).
+
+    Every such ref edge must have an fdiv edge within half a period of it: a missing or doubled
+    fdiv edge raises, never gives a number."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fdiv = np.asarray(fdiv_edges, dtype=float)
+    finite("edge_errors", ref, fdiv, [t_from, period])
+    ref = ref[ref >= t_from]
+    if ref.size == 0 or fdiv.size == 0:
+        raise BenchError("no ref or fdiv edges after %.4g s" % t_from)
+    out = []
+    for t in ref:
+        near = fdiv[np.abs(fdiv - t) < 0.5 * period]
+        if near.size != 1:
+            raise BenchError("%d fdiv edges within half a period of the ref edge at %.4g s"
+                             % (near.size, t))
+        out.append(near[0] - t)
+    return np.array(out)
+
+
+def step_fall(errors, before, after=10):
+    """The fall of the error over the `after` reference edges that follow a step made after
+    `before` compared edges: errors[before] - errors[before + after - 1]."""
+    e = np.asarray(errors, dtype=float)
+    finite("step_fall", e)
+    if before < 1 or after < 2:
+        raise BenchError("a step needs at least one edge before it and two after")
+    if e.size < before + after:
+        raise BenchError("%d errors, %d needed for a step after %d" % (e.size, before + after,
+                                                                       before))
+    return float(e[before] - e[before + after - 1])
+
+
+def cycles_per_period(osc_edges, fdiv_edges):
+    """Oscillator rising edges in each fdiv period [fdiv_k, fdiv_k+1)."""
+    osc = np.asarray(osc_edges, dtype=float)
+    fdiv = np.asarray(fdiv_edges, dtype=float)
+    finite("cycles_per_period", osc, fdiv)
+    if fdiv.size < 2:
+        raise BenchError("fewer than two fdiv edges")
+    if osc.size == 0 or osc[0] > fdiv[0] or osc[-1] < fdiv[-1]:
+        raise BenchError("the oscillator's edges do not span the fdiv edges")
+    return np.diff(np.searchsorted(osc, fdiv))
+
+
+def mean_power_mw(t, current, vdd, t_from, t_to):
+    """Mean power drawn from a supply (mW) over [t_from, t_to]: -vdd times the mean of the source's
+    current (ngspice gives a source delivering power a negative current)."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(current, dtype=float)
+    if t.size != i.size or t.size < 2:
+        raise BenchError("time and current differ in length or are empty")
+    finite("mean_power_mw", t, i, [vdd, t_from, t_to])
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise BenchError("power window %.4g-%.4g s outside the run %.4g-%.4g s"
+                         % (t_from, t_to, t[0], t[-1]))
+    grid = np.concatenate(([t_from], t[(t > t_from) & (t < t_to)], [t_to]))
+    ig = np.interp(grid, t, i)
+    charge = np.sum(0.5 * (ig[1:] + ig[:-1]) * np.diff(grid))
+    return float(-charge / (t_to - t_from) * vdd * 1e3)
+
+
+def settled(f_err_ppm, pe_high, ppm=10.0):
+    """The settling run holds lock: mean frequency within ppm and pe never high in the window."""
+    finite("settled", [f_err_ppm, ppm])
+    return abs(f_err_ppm) <= ppm and not pe_high
+
+
+def locked(run_a_settled, counts, n, fall_transistor, fall_model, share=0.5):
+    """1 when the settling run held lock, every divider period of the transistor run held n
+    oscillator cycles, and its error fell after the step by at least `share` of the model's fall
+    (both falls in the step's own direction)."""
+    counts = np.asarray(counts)
+    finite("locked", counts, [fall_transistor, fall_model, share])
+    if counts.size == 0:
+        raise BenchError("no divider periods to count")
+    if not fall_model > 0:
+        raise BenchError("the model's error did not fall after the step (%.4g s)" % fall_model)
+    return int(bool(run_a_settled) and bool(np.all(counts == n))
+               and fall_transistor >= share * fall_model)

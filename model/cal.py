@@ -1,0 +1,116 @@
+"""LAZOR calibration arithmetic: the band search by count and the pump trim that ctrl runs.
+
+The loop bench applies it to the transistor oscillator's frequencies at its corner, the model will
+apply it to the behavioural oscillator, and the logic bench checks ctrl against it, so each formula
+is written here once.
+
+fcnt counts rising edges of the divide-by-2 clock over a window of reference cycles:
+
+    count  = floor(f_vco / 2 * cycles / f_ref)
+    target = N / 2 * cycles                   (the count of a locked oscillator)
+
+Band search: band = 1 switches a bank unit in, so a higher band code is a lower frequency. Bits go
+MSB first with vctrl on the 0.9 V tap; a trial bit stays set while the count is still at or above
+the target. The search ends on the lowest-frequency band at or above the target; the band on the
+far side of the target is then counted too and the nearer one kept (the design review, R1).
+
+Trim: with the band chosen, the counts at the 0.7 V and 1.1 V taps give the oscillator's gain,
+
+    dcount = count(0.7 V) - count(1.1 V)       (positive: K_vco < 0)
+    code   = clamp(round(TRIM_K * N / dcount), 1, 31)
+
+so that I_cp K_vco / N, and with it the crossover, holds. TRIM_K comes from the exact crossover of
+model/loop.py at the design point (see trim_k_design).
+"""
+
+import math
+
+# taps as fractions of vdd: 0.7, 0.9 and 1.1 V at 1.8 V
+TAP_LOW = 7.0 / 18.0
+TAP_MID = 9.0 / 18.0
+TAP_HIGH = 11.0 / 18.0
+
+# reference cycles counted, bits 4..0, then the neighbour and each trim tap
+SEARCH_CYCLES = (32, 32, 32, 128, 128)
+NEIGHBOUR_CYCLES = 128
+TRIM_CYCLES = 512
+
+CODE_MIN, CODE_MAX = 1, 31
+BANDS = 32
+
+# trim target, the ctrl's TRIM_K register at reset
+TRIM_K = 36
+
+# the design point that TRIM_K is taken from
+DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=24e3, c1=20e-12, c2=0.86e-12,
+              icp_lsb=16e-6, vdd=1.8)
+
+
+def count(f_vco, f_ref, cycles):
+    """fcnt's count of the /2 clock over `cycles` reference periods."""
+    if f_vco < 0 or f_ref <= 0 or cycles <= 0:
+        raise ValueError("count: f_vco >= 0, f_ref > 0 and cycles > 0 are needed")
+    return int(math.floor(f_vco / 2.0 * cycles / f_ref))
+
+
+def target(n, cycles):
+    """The count that a locked oscillator gives: N/2 per reference cycle."""
+    if n % 2:
+        raise ValueError("N must be even (a /2 stage leads the chain)")
+    return n // 2 * cycles
+
+
+def band_search(count_at, n):
+    """Binary search by count and the nearest-band step.
+
+    count_at(band, cycles) returns the count of that band at the 0.9 V tap. Returns
+    (band, found, trace): found is False when no band brackets the target (ctrl sets cal_err),
+    trace lists (band, cycles, count, target) for every count taken, in order."""
+    trace = []
+
+    def take(band, cycles):
+        c = count_at(band, cycles)
+        trace.append((band, cycles, c, target(n, cycles)))
+        return c
+
+    band = 0
+    for bit, cycles in zip(range(4, -1, -1), SEARCH_CYCLES):
+        trial = band | (1 << bit)
+        if take(trial, cycles) >= target(n, cycles):
+            band = trial
+
+    goal = target(n, NEIGHBOUR_CYCLES)
+    c = take(band, NEIGHBOUR_CYCLES)
+    neighbour = band + 1 if c >= goal else band - 1
+    if neighbour < 0 or neighbour >= BANDS:
+        # every band is on one side of the target
+        return band, False, trace
+    cn = take(neighbour, NEIGHBOUR_CYCLES)
+    if (c >= goal) == (cn >= goal):
+        return band, False, trace
+    if abs(cn - goal) < abs(c - goal):
+        band = neighbour
+    return band, True, trace
+
+
+def trim_code(count_low, count_high, n, trim_k=TRIM_K):
+    """Pump code from the counts at the 0.7 V and 1.1 V taps. Returns (code, dcount, in_range):
+    in_range is False when dcount <= 0 or the unclamped code falls outside 1..31 (cal_err)."""
+    dcount = count_low - count_high
+    if dcount <= 0:
+        return CODE_MAX, dcount, False
+    # round half up in integers, as the logic does: floor((2 K N + d) / (2 d))
+    raw = (2 * trim_k * n + dcount) // (2 * dcount)
+    code = min(max(raw, CODE_MIN), CODE_MAX)
+    return code, dcount, raw == code
+
+
+def trim_k_design(design=DESIGN):
+    """TRIM_K from the exact crossover of model/loop.py at the design point: the code that puts
+    f_c at fc_hz, times the dcount that the design gain gives, over N (not rounded)."""
+    import loop  # model/loop.py
+    d = design
+    icp = loop.icp_for_crossover(d["fc_hz"], d["kvco_hz"], d["n"], d["r"], d["c1"], d["c2"])
+    dv = (TAP_HIGH - TAP_LOW) * d["vdd"]
+    dcount = d["kvco_hz"] * dv / 2.0 * TRIM_CYCLES / d["f_ref"]
+    return icp / d["icp_lsb"] * dcount / d["n"]

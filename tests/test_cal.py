@@ -1,0 +1,105 @@
+import math
+
+import numpy as np
+import pytest
+
+import cal
+import loop as linear  # model/loop.py
+
+
+F_REF = 100e6
+N = 24
+F_TARGET = N * F_REF
+
+
+def table(center_band, offset_steps, step=0.008, f_target=F_TARGET):
+    """32 band centres at the 0.9 V tap, falling by `step` a band, with the target offset_steps of
+    a band step above the centre of center_band."""
+    f_center = f_target / (1 + offset_steps * step)
+    return np.array([f_center * (1 + (center_band - b) * step) for b in range(32)])
+
+
+def counter(freqs):
+    return lambda band, cycles: cal.count(freqs[band], F_REF, cycles)
+
+
+# count and target
+
+def test_count_known():
+    assert cal.count(2.4e9, F_REF, 128) == 1536
+    assert cal.count(2.4e9 * (1 - 1e-4), F_REF, 128) == 1535     # floor, not round
+    assert cal.count(1.2e9, F_REF, 32) == 192                     # /2 clock: a factor of 2 shows
+    assert cal.target(24, 128) == 1536
+    assert cal.target(16, 32) == 256
+
+
+def test_count_and_target_bad_input_fails():
+    with pytest.raises(ValueError):
+        cal.count(2.4e9, 0, 128)
+    with pytest.raises(ValueError):
+        cal.count(-1.0, F_REF, 128)
+    with pytest.raises(ValueError):
+        cal.target(25, 128)
+
+
+# band search: the nearest band (R1), from either side
+
+@pytest.mark.parametrize("offset", [0.4, 0.6, 0.9, -0.4, -0.6, -0.9])
+def test_search_ends_on_nearest_band(offset):
+    for center in (3, 13, 20, 28):
+        freqs = table(center, offset)
+        band, found, trace = cal.band_search(counter(freqs), N)
+        assert found
+        nearest = int(np.argmin(np.abs(freqs - F_TARGET)))
+        assert band == nearest, (center, offset, band, nearest)
+
+
+def test_search_trace_order_and_windows():
+    freqs = table(13, 0.2)
+    band, found, trace = cal.band_search(counter(freqs), N)
+    assert [t[0] for t in trace[:5]] == [16, 8, 12, 14, 13]
+    assert [t[1] for t in trace] == list(cal.SEARCH_CYCLES) + [128, 128]
+    assert band == 13 and found
+
+
+def test_search_no_band_reaches_target_fails():
+    too_slow = table(13, 0.0) * 0.8        # every band below the target
+    band, found, _ = cal.band_search(counter(too_slow), N)
+    assert not found and band == 0
+    too_fast = table(13, 0.0) * 1.3        # every band above it
+    band, found, _ = cal.band_search(counter(too_fast), N)
+    assert not found and band == 31
+
+
+# trim: code = clamp(round(TRIM_K N / dcount), 1, 31), out of range flagged (R3)
+
+def test_trim_known():
+    code, d, ok = cal.trim_code(1000 + 66, 1000, N)
+    assert (code, d, ok) == (13, 66, True)                       # 36 * 24 / 66 = 13.09
+    code, d, ok = cal.trim_code(1000 + 48, 1000, N)
+    assert (code, ok) == (18, True)                               # 18.0
+    code, _, _ = cal.trim_code(1000 + 64, 1000, N)
+    assert code == 14                                             # 13.5 rounds up
+
+
+def test_trim_sign_and_range():
+    assert cal.trim_code(1000, 1066, N) == (31, -66, False)      # swapped taps: K_vco > 0
+    assert cal.trim_code(1000, 1000, N) == (31, 0, False)        # dcount 0
+    assert cal.trim_code(1001, 1000, N) == (31, 1, False)        # 864: clamped
+    assert cal.trim_code(5000, 1000, N) == (1, 4000, False)      # 0.2: clamped
+    code, _, ok = cal.trim_code(1000 + 28, 1000, N)
+    assert (code, ok) == (31, True)                              # 30.9, the top code
+
+
+def test_trim_k_from_exact_crossover():
+    k = cal.trim_k_design()
+    assert abs(k - cal.TRIM_K) <= 0.5
+    # the code follows 1/K_vco, so the crossover holds at any gain (unrounded code)
+    d = cal.DESIGN
+    fcs = []
+    for kvco in (40e6, 64e6):
+        dcount = kvco * (cal.TAP_HIGH - cal.TAP_LOW) * d["vdd"] / 2 * cal.TRIM_CYCLES / d["f_ref"]
+        icp = cal.TRIM_K * N / dcount * d["icp_lsb"]
+        fcs.append(linear.margin(icp, kvco, N, d["r"], d["c1"], d["c2"])[0])
+    assert fcs[0] == pytest.approx(fcs[1], rel=1e-9)
+    assert fcs[0] == pytest.approx(2e6, rel=0.015)

@@ -14,3 +14,19 @@ findings' text is in the design review itself; here each is a line.
 | R6 | temperature drift after lock rails vctrl; dead states in recalibration | logic bench: loss of lock, DIV write, rst_n mid-calibration, count 0, vhi while locked; model: a drift after lock followed by a band step | not built: ctrl and the model bench (next issue); vtap's window comparators are built and measured (vtap_tb) |
 | R7 | 60 ps edges into 0.5 pF cost ≈ 20 mW, not 14 | clock_edge and power rows; the datasheet lists power by block from the loop deck's supply currents | built in this issue: osc bench (edge_ps), loop bench (power_mw and each block's power) |
 | R8 | one loop run per corner overran signoff's limit | measured run time of the tt transistor loop and of one whole CI run, in doc/notes/run-times.md; each bench's `minutes` set from them | built in this issue |
+
+## After the first loop (R9-R16)
+
+The first transistor loop did not lock. Its review changed the plan (R9-R11), and a second reader
+worked cases through the revised plan (R12-R16).
+
+| id | finding, in short | test or run that guards it | status |
+|---|---|---|---|
+| R9 | the pfd had no reset: a flip-flop left set by the operating point read a 1 ns lag as a 9 ns lead and railed vctrl | pfd bench (pfd_tb_pe): released with either flip-flop set, the first pulse has the width of the real phase error (own row `pfd_release`); every loop run starts from the sequencer's release | built in this issue |
+| R10 | the whole transistor PLL takes over 50 minutes a corner for 2 us | the loop bench as two runs: a settling run on the transistor detector, pump, filter, taps and bias around a fitted behavioural oscillator and divider, and ten reference cycles on the whole transistor deck started in lock; the 2 us run is `make lock-full`, recorded in doc/notes | built in this issue |
+| R11 | the first loop's codes came from a hand table | the loop bench applies model/cal.py (band search by count with the neighbour check, trim from the counts at 0.7 and 1.1 V) to the corner's transistor oscillator and prints the band, the counts and the code; tests/test_cal.py checks the formulas | built in this issue; the logic bench's check that ctrl agrees with model/cal.py comes with ctrl |
+| R12 | a divider reset on div2 stops fcnt through calibration | div2 has no reset; div_rstb holds only the 2/3 chain (div_tb_speed: `rst_ok`, fdiv held while clk2 runs) | built in this issue; the logic bench's counting model comes with ctrl |
+| R13 | a release in an unknown state gives a first comparison anywhere in -3.2 to +6.1 ns | div23 holds the chain at its full count (div_tb_speed: first fdiv edge N input cycles after the release at four release phases, own row `divider_release`); the loop bench releases div_rstb on a rising ref edge and pfd_rst on the falling edge after it (tests/test_loopfit.py checks the order) | built in this issue; the logic bench's check of the order comes with ctrl |
+| R14 | K_vco peaks at 0.9 V, so the secant trim misreads the local gain | bandwidth and phase_margin rows over the lock points; K_vco flat within ±10 % over 0.6-1.2 V | not built: the model bench (next issue); on signoff/pending |
+| R15 | ten cycles judged on count and sign pass a loop that does not lock | run b steps the reference's phase by 300 ps after three compared edges; its error must fall over the next ten by at least half the model's fall (`locked`) | built in this issue |
+| R16 | a settling-time ratio cannot see a loop gain off by two | model_match holds `step_ratio`, run b's fall over the model's from the same start and step, to 0.8-1.2 | built in this issue |

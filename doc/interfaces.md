@@ -7,7 +7,7 @@ first (`band4 band3 band2 band1 band0`). Supplies are `vdd` and `vss`; a bench f
 | cell | .subckt ports, in order | notes |
 |---|---|---|
 | bias | vdd vss pd iref_cp ibias_vco ibias_buf ibias_div | every output **sinks** its current (an nfet mirror drain in bias); the block fed places a diode-connected pfet from vdd at that pin. iref_cp = 20 uA at typical, made as k·vdd/R through a res_high_po copy of the filter resistor; ibias_vco = 100 uA, ibias_buf = 50 uA, ibias_div = 20 uA (feeds vtap's comparators), all from the constant-gm core. pd = 1 powers down. |
-| pfd | vdd vss ref fb up upb dn dnb pe | up high while ref leads fb, dn while fb leads ref; reset path delayed 150-250 ps (no dead zone). pe: a pulse longer than about 1 ns (or one still running) is flagged; pe changes only on the falling ref edge, so it is stable around the rising edge (R4) and a stalled fb still raises it (second review, case 4). |
+| pfd | vdd vss ref fb rst up upb dn dnb pe | up high while ref leads fb, dn while fb leads ref; reset path delayed 150-250 ps (no dead zone). rst = 1 holds both flip-flops clear (up = dn = 0) whatever the operating point left; released on a falling ref edge, the first pulse is the real phase error (R9). pe: a pulse longer than about 1 ns (or one still running) is flagged; pe changes only on the falling ref edge, so it is stable around the rising edge (R4) and a stalled fb still raises it (second review, case 4). |
 | cp | vdd vss up upb dn dnb en icp4 icp3 icp2 icp1 icp0 iref vctrl | up sources I_cp into vctrl, dn sinks it. I_cp = code · 16 uA (code 1..31, nominal 14), referenced to iref (20 uA sunk by bias). en = 0 turns the pump off. Steered differential switches, unity-gain buffer holding the dummy branch at vctrl. |
 | lpf | vctrl c1top vss | R (res_high_po, 30 kOhm) vctrl to c1top, C1 (cap_mim_m3_1, 13 pF) c1top to vss, C2 (cap_mim_m3_1) vctrl to vss; C2 of the whole vctrl node ≈ 0.53 pF with the varactor port. |
 | vtap | vdd vss tap_en tap1 tap0 ibias vctrl c1top vlo vhi | tap1 tap0 = 00: 0.9 V, 01: 0.7 V, 10: 1.1 V (fractions of vdd: 0.5, 0.389, 0.611); tap_en = 1 drives vctrl and c1top from ≤ 12 kOhm; tap_en = 0: ladder off, leakage ≤ 10 nA. vlo = vctrl < 0.45 V, vhi = vctrl > 1.35 V. ibias: 20 uA sunk by bias (ibias_div). |
@@ -16,13 +16,20 @@ first (`band4 band3 band2 band1 band0`). Supplies are `vdd` and `vss`; a bench f
 | coil (netlist/coil.spice) | outp outn ct | pi model, Q = 11 at 2.4 GHz, centre tap ct. Not a leaf cell. |
 | cml_buf | vdd vss inp inn ibias outp outn | CML pair isolating the tank, then CML-to-CMOS; CMOS rail-to-rail outputs. ibias: 50 uA sunk by bias. |
 | clk_drv | vdd vss inp inn clk_p clk_n div_clk | tapered inverters into 0.5 pF on each of clk_p, clk_n; div_clk a small CMOS tap for the divider, in phase with clk_p. |
-| div2 | vdd vss clk rstb q | TSPC divide-by-2; rstb = 0 holds it. |
-| div23 | vdd vss clk p modin modout q | Vaucher 2/3 cell in TSPC. |
+| div2 | vdd vss clk q | TSPC divide-by-2, never held: fcnt counts its output during calibration (R12). |
+| div23 | vdd vss clk p modin modout q rstb | Vaucher 2/3 cell in TSPC; rstb = 0 holds the chain at its full count, so the first fdiv edge after a release comes about N input cycles later (R13). |
 | fcnt | vdd vss clk en clr cnt13 ... cnt0 | static ripple counter on the /2 clock; en retimed inside; clr = 1 clears; counts held while en = 0. |
 
 Levels above (hand-written, netlist/): `vco` (vco_core, tank_caps, coil), `divider` (div2 and three
-div23: N = 2·(8 + p), fdiv out), `pll` (every analog block; the detector is crossed into the pump,
-R2), `lazor` (pll with the codes as fixed levels until ctrl exists).
+div23: N = 2·(8 + p), fdiv out; its rstb holds only the 2/3 chain), `pll` (every analog block; the
+detector is crossed into the pump, R2; ports pfd_rst and div_rstb), `lazor` (pll with the codes
+as fixed levels until ctrl exists; the sequencer's pfd_rst, div_rstb and cp_en are its ports).
+
+Release (R9, R12, R13): the 2/3 chain (div_rstb = 0) and the detector (pfd_rst = 1) are held
+while the loop is open; div_rstb is released on a rising ref edge and pfd_rst on the falling edge
+after it. The pump stays enabled (cp_en = 1) and idle while the detector is held: its
+current-matching loop takes microseconds to settle after cp_en rises
+(doc/notes/loop-cp-enable.md), so cp_en is low only in power-down.
 
 Sense of the loop (R2): K_vco is negative. When ref leads fdiv the output is too slow; the pfd
 raises `up`, which `pll` routes to the pump's `dn`, so vctrl falls and the frequency rises.
