@@ -13,9 +13,11 @@ At the corner that signoff sets:
  a      settling run: transistor bias, pfd, cp, lpf and vtap around model/vcodiv.va (oscillator and
         divider, fitted above), from vctrl = c1top = 0.9 V and the sequencer's release, 3 us
  b      the whole transistor loop (every leaf cell), started in lock from run a's vctrl and c1top:
-        the oscillator starts with the pump enabled and idle (detector held), then the release,
-        and after three compared edges the reference's phase steps; the error at each of the ten
-        ref edges after the step
+        the oscillator starts with the pump enabled and idle (detector held), then the release;
+        the reference's phase is moved after the release by the first error that a short first
+        pass gave (the divider's first edge lands within a couple of oscillator cycles of the ref
+        edge), and after three compared edges it steps; the error at each of the ten ref edges
+        after the step
  model  the behavioural loop (model/loop_beh.sp) with the same start and step
 
 locked = 1 when run a holds its mean frequency within 10 ppm with pe low over its last 0.5 us,
@@ -54,7 +56,8 @@ T_REL = T0 + K_REL * T_REF
 N_PRE = 3                     # compared edges before the phase step
 N_AFTER = 10                  # compared edges after it
 STEP = 300e-12                # the step: ref edges come this much earlier
-T_SWITCH = T_REL + (N_PRE + 0.75) * T_REF     # in the low half of ref
+T_ALIGN = T_REL + 0.75 * T_REF                # in the low half of ref, after the detector's release
+T_SWITCH = T_REL + (N_PRE + 0.75) * T_REF     # the same, three compared edges later
 T_B = T_REL + (N_PRE + N_AFTER) * T_REF + 3e-9
 
 T_A = 3e-6                    # settling run
@@ -88,10 +91,12 @@ def smooth_step(t, rising, width=30e-12):
     return "{vdd}*0.5*(1 + %d*tanh((time - %.6e)/%.3e))" % (sign, t, width)
 
 
-def reference(node, tswitch=None, dstep=0.0):
-    """The reference: a smooth clock (first rising edge at T0) through refbuf onto `node`. After
-    tswitch its edges come dstep earlier, the phase moved over about 1 ns of ref's low half."""
-    shift = "0" if tswitch is None else "%.6e*0.5*(1 + tanh((time - %.6e)/0.2n))" % (dstep, tswitch)
+def reference(node, shifts=()):
+    """The reference: a smooth clock (first rising edge at T0) through refbuf onto `node`. For
+    each (tswitch, dstep) its edges come dstep earlier after tswitch, the phase moved over about
+    1 ns of ref's low half."""
+    shift = "".join(" + %.6e*0.5*(1 + tanh((time - %.6e)/0.2n))" % (d, t) for t, d in shifts)
+    shift = shift[3:] if shift else "0"
     return ("Bref refs 0 v = {vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e + %s))))\n"
             "xrb vdd 0 refs %s refbuf\n" % (F_REF, T0, shift, node))
 
@@ -210,9 +215,10 @@ def chain_deck(env, band, vlock):
     win = (t > t_rel + 10e-9) & (t < t_step)
     tw = t[win]
 
-    # each hop: from the latest edge of the stage before; every stage is faster than its input's
-    # period, so that edge is the one that caused it
-    tank = np.sort(np.concatenate((rising_edges(tw, vd[win], 0.0), rising_edges(tw, -vd[win], 0.0))))
+    # each hop: from the latest rising edge of the stage before (the tank's: outp - outn rising, as
+    # cml_buf and clk_drv keep its sense); every stage is faster than its input's period, so that
+    # edge is the one that caused it
+    tank = rising_edges(tw, vd[win], 0.0)
     stages = [("bp", rising_edges(tw, r["v(bp)"][win], vdd / 2)),
               ("div_clk", rising_edges(tw, r["v(div_clk)"][win], vdd / 2)),
               ("clk2", rising_edges(tw, r["v(clk2)"][win], vdd / 2)),
@@ -339,20 +345,21 @@ def lock_window(w, t_stop, vdd):
 
 # ---- run b and lock-full: the whole transistor loop ----
 
-def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, step, name):
+def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, shifts, name):
     """The whole transistor PLL (every leaf cell) from vctrl0 and c1top0, released by the
-    sequencer; with `step`, the reference's phase steps at T_SWITCH."""
+    sequencer; the reference's phase moves by each of `shifts` (see reference)."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
     sup = "".join("V%s %s 0 {vdd}\n" % (n, n) for n, _ in SUPPLIES)
     deck = head(env, "loop bench, %s: the whole transistor PLL (band %d, icp %d)"
                 % (name, band, code)) + sup + (
-        reference("ref", T_SWITCH if step else None, STEP if step else 0.0) + sequencer() +
+        reference("ref", shifts) + sequencer() +
         "xlz vdd vdd_vco vdd_buf vdd_drv vdd_div 0 ref pfd_rst div_rstb cp_en clk_p clk_n vctrl "
         "c1top fdiv pe vlo vhi lazor band=%d icp=%d p=%d\n" % (band, code, P_DIV) +
         "* the converter's clock load\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
-        "* KLU; gmin 1e-10 S: with KLU and the default gmin the operating point failed at ff_cold\n"
-        "* (doc/notes/loop-op-ff-cold.md)\n.option klu gmin=1e-10\n"
+        "* the default sparse solver and gmin 1e-10 S: with KLU the operating point of this deck\n"
+        "* failed at ff_cold (doc/notes/loop-op-ff-cold.md, doc/notes/loop-run-b-op.md)\n"
+        ".option gmin=1e-10\n"
         ".ic v(vctrl)=%.6g v(c1top)=%.6g v(xlz.xpll.outp)=1.0 v(xlz.xpll.outn)=0.8\n"
         % (vctrl0, c1top0) +
         ".control\nset num_threads=1\nset filetype=binary\n"
@@ -364,8 +371,8 @@ def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, step, name):
 
 
 def model_step(env, params, vctrl0, c1top0, t0):
-    """The behavioural loop from the same start and with the same step as run b; t0 is run b's
-    first ref edge at the detector."""
+    """The behavioural loop from the same start and with the same step as run b; its ref edges
+    are t0 + k T_REF, those after the release on run b's at the detector."""
     p = dict(params, t0=t0, trel=T_REL + T_CLKQ, tswitch=T_SWITCH, dstep=STEP, vctrl0=vctrl0,
              c1top0=c1top0, tstop=T_B, tmax=20e-12)
     return beh.run(p, os.path.join(env["dir"], "model"))
@@ -443,9 +450,18 @@ def main_loop(env):
     print_fig("a_c1top_end", ca, "%.5f")
     print_fig("a_settled", int(a_ok), "%d")
 
-    # run b
+    # run b: first up to the divider's first edge after the release, which lands within a
+    # couple of oscillator cycles of the ref edge, as div2's phase falls; then again with the
+    # reference's phase moved by that error after the release, so that the loop starts in lock,
+    # and with the step
     wall = time.time()
-    wb = transistor_loop(env, band, code, va, ca, T_B, True, "run_b")
+    w0 = transistor_loop(env, band, code, va, ca, T_REL + T_REF + 3e-9, (), "run_b0")
+    e_first = loopmeas.edge_errors(rising_edges(w0["time"], w0["v(ref)"], vdd / 2),
+                                   rising_edges(w0["time"], w0["v(fdiv)"], vdd / 2),
+                                   T_REL + 0.5 * T_REF, T_REF)[0]
+    print_fig("b_release_err_ps", e_first * 1e12, "%.2f")
+    wb = transistor_loop(env, band, code, va, ca, T_B, ((T_ALIGN, -e_first), (T_SWITCH, STEP)),
+                         "run_b")
     print_fig("b_wall_s", time.time() - wall, "%.0f")
     t = wb["time"]
     ref_b = rising_edges(t, wb["v(ref)"], vdd / 2)
@@ -458,11 +474,12 @@ def main_loop(env):
     print_fig("b_fall_ps", fall_b * 1e12, "%.2f")
     counts = loopmeas.cycles_per_period(osc_b, fdiv_b[fdiv_b > T_REL])
 
-    # the model, from the same start and with the same step: its first ref edge and its
-    # divider's first edge after the release on run b's
+    # the model, from the same start and with the same step: its ref edges after the release and
+    # its divider's first edge on run b's
     t_first_b = float(fdiv_b[fdiv_b > T_REL][0] - (T_REL + T_CLKQ))
     print_fig("b_tfirst_ns", t_first_b * 1e9, "%.4f")
-    m = model_step(env, dict(params, tfirst=t_first_b), va, ca, ref_b[0])
+    t0_model = ref_b[ref_b > T_REL + 0.5 * T_REF][0] - (K_REL + 1) * T_REF
+    m = model_step(env, dict(params, tfirst=t_first_b), va, ca, t0_model)
     e_m = loopmeas.edge_errors(m["ref_edges"], m["fdiv_edges"], T_REL + 0.5 * T_REF, T_REF)
     fall_m = loopmeas.step_fall(e_m, N_PRE, N_AFTER)
     for k, e in enumerate(e_m[:N_PRE + N_AFTER]):
@@ -490,8 +507,7 @@ def main_full(env):
     vdd = env["vdd"]
     band, code, fit, cport, params = measure_blocks(env)
     wall = time.time()
-    w = transistor_loop(env, band, code, cal.TAP_MID * vdd, cal.TAP_MID * vdd, T_FULL, False,
-                        "full")
+    w = transistor_loop(env, band, code, cal.TAP_MID * vdd, cal.TAP_MID * vdd, T_FULL, (), "full")
     print_fig("full_wall_s", time.time() - wall, "%.0f")
     f_err, pe_high, t_set = lock_window(w, T_FULL, vdd)
     print_fig("full_f_err_ppm", f_err, "%.3f")
