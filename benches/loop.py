@@ -274,6 +274,42 @@ def measure_pump(env, code, vctrl):
     return out[0] * 1e-6, -out[1] * 1e-6
 
 
+def measure_pump_gain(env, code, vctrl, cport, delta=150e-12):
+    """The detector and pump's charge per unit phase error into the real vctrl node: two copies
+    of bias, pfd, cp (code), lpf, vtap and the oscillator's port (cport), from vctrl = c1top =
+    vctrl, with fdiv delta late in one and delta early in the other (ref and fdiv through
+    refbuf, the detector released as the sequencer does). The pump's output charge is read
+    through a 0 V source over ten cycles; the gain is the difference of the two over 2 delta, in
+    A. The node's own swing counts: the charge that the pump takes back after each pulse, as
+    vctrl returns, is part of what the loop sees."""
+    vdd = env["vdd"]
+    t_from, t_to = T0 + 2 * T_REF - 1e-9, T0 + 12 * T_REF - 1e-9
+    clock = "{vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e))))"
+    lines = [head(env, "loop bench: detector and pump gain into the vctrl node"),
+             "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\nVte tap_en 0 0\nVt1 tap1 0 0\n"
+             "Vt0 tap0 0 0\n", bits(code, 5, "icp", vdd),
+             "Bref refs 0 v = %s\nxrb vdd 0 refs ref refbuf\n" % (clock % (F_REF, T0)),
+             "Brst rst 0 v = %s\n" % smooth_step(T0 + 0.5 * T_REF + T_CLKQ, False)]
+    for k, d in ((1, delta), (2, -delta)):
+        lines.append(
+            "Bfb%d fbs%d 0 v = %s\nxfb%d vdd 0 fbs%d fb%d refbuf\n" % (k, k, clock % (F_REF, T0 + d), k, k, k) +
+            "xbias%d vdd 0 pd iref%d ibv%d ibb%d ibd%d bias\nVbv%d ibv%d 0 1.0\nVbb%d ibb%d 0 1.0\n"
+            % ((k,) * 9) +
+            "xpfd%d vdd 0 ref fb%d rst up%d upb%d dn%d dnb%d pe%d pfd\n" % ((k,) * 7) +
+            "xcp%d vdd 0 dn%d dnb%d up%d upb%d en icp4 icp3 icp2 icp1 icp0 iref%d cpo%d cp\n"
+            % ((k,) * 7) +
+            "Vm%d cpo%d vc%d 0\nxlpf%d vc%d c1t%d 0 lpf\nCport%d vc%d 0 %.6g\n"
+            % ((k,) * 8 + (cport,)) +
+            "xtap%d vdd 0 tap_en tap1 tap0 ibd%d vc%d c1t%d vlo%d vhi%d vtap\n" % ((k,) * 6))
+    lines.append(".ic v(vc1)=%.6g v(c1t1)=%.6g v(vc2)=%.6g v(c1t2)=%.6g\n" % ((vctrl,) * 4) +
+                 ".control\nset num_threads=1\ntran 2p %g 0 20p\n"
+                 "meas tran q1 integ i(Vm1) from=%g to=%g\nmeas tran q2 integ i(Vm2) from=%g to=%g\n"
+                 "let ieff = (q2 - q1)/(%g*%g)\necho \"ieff_ua = $&ieff\"\n.endc\n.end\n"
+                 % (t_to + 1e-9, t_from, t_to, t_from, t_to, (t_to - t_from) / T_REF, 2 * delta / 1e6))
+    # i(Vm) > 0: charge into vctrl. fdiv late (copy 1): the crossed pump discharges vctrl
+    return values(run("".join(lines), "pump_gain", env["dir"]), ["ieff_ua"])["ieff_ua"] * 1e-6
+
+
 def measure_node(env, code):
     """R, C1 and the rest of the vctrl node (filter C2, pump output, taps and comparators, the
     oscillator's port left out), from the impedance at vctrl with the loop held: detector reset,
@@ -419,12 +455,16 @@ def measure_blocks(env):
     print_fig("cport_pf", cport * 1e12, "%.4f")
     i_up, i_dn = measure_pump(env, code, v_lock)
     r, c1, c2 = measure_node(env, code)
+    i_eff = measure_pump_gain(env, code, v_lock, cport, 0.5 * STEP)
     print_fig("icp_up_ua", i_up * 1e6, "%.3f")
     print_fig("icp_dn_ua", i_dn * 1e6, "%.3f")
+    print_fig("icp_eff_ua", i_eff * 1e6, "%.3f")
     print_fig("r_kohm", r / 1e3, "%.3f")
     print_fig("c1_pf", c1 * 1e12, "%.4f")
     print_fig("c2_rest_pf", c2 * 1e12, "%.4f")
-    params = {"fref": F_REF, "n": N_DIV, "icp": 0.5 * (i_up + i_dn), "r": r, "c1": c1, "c2": c2,
+    # the model's pump: the charge per unit phase error into the real node, not the DC current
+    # (doc/notes/cp-node-swing.md)
+    params = {"fref": F_REF, "n": N_DIV, "icp": i_eff, "r": r, "c1": c1, "c2": c2,
               "f0": f0, "kvco": kvco, "v0": v_lock, "k2": k2, "cin": cport, "vdd": vdd,
               "tdiv": t_div, "tfirst": t_first}
     return band, code, fit, cport, params
@@ -529,6 +569,12 @@ def env_from_folder(folder):
     temp = re.search(r"^\.temp ([-+0-9.eE]+)", text, re.M)
     if not vdd or not temp:
         raise BenchError("no .param vdd or .temp in %s" % header)
+    # signoff's ngspice start-up file (ngbehavior and the like) for this run, as the bench had it
+    init = os.path.normpath(os.path.join(folder, "..", "..", "..", "spice"))
+    if not os.path.isfile(os.path.join(init, ".spiceinit")):
+        raise BenchError("no .spiceinit in %s" % init)
+    os.environ["SPICE_USERINIT_DIR"] = init
+    os.environ.setdefault("PDK", "sky130A")
     out = os.path.join(folder, "full")
     os.makedirs(out, exist_ok=True)
     return {"corner": os.path.basename(os.path.normpath(folder)), "header": header,
