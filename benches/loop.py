@@ -8,8 +8,9 @@
 At the corner that signoff sets:
  cal    the calibration arithmetic of model/cal.py on this corner's transistor oscillator: the band
         search by count at the 0.9 V tap with the neighbour check, the pump code from the counts
-        at the 0.7 and 1.1 V taps; the chosen band's tuning, the divider's delay, the oscillator's
-        vctrl port, the pump current, the filter and the rest of the vctrl node
+        at the 0.7 and 1.1 V taps; the chosen band's tuning, the divider's delay and first edge
+        after a release, the oscillator's vctrl port, the pump's DC current and its charge gain
+        into the real vctrl node, the filter and the rest of the node
  a      settling run: transistor bias, pfd, cp, lpf and vtap around model/vcodiv.va (oscillator and
         divider, fitted above), from vctrl = c1top = 0.9 V and the sequencer's release, 3 us
  b      the whole transistor loop (every leaf cell), started in lock from run a's vctrl and c1top:
@@ -559,6 +560,7 @@ def main_full(env):
 
 def env_from_folder(folder):
     """The corner of a finished loop run from its folder (header.spice, cells.spice)."""
+    folder = os.path.abspath(folder)
     header = os.path.join(folder, "header.spice")
     netlist = os.path.join(folder, "cells.spice")
     for p in (header, netlist):

@@ -12,7 +12,7 @@ After a band step the loop needs several reference cycles before vctrl moves, an
 two-flip-flop synchroniser holds the old flag for two more, so a plain edge-free recovery rule
 would step on every cycle and throw the loop out of lock.
 
-Status: not built yet. The recovery logic is part of ctrl (next issue). The rule is written into
+Status: not built yet. The recovery logic is part of ctrl (not built yet). The rule is written into
 the plan for ctrl: after each band step, vlo and vhi are ignored until the loop has settled (a
 hold-off of the order of 64 reference cycles), and the model bench gets a slow drift through both
 thresholds with the loop closed. On signoff/pending under ``ctrl`` and ``model``.
@@ -27,7 +27,7 @@ Status: partly built. fcnt_tb counts a gated window of a 1.2 GHz clock at every 
 vtap_tb measures the three tap voltages and their settling at every corner (own rows
 ``fcnt_count`` and ``vtap_taps``). Still open: a transistor bench with vtap, vco, buffers, div2
 and fcnt together, whose measured counts and tap voltages feed the model; it comes with the
-model bench (next issue) and is on signoff/pending.
+model bench (not built yet) and is on signoff/pending.
 
 3. Lock time assumes a 0.5 us start-up that no bench measures
 -------------------------------------------------------------
@@ -37,7 +37,7 @@ slower start would corrupt the coarse band counts.
 Status: built in part. benches/startup.py starts the transistor bias cell, oscillator, cml_buf,
 clk_drv and div2 from a 0 V supply at every corner and prints t_start_ns; the own row ``startup``
 holds it to 500 ns (the 50-cycle bias step). Feeding the measured time into the model's cold start
-waits for the model bench (next issue), on signoff/pending.
+waits for the model bench (not built yet), on signoff/pending.
 
 4. Lock stays high when the divided clock stops
 -----------------------------------------------

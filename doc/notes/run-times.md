@@ -1,17 +1,14 @@
-# Run times: the tt transistor loop and one whole CI run (the design review, R8)
+# Run times: the loop bench and one whole CI run (the design review, R8)
 
-Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run, with other runs beside it.
+Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 
 | run | what | time |
 |---|---|---|
-| scratch deck, tt, every leaf cell, sparse solver | 100 ns of the whole PLL at 8.33 ps steps (12,148 points) | 276 s of analysis: 2.8 s a nanosecond, 44 points a second |
-| the same, KLU | 30 ns, less the 27 s operating point | 2.1 s a nanosecond |
-| the same, KLU, fcnt left out | 60 ns, less the operating point | 1.4 s a nanosecond: fcnt's 306 idle devices cost 40 % |
-| `signoff sim signoff/lazor.toml loop --corner tt` with fcnt, KLU (commit 88a3183's cells) | 2 us | not finished after its 75-minute time-out, 70 minutes of one core, beside 8 to 11 other runs |
-| loop bench in the CI run of commit 09993c7, fcnt held as its clock load | 2 us at each corner, three corners at once beside the other benches | more than 50 minutes of one core each (50 CPU minutes after 60 minutes of wall time, not finished when this note was written) |
-| whole CI run (`bash .ci/run` on a clean clone of 09993c7, empty HOME, shared/ beside it) | every bench at every corner, the slow-cold rows and the planted fault | not finished when this note was written: over 60 minutes |
+| the whole transistor PLL, first loop (commit 09993c7) | 2 us at 8.33 ps steps, KLU, fcnt held as its clock load | more than 50 minutes of one core a corner; CI 58 minutes |
+| loop bench alone, `signoff sim signoff/lazor.toml loop --corner tt` (f26a497, three other runs beside it) | calibration (seven oscillator runs of 150 ns, nine tuning points), chain deck, pump and node, run a (3 us), run b (166 ns, every leaf cell), model | 13 minutes: run a 241 s, run b 228 s |
+| loop bench in the CI run of b417aae | the same at tt, ss_hot and ff_cold beside the other benches, run b with its 46 ns first pass and without KLU | 26.5, 25.2 and 30.0 minutes; run a 380, 375 and 410 s; run b 574, 489 and 594 s |
+| whole CI run (`bash .ci/run` on a clean clone of b417aae, empty HOME, shared/ beside it) | the known-answer tests, every bench at every corner, the slow-cold rows and the planted fault | 31 minutes (154 minutes of CPU) |
+| 2 us whole transistor loop at tt (`make lock-full`, doc/notes/loop-lock-full-tt.md) | from vctrl = c1top = 0.9 V and the release, 240,097 points | 2615 s of one core beside other runs |
 
-What followed: the loop bench's deck holds fcnt, gated off in lock, as the load of its clock pin
-(listed on signoff/pending as loop_fcnt), and its `minutes` is set to 100 from the rate above. The
-plan's budget of 45 minutes for the loop and 60 minutes for CI on 8 cores is not met: the loop
-bench is the whole of the gap, and it is on signoff/pending (loop_run_time).
+The loop bench's `minutes` is 40, from its 30 minutes at ff_cold under CI's load. The loop bench
+sets CI's length; the next longest benches are fcnt_tb (6 minutes a corner) and osc (5).
