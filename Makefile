@@ -3,7 +3,7 @@
 #   make test   the known-answer tests, then the project's sign-off: signoff run signoff/lazor.toml and
 #               the pending list
 #   make check  the known-answer tests alone (tests/, pytest)
-#   make lock-full  the 2 us whole transistor loop at tt (over an hour of one core; not in CI)
+#   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 SHELL := /bin/bash
 SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)

@@ -87,7 +87,7 @@ phase error around the step beside the model's, loop bench, tt).
     make test       # the known-answer tests (tests/, pytest), then the sign-off: signoff run
                     # signoff/lazor.toml and signoff/pending (CI: .ci/run)
     make check      # the known-answer tests alone
-    make lock-full  # the 2 us whole transistor loop at tt (about 45 minutes of one core; not in CI)
+    make lock-full  # the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
