@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, RAWS
 import osc
 from osc import (VHI, VLO, MeasureError, band_ranges, crossings, cyc_mean, duty_edge, gate_lag,
                  kfit, overlap_pct, port_cap, read_raw, static_ends, unordered_bands, window_freq,
@@ -47,7 +47,7 @@ def clock(period, high, rise, fall, cycles, start=50e-12, dt=0.5e-12, slow=None)
 # read_raw (its own, beside spice.read_raw)
 
 def test_read_raw_triangle():
-    w = read_raw(os.path.join(CASES, "triangle.raw"))
+    w = read_raw(os.path.join(RAWS, "triangle.raw"))
     assert sorted(w) == ["time", "v(a)", "v(b)"]
     np.testing.assert_allclose(w["v(a)"][[0, 5, 9, 21]], [-0.4, 0.4, 0.96, -0.96], atol=1e-12)
     np.testing.assert_allclose(crossings(w["time"], w["v(a)"]), np.arange(5) * 1e-9 + 0.1e-9,
@@ -60,11 +60,11 @@ def test_read_raw_triangle():
                                   "ascii.raw", "complex.raw"])
 def test_read_raw_bad_file_fails(name):
     with pytest.raises(SystemExit):
-        read_raw(os.path.join(CASES, name))
+        read_raw(os.path.join(RAWS, name))
 
 
 def test_read_raw_cut_inside_a_value_fails(tmp_path):
-    data = open(os.path.join(CASES, "triangle.raw"), "rb").read()
+    data = open(os.path.join(RAWS, "triangle.raw"), "rb").read()
     (tmp_path / "cut.raw").write_bytes(data[:-3])
     with pytest.raises(SystemExit):
         read_raw(str(tmp_path / "cut.raw"))

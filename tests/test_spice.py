@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, RAWS
 from spice import BenchError, corner_env, mean_freq, read_raw, rising_edges, run, settle_time, values
 
 ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "/tmp/h.spice", "SIGNOFF_NETLIST": "/tmp/n.spice",
@@ -118,17 +118,17 @@ def test_values_garbled_number_fails():
 
 # read_raw, on the cases of tests/cases/make_raw.py
 
-def test_raw_cases_current():
+def test_raw_cases_written():
     spec = importlib.util.spec_from_file_location("make_raw", os.path.join(CASES, "make_raw.py"))
     make_raw = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(make_raw)
     for name, data in make_raw.cases().items():
-        with open(os.path.join(CASES, name), "rb") as f:
+        with open(os.path.join(RAWS, name), "rb") as f:
             assert f.read() == data, name
 
 
 def test_read_raw_triangle():
-    w = read_raw(os.path.join(CASES, "triangle.raw"))
+    w = read_raw(os.path.join(RAWS, "triangle.raw"))
     assert sorted(w) == ["time", "v(a)", "v(b)"]
     assert len(w["time"]) == 126
     assert w["time"][-1] == pytest.approx(5e-9, abs=1e-21)
@@ -142,11 +142,11 @@ def test_read_raw_triangle():
 @pytest.mark.parametrize("name", ["cut_short.raw", "wrong_count.raw", "ascii.raw", "complex.raw"])
 def test_read_raw_bad_file_fails(name):
     with pytest.raises(BenchError):
-        read_raw(os.path.join(CASES, name))
+        read_raw(os.path.join(RAWS, name))
 
 
 def test_read_raw_cut_inside_a_value_fails(tmp_path):
-    data = open(os.path.join(CASES, "triangle.raw"), "rb").read()
+    data = open(os.path.join(RAWS, "triangle.raw"), "rb").read()
     (tmp_path / "cut.raw").write_bytes(data[:-3])
     with pytest.raises((BenchError, ValueError)):
         read_raw(str(tmp_path / "cut.raw"))
@@ -154,7 +154,7 @@ def test_read_raw_cut_inside_a_value_fails(tmp_path):
 
 def test_read_raw_garbled_header_fails():
     with pytest.raises((BenchError, ValueError)):
-        read_raw(os.path.join(CASES, "garbled_header.raw"))
+        read_raw(os.path.join(RAWS, "garbled_header.raw"))
 
 
 def test_read_raw_missing_file_fails(tmp_path):

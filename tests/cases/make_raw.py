@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the raw-file cases of tests/ into this folder (python3 tests/cases/make_raw.py).
+"""The raw-file cases of tests/: tests/conftest.py writes them into a fresh folder for each test
+session (python3 tests/cases/make_raw.py writes them here, to look at; they are not committed).
 
 The waveforms take only arithmetic (no sin or exp), so the bytes come out the same on every
 machine.
