@@ -40,26 +40,11 @@ def test_corner_env_missing_key_fails(monkeypatch, key):
         corner_env()
 
 
-def test_corner_env_empty_key_fails(monkeypatch):
+@pytest.mark.parametrize("vdd", ["", "1.8V", "nan"])
+def test_corner_env_bad_vdd_fails(monkeypatch, vdd):
     for k, v in ENV.items():
         monkeypatch.setenv(k, v)
-    monkeypatch.setenv("SIGNOFF_VDD", "")
-    with pytest.raises(BenchError):
-        corner_env()
-
-
-def test_corner_env_garbled_vdd_fails(monkeypatch):
-    for k, v in ENV.items():
-        monkeypatch.setenv(k, v)
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
-    with pytest.raises(BenchError):
-        corner_env()
-
-
-def test_corner_env_nan_vdd_fails(monkeypatch):
-    for k, v in ENV.items():
-        monkeypatch.setenv(k, v)
-    monkeypatch.setenv("SIGNOFF_VDD", "nan")
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
     with pytest.raises(BenchError):
         corner_env()
 
