@@ -117,7 +117,7 @@ bench (doc/notes/run-times.md).
 | cells/ | leaf cells: BLOCK.sch (xschem, sizing reasons beside each device) and BLOCK.spice (netlisted by xschem through cells/netlist.sh; generated, do not edit) |
 | netlist/ | hand-written levels above: coil (pi model), vco, divider, pll (with detpump), lazor |
 | benches/ | osc.py, loop.py, startup.py, linmath.py (command benches), loopmeas.py and spice.py (their measurements), refbuf.spice (the reference's input buffer) and the block decks BLOCK_tb_WHAT.sp |
-| model/ | loop.py (linear loop math), cal.py (the calibration arithmetic), vco.va and vcodiv.va (OpenVAF), loop_beh.sp and beh.py (the behavioural loop) |
+| model/ | loop.py (linear loop math), cal.py (the calibration arithmetic), vcodiv.va (the oscillator and divider, OpenVAF), loop_beh.sp and beh.py (the behavioural loop) |
 | signoff/ | lazor.limits.toml (the lock's copy), lazor.toml (benches, cells, own rows, faults), pending |
 | tests/ | known-answer tests of the measurement code and the calibration arithmetic (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults: patches that signoff applies to a copy |
