@@ -3,13 +3,14 @@
 #   make test   the known-answer tests, then the project's sign-off: signoff run signoff/lazor.toml and
 #               the pending list
 #   make check  the known-answer tests alone (tests/, pytest)
+#   make logic  the ctrl testbench under Icarus and Verilator; make lint, make reset-test
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 SHELL := /bin/bash
 SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells lock lock-full osc test check plots clean
+.PHONY: all cells lock lock-full osc test check logic lint reset-test plots clean
 
 all: cells lock
 
@@ -31,12 +32,21 @@ lock-full: lock
 osc: cells
 	signoff sim $(CONFIG) osc --corner tt
 
-test: cells check
+test: cells check lint reset-test
 	mkdir -p build; set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff-run.txt; rc=$$?; \
 	echo; echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
 
 check:
 	python3 -m pytest -q tests
+
+logic:
+	tclsh tb/logic.tcl bench
+
+lint:
+	tclsh tb/logic.tcl lint
+
+reset-test:
+	tclsh tb/logic.tcl reset
 
 plots:
 	python3 doc/plots/plot_tuning.py

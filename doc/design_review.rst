@@ -12,10 +12,11 @@ After a band step the loop needs several reference cycles before vctrl moves, an
 two-flip-flop synchroniser holds the old flag for two more, so a plain edge-free recovery rule
 would step on every cycle and throw the loop out of lock.
 
-Status: not built yet. The recovery logic is part of ctrl (not built yet). The rule is written into
-the plan for ctrl: after each band step, vlo and vhi are ignored until the loop has settled (a
-hold-off of the order of 64 reference cycles), and the model bench gets a slow drift through both
-thresholds with the loop closed. On signoff/pending under ``ctrl`` and ``model``.
+Status: built in ctrl, open in the model. After each band step ctrl ignores vlo and vhi for 64
+reference cycles. The logic testbench drifts its model oscillator through vhi and back through
+vlo with the loop closed and fails on two steps less than 64 cycles apart (cases vhi_locked and
+slow_drift, row logic_bench). The same drift in the model bench waits for that bench (not built
+yet), on signoff/pending.
 
 2. The transistor counter and taps are never exercised by the loop
 ------------------------------------------------------------------

@@ -11,8 +11,9 @@ fcnt counts rising edges of the divide-by-2 clock over a window of reference cyc
 
 Band search: band = 1 switches a bank unit in, so a higher band code is a lower frequency. Bits go
 MSB first with vctrl on the 0.9 V tap; a trial bit stays set while the count is still at or above
-the target. The search ends on the lowest-frequency band at or above the target; the band on the
-far side of the target is then counted too and the nearer one kept (the design review, R1).
+the target. The search ends on the lowest-frequency band at or above the target. Bit 0's trial is
+that band or the next, so one more 128-cycle count gives the pair on both sides of the target,
+and the nearer is kept (the design review, R1).
 
 Trim: with the band chosen, the counts at the 0.7 V and 1.1 V taps give the oscillator's gain,
 
@@ -64,8 +65,8 @@ def band_search(count_at, n):
     """Binary search by count and the nearest-band step.
 
     count_at(band, cycles) returns the count of that band at the 0.9 V tap. Returns
-    (band, found, trace): found is False when no band brackets the target (ctrl sets cal_err),
-    trace lists (band, cycles, count, target) for every count taken, in order."""
+    (band, found, trace): found is False when no two adjacent bands bracket the target (ctrl sets
+    cal_err), trace lists (band, cycles, count, target) for every count taken, in order."""
     trace = []
 
     def take(band, cycles):
@@ -76,20 +77,41 @@ def band_search(count_at, n):
     band = 0
     for bit, cycles in zip(range(4, -1, -1), SEARCH_CYCLES):
         trial = band | (1 << bit)
-        if take(trial, cycles) >= target(n, cycles):
+        c = take(trial, cycles)
+        if c >= target(n, cycles):
             band = trial
 
+    # bit 0's trial, counted over NEIGHBOUR_CYCLES, is band or band + 1: count the other one
     goal = target(n, NEIGHBOUR_CYCLES)
-    c = take(band, NEIGHBOUR_CYCLES)
-    neighbour = band + 1 if c >= goal else band - 1
-    if neighbour < 0 or neighbour >= BANDS:
-        # every band is on one side of the target
-        return band, False, trace
-    cn = take(neighbour, NEIGHBOUR_CYCLES)
-    if (c >= goal) == (cn >= goal):
-        return band, False, trace
-    if abs(cn - goal) < abs(c - goal):
-        band = neighbour
+    lo = band
+    if lo == BANDS - 1:
+        return lo, False, trace
+    last_band, last_count = trace[-1][0], trace[-1][2]
+    if last_band == lo:
+        c_lo, c_hi = last_count, take(lo + 1, NEIGHBOUR_CYCLES)
+    else:
+        c_lo, c_hi = take(lo, NEIGHBOUR_CYCLES), last_count
+
+    # A 32-cycle count can be one off near the target, and the pair then misses it: move the pair
+    # one band (once) and count the new member.
+    shifted = False
+    while True:
+        if c_lo < goal:
+            if lo == 0 or shifted:
+                return lo, False, trace
+            lo, c_hi = lo - 1, c_lo
+            c_lo = take(lo, NEIGHBOUR_CYCLES)
+        elif c_hi >= goal:
+            if lo + 1 == BANDS - 1 or shifted:
+                return lo + 1, False, trace
+            lo, c_lo = lo + 1, c_hi
+            c_hi = take(lo + 1, NEIGHBOUR_CYCLES)
+        else:
+            break
+        shifted = True
+
+    # the nearer of the pair; a tie keeps the faster band
+    band = lo + 1 if goal - c_hi < c_lo - goal else lo
     return band, True, trace
 
 

@@ -3,7 +3,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-for folder in ("benches", "model"):
+for folder in ("benches", "model", "tb"):
     sys.path.insert(0, os.path.join(ROOT, folder))
 
 

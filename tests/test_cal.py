@@ -55,11 +55,55 @@ def test_search_ends_on_nearest_band(offset):
 
 
 def test_search_trace_order_and_windows():
-    freqs = table(13, 0.2)
+    freqs = table(13, 0.2)                 # 12 above the target, 13 below and nearer
     band, found, trace = cal.band_search(counter(freqs), N)
-    assert [t[0] for t in trace[:5]] == [16, 8, 12, 14, 13]
-    assert [t[1] for t in trace] == list(cal.SEARCH_CYCLES) + [128, 128]
+    assert [t[0] for t in trace] == [16, 8, 12, 14, 13, 12]
+    assert [t[1] for t in trace] == list(cal.SEARCH_CYCLES) + [128]
     assert band == 13 and found
+
+
+def test_search_one_count_after_the_bits():
+    # bit 0's trial is one of the pair, so the timeline's single neighbour count suffices
+    for center in range(1, 31):
+        for offset in (0.3, -0.3, 0.7, -0.7):
+            _, found, trace = cal.band_search(counter(table(center, offset)), N)
+            assert found and len(trace) == 6, (center, offset, trace)
+
+
+def bumped(freqs, band, cycles, bump):
+    """A counter that reads `bump` off on one band and window, as fcnt can near the target."""
+    def count_at(b, c):
+        return cal.count(freqs[b], F_REF, c) + (bump if (b, c) == (band, cycles) else 0)
+    return count_at
+
+
+def test_search_msb_count_one_high_moves_the_pair_down():
+    # target 0.1 step above band 4's centre, so band 4 is a hair slow; its 32-cycle count read one
+    # high keeps bit 2, every lower bit is then rejected and the pair (4, 5) misses the target
+    freqs = table(4, 0.1)
+    assert cal.count(freqs[4], F_REF, 32) == cal.target(N, 32) - 1
+    band, found, trace = cal.band_search(bumped(freqs, 4, 32, +1), N)
+    assert [t[0] for t in trace] == [16, 8, 4, 6, 5, 4, 3]
+    assert found and band == 4
+
+
+def test_search_msb_count_one_low_moves_the_pair_up():
+    # target 0.1 step below band 4's centre: band 4 is a hair fast, read one low at bit 2
+    freqs = table(4, -0.1)
+    assert cal.count(freqs[4], F_REF, 32) == cal.target(N, 32)
+    band, found, trace = cal.band_search(bumped(freqs, 4, 32, -1), N)
+    assert [t[0] for t in trace] == [16, 8, 4, 2, 3, 4, 5]
+    assert found and band == 4
+
+
+def test_search_pair_missed_twice_fails():
+    # both 128-cycle counts of the moved pair still below: no bracket, cal_err
+    freqs = table(4, 0.1)
+    def count_at(b, c):
+        n = cal.count(freqs[b], F_REF, c)
+        return n + 1 if (b, c) == (4, 32) else (n - 50 if b == 3 and c == 128 else n)
+    band, found, _ = cal.band_search(count_at, N)
+    assert not found and band == 3
 
 
 def test_search_no_band_reaches_target_fails():
