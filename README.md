@@ -5,15 +5,17 @@ LAZOR is a 2.4 GHz integer-N charge-pump PLL with an LC oscillator on SKY130 (sk
 130 nm 866 MHz synthesizer to SKY130 and keeps its tristate phase-frequency detector, differential
 charge pump, passive RC filter, cross-coupled LC oscillator with buffer and modular 2/3 divider
 chain; it adds a 100 MHz reference (97.5-102.5 MHz, N = 16 to 30, 24 nominal), a 5-bit switched
-MIM bank, calibration taps and window comparators, and (not built yet) the control logic that
-searches the band and trims the pump.
+MIM bank, calibration taps and window comparators, and control logic that searches the band by
+frequency count, trims the pump to the oscillator's gain, and watches the lock.
 
 Every analog and mixed-signal block is a first-cut transistor circuit, and the loop locks on
-transistors at every corner. Until the control logic exists, the loop bench runs its calibration
-arithmetic (model/cal.py: the band search by count and the pump trim) on the corner's transistor
-oscillator, and drives the sequencer's release itself: the 2/3 chain (div_rstb) is released on a
-rising reference edge and the detector (pfd_rst) on the falling edge after it. The codes reach
-the circuit as fixed levels (netlist/lazor.spice).
+transistors at every corner. The control logic, ctrl (rtl/, doc/ctrl.md), is SystemVerilog with
+a self-checking testbench around a model of the analog side. It is not yet co-simulated with the
+transistor loop: until the model bench brings it in through Verilator, the loop bench runs the
+same calibration arithmetic (model/cal.py: the band search by count and the pump trim) on the
+corner's transistor oscillator, and drives the sequencer's release itself: the 2/3 chain
+(div_rstb) is released on a rising reference edge and the detector (pfd_rst) on the falling edge
+after it. The codes reach the circuit as fixed levels (netlist/lazor.spice).
 
 ```
  ref ──►┌─────┐ up,dn   ┌──────┐        ┌─────┐ vctrl ┌──────────────────────────┐   ┌─────────┐   ┌─────────┐ clk_p
@@ -24,8 +26,8 @@ the circuit as fixed levels (netlist/lazor.spice).
            │               │           comparators (vlo, vhi)       │                              ┌──────┐
            ▼               │        bias (constant-gm) ─► every block's reference current          │ div2 │──► fcnt ─► cnt<13:0>
  ┌─────────────────────────┴───────────────────────────────────────┴──┐                           └──┬───┘
- │ ctrl (SystemVerilog, clocked by ref): NOT BUILT YET; the bench     │◄── cnt<13:0>, vlo, vhi, pe     ▼
- │ computes the codes (model/cal.py) and drives pfd_rst, div_rstb     │                        div23 ×3 (p<2:0>) ──► fdiv
+ │ ctrl (SystemVerilog, clocked by ref): seq, band_search, trim,      │◄── cnt<13:0>, vlo, vhi, pe     ▼
+ │ lock_det, regs              ──► lock, cal_done, cal_err, rdata     │                        div23 ×3 (p<2:0>) ──► fdiv
  └────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -87,12 +89,13 @@ phase error around the step beside the model's, loop bench, tt).
     make test       # the known-answer tests (tests/, pytest), then the sign-off: signoff run
                     # signoff/lazor.toml and signoff/pending (CI: .ci/run)
     make check      # the known-answer tests alone
+    make logic      # the ctrl testbench under Icarus and Verilator; make lint, make reset-test
     make lock-full  # the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
-OpenVAF; the sky130A kit under $PDK_ROOT; Python 3 with numpy and pytest (.ci/run installs them;
-matplotlib only to redraw plots). `make test` takes about 31 minutes on 8 cores, set by the loop
+OpenVAF; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
+with numpy and pytest (.ci/run installs them; matplotlib only to redraw plots). `make test` takes about 31 minutes on 8 cores, set by the loop
 bench (doc/notes/run-times.md).
 
 ## What changed from the 130 nm design, and why
@@ -117,8 +120,10 @@ bench (doc/notes/run-times.md).
 | cells/ | leaf cells: BLOCK.sch (xschem, sizing reasons beside each device) and BLOCK.spice (netlisted by xschem through cells/netlist.sh; generated, do not edit) |
 | netlist/ | hand-written levels above: coil (pi model), vco, divider, pll (with detpump), lazor |
 | benches/ | osc.py, loop.py, startup.py, linmath.py (command benches), loopmeas.py and spice.py (their measurements), refbuf.spice (the reference's input buffer) and the block decks BLOCK_tb_WHAT.sp |
+| rtl/ | ctrl and its modules (SystemVerilog, one module a file) |
+| tb/ | the ctrl testbench (logic_tb.sv around analog_model.sv), its cold-start cases from model/cal.py (expect.py), the reset test, and logic.tcl, which runs them and the lint |
 | model/ | loop.py (linear loop math), cal.py (the calibration arithmetic), vcodiv.va (the oscillator and divider, OpenVAF), loop_beh.sp and beh.py (the behavioural loop) |
 | signoff/ | lazor.limits.toml (the lock's copy), lazor.toml (benches, cells, own rows, faults), pending |
 | tests/ | known-answer tests of the measurement code and the calibration arithmetic (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults: patches that signoff applies to a copy |
-| doc/ | interfaces.md (ports and conventions), design-review.md (R1-R16 and their tests), design_review.rst (the second review's cases), notes/ (one design failure a note, and run times), plots/ |
+| doc/ | ctrl.md (the control logic and its registers), interfaces.md (ports and conventions), design-review.md (R1-R16 and their tests), design_review.rst (the second review's cases), notes/ (one design failure a note, and run times), plots/ |

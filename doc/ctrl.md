@@ -28,10 +28,12 @@ fcnt_en high, and 2 cycles for the ripple counter to come to rest before cnt is 
 from the /2 clock's domain, but it is static when it is read, so the flow treats it as a
 multicycle path.
 
-In the testbench a cold start from the enable write to lock takes 1872 cycles whenever no count
-had to be repeated: 18.7 µs at 100 MHz and 19.2 µs at 97.5 MHz, against the specification's
-25 µs. The longest cold start of the bench is 2022 cycles, with one extra count after a count
-read one off (run below).
+In the logic testbench (tclsh tb/logic.tcl bench, commit 1ec1879, Icarus and Verilator alike) a
+cold start from the enable write to lock takes 1872 cycles whenever no count had to be repeated:
+18.7 µs at 100 MHz and 19.2 µs at 97.5 MHz, against the specification's 25 µs. Its longest cold
+start is 2022 cycles (20.2 µs at 100 MHz), with the pair moved after a count read one off. The
+model there acquires within a few cycles, so these are the timeline's own length; the model
+bench gives the lock time with the loop's real acquisition.
 
 ## Band search
 

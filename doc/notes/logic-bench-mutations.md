@@ -12,7 +12,7 @@ that the bench fails where it should. Only the first is kept as a planted fault
 | loss of lock at 6 of 16 instead of 4 | 12 failures (every pe arrival time) |
 | vlo steps the band toward the slower side | 4 failures (vhi_locked, slow_drift) |
 | hold-off of 2 cycles instead of 64 | fails (band stepped 2 cycles after the last step) |
-| no recalibration limit | 7 failures (late_start, lol_relock) |
+| no recalibration allowed (limit 0 instead of 3) | 7 failures (late_start, lol_relock) |
 | no recalibration on a count of zero | 0 failures at first; fixed in logic-bench-late-start.md, now 5 |
 
 The reset test was run on a copy whose DIV register had no reset value: 409 failures.
