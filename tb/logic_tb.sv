@@ -46,6 +46,15 @@ module logic_tb;
     int    last_step = -1000;
     int    band_before = 16;
     always @(posedge ref_clk) cycle++;
+
+    // a case that never ends fails the bench instead of hanging it
+    localparam int WATCHDOG = 400000;
+    always @(posedge ref_clk)
+        if (cycle == WATCHDOG) begin
+            $display("FAIL %s: watchdog, %0d cycles", case_name, WATCHDOG);
+            $display("failures = %0d", failures + 1 + model.failures);
+            $finish;
+        end
     always @(posedge fcnt_en) windows++;
     always @(posedge lock) lock_rises++;
 
@@ -380,7 +389,9 @@ module logic_tb;
         start = band;
         rises = lock_rises;
         model.drift_rate_hz = 1.0e4;
-        while (!vhi && steps_up == 0 && cycle < cycle + 5000) tick(1);
+        cycles = cycle;
+        while (!vhi && steps_up == 0 && cycle - cycles < 5000) tick(1);
+        check(vhi === 1'b1 || steps_up != 0, "vctrl never reached vhi in 5000 cycles");
         tick(40);
         model.drift_rate_hz = 0.0;
         tick(1000);
