@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""LAZOR spur bench: the reference spur from the locked vctrl ripple and this corner's K_vco."""
+import importlib.util
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from spice import BenchError, finite, corner_env, read_raw, rising_edges, run  # noqa: E402
+import osc  # noqa: E402
+
+# benches/loop.py under a name of its own: model/loop.py, the linear loop, is also `loop`
+_spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
+loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop)
+cal = loop.cal
+
+HARMONICS = (1, 2, 3)
+SAMPLES = 1000                # bins a reference cycle for the Fourier sums
+T_REL = loop.T0 + 0.5 * loop.T_REF + loop.T_CLKQ    # detector released on a falling ref edge
+SETTLE = 4                    # reference cycles after the release before the measured ones
+CYCLES = 8                    # measured reference cycles (two halves of four for the search)
+T_START = loop.T0 + (1 + SETTLE) * loop.T_REF - 2e-9    # 2 ns before a ref edge
+T_STOP = T_START + CYCLES * loop.T_REF + 1e-9
+SPE_FIRST = (20e-12, 40e-12)  # the search's first two offsets of fdiv behind ref
+SPE_TOL = 0.1e-12             # the offset found lies this close to zero charge (the deck, half)
+TRIALS = 6
+PORT_STEP = 0.02              # vctrl step for the oscillator's port capacitance
+T_PORT = 110e-9               # its time; the varactor gates settle within 100 ns of the start
+
+
+# ---- measurement ----
+
+def ripple_harmonics(t, v, t0, period, cycles, harmonics=HARMONICS, samples=SAMPLES):
+    """Amplitude (V) of v at each harmonic k/period over `cycles` whole periods from t0, and the
+    drift (V/s) taken out first. Returns (amplitudes, drift)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise BenchError("ripple_harmonics: time and values differ in shape or are empty")
+    finite("ripple_harmonics", t, v, [t0, period])
+    if np.any(np.diff(t) <= 0):
+        raise BenchError("ripple_harmonics: time does not increase")
+    if not period > 0 or int(cycles) != cycles or cycles < 2:
+        raise BenchError("ripple_harmonics: a positive period and at least two whole cycles needed")
+    if any(int(k) != k or k < 1 or 2 * k >= samples for k in harmonics) or not harmonics:
+        raise BenchError("ripple_harmonics: harmonics must be whole numbers from 1 to samples/2")
+    span = cycles * period
+    if t0 < t[0] or t0 + span > t[-1]:
+        raise BenchError("ripple_harmonics: %.4g-%.4g s lies outside the run %.4g-%.4g s"
+                         % (t0, t0 + span, t[0], t[-1]))
+
+    # bin means from the running integral, so that a pulse narrower than a bin keeps its area
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    width = period / samples
+    edges = t0 + np.arange(cycles * samples + 1) * width
+    bins = np.diff(np.interp(edges, t, q)) / width
+    x = np.arange(cycles * samples) * width + 0.5 * width
+
+    # drift: the straight line through the cycle means
+    means = bins.reshape(cycles, samples).mean(axis=1)
+    drift = np.polyfit((np.arange(cycles) + 0.5) * period, means, 1)[0]
+    bins = bins - drift * x
+
+    # A Hann window over whole cycles leaves each harmonic exact and rejects what is not one,
+    # such as the rest of a transient or an oscillator's own ripple on the node.
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * x / span)
+    amps = []
+    for k in harmonics:
+        c = np.sum(w * bins * np.exp(-2j * np.pi * k * x / period)) / np.sum(w)
+        amps.append(2 * abs(c) / np.sinc(k / samples))
+    return np.array(amps), float(drift)
+
+
+def spur_dbc(kvco, amplitude, k, f_ref):
+    """Sideband at k f_ref (dBc) of a ripple of `amplitude` V on vctrl, by narrow-band FM: the peak
+    deviation |K_vco| V over the modulating frequency, halved."""
+    finite("spur_dbc", [kvco, amplitude, k, f_ref])
+    if kvco == 0 or not amplitude > 0 or not f_ref > 0 or int(k) != k or k < 1:
+        raise BenchError("spur_dbc: K_vco %g Hz/V, ripple %g V, k %g, f_ref %g Hz give no figure"
+                         % (kvco, amplitude, k, f_ref))
+    return float(20 * np.log10(abs(kvco) * amplitude / (2 * k * f_ref)))
+
+
+def worst_spur(spurs):
+    """(k, dBc) of the highest spur in {k: dBc}."""
+    if not spurs:
+        raise BenchError("worst_spur: no spurs")
+    finite("worst_spur", list(spurs.values()))
+    k = max(spurs, key=lambda key: spurs[key])
+    return k, spurs[k]
+
+
+TRIAL_LINE = re.compile(r"^\s*search\s+spe\s*=\s*(\S+)\s+slope\s*=\s*(\S+)\s*$", re.M)
+
+
+def search_trials(out):
+    """(spe, slope) of every search trial that the deck printed, in order."""
+    trials = []
+    for m in TRIAL_LINE.finditer(out):
+        try:
+            trials.append((float(m.group(1)), float(m.group(2))))
+        except ValueError:
+            raise BenchError("search line unreadable: %r" % m.group(0)) from None
+    if trials:
+        finite("search_trials", np.array(trials))
+    return trials
+
+
+def zero_charge(trials, tol=SPE_TOL):
+    """The last trial's offset, once the secant through the last two trials moves it by less than
+    tol: there the pump's net charge a cycle is zero and vctrl does not drift."""
+    if len(trials) < 2:
+        raise BenchError("the zero-charge search gave %d trials, two at least needed" % len(trials))
+    (x0, s0), (x1, s1) = trials[-2], trials[-1]
+    if s1 == s0:
+        raise BenchError("the drift did not change between the last two offsets (%.4g, %.4g s)"
+                         % (x0, x1))
+    step = -s1 * (x1 - x0) / (s1 - s0)
+    if abs(step) >= tol:
+        raise BenchError("no zero-charge offset: the search stopped %.3g ps away from it"
+                         % (abs(step) * 1e12))
+    return x1
+
+
+# ---- decks ----
+
+def port_capacitance(env, band, vlock):
+    """The oscillator's vctrl port at band and vlock, as loaded in the loop: the charge its source
+    gives to a 20 mV step over whole oscillator periods (osc.port_cap)."""
+    vdd = env["vdd"]
+    tstep = 1.0 / (2.4e9 * loop.STEPS)
+    t_end = T_PORT + 60e-9
+    deck = loop.head(env, "spur bench: the oscillator's vctrl port at band %d" % band) + (
+        "Vdd vdd 0 {vdd}\n" + loop.bits(band, 5, "b", vdd) +
+        "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n"
+        "Vc vctrl 0 pwl(0 %.6g %.6e %.6g %.6e %.6g)\n"
+        % (vlock, T_PORT, vlock, T_PORT + 1e-9, vlock + PORT_STEP) +
+        "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
+        "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
+        "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
+        "Cd div_clk 0 10f\n"
+        ".ic v(outp)=1.0 v(outn)=0.8\n"
+        ".control\nset num_threads=1\nset filetype=binary\n"
+        "tran %g %g 0 %g\nwrite port.raw v(outp) v(outn) i(vc)\n.endc\n.end\n"
+        % (tstep, t_end, tstep))
+    run(deck, "port", env["dir"])
+    r = read_raw(os.path.join(env["dir"], "port.raw"))
+    tc = rising_edges(r["time"], r["v(outp)"] - r["v(outn)"], 0.0)
+    return float(osc.port_cap(r["time"], r["i(vc)"], tc, T_PORT, t_end, vlock, vlock + PORT_STEP))
+
+
+def ripple_deck(env, code, vlock, cport):
+    """Transistor bias, detector and pump (detpump, as in the pll), filter and taps at the trimmed
+    code, with the oscillator's measured port capacitance on vctrl, from vctrl = c1top = vlock.
+    ref and fdiv are smooth clocks through refbuf, fdiv `spe` behind. A secant search over spe,
+    trial by trial with alterparam and reset, drives the drift of the mean vctrl between the two
+    halves of the measured cycles to zero; the last trial's waveform is kept."""
+    vdd = env["vdd"]
+    half = CYCLES // 2
+    t_mid = T_START + half * loop.T_REF
+    t_end = T_START + CYCLES * loop.T_REF
+    fdiv = "{vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e - spe))))" % (loop.F_REF, loop.T0)
+    return loop.head(env, "spur bench: detector, pump and filter in lock at icp %d" % code) + (
+        "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + loop.bits(code, 5, "icp", vdd) +
+        ".param spe=%g\n" % SPE_FIRST[0] + loop.reference("ref") +
+        "Bfbs fbs 0 v = %s\nxfb vdd 0 fbs fdiv refbuf\n" % fdiv +
+        "* the pump enabled from the start, the detector released on a falling ref edge\n"
+        "Vcpen cp_en 0 {vdd}\nBprst pfd_rst 0 v = %s\n" % loop.smooth_step(T_REL, False) +
+        "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\n"
+        "xdp vdd 0 ref fdiv pfd_rst cp_en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
+        "Vte tap_en 0 0\nVt1 tap1 0 0\nVt0 tap0 0 0\n"
+        "xtap vdd 0 tap_en tap1 tap0 ibd vctrl c1top vlo vhi vtap\n"
+        "* the oscillator's port as its measured capacitance. With the oscillator itself here,\n"
+        "* its start-up kick moved the pump's charge a cycle for 250-300 ns, longer than a\n"
+        "* trial can run\n"
+        "* (doc/notes/spur-oscillator-on-vctrl.md)\n"
+        "Cport vctrl 0 %.6g\n" % cport +
+        ".ic v(vctrl)=%.6g v(c1top)=%.6g\n" % (vlock, vlock) +
+        ".control\nset num_threads=1\nset filetype=binary\n"
+        "let x = vector(%d)\nlet s = vector(%d)\n" % (TRIALS + 1, TRIALS + 1) +
+        "let x[0] = %g\nlet x[1] = %g\nlet k = 0\nlet done = 0\n" % SPE_FIRST +
+        "while done = 0\n"
+        "  let xk = x[k]\n  alterparam spe = $&xk\n  reset\n"
+        "  tran 2p %g 0 10p\n" % T_STOP +
+        "  meas tran va avg v(vctrl) from=%g to=%g\n" % (T_START, t_mid) +
+        "  meas tran vb avg v(vctrl) from=%g to=%g\n" % (t_mid, t_end) +
+        "  let s[k] = (vb - va)/%d\n  let sk = s[k]\n" % half +
+        "  echo \"search spe = $&xk slope = $&sk\"\n"
+        "  write ripple.raw v(vctrl) v(c1top)\n"
+        "  if k >= 1\n"
+        "    let x[k+1] = x[k] - s[k]*(x[k] - x[k-1])/(s[k] - s[k-1])\n"
+        "    if abs(x[k+1] - x[k]) < %g\n      let done = 1\n    end\n" % (0.5 * SPE_TOL) +
+        "  end\n"
+        "  let k = k + 1\n"
+        "  if k >= %d\n    let done = 1\n  end\n" % TRIALS +
+        "end\n.endc\n.end\n")
+
+
+# ---- the bench ----
+
+def print_fig(name, value, fmt="%.6g"):
+    print(("%s = " + fmt) % (name, value))
+
+
+def main():
+    env = corner_env()
+    vdd = env["vdd"]
+    f_target = loop.N_DIV * loop.F_REF
+    wall = time.time()
+
+    c = loop.calibrate(env)
+    band, code = c["band"], c["code"]
+    print_fig("band", band, "%d")
+    print_fig("code", code, "%d")
+    print_fig("cal_found", int(c["found"]), "%d")
+    print_fig("cal_code_in_range", int(c["in_range"]), "%d")
+    if not c["found"]:
+        raise BenchError("the band search found no band around %.4f GHz" % (f_target / 1e9))
+
+    # tuning near the lock point: the taps and the points between them; the middle tap's
+    # frequency is the calibration's own
+    low, mid, high = (x * vdd for x in (cal.TAP_LOW, cal.TAP_MID, cal.TAP_HIGH))
+    vs = [low, 0.5 * (low + mid), 0.5 * (mid + high), high]
+    f = list(loop.osc_freqs(env, band, vs, "tuning"))
+    vs.append(mid)
+    f.append(c["f_mid"][band])
+    vlock, f0, kvco, k2 = loop.fit_tuning(vs, f, f_target)
+    finite("the tuning fit", [vlock, kvco])
+    print_fig("vlock_v", vlock, "%.4f")
+    print_fig("kvco_mhz_v", kvco / 1e6, "%.3f")
+
+    cport = port_capacitance(env, band, vlock)
+    if not cport > 0:
+        raise BenchError("the oscillator's port capacitance is not positive: %g F" % cport)
+    print_fig("cport_pf", cport * 1e12, "%.4f")
+    print_fig("prep_wall_s", time.time() - wall, "%.0f")
+
+    wall = time.time()
+    out = run(ripple_deck(env, code, vlock, cport), "ripple", env["dir"])
+    trials = search_trials(out)
+    for k, (x, s) in enumerate(trials):
+        print("trial%d_spe_ps = %.4f" % (k, x * 1e12))
+        print("trial%d_drift_uv = %.3f" % (k, s * 1e6))
+    spe = zero_charge(trials)
+    print_fig("spe_ps", spe * 1e12, "%.3f")
+    print_fig("ripple_wall_s", time.time() - wall, "%.0f")
+
+    r = read_raw(os.path.join(env["dir"], "ripple.raw"))
+    amps, drift = ripple_harmonics(r["time"], r["v(vctrl)"], T_START, loop.T_REF, CYCLES)
+    print_fig("drift_uv", drift * loop.T_REF * 1e6, "%.3f")
+    spurs = {}
+    for k, a in zip(HARMONICS, amps):
+        spurs[k] = spur_dbc(kvco, a, k, loop.F_REF)
+        print_fig("v%d_uv" % k, a * 1e6, "%.3f")
+        print_fig("spur%d_dbc" % k, spurs[k], "%.2f")
+    k, worst = worst_spur(spurs)
+    print_fig("spur_k", k, "%d")
+    print_fig("spur_dbc", worst, "%.2f")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as e:  # BenchError, a failed measurement or a bug: the bench fails
+        import traceback
+        traceback.print_exc()
+        print("spur bench: %s" % e, file=sys.stderr)
+        sys.exit(1)
