@@ -33,7 +33,7 @@ after it. The codes reach the circuit as fixed levels (netlist/lazor.spice).
 
 ## Results
 
-Every figure below is from one `bash .ci/run` (`signoff run signoff/lazor.toml`) of commit b417aae
+Every figure below is from one `bash .ci/run` (`signoff run signoff/lazor.toml`) of commit c710972
 on a clean clone with an empty HOME, schematic netlists with wire loads, by bench and corner;
 "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, second review case 5). The loop rows
 come from the loop bench's two runs on transistors (run a: transistor detector, pump, filter,
@@ -58,7 +58,13 @@ from the behavioural model (model/loop_beh.sp) for the comparison.
 | lock_typical, lock_corners (locked = 1) | loop | 1 | 1 | 1 | |
 | model_match: step_ratio (0.8-1.2) | loop | 1.073 | 0.838 | 1.000 | |
 | power (≤ 36 mW at tt) | loop (run b) | 27.30 (clk_drv 19.14, vco 4.38, cml_buf 2.25, divider and fcnt 0.55, bias/pfd/cp/vtap 0.98) | | | |
-| bandwidth, phase_margin, lock_time, locked_frequency, jitter, ref_spur, static_phase_error, logic rows | | not built: on signoff/pending | | | |
+| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur | -103.1 | -73.9 | -95.5 | |
+| K_vco at lock (MHz/V), zero-charge offset (ps) in the spur bench | spur | -64.9, 32.6 | -49.1, 60.8 | -66.1, 27.7 | |
+| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 107.8 (no mismatch 32.8) | 160.1 * | 87.4 * | |
+| logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
+| cold start to lock in the logic testbench, reference cycles (longest) | logic | 1872 (2022) | | | |
+| reset test (any unknown output fails), lint (Verilator -Wall) | make reset-test, make lint | 0, 0 | | | |
+| bandwidth, phase_margin, lock_time, locked_frequency, jitter, logic flow rows | | not built: on signoff/pending | | | |
 | detector released with a flip-flop set: first pulse error (own pfd_release, ≤ 50 ps) | pfd_tb_pe | 11.4 | 21.4 | 11.0 | |
 | 2/3 chain released at 12 phases: first fdiv edge, cycles from N (own divider_release, -1 to +2) | div_tb_speed | -1 to +1 | -1 to +1 | -1 to 0 | |
 | start-up from 0 V (own, ≤ 500 ns) | startup | 65.8 | 63.1 | 64.2 | 73.0 |
@@ -72,7 +78,15 @@ from the behavioural model (model/loop_beh.sp) for the comparison.
 | bias I_cp R over vdd/3 (own, 0.95-1.05) | bias_tb_startup | 0.986 | 0.993 | 0.984 | 0.965 |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 259 | 168 | 261 |
 
-The planted fault (tests/faults/uncrossed_pump.patch) fails the polarity row, as it must. The
+\* The spe row is judged on its 30 samples at tt. The same 30 samples at ss_hot and ff_cold come
+from `signoff sim signoff/lazor.toml spe --corner ss_hot` (and ff_cold) on the tree that became
+c710972: ss_hot misses by 10 ps, because the pump's dummy buffer offset spreads the charge it
+injects (doc/notes/spe-cp-dummy-offset.md); that miss is on signoff/pending. The spur bench
+loads vctrl with the oscillator's measured port, not the running oscillator, whose own 2.4 GHz
+ripple may make the real spur about 10 dB worse (doc/notes/spur-oscillator-on-vctrl.md).
+
+Both planted faults are caught: tests/faults/uncrossed_pump.patch fails the polarity row, and
+tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench. The
 2 us whole transistor loop at tt (`make lock-full`, outside CI) is recorded in
 doc/notes/loop-lock-full-tt.md.
 
@@ -95,8 +109,8 @@ phase error around the step beside the model's, loop bench, tt).
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
 OpenVAF; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
-with numpy and pytest (.ci/run installs them; matplotlib only to redraw plots). `make test` takes about 31 minutes on 8 cores, set by the loop
-bench (doc/notes/run-times.md).
+with numpy and pytest (.ci/run installs them; matplotlib only to redraw plots). `make test`
+takes about 44 minutes on 8 cores, set by the loop bench (doc/notes/run-times.md).
 
 ## What changed from the 130 nm design, and why
 

@@ -23,7 +23,10 @@ first (`band4 band3 band2 band1 band0`). Supplies are `vdd` and `vss`; a bench f
 Levels above (hand-written, netlist/): `vco` (vco_core, tank_caps, coil), `divider` (div2 and three
 div23: N = 2·(8 + p), fdiv out; its rstb holds only the 2/3 chain), `pll` (every analog block; the
 detector is crossed into the pump, R2; ports pfd_rst and div_rstb), `lazor` (pll with the codes
-as fixed levels until ctrl exists; the sequencer's pfd_rst, div_rstb and cp_en are its ports).
+as fixed levels until ctrl is co-simulated in it; the sequencer's pfd_rst, div_rstb and cp_en are
+its ports). The control logic, ctrl (rtl/), has its ports and registers in doc/ctrl.md; its
+outputs drive these ports by the same names (band, icp, tap_en, tap, p, fcnt_en, fcnt_clr,
+cp_en, pfd_rst, div_rstb, pd), and it reads cnt, vlo, vhi and pe.
 
 Release (R9, R12, R13): the 2/3 chain (div_rstb = 0) and the detector (pfd_rst = 1) are held
 while the loop is open; div_rstb is released on a rising ref edge and pfd_rst on the falling edge
