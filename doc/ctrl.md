@@ -25,8 +25,8 @@ sequencer walks through these steps, each a fixed count of reference cycles.
 
 A count window is 2 cycles of clear, the rest of the settling time, the window itself with
 fcnt_en high, and 2 cycles for the ripple counter to come to rest before cnt is read. cnt comes
-from the /2 clock's domain, but it is static when it is read, so the flow treats it as a
-multicycle path.
+from the /2 clock's domain, but it is static when it is read, so timing must treat it as a
+multicycle path (the flow's constraints come with the flow, not built yet).
 
 In the logic testbench (tclsh tb/logic.tcl bench, commit 1ec1879, Icarus and Verilator alike) a
 cold start from the enable write to lock takes 1872 cycles whenever no count had to be repeated:
