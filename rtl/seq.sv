@@ -165,7 +165,7 @@ module seq (
                         else tries_n = '0;
                     end
 
-                ERR: cal_err_n = 1'b1;
+                ERR: ;
 
                 default: state_n = ERR;
             endcase

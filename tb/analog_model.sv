@@ -43,11 +43,11 @@ module analog_model (
     real vlo_v = 0.6;
     real vhi_v = 1.2;
 
-    // loop: pump code times 16 uA, the filter of the loop bench's design point
-    localparam real ICP_LSB = 16.0e-6;
-    localparam real R_FILTER = 24.0e3;
-    localparam real C1 = 20.0e-12;
-    localparam real C2 = 0.86e-12;
+    // loop: the pump step and filter of model/cal.py's design point, set from expected.txt
+    real icp_lsb = 0.0;
+    real r_filter = 0.0;
+    real c1 = 0.0;
+    real c2 = 0.0;
     localparam real T_DIV = 0.65e-9;     // first fdiv edge after the release, behind its ref edge
     localparam real PE_THRESHOLD = 1.0e-9;
     localparam real TAP_SLEW = 0.05;     // V a cycle, so a tap settles well inside 20 cycles
@@ -76,7 +76,6 @@ module analog_model (
         frac = real'(v_uv - V_FIRST_UV - index * V_STEP_UV) / real'(V_STEP_UV);
         f0 = real'(table_khz[b * POINTS + index]) * 1000.0;
         f1 = real'(table_khz[b * POINTS + index + 1]) * 1000.0;
-        if (frac == 0.0) return f0 * scale + drift_hz;
         return (f0 + (f1 - f0) * frac) * scale + drift_hz;
     endfunction
 
@@ -163,7 +162,7 @@ module analog_model (
 
         // vctrl: the tap, or the loop, or held
         closed = !pd && cp_en && !pfd_rst && div_rstb;
-        icp_a = ICP_LSB * real'(icp);
+        icp_a = icp_lsb * real'(icp);
         if (tap_en) begin
             tap_v = tap_volts(tap);
             if (c1top < tap_v - TAP_SLEW) c1top = c1top + TAP_SLEW;
@@ -177,10 +176,10 @@ module analog_model (
             else phase_error = phase_error + t_ref;
             if (phase_error > t_ref) phase_error = t_ref;
             if (phase_error < -t_ref) phase_error = -t_ref;
-            c1top = c1top - icp_a * phase_error / (C1 + C2);
+            c1top = c1top - icp_a * phase_error / (c1 + c2);
             if (c1top < 0.2) c1top = 0.2;
             if (c1top > 1.6) c1top = 1.6;
-            vctrl = c1top - icp_a * R_FILTER * phase_error / t_ref;
+            vctrl = c1top - icp_a * r_filter * phase_error / t_ref;
             if (vctrl < 0.2) vctrl = 0.2;
             if (vctrl > 1.6) vctrl = 1.6;
         end else phase_error = T_DIV;

@@ -1,6 +1,6 @@
 """Cold-start cases of the logic testbench and what model/cal.py says each must end on.
 
-Writes one line a case: the analog model's settings (reference, N, a scale on the tuning table
+Writes TRIM_K and the design point's pump step and filter, then one line a case: the analog model's settings (reference, N, a scale on the tuning table
 that places the target, the oscillator's start, a count read one off, forced trim counts) and the
 band, pump code and flags that the calibration arithmetic gives from the same counts. The bench
 runs ctrl on each and compares. Usage: python3 tb/expect.py TUNING_TABLE > expected.txt"""
@@ -104,6 +104,8 @@ def cases(table):
 def main():
     table = read_table(sys.argv[1])
     print("trim_k %d" % cal.TRIM_K)
+    d = cal.DESIGN
+    print("design %.17g %.17g %.17g %.17g" % (d["icp_lsb"], d["r"], d["c1"], d["c2"]))
     for case in cases(table):
         print(case.line())
 

@@ -172,6 +172,13 @@ module logic_tb;
             fields = $sscanf(line, "%s", word);
             if (word == "trim_k") begin
                 fields = $sscanf(line, "%s %d", word, trim_k_expected);
+            end else if (word == "design") begin
+                fields = $sscanf(line, "%s %f %f %f %f", word, model.icp_lsb, model.r_filter,
+                                 model.c1, model.c2);
+                if (fields != 5) begin
+                    failures++;
+                    $display("FAIL setup: bad design line in %s: %s", path, line);
+                end
             end else if (n_cases == MAX_CASES) begin
                 failures++;
                 $display("FAIL setup: more than %0d cases in %s", MAX_CASES, path);
@@ -191,9 +198,9 @@ module logic_tb;
             end
         end
         $fclose(fd);
-        if (n_cases == 0 || trim_k_expected < 0) begin
+        if (n_cases == 0 || trim_k_expected < 0 || model.c1 <= 0.0 || model.r_filter <= 0.0) begin
             failures++;
-            $display("FAIL setup: %s holds no cases or no trim_k", path);
+            $display("FAIL setup: %s holds no cases, no trim_k or no design line", path);
         end
     endtask
 
