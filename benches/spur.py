@@ -10,8 +10,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from spice import BenchError, finite, corner_env, read_raw, rising_edges, run  # noqa: E402
-import osc  # noqa: E402
+from spice import BenchError, finite, corner_env, read_raw, run  # noqa: E402
 
 # benches/loop.py under a name of its own: model/loop.py, the linear loop, is also `loop`
 _spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
@@ -29,8 +28,6 @@ T_STOP = T_START + CYCLES * loop.T_REF + 1e-9
 SPE_FIRST = (20e-12, 40e-12)  # the search's first two offsets of fdiv behind ref
 SPE_TOL = 0.1e-12             # the offset found lies this close to zero charge (the deck, half)
 TRIALS = 6
-PORT_STEP = 0.02              # vctrl step for the oscillator's port capacitance
-T_PORT = 110e-9               # its time; the varactor gates settle within 100 ns of the start
 
 
 # ---- measurement ----
@@ -129,31 +126,6 @@ def zero_charge(trials, tol=SPE_TOL):
 
 # ---- decks ----
 
-def port_capacitance(env, band, vlock):
-    """The oscillator's vctrl port at band and vlock, as loaded in the loop: the charge its source
-    gives to a 20 mV step over whole oscillator periods (osc.port_cap)."""
-    vdd = env["vdd"]
-    tstep = 1.0 / (2.4e9 * loop.STEPS)
-    t_end = T_PORT + 60e-9
-    deck = loop.head(env, "spur bench: the oscillator's vctrl port at band %d" % band) + (
-        "Vdd vdd 0 {vdd}\n" + loop.bits(band, 5, "b", vdd) +
-        "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n"
-        "Vc vctrl 0 pwl(0 %.6g %.6e %.6g %.6e %.6g)\n"
-        % (vlock, T_PORT, vlock, T_PORT + 1e-9, vlock + PORT_STEP) +
-        "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
-        "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
-        "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
-        "Cd div_clk 0 10f\n"
-        ".ic v(outp)=1.0 v(outn)=0.8\n"
-        ".control\nset num_threads=1\nset filetype=binary\n"
-        "tran %g %g 0 %g\nwrite port.raw v(outp) v(outn) i(vc)\n.endc\n.end\n"
-        % (tstep, t_end, tstep))
-    run(deck, "port", env["dir"])
-    r = read_raw(os.path.join(env["dir"], "port.raw"))
-    tc = rising_edges(r["time"], r["v(outp)"] - r["v(outn)"], 0.0)
-    return float(osc.port_cap(r["time"], r["i(vc)"], tc, T_PORT, t_end, vlock, vlock + PORT_STEP))
-
-
 def ripple_deck(env, code, vlock, cport):
     """Transistor bias, detector and pump (detpump, as in the pll), filter and taps at the trimmed
     code, with the oscillator's measured port capacitance on vctrl, from vctrl = c1top = vlock.
@@ -203,8 +175,7 @@ def ripple_deck(env, code, vlock, cport):
 
 # ---- the bench ----
 
-def print_fig(name, value, fmt="%.6g"):
-    print(("%s = " + fmt) % (name, value))
+print_fig = loop.print_fig
 
 
 def main():
@@ -234,7 +205,8 @@ def main():
     print_fig("vlock_v", vlock, "%.4f")
     print_fig("kvco_mhz_v", kvco / 1e6, "%.3f")
 
-    cport = port_capacitance(env, band, vlock)
+    # the oscillator's vctrl port at the lock point, as the loop bench measures it (chain deck)
+    cport = loop.chain_deck(env, band, vlock)[3]
     if not cport > 0:
         raise BenchError("the oscillator's port capacitance is not positive: %g F" % cport)
     print_fig("cport_pf", cport * 1e12, "%.4f")
