@@ -33,7 +33,7 @@ after it. The codes reach the circuit as fixed levels (netlist/lazor.spice).
 
 ## Results
 
-Every figure below is from one `bash .ci/run` (`signoff run signoff/lazor.toml`) of commit c710972
+Every figure below is from one `bash .ci/run` (`signoff run signoff/lazor.toml`) of commit f0e0578
 on a clean clone with an empty HOME, schematic netlists with wire loads, by bench and corner;
 "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, second review case 5). The loop rows
 come from the loop bench's two runs on transistors (run a: transistor detector, pump, filter,
@@ -58,8 +58,8 @@ from the behavioural model (model/loop_beh.sp) for the comparison.
 | lock_typical, lock_corners (locked = 1) | loop | 1 | 1 | 1 | |
 | model_match: step_ratio (0.8-1.2) | loop | 1.073 | 0.838 | 1.000 | |
 | power (≤ 36 mW at tt) | loop (run b) | 27.30 (clk_drv 19.14, vco 4.38, cml_buf 2.25, divider and fcnt 0.55, bias/pfd/cp/vtap 0.98) | | | |
-| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur | -103.1 | -73.9 | -95.5 | |
-| K_vco at lock (MHz/V), zero-charge offset (ps) in the spur bench | spur | -64.9, 32.6 | -49.1, 60.8 | -66.1, 27.7 | |
+| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur | -103.2 | -73.8 | -95.6 | |
+| K_vco at lock (MHz/V), zero-charge offset (ps) in the spur bench | spur | -64.9, 32.6 | -49.1, 61.3 | -66.1, 27.7 | |
 | static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 107.8 (no mismatch 32.8) | 160.1 * | 87.4 * | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
 | cold start to lock in the logic testbench, reference cycles (longest) | logic | 1872 (2022) | | | |
@@ -110,7 +110,7 @@ Tools the project needs, all on this machine's image: **`signoff`**, the project
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
 OpenVAF; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
 with numpy and pytest (.ci/run installs them; matplotlib only to redraw plots). `make test`
-takes about 44 minutes on 8 cores, set by the loop bench (doc/notes/run-times.md).
+takes about 40 minutes on 8 cores, set by the loop bench (doc/notes/run-times.md).
 
 ## What changed from the 130 nm design, and why
 
