@@ -4,13 +4,14 @@
 #               the pending list
 #   make check  the known-answer tests alone (tests/, pytest)
 #   make logic  the ctrl testbench under Icarus and Verilator; make lint, make reset-test
+#   make cosim  ctrl with a behavioural fcnt as a d_cosim library for ngspice (build/model/ctrl_cosim.so)
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 SHELL := /bin/bash
 SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells lock lock-full osc test check logic lint reset-test plots clean
+.PHONY: all cells lock lock-full osc test check logic lint reset-test cosim plots clean
 
 all: cells lock
 
@@ -47,6 +48,11 @@ lint:
 
 reset-test:
 	tclsh tb/logic.tcl reset
+
+cosim: build/model/ctrl_cosim.so
+
+build/model/ctrl_cosim.so: $(wildcard rtl/*.sv) model/fcnt.sv model/ctrl_cosim.sv model/cosim.py
+	python3 model/cosim.py build/model
 
 plots:
 	python3 doc/plots/plot_tuning.py
