@@ -40,11 +40,15 @@ CODE_MIN, CODE_MAX = 1, 31
 BANDS = 32
 
 # trim target, the ctrl's TRIM_K register at reset
-TRIM_K = 36
+TRIM_K = 44
 
-# the design point that TRIM_K is taken from
-DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=24e3, c1=20e-12, c2=0.86e-12,
-              icp_lsb=16e-6, vdd=1.8)
+# The design point that TRIM_K is taken from: the filter and the whole vctrl node as the model
+# bench measured them at tt (R, C1, and C2 of 0.24 pF with the oscillator's 0.81 pF port), and the
+# pump's charge per unit phase error for one code step into that node. That is 15.71 uA of DC
+# current times 0.832, because the pump gives part of each pulse back as vctrl swings
+# (doc/notes/cp-node-swing.md).
+DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=24.06e3, c1=24.04e-12, c2=1.05e-12,
+              icp_lsb=13.07e-6, vdd=1.8)
 
 
 def count(f_vco, f_ref, cycles):

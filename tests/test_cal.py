@@ -119,20 +119,24 @@ def test_search_no_band_reaches_target_fails():
 
 def test_trim_known():
     code, d, ok = cal.trim_code(1000 + 66, 1000, N)
-    assert (code, d, ok) == (13, 66, True)                       # 36 * 24 / 66 = 13.09
+    assert (code, d, ok) == (16, 66, True)                       # 44 * 24 / 66 = 16.0
     code, d, ok = cal.trim_code(1000 + 48, 1000, N)
-    assert (code, ok) == (18, True)                               # 18.0
+    assert (code, ok) == (22, True)                               # 22.0
     code, _, _ = cal.trim_code(1000 + 64, 1000, N)
-    assert code == 14                                             # 13.5 rounds up
+    assert code == 17                                             # 16.5 rounds up
+    code, _, _ = cal.trim_code(1000 + 67, 1000, N)
+    assert code == 16                                             # 15.76
 
 
 def test_trim_sign_and_range():
     assert cal.trim_code(1000, 1066, N) == (31, -66, False)      # swapped taps: K_vco > 0
     assert cal.trim_code(1000, 1000, N) == (31, 0, False)        # dcount 0
-    assert cal.trim_code(1001, 1000, N) == (31, 1, False)        # 864: clamped
-    assert cal.trim_code(5000, 1000, N) == (1, 4000, False)      # 0.2: clamped
-    code, _, ok = cal.trim_code(1000 + 28, 1000, N)
-    assert (code, ok) == (31, True)                              # 30.9, the top code
+    assert cal.trim_code(1001, 1000, N) == (31, 1, False)        # 1056: clamped
+    assert cal.trim_code(5000, 1000, N) == (1, 4000, False)      # 0.26: clamped
+    code, _, ok = cal.trim_code(1000 + 34, 1000, N)
+    assert (code, ok) == (31, True)                              # 31.06, the top code
+    code, _, ok = cal.trim_code(1000 + 33, 1000, N)
+    assert (code, ok) == (31, False)                             # 32.0: clamped
 
 
 def test_trim_k_from_exact_crossover():
