@@ -98,9 +98,9 @@ module ctrl (
         .done(trim_done), .ok(trim_ok), .code(trim_code)
     );
 
-    logic lock_active;
+    logic lock_active, pe_mask;
     lock_det u_lock (
-        .clk(ref_clk), .rst_n(reset_n), .active(lock_active), .pe_s, .lock, .lol
+        .clk(ref_clk), .rst_n(reset_n), .active(lock_active), .pe_s, .mask(pe_mask), .lock, .lol
     );
 
     logic hold_pfd;
@@ -110,7 +110,7 @@ module ctrl (
         .vlo_s, .vhi_s, .lock, .lol,
         .win_done, .win_count, .search_done, .search_found, .search_band,
         .trim_done, .trim_ok, .trim_code, .trim_tap,
-        .search_run, .trim_run, .lock_active, .pd, .cp_en, .hold_pfd, .div_rstb, .tap_en, .tap,
+        .search_run, .trim_run, .lock_active, .pe_mask, .pd, .cp_en, .hold_pfd, .div_rstb, .tap_en, .tap,
         .band, .icp, .cal_done, .cal_err
     );
 

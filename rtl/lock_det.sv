@@ -1,11 +1,13 @@
 // Lock and loss-of-lock detection from the detector's pe alone (synchronised). Lock is declared
 // after 64 consecutive reference cycles with pe clear; once locked, pe in 4 of the last 16 cycles
-// drops lock and gives a one-cycle lol pulse. Nothing is held while the loop is open.
+// drops lock and gives a one-cycle lol pulse. Nothing is held while the loop is open, and pe is
+// not counted while mask is high (the loop following a band step).
 module lock_det (
     input  logic clk,
     input  logic rst_n,
     input  logic active,
     input  logic pe_s,
+    input  logic mask,
     output logic lock,
     output logic lol
 );
@@ -18,7 +20,7 @@ module lock_det (
     logic [15:0] window;
     logic [4:0]  ones;
 
-    assign window = {history, pe_s};
+    assign window = {history, pe_s && !mask};
 
     always_comb begin
         ones = '0;

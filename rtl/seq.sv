@@ -2,7 +2,8 @@
 // the 0.9 V tap, runs the band search and the trim, parks vctrl back on the 0.9 V tap with the
 // 2/3 chain held, and closes the loop by releasing div_rstb on a rising ref edge (the detector
 // follows on the falling edge, in ctrl). In lock, vlo or vhi steps the band by one toward the
-// centre, then both are ignored for a hold-off; loss of lock, an acquisition time-out or a count
+// centre, then both are ignored for a hold-off, and pe is kept out of the loss-of-lock count for
+// the same time while the loop follows the step; loss of lock, an acquisition time-out or a count
 // of zero recalibrates, at most three times, before cal_err.
 module seq (
     input  logic       clk,
@@ -35,6 +36,7 @@ module seq (
     output logic       search_run,
     output logic       trim_run,
     output logic       lock_active,
+    output logic       pe_mask,
     output logic       pd,
     output logic       cp_en,
     output logic       hold_pfd,
@@ -62,6 +64,7 @@ module seq (
 
     logic [9:0] timer, timer_n;
     logic [6:0] holdoff, holdoff_n;
+    logic       stepped, stepped_n;
     logic [9:0] stable, stable_n;
     logic [1:0] tries, tries_n;
     logic [4:0] band_n, icp_n;
@@ -74,6 +77,7 @@ module seq (
         state_n = state;
         timer_n = (timer != 10'd0) ? timer - 10'd1 : timer;
         holdoff_n = holdoff;
+        stepped_n = stepped;
         stable_n = stable;
         tries_n = tries;
         band_n = band;
@@ -157,9 +161,11 @@ module seq (
                         else if (vlo_s && band != 5'd0) begin
                             band_n = band - 5'd1;
                             holdoff_n = HOLDOFF - 7'd1;
+                            stepped_n = 1'b1;
                         end else if (vhi_s && band != 5'd31) begin
                             band_n = band + 5'd1;
                             holdoff_n = HOLDOFF - 7'd1;
+                            stepped_n = 1'b1;
                         end
                         if (stable != STABLE_LOCK) stable_n = stable + 10'd1;
                         else tries_n = '0;
@@ -182,6 +188,10 @@ module seq (
             end
             if (state_n == ERR) cal_err_n = 1'b1;
         end
+
+        // A band step is a frequency step of about 0.8 %, and pe can be set for several cycles
+        // while the loop follows it, so pe is masked from loss of lock until the hold-off ends.
+        if (state_n != LOCKED || holdoff_n == 7'd0) stepped_n = 1'b0;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -189,6 +199,7 @@ module seq (
             state <= OFF;
             timer <= '0;
             holdoff <= '0;
+            stepped <= 1'b0;
             stable <= '0;
             tries <= '0;
             band <= 5'd16;
@@ -198,6 +209,7 @@ module seq (
             search_run <= 1'b0;
             trim_run <= 1'b0;
             lock_active <= 1'b0;
+            pe_mask <= 1'b0;
             pd <= 1'b1;
             cp_en <= 1'b0;
             hold_pfd <= 1'b1;
@@ -208,6 +220,7 @@ module seq (
             state <= state_n;
             timer <= timer_n;
             holdoff <= holdoff_n;
+            stepped <= stepped_n;
             stable <= stable_n;
             tries <= tries_n;
             icp <= icp_n;
@@ -219,6 +232,7 @@ module seq (
             search_run <= state_n == SEARCH;
             trim_run <= state_n == TRIM;
             lock_active <= ld_en && (state_n == ACQUIRE || state_n == LOCKED);
+            pe_mask <= stepped_n;
             pd <= state_n == OFF;
             cp_en <= state_n != OFF;
             hold_pfd <= !(state_n == ACQUIRE || state_n == LOCKED);

@@ -343,18 +343,32 @@ module logic_tb;
             check(lock === 1'b1, "no relock with the loop left closed");
         end
 
-        // loss of lock and relock: the oscillator jumps three bands faster
+        // loss of lock and relock: pe held for 20 cycles with vctrl inside the window
         lock_nominal(RUN, cycles);
         case_name = "lol_relock";
         tick(100);
         start = band;
-        model.drift_hz = 3.0 * (model.f_vco(band - 1, 0.9) - model.f_vco(band, 0.9));
-        tick(200);
+        model.force_pe = 1;
+        tick(20);
+        model.force_pe = 0;
         reg_read(STATUS, value);
         check(value[3] === 1'b1, "loss of lock not seen");
         wait_for(5000, cycles);
         check(lock === 1'b1 && cal_done, "no relock after recalibration");
-        check(band >= 5'(start + 2) && band <= 5'(start + 4), $sformatf("relocked on band %0d from %0d", band, start));
+        check(band == start, $sformatf("relocked on band %0d from %0d", band, start));
+
+        // the oscillator jumps three bands faster: band steps (pe masked after each) or a
+        // recalibration, and in the end lock on a band near the new centre
+        lock_nominal(RUN, cycles);
+        case_name = "jump_three_bands";
+        tick(100);
+        start = band;
+        model.drift_hz = 3.0 * (model.f_vco(band - 1, 0.9) - model.f_vco(band, 0.9));
+        tick(3000);
+        wait_for(5000, cycles);
+        check(lock === 1'b1, "no lock after the jump");
+        check(band >= 5'(start + 2) && band <= 5'(start + 4), $sformatf("locked on band %0d from %0d", band, start));
+        model.drift_hz = 0.0;
 
         // DIV write while locked: recalibrates at the new N
         lock_nominal(RUN, cycles);
@@ -405,6 +419,34 @@ module logic_tb;
         check(steps_up == 1 && steps_down == 0, $sformatf("%0d steps up, %0d down", steps_up, steps_down));
         check(lock === 1'b1 && lock_rises == rises && band == 5'(start + 1), "lock lost or band wrong");
         check(model.vctrl > 0.6 && model.vctrl < 1.2, "vctrl outside the window after the step");
+
+        // pe right after a band step is masked from loss of lock; after the hold-off it counts
+        lock_nominal(RUN_NO_RECAL, cycles);
+        case_name = "pe_after_step";
+        tick(100);
+        steps_up = 0;
+        model.drift_rate_hz = 1.0e4;
+        cycles = cycle;
+        while (steps_up == 0 && cycle - cycles < 5000) tick(1);
+        model.drift_rate_hz = 0.0;
+        check(steps_up == 1, "no band step in 5000 cycles");
+        repeat (5) begin
+            model.force_pe = 1;
+            tick(1);
+            model.force_pe = 0;
+            tick(2);
+        end
+        tick(3);
+        check(lock === 1'b1, "pe just after a band step dropped lock");
+        tick(60);
+        repeat (5) begin
+            model.force_pe = 1;
+            tick(1);
+            model.force_pe = 0;
+            tick(2);
+        end
+        tick(3);
+        check(lock === 1'b0, "pe after the hold-off did not drop lock");
 
         // slow drift through vhi, then back through vlo: a step for each crossing
         lock_nominal(RUN, cycles);

@@ -87,7 +87,11 @@ cycles drops lock and sets STATUS.lol_sticky.
 
 In lock, vlo steps the band one code down (faster) and vhi one code up (slower), with the loop
 closed. vlo and vhi are then ignored for 64 cycles, so that one crossing gives one step while
-vctrl moves back (second review, case 1). Band 0 and band 31 have no step beyond them; such a
+vctrl moves back (second review, case 1). For the same 64 cycles pe is kept out of the
+loss-of-lock count. A band step is a frequency step of about 0.8 %, and the loop takes a few
+hundred nanoseconds to follow it, with the phase error near or above pe's 1 ns for some cycles
+(doc/notes/model-band-step-lol.md). A loop that does not recover still drops lock 16 cycles after
+the mask ends. Band 0 and band 31 have no step beyond them; such a
 loop stays locked until it loses lock.
 
 These events recalibrate from the bias step: loss of lock (with CTRL.auto_recal), an acquisition
@@ -164,7 +168,9 @@ number of count windows too, so ctrl and the loop bench's arithmetic cannot drif
 | registers_at_reset, registers_write, count_register, manual | reset values (TRIM_K against cal.py), writes, the last count, manual codes |
 | pe_at_100_ps ... pe_at_9900_ps | one-cycle pe pulses arriving 0.1 to 9.9 ns after the rising edge drop lock and set lol_sticky (R4) |
 | lol_relock, div_write_locked, cal_start_locked, reset_mid_search, acquisition_timeout | recovery ends locked or in cal_err (R6) |
+| jump_three_bands | the oscillator jumps three bands: band steps, or a recalibration, end in lock on a band near the new centre |
 | vhi_locked, slow_drift | one band step for each crossing of vhi or vlo, 64 cycles apart at least, lock kept |
+| pe_after_step | pe in 5 of 15 cycles just after a band step keeps lock; the same after the hold-off drops it |
 
 The bench runs under Icarus and under Verilator (`make logic`, or `tclsh tb/logic.tcl bench`),
 and both must print `failures = 0`; signoff runs it as the command bench `logic`
