@@ -1,0 +1,749 @@
+#!/usr/bin/env python3
+"""LAZOR model bench: this corner's block benches, then the behavioural loop's cold starts.
+
+    python3 benches/model.py        signoff command bench `model` (every leaf cell)
+
+Blocks, measured at this corner through the header and netlist that signoff gives, each run anew:
+ tuning   every band over the vctrl window and the oscillator's vctrl port (benches/osc.py)
+ taps     vtap's tap voltages, output resistance and window comparator trips (benches/vtap_tb.sp)
+ pfd      the detector's reset width
+ pump     I_cp for every code, up and down, and its charge per unit phase error into the real
+          vctrl node at the nominal code (benches/loop.py)
+ node     R, C1 and the rest of the vctrl node (benches/loop.py)
+ divider  the delay from the oscillator to fdiv and the first edge after a release (benches/loop.py)
+ fcnt     a 128-period count of a 1.2 GHz clock
+ startup  bias, oscillator and div2 from 0 V (the deck of benches/startup.py, 400 ns)
+
+Model (model/vco.va through OpenVAF, ctrl and a counter through Verilator and d_cosim): a cold
+start at f_ref of 97.5, 100 and 102.5 MHz, from the enable write through the band search, the
+trim, the release and lock; the 100 MHz run goes on with the oscillator drifting up until vctrl
+crosses vhi, which ctrl must answer with one band step, keeping lock.
+
+Prints (name = number): lock_us (the slowest of the three cold starts, from the enable write to
+lock), f_err_ppm (the largest mean frequency error over the last microsecond of a lock run),
+bw_mhz and pm_deg (model/loop.py at the local slope of the tuning where each run locked, and
+where a band-search error of 0.6 step either side of the 0.9 V tap would leave it: bw_mhz is the
+one farthest from 2 MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
+"""
+import contextlib
+import importlib.util
+import io
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from spice import ROOT, BenchError, finite, corner_env, run, values  # noqa: E402
+
+# benches/loop.py under its own name: model/loop.py is `loop` (the linear math)
+_spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import cal  # noqa: E402  (model/cal.py)
+import loop  # noqa: E402  (model/loop.py)
+import beh  # noqa: E402  (model/beh.py: compile_va)
+
+P_DIV = 4
+N_DIV = 2 * (8 + P_DIV)
+F_REFS = (97.5e6, 100e6, 102.5e6)
+CODE_NOM = 14
+FC_TARGET = 2e6
+SEARCH_ERR = 0.6               # band steps either side of the 0.9 V tap
+CTRL_START = 0x19              # CTRL: enable, ld_en, auto_recal
+
+T0 = 3e-9                      # first rising ref edge
+K_RST = 2                      # rst_n released before this ref edge
+K_WRITE = 5                    # the enable write is taken on this ref edge
+T_LOCKRUN = 26e-6              # a cold start's run; f_err over its last microsecond
+T_DRIFT = 8e-6                 # the drift after it (100 MHz run)
+T_AFTER = 6e-6                 # and the watch after the drift stops
+T_PE = 1e-9                    # pe: a detector pulse longer than this (the pfd's RC delay)
+
+
+def print_fig(name, value, fmt="%.6g"):
+    print(("%s = " + fmt) % (name, value))
+
+
+def sub_env(env, name):
+    """signoff's environment with a run folder of its own, for a bench run as a child."""
+    d = os.path.join(env["dir"], name)
+    os.makedirs(d, exist_ok=True)
+    e = dict(os.environ, SIGNOFF_DIR=d)
+    return e, d
+
+
+# ---- blocks ----
+
+def tuning(env):
+    """The osc bench at this corner: per band (vctrl, f) along its ramp and ends, and the port."""
+    e, d = sub_env(env, "osc")
+    p = subprocess.run([sys.executable, os.path.join(HERE, "osc.py")], cwd=ROOT, env=e,
+                       capture_output=True, text=True)
+    with open(os.path.join(d, "osc.out"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise BenchError("the osc bench failed (exit %d): %s" % (p.returncode, p.stderr[-400:]))
+    figs = values(p.stdout, ["cport_ff"])
+    curves = read_tuning(os.path.join(d, "tuning.csv"))
+    return curves, figs["cport_ff"] * 1e-15
+
+
+def read_tuning(path):
+    """tuning.csv (band, vctrl_v, f_ghz) as {band: (v, f in Hz)}; all 32 bands, each monotonic."""
+    if not os.path.isfile(path):
+        raise BenchError("no tuning table %s" % path)
+    rows = []
+    for line in open(path):
+        if line.startswith("#") or not line.strip():
+            continue
+        parts = line.split(",")
+        if len(parts) != 3:
+            raise BenchError("unreadable tuning line: %r" % line.strip())
+        try:
+            rows.append((int(parts[0]), float(parts[1]), float(parts[2]) * 1e9))
+        except ValueError:
+            raise BenchError("unreadable tuning line: %r" % line.strip()) from None
+    curves = {}
+    for b in range(cal.BANDS):
+        pts = sorted((v, f) for bb, v, f in rows if bb == b)
+        if len(pts) < 8:
+            raise BenchError("band %d has %d tuning points" % (b, len(pts)))
+        v, f = np.array(pts).T
+        finite("tuning of band %d" % b, v, f)
+        curves[b] = (v, f)
+    return curves
+
+
+def fit_table(curves, v0):
+    """One cubic a band about v0 (Hz, Hz/V, Hz/V^2, Hz/V^3) and its worst error (ppm)."""
+    table, worst = {}, 0.0
+    for b, (v, f) in curves.items():
+        c3, c2, c1, c0 = np.polyfit(v - v0, f, 3)
+        worst = max(worst, float(np.max(np.abs(np.polyval([c3, c2, c1, c0], v - v0) / f - 1))))
+        table[b] = (float(c0), float(c1), float(c2), float(c3))
+    return table, worst * 1e6
+
+
+def table_f(coef, v, v0, vmin, vmax):
+    """The band's frequency at v as model/vco.va computes it: the cubic, its tangent outside."""
+    c0, c1, c2, c3 = coef
+    x = min(max(v, vmin), vmax) - v0
+    f = c0 + c1 * x + c2 * x * x + c3 * x ** 3
+    return f + (c1 + 2 * c2 * x + 3 * c3 * x * x) * (v - (x + v0))
+
+
+def table_k(coef, v, v0, vmin, vmax):
+    """df/dv (Hz/V) of the band at v, the tangent's outside the range."""
+    c0, c1, c2, c3 = coef
+    x = min(max(v, vmin), vmax) - v0
+    return c1 + 2 * c2 * x + 3 * c3 * x * x
+
+
+def solve_v(coef, f_target, v0, vmin, vmax, lo=0.0, hi=1.8):
+    """vctrl where the band gives f_target (the tuning falls as vctrl rises), by bisection."""
+    g = lambda v: table_f(coef, v, v0, vmin, vmax) - f_target  # noqa: E731
+    if g(lo) < 0 or g(hi) > 0:
+        raise BenchError("the band does not reach %.4f GHz between %.1f and %.1f V"
+                         % (f_target / 1e9, lo, hi))
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if g(mid) > 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def run_deck(env, path, title, names):
+    """A deck bench of this project run here, with this corner's header and cells."""
+    text = open(os.path.join(ROOT, path)).read()
+    out = run(bench.head(env, title) + text, os.path.splitext(os.path.basename(path))[0],
+              env["dir"])
+    return values(out, names)
+
+
+def pump_codes(env, vctrl):
+    """DC pump current (A) of every code 1..31, into vctrl (up) and out of it (dn), in one run."""
+    vdd = env["vdd"]
+    lines = [bench.head(env, "model bench: pump current of every code"),
+             "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n", bench.bits(0, 5, "icp", vdd),
+             "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+             "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\nVbd ibd 0 1.0\n"
+             "xcp vdd 0 up upb dn dnb en icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
+             "Vc vctrl 0 %g\n.control\nset num_threads=1\n" % vctrl]
+    for code in range(1, 32):
+        for k in range(5):
+            lines.append("alter vicp%d dc = %g\n" % (k, vdd if (code >> k) & 1 else 0.0))
+        for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+            lines.append("alter vup dc = %g\nalter vupb dc = %g\nalter vdn dc = %g\n"
+                         "alter vdnb dc = %g\nop\nlet i = i(vc)*1e6\necho \"i%s%02d_ua = $&i\"\n"
+                         % (vdd * up, vdd * (1 - up), vdd * dn, vdd * (1 - dn), name, code))
+    lines.append(".endc\n.end\n")
+    names = ["i%s%02d_ua" % (n, c) for c in range(1, 32) for n in ("up", "dn")]
+    v = values(run("".join(lines), "pump_codes", env["dir"]), names)
+    # i(Vc) > 0: current delivered into vctrl (up); dn gives < 0
+    i_up = {c: v["iup%02d_ua" % c] * 1e-6 for c in range(1, 32)}
+    i_dn = {c: -v["idn%02d_ua" % c] * 1e-6 for c in range(1, 32)}
+    return i_up, i_dn
+
+
+PFD_DECK = """
+* ref and fb in phase, each through its own input buffer; the outputs loaded as in pll (the
+* pump's nfet steering gates on up, its pfet ones on dn)
+Vdd vdd 0 {vdd}
+Bck cks 0 v = {vdd/2}*(1 + tanh(44*sin(2*pi*100e6*(time - 3n))))
+xr vdd 0 cks ref refbuf
+xf vdd 0 cks fb refbuf
+X1 vdd 0 ref fb 0 up upb dn dnb pe pfd
+Cu up 0 60f
+Cub upb 0 60f
+Cd dn 0 120f
+Cdb dnb 0 120f
+.ic v(x1.qu)=0 v(x1.qd)=0
+.control
+set num_threads=1
+tran 2p 45n 0 5p
+meas tran wup TRIG v(up) VAL=VHALF RISE=1 TD=30n TARG v(up) VAL=VHALF FALL=1 TD=30n
+let reset_ps = wup*1e12
+echo "pfd_reset_ps = $&reset_ps"
+.endc
+.end
+"""
+
+
+def pfd_reset(env):
+    """The detector's up pulse (s) with ref and fb in phase: its reset path."""
+    deck = bench.head(env, "model bench: pfd reset width") + \
+        PFD_DECK.replace("VHALF", "%g" % (env["vdd"] / 2))
+    return values(run(deck, "pfd", env["dir"]), ["pfd_reset_ps"])["pfd_reset_ps"] * 1e-12
+
+
+FCNT_DECK = """
+.param fclk=1.2e9 ncyc=128 tr=40p
+.param ton={5n + 20/fclk + 1/(3*fclk)} toff={ton + ncyc/fclk}
+Vdd  vdd 0 pwl(0 0 0.5n {vdd})
+Vck  ck 0 pulse(0 {vdd} 1n {tr} {tr} {0.5/fclk-tr} {1/fclk})
+xck vdd 0 ck clk refbuf
+Ven  en  0 pwl(0 0 {ton} 0 {ton+tr} {vdd} {toff} {vdd} {toff+tr} 0)
+Vclr clr 0 pwl(0 0 0.5n {vdd} 3n {vdd} 3.1n 0)
+xcnt vdd 0 clk en clr c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 fcnt
+Bread nread 0 V = u(v(c0)-{vdd/2}) + 2*u(v(c1)-{vdd/2}) + 4*u(v(c2)-{vdd/2})
++ + 8*u(v(c3)-{vdd/2}) + 16*u(v(c4)-{vdd/2}) + 32*u(v(c5)-{vdd/2}) + 64*u(v(c6)-{vdd/2})
++ + 128*u(v(c7)-{vdd/2}) + 256*u(v(c8)-{vdd/2}) + 512*u(v(c9)-{vdd/2})
++ + 1024*u(v(c10)-{vdd/2}) + 2048*u(v(c11)-{vdd/2}) + 4096*u(v(c12)-{vdd/2})
++ + 8192*u(v(c13)-{vdd/2})
+.control
+set num_threads=1
+save nread
+tran 16.6p 135n
+meas tran count find v(nread) at=134n
+let count_err = count - 128
+echo "fcnt_count_err = $&count_err"
+.endc
+.end
+"""
+
+
+def fcnt_count(env):
+    """fcnt's count of 128 periods of a 1.2 GHz clock (through refbuf) less 128."""
+    deck = bench.head(env, "model bench: fcnt counts 128 periods") + FCNT_DECK
+    return values(run(deck, "fcnt", env["dir"]), ["fcnt_count_err"])["fcnt_count_err"]
+
+
+def startup_time(env):
+    """The startup bench's deck at this corner, run for 400 ns (its start-up takes about 70 ns,
+    and the final period is read over the last 100 ns): t_start (s)."""
+    e, d = sub_env(env, "startup")
+    spec = importlib.util.spec_from_file_location("startup_bench", os.path.join(HERE, "startup.py"))
+    startup = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(startup)
+    startup.TSTOP = 400e-9
+    saved = os.environ.get("SIGNOFF_DIR")
+    out = io.StringIO()
+    try:
+        os.environ["SIGNOFF_DIR"] = d
+        with contextlib.redirect_stdout(out):
+            startup.main()
+    finally:
+        os.environ["SIGNOFF_DIR"] = saved
+    with open(os.path.join(d, "startup.txt"), "w") as f:
+        f.write(out.getvalue())
+    return values(out.getvalue(), ["t_start_ns"])["t_start_ns"] * 1e-9
+
+
+# ---- the behavioural loop ----
+
+def ternary(var, table):
+    """A B-source expression giving table[k] where var is near the integer k (k = 1, 2, ...), and
+    0 below 0.5."""
+    codes = sorted(table)
+    expr = "%.6e" % table[codes[-1]]
+    for k in reversed(codes[:-1]):
+        expr = "(%s < %.1f) ? %.6e : (%s)" % (var, k + 0.5, table[k], expr)
+    return "(%s < 0.5) ? 0 : (%s)" % (var, expr)
+
+
+def model_deck(m, fref, osdi, lib, drift=0.0, t_drift=1.0, t_stop=T_LOCKRUN):
+    """The cold start at fref: ctrl (lib, d_cosim), model/vco.va (osdi) with this corner's band
+    table, the detector and pe in XSPICE gates, the measured pump, filter, taps and comparators."""
+    vdd = m["vdd"]
+    t_rst = T0 + (K_RST - 0.5) / fref
+    t_we = T0 + (K_WRITE - 0.5) / fref
+    i_dn = {c: m["i_dn"][c] * m["pump_ratio"] for c in m["i_dn"]}
+    i_up = {c: m["i_up"][c] * m["pump_ratio"] for c in m["i_up"]}
+    table = "".join(" f_%02d=%.9e ka_%02d=%.6e kb_%02d=%.6e kc_%02d=%.6e\n+" % (
+        b, c[0], b, c[1], b, c[2], b, c[3]) for b, c in sorted(m["table"].items()))
+    wdata = ["one" if (CTRL_START >> k) & 1 else "zero" for k in range(8)]
+    return "\n".join([
+        "model bench: LAZOR cold start at f_ref = %.4g MHz" % (fref / 1e6),
+        ".param vdd=%g" % vdd,
+        "",
+        "* reference (exact edges; first rising edge at T0), reset and the enable write",
+        "Vcn cn 0 0",
+        "Aref cn ref osc_ref",
+        ".model osc_ref d_osc(cntl_array=[-1 1] freq_array=[%.9e %.9e] duty_cycle=0.5" % (fref, fref),
+        "+ init_phase=%.6f rise_delay=1e-12 fall_delay=1e-12)" % (180 - 360 * T0 * fref),
+        "Vrst vrst 0 pwl(0 0 %.6e 0 %.6e %g)" % (t_rst, t_rst + 1e-11, vdd),
+        "Vwe vwe 0 pwl(0 0 %.6e 0 %.6e %g %.6e %g %.6e 0)" % (
+            t_we, t_we + 1e-11, vdd, t_we + 1 / fref, vdd, t_we + 1 / fref + 1e-11),
+        "Ain [vrst vwe] [rst_n we] adc_mid",
+        ".model adc_mid adc_bridge(in_low=%g in_high=%g rise_delay=1e-12 fall_delay=1e-12)"
+        % (vdd / 2, vdd / 2),
+        "Aone one pull1",
+        ".model pull1 d_pullup(load=1e-15)",
+        "Azero zero pull0",
+        ".model pull0 d_pulldown(load=1e-15)",
+        "",
+        "* ctrl and the model's fcnt (model/ctrl_cosim.sv through Verilator); each vector MSB",
+        "* first; 100 ps from a ref edge to ctrl's outputs",
+        "Actrl [%s zero zero zero we clk2 vhi vlo pe rst_n ref]" % " ".join(reversed(wdata)),
+        "+ [fcnt_en cal_err cal_done lock pd div_rstb pfd_rst cp_en p2 p1 p0 tap1 tap0 tap_en",
+        "+ icp4 icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0] ctrl_m",
+        ".model ctrl_m d_cosim(simulation=\"%s\" delay=100e-12)" % lib,
+        "Aan [band0 band1 band2 band3 band4 pd div_rstb fcnt_en] [b0a b1a b2a b3a b4a pda rstba ena]"
+        " dac_vdd",
+        ".model dac_vdd dac_bridge(out_low=0 out_high=%g out_undef=%g input_load=1e-15"
+        " t_rise=10e-12 t_fall=10e-12)" % (vdd, vdd / 2),
+        "Aan1 [icp0 icp1 icp2 icp3 icp4 tap_en tap0 tap1 cp_en] [i0a i1a i2a i3a i4a tena t0a t1a"
+        " cpena] dac_one",
+        ".model dac_one dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15"
+        " t_rise=10e-12 t_fall=10e-12)",
+        "",
+        "* oscillator, /2 clock and 2/3 chain (model/vco.va)",
+        "Nvco vctrl b4a b3a b2a b1a b0a pda rstba ena fdiva clk2a 0 vco_m",
+        ".model vco_m lazor_vco v0=%.6g vmin=%.6g vmax=%.6g cin=%.6e vdd=%g n=%d tdiv=%.6e"
+        % (m["v0"], m["vmin"], m["vmax"], m["cport"], vdd, N_DIV, m["tdiv"]),
+        "+ tfirst=%.6e tstart=%.6e drift=%.6e tdrift=%.6e tdrift_end=%.6e" % (
+            m["tfirst"], m["tstart"], drift, t_drift, t_drift + T_DRIFT),
+        "+" + table.rstrip("+").rstrip("\n"),
+        "Aout [fdiva clk2a] [fdiv clk2] adc_mid",
+        "",
+        "* detector: two flip-flops on 1, reset by their AND through the measured reset path or",
+        "* by pfd_rst",
+        "Aup one ref null rstp up upb dff",
+        "Adn one fdiv null rstp dn dnb dff",
+        ".model dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0"
+        " rise_delay=1e-12 fall_delay=1e-12)",
+        "Aboth [up dn] both and_rst",
+        ".model and_rst d_and(rise_delay=%.6e fall_delay=20e-12 input_load=1e-15)" % m["trst"],
+        "Arst [both pfd_rst] rstp or1",
+        ".model or1 d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)",
+        ".model and1 d_and(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)",
+        ".model inv1 d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)",
+        "",
+        "* pe: a pulse longer than T_PE sets a flag, cleared while ref is low unless still set;",
+        "* a flip-flop on the falling ref edge samples it",
+        "Aany [up dn] anyp or1",
+        "Adly anyp anyd dly_pe",
+        ".model dly_pe d_buffer(rise_delay=%.6e fall_delay=%.6e input_load=1e-15)" % (T_PE, T_PE),
+        "Along [anyp anyd] long and1",
+        "Arefb ref refb inv1",
+        "Alongb long longb inv1",
+        "Aclr [refb longb] flag_clr and1",
+        "Aflag zero zero long flag_clr flag flagb dff",
+        "Ape flag refb null null pe peb dff",
+        "",
+        "* pump, crossed (up discharges vctrl): the measured current of each code, scaled by the",
+        "* measured charge per unit phase error into the node; it fades within 0.2 V of a rail",
+        "Aupd [up dn] [upa dna] dac_one",
+        "Bcode code 0 v = v(i0a) + 2*v(i1a) + 4*v(i2a) + 8*v(i3a) + 16*v(i4a)",
+        "Bidn idn 0 v = %s" % ternary("v(code)", i_dn),
+        "Biup iup 0 v = %s" % ternary("v(code)", i_up),
+        "Bcp vctrl 0 i = v(cpena)*(v(upa)*v(idn)*0.5*(1 + tanh((v(vctrl) - 0.2)/0.05))",
+        "+ - v(dna)*v(iup)*0.5*(1 + tanh((%g - 0.2 - v(vctrl))/0.05)))" % vdd,
+        "",
+        "* filter and the rest of the vctrl node (the oscillator's port is in vco.va)",
+        "Rf vctrl c1top %.6e" % m["r"],
+        "Cf1 c1top 0 %.6e" % m["c1"],
+        "Cf2 vctrl 0 %.6e" % m["c2"],
+        "",
+        "* taps: 00 the middle tap, 01 the low, 10 the high; measured values and resistances",
+        "Bsel vsel 0 v = (v(t0a) > 0.5 && v(t1a) < 0.5) ? %.6f : ((v(t1a) > 0.5 && v(t0a) < 0.5)"
+        " ? %.6f : %.6f)" % (m["v07"], m["v11"], m["v09"]),
+        "Btv vctrl 0 i = v(tena)*(v(vctrl) - v(vsel))/%.6e" % m["r_tap"],
+        "Btc c1top 0 i = v(tena)*(v(c1top) - v(vsel))/%.6e" % m["r_tap_c1"],
+        "",
+        "* window comparators at the measured trips",
+        "Avhi [vctrl] [vhi] adc_vhi",
+        ".model adc_vhi adc_bridge(in_low=%.6f in_high=%.6f rise_delay=1e-12 fall_delay=1e-12)"
+        % (m["vhi_trip"], m["vhi_trip"]),
+        "Avlo [vctrl] [vlob] adc_vlo",
+        ".model adc_vlo adc_bridge(in_low=%.6f in_high=%.6f rise_delay=1e-12 fall_delay=1e-12)"
+        % (m["vlo_trip"], m["vlo_trip"]),
+        "Avlo2 vlob vlo inv1",
+        "",
+        "* power-up: vctrl and c1top from 0 V",
+        ".ic v(vctrl)=0 v(c1top)=0",
+        ".options method=trap",
+        ".control",
+        "pre_osdi %s" % osdi,
+        "set num_threads=1",
+        "tran 0.5n %.6e 0 0.5n" % t_stop,
+        "set filetype=binary",
+        "write model.raw v(vctrl) v(c1top)",
+    ] + ["eprint %s > ev_%s.txt" % (n, n) for n in EVENT_NODES] + [
+        "let t_end_us = vecmax(time) * 1e6",
+        "echo \"t_end_us = $&t_end_us\"",
+        ".endc",
+        ".end",
+        ""])
+
+
+EVENT_NODES = ("ref", "fdiv", "lock", "cal_done", "cal_err", "pe", "vlo", "vhi", "band0", "band1",
+               "band2", "band3", "band4", "icp0", "icp1", "icp2", "icp3", "icp4", "div_rstb",
+               "pfd_rst", "pd")
+
+
+def read_events(path):
+    """An eprint listing of one digital node as [(time, state)], state 0, 1 or None (unknown).
+    A line that is neither a header nor `time state` raises BenchError."""
+    if not os.path.isfile(path):
+        raise BenchError("no event listing %s" % path)
+    out = []
+    for line in open(path):
+        m = re.match(r"^\s*(\d\.\d+e[-+]\d+)\s+([01UZ])\w*\s*$", line)
+        if m:
+            out.append((float(m.group(1)), {"0": 0, "1": 1}.get(m.group(2))))
+        elif line.strip() and re.match(r"^\s*[-+.\d]", line):
+            raise BenchError("unreadable event line in %s: %r" % (path, line.strip()))
+    if not out:
+        raise BenchError("no events in %s" % path)
+    return out
+
+
+def state_at(events, t):
+    """The node's state at time t (its last event at or before t)."""
+    s = None
+    for te, st in events:
+        if te > t:
+            break
+        s = st
+    return s
+
+
+def edges_of(events, rising=True):
+    """Times at which the node rose (or fell)."""
+    want, other = (1, 0) if rising else (0, 1)
+    return [t for (t, s), (_, p) in zip(events[1:], events[:-1]) if s == want and p == other]
+
+
+def word_at(bits, t):
+    """A bus (list of event listings, LSB first) as an integer at t; None if a bit is unknown."""
+    v = 0
+    for k, ev in enumerate(bits):
+        s = state_at(ev, t)
+        if s is None:
+            return None
+        v |= s << k
+    return v
+
+
+def word_changes(bits, t_from):
+    """(time, value) each time the bus changes after t_from."""
+    times = sorted({t for ev in bits for t, _ in ev if t > t_from})
+    out, last = [], word_at(bits, t_from)
+    for t in times:
+        v = word_at(bits, t)
+        if v != last:
+            out.append((t, v))
+            last = v
+    return out
+
+
+def mean_frequency(edges):
+    """Mean frequency of a run of rising edges: the slope of a line through edge time against
+    edge count, so that the jitter of the two end edges does not set it."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 3:
+        raise BenchError("fewer than three edges for a mean frequency")
+    finite("edges", edges)
+    k = np.arange(len(edges), dtype=float)
+    period = np.polyfit(k, edges - edges[0], 1)[0]
+    return 1.0 / period
+
+
+def cold_start(m, fref, osdi, lib, workdir, drift=0.0):
+    """One cold start (and, with drift, the drift after it); returns its figures."""
+    os.makedirs(workdir, exist_ok=True)
+    t_stop = T_LOCKRUN + (T_DRIFT + T_AFTER if drift else 0.0)
+    deck = model_deck(m, fref, osdi, lib, drift, T_LOCKRUN, t_stop)
+    out = run(deck, "model", workdir)
+    t_end = values(out, ["t_end_us"])["t_end_us"] * 1e-6
+    if t_end < t_stop * (1 - 1e-9):
+        raise BenchError("the model run stopped at %.3f us" % (t_end * 1e6))
+    ev = {n: read_events(os.path.join(workdir, "ev_%s.txt" % n)) for n in EVENT_NODES}
+    band_bits = [ev["band%d" % k] for k in range(5)]
+    icp_bits = [ev["icp%d" % k] for k in range(5)]
+
+    t_enable = T0 + K_WRITE / fref
+    locks = [t for t in edges_of(ev["lock"]) if t > t_enable]
+    errs = edges_of(ev["cal_err"])
+    r = {"fref": fref, "t_lock": locks[0] if locks else None, "cal_err": bool(errs),
+         "band": word_at(band_bits, T_LOCKRUN), "code": word_at(icp_bits, T_LOCKRUN),
+         "lock_at_end": state_at(ev["lock"], T_LOCKRUN) == 1}
+    r["lock_us"] = (r["t_lock"] - t_enable) * 1e6 if r["t_lock"] else None
+
+    w = bench.read_raw(os.path.join(workdir, "model.raw"))
+    r["vctrl"] = float(np.interp(T_LOCKRUN, w["time"], w["v(vctrl)"]))
+    fdiv = np.array(edges_of(ev["fdiv"]))
+    win = fdiv[(fdiv >= T_LOCKRUN - 1e-6) & (fdiv <= T_LOCKRUN)]
+    if len(win) < 50:
+        raise BenchError("%d fdiv edges in the last microsecond of the lock run" % len(win))
+    r["f_err_ppm"] = (mean_frequency(win) / fref - 1.0) * 1e6
+
+    if drift:
+        steps = word_changes(band_bits, T_LOCKRUN)
+        r["drift_steps"] = steps
+        lost = [t for t in edges_of(ev["lock"], rising=False) if t > T_LOCKRUN]
+        r["drift_lock_kept"] = r["lock_at_end"] and not lost and \
+            state_at(ev["lock"], t_stop) == 1
+        r["drift_vctrl_max"] = float(np.max(w["v(vctrl)"][w["time"] > T_LOCKRUN]))
+        ref = np.array(edges_of(ev["ref"]))
+        ref = ref[(ref > T_LOCKRUN) & (ref < t_stop - 1e-8)]
+        nearest = fdiv[np.clip(np.searchsorted(fdiv, ref), 1, len(fdiv) - 1)]
+        earlier = fdiv[np.clip(np.searchsorted(fdiv, ref) - 1, 0, len(fdiv) - 1)]
+        err = np.where(np.abs(nearest - ref) < np.abs(earlier - ref), nearest - ref, earlier - ref)
+        r["drift_peak_err_ns"] = float(np.max(np.abs(err))) * 1e9
+        r["vctrl_end"] = float(w["v(vctrl)"][-1])
+    return r
+
+
+# ---- bandwidth and margin where calibration can leave the loop ----
+
+def band_step(m, band, v):
+    """The band step (Hz) at vctrl v: half the distance between the neighbours, or the one
+    neighbour at either end of the bank."""
+    f = lambda b: table_f(m["table"][b], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
+    if band == 0:
+        return f(0) - f(1)
+    if band == cal.BANDS - 1:
+        return f(band - 1) - f(band)
+    return 0.5 * (f(band - 1) - f(band + 1))
+
+
+def lock_points(m, band, v_lock):
+    """vctrl where the loop locks (from the run) and where a search error of SEARCH_ERR step
+    either side of the middle tap would put it."""
+    coef = m["table"][band]
+    f_tap = table_f(coef, m["v09"], m["v0"], m["vmin"], m["vmax"])
+    step = band_step(m, band, m["v09"])
+    pts = [("lock", v_lock)]
+    for name, sign in (("faster", 1), ("slower", -1)):
+        pts.append((name, solve_v(coef, f_tap + sign * SEARCH_ERR * step, m["v0"], m["vmin"],
+                                  m["vmax"])))
+    return pts
+
+
+def loop_figures(m, band, code, v, fref):
+    """Crossover (Hz) and margin (deg) of model/loop.py at the band's local slope at v."""
+    k = table_k(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])
+    if k >= 0:
+        raise BenchError("band %d's tuning does not fall at %.3f V (K = %.3g Hz/V)" % (band, v, k))
+    icp = 0.5 * (m["i_up"][code] + m["i_dn"][code]) * m["pump_ratio"]
+    tau = loop.sampling_delay(fref, m["tdiv"])
+    fc, pm = loop.margin(icp, k, N_DIV, m["r"], m["c1"], m["c2"] + m["cport"], tau)
+    return fc, pm, k
+
+
+def worst_bw(values_hz, target=FC_TARGET):
+    """The crossover farthest from the target, as a ratio either way."""
+    return max(values_hz, key=lambda f: abs(np.log(f / target)))
+
+
+def predict(m, fref):
+    """Band and code that model/cal.py's arithmetic gives on the model's table at fref."""
+    f_at = lambda b, v: table_f(m["table"][b], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
+    band, found, _ = cal.band_search(lambda b, cyc: cal.count(f_at(b, m["v09"]), fref, cyc), N_DIV)
+    code, _, ok = cal.trim_code(cal.count(f_at(band, m["v07"]), fref, cal.TRIM_CYCLES),
+                                cal.count(f_at(band, m["v11"]), fref, cal.TRIM_CYCLES), N_DIV)
+    v_lock = solve_v(m["table"][band], N_DIV * fref, m["v0"], m["vmin"], m["vmax"])
+    return band, code, found and ok, v_lock
+
+
+def measure_blocks(env):
+    vdd = env["vdd"]
+    m = {"vdd": vdd}
+    clock = time.time()
+
+    def lap(name):
+        nonlocal clock
+        print_fig("wall_%s_s" % name, time.time() - clock, "%.0f")
+        clock = time.time()
+
+    curves, cport_osc = tuning(env)
+    v_all = np.concatenate([v for v, _ in curves.values()])
+    m["vmin"], m["vmax"] = float(v_all.min()), float(v_all.max())
+    m["v0"] = cal.TAP_MID * vdd
+    m["table"], fit_ppm = fit_table(curves, m["v0"])
+    print_fig("table_fit_ppm", fit_ppm, "%.1f")
+    print_fig("cport_osc_pf", cport_osc * 1e12, "%.4f")
+    lap("tuning")
+
+    t = run_deck(env, "benches/vtap_tb.sp", "model bench: vtap",
+                 ["v_tap_0p7", "v_tap_0p9", "v_tap_1p1", "vlo_trip_v", "vhi_trip_v",
+                  "r_vctrl_kohm", "r_c1top_kohm"])
+    m.update(v07=t["v_tap_0p7"], v09=t["v_tap_0p9"], v11=t["v_tap_1p1"],
+             vlo_trip=t["vlo_trip_v"], vhi_trip=t["vhi_trip_v"],
+             r_tap=t["r_vctrl_kohm"] * 1e3, r_tap_c1=t["r_c1top_kohm"] * 1e3)
+    for k in ("v07", "v09", "v11", "vlo_trip", "vhi_trip"):
+        print_fig("tap_%s_v" % k, m[k], "%.4f")
+    lap("taps")
+
+    m["trst"] = pfd_reset(env)
+    print_fig("pfd_reset_ps", m["trst"] * 1e12, "%.1f")
+    lap("pfd")
+
+    m["i_up"], m["i_dn"] = pump_codes(env, m["v09"])
+    for c in (1, CODE_NOM, 31):
+        print_fig("icp%02d_up_ua" % c, m["i_up"][c] * 1e6, "%.3f")
+        print_fig("icp%02d_dn_ua" % c, m["i_dn"][c] * 1e6, "%.3f")
+    mism = max(abs(m["i_up"][c] / m["i_dn"][c] - 1) for c in range(1, 32)) * 100
+    print_fig("icp_mismatch_pct", mism, "%.2f")
+    lap("pump")
+
+    m["r"], m["c1"], m["c2"] = bench.measure_node(env, CODE_NOM)
+    print_fig("r_kohm", m["r"] / 1e3, "%.3f")
+    print_fig("c1_pf", m["c1"] * 1e12, "%.4f")
+    print_fig("c2_rest_pf", m["c2"] * 1e12, "%.4f")
+    lap("node")
+
+    # the divider and the oscillator's port where the 100 MHz cold start should lock
+    m["cport"] = cport_osc
+    band, _, _, v_lock = predict(m, 100e6)
+    m["tdiv"], m["tfirst"], hops, m["cport"] = bench.chain_deck(env, band, v_lock)
+    print_fig("tdiv_ps", m["tdiv"] * 1e12, "%.1f")
+    print_fig("tfirst_ns", m["tfirst"] * 1e9, "%.4f")
+    print_fig("cport_pf", m["cport"] * 1e12, "%.4f")
+    lap("divider")
+
+    i_eff = bench.measure_pump_gain(env, CODE_NOM, m["v09"], m["cport"])
+    m["pump_ratio"] = i_eff / (0.5 * (m["i_up"][CODE_NOM] + m["i_dn"][CODE_NOM]))
+    print_fig("icp%02d_eff_ua" % CODE_NOM, i_eff * 1e6, "%.3f")
+    print_fig("pump_ratio", m["pump_ratio"], "%.4f")
+    lap("pump_gain")
+
+    err = fcnt_count(env)
+    print_fig("fcnt_count_err", err, "%d")
+    if abs(err) > 1:
+        raise BenchError("fcnt counted %d off 128 periods (+-1 allowed)" % err)
+    lap("fcnt")
+
+    m["tstart"] = startup_time(env)
+    print_fig("t_start_ns", m["tstart"] * 1e9, "%.2f")
+    lap("startup")
+    return m
+
+
+def main():
+    env = corner_env()
+    m = measure_blocks(env)
+    osdi = beh.compile_va(env["dir"], os.path.join(ROOT, "model", "vco.va"))
+    import cosim  # model/cosim.py: ctrl and the model's fcnt through Verilator
+    lib = cosim.build(env["dir"])
+
+    runs = []
+    for fref in F_REFS:
+        band, code, ok, v_lock = predict(m, fref)
+        tag = "%.1f" % (fref / 1e6)
+        print("cal_%s_band = %d" % (tag.replace(".", "p"), band))
+        print("cal_%s_code = %d" % (tag.replace(".", "p"), code))
+        drift = 0.0
+        if fref == 100e6:
+            # up far enough to cross vhi, then half a band step more: one step answers it
+            coef = m["table"][band]
+            f_lock = table_f(coef, v_lock, m["v0"], m["vmin"], m["vmax"])
+            f_vhi = table_f(coef, m["vhi_trip"], m["v0"], m["vmin"], m["vmax"])
+            drift = (f_lock - f_vhi + 0.5 * band_step(m, band, m["vhi_trip"])) / T_DRIFT
+            print_fig("drift_mhz_per_us", drift / 1e12, "%.3f")
+        clock = time.time()
+        r = cold_start(m, fref, osdi, lib, os.path.join(env["dir"], "run_" + tag), drift)
+        r.update(pred_band=band, pred_code=code)
+        runs.append(r)
+        tag = tag.replace(".", "p")
+        print_fig("wall_run_%s_s" % tag, time.time() - clock, "%.0f")
+        for k in ("band", "code"):
+            if r[k] is not None:
+                print_fig("run_%s_%s" % (tag, k), r[k], "%d")
+        print_fig("run_%s_cal_err" % tag, int(r["cal_err"]), "%d")
+        print_fig("run_%s_vctrl" % tag, r["vctrl"], "%.4f")
+        print_fig("run_%s_f_err_ppm" % tag, r["f_err_ppm"], "%.3f")
+        if r["lock_us"] is not None:
+            print_fig("run_%s_lock_us" % tag, r["lock_us"], "%.3f")
+        print_fig("run_%s_matches_cal" % tag, int(r["band"] == band and r["code"] == code), "%d")
+        if drift:
+            steps = r["drift_steps"]
+            print_fig("drift_steps", len(steps), "%d")
+            if steps:
+                print_fig("drift_band_after", steps[-1][1], "%d")
+            print_fig("drift_lock_kept", int(r["drift_lock_kept"]), "%d")
+            print_fig("drift_vctrl_max", r["drift_vctrl_max"], "%.4f")
+            print_fig("drift_vctrl_end", r["vctrl_end"], "%.4f")
+            print_fig("drift_peak_err_ns", r["drift_peak_err_ns"], "%.3f")
+
+    # rows: each over the three cold starts
+    if all(r["lock_us"] is not None and not r["cal_err"] for r in runs):
+        print_fig("lock_us", max(r["lock_us"] for r in runs), "%.3f")
+    else:
+        print("model bench: a cold start did not lock (or set cal_err): lock_us not given",
+              file=sys.stderr)
+    print_fig("f_err_ppm", max((r["f_err_ppm"] for r in runs), key=abs), "%.3f")
+
+    bws, pms = [], []
+    for r in runs:
+        if r["band"] is None or r["code"] is None or r["cal_err"]:
+            continue
+        tag = ("%.1f" % (r["fref"] / 1e6)).replace(".", "p")
+        for name, v in lock_points(m, r["band"], r["vctrl"]):
+            fc, pm, k = loop_figures(m, r["band"], r["code"], v, r["fref"])
+            print_fig("bw_%s_%s_mhz" % (tag, name), fc / 1e6, "%.4f")
+            print_fig("pm_%s_%s_deg" % (tag, name), pm, "%.2f")
+            print_fig("k_%s_%s_mhzv" % (tag, name), k / 1e6, "%.3f")
+            print_fig("v_%s_%s" % (tag, name), v, "%.4f")
+            bws.append(fc)
+            pms.append(pm)
+    if len(bws) != 3 * len(runs):
+        print("model bench: a cold start gave no band or code: bw_mhz and pm_deg not given",
+              file=sys.stderr)
+        return 1
+    print_fig("bw_mhz", worst_bw(bws) / 1e6, "%.4f")
+    print_fig("bw_min_mhz", min(bws) / 1e6, "%.4f")
+    print_fig("bw_max_mhz", max(bws) / 1e6, "%.4f")
+    print_fig("pm_deg", min(pms), "%.2f")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as e:  # BenchError or a bug: the bench fails
+        import traceback
+        traceback.print_exc()
+        print("model bench: %s" % e, file=sys.stderr)
+        sys.exit(1)
