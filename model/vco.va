@@ -16,8 +16,10 @@
 // fdiv stays low until theta has passed pi, which masks the edge that x = 0 would otherwise give
 // just after the release.
 //
-// Near a rising edge of fdiv the step is bounded to end tedge past it, so a digital bridge reads
-// each edge tedge late, a fixed delay; while clk2 runs, a step is at most a sixth of its period.
+// No step passes a rising edge of fdiv by more than tedge, so a digital bridge reads each edge
+// tedge late, a fixed delay; while clk2 runs, a step is at most a sixth of its period. With a
+// step allowed past the edge, the detector saw the phase error in bins of the time grid, up to
+// 14 ps wide, and the loop wandered in a limit cycle of 15 ppm.
 //
 // Ports: vctrl, b4..b0 (band, MSB first), pd, rstb, en, fdiv, clk2, vss.
 // Build: openvaf model/vco.va -o build/model/vco.osdi
@@ -48,7 +50,6 @@ module lazor_vco(vctrl, b4, b3, b2, b1, b0, pd, rstb, en, fdiv, clk2, vss);
     parameter real ksq    = 40.0    from (0:inf);   // edge sharpness
     parameter real fmin   = 1e6     from (0:inf);   // Hz, the frequency never falls below this
     parameter real tedge  = 0.1e-12 from [0:inf);   // s, a step ends this far past an fdiv edge
-    parameter real nedge  = 200.0   from (1:inf);   // edges nearer than 1/nedge of a period bound the step
     parameter real ghold  = 1e10    from (0:inf);   // 1/s, how fast a held phase returns
 
     // band table: f_b at v0 (Hz), then ka_b, kb_b, kc_b (Hz/V, Hz/V^2, Hz/V^3)
@@ -86,7 +87,7 @@ module lazor_vco(vctrl, b4, b3, b2, b1, b0, pd, rstb, en, fdiv, clk2, vss);
     parameter real f_31 = 2.4e9, ka_31 = -50e6, kb_31 = 0.0, kc_31 = 0.0;
 
     integer band;
-    real f_at, k1, k2, k3, v, dv, f, at_op, on, alive, run, count, theta0, armed, x, cyc, t_edge;
+    real f_at, k1, k2, k3, v, dv, f, at_op, on, alive, run, count, theta0, armed, x, cyc, t_edge, bound;
 
     analog begin
         band = 0;
@@ -164,13 +165,14 @@ module lazor_vco(vctrl, b4, b3, b2, b1, b0, pd, rstb, en, fdiv, clk2, vss);
 
         I(vctrl, vss) <+ cin * ddt(V(vctrl, vss));
 
-        // step bounds
+        // step bounds, one call with the least (a later $bound_step replaces an earlier one)
+        bound = 1.0;
         if (count > 0.5 && at_op == 0.0)
-            $bound_step(1.0 / (3.0 * f));
+            bound = 1.0 / (3.0 * f);
         cyc = x / `M_TWO_PI;
         t_edge = (1.0 - (cyc - floor(cyc))) * n / f;
-        if (tedge > 0.0 && at_op == 0.0 && run > 0.5 && armed > 0.5
-            && t_edge + tedge < n / (nedge * f))
-            $bound_step(t_edge + tedge);
+        if (tedge > 0.0 && at_op == 0.0 && run > 0.5 && armed > 0.5)
+            bound = min(bound, t_edge + tedge);
+        $bound_step(bound);
     end
 endmodule
