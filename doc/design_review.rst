@@ -12,11 +12,14 @@ After a band step the loop needs several reference cycles before vctrl moves, an
 two-flip-flop synchroniser holds the old flag for two more, so a plain edge-free recovery rule
 would step on every cycle and throw the loop out of lock.
 
-Status: built in ctrl, open in the model. After each band step ctrl ignores vlo and vhi for 64
-reference cycles. The logic testbench drifts its model oscillator through vhi and back through
-vlo with the loop closed and fails on two steps less than 64 cycles apart (cases vhi_locked and
-slow_drift, row logic_bench). The same drift in the model bench waits for that bench (not built
-yet), on signoff/pending.
+Status: built. After each band step ctrl ignores vlo and vhi for 64 reference cycles, and keeps
+pe out of the loss-of-lock count for the same time. The logic testbench drifts its model
+oscillator through vhi and back through vlo with the loop closed and fails on two steps less than
+64 cycles apart (cases vhi_locked and slow_drift, row logic_bench). The model bench drifts its
+oscillator up after the 100 MHz cold start until vctrl crosses vhi, at every corner, and holds
+ctrl to exactly one band step with lock kept (own rows model_drift_step and model_drift_lock).
+That run showed the loop losing lock after the step until pe was masked
+(doc/notes/model-band-step-lol.md).
 
 2. The transistor counter and taps are never exercised by the loop
 ------------------------------------------------------------------
@@ -26,19 +29,21 @@ mis-calibrate the band with every row met.
 
 Status: partly built. fcnt_tb counts a gated window of a 1.2 GHz clock at every corner and
 vtap_tb measures the three tap voltages and their settling at every corner (own rows
-``fcnt_count`` and ``vtap_taps``). Still open: a transistor bench with vtap, vco, buffers, div2
-and fcnt together, whose measured counts and tap voltages feed the model; it comes with the
-model bench (not built yet) and is on signoff/pending.
+``fcnt_count`` and ``vtap_taps``). The model bench runs vtap_tb's deck and a 128-period fcnt count
+at its corner, takes the measured tap voltages, tap resistance and comparator trips into the
+model, and fails on a count more than one off. Still open: one transistor bench with vtap, vco,
+buffers, div2 and fcnt together, on signoff/pending.
 
 3. Lock time assumes a 0.5 us start-up that no bench measures
 -------------------------------------------------------------
 The sequencer allows 50 reference cycles for bias, oscillator and divider to start from 0 V; a
 slower start would corrupt the coarse band counts.
 
-Status: built in part. benches/startup.py starts the transistor bias cell, oscillator, cml_buf,
+Status: built. benches/startup.py starts the transistor bias cell, oscillator, cml_buf,
 clk_drv and div2 from a 0 V supply at every corner and prints t_start_ns; the own row ``startup``
-holds it to 500 ns (the 50-cycle bias step). Feeding the measured time into the model's cold start
-waits for the model bench (not built yet), on signoff/pending.
+holds it to 500 ns (the 50-cycle bias step). The model bench runs the same deck at its corner and
+gives the measured start-up to model/vco.va, whose oscillator and /2 clock only run that long
+after pd falls, so a slow start would corrupt the model's first counts.
 
 4. Lock stays high when the divided clock stops
 -----------------------------------------------
