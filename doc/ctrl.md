@@ -14,10 +14,10 @@ sequencer walks through these steps, each a fixed count of reference cycles.
 | step | what happens | cycles |
 |---|---|---|
 | bias | pd low, pump enabled and idle (detector held), vctrl and c1top on the 0.9 V tap, 2/3 chain running | 50 |
-| search, bits 4..2 | trial band, 20 cycles to settle, fcnt counts the /2 clock for 32 cycles | 3 × 52 |
-| search, bits 1..0 | the same with 128-cycle counts | 2 × 148 |
-| pair | one more 128-cycle count, so that both bands around the target are counted | 148 |
-| trim | 512-cycle counts at the 0.7 V and 1.1 V taps, 30 cycles of settling each | 2 × 542 |
+| search, bits 4..2 | trial band, 18 cycles from the band change to the count (2 of them clear fcnt), fcnt counts the /2 clock for 32 cycles, 4 to read the count and ask for the next | 3 × 54 |
+| search, bits 1..0 | the same with 128-cycle counts | 2 × 150 |
+| pair | one more 128-cycle count, so that both bands around the target are counted | 150 |
+| trim | 512-cycle counts at the 0.7 V and 1.1 V taps, 28 cycles of settling each | 2 × 544 |
 | park | 0.9 V tap, 2/3 chain held (div_rstb low) | 30 |
 | taps off | taps off, chain still held | 2 |
 | acquire | div_rstb released on a rising edge, pfd_rst on the falling edge after it | until lock |
