@@ -9,24 +9,29 @@ Circuit: netlist/vco.spice (vco_core, tank_caps, coil) into cml_buf and clk_drv,
 and clk_n, 10 fF on div_clk; ideal sinks of 100 uA (ibias_vco) and 50 uA (ibias_buf).
 
 One ngspice session, one transient (trap, at least 50 steps a cycle up to 2.9 GHz):
-  * the 32 bands in Gray-code order (one bank bit toggles at a time), each held while the switch
-    nodes and the varactor gates settle (10 to 80 ns by the toggled bit, SETTLE), then
-  * f measured over 3 ns at the band's first vctrl end, vctrl ramped over 30 ns to the other end
-    (direction alternating band to band), held 12 ns, f measured over 3 ns at that end, corrected
-    by the remaining lag of the varactor gates times the slope there;
+  * the 32 bands in Gray-code order (one bank bit toggles at a time), each held at vctrl 0.6 V
+    while the switch nodes and the varactor gates settle (10 to 80 ns by the toggled bit,
+    SETTLE), then
+  * f measured over 3 ns at 0.6 V, vctrl ramped up over 24 ns from 0.5 to 1.3 V (0.1 V past
+    each end, so that K at the ends is read from cycles on both sides), back to 1.2 V, held
+    12 ns, f measured over 3 ns there, and ramped down from 1.3 to 0.5 V and back to 0.6 V; each
+    end frequency is corrected by the remaining lag of the varactor gates times the slope there;
   * last, the vctrl port charge: vctrl held at 0.875 V, stepped to 0.925 V, and the charge drawn
     from the vctrl source integrated over whole oscillation periods (R5).
-Frequencies come from the differential zero crossings. On the ramp, K_vco at V0 is df/dt over
+Frequencies come from the differential zero crossings. On a ramp, K_vco at V0 is df/dt over
 dvctrl/dt at the time vctrl passes V0: f and df/dt from a cubic fit of the phase (crossing count)
-against time over +-0.1 V of vctrl. vctrl is corrected by the lag of the varactor gates (their
-cycle-mean voltage against its value at rest), so that K is the static slope.
+against time over +-0.1 V of vctrl. vctrl is corrected by the lag of the varactor gates (each
+group's cycle-mean gate voltage against its value at rest, weighted by the group's share of K).
+The groups' lags differ, so that correction leaves a few percent of K that changes sign with the
+ramp's direction; f and K are the mean of the up and the down ramp, the static slope.
 
-Prints (name = number): f_low_ghz (band 31 at vctrl 1.35 V), f_high_ghz (band 0 at 0.45 V),
+Prints (name = number): f_low_ghz (band 31 at vctrl 1.2 V), f_high_ghz (band 0 at 0.6 V),
 overlap_pct (least overlap of adjacent bands, % of the step between their centres), duty_pct (duty
 of clk_p or clk_n farthest from 50 %, over every band's hold windows), edge_ps (worst 20-80 % rise
 or fall of clk_p and clk_n there), cport_ff (vctrl port capacitance at 0.9 V, band 16), and per band
-f_bNN_v0p45_ghz, f_bNN_v0p9_ghz, f_bNN_v1p35_ghz and kvco_bNN_v{0p6,0p9,1p2}_mhzv.
-Also writes tuning.csv (band, vctrl, f) in the run folder for doc/plots/plot_tuning.py.
+f_bNN_v0p6_ghz, f_bNN_v0p9_ghz, f_bNN_v1p2_ghz and kvco_bNN_v{0p6,0p9,1p2}_mhzv.
+Also writes tuning.csv (band, vctrl from 0.6 to 1.2 V, f) in the run folder for
+doc/plots/plot_tuning.py.
 Exits non-zero when the simulation fails or a figure can't be measured.
 """
 import os
@@ -36,18 +41,26 @@ import time
 
 import numpy as np
 
-VLO, VHI = 0.45, 1.35          # usable vctrl range (the window comparators' thresholds)
+VLO, VHI = 0.6, 1.2            # usable vctrl range (the window comparators' thresholds)
 KPTS = (0.6, 0.9, 1.2)         # where K_vco is read
+OVER = 0.1                     # the ramp runs this far past each end
 TMAX = 6.9e-12                 # max time step: 50 steps a cycle up to 2.9 GHz
 T0 = 40e-9                     # start-up and settling of the first band
 TM = 3e-9                      # frequency window (6 to 8 cycles)
-TR = 30e-9                     # vctrl ramp, one end to the other
-TH = 12e-9                     # hold after the ramp (gate time constants about 5 and 11 ns)
+TR = 24e-9                     # vctrl ramp, OVER past one end to OVER past the other
+TX = TR * OVER / (VHI - VLO + 2 * OVER)    # an end to the ramp's start, at the ramp's rate
+TH = 12e-9                     # hold after the ramp (gate R x Cc about 6 ns)
 TE = 50e-12                    # band-bit and step edges
+# vctrl at rest before a band bit toggles: a bit edge on a vctrl corner stopped ngspice (timestep
+# too small at the MSB)
+TB = 2e-9
 # band switch settling: the switch nodes (10 kOhm x 85 fF per unit) and the kick that their charge
 # gives the varactor gates through the tank's common mode; at least 10 ns
 SETTLE = {0: 10e-9, 1: 12e-9, 2: 20e-9, 3: 40e-9, 4: 80e-9}
-W_STAG = 0.25                  # share of K from the staggered varactor group (for the lag correction)
+# share of K over the window from each varactor group (the main group's gate gp, at vss, and the
+# staggered group's gp2, on vb), for the lag correction
+W_GROUP = (0.75, 0.25)
+GATES = ("v(xvco.xtank.gp)", "v(xvco.xtank.gp2)")
 
 
 def fail(msg):
@@ -59,13 +72,17 @@ def gray(i):
     return i ^ (i >> 1)
 
 
+def volts(v):
+    """A voltage as it appears in a figure's name: 0.6 -> 0p6."""
+    return str(v).replace(".", "p")
+
+
 def schedule():
     """PWL points of vctrl and of each band bit, and the measurement windows."""
     vc = [(0.0, VLO)]
     bits = {k: [(0.0, 0.0)] for k in range(5)}
     win = []                  # (kind, band, t0, t1, v0, v1)
     t = 0.0
-    v = VLO
     prev = None
     for i in range(32):
         b = gray(i)
@@ -78,19 +95,23 @@ def schedule():
                 if old != new:
                     bits[j] += [(t, old), (t + TE, new)]
             t += SETTLE[k]
-        va, vb = (VLO, VHI) if v == VLO else (VHI, VLO)
-        win.append(("end", b, t, t + TM, va, va))
+        ra, rb = VLO - OVER, VHI + OVER
+        win.append(("end", b, t, t + TM, VLO, VLO))
         t += TM
-        vc += [(t, va), (t + TR, vb)]
-        win.append(("ramp", b, t, t + TR, va, vb))
-        t += TR + TH
-        win.append(("end", b, t, t + TM, vb, vb))
+        vc += [(t, VLO), (t + TX, ra), (t + TX + TR, rb), (t + 2 * TX + TR, VHI)]
+        t += TX
+        win.append(("ramp", b, t, t + TR, ra, rb))
+        t += TR + TX + TH
+        win.append(("end", b, t, t + TM, VHI, VHI))
         t += TM
-        v = vb
+        vc += [(t, VHI), (t + TX, rb), (t + TX + TR, ra), (t + 2 * TX + TR, VLO)]
+        t += TX
+        win.append(("ramp", b, t, t + TR, rb, ra))
+        t += TR + TX + TB
         prev = b
     # vctrl port charge at 0.9 V on the last band (band 16): hold at 0.875, step to 0.925
     t += 1e-9
-    vc += [(t, v), (t + 20e-9, 0.875)]
+    vc += [(t, VLO), (t + 20e-9, 0.875)]
     t += 20e-9 + 40e-9
     tstep = t
     vc += [(t, 0.875), (t + 1e-9, 0.925)]
@@ -166,11 +187,24 @@ def cyc_mean(t, y, tc):
     return np.diff(it) / np.diff(tc)
 
 
-def gate_lag(g1c, g2c, vb0):
-    """Lag of the varactor gates behind vctrl (vctrl_eff = vctrl - lag), from their cycle means.
-    At rest the main group's mean sits at vss (through Rg) and the staggered group's at vb
-    (through Rh)."""
-    return (1 - W_STAG) * g1c + W_STAG * (g2c - vb0)
+def gate_lag(means, rests):
+    """Lag of the varactor gates behind vctrl (vctrl_eff = vctrl - lag): each group's cycle-mean
+    gate voltage less its value at rest (vss, or vb for the staggered group), weighted by W_GROUP."""
+    if len(means) != len(W_GROUP) or len(rests) != len(W_GROUP):
+        raise MeasureError(f"{len(W_GROUP)} varactor groups expected")
+    return sum(w * (m - r) for w, m, r in zip(W_GROUP, means, rests))
+
+
+def both_ramps(fits, errors):
+    """The mean (f, K) of the up and the down ramp for each key; a key with one ramp is an error."""
+    out = {}
+    for key, pair in fits.items():
+        if len(pair) != 2:
+            errors.append(f"band {key[0]}: {len(pair)} ramp(s) read at {key[1]} V")
+            continue
+        finite(np.asarray(pair, dtype=float))
+        out[key] = tuple(np.mean(pair, axis=0))
+    return out
 
 
 def window_freq(tc, w0, w1):
@@ -308,7 +342,7 @@ def main():
                  "Cldp clk_p 0 0.5p", "Cldn clk_n 0 0.5p", "Cldd div_clk 0 10f"]
     else:
         deck += ["* stand-in for the cml_buf input until it exists", "Clsp outp 0 20f", "Clsn outn 0 20f"]
-    saves = "v(outp) v(outn) v(vctrl) i(vc) v(xvco.xtank.gp) v(xvco.xtank.gp2) v(xvco.vb)"
+    saves = "v(outp) v(outn) v(vctrl) i(vc) " + " ".join(GATES)
     if chain:
         saves += " v(clk_p) v(clk_n)"
     raw = os.path.join(rundir, "osc.raw")
@@ -332,20 +366,19 @@ def main():
     vd = d["v(outp)"] - d["v(outn)"]
     vctl = d["v(vctrl)"]
     ivc = d["i(vc)"]
-    g1, g2 = d["v(xvco.xtank.gp)"], d["v(xvco.xtank.gp2)"]
     tc = crossings(t, vd)                       # rising differential zero crossings
     if len(tc) < 100:
         fail("the oscillator did not start")
     fcyc = 1.0 / np.diff(tc)
     tmid = 0.5 * (tc[1:] + tc[:-1])
-    g1c, g2c = cyc_mean(t, g1, tc), cyc_mean(t, g2, tc)
-
-    lag = gate_lag(g1c, g2c, d["v(xvco.vb)"][0])       # vctrl_eff = vctrl - lag
+    lag = gate_lag([cyc_mean(t, d[g], tc) for g in GATES],
+                   [d[g][0] for g in GATES])            # vctrl_eff = vctrl - lag
 
     fend = {}                                   # (band, v) -> Hz, as measured
     lagend = {}                                 # (band, v) -> mean gate lag in the window
-    kv = {}                                     # (band, V0) -> (f at V0, K)
-    curves = {}                                 # band -> (vctrl_eff, f) on the ramp, for plots
+    kv = {}                                     # (band, V0) -> [(f at V0, K) of each ramp]
+    kend = {}                                   # (band, VLO or VHI) -> the same over +-0.25 V
+    curves = {}                                 # band -> [(vctrl_eff, f) of each ramp], for plots
     duty, edge = [], []
     errors = []
     for kind, b, w0, w1, v0, v1 in win:
@@ -371,15 +404,15 @@ def main():
                 errors.append(f"band {b}: no oscillation on the ramp")
                 continue
             veff = np.interp(tmid[m], t, vctl) - lag[m]
-            curves[b] = (veff, fcyc[m])
+            curves.setdefault(b, []).append((veff, fcyc[m]))
             for V0 in KPTS:
                 try:
-                    kv[(b, V0)] = kfit(tc, tmid[m], veff, V0)
+                    kv.setdefault((b, V0), []).append(kfit(tc, tmid[m], veff, V0))
                 except MeasureError:
                     errors.append(f"band {b}: too few cycles for K at {V0} V")
             for V0 in (VLO, VHI):                 # slope at the ends, for the lag correction there
                 try:
-                    kv[(b, V0)] = kfit(tc, tmid[m], veff, V0, 0.25)
+                    kend.setdefault((b, V0), []).append(kfit(tc, tmid[m], veff, V0, 0.25))
                 except MeasureError:
                     errors.append(f"band {b}: too few cycles at the {V0} V end")
         elif kind == "cport":
@@ -387,6 +420,7 @@ def main():
                 cport = port_cap(t, ivc, tc, w0, w1, v0, v1)
             except MeasureError:
                 errors.append("cport: no oscillation around the step")
+    kv, kend = both_ramps(kv, errors), both_ramps(kend, errors)
     if fend and max(fend.values()) * 50 * TMAX > 1:
         errors.append(f"f = {max(fend.values()) / 1e9:.3f} GHz: fewer than 50 steps a cycle at TMAX")
     if errors:
@@ -394,7 +428,7 @@ def main():
             print(f"osc: {e}", file=sys.stderr)
         fail("a figure can't be measured")
 
-    lo, hi = band_ranges(static_ends(fend, lagend, kv))
+    lo, hi = band_ranges(static_ends(fend, lagend, kend))
     wrong = unordered_bands(lo, hi)
     if wrong.size:
         print("osc: the bands are not monotonic at " + ", ".join(
@@ -406,18 +440,21 @@ def main():
         dw, ew = worst_clock(duty, edge)
         out += [("duty_pct", dw), ("edge_ps", ew * 1e12)]
     for b in range(32):
-        out.append((f"f_b{b:02d}_v0p45_ghz", hi[b] / 1e9))
+        out.append((f"f_b{b:02d}_v{volts(VLO)}_ghz", hi[b] / 1e9))
         out.append((f"f_b{b:02d}_v0p9_ghz", kv[(b, 0.9)][0] / 1e9))
-        out.append((f"f_b{b:02d}_v1p35_ghz", lo[b] / 1e9))
+        out.append((f"f_b{b:02d}_v{volts(VHI)}_ghz", lo[b] / 1e9))
         for V0 in KPTS:
-            out.append((f"kvco_b{b:02d}_v{str(V0).replace('.', 'p')}_mhzv", kv[(b, V0)][1] / 1e6))
+            out.append((f"kvco_b{b:02d}_v{volts(V0)}_mhzv", kv[(b, V0)][1] / 1e6))
     for name, val in out:
         print(f"{name} = {val:.6g}")
     # the tuning curves, for doc/plots/plot_tuning.py: per band, the ends and the ramp's cycles
+    # between them
     with open(os.path.join(rundir, "tuning.csv"), "w") as f:
         f.write(f"# osc tuning curves, corner {env.get('SIGNOFF_CORNER', '?')}: band, vctrl_v, f_ghz\n")
         for b in range(32):
-            pts = [(VLO, hi[b])] + list(zip(*curves[b])) + [(VHI, lo[b])]
+            veff, fc = (np.concatenate(x) for x in zip(*curves[b]))
+            inside = (veff > VLO) & (veff < VHI)
+            pts = [(VLO, hi[b])] + list(zip(veff[inside], fc[inside])) + [(VHI, lo[b])]
             for v_, f_ in sorted(pts):
                 f.write(f"{b},{v_:.4f},{f_ / 1e9:.6f}\n")
     if not chain:

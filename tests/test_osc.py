@@ -127,10 +127,27 @@ def test_cyc_mean_garbled_fails():
 # gate_lag
 
 def test_gate_lag():
-    # a quarter from the staggered group (its rest at vb), three quarters from the main group
-    assert gate_lag(0.04, 0.52, 0.5) == pytest.approx(0.75 * 0.04 + 0.25 * 0.02)
-    assert gate_lag(-0.04, 0.48, 0.5) == pytest.approx(-0.035)
-    assert gate_lag(0.0, 0.5, 0.5) == 0.0
+    # each group's gate against its own rest (vss or its tap), weighted by its share of K
+    rests = [0.0, 0.26]
+    assert gate_lag([r + 0.04 for r in rests], rests) == pytest.approx(0.04)
+    assert gate_lag([0.04, 0.26], rests) == pytest.approx(osc.W_GROUP[0] * 0.04)
+    assert gate_lag([0.0, 0.24], rests) == pytest.approx(-osc.W_GROUP[1] * 0.02)
+    assert osc.W_GROUP[0] != osc.W_GROUP[1]
+    assert gate_lag(rests, rests) == 0.0
+    with pytest.raises(MeasureError):
+        gate_lag([0.0, 0.26, 0.5], [0.0, 0.26, 0.5])
+
+
+# both_ramps
+
+def test_both_ramps_mean_and_missing():
+    errors = []
+    got = osc.both_ramps({(3, 0.6): [(2.40e9, -50e6), (2.41e9, -54e6)],
+                          (3, 0.9): [(2.40e9, -50e6)]}, errors)
+    assert got[(3, 0.6)] == pytest.approx((2.405e9, -52e6))
+    assert (3, 0.9) not in got and len(errors) == 1
+    with pytest.raises(MeasureError):
+        osc.both_ramps({(3, 0.6): [(2.40e9, math.nan), (2.41e9, -54e6)]}, [])
 
 
 # window_freq
@@ -250,8 +267,8 @@ def test_worst_clock_garbled_fails():
 
 
 # the tuning table: band b at vctrl v runs at F0 - b STEP + K (v - 0.9), so every band spans
-# -K (VHI - VLO) = 45 MHz, adjacent centres are STEP = 20 MHz apart, and the overlap is
-# (45 - 20) / 20 = 125 %
+# -K (VHI - VLO) = 30 MHz, adjacent centres are STEP = 20 MHz apart, and the overlap is
+# (30 - 20) / 20 = 50 %
 
 STEP = 20e6
 
@@ -273,9 +290,9 @@ def test_static_ends_moves_by_the_lag():
 
 def test_band_ranges():
     lo, hi = band_ranges(table())
-    assert lo[31] == pytest.approx(F0 - 31 * STEP + K * 0.45)      # f_low: band 31 at VHI
-    assert hi[0] == pytest.approx(F0 - K * 0.45)                    # f_high: band 0 at VLO
-    np.testing.assert_allclose(hi - lo, -K * 0.9)
+    assert lo[31] == pytest.approx(F0 - 31 * STEP + K * 0.3)       # f_low: band 31 at VHI
+    assert hi[0] == pytest.approx(F0 - K * 0.3)                     # f_high: band 0 at VLO
+    np.testing.assert_allclose(hi - lo, -K * 0.6)
     np.testing.assert_allclose(np.diff(lo), -STEP)
 
 
@@ -292,24 +309,24 @@ def test_band_ranges_missing_or_nan_fails():
 
 def test_overlap_pct_closed_form():
     lo, hi = band_ranges(table())
-    assert overlap_pct(lo, hi) == pytest.approx(125.0, rel=1e-9)
+    assert overlap_pct(lo, hi) == pytest.approx(50.0, rel=1e-9)
     assert unordered_bands(lo, hi).size == 0
 
 
 @pytest.mark.parametrize("narrow", [0, 30])
 def test_overlap_pct_least_pair(narrow):
-    # band `narrow` spans 35 MHz about the same centre: both its pairs overlap (35/2 + 45/2 - 20)
-    # / 20 = 100 %, and the narrowest pair decides whether it comes first or last
+    # band `narrow` spans 20 MHz about the same centre: both its pairs overlap (20/2 + 30/2 - 20)
+    # / 20 = 25 %, and the narrowest pair decides whether it comes first or last
     lo, hi = band_ranges(table())
     lo[narrow] += 5e6
     hi[narrow] -= 5e6
-    assert overlap_pct(lo, hi) == pytest.approx(100.0, rel=1e-9)
+    assert overlap_pct(lo, hi) == pytest.approx(25.0, rel=1e-9)
 
 
 def test_overlap_pct_gap_is_negative():
     lo, hi = band_ranges({(b, v): F0 - b * 50e6 + K * (v - 0.9) for b in range(32)
                           for v in (VLO, VHI)})
-    assert overlap_pct(lo, hi) == pytest.approx(100 * (45 - 50) / 50, rel=1e-9)
+    assert overlap_pct(lo, hi) == pytest.approx(100 * (30 - 50) / 50, rel=1e-9)
 
 
 @pytest.mark.parametrize("b", [3, 29])
@@ -367,9 +384,9 @@ def test_port_cap_too_few_crossings_fails():
 
 
 def test_osc_schedule_windows():
-    # every band has two end windows and a ramp, and the port step comes last on band 16
+    # every band has two end windows and two ramps, and the port step comes last on band 16
     vc, bits, win, tstop = osc.schedule()
     kinds = [w[0] for w in win]
-    assert kinds.count("end") == 64 and kinds.count("ramp") == 32 and kinds[-1] == "cport"
+    assert kinds.count("end") == 64 and kinds.count("ramp") == 64 and kinds[-1] == "cport"
     assert sorted({w[1] for w in win}) == list(range(32)) and win[-1][1] == 16
     assert win[-1][4:] == (0.875, 0.925) and tstop == win[-1][3]
