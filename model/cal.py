@@ -39,8 +39,13 @@ TRIM_CYCLES = 512
 CODE_MIN, CODE_MAX = 1, 31
 BANDS = 32
 
-# trim target, the ctrl's TRIM_K register at reset
-TRIM_K = 44
+# trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover raised by
+# TRIM_CENTRE. K_vco is not flat over the lock window, so where a search error of 0.6 step leaves
+# the loop on the slower side of the middle tap the local slope is up to a quarter below the
+# secant that the trim reads (the model bench: 1.49 MHz at ss_hot with 44). The raise centres the
+# crossover between the slowest and the fastest lock points over the corners (1.49 and 2.26 MHz).
+TRIM_CENTRE = 1.07
+TRIM_K = 47
 
 # The design point that TRIM_K is taken from: the filter and the whole vctrl node as the model
 # bench measured them at tt (R, C1, and C2 of 0.24 pF with the oscillator's 0.81 pF port), and the
@@ -132,8 +137,9 @@ def trim_code(count_low, count_high, n, trim_k=TRIM_K):
 
 
 def trim_k_design(design=DESIGN):
-    """TRIM_K from the exact crossover of model/loop.py at the design point: the code that puts
-    f_c at fc_hz, times the dcount that the design gain gives, over N (not rounded)."""
+    """TRIM_K before TRIM_CENTRE, from the exact crossover of model/loop.py at the design point: the
+    code that puts f_c at fc_hz, times the dcount that the design gain gives, over N (not
+    rounded)."""
     import loop  # model/loop.py
     d = design
     icp = loop.icp_for_crossover(d["fc_hz"], d["kvco_hz"], d["n"], d["r"], d["c1"], d["c2"])

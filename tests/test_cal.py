@@ -119,35 +119,35 @@ def test_search_no_band_reaches_target_fails():
 
 def test_trim_known():
     code, d, ok = cal.trim_code(1000 + 66, 1000, N)
-    assert (code, d, ok) == (16, 66, True)                       # 44 * 24 / 66 = 16.0
+    assert (code, d, ok) == (17, 66, True)                       # 47 * 24 / 66 = 17.09
     code, d, ok = cal.trim_code(1000 + 48, 1000, N)
-    assert (code, ok) == (22, True)                               # 22.0
+    assert (code, ok) == (24, True)                               # 23.5 rounds up
     code, _, _ = cal.trim_code(1000 + 64, 1000, N)
-    assert code == 17                                             # 16.5 rounds up
+    assert code == 18                                             # 17.6
     code, _, _ = cal.trim_code(1000 + 67, 1000, N)
-    assert code == 16                                             # 15.76
+    assert code == 17                                             # 16.8
 
 
 def test_trim_sign_and_range():
     assert cal.trim_code(1000, 1066, N) == (31, -66, False)      # swapped taps: K_vco > 0
     assert cal.trim_code(1000, 1000, N) == (31, 0, False)        # dcount 0
-    assert cal.trim_code(1001, 1000, N) == (31, 1, False)        # 1056: clamped
-    assert cal.trim_code(5000, 1000, N) == (1, 4000, False)      # 0.26: clamped
-    code, _, ok = cal.trim_code(1000 + 34, 1000, N)
-    assert (code, ok) == (31, True)                              # 31.06, the top code
-    code, _, ok = cal.trim_code(1000 + 33, 1000, N)
-    assert (code, ok) == (31, False)                             # 32.0: clamped
+    assert cal.trim_code(1001, 1000, N) == (31, 1, False)        # 1128: clamped
+    assert cal.trim_code(5000, 1000, N) == (1, 4000, False)      # 0.28: clamped
+    code, _, ok = cal.trim_code(1000 + 36, 1000, N)
+    assert (code, ok) == (31, True)                              # 31.3, the top code
+    code, _, ok = cal.trim_code(1000 + 35, 1000, N)
+    assert (code, ok) == (31, False)                             # 32.2: clamped
 
 
 def test_trim_k_from_exact_crossover():
     k = cal.trim_k_design()
-    assert abs(k - cal.TRIM_K) <= 0.5
+    assert abs(k * cal.TRIM_CENTRE - cal.TRIM_K) <= 0.5
     # the code follows 1/K_vco, so the crossover holds at any gain (unrounded code)
     d = cal.DESIGN
     fcs = []
     for kvco in (40e6, 64e6):
         dcount = kvco * (cal.TAP_HIGH - cal.TAP_LOW) * d["vdd"] / 2 * cal.TRIM_CYCLES / d["f_ref"]
-        icp = cal.TRIM_K * N / dcount * d["icp_lsb"]
+        icp = cal.TRIM_K / cal.TRIM_CENTRE * N / dcount * d["icp_lsb"]
         fcs.append(linear.margin(icp, kvco, N, d["r"], d["c1"], d["c2"])[0])
     assert fcs[0] == pytest.approx(fcs[1], rel=1e-9)
     assert fcs[0] == pytest.approx(2e6, rel=0.015)
