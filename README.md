@@ -125,7 +125,7 @@ Tools the project needs, all on this machine's image: **`signoff`**, the project
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
 OpenVAF; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
 with numpy and pytest (.ci/run installs them; matplotlib only to redraw plots). `make test`
-takes about 80 minutes on 8 cores: the loop bench sets the spec check, and the planted faults
+takes about 65 minutes on 8 cores: the loop bench sets the spec check, and the planted faults
 run after it (doc/notes/run-times.md).
 
 ## What changed from the 130 nm design, and why

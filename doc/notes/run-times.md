@@ -13,9 +13,10 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 | 2 us whole transistor loop at tt (`make lock-full`, doc/notes/loop-lock-full-tt.md) | from vctrl = c1top = 0.9 V and the release, 240,100 points, default solver | 4327 s of one core (2615 s with KLU beside other runs) |
 | model bench alone at tt (`signoff sim signoff/lazor.toml model --corner tt`, tree of 09e3dbe, other runs beside it) | the osc sweep 197 s, vtap 44 s, pfd 8 s, pump codes 9 s, node 3 s, divider 106 s, pump gain 52 s, fcnt 28 s, start-up 83 s (now 50-58 s, run for 400 ns), Verilator build 12 s, three cold starts 8-12 s each | 9.5 minutes |
 | model bench at tt, ss_hot and ff_cold side by side (clones of a500d57, beside one other worker's runs) | the same | 10-12.5 minutes a corner |
+| whole CI run of 196e139 (clean clone, empty HOME, nothing beside it for most of the run) | the spec check, then the three planted faults | 64 minutes: spec 2185 s, faults 1492 s after it; SIGNOFF OPEN |
 | whole CI run of 69eb568 (the model bench and its planted fault added, another worker's oscillator runs beside it) | the spec check, then the three planted faults | spec 53 minutes with the loop bench's ff_cold corner stopped at its 40-minute limit (run a 742-753 s against 380 s before, under the load); faults 25 minutes after it, the model bench rerun at three corners with the pump fault |
 
 The loop bench's `minutes` is now 75 and the model bench's 30, the figures that the design review's
 R8 set. The loop bench sets the spec check's length, and signoff runs the planted faults after the
 spec check, so the model bench's three corners with the pump fault add about 25 minutes. CI is over
-its 30-minute aim, at about 80 minutes on 8 cores.
+its 30-minute aim, at about 65 minutes on 8 cores.
