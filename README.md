@@ -156,4 +156,4 @@ run after it (doc/notes/run-times.md).
 | signoff/ | lazor.limits.toml (the lock's copy), lazor.toml (benches, cells, own rows, faults), pending |
 | tests/ | known-answer tests of the measurement code and the calibration arithmetic (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults: patches that signoff applies to a copy |
-| doc/ | ctrl.md (the control logic and its registers), interfaces.md (ports and conventions), design-review.md (R1-R16 and their tests), design_review.rst (the second review's cases), notes/ (one design failure a note, and run times), plots/ |
+| doc/ | ctrl.md (the control logic and its registers), interfaces.md (ports and conventions), design_review.rst (the design reviews R1-R22 and S1-S5: each failing case, its fix and its test), notes/ (one design failure a note, and run times), plots/ |
