@@ -3,7 +3,7 @@ LAZOR design review
 
 The plan was reviewed before any circuit, again after the first transistor loop (R9-R16), and
 again after the model (R17-R22), each time by readers who had no part in the work and worked
-concrete cases through it. A second reading of the plan raised five more cases (S1-S5). Every
+concrete cases through it. A second review of the plan raised five more cases, S1-S5 here (the "second review, case 1" to "case 5" that signoff/lazor.toml's reasons name). Every
 finding below was checked against the plan's own figures or a run before the plan changed, and
 no requirement was eased. The table gives the failing case, how bad it was, what was done, and
 the test or run that fails if the fault comes back.
