@@ -26,6 +26,7 @@ every fdiv period of run b holds N oscillator cycles, and run b's error falls af
 least half the model's fall. step_ratio is run b's fall over the model's. power_mw is run b's
 supply power over its last five reference cycles, both 0.5 pF loads included.
 """
+import math
 import os
 import re
 import sys
@@ -34,7 +35,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice import ROOT, BenchError, corner_env, run, values, read_raw, rising_edges, \
+from spice import ROOT, BenchError, corner_env, finite, run, values, read_raw, rising_edges, \
     settle_time, mean_freq  # noqa: E402
 import loopmeas  # noqa: E402
 
@@ -47,8 +48,16 @@ T_REF = 1.0 / F_REF
 P_DIV = 4
 N_DIV = 2 * (8 + P_DIV)
 STEPS = 50                    # time steps a 2.4 GHz cycle on the transistor oscillator
-T_OSC = 150e-9                # an oscillator run; the varactor gates settle within 100 ns
-T_MEAS = 100e-9               # its frequency is read from here to the end
+
+# oscillator runs: a kick starts the tank near its own swing while the slow nodes are held at
+# rest, then each vctrl point is held and read over whole cycles
+Q_KICK = 1.8e-12              # about 0.95 V peak differential on the tank's 2 pF
+T_KICK = 0.2e-9
+T_START = 20e-9               # rest hold at the start: the swing settles within about 15 ns
+T_HOLD = 6e-9                 # rest hold after a vctrl step
+T_READ = 15e-9                # read window: 36 cycles
+W_HOLD = 0.5e-9               # edge width of the holds
+W_STEP = 0.3e-9               # edge width of the vctrl steps
 
 T0 = 3e-9                     # first rising ref edge
 K_REL = 3                     # div_rstb released on this ref edge, pfd_rst half a period later
@@ -114,31 +123,116 @@ def sequencer():
 
 # ---- the transistor oscillator: frequencies for the calibration ----
 
+def rest_pairs(prefix):
+    """The oscillator's slow nodes in their pairs either side of the tank, each pair on resistors
+    behind MIMs, with the capacitance that each node sees: the varactor gates of both groups and
+    the bank's switch nodes."""
+    tank = prefix + ".xtank."
+    pairs = [(tank + "gp", tank + "gn", 2e-12), (tank + "gp2", tank + "gn2", 0.85e-12)]
+    pairs += [(tank + "x%dp" % k, tank + "x%dn" % k, 73e-15 * 2 ** k) for k in range(5)]
+    return pairs
+
+
+def rest_hold(prefix, holds, width=W_HOLD, tau=1.2e-9):
+    """Netlist lines that hold the slow nodes at their operating-point values over each hold
+    (t_on, t_off), t_on None for a hold from the start.
+
+    A node's mean settles through its resistor in up to 30 ns (bank bit 4) after the swing or
+    vctrl moves, and that lag alone took 150 ns a run. The operating point of each pair's
+    common mode is frozen on a 1 mF capacitor (its rest value, since no DC flows through a MIM),
+    and equal currents g (v_cm - v_rest) pull both nodes there. The common mode holds no
+    fundamental, and it passes a 0.3 ns low-pass, so the hold leaves the swing alone."""
+    gate = []
+    for on, off in holds:
+        fall = "(1 - tanh((time - %.6e)/%.3e))" % (off, width)
+        if on is None:
+            gate.append("0.5*" + fall)
+        else:
+            gate.append("0.25*(1 + tanh((time - %.6e)/%.3e))*%s" % (on, width, fall))
+    lines = ["Bhold hold 0 v = %s\n" % " + ".join(gate)]
+    for k, (p, n, cap) in enumerate(rest_pairs(prefix)):
+        err = "%.4g*v(hold)*(v(hf%d) - v(hr%d))" % (cap / tau, k, k)
+        lines.append("Bhq%d hq%d 0 v = 0.5*(v(%s) + v(%s))\nRhf%d hq%d hf%d 300\n"
+                     "Chf%d hf%d 0 1p\nRhr%d hq%d hr%d 1e6\nChr%d hr%d 0 1e-3\n"
+                     "Bhp%d %s 0 i = %s\nBhn%d %s 0 i = %s\n"
+                     % (k, k, p, n, k, k, k, k, k, k, k, k, k, k, k, p, err, k, n, err))
+    return "".join(lines)
+
+
+def kick(p, n, t=T_KICK, q=Q_KICK, sigma=30e-12):
+    """A smooth current pulse of charge q from p to n: the tank starts from its true operating
+    point, and no source edge sits beside the oscillator."""
+    return ("Bkick %s %s i = %.4g*exp(-0.5*((time - %.6e)/%.3e)^2)\n"
+            % (p, n, q / (sigma * math.sqrt(2 * math.pi)), t, sigma))
+
+
+def osc_schedule(count):
+    """For each of `count` vctrl points: (t_on, t_step, t_off, t_from, t_to), the hold's start,
+    the vctrl step, the hold's release and the read window. The first point holds from the start
+    (t_on and t_step None); each later one starts at the end of the read before it. Every edge
+    is five of its widths from a read, so that no hold or step reaches into one."""
+    out = []
+    for k in range(count):
+        if k == 0:
+            t_on = t_step = None
+            t_off = T_START
+        else:
+            t_on = out[-1][4] + 5 * W_HOLD
+            t_step = t_on + 3 * W_HOLD + 5 * W_STEP
+            t_off = t_step + T_HOLD
+        t_from = t_off + 5 * W_HOLD
+        out.append((t_on, t_step, t_off, t_from, t_from + T_READ))
+    return out
+
+
+def staircase(v0, steps, width=W_STEP):
+    """A B-source expression: v0, then a smooth step to each v at each t of steps [(t, v)]."""
+    expr, last = "%.6g" % v0, v0
+    for t, v in steps:
+        expr += " + %.6g*0.5*(1 + tanh((time - %.6e)/%.3e))" % (v - last, t, width)
+        last = v
+    return expr
+
+
 def osc_freqs(env, band, vctrls, tag):
-    """Frequency of the transistor oscillator at `band` for each vctrl, each from its own start
-    (tank loaded by cml_buf and clk_drv into both 0.5 pF loads, biased by the bias cell)."""
+    """Frequency of the transistor oscillator at `band` for each vctrl, in one run (tank loaded by
+    cml_buf and clk_drv into both 0.5 pF loads, biased by the bias cell). vctrl is held at each
+    point in turn and the frequency read over whole cycles of the hold's end."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
-    lines = [head(env, "loop bench: oscillator at band %d" % band),
-             "Vdd vdd 0 {vdd}\n", bits(band, 5, "b", vdd),
-             "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n",
-             "Vc vctrl 0 %g\n" % vctrls[0],
-             "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n",
-             "xbuf vdd 0 outp outn ibb bp bn cml_buf\n",
-             "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
-             "Cd div_clk 0 10f\n",
-             ".ic v(outp)=1.0 v(outn)=0.8\n",
-             ".control\nset num_threads=1\nset filetype=binary\n"]
-    for k, v in enumerate(vctrls):
-        lines.append("alter vc dc = %.6g\ntran %g %g 0 %g\nwrite %s_%d.raw v(outp) v(outn)\n"
-                     "destroy all\n" % (v, tstep, T_OSC, tstep, tag, k))
-    lines.append(".endc\n.end\n")
-    run("".join(lines), tag, env["dir"])
+    sched = osc_schedule(len(vctrls))
+    holds = [(s[0], s[2]) for s in sched]
+    steps = [(s[1], v) for s, v in zip(sched[1:], vctrls[1:])]
+    t_end = sched[-1][4] + 0.5e-9
+    deck = (head(env, "loop bench: oscillator at band %d" % band) +
+            "Vdd vdd 0 {vdd}\n" + bits(band, 5, "b", vdd) +
+            "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n"
+            "Bc vctrl 0 v = %s\n" % staircase(vctrls[0], steps) +
+            "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
+            "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
+            "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
+            "Cd div_clk 0 10f\n" + kick("outp", "outn") + rest_hold("xvco", holds) +
+            ".control\nset num_threads=1\nset filetype=binary\n"
+            "tran %g %g 0 %g\nwrite %s.raw v(outp) v(outn) v(vctrl)\n.endc\n.end\n"
+            % (tstep, t_end, tstep, tag))
+    run(deck, tag, env["dir"])
+    r = read_raw(os.path.join(env["dir"], "%s.raw" % tag))
+    return read_points(r["time"], r["v(outp)"] - r["v(outn)"], r["v(vctrl)"], sched, vctrls)
+
+
+def read_points(t, vd, vctrl, sched, vctrls):
+    """The mean frequency of vd over each read window of sched, where vctrl must sit at its
+    point to 1 uV."""
+    if len(sched) != len(vctrls):
+        raise BenchError("%d read windows for %d vctrl points" % (len(sched), len(vctrls)))
+    edges = rising_edges(t, vd, 0.0)
     out = []
-    for k in range(len(vctrls)):
-        r = read_raw(os.path.join(env["dir"], "%s_%d.raw" % (tag, k)))
-        edges = rising_edges(r["time"], r["v(outp)"] - r["v(outn)"], 0.0)
-        out.append(mean_freq(edges, T_MEAS, T_OSC))
+    for (_, _, _, t_from, t_to), v in zip(sched, vctrls):
+        held = np.asarray(vctrl)[(t >= t_from) & (t <= t_to)]
+        finite("vctrl", held)
+        if held.size == 0 or t[-1] < t_to or np.max(np.abs(held - v)) > 1e-6:
+            raise BenchError("vctrl is not held at %.4g V over %.4g-%.4g s" % (v, t_from, t_to))
+        out.append(mean_freq(edges, t_from, t_to))
     return np.array(out)
 
 

@@ -56,3 +56,111 @@ def test_sequencer_order():
     assert t_div == pytest.approx(bench.T_REL + bench.T_CLKQ)
     assert t_pfd - t_div == pytest.approx(0.5 * bench.T_REF)
     assert (bench.T_REL - bench.T0) / bench.T_REF == pytest.approx(round((bench.T_REL - bench.T0) / bench.T_REF))
+
+
+# the oscillator runs: schedule, vctrl staircase, rest holds, kick and the read
+
+def evaluate(expr, t):
+    """An ngspice B-source expression of time, evaluated with numpy."""
+    code = expr.replace("^", "**").replace("tanh", "np.tanh").replace("exp", "np.exp")
+    return eval(code, {"np": np, "time": t})
+
+
+def read_windows(sched):
+    return [(s[3], s[4]) for s in sched]
+
+
+def test_schedule_order_and_margins():
+    sched = bench.osc_schedule(4)
+    assert len(sched) == 4
+    assert sched[0][:2] == (None, None) and sched[0][2] == bench.T_START
+    for k, (t_on, t_step, t_off, t_from, t_to) in enumerate(sched):
+        assert t_to - t_from == pytest.approx(bench.T_READ)
+        assert t_from - t_off >= 5 * bench.W_HOLD - 1e-15
+        if k:
+            assert t_on - sched[k - 1][4] >= 5 * bench.W_HOLD - 1e-15
+            assert t_on < t_step < t_off < t_from
+            assert t_off - t_step == pytest.approx(bench.T_HOLD)
+
+
+def test_staircase_holds_each_point():
+    vs = [0.5, 1.3, 0.9, 0.9, 0.6]
+    sched = bench.osc_schedule(len(vs))
+    expr = bench.staircase(vs[0], [(s[1], v) for s, v in zip(sched[1:], vs[1:])])
+    for (t_from, t_to), v in zip(read_windows(sched), vs):
+        t = np.linspace(t_from, t_to, 200)
+        np.testing.assert_allclose(evaluate(expr, t), v, atol=1e-7)
+    mid = sched[1][1]
+    assert evaluate(expr, mid) == pytest.approx(0.9, abs=1e-9)       # halfway from 0.5 to 1.3
+
+
+def test_rest_hold_gate_and_currents():
+    sched = bench.osc_schedule(3)
+    text = bench.rest_hold("xvco", [(s[0], s[2]) for s in sched])
+    gate = text.splitlines()[0].split(" v = ")[1]
+    assert evaluate(gate, 1e-9) == pytest.approx(1.0, abs=1e-6)
+    for t_on, t_step, t_off, t_from, t_to in sched:
+        t = np.linspace(t_from, t_to, 200)
+        assert np.max(np.abs(evaluate(gate, t))) < 1e-4
+        if t_step is not None:
+            assert evaluate(gate, t_step + 1e-9) == pytest.approx(1.0, abs=3e-3)
+    # equal currents on both nodes of a pair, out of the node while its mean is above rest
+    lines = text.splitlines()
+    gp = [l for l in lines if l.startswith("Bhp0 ")][0]
+    gn = [l for l in lines if l.startswith("Bhn0 ")][0]
+    assert gp.startswith("Bhp0 xvco.xtank.gp 0 i = ") and gn.startswith("Bhn0 xvco.xtank.gn 0 i = ")
+    assert gp.split(" i = ")[1] == gn.split(" i = ")[1]
+    assert gp.endswith("*v(hold)*(v(hf0) - v(hr0))")
+    assert "Bhq0 hq0 0 v = 0.5*(v(xvco.xtank.gp) + v(xvco.xtank.gn))" in text
+    assert len([l for l in lines if l.startswith("Bhp")]) == 7
+
+
+def test_kick_charge():
+    line = bench.kick("outp", "outn")
+    assert line.startswith("Bkick outp outn i = ")
+    t = np.linspace(0, 1e-9, 20001)
+    i = evaluate(line.split(" i = ")[1], t)
+    q = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
+    assert q == pytest.approx(bench.Q_KICK, rel=1e-4)
+    assert t[np.argmax(i)] == pytest.approx(bench.T_KICK, abs=1e-13)
+
+
+def sine_run(sched, vs, freqs, dt=1e-12):
+    """A tank signal whose frequency is freqs[k] over read window k, and its held vctrl."""
+    t = np.arange(0.0, sched[-1][4] + 1e-9, dt)
+    f = np.full_like(t, freqs[0])
+    vctrl = np.full_like(t, vs[0])
+    for (t_on, t_step, t_off, t_from, t_to), v, fk in zip(sched[1:], vs[1:], freqs[1:]):
+        f[t >= t_step] = fk
+        vctrl[t >= t_step] = v
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[1:] * dt)))
+    return t, np.sin(phase + 0.3), vctrl
+
+
+def test_read_points_known_frequencies():
+    vs = [0.9, 0.5, 1.3]
+    freqs = [2.40e9, 2.45e9, 2.35e9]
+    sched = bench.osc_schedule(3)
+    t, vd, vctrl = sine_run(sched, vs, freqs)
+    np.testing.assert_allclose(bench.read_points(t, vd, vctrl, sched, vs), freqs, rtol=2e-6)
+    # the other order of the same points
+    t, vd, vctrl = sine_run(sched, vs[::-1], freqs[::-1])
+    np.testing.assert_allclose(bench.read_points(t, vd, vctrl, sched, vs[::-1]), freqs[::-1],
+                               rtol=2e-6)
+
+
+def test_read_points_unheld_short_or_garbled_fails():
+    vs = [0.9, 0.5]
+    sched = bench.osc_schedule(2)
+    t, vd, vctrl = sine_run(sched, vs, [2.4e9, 2.45e9])
+    with pytest.raises(BenchError):
+        bench.read_points(t, vd, vctrl, sched, [0.9, 0.6])          # vctrl elsewhere
+    with pytest.raises(BenchError):
+        bench.read_points(t, vd, vctrl, sched, vs[:1])              # windows and points differ
+    cut = t < sched[-1][3] + 0.5 * bench.T_READ
+    with pytest.raises(BenchError):
+        bench.read_points(t[cut], vd[cut], vctrl[cut], sched, vs)   # run cut short
+    bad = vctrl.copy()
+    bad[np.searchsorted(t, 0.5 * (sched[1][3] + sched[1][4]))] = np.nan
+    with pytest.raises(BenchError):
+        bench.read_points(t, vd, bad, sched, vs)
