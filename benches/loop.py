@@ -204,14 +204,9 @@ def osc_freqs(env, band, vctrls, tag):
     holds = [(s[0], s[2]) for s in sched]
     steps = [(s[1], v) for s, v in zip(sched[1:], vctrls[1:])]
     t_end = sched[-1][4] + 0.5e-9
-    deck = (head(env, "loop bench: oscillator at band %d" % band) +
-            "Vdd vdd 0 {vdd}\n" + bits(band, 5, "b", vdd) +
-            "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n"
-            "Bc vctrl 0 v = %s\n" % staircase(vctrls[0], steps) +
-            "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
-            "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
-            "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
-            "Cd div_clk 0 10f\n" + kick("outp", "outn") + rest_hold("xvco", holds) +
+    deck = (head(env, "loop bench: oscillator at band %d" % band) + "Vdd vdd 0 {vdd}\n" +
+            osc_lines(band, vdd, "Bc vctrl 0 v = %s\n" % staircase(vctrls[0], steps)) +
+            "Cd div_clk 0 10f\n" + rest_hold("xvco", holds) +
             ".control\nset num_threads=1\nset filetype=binary\n"
             "tran %g %g 0 %g\nwrite %s.raw v(outp) v(outn) v(vctrl)\n.endc\n.end\n"
             % (tstep, t_end, tstep, tag))
@@ -274,29 +269,43 @@ def fit_tuning(v, f, f_target):
     return v_lock, float(f0), float(k1), float(k2)
 
 
+def osc_lines(band, vdd, vctrl_source):
+    """The oscillator at band into cml_buf and clk_drv (both 0.5 pF loads), biased by the bias
+    cell, started by the kick."""
+    return (bits(band, 5, "b", vdd) +
+            "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n" +
+            vctrl_source +
+            "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
+            "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
+            "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n" +
+            kick("outp", "outn"))
+
+
 def chain_deck(env, band, vlock):
+    """The divider's delay and first edge (divider_deck) and the oscillator's vctrl port
+    (measure_port) at band and vlock: (t_div, t_first, hops, cport)."""
+    t_div, t_first, hops = divider_deck(env, band, vlock)
+    return t_div, t_first, hops, measure_port(env, band, vlock)
+
+
+def divider_deck(env, band, vlock):
     """Oscillator at band and vlock into cml_buf, clk_drv and the divider (p = P_DIV), fdiv into a
     held pfd. The 2/3 chain is released at t_rel, once the oscillator has settled: the time to the
-    first fdiv edge, then the hops of the divider's delay, then a 20 mV step of vctrl for the
-    oscillator's port charge."""
+    first fdiv edge, then the hops of the divider's delay over five fdiv periods."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
-    t_rel, t_step, t_end = 100e-9, 160e-9, 230e-9
-    deck = head(env, "loop bench: oscillator, buffers and divider at band %d" % band) + (
-        "Vdd vdd 0 {vdd}\n" + bits(band, 5, "b", vdd) + bits(P_DIV, 3, "p", vdd) +
-        "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n"
-        "Vc vctrl 0 pwl(0 %.6g %.6e %.6g %.6e %.6g)\n" % (vlock, t_step, vlock, t_step + 1e-9,
-                                                           vlock + 0.02) +
-        "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
-        "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
-        "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
-        "Brb rstb 0 v = %s\nxdiv vdd 0 div_clk rstb p2 p1 p0 fdiv clk2 divider\n"
-        % smooth_step(t_rel, True) +
-        "Vrf ref 0 0\nVpr prst 0 {vdd}\nxpfd vdd 0 ref fdiv prst up upb dn dnb pe pfd\n"
-        ".ic v(outp)=1.0 v(outn)=0.8\n"
-        ".control\nset num_threads=1\nset filetype=binary\n"
-        "tran %g %g 0 %g\nwrite chain.raw v(outp) v(outn) v(bp) v(div_clk) v(clk2) v(fdiv) i(vc)"
-        "\n.endc\n.end\n" % (tstep, t_end, tstep))
+    t_rel = T_START + 5 * W_HOLD + 2.5e-9
+    t_end = t_rel + 60e-9
+    deck = (head(env, "loop bench: oscillator, buffers and divider at band %d" % band) +
+            "Vdd vdd 0 {vdd}\n" + bits(P_DIV, 3, "p", vdd) +
+            osc_lines(band, vdd, "Vc vctrl 0 %.6g\n" % vlock) +
+            rest_hold("xvco", [(None, T_START)]) +
+            "Brb rstb 0 v = %s\nxdiv vdd 0 div_clk rstb p2 p1 p0 fdiv clk2 divider\n"
+            % smooth_step(t_rel, True) +
+            "Vrf ref 0 0\nVpr prst 0 {vdd}\nxpfd vdd 0 ref fdiv prst up upb dn dnb pe pfd\n"
+            ".control\nset num_threads=1\nset filetype=binary\n"
+            "tran %g %g 0 %g\nwrite chain.raw v(outp) v(outn) v(bp) v(div_clk) v(clk2) v(fdiv)"
+            "\n.endc\n.end\n" % (tstep, t_end, tstep))
     run(deck, "chain", env["dir"])
     r = read_raw(os.path.join(env["dir"], "chain.raw"))
     t = r["time"]
@@ -307,7 +316,7 @@ def chain_deck(env, band, vlock):
         raise BenchError("the held divider gave an fdiv edge before its release, or none after it")
     t_first = float(first[0] - t_rel)
 
-    win = (t > t_rel + 10e-9) & (t < t_step)
+    win = t > t_rel + 10e-9
     tw = t[win]
 
     # each hop: from the latest rising edge of the stage before (the tank's: outp - outn rising, as
@@ -336,18 +345,45 @@ def chain_deck(env, band, vlock):
                              % (name, prev_name, max(d) * 1e12, period * 1e12))
         hops[name] = float(np.mean(d))
         prev_name, prev = name, edges
-    t_div = sum(hops.values())
+    return sum(hops.values()), t_first, hops
 
-    # port charge: whole oscillator periods before and after the step
+
+def measure_port(env, band, vlock, dv=0.02):
+    """The oscillator's vctrl port capacitance at band and vlock: the charge that a dv step of
+    vctrl draws, gate lag included, over dv."""
+    vdd = env["vdd"]
+    tstep = 1.0 / (2.4e9 * STEPS)
+    t_step = T_START + 5 * W_HOLD + 42.5e-9
+    t_end = t_step + 70e-9
+    deck = (head(env, "loop bench: the oscillator's vctrl port at band %d" % band) +
+            "Vdd vdd 0 {vdd}\n" +
+            osc_lines(band, vdd, "Vc vctrl 0 pwl(0 %.6g %.6e %.6g %.6e %.6g)\n"
+                      % (vlock, t_step, vlock, t_step + 1e-9, vlock + dv)) +
+            "Cd div_clk 0 10f\n" + rest_hold("xvco", [(None, T_START)]) +
+            ".control\nset num_threads=1\nset filetype=binary\n"
+            "tran %g %g 0 %g\nwrite port.raw v(outp) v(outn) i(vc)\n.endc\n.end\n"
+            % (tstep, t_end, tstep))
+    run(deck, "port", env["dir"])
+    r = read_raw(os.path.join(env["dir"], "port.raw"))
+    return port_charge(r["time"], r["v(outp)"] - r["v(outn)"], r["i(vc)"], t_step,
+                       t_end) / dv
+
+
+def port_charge(t, vd, i, t_step, t_end):
+    """The charge into vctrl (the source's current i, ngspice's sign) from the step at t_step to
+    t_end, less the leak before it: each over whole oscillator periods, the leak from 40 ns
+    before the step."""
+    t, vd, i = (np.asarray(x, dtype=float) for x in (t, vd, i))
+    finite("port_charge", t, vd, i, [t_step, t_end])
     tc = rising_edges(t, vd, 0.0)
-    pre = tc[(tc > 120e-9) & (tc < t_step - 0.5e-9)]
+    pre = tc[(tc > t_step - 40e-9) & (tc < t_step - 0.5e-9)]
     post = tc[(tc > t_step - 1e-9) & (tc < t_end - 1e-9)]
-    i = r["i(vc)"]
+    if pre.size < 2 or post.size < 2 or t[0] > t_step - 40e-9 or t[-1] < t_end - 1e-9:
+        raise BenchError("the port run does not span 40 ns before its step and the step's charge")
     q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
     charge = lambda a, b: np.interp(b, t, q) - np.interp(a, t, q)  # noqa: E731
     i_leak = charge(pre[0], pre[-1]) / (pre[-1] - pre[0])
-    dq = -(charge(post[0], post[-1]) - i_leak * (post[-1] - post[0]))
-    return t_div, t_first, hops, dq / 0.02
+    return -(charge(post[0], post[-1]) - i_leak * (post[-1] - post[0]))
 
 
 def measure_pump(env, code, vctrl):

@@ -164,3 +164,37 @@ def test_read_points_unheld_short_or_garbled_fails():
     bad[np.searchsorted(t, 0.5 * (sched[1][3] + sched[1][4]))] = np.nan
     with pytest.raises(BenchError):
         bench.read_points(t, vd, bad, sched, vs)
+
+
+# port_charge: the charge of a vctrl step over whole periods, less the leak before it
+
+def port_run(q=15.7e-15, leak=2e-9, tau=7.5e-9, t_step=65e-9, t_end=135e-9, dt=2e-12):
+    t = np.arange(0.0, t_end + 0.5e-9, dt)
+    vd = np.sin(2 * np.pi * 2.4e9 * t + 0.2)
+    after = np.clip(t - t_step, 0.0, None)
+    # ngspice's sign: a source that delivers charge into vctrl carries a negative current
+    i = leak - (t >= t_step) * q / tau * np.exp(-after / tau)
+    return t, vd, i, t_step, t_end
+
+
+def test_port_charge_known():
+    t, vd, i, t_step, t_end = port_run()
+    assert bench.port_charge(t, vd, i, t_step, t_end) == pytest.approx(15.7e-15, rel=2e-3)
+    t, vd, i, t_step, t_end = port_run(q=31.4e-15, leak=-5e-9)
+    assert bench.port_charge(t, vd, i, t_step, t_end) == pytest.approx(31.4e-15, rel=2e-3)
+    t, vd, i, t_step, t_end = port_run(q=-15.7e-15)
+    assert bench.port_charge(t, vd, i, t_step, t_end) == pytest.approx(-15.7e-15, rel=2e-3)
+
+
+def test_port_charge_short_or_garbled_fails():
+    t, vd, i, t_step, t_end = port_run()
+    late = t > t_step - 30e-9
+    with pytest.raises(BenchError):
+        bench.port_charge(t[late], vd[late], i[late], t_step, t_end)
+    early = t < t_end - 20e-9
+    with pytest.raises(BenchError):
+        bench.port_charge(t[early], vd[early], i[early], t_step, t_end)
+    i = i.copy()
+    i[100] = np.nan
+    with pytest.raises(BenchError):
+        bench.port_charge(t, vd, i, t_step, t_end)
