@@ -291,11 +291,11 @@ def chain_deck(env, band, vlock):
 def divider_deck(env, band, vlock):
     """Oscillator at band and vlock into cml_buf, clk_drv and the divider (p = P_DIV), fdiv into a
     held pfd. The 2/3 chain is released at t_rel, once the oscillator has settled: the time to the
-    first fdiv edge, then the hops of the divider's delay over five fdiv periods."""
+    first fdiv edge, then the hops of the divider's delay over four fdiv periods."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
     t_rel = T_START + 5 * W_HOLD + 2.5e-9
-    t_end = t_rel + 60e-9
+    t_end = t_rel + 45e-9
     deck = (head(env, "loop bench: oscillator, buffers and divider at band %d" % band) +
             "Vdd vdd 0 {vdd}\n" + bits(P_DIV, 3, "p", vdd) +
             osc_lines(band, vdd, "Vc vctrl 0 %.6g\n" % vlock) +
