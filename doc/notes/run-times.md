@@ -15,7 +15,7 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 | model bench at tt, ss_hot and ff_cold side by side (clones of a500d57, beside one other worker's runs) | the same | 10-12.5 minutes a corner |
 | whole CI run of 196e139 (clean clone, empty HOME, nothing beside it for most of the run) | the spec check, then the three planted faults | 64 minutes: spec 2185 s, faults 1492 s after it; SIGNOFF OPEN |
 | whole CI run of 69eb568 (the model bench and its planted fault added, another worker's oscillator runs beside it) | the spec check, then the three planted faults | spec 53 minutes with the loop bench's ff_cold corner stopped at its 40-minute limit (run a 742-753 s against 380 s before, under the load); faults 25 minutes after it, the model bench rerun at three corners with the pump fault |
-| loop bench at tt and ff_cold side by side (`signoff sim signoff/lazor.toml loop --corner X`, tree of 1cb2f28, load average 13-18 on 8 cores from the other benches beside it) | calibration and tuning in one oscillator run a band from a kick with the slow nodes held at rest, the divider deck (70 ns) and the port deck (135 ns) in place of the 230 ns chain deck, pump gain, run a, run b, model | wall before run a 14.7 minutes at tt (calibration and tuning 4.6, divider 3.6, port 1.3, pump gain 4.9) against 21 in a run of 18f67e2 under the same load; run a 29 and 30 minutes of wall at tt and ff_cold (about 13 of CPU at tt, three times its 257 s alone); the whole bench at tt 70.7 minutes of wall and 34.9 of CPU (user plus system) under that load |
+| loop bench at tt and ff_cold side by side (`signoff sim signoff/lazor.toml loop --corner X`, tree of 1cb2f28, load average 13-18 on 8 cores from the other benches beside it) | calibration and tuning in one oscillator run a band from a kick with the slow nodes held at rest, the divider deck (70 ns) and the port deck (135 ns) in place of the 230 ns chain deck, pump gain, run a, run b, model | wall before run a 14.7 minutes at tt (calibration and tuning 4.6, divider 3.6, port 1.3, pump gain 4.9) against 21 in a run of 18f67e2 under the same load; run a 29 and 30 minutes of wall at tt and ff_cold (about 13 of CPU at tt, three times its 257 s alone); the whole bench 70.7 and 74.8 minutes of wall, 34.9 and 38.8 of CPU (user plus system) at tt and ff_cold under that load |
 
 The loop bench's `minutes` is now 75 and the model bench's 30, the figures that the design review's
 R8 set. The loop bench sets the spec check's length, and signoff runs the planted faults after the
