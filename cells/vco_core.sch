@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {vco_core: complementary cross-coupled pair of the LAZOR LC oscillator, pfet tail mirrored from ibias} 0 -700 0 0 0.4 0.4 {}
-T {ibias: 100 uA sunk by the bias cell from the diode M6; tail = 24 x 100 uA. pd = 1 pulls the mirror gate to vdd (tail off).} 0 -650 0 0 0.3 0.3 {}
+T {ibias: 100 uA sunk by the bias cell from the diode M6; tail = 26 x 100 uA. pd = 1 pulls the mirror gate to vdd (tail off).} 0 -650 0 0 0.3 0.3 {}
 T {Start-up margin is read by benches/vco_tb.sp (-G_core over G_tank at band 31, vctrl 1.35 V). Tank common mode about 0.5 V (0.65 V at rest). Wire loads until drawn.} 0 -610 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -460 0 0 {name=p2 lab=vss}
@@ -19,40 +19,40 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {M6: W=20 L=0.5 nf=4: diode of the tail mirror; L=0.5 as the tail; 100 uA at |Vgs| about 1.2 V} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M5 L=0.5 W=20 nf=4 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M5 L=0.5 W=20 nf=4 mult=26 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l6 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {M5: W=20 L=0.5 nf=4 x24: tail 2.4 mA = 24 x the diode; L=0.5 for output resistance; wide for a small Vds,sat at ss_hot} 1260 -320 0 0 0.2 0.2 {}
+T {M5: W=20 L=0.5 nf=4 x26: tail 2.6 mA = 26 x the diode, as far as the 5 mW budget at tt allows (4.87 mW); L=0.5 for output resistance} 1260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -360 0 0 {name=Cb model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -390 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l10 sig_type=std_logic lab=ibias}
 T {Cb: MIM 30x30: about 1.9 pF on the mirror gate: filters bias noise and the 2f0 ripple coupled from top} 640 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=0.15 W=360 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.35 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l11 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l12 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
-T {M3: W=360 L=0.15 nf=72: pfet half of the pair; minimum L for speed; wide so that the pair carries the tail at the ss_hot headroom} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=360 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {M3: W=240 L=0.35 nf=48: pfet half, lvt at its minimum L. The plain pfet (|Vth| 0.92 V at ss, -40 C) left the tail 66 mV and the pair 1.0 mA there.} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 L=0.35 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l16 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
-T {M4: W=360 L=0.15 nf=72: as M3} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=0.15 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M4: W=240 L=0.35 nf=48: as M3} 1260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {M1: W=160 L=0.15 nf=32: nfet half, lvt: leaves headroom for the pfet (|Vth| about 0.9 V) and the tail at 1.71 V; start-up margin 2x at ss_hot} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=M2 L=0.15 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M1: W=200 L=0.15 nf=40: nfet half, lvt for headroom; sized with M3 for the start-up margin at ss_hot, the binding corner (2.10)} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=M2 L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l23 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l25 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {M2: W=160 L=0.15 nf=32: as M1} 1260 280 0 0 0.2 0.2 {}
+T {M2: W=200 L=0.15 nf=40: as M1} 1260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l27 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l28 sig_type=std_logic lab=vss}
