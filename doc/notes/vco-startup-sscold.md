@@ -28,14 +28,16 @@ The tail at 2.6 mA is as far as the 5 mW row at tt allows (4.87 mW, vco_tb at tt
 
 Phase noise was not estimated, since the noise bench is not built yet. The tank amplitude stays where it was (vco_tb amp_v 0.779 V at tt and 0.654 V at ss_hot, against 0.779 and 0.657 V before), and rises from 0.698 to 0.760 V at ss, -40 C. The lvt pfet has 1.6 times the gate area of the old half, which should lower its flicker noise, and the tail's mirror and its filter Cb are unchanged.
 
-The oscillator rows were rerun with the new core through benches/osc.py on signoff's header and cells of the osc run of 72e8943. `signoff sim` stopped that bench at its 10-minute limit at tt and ss_hot, with the machine loaded by other runs (13-16 on 8 cores), so each corner was run directly instead.
+The oscillator rows were rerun with the new core through benches/osc.py on signoff's header and cells of the osc run of 72e8943 (the ff_cold header from the vco_tb run at ff_cold). `signoff sim` stopped that bench at its 10-minute limit at tt and ss_hot, with the machine loaded by other runs (13-16 on 8 cores), so each corner was run directly instead. Before is the README's CI run of 196e139.
 
-| osc figure (limit) | ss_hot | ss, -40 C |
-|---|---|---|
-| f_low_ghz (≤ 2.34) | 1.965 | 2.008 |
-| f_high_ghz (≥ 2.46) | 2.511 | 2.603 |
-| overlap_pct (≥ 25) | 53.7 | 75.7 |
-| duty_pct (45-55) | 50.67 | 49.60 |
-| edge_ps (≤ 60) | 52.5 | 54.7 |
+| osc figure (limit) | tt | ss_hot | ff_cold | ss, -40 C |
+|---|---|---|---|---|
+| f_low_ghz (≤ 2.34) | 2.085 (2.104 before) | 1.965 (1.988) | 2.202 (2.225) | 2.008 (2.005) |
+| f_high_ghz (≥ 2.46) | 2.633 (2.693) | 2.511 (2.570) | 2.740 (2.810) | 2.603 (2.632) |
+| overlap_pct (≥ 25) | 97.5 (91.3) | 53.7 (47.4) | 113.5 (106.8) | 75.7 (70.1) |
+| duty_pct (45-55) | 50.82 (50.88) | 50.67 (50.69) | 50.16 (50.16) | 49.60 (49.29) |
+| edge_ps (≤ 60) | 43.9 (43.9) | 52.5 (52.5) | 36.0 (36.0) | 54.7 (54.7) |
+| cport_ff | 772 (775) | 819 (819) | 729 (736) | 648 |
+| CPU (user + system, s) | 401 | 409 | 513 | 434 |
 
-The core's extra capacitance moves f_high at ss_hot from 2.570 to 2.511 GHz, which is still 51 MHz above the limit.
+The core's extra capacitance moves every band down by about 1 to 2.5 %, so f_high at ss_hot falls from 2.570 to 2.511 GHz, still 51 MHz above the limit. The overlap rises by 5 to 7 points at every corner, which was not looked into further.
