@@ -43,3 +43,5 @@ The oscillator rows were rerun with the new core through benches/osc.py on signo
 The core's extra capacitance moves every band down by about 1 to 2.5 %, so f_high at ss_hot falls from 2.570 to 2.511 GHz, still 51 MHz above the limit. The overlap rises by 5 to 7 points at every corner, which was not looked into further.
 
 The start-up bench, which feeds the core from the bias cell itself, reads 73.3 ns at ss_hot and 76.1 ns at ss, -40 C against 500 ns (`signoff sim signoff/lazor.toml startup --corner ss_hot` on 72e8943's cells, 362 s of CPU for both). The CI run of 196e139 read 63.1 and 73.0 ns.
+
+The loop bench at tt (`signoff sim signoff/lazor.toml loop --corner tt` on 72e8943's cells, 40 minutes of CPU beside other runs) locks with band 10 and pump code 17 (13 and 17 in the CI run of 196e139), model_match 0.963 (1.009) and power 27.80 mW (27.44) against 36 mW.
