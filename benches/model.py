@@ -4,15 +4,20 @@
     python3 benches/model.py        signoff command bench `model` (every leaf cell)
 
 Blocks, measured at this corner through the header and netlist that signoff gives, each run anew:
- tuning   every band over the vctrl window and the oscillator's vctrl port (benches/osc.py)
- taps     vtap's tap voltages, output resistance and window comparator trips (benches/vtap_tb.sp)
+ taps     vtap's tap voltages, output resistance and window comparator trips (vtap_tb.sp's
+          circuits, at operating points and on short ramps)
+ tuning   every band at the middle tap, then the bands that the search ends on at the three
+          references and the 100 MHz band's neighbours ramped over the vctrl window, with the
+          osc bench's deck and schedule (benches/osc.py); the other bands take the nearest
+          ramped band's slope through their frequency at the tap
  pfd      the detector's reset width
  pump     I_cp for every code, up and down, and its charge per unit phase error into the real
           vctrl node at the nominal code (benches/loop.py)
  node     R, C1 and the rest of the vctrl node (benches/loop.py)
- divider  the delay from the oscillator to fdiv and the first edge after a release (benches/loop.py)
- fcnt     a 128-period count of a 1.2 GHz clock
- startup  bias, oscillator and div2 from 0 V (the deck of benches/startup.py, 400 ns)
+ divider  the delay from the oscillator to fdiv, the first edge after a release and the
+          oscillator's vctrl port (benches/loop.py)
+ fcnt     a 32-period count of a 1.2 GHz clock
+ startup  bias, oscillator and div2 from 0 V (the deck of benches/startup.py, 230 ns)
 
 Model (model/vco.va through OpenVAF, ctrl and a counter through Verilator and d_cosim): a cold
 start at f_ref of 97.5, 100 and 102.5 MHz, from the enable write through the band search, the
@@ -30,7 +35,6 @@ import importlib.util
 import io
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -39,6 +43,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from spice import ROOT, BenchError, finite, corner_env, run, values  # noqa: E402
+import osc  # noqa: E402  (benches/osc.py: the oscillator deck and its windows)
 
 # benches/loop.py under its own name: model/loop.py is `loop` (the linear math)
 _spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
@@ -81,44 +86,68 @@ def sub_env(env, name):
 
 # ---- blocks ----
 
-def tuning(env):
-    """The osc bench at this corner: per band (vctrl, f) along its ramp and ends, and the port."""
-    e, d = sub_env(env, "osc")
-    p = subprocess.run([sys.executable, os.path.join(HERE, "osc.py")], cwd=ROOT, env=e,
-                       capture_output=True, text=True)
-    with open(os.path.join(d, "osc.out"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise BenchError("the osc bench failed (exit %d): %s" % (p.returncode, p.stderr[-400:]))
-    figs = values(p.stdout, ["cport_ff"])
-    curves = read_tuning(os.path.join(d, "tuning.csv"))
-    return curves, figs["cport_ff"] * 1e-15
+def held_tuning(env, v09):
+    """Every band's frequency with vctrl held at the middle tap (osc.py's oscillator deck):
+    {band: Hz}. The band search reads nothing else of the bands that the loop never runs in."""
+    _, d = sub_env(env, "osc")
+    vc, bits, win, tstop = osc.held_schedule(v09)
+    wave, _ = osc.simulate(env["header"], env["netlist"], d, env["vdd"], vc, bits, tstop, "held")
+    r = osc.measure(wave, win, env["vdd"], False)
+    if r["errors"] or len(r["held"]) != cal.BANDS:
+        raise BenchError("held tuning: %s" % "; ".join(r["errors"] or ["a band is missing"]))
+    return r["held"]
 
 
-def read_tuning(path):
-    """tuning.csv (band, vctrl_v, f_ghz) as {band: (v, f in Hz)}; all 32 bands, each monotonic."""
-    if not os.path.isfile(path):
-        raise BenchError("no tuning table %s" % path)
-    rows = []
-    for line in open(path):
-        if line.startswith("#") or not line.strip():
-            continue
-        parts = line.split(",")
-        if len(parts) != 3:
-            raise BenchError("unreadable tuning line: %r" % line.strip())
-        try:
-            rows.append((int(parts[0]), float(parts[1]), float(parts[2]) * 1e9))
-        except ValueError:
-            raise BenchError("unreadable tuning line: %r" % line.strip()) from None
+def ramped_tuning(env, bands):
+    """The osc bench's ramps up and down on each of bands (ascending), with its settling after each
+    band switch: {band: (vctrl, f in Hz)}, the static ends and the cycles between them."""
+    _, d = sub_env(env, "osc")
+    order = sorted(bands)
+    vc, bits, win, tstop = osc.schedule(order, port=False)
+    wave, _ = osc.simulate(env["header"], env["netlist"], d, env["vdd"], vc, bits, tstop, "ramps")
+    r = osc.measure(wave, win, env["vdd"], False)
+    if r["errors"]:
+        raise BenchError("ramped tuning: %s" % "; ".join(r["errors"]))
     curves = {}
-    for b in range(cal.BANDS):
-        pts = sorted((v, f) for bb, v, f in rows if bb == b)
-        if len(pts) < 8:
-            raise BenchError("band %d has %d tuning points" % (b, len(pts)))
+    for b, pts in osc.tuning_points(r, order).items():
         v, f = np.array(pts).T
         finite("tuning of band %d" % b, v, f)
+        if len(v) < 8:
+            raise BenchError("band %d has %d tuning points" % (b, len(v)))
         curves[b] = (v, f)
     return curves
+
+
+def search_bands(f_at, n=None):
+    """The band that the search ends on at each reference, from each band's frequency at the
+    middle tap ({band: Hz}), and the bands that the model runs in: those, and either neighbour of
+    the 100 MHz one, where the drift through vhi steps it."""
+    n = N_DIV if n is None else n
+    found = {}
+    for fref in F_REFS:
+        band, ok, _ = cal.band_search(lambda b, cyc: cal.count(f_at[b], fref, cyc), n)
+        if not ok:
+            raise BenchError("the band search finds no band at %.4g MHz" % (fref / 1e6))
+        found[fref] = band
+    mid = found[100e6]
+    run = set(found.values()) | {b for b in (mid - 1, mid + 1) if 0 <= b < cal.BANDS}
+    return found, sorted(run)
+
+
+def fill_table(table, f_held, v_tap, v0):
+    """Bands without a ramp take the nearest ramped band's slope terms (the lower one on a tie),
+    moved so that the cubic gives the band's held frequency at the tap."""
+    if not table:
+        raise BenchError("no ramped band to take a slope from")
+    out = dict(table)
+    x = v_tap - v0
+    for b in range(cal.BANDS):
+        if b in table:
+            continue
+        near = min(table, key=lambda c: (abs(c - b), c))
+        _, c1, c2, c3 = table[near]
+        out[b] = (float(f_held[b] - (c1 * x + c2 * x * x + c3 * x ** 3)), c1, c2, c3)
+    return out
 
 
 def fit_table(curves, v0):
@@ -161,14 +190,6 @@ def solve_v(coef, f_target, v0, vmin, vmax, lo=0.0, hi=1.8):
     return 0.5 * (lo + hi)
 
 
-def run_deck(env, path, title, names):
-    """A deck bench of this project run here, with this corner's header and cells."""
-    text = open(os.path.join(ROOT, path)).read()
-    out = run(bench.head(env, title) + text, os.path.splitext(os.path.basename(path))[0],
-              env["dir"])
-    return values(out, names)
-
-
 def pump_codes(env, vctrl):
     """DC pump current (A) of every code 1..31, into vctrl (up) and out of it (dn), in one run."""
     vdd = env["vdd"]
@@ -209,8 +230,8 @@ Cdb dnb 0 120f
 .ic v(x1.qu)=0 v(x1.qd)=0
 .control
 set num_threads=1
-tran 2p 45n 0 5p
-meas tran wup TRIG v(up) VAL=VHALF RISE=1 TD=30n TARG v(up) VAL=VHALF FALL=1 TD=30n
+tran 2p 26n 0 5p
+meas tran wup TRIG v(up) VAL=VHALF RISE=1 TD=20n TARG v(up) VAL=VHALF FALL=1 TD=20n
 let reset_ps = wup*1e12
 echo "pfd_reset_ps = $&reset_ps"
 .endc
@@ -225,8 +246,92 @@ def pfd_reset(env):
     return values(run(deck, "pfd", env["dir"]), ["pfd_reset_ps"])["pfd_reset_ps"] * 1e-12
 
 
+# The taps and trips as vtap_tb.sp measures them, in two short decks: the tap voltages and output
+# resistances need only operating points and a small-signal run, and the comparators see the same
+# 70 mV/us ramp as there, over 0.45 V around each trip instead of 1.4 V.
+VTAP_DC_DECK = """
+* tap codes 01 (0.7 V), 00 (0.9 V) and 10 (1.1 V) into the filter load, 20 uA sinks at ibias
+Vs7 s7 0 {vdd}
+X7 s7 0 s7 0 s7 ib7 vc7 c17 vlo7 vhi7 vtap
+Ib7 ib7 0 20u
+XR7 vc7 c17 0 sky130_fd_pr__res_high_po_0p35 L=29.2 mult=1 m=1
+Vs9 s9 0 {vdd}
+X9 s9 0 s9 0 0 ib9 vc9 c19 vlo9 vhi9 vtap
+Ib9 ib9 0 20u
+XR9 vc9 c19 0 sky130_fd_pr__res_high_po_0p35 L=29.2 mult=1 m=1
+Vs11 s11 0 {vdd}
+X11 s11 0 s11 s11 0 ib11 vc11 c111 vlo11 vhi11 vtap
+Ib11 ib11 0 20u
+XR11 vc11 c111 0 sky130_fd_pr__res_high_po_0p35 L=29.2 mult=1 m=1
+
+* source impedance of each output at the 0.9 V tap, the other output open
+VsF sf 0 {vdd}
+XF sf 0 sf 0 0 ibF vcF c1F vloF vhiF vtap
+IbF ibF 0 20u
+VvF vcF 0 DC {vdd/2} AC 1
+VsG sg 0 {vdd}
+XG sg 0 sg 0 0 ibG vcG c1G vloG vhiG vtap
+IbG ibG 0 20u
+VvG c1G 0 DC {vdd/2} AC 1
+
+.control
+set num_threads=1
+op
+let v_tap_0p7 = v(c17)
+let v_tap_0p9 = v(c19)
+let v_tap_1p1 = v(c111)
+echo "v_tap_0p7 = $&v_tap_0p7"
+echo "v_tap_0p9 = $&v_tap_0p9"
+echo "v_tap_1p1 = $&v_tap_1p1"
+ac lin 1 10k 10k
+let r_vctrl_kohm = 1 / abs(i(vvF)) / 1e3
+let r_c1top_kohm = 1 / abs(i(vvG)) / 1e3
+echo "r_vctrl_kohm = $&r_vctrl_kohm"
+echo "r_c1top_kohm = $&r_c1top_kohm"
+.endc
+.end
+"""
+
+VTAP_TRIP_DECK = """
+* taps off, vctrl = c1top ramped at 70 mV/us: up through vhi (2 vdd/3), then down through vlo
+* (vdd/3)
+VsD sd 0 {vdd}
+XD sd 0 0 0 0 ibD vcD vcD vloD vhiD vtap
+IbD ibD 0 20u
+.param a={2*vdd/3 - 0.25} b={vdd/3 + 0.25}
+VrD vcD 0 PWL(0 {a} 1u {a} 7.4286u {a + 0.45} 8.4286u {b} 9.4286u {b} 15.857u {b - 0.45})
+.option method=trap xmu=0.49
+.control
+set num_threads=1
+tran 1n 15.857u 0 5n
+let vs = v(sd)
+let vh = vs[0]/2
+let up = (time gt 1u) * (time lt 7.4286u)
+let dn = (time gt 9.4286u) * (time lt 15.857u)
+let lo = v(vloD) gt vh
+let hi = v(vhiD) gt vh
+let vlo_trip_v = vecmax(dn * lo * v(vcD))
+let vhi_trip_v = vecmin(v(vcD) + 10 * (1 - up * hi))
+echo "vlo_trip_v = $&vlo_trip_v"
+echo "vhi_trip_v = $&vhi_trip_v"
+.endc
+.end
+"""
+
+
+def taps_and_trips(env):
+    """vtap's tap voltages (V), its output resistances (Ohm) and the comparators' trips (V)."""
+    t = values(run(bench.head(env, "model bench: vtap taps") + VTAP_DC_DECK, "vtap_dc", env["dir"]),
+               ["v_tap_0p7", "v_tap_0p9", "v_tap_1p1", "r_vctrl_kohm", "r_c1top_kohm"])
+    t.update(values(run(bench.head(env, "model bench: vtap trips") + VTAP_TRIP_DECK, "vtap_trip",
+                        env["dir"]), ["vlo_trip_v", "vhi_trip_v"]))
+    return t
+
+
+FCNT_PERIODS = 32
+
 FCNT_DECK = """
-.param fclk=1.2e9 ncyc=128 tr=40p
+.param fclk=1.2e9 ncyc=NCYC tr=40p
 .param ton={5n + 20/fclk + 1/(3*fclk)} toff={ton + ncyc/fclk}
 Vdd  vdd 0 pwl(0 0 0.5n {vdd})
 Vck  ck 0 pulse(0 {vdd} 1n {tr} {tr} {0.5/fclk-tr} {1/fclk})
@@ -242,29 +347,38 @@ Bread nread 0 V = u(v(c0)-{vdd/2}) + 2*u(v(c1)-{vdd/2}) + 4*u(v(c2)-{vdd/2})
 .control
 set num_threads=1
 save nread
-tran 16.6p 135n
-meas tran count find v(nread) at=134n
-let count_err = count - 128
+tran 16.6p TSTOP
+meas tran count find v(nread) at=TREAD
+let count_err = count - NCYC
 echo "fcnt_count_err = $&count_err"
 .endc
 .end
 """
 
 
+def fcnt_deck(periods=FCNT_PERIODS, fclk=1.2e9):
+    """fcnt counting `periods` cycles of fclk, read 5.4 ns after its enable falls."""
+    t_off = 5e-9 + 20 / fclk + 1 / (3 * fclk) + periods / fclk
+    return (FCNT_DECK.replace("NCYC", "%d" % periods)
+            .replace("TREAD", "%.4gn" % ((t_off + 5.4e-9) * 1e9))
+            .replace("TSTOP", "%.4gn" % ((t_off + 6.4e-9) * 1e9)))
+
+
 def fcnt_count(env):
-    """fcnt's count of 128 periods of a 1.2 GHz clock (through refbuf) less 128."""
-    deck = bench.head(env, "model bench: fcnt counts 128 periods") + FCNT_DECK
+    """fcnt's count of FCNT_PERIODS periods of a 1.2 GHz clock (through refbuf), less that."""
+    deck = bench.head(env, "model bench: fcnt counts %d periods" % FCNT_PERIODS) + fcnt_deck()
     return values(run(deck, "fcnt", env["dir"]), ["fcnt_count_err"])["fcnt_count_err"]
 
 
 def startup_time(env):
-    """The startup bench's deck at this corner, run for 400 ns (its start-up takes about 70 ns,
-    and the final period is read over the last 100 ns): t_start (s)."""
+    """The startup bench's deck at this corner, run for 230 ns with the final period read over the
+    last 50 ns (its start-up ends about 165 ns in): t_start (s)."""
     e, d = sub_env(env, "startup")
     spec = importlib.util.spec_from_file_location("startup_bench", os.path.join(HERE, "startup.py"))
     startup = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(startup)
-    startup.TSTOP = 400e-9
+    startup.TSTOP = 230e-9
+    startup.TAIL = 50e-9
     saved = os.environ.get("SIGNOFF_DIR")
     out = io.StringIO()
     try:
@@ -597,24 +711,32 @@ def measure_blocks(env):
         print_fig("wall_%s_s" % name, time.time() - clock, "%.0f")
         clock = time.time()
 
-    curves, cport_osc = tuning(env)
-    v_all = np.concatenate([v for v, _ in curves.values()])
-    m["vmin"], m["vmax"] = float(v_all.min()), float(v_all.max())
-    m["v0"] = cal.TAP_MID * vdd
-    m["table"], fit_ppm = fit_table(curves, m["v0"])
-    print_fig("table_fit_ppm", fit_ppm, "%.1f")
-    print_fig("cport_osc_pf", cport_osc * 1e12, "%.4f")
-    lap("tuning")
-
-    t = run_deck(env, "benches/vtap_tb.sp", "model bench: vtap",
-                 ["v_tap_0p7", "v_tap_0p9", "v_tap_1p1", "vlo_trip_v", "vhi_trip_v",
-                  "r_vctrl_kohm", "r_c1top_kohm"])
+    t = taps_and_trips(env)
     m.update(v07=t["v_tap_0p7"], v09=t["v_tap_0p9"], v11=t["v_tap_1p1"],
              vlo_trip=t["vlo_trip_v"], vhi_trip=t["vhi_trip_v"],
              r_tap=t["r_vctrl_kohm"] * 1e3, r_tap_c1=t["r_c1top_kohm"] * 1e3)
     for k in ("v07", "v09", "v11", "vlo_trip", "vhi_trip"):
         print_fig("tap_%s_v" % k, m[k], "%.4f")
     lap("taps")
+
+    # the band search reads every band at the tap; the loop runs only in the bands that it finds
+    # and their neighbours, which are ramped as the osc bench ramps them
+    f_held = held_tuning(env, m["v09"])
+    lap("tuning_held")
+    found, ramped = search_bands(f_held)
+    m["ramped"] = ramped
+    print("tuning_ramped_bands = %s" % " ".join("%d" % b for b in ramped), file=sys.stderr)
+    curves = ramped_tuning(env, ramped)
+    v_all = np.concatenate([v for v, _ in curves.values()])
+    m["vmin"], m["vmax"] = float(v_all.min()), float(v_all.max())
+    m["v0"] = cal.TAP_MID * vdd
+    ramped_table, fit_ppm = fit_table(curves, m["v0"])
+    m["table"] = fill_table(ramped_table, f_held, m["v09"], m["v0"])
+    print_fig("table_fit_ppm", fit_ppm, "%.1f")
+    held_vs_ramp = max(abs(table_f(ramped_table[b], m["v09"], m["v0"], m["vmin"], m["vmax"])
+                           / f_held[b] - 1) for b in ramped) * 1e6
+    print_fig("held_vs_ramp_ppm", held_vs_ramp, "%.1f")
+    lap("tuning_ramped")
 
     m["trst"] = pfd_reset(env)
     print_fig("pfd_reset_ps", m["trst"] * 1e12, "%.1f")
@@ -635,7 +757,6 @@ def measure_blocks(env):
     lap("node")
 
     # the divider and the oscillator's port where the 100 MHz cold start should lock
-    m["cport"] = cport_osc
     band, _, _, v_lock = predict(m, 100e6)
     m["tdiv"], m["tfirst"], hops, m["cport"] = bench.chain_deck(env, band, v_lock)
     print_fig("tdiv_ps", m["tdiv"] * 1e12, "%.1f")
@@ -685,6 +806,11 @@ def main():
         clock = time.time()
         r = cold_start(m, fref, osdi, lib, os.path.join(env["dir"], "run_" + tag), drift)
         r.update(pred_band=band, pred_code=code)
+        visited = [r["band"]] + [b for _, b in r.get("drift_steps", [])]
+        unramped = [b for b in visited if b not in m["ramped"]]
+        if unramped:
+            raise BenchError("the %s MHz run locked in band %s, whose tuning was read at the tap "
+                             "alone" % (tag, ", ".join("%s" % b for b in unramped)))
         runs.append(r)
         tag = tag.replace(".", "p")
         print_fig("wall_run_%s_s" % tag, time.time() - clock, "%.0f")

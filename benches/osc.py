@@ -77,24 +77,31 @@ def volts(v):
     return str(v).replace(".", "p")
 
 
-def schedule():
-    """PWL points of vctrl and of each band bit, and the measurement windows."""
+def switch_band(bits, prev, band, t):
+    """Toggle the bits that differ from prev to band at t; returns the settling time, that of
+    the highest bit toggled (none for the first band, which T0 covers)."""
+    if prev is None:
+        for j in range(5):
+            bits[j][0] = (0.0, float((band >> j) & 1))
+        return T0
+    for j in range(5):
+        old, new = (prev >> j) & 1, (band >> j) & 1
+        if old != new:
+            bits[j] += [(t, old), (t + TE, new)]
+    return SETTLE[int(np.log2(band ^ prev))] if band != prev else 0.0
+
+
+def schedule(order=None, port=True):
+    """PWL points of vctrl and of each band bit, and the measurement windows: every band of order
+    (default all 32 in Gray-code order) with both ends and both ramps, then the port step."""
+    order = [gray(i) for i in range(32)] if order is None else list(order)
     vc = [(0.0, VLO)]
     bits = {k: [(0.0, 0.0)] for k in range(5)}
     win = []                  # (kind, band, t0, t1, v0, v1)
     t = 0.0
     prev = None
-    for i in range(32):
-        b = gray(i)
-        if prev is None:
-            t += T0
-        else:
-            k = int(np.log2(b ^ prev))
-            for j in range(5):
-                old, new = (prev >> j) & 1, (b >> j) & 1
-                if old != new:
-                    bits[j] += [(t, old), (t + TE, new)]
-            t += SETTLE[k]
+    for b in order:
+        t += switch_band(bits, prev, b, t)
         ra, rb = VLO - OVER, VHI + OVER
         win.append(("end", b, t, t + TM, VLO, VLO))
         t += TM
@@ -109,6 +116,11 @@ def schedule():
         win.append(("ramp", b, t, t + TR, rb, ra))
         t += TR + TX + TB
         prev = b
+    if not port:
+        vc.append((t, VLO))
+        for j in range(5):
+            bits[j].append((t, bits[j][-1][1]))
+        return vc, bits, win, t
     # vctrl port charge at 0.9 V on the last band (band 16): hold at 0.875, step to 0.925
     t += 1e-9
     vc += [(t, VLO), (t + 20e-9, 0.875)]
@@ -118,6 +130,26 @@ def schedule():
     t += 60e-9
     win.append(("cport", prev, tstep, t, 0.875, 0.925))
     vc.append((t, 0.925))
+    for j in range(5):
+        bits[j].append((t, bits[j][-1][1]))
+    return vc, bits, win, t
+
+
+def held_schedule(v):
+    """Every band in Gray-code order with vctrl held at v: after each toggle the band's settling
+    time, then one frequency window. The gates never move, so no lag correction is needed."""
+    vc = [(0.0, v)]
+    bits = {k: [(0.0, 0.0)] for k in range(5)}
+    win = []
+    t = 0.0
+    prev = None
+    for i in range(32):
+        b = gray(i)
+        t += switch_band(bits, prev, b, t)
+        win.append(("held", b, t, t + TM, v, v))
+        t += TM
+        prev = b
+    vc.append((t, v))
     for j in range(5):
         bits[j].append((t, bits[j][-1][1]))
     return vc, bits, win, t
@@ -309,18 +341,12 @@ def port_cap(t, ivc, tc, w0, w1, v0, v1):
     return dq / (v1 - v0)
 
 
-def main():
-    env = os.environ
-    try:
-        header, netlist, rundir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
-        vdd = float(env["SIGNOFF_VDD"])
-    except KeyError as e:
-        fail(f"{e.args[0]} is not set (run through signoff)")
+def simulate(header, netlist, rundir, vdd, vc, bits, tstop, name="osc"):
+    """The oscillator deck over the schedule, run in rundir: its waveforms and whether the output
+    chain (cml_buf and clk_drv into the converter's load) was in it."""
     root = os.getcwd()
     cells = open(netlist).read().lower()
     chain = ".subckt cml_buf " in cells and ".subckt clk_drv " in cells
-
-    vc, bits, win, tstop = schedule()
     deck = [
         "* osc: LAZOR oscillator over every band (written by benches/osc.py)",
         f".include {header}",
@@ -345,23 +371,26 @@ def main():
     saves = "v(outp) v(outn) v(vctrl) i(vc) " + " ".join(GATES)
     if chain:
         saves += " v(clk_p) v(clk_n)"
-    raw = os.path.join(rundir, "osc.raw")
+    raw = os.path.join(rundir, f"{name}.raw")
     deck += [".option method=trap", ".control", "set num_threads=1", f"save {saves}",
              f"tran 1p {tstop:.6e} 0 {TMAX:.3e}", "set filetype=binary", f"write {raw}", ".endc", ".end"]
-    deckpath = os.path.join(rundir, "osc.sp")
+    deckpath = os.path.join(rundir, f"{name}.sp")
     with open(deckpath, "w") as f:
         f.write("\n".join(deck) + "\n")
     if os.path.exists(raw):
         os.remove(raw)
     t_start = time.time()
     r = subprocess.run(["ngspice", "-b", deckpath], cwd=rundir, capture_output=True, text=True)
-    with open(os.path.join(rundir, "osc.log"), "w") as f:
+    with open(os.path.join(rundir, f"{name}.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     if r.returncode != 0 or not os.path.exists(raw):
-        fail(f"ngspice failed (exit {r.returncode}); see {rundir}/osc.log")
+        fail(f"ngspice failed (exit {r.returncode}); see {rundir}/{name}.log")
     print(f"osc: ngspice {time.time() - t_start:.0f} s", file=sys.stderr)
+    return read_raw(raw), chain
 
-    d = read_raw(raw)
+
+def measure(d, win, vdd, chain):
+    """Every window's figures from the waveforms; a window that can't be read goes to errors."""
     t = d["time"]
     vd = d["v(outp)"] - d["v(outn)"]
     vctl = d["v(vctrl)"]
@@ -374,21 +403,25 @@ def main():
     lag = gate_lag([cyc_mean(t, d[g], tc) for g in GATES],
                    [d[g][0] for g in GATES])            # vctrl_eff = vctrl - lag
 
-    fend = {}                                   # (band, v) -> Hz, as measured
-    lagend = {}                                 # (band, v) -> mean gate lag in the window
-    kv = {}                                     # (band, V0) -> [(f at V0, K) of each ramp]
-    kend = {}                                   # (band, VLO or VHI) -> the same over +-0.25 V
-    curves = {}                                 # band -> [(vctrl_eff, f) of each ramp], for plots
-    duty, edge = [], []
-    errors = []
+    r = dict(fend={},           # (band, v) -> Hz, as measured
+             lagend={},         # (band, v) -> mean gate lag in the window
+             kv={},             # (band, V0) -> [(f at V0, K) of each ramp]
+             kend={},           # (band, VLO or VHI) -> the same over +-0.25 V
+             curves={},         # band -> [(vctrl_eff, f) of each ramp], for plots
+             held={},           # band -> Hz, vctrl held
+             duty=[], edge=[], cport=None, errors=[])
+    errors = r["errors"]
     for kind, b, w0, w1, v0, v1 in win:
         m = (tmid > w0) & (tmid < w1)
-        if kind == "end":
+        if kind in ("end", "held"):
             if m.sum() < 5:
                 errors.append(f"band {b}: no oscillation at vctrl {v0}")
                 continue
-            fend[(b, v0)] = window_freq(tc, w0, w1)
-            lagend[(b, v0)] = lag[m].mean()
+            if kind == "held":
+                r["held"][b] = window_freq(tc, w0, w1)
+                continue
+            r["fend"][(b, v0)] = window_freq(tc, w0, w1)
+            r["lagend"][(b, v0)] = lag[m].mean()
             if chain:
                 for node in ("v(clk_p)", "v(clk_n)"):
                     mm = (t > w0) & (t < w1)
@@ -397,47 +430,76 @@ def main():
                     except MeasureError:
                         errors.append(f"band {b}: no clock on {node} at vctrl {v0}")
                         continue
-                    duty.append(duty_)
-                    edge += edge_
+                    r["duty"].append(duty_)
+                    r["edge"] += edge_
         elif kind == "ramp":
             if m.sum() < 20:
                 errors.append(f"band {b}: no oscillation on the ramp")
                 continue
             veff = np.interp(tmid[m], t, vctl) - lag[m]
-            curves.setdefault(b, []).append((veff, fcyc[m]))
+            r["curves"].setdefault(b, []).append((veff, fcyc[m]))
             for V0 in KPTS:
                 try:
-                    kv.setdefault((b, V0), []).append(kfit(tc, tmid[m], veff, V0))
+                    r["kv"].setdefault((b, V0), []).append(kfit(tc, tmid[m], veff, V0))
                 except MeasureError:
                     errors.append(f"band {b}: too few cycles for K at {V0} V")
             for V0 in (VLO, VHI):                 # slope at the ends, for the lag correction there
                 try:
-                    kend.setdefault((b, V0), []).append(kfit(tc, tmid[m], veff, V0, 0.25))
+                    r["kend"].setdefault((b, V0), []).append(kfit(tc, tmid[m], veff, V0, 0.25))
                 except MeasureError:
                     errors.append(f"band {b}: too few cycles at the {V0} V end")
         elif kind == "cport":
             try:
-                cport = port_cap(t, ivc, tc, w0, w1, v0, v1)
+                r["cport"] = port_cap(t, ivc, tc, w0, w1, v0, v1)
             except MeasureError:
                 errors.append("cport: no oscillation around the step")
-    kv, kend = both_ramps(kv, errors), both_ramps(kend, errors)
-    if fend and max(fend.values()) * 50 * TMAX > 1:
-        errors.append(f"f = {max(fend.values()) / 1e9:.3f} GHz: fewer than 50 steps a cycle at TMAX")
-    if errors:
-        for e in errors:
+    r["kv"], r["kend"] = both_ramps(r["kv"], errors), both_ramps(r["kend"], errors)
+    fmax = max(list(r["fend"].values()) + list(r["held"].values()), default=0.0)
+    if fmax * 50 * TMAX > 1:
+        errors.append(f"f = {fmax / 1e9:.3f} GHz: fewer than 50 steps a cycle at TMAX")
+    return r
+
+
+def tuning_points(r, bands):
+    """Per band, the static ends and the ramps' cycles between them (vctrl_eff, f), sorted; and
+    the static band bottoms (vctrl at VHI) and tops (VLO)."""
+    fst = static_ends(r["fend"], r["lagend"], r["kend"])
+    out = {}
+    for b in bands:
+        veff, fc = (np.concatenate(x) for x in zip(*r["curves"][b]))
+        inside = (veff > VLO) & (veff < VHI)
+        pts = [(VLO, fst[(b, VLO)])] + list(zip(veff[inside], fc[inside])) + [(VHI, fst[(b, VHI)])]
+        out[b] = sorted(pts)
+    return out
+
+
+def main():
+    env = os.environ
+    try:
+        header, netlist, rundir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+        vdd = float(env["SIGNOFF_VDD"])
+    except KeyError as e:
+        fail(f"{e.args[0]} is not set (run through signoff)")
+
+    vc, bits, win, tstop = schedule()
+    d, chain = simulate(header, netlist, rundir, vdd, vc, bits, tstop)
+    r = measure(d, win, vdd, chain)
+    if r["errors"]:
+        for e in r["errors"]:
             print(f"osc: {e}", file=sys.stderr)
         fail("a figure can't be measured")
+    kv = r["kv"]
 
-    lo, hi = band_ranges(static_ends(fend, lagend, kend))
+    lo, hi = band_ranges(static_ends(r["fend"], r["lagend"], r["kend"]))
     wrong = unordered_bands(lo, hi)
     if wrong.size:
         print("osc: the bands are not monotonic at " + ", ".join(
             f"{b}->{b + 1}" for b in wrong), file=sys.stderr)
 
     out = [("f_low_ghz", lo[31] / 1e9), ("f_high_ghz", hi[0] / 1e9),
-           ("overlap_pct", overlap_pct(lo, hi)), ("cport_ff", cport * 1e15)]
+           ("overlap_pct", overlap_pct(lo, hi)), ("cport_ff", r["cport"] * 1e15)]
     if chain:
-        dw, ew = worst_clock(duty, edge)
+        dw, ew = worst_clock(r["duty"], r["edge"])
         out += [("duty_pct", dw), ("edge_ps", ew * 1e12)]
     for b in range(32):
         out.append((f"f_b{b:02d}_v{volts(VLO)}_ghz", hi[b] / 1e9))
@@ -447,15 +509,11 @@ def main():
             out.append((f"kvco_b{b:02d}_v{volts(V0)}_mhzv", kv[(b, V0)][1] / 1e6))
     for name, val in out:
         print(f"{name} = {val:.6g}")
-    # the tuning curves, for doc/plots/plot_tuning.py: per band, the ends and the ramp's cycles
-    # between them
+    # the tuning curves, for doc/plots/plot_tuning.py
     with open(os.path.join(rundir, "tuning.csv"), "w") as f:
         f.write(f"# osc tuning curves, corner {env.get('SIGNOFF_CORNER', '?')}: band, vctrl_v, f_ghz\n")
-        for b in range(32):
-            veff, fc = (np.concatenate(x) for x in zip(*curves[b]))
-            inside = (veff > VLO) & (veff < VHI)
-            pts = [(VLO, hi[b])] + list(zip(veff[inside], fc[inside])) + [(VHI, lo[b])]
-            for v_, f_ in sorted(pts):
+        for b, pts in tuning_points(r, range(32)).items():
+            for v_, f_ in pts:
                 f.write(f"{b},{v_:.4f},{f_ / 1e9:.6f}\n")
     if not chain:
         fail("cml_buf or clk_drv is missing: duty_pct and edge_ps unmeasured (tank loaded by 20 fF stand-ins)")

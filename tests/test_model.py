@@ -22,15 +22,6 @@ def synthetic_curves(step=20e6, k=-50e6, k3=-20e6):
     return {b: (v, 2.7e9 - b * step + k * (v - V0) + k3 * (v - V0) ** 3) for b in range(32)}
 
 
-def write_tuning(tmp_path, curves, extra=""):
-    path = tmp_path / "tuning.csv"
-    lines = ["# osc tuning curves, corner tt: band, vctrl_v, f_ghz"]
-    for b, (v, f) in curves.items():
-        lines += ["%d,%.4f,%.6f" % (b, x, y / 1e9) for x, y in zip(v, f)]
-    path.write_text("\n".join(lines) + "\n" + extra)
-    return str(path)
-
-
 def table_m(curves=None, **kw):
     table, _ = mb.fit_table(curves or synthetic_curves(), V0)
     m = dict(table=table, v0=V0, vmin=VMIN, vmax=VMAX, v09=0.9, v07=0.7, v11=1.1,
@@ -42,9 +33,8 @@ def table_m(curves=None, **kw):
 
 # tuning table: read, fitted, evaluated as model/vco.va does
 
-def test_tuning_read_and_cubic_fit_exact(tmp_path):
-    curves = mb.read_tuning(write_tuning(tmp_path, synthetic_curves()))
-    table, worst_ppm = mb.fit_table(curves, V0)
+def test_cubic_fit_exact():
+    table, worst_ppm = mb.fit_table(synthetic_curves(), V0)
     assert worst_ppm < 1.0
     f0, k1, k2, k3 = table[13]
     assert f0 == pytest.approx(2.7e9 - 13 * 20e6, abs=2e3)
@@ -52,16 +42,33 @@ def test_tuning_read_and_cubic_fit_exact(tmp_path):
     assert k3 == pytest.approx(-20e6, rel=1e-2)
 
 
-def test_tuning_garbled_or_short_fails(tmp_path):
+# bands without a ramp: the nearest ramped band's slope through the held frequency
+
+def test_fill_table_keeps_the_held_frequency_and_the_nearest_slope():
+    ramped = {12: (2.40e9, -40e6, 5e6, -1e6), 14: (2.36e9, -60e6, -5e6, 2e6)}
+    held = {b: 2.7e9 - b * 20e6 for b in range(32)}
+    table = mb.fill_table(ramped, held, 0.91, V0)
+    assert table[12] == ramped[12] and table[14] == ramped[14]
+    for b in (0, 11, 13, 15, 31):
+        assert mb.table_f(table[b], 0.91, V0, VMIN, VMAX) == pytest.approx(held[b], abs=1.0)
+    assert table[11][1:] == ramped[12][1:]
+    assert table[15][1:] == ramped[14][1:]
+    # 13 is as near to 12 as to 14: the lower band's slope, whichever order the table has
+    assert table[13][1:] == ramped[12][1:]
+    assert mb.fill_table(dict(reversed(list(ramped.items()))), held, 0.91, V0)[13] == table[13]
     with pytest.raises(BenchError):
-        mb.read_tuning(write_tuning(tmp_path, synthetic_curves(), "13,0.9\n"))
+        mb.fill_table({}, held, 0.91, V0)
+
+
+def test_search_bands_and_their_neighbours():
+    # band b at 2.7 GHz - b * 20 MHz: the search keeps the band nearest N f_ref = 24 f_ref
+    held = {b: 2.7e9 - b * 20e6 for b in range(32)}
+    found, ramped = mb.search_bands(held)
+    assert found == {97.5e6: 18, 100e6: 15, 102.5e6: 12}
+    assert ramped == [12, 14, 15, 16, 18]
+    high = {b: f + 1e9 for b, f in held.items()}
     with pytest.raises(BenchError):
-        mb.read_tuning(write_tuning(tmp_path, synthetic_curves(), "13,0.9,abc\n"))
-    short = {b: (v[:5], f[:5]) for b, (v, f) in synthetic_curves().items()}
-    with pytest.raises(BenchError):
-        mb.read_tuning(write_tuning(tmp_path, short))
-    with pytest.raises(BenchError):
-        mb.read_tuning(str(tmp_path / "missing.csv"))
+        mb.search_bands(high)
 
 
 def test_table_tangent_outside_the_range():
@@ -198,3 +205,14 @@ def test_ternary_picks_each_code_in_ngspice(tmp_path):
     assert got[16] == pytest.approx(16e-6)
     assert got[17] == pytest.approx(17.5e-6)
     assert got[31] == pytest.approx(31e-6)
+
+
+# fcnt's deck: read 5.4 ns after the enable falls, whatever the count
+
+def test_fcnt_deck_read_and_stop_times():
+    deck = mb.fcnt_deck(128)
+    assert "ncyc=128" in deck and "at=134n" in deck and "tran 16.6p 135n" in deck
+    assert "count - 128" in deck
+    deck = mb.fcnt_deck(32)
+    assert "ncyc=32" in deck and "at=54.01n" in deck and "tran 16.6p 55.01n" in deck
+    assert "count - 32" in deck

@@ -390,3 +390,54 @@ def test_osc_schedule_windows():
     assert kinds.count("end") == 64 and kinds.count("ramp") == 64 and kinds[-1] == "cport"
     assert sorted({w[1] for w in win}) == list(range(32)) and win[-1][1] == 16
     assert win[-1][4:] == (0.875, 0.925) and tstop == win[-1][3]
+
+
+def level_at(points, t):
+    """A PWL source's value at t (points as schedule gives them)."""
+    ts, vs = zip(*points)
+    return float(np.interp(t, ts, vs))
+
+
+def test_schedule_band_subset():
+    # 3 -> 4 toggles bits 0, 1 and 2: the settling is bit 2's; no port step without port
+    vc, bits, win, tstop = osc.schedule([3, 4, 12], port=False)
+    assert [w[:2] for w in win] == [(k, b) for b in (3, 4, 12)
+                                    for k in ("end", "ramp", "end", "ramp")]
+    first = [w for w in win if w[0] == "end" and w[4] == VLO]
+    t_switch = win[3][3] + osc.TX + osc.TB
+    assert first[0][2] == pytest.approx(osc.T0)
+    assert first[1][2] == pytest.approx(t_switch + osc.SETTLE[2])
+    for b, w in zip((3, 4, 12), first):
+        code = sum(int(round(level_at(bits[j], w[2]))) << j for j in range(5))
+        assert code == b
+    assert level_at(vc, tstop) == VLO and win[-1][3] < tstop
+
+
+def test_held_schedule_every_band_at_one_voltage():
+    vc, bits, win, tstop = osc.held_schedule(0.9)
+    assert [w[1] for w in win] == [osc.gray(i) for i in range(32)]
+    assert {w[0] for w in win} == {"held"} and {w[4] for w in win} == {0.9}
+    assert all(v == 0.9 for _, v in vc)
+    # band 24 follows 8 (bit 4): the longest settling before its window
+    k = [w[1] for w in win].index(24)
+    assert win[k][2] - win[k - 1][3] == pytest.approx(osc.SETTLE[4])
+    for w in win:
+        code = sum(int(round(level_at(bits[j], w[2]))) << j for j in range(5))
+        assert code == w[1]
+
+
+def test_measure_held_windows():
+    # a differential sine at 2.4 GHz, then 2.3 GHz: each held window reads its own frequency
+    t = np.arange(0, 60e-9, 1e-12)
+    f = np.where(t < 30e-9, 2.4e9, 2.3e9)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[1:] * np.diff(t))))
+    d = {"time": t, "v(outp)": 0.9 + 0.3 * np.sin(phase), "v(outn)": 0.9 - 0.3 * np.sin(phase),
+         "v(vctrl)": np.full_like(t, 0.9), "i(vc)": np.zeros_like(t)}
+    d.update({g: np.zeros_like(t) for g in osc.GATES})
+    win = [("held", 5, 5e-9, 25e-9, 0.9, 0.9), ("held", 6, 35e-9, 55e-9, 0.9, 0.9)]
+    r = osc.measure(d, win, VDD, False)
+    assert r["errors"] == []
+    assert r["held"][5] == pytest.approx(2.4e9, rel=1e-4)
+    assert r["held"][6] == pytest.approx(2.3e9, rel=1e-4)
+    r = osc.measure(d, win + [("held", 7, 59.9e-9, 60e-9, 0.9, 0.9)], VDD, False)
+    assert r["errors"] and 7 not in r["held"]
