@@ -7,7 +7,7 @@ Blocks, measured at this corner through the header and netlist that signoff give
  taps     vtap's tap voltages, output resistance and window comparator trips (vtap_tb.sp's
           circuits, at operating points and on short ramps)
  tuning   every band at the middle tap, then the bands that the search ends on at the three
-          references and the 100 MHz band's neighbours ramped over the vctrl window, with the
+          references and the band after the 100 MHz one ramped over the vctrl window, with the
           osc bench's deck and schedule (benches/osc.py); the other bands take the nearest
           ramped band's slope through their frequency at the tap
  pfd      the detector's reset width
@@ -120,8 +120,8 @@ def ramped_tuning(env, bands):
 
 def search_bands(f_at, n=None):
     """The band that the search ends on at each reference, from each band's frequency at the
-    middle tap ({band: Hz}), and the bands that the model runs in: those, and either neighbour of
-    the 100 MHz one, where the drift through vhi steps it."""
+    middle tap ({band: Hz}), and the bands that the model runs in: those, and the next lower
+    frequency after the 100 MHz one, where the drift through vhi steps it."""
     n = N_DIV if n is None else n
     found = {}
     for fref in F_REFS:
@@ -130,7 +130,7 @@ def search_bands(f_at, n=None):
             raise BenchError("the band search finds no band at %.4g MHz" % (fref / 1e6))
         found[fref] = band
     mid = found[100e6]
-    run = set(found.values()) | {b for b in (mid - 1, mid + 1) if 0 <= b < cal.BANDS}
+    run = set(found.values()) | ({mid + 1} if mid + 1 < cal.BANDS else set())
     return found, sorted(run)
 
 
@@ -720,7 +720,7 @@ def measure_blocks(env):
     lap("taps")
 
     # the band search reads every band at the tap; the loop runs only in the bands that it finds
-    # and their neighbours, which are ramped as the osc bench ramps them
+    # and in the one that the drift steps to, which are ramped as the osc bench ramps them
     f_held = held_tuning(env, m["v09"])
     lap("tuning_held")
     found, ramped = search_bands(f_held)

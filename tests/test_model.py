@@ -65,7 +65,8 @@ def test_search_bands_and_their_neighbours():
     held = {b: 2.7e9 - b * 20e6 for b in range(32)}
     found, ramped = mb.search_bands(held)
     assert found == {97.5e6: 18, 100e6: 15, 102.5e6: 12}
-    assert ramped == [12, 14, 15, 16, 18]
+    assert ramped == [12, 15, 16, 18]
+    assert mb.search_bands({b: f + 20e6 * 12 for b, f in held.items()})[1] == [24, 27, 28, 30]
     high = {b: f + 1e9 for b, f in held.items()}
     with pytest.raises(BenchError):
         mb.search_bands(high)
