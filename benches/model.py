@@ -120,8 +120,8 @@ def ramped_tuning(env, bands):
 
 def search_bands(f_at, n=None):
     """The band that the search ends on at each reference, from each band's frequency at the
-    middle tap ({band: Hz}), and the bands that the model runs in: those, and the next lower
-    frequency after the 100 MHz one, where the drift through vhi steps it."""
+    middle tap ({band: Hz}), and the bands that the model runs in: those, and the code after the
+    100 MHz band (a step lower in frequency), where the drift through vhi steps it."""
     n = N_DIV if n is None else n
     found = {}
     for fref in F_REFS:
@@ -130,8 +130,8 @@ def search_bands(f_at, n=None):
             raise BenchError("the band search finds no band at %.4g MHz" % (fref / 1e6))
         found[fref] = band
     mid = found[100e6]
-    run = set(found.values()) | ({mid + 1} if mid + 1 < cal.BANDS else set())
-    return found, sorted(run)
+    ramped = set(found.values()) | ({mid + 1} if mid + 1 < cal.BANDS else set())
+    return found, sorted(ramped)
 
 
 def fill_table(table, f_held, v_tap, v0):
@@ -723,7 +723,7 @@ def measure_blocks(env):
     # and in the one that the drift steps to, which are ramped as the osc bench ramps them
     f_held = held_tuning(env, m["v09"])
     lap("tuning_held")
-    found, ramped = search_bands(f_held)
+    _, ramped = search_bands(f_held)
     m["ramped"] = ramped
     print("tuning_ramped_bands = %s" % " ".join("%d" % b for b in ramped), file=sys.stderr)
     curves = ramped_tuning(env, ramped)
@@ -807,7 +807,7 @@ def main():
         r = cold_start(m, fref, osdi, lib, os.path.join(env["dir"], "run_" + tag), drift)
         r.update(pred_band=band, pred_code=code)
         visited = [r["band"]] + [b for _, b in r.get("drift_steps", [])]
-        unramped = [b for b in visited if b not in m["ramped"]]
+        unramped = [b for b in visited if b is not None and b not in m["ramped"]]
         if unramped:
             raise BenchError("the %s MHz run locked in band %s, whose tuning was read at the tap "
                              "alone" % (tag, ", ".join("%s" % b for b in unramped)))

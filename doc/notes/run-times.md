@@ -16,7 +16,7 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 | whole CI run of 196e139 (clean clone, empty HOME, nothing beside it for most of the run) | the spec check, then the three planted faults | 64 minutes: spec 2185 s, faults 1492 s after it; SIGNOFF OPEN |
 | whole CI run of 69eb568 (the model bench and its planted fault added, another worker's oscillator runs beside it) | the spec check, then the three planted faults | spec 53 minutes with the loop bench's ff_cold corner stopped at its 40-minute limit (run a 742-753 s against 380 s before, under the load); faults 25 minutes after it, the model bench rerun at three corners with the pump fault |
 | model bench at tt, held and ramped tuning (`signoff sim ... model --corner tt`, cd7a676 with loop.py of 1cb2f28; load 13-15 on 8 cores from the other workers) | taps 9 s, tuning held 202 s and ramped 158 s (1.10 us of oscillator time), pfd 25 s, pump codes 40 s, node 14 s, divider and port 200 s, pump gain 303 s, fcnt 71 s, start-up 128 s, three cold starts 30-37 s each (wall times under that load) | 10.5 minutes of CPU, 21.6 of wall; about 4.4 minutes of one core alone, scaled by the stages whose unloaded times are known (pump gain 303 against 52 s, pump codes 40 against 9 s, node 14 against 3 s) |
-| the same at ss_hot | SS_HOT_STAGES | SS_HOT_CPU |
+| the same at ss_hot (same tree and load) | taps 12 s, tuning held 198 s and ramped 128 s (bands 4, 7, 8, 10), pfd 15 s, pump codes 20 s, node 7 s, divider and port 299 s, pump gain about 300 s, fcnt 67 s, start-up 48 s | 9.9 minutes of CPU, 17.4 of wall |
 | the same at tt with tests/faults/cp_weights_swapped.patch (a copy of cc762ed with loop.py of 5eb38c4) | the same stages | 11.1 minutes of CPU, 25 of wall under load 14-15 |
 | osc bench at tt (18f67e2, inside the model bench of build/signoff/model0; load about 14) | 3.217 us, 466 k time points, 3.6 Newton iterations each | 820 s of wall; about 3.3 minutes of one core alone |
 
