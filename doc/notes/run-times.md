@@ -28,7 +28,8 @@ to (0.42-0.47 us), and takes the divider, the port and the pump gain from loop.p
 about 4.4 minutes of one core, of which the pump gain is 52 s.
 
 The loop bench's `minutes` is now 75, the figure that the design review's R8 set, and the model
-bench's 15. The loop bench sets the spec check's length, and signoff runs the planted faults after the
+bench's stays 30: with 15, the model bench at ff_cold and the pump fault at tt on 36898b1 were cut
+short at 15 minutes of wall time beside 14-17 other runs on 8 cores. The loop bench sets the spec check's length, and signoff runs the planted faults after the
 spec check. The pump fault is aimed at the own row bandwidth_tt, so it reruns the model bench at tt
 alone, where it reruns three corners before (about 25 minutes). CI was over its 30-minute aim, at
 about 65 minutes on 8 cores, in its last run (196e139).
