@@ -10,25 +10,31 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import BenchError, finite  # noqa: E402
 
-RUNS = 5
+RUNS = (2, 3)
 
 
-def read_points(text, runs=RUNS):
-    """(offsets in ps, charges in fC) of runs 1..runs, from the deck's spe_dtK_ps and spe_qK_fc
-    lines. Each must be printed exactly once, as a number."""
-    dts, qs = [], []
-    for k in range(1, runs + 1):
-        pair = []
-        for name in ("spe_dt%d_ps" % k, "spe_q%d_fc" % k):
-            found = re.findall(r"(?m)^\s*%s\s*=\s*(\S*)\s*$" % name, text)
-            if len(found) != 1:
-                raise BenchError("%s printed %d times" % (name, len(found)))
-            try:
-                pair.append(float(found[0]))
-            except ValueError:
-                raise BenchError("%s = %r is not a number" % (name, found[0])) from None
-        dts.append(pair[0])
-        qs.append(pair[1])
+def printed(text, name):
+    """The one number printed as `name = number`."""
+    found = re.findall(r"(?m)^\s*%s\s*=\s*(\S*)\s*$" % name, text)
+    if len(found) != 1:
+        raise BenchError("%s printed %d times" % (name, len(found)))
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError("%s = %r is not a number" % (name, found[0])) from None
+
+
+def read_points(text):
+    """(offsets in ps, charges in fC) of the deck's runs, spe_runs of them, from its spe_dtK_ps
+    and spe_qK_fc lines. Each must be printed exactly once, as a number, and no run beyond."""
+    runs = printed(text, "spe_runs")
+    if runs not in RUNS:
+        raise BenchError("spe_runs = %g, not one of %s" % (runs, RUNS))
+    runs = int(runs)
+    if re.search(r"(?m)^\s*spe_(dt|q)%d_" % (runs + 1), text):
+        raise BenchError("a run past spe_runs = %d printed" % runs)
+    dts = [printed(text, "spe_dt%d_ps" % k) for k in range(1, runs + 1)]
+    qs = [printed(text, "spe_q%d_fc" % k) for k in range(1, runs + 1)]
     finite("spe points", dts, qs)
     return np.array(dts), np.array(qs)
 

@@ -7,11 +7,13 @@ from spice import BenchError
 from spe_post import read_points, zero_crossing
 
 
-def log_text(dts, qs):
-    lines = ["Circuit: spe", "qc                  =  5.25e-15 from=  2.55e-08 to=  4.55e-08"]
+def log_text(dts, qs, runs=None):
+    lines = ["Circuit: spe", "spe_first_q_fc = -2.31956",
+             "qc                  =  5.25e-15 from=  2.55e-08 to=  4.55e-08"]
     for k, (dt, q) in enumerate(zip(dts, qs), start=1):
         lines += ["spe_dt%d_ps = %s" % (k, dt), "spe_q%d_fc = %s" % (k, q),
                   "Reset re-loads circuit spe"]
+    lines.append("spe_runs = %d" % (len(dts) if runs is None else runs))
     return "\n".join(lines) + "\n"
 
 
@@ -66,29 +68,43 @@ def test_zero_crossing_bad_input_fails():
 # read_points
 
 def test_read_points_known():
-    dts, qs = read_points(log_text([3.27, 43.23, 29.08, 34.59, 31.24],
-                                   [3.96886, -1.41667, 0.483655, -0.254203, 0.200507]))
-    np.testing.assert_allclose(dts, [3.27, 43.23, 29.08, 34.59, 31.24])
-    np.testing.assert_allclose(qs, [3.96886, -1.41667, 0.483655, -0.254203, 0.200507])
-    want = 31.24 + 3.35 * 0.200507 / 0.454710
+    # sample 3 at tt: two runs 0.75 ps apart either side of the zero
+    dts, qs = read_points(log_text([95.72, 94.97], [-0.0458161, 0.0408254]))
+    np.testing.assert_allclose(dts, [95.72, 94.97])
+    np.testing.assert_allclose(qs, [-0.0458161, 0.0408254])
+    want = 94.97 + 0.75 * 0.0408254 / 0.0866415
+    assert zero_crossing(dts, qs) == pytest.approx(want, abs=1e-6)
+    assert want == pytest.approx(95.323, abs=1e-3)
+
+
+def test_read_points_third_run():
+    dts, qs = read_points(log_text([3.27, 43.23, 29.08], [3.96886, 1.41667, -0.483655]))
+    assert dts.size == 3
+    want = 29.08 + 14.15 * 0.483655 / (0.483655 + 1.41667)
     assert zero_crossing(dts, qs) == pytest.approx(want, abs=1e-6)
 
 
 def test_read_points_missing_fails():
-    text = log_text([3.27, 43.23, 32.72, 34.77], [3.9, -1.4, 0.01, -0.3])
     with pytest.raises(BenchError):
-        read_points(text)
+        read_points(log_text([3.27, 43.23], [3.9, -1.4], runs=3))         # run 3 missing
+    with pytest.raises(BenchError):
+        read_points(log_text([3.27], [3.9]))                                # one run
+    with pytest.raises(BenchError):
+        read_points(log_text([3.27, 43.23], [3.9, -1.4]).replace("spe_runs = 2\n", ""))
     with pytest.raises(BenchError):
         read_points("")
 
 
 def test_read_points_garbled_fails():
-    good = log_text([3.27, 43.23, 32.72, 34.77, 33.1], [3.9, -1.4, 0.01, -0.3, -0.1])
-    assert read_points(good)[0].size == 5
+    good = log_text([3.27, 43.23, 32.72], [3.9, -1.4, 0.01])
+    assert read_points(good)[0].size == 3
     for bad in (good.replace("spe_q3_fc = 0.01", "spe_q3_fc = "),
                 good.replace("spe_q3_fc = 0.01", "spe_q3_fc = 1.2.3"),
                 good.replace("spe_dt2_ps = 43.23", "spe_dt2_ps = nan"),
-                good + "spe_dt4_ps = 35.0\n",
-                good.replace("spe_q5_fc", "spe_q6_fc")):
+                good + "spe_dt3_ps = 35.0\n",
+                good.replace("spe_runs = 3", "spe_runs = 2"),               # a run past spe_runs
+                good.replace("spe_runs = 3", "spe_runs = 2.5"),
+                good.replace("spe_runs = 3", "spe_runs = x"),
+                good.replace("spe_q3_fc", "spe_q4_fc")):
         with pytest.raises(BenchError):
             read_points(bad)
