@@ -20,7 +20,7 @@ xrb vdd 0 refs ref refbuf
 xfb vdd 0 fdivs fdiv refbuf
 
 * detector held clear, released on the falling ref edge before the first compared edge (R9)
-Bprst prst 0 v = {vdd/2}*(1 - tanh((time - 5.1n)/30p))
+Bprst prsts 0 v = {vdd/2}*(1 - tanh((time - 5.1n)/30p))
 
 * pump code 14 (224 uA)
 Ven en 0 {vdd}
@@ -30,6 +30,10 @@ Vc2 icp2 0 {vdd}
 Vc1 icp1 0 {vdd}
 Vc0 icp0 0 0
 xdp vdd 0 ref fdiv prst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump
+Cpe pe 0 10f                 ; ctrl's synchroniser input
+
+* Instances added after xdp keep its devices' mismatch draws, so the samples stay the same.
+xrst vdd 0 prsts prst refbuf
 
 * the vctrl node as in the loop
 Cport vctrl 0 0.8p           ; oscillator's vctrl port (0.79 pF at tt in the loop bench)
