@@ -10,7 +10,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from spice import BenchError, finite, corner_env, read_raw, run  # noqa: E402
+from spice import BenchError, finite, corner_env, read_raw, rising_edges, run  # noqa: E402
 
 # benches/loop.py under a name of its own: model/loop.py, the linear loop, is also `loop`
 _spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
@@ -22,33 +22,34 @@ HARMONICS = (1, 2, 3)
 SAMPLES = 1000                # bins a reference cycle for the Fourier sums
 T_REL = loop.T0 + 0.5 * loop.T_REF + loop.T_CLKQ    # detector released on a falling ref edge
 SETTLE = 4                    # reference cycles after the release before the measured ones
-CYCLES = 8                    # measured reference cycles (two halves of four for the search)
+CYCLES = 4                    # measured reference cycles, two halves for the drift
 T_START = loop.T0 + (1 + SETTLE) * loop.T_REF - 2e-9    # 2 ns before a ref edge
 T_STOP = T_START + CYCLES * loop.T_REF + 1e-9
-SPE_FIRST = (20e-12, 40e-12)  # the search's first two offsets of fdiv behind ref
-SPE_TOL = 0.1e-12             # the offset found lies this close to zero charge (the deck, half)
-TRIALS = 6
+T_STEP_MAX = 10e-12           # largest time step of a measured trial
+SPE_FIRST = (20e-12, 40e-12)  # the first two trials' offsets of fdiv behind ref
+SPE_REACH = 1e-12             # the zero lies this close to the nearer of the last two trials
+TRIALS = 4
 
 
 # ---- measurement ----
 
-def ripple_harmonics(t, v, t0, period, cycles, harmonics=HARMONICS, samples=SAMPLES):
-    """Amplitude (V) of v at each harmonic k/period over `cycles` whole periods from t0, and the
-    drift (V/s) taken out first. Returns (amplitudes, drift)."""
+def ripple_phasors(t, v, t0, period, cycles, harmonics=HARMONICS, samples=SAMPLES):
+    """Complex amplitude (V, peak) of v at each harmonic k/period over `cycles` whole periods from
+    t0, phase from t0, and the drift (V/s) taken out first. Returns (phasors, drift)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise BenchError("ripple_harmonics: time and values differ in shape or are empty")
-    finite("ripple_harmonics", t, v, [t0, period])
+        raise BenchError("ripple_phasors: time and values differ in shape or are empty")
+    finite("ripple_phasors", t, v, [t0, period])
     if np.any(np.diff(t) <= 0):
-        raise BenchError("ripple_harmonics: time does not increase")
+        raise BenchError("ripple_phasors: time does not increase")
     if not period > 0 or int(cycles) != cycles or cycles < 2:
-        raise BenchError("ripple_harmonics: a positive period and at least two whole cycles needed")
+        raise BenchError("ripple_phasors: a positive period and at least two whole cycles needed")
     if any(int(k) != k or k < 1 or 2 * k >= samples for k in harmonics) or not harmonics:
-        raise BenchError("ripple_harmonics: harmonics must be whole numbers from 1 to samples/2")
+        raise BenchError("ripple_phasors: harmonics must be whole numbers from 1 to samples/2")
     span = cycles * period
     if t0 < t[0] or t0 + span > t[-1]:
-        raise BenchError("ripple_harmonics: %.4g-%.4g s lies outside the run %.4g-%.4g s"
+        raise BenchError("ripple_phasors: %.4g-%.4g s lies outside the run %.4g-%.4g s"
                          % (t0, t0 + span, t[0], t[-1]))
 
     # bin means from the running integral, so that a pulse narrower than a bin keeps its area
@@ -66,11 +67,11 @@ def ripple_harmonics(t, v, t0, period, cycles, harmonics=HARMONICS, samples=SAMP
     # A Hann window over whole cycles leaves each harmonic exact and rejects what is not one,
     # such as the rest of a transient or an oscillator's own ripple on the node.
     w = 0.5 - 0.5 * np.cos(2 * np.pi * x / span)
-    amps = []
+    phasors = []
     for k in harmonics:
         c = np.sum(w * bins * np.exp(-2j * np.pi * k * x / period)) / np.sum(w)
-        amps.append(2 * abs(c) / np.sinc(k / samples))
-    return np.array(amps), float(drift)
+        phasors.append(2 * c / np.sinc(k / samples))
+    return np.array(phasors), float(drift)
 
 
 def spur_dbc(kvco, amplitude, k, f_ref):
@@ -96,7 +97,7 @@ TRIAL_LINE = re.compile(r"^\s*search\s+spe\s*=\s*(\S+)\s+slope\s*=\s*(\S+)\s*$",
 
 
 def search_trials(out):
-    """(spe, slope) of every search trial that the deck printed, in order."""
+    """(spe, slope) of every measured trial that the deck printed, in order."""
     trials = []
     for m in TRIAL_LINE.finditer(out):
         try:
@@ -108,30 +109,79 @@ def search_trials(out):
     return trials
 
 
-def zero_charge(trials, tol=SPE_TOL):
-    """The last trial's offset, once the secant through the last two trials moves it by less than
-    tol: there the pump's net charge a cycle is zero and vctrl does not drift."""
+def zero_charge(trials, reach=SPE_REACH):
+    """The offset where the secant through the last two trials gives no drift, and its place
+    between them (0 at the first, 1 at the second). There the pump's net charge a cycle is zero.
+    It must lie within `reach` of the nearer of the two offsets."""
     if len(trials) < 2:
         raise BenchError("the zero-charge search gave %d trials, two at least needed" % len(trials))
-    (x0, s0), (x1, s1) = trials[-2], trials[-1]
-    if s1 == s0:
+    (x0, s0), (x1, s1) = trials[-2:]
+    if s1 == s0 or x1 == x0:
         raise BenchError("the drift did not change between the last two offsets (%.4g, %.4g s)"
                          % (x0, x1))
-    step = -s1 * (x1 - x0) / (s1 - s0)
-    if abs(step) >= tol:
-        raise BenchError("no zero-charge offset: the search stopped %.3g ps away from it"
-                         % (abs(step) * 1e12))
-    return x1
+    x = x1 - s1 * (x1 - x0) / (s1 - s0)
+    if min(abs(x - x0), abs(x - x1)) > reach:
+        raise BenchError("the zero-charge offset %.3f ps lies more than %.3g ps from both trials "
+                         "(%.3f, %.3f ps)" % (x * 1e12, reach * 1e12, x0 * 1e12, x1 * 1e12))
+    return x, (x - x0) / (x1 - x0)
+
+
+def between(a, b, w):
+    """a + w (b - a): the phasors of two trials taken to the zero-charge offset between them."""
+    return np.asarray(a) + w * (np.asarray(b) - np.asarray(a))
 
 
 # ---- decks ----
 
+def port_capacitance(env, band, vlock):
+    """The oscillator's vctrl port at band and vlock: the charge that a 20 mV step of vctrl takes
+    over 70 ns while the tank oscillates, less the port's leakage before it. The oscillator drives
+    cml_buf and clk_drv into both 0.5 pF loads and the divider's clock wire, and starts as in the
+    loop bench's oscillator runs, from a kick with its slow nodes held at rest; nothing is held
+    after the step, since their settling is part of the port's charge."""
+    vdd = env["vdd"]
+    tstep = 1.0 / (2.4e9 * loop.STEPS)
+    t_from, t_step = loop.T_START + 5e-9, loop.T_START + 25e-9
+    t_end = t_step + 70e-9
+    deck = loop.head(env, "spur bench: the oscillator's vctrl port at band %d" % band) + (
+        "Vdd vdd 0 {vdd}\n" + loop.bits(band, 5, "b", vdd) +
+        "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n"
+        "Vc vctrl 0 pwl(0 %.6g %.6e %.6g %.6e %.6g)\n" % (vlock, t_step, vlock, t_step + 1e-9,
+                                                           vlock + 0.02) +
+        "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
+        "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
+        "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
+        "Cd div_clk 0 10f\n" + loop.kick("outp", "outn") +
+        loop.rest_hold("xvco", [(None, loop.T_START)]) +
+        ".control\nset num_threads=1\nset filetype=binary\n"
+        "tran %g %g 0 %g\nwrite port.raw v(outp) v(outn) i(vc)\n.endc\n.end\n"
+        % (tstep, t_end, tstep))
+    run(deck, "port", env["dir"])
+    r = read_raw(os.path.join(env["dir"], "port.raw"))
+    t = r["time"]
+
+    # whole oscillator periods before and after the step
+    tc = rising_edges(t, r["v(outp)"] - r["v(outn)"], 0.0)
+    pre = tc[(tc > t_from) & (tc < t_step - 0.5e-9)]
+    post = tc[(tc > t_step - 1e-9) & (tc < t_end - 1e-9)]
+    if pre.size < 10 or post.size < 10:
+        raise BenchError("the oscillator gave %d and %d cycles around the port step"
+                         % (pre.size, post.size))
+    i = r["i(vc)"]
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    charge = lambda a, b: np.interp(b, t, q) - np.interp(a, t, q)  # noqa: E731
+    i_leak = charge(pre[0], pre[-1]) / (pre[-1] - pre[0])
+    dq = -(charge(post[0], post[-1]) - i_leak * (post[-1] - post[0]))
+    return dq / 0.02
+
+
 def ripple_deck(env, code, vlock, cport):
     """Transistor bias, detector and pump (detpump, as in the pll), filter and taps at the trimmed
     code, with the oscillator's measured port capacitance on vctrl, from vctrl = c1top = vlock.
-    ref and fdiv are smooth clocks through refbuf, fdiv `spe` behind. A secant search over spe,
-    trial by trial with alterparam and reset, drives the drift of the mean vctrl between the two
-    halves of the measured cycles to zero; the last trial's waveform is kept."""
+    ref, fdiv and pfd_rst come through refbuf, fdiv `spe` behind ref. Trials at SPE_FIRST, and
+    then at the secant's zero while it lies more than SPE_REACH from both of the last two, read
+    the drift of the mean vctrl between the two halves of the measured cycles; each trial writes its
+    waveform."""
     vdd = env["vdd"]
     half = CYCLES // 2
     t_mid = T_START + half * loop.T_REF
@@ -142,31 +192,35 @@ def ripple_deck(env, code, vlock, cport):
         ".param spe=%g\n" % SPE_FIRST[0] + loop.reference("ref") +
         "Bfbs fbs 0 v = %s\nxfb vdd 0 fbs fdiv refbuf\n" % fdiv +
         "* the pump enabled from the start, the detector released on a falling ref edge\n"
-        "Vcpen cp_en 0 {vdd}\nBprst pfd_rst 0 v = %s\n" % loop.smooth_step(T_REL, False) +
+        "Vcpen cp_en 0 {vdd}\nBprst prsts 0 v = %s\nxrst vdd 0 prsts pfd_rst refbuf\n"
+        % loop.smooth_step(T_REL, False) +
         "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\n"
         "xdp vdd 0 ref fdiv pfd_rst cp_en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
         "Vte tap_en 0 0\nVt1 tap1 0 0\nVt0 tap0 0 0\n"
         "xtap vdd 0 tap_en tap1 tap0 ibd vctrl c1top vlo vhi vtap\n"
+        "* ctrl's inputs\nCpe pe 0 10f\nCvlo vlo 0 10f\nCvhi vhi 0 10f\n"
         "* the oscillator's port as its measured capacitance. With the oscillator itself here,\n"
         "* its start-up kick moved the pump's charge a cycle for 250-300 ns, longer than a\n"
-        "* trial can run\n"
-        "* (doc/notes/spur-oscillator-on-vctrl.md)\n"
+        "* trial can run (doc/notes/spur-oscillator-on-vctrl.md)\n"
         "Cport vctrl 0 %.6g\n" % cport +
-        ".ic v(vctrl)=%.6g v(c1top)=%.6g\n" % (vlock, vlock) +
+        ".ic v(vctrl)=%.6g v(c1top)=%.6g\n.option klu\n" % (vlock, vlock) +
         ".control\nset num_threads=1\nset filetype=binary\n"
         "let x = vector(%d)\nlet s = vector(%d)\n" % (TRIALS + 1, TRIALS + 1) +
         "let x[0] = %g\nlet x[1] = %g\nlet k = 0\nlet done = 0\n" % SPE_FIRST +
         "while done = 0\n"
         "  let xk = x[k]\n  alterparam spe = $&xk\n  reset\n"
-        "  tran 2p %g 0 10p\n" % T_STOP +
+        "  tran 2p %g 0 %g\n" % (T_STOP, T_STEP_MAX) +
         "  meas tran va avg v(vctrl) from=%g to=%g\n" % (T_START, t_mid) +
         "  meas tran vb avg v(vctrl) from=%g to=%g\n" % (t_mid, t_end) +
         "  let s[k] = (vb - va)/%d\n  let sk = s[k]\n" % half +
         "  echo \"search spe = $&xk slope = $&sk\"\n"
-        "  write ripple.raw v(vctrl) v(c1top)\n"
+        + "".join("  if k = %d\n    write ripple%d.raw v(vctrl)\n  end\n" % (k, k)
+                  for k in range(TRIALS)) +
         "  if k >= 1\n"
         "    let x[k+1] = x[k] - s[k]*(x[k] - x[k-1])/(s[k] - s[k-1])\n"
-        "    if abs(x[k+1] - x[k]) < %g\n      let done = 1\n    end\n" % (0.5 * SPE_TOL) +
+        "    let da = abs(x[k+1] - x[k])\n    let db = abs(x[k+1] - x[k-1])\n"
+        "    let near = (da lt db)*da + (da ge db)*db\n"
+        "    if near <= %g\n      let done = 1\n    end\n" % SPE_REACH +
         "  end\n"
         "  let k = k + 1\n"
         "  if k >= %d\n    let done = 1\n  end\n" % TRIALS +
@@ -205,25 +259,34 @@ def main():
     print_fig("vlock_v", vlock, "%.4f")
     print_fig("kvco_mhz_v", kvco / 1e6, "%.3f")
 
-    # the oscillator's vctrl port at the lock point, as the loop bench measures it (chain deck)
-    cport = loop.chain_deck(env, band, vlock)[3]
+    cport = port_capacitance(env, band, vlock)
     if not cport > 0:
         raise BenchError("the oscillator's port capacitance is not positive: %g F" % cport)
     print_fig("cport_pf", cport * 1e12, "%.4f")
     print_fig("prep_wall_s", time.time() - wall, "%.0f")
+    spur(env, code, vlock, cport, kvco)
 
+
+def spur(env, code, vlock, cport, kvco):
+    """The ripple at zero net charge and the worst spur from it."""
     wall = time.time()
     out = run(ripple_deck(env, code, vlock, cport), "ripple", env["dir"])
     trials = search_trials(out)
     for k, (x, s) in enumerate(trials):
         print("trial%d_spe_ps = %.4f" % (k, x * 1e12))
         print("trial%d_drift_uv = %.3f" % (k, s * 1e6))
-    spe = zero_charge(trials)
+    spe, weight = zero_charge(trials)
     print_fig("spe_ps", spe * 1e12, "%.3f")
     print_fig("ripple_wall_s", time.time() - wall, "%.0f")
 
-    r = read_raw(os.path.join(env["dir"], "ripple.raw"))
-    amps, drift = ripple_harmonics(r["time"], r["v(vctrl)"], T_START, loop.T_REF, CYCLES)
+    # The last two trials' phasors taken to the zero. Away from zero charge the ripple grows
+    # fast (2.7 times at 5 ps at tt) but stays linear in the offset.
+    measured = []
+    for k in (len(trials) - 2, len(trials) - 1):
+        r = read_raw(os.path.join(env["dir"], "ripple%d.raw" % k))
+        measured.append(ripple_phasors(r["time"], r["v(vctrl)"], T_START, loop.T_REF, CYCLES))
+    amps = np.abs(between(measured[0][0], measured[1][0], weight))
+    drift = between(measured[0][1], measured[1][1], weight)
     print_fig("drift_uv", drift * loop.T_REF * 1e6, "%.3f")
     spurs = {}
     for k, a in zip(HARMONICS, amps):

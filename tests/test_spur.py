@@ -4,10 +4,16 @@ import numpy as np
 import pytest
 
 from spice import BenchError
-from spur import ripple_harmonics, search_trials, spur_dbc, worst_spur, zero_charge
+from spur import between, ripple_phasors, search_trials, spur_dbc, worst_spur, zero_charge
 
 F_REF = 100e6
 T_REF = 1 / F_REF
+
+
+def ripple_harmonics(*args, **kwargs):
+    """Amplitudes and drift from ripple_phasors."""
+    phasors, drift = ripple_phasors(*args, **kwargs)
+    return np.abs(phasors), drift
 
 
 def time_grid(t_end=120e-9, step=8e-12, seed=1):
@@ -129,7 +135,8 @@ def test_worst_spur_garbled_fails():
         worst_spur({1: -90.0, 2: math.nan})
 
 
-# the zero-charge search: its printed trials, and where the secant ends
+# the zero-charge search: its printed trials, where the secant through them ends, and the
+# phasors taken there
 
 def drift_at(x, x0=32.6e-12, gain=-1.9e7):
     return gain * (x - x0)
@@ -140,27 +147,79 @@ def search_output(xs):
 
 
 def test_search_known():
-    xs = [20e-12, 40e-12, 32.6e-12 + 0.01e-12]
+    xs = [31.9e-12, 33.9e-12]
     trials = search_trials(search_output(xs))
     assert [x for x, _ in trials] == pytest.approx(xs, rel=1e-5)
     assert trials[0][1] > 0 > trials[1][1]
-    assert zero_charge(trials) == pytest.approx(32.61e-12, rel=1e-5)
+    x, w = zero_charge(trials)
+    assert x == pytest.approx(32.6e-12, rel=1e-5)
+    assert w == pytest.approx(0.35, abs=1e-4)
+    x, w = zero_charge(trials[::-1])
+    assert x == pytest.approx(32.6e-12, rel=1e-5)
+    assert w == pytest.approx(0.65, abs=1e-4)
 
 
-def test_search_not_converged_fails():
-    trials = search_trials(search_output([20e-12, 40e-12]))
+def test_search_uses_the_last_two():
+    # a first pair far off, then two trials either side of the zero
+    trials = search_trials(search_output([20e-12, 40e-12, 31.9e-12, 33.9e-12]))
+    assert len(trials) == 4
+    x, w = zero_charge(trials)
+    assert x == pytest.approx(32.6e-12, rel=1e-5)
+    assert w == pytest.approx(0.35, abs=1e-4)
     with pytest.raises(BenchError):
-        zero_charge(trials)                          # the secant would still move 7.4 ps
+        zero_charge(search_trials(search_output([31.9e-12, 33.9e-12, 50e-12, 60e-12])))
+
+
+def test_search_zero_outside_within_reach():
+    x, w = zero_charge(search_trials(search_output([33.4e-12, 35.4e-12])))
+    assert x == pytest.approx(32.6e-12, rel=1e-5)
+    assert w == pytest.approx(-0.4, abs=1e-4)
+
+
+def test_search_zero_out_of_reach_fails():
+    with pytest.raises(BenchError):
+        zero_charge(search_trials(search_output([34.0e-12, 36.0e-12])))      # 1.4 ps beyond
+    with pytest.raises(BenchError):
+        zero_charge(search_trials(search_output([25.0e-12, 29.0e-12])))
+    with pytest.raises(BenchError):
+        zero_charge(search_trials(search_output([20.0e-12, 40.0e-12])))      # 7.4 ps inside
 
 
 def test_search_garbled_fails():
     with pytest.raises(BenchError):
         zero_charge(search_trials("no trials here\n"))
     with pytest.raises(BenchError):
-        zero_charge(search_trials(search_output([20e-12])))
+        zero_charge(search_trials(search_output([31.9e-12])))
     with pytest.raises(BenchError):
         search_trials("search spe = 2E-11 slope = 1.2.3E-5\n")
     with pytest.raises(BenchError):
         search_trials("search spe = nan slope = 1E-5\n")
     with pytest.raises(BenchError):
         zero_charge([(20e-12, 1e-5), (40e-12, 1e-5)])          # no change between trials
+    with pytest.raises(BenchError):
+        zero_charge([(20e-12, 1e-5), (20e-12, -1e-5)])         # one offset twice
+
+
+# ripple_phasors and between: a ripple that moves with the offset, taken to the zero
+
+def test_phasors_known():
+    t = time_grid()
+    c, drift = ripple_phasors(t, ripple(t), 13e-9, T_REF, 8)
+    # sin(w t + 0.4) from t0 = 13 ns: the phasor of cos, -90 degrees
+    want = 100e-6 * np.exp(1j * (2 * np.pi * F_REF * 13e-9 + 0.4 - np.pi / 2))
+    assert abs(c[0] - want) < 1e-6
+    assert abs(c[2] - 30e-6 * np.exp(1j * 2 * np.pi * 3 * F_REF * 13e-9)) < 0.6e-6
+    assert drift == pytest.approx(2e5, rel=1e-3)
+
+
+def test_between_takes_the_zero():
+    t = time_grid()
+    a, _ = ripple_phasors(t, ripple(t, a1=80e-6, a3=10e-6), 13e-9, T_REF, 8)
+    b, _ = ripple_phasors(t, ripple(t, a1=120e-6, a3=50e-6), 13e-9, T_REF, 8)
+    amps = np.abs(between(a, b, 0.25))
+    assert amps[0] == pytest.approx(90e-6, rel=0.01)
+    assert amps[2] == pytest.approx(20e-6, rel=0.03)
+    amps = np.abs(between(b, a, 0.25))
+    assert amps[0] == pytest.approx(110e-6, rel=0.01)
+    assert np.abs(between(a, b, 0.0)) == pytest.approx(np.abs(a))
+    assert between(1.0, 3.0, -0.5) == pytest.approx(0.0)
