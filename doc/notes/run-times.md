@@ -15,8 +15,17 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 | model bench at tt, ss_hot and ff_cold side by side (clones of a500d57, beside one other worker's runs) | the same | 10-12.5 minutes a corner |
 | whole CI run of 196e139 (clean clone, empty HOME, nothing beside it for most of the run) | the spec check, then the three planted faults | 64 minutes: spec 2185 s, faults 1492 s after it; SIGNOFF OPEN |
 | whole CI run of 69eb568 (the model bench and its planted fault added, another worker's oscillator runs beside it) | the spec check, then the three planted faults | spec 53 minutes with the loop bench's ff_cold corner stopped at its 40-minute limit (run a 742-753 s against 380 s before, under the load); faults 25 minutes after it, the model bench rerun at three corners with the pump fault |
+| spur bench at tt, tree of 18f67e2 (`signoff sim`, other helpers' runs beside it, load 10-17 on 8 cores) | calibration (seven oscillator runs of 150 ns), tuning (four), the loop bench's chain deck, the zero-charge search | stopped at its 15-minute limit in the chain deck, 5.7 minutes of CPU by then; alone on the same header the chain deck took 4.4 minutes of CPU and the search (three trials of 132 ns) 4.1 |
+| spur bench at tt and ss_hot, tree of 02e6ac5 (the loop bench's fast calibration merged, the same load) | calibration and tuning in kick-started runs, the port deck (115 ns, no divider), three trials of 92 ns each | tt 5.5 minutes of CPU (11.9 wall), ss_hot 4.8 (11.2 wall); the search about 3.3 of them |
+| spe deck, 3 samples at tt, tree of 18f67e2 (the same load) | five runs of 46 ns a sample | 2.8 minutes of CPU, 55 s a sample |
+| spe deck, the row's 30 samples at tt, tree of e2e25e4 (the same load) | a 26 ns estimate at reltol 1e-3, then two runs of 46 ns a sample | 13.4 minutes of CPU, 27 s a sample |
 
 The loop bench's `minutes` is now 75 and the model bench's 30, the figures that the design review's
 R8 set. The loop bench sets the spec check's length, and signoff runs the planted faults after the
 spec check, so the model bench's three corners with the pump fault add about 25 minutes. CI is over
 its 30-minute aim, at about 65 minutes on 8 cores.
+
+The spur bench and the spe deck are still over their ceilings in the architecture's CI budget (2
+minutes a corner, 20 s a sample), measured with 10-17 runs on the 8 cores. The spur's zero-charge
+search is most of what is left: each trial holds four settling and four measured cycles on 10 ps
+steps, because coarser steps or earlier cycles read the drift wrongly (doc/notes/spur-search-steps.md).
