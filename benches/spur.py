@@ -280,7 +280,7 @@ def spur(env, code, vlock, cport, kvco):
     print_fig("ripple_wall_s", time.time() - wall, "%.0f")
 
     # The last two trials' phasors taken to the zero. Away from zero charge the ripple grows
-    # fast (2.7 times at 5 ps at tt) but stays linear in the offset.
+    # fast (2.7 times at 5 ps at tt) but stays nearly linear in the offset.
     measured = []
     for k in (len(trials) - 2, len(trials) - 1):
         r = read_raw(os.path.join(env["dir"], "ripple%d.raw" % k))
