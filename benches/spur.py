@@ -10,7 +10,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from spice import BenchError, finite, corner_env, read_raw, rising_edges, run  # noqa: E402
+from spice import BenchError, finite, corner_env, read_raw, run  # noqa: E402
 
 # benches/loop.py under a name of its own: model/loop.py, the linear loop, is also `loop`
 _spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
@@ -133,48 +133,6 @@ def between(a, b, w):
 
 # ---- decks ----
 
-def port_capacitance(env, band, vlock):
-    """The oscillator's vctrl port at band and vlock: the charge that a 20 mV step of vctrl takes
-    over 70 ns while the tank oscillates, less the port's leakage before it. The oscillator drives
-    cml_buf and clk_drv into both 0.5 pF loads and the divider's clock wire, and starts as in the
-    loop bench's oscillator runs, from a kick with its slow nodes held at rest; nothing is held
-    after the step, since their settling is part of the port's charge."""
-    vdd = env["vdd"]
-    tstep = 1.0 / (2.4e9 * loop.STEPS)
-    t_from, t_step = loop.T_START + 5e-9, loop.T_START + 25e-9
-    t_end = t_step + 70e-9
-    deck = loop.head(env, "spur bench: the oscillator's vctrl port at band %d" % band) + (
-        "Vdd vdd 0 {vdd}\n" + loop.bits(band, 5, "b", vdd) +
-        "Vpd pd 0 0\nxbias vdd 0 pd iref ibv ibb ibd bias\nVir iref 0 1.0\nVid ibd 0 1.0\n"
-        "Vc vctrl 0 pwl(0 %.6g %.6e %.6g %.6e %.6g)\n" % (vlock, t_step, vlock, t_step + 1e-9,
-                                                           vlock + 0.02) +
-        "xvco vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pd vco\n"
-        "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
-        "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
-        "Cd div_clk 0 10f\n" + loop.kick("outp", "outn") +
-        loop.rest_hold("xvco", [(None, loop.T_START)]) +
-        ".control\nset num_threads=1\nset filetype=binary\n"
-        "tran %g %g 0 %g\nwrite port.raw v(outp) v(outn) i(vc)\n.endc\n.end\n"
-        % (tstep, t_end, tstep))
-    run(deck, "port", env["dir"])
-    r = read_raw(os.path.join(env["dir"], "port.raw"))
-    t = r["time"]
-
-    # whole oscillator periods before and after the step
-    tc = rising_edges(t, r["v(outp)"] - r["v(outn)"], 0.0)
-    pre = tc[(tc > t_from) & (tc < t_step - 0.5e-9)]
-    post = tc[(tc > t_step - 1e-9) & (tc < t_end - 1e-9)]
-    if pre.size < 10 or post.size < 10:
-        raise BenchError("the oscillator gave %d and %d cycles around the port step"
-                         % (pre.size, post.size))
-    i = r["i(vc)"]
-    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
-    charge = lambda a, b: np.interp(b, t, q) - np.interp(a, t, q)  # noqa: E731
-    i_leak = charge(pre[0], pre[-1]) / (pre[-1] - pre[0])
-    dq = -(charge(post[0], post[-1]) - i_leak * (post[-1] - post[0]))
-    return dq / 0.02
-
-
 def ripple_deck(env, code, vlock, cport):
     """Transistor bias, detector and pump (detpump, as in the pll), filter and taps at the trimmed
     code, with the oscillator's measured port capacitance on vctrl, from vctrl = c1top = vlock.
@@ -259,7 +217,7 @@ def main():
     print_fig("vlock_v", vlock, "%.4f")
     print_fig("kvco_mhz_v", kvco / 1e6, "%.3f")
 
-    cport = port_capacitance(env, band, vlock)
+    cport = loop.measure_port(env, band, vlock)
     if not cport > 0:
         raise BenchError("the oscillator's port capacitance is not positive: %g F" % cport)
     print_fig("cport_pf", cport * 1e12, "%.4f")
