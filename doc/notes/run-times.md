@@ -17,6 +17,7 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 | whole CI run of 69eb568 (the model bench and its planted fault added, another worker's oscillator runs beside it) | the spec check, then the three planted faults | spec 53 minutes with the loop bench's ff_cold corner stopped at its 40-minute limit (run a 742-753 s against 380 s before, under the load); faults 25 minutes after it, the model bench rerun at three corners with the pump fault |
 | spur bench at tt, tree of 18f67e2 (`signoff sim`, other helpers' runs beside it, load 10-17 on 8 cores) | calibration (seven oscillator runs of 150 ns), tuning (four), the loop bench's chain deck, the zero-charge search | stopped at its 15-minute limit in the chain deck, 5.7 minutes of CPU by then; alone on the same header the chain deck took 4.4 minutes of CPU and the search (three trials of 132 ns) 4.1 |
 | spur bench at tt and ss_hot, tree of 02e6ac5 (the loop bench's fast calibration merged, the same load) | calibration and tuning in kick-started runs, the port deck (115 ns, no divider), three trials of 92 ns each | tt 5.5 minutes of CPU (11.9 wall), ss_hot 4.8 (11.2 wall); the search about 3.3 of them |
+| spur bench at tt and ss_hot, tree of 843a1fb (the port from the loop bench's measure_port, 135 ns) | as above | tt 6.1 minutes of CPU (11.7 wall), ss_hot 5.4 (11.0 wall): -85.38 and -71.82 dBc |
 | spe deck, 3 samples at tt, tree of 18f67e2 (the same load) | five runs of 46 ns a sample | 2.8 minutes of CPU, 55 s a sample |
 | spe deck, the row's 30 samples at tt, tree of e2e25e4 (the same load) | a 26 ns estimate at reltol 1e-3, then two runs of 46 ns a sample | 13.4 minutes of CPU, 27 s a sample |
 
