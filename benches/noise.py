@@ -55,11 +55,13 @@ V_TUNE = (0.6, 0.7, 0.8, 1.0, 1.1, 1.2)
 
 # the kick transient
 STEPS = 200                   # time steps a cycle
-T_SETTLE = 10e-9              # amplitude and varactor gates settled (0.96 V after 7 ns at tt)
+T_HOLD = 12e-9                # the slow nodes held at rest while the swing builds up
+T_SETTLE = 13.5e-9            # the first kick
 KICKS = 10                    # a node
-SPACING = 6                   # cycles between kicks
-BEFORE, SETTLE, AFTER = 3.5, 1.5, 3.5     # fit windows around a kick, cycles
-Q_KICK = 20e-15               # about 1 % of a tank node's charge swing
+SPACING = 5                   # cycles between kicks
+BEFORE, SETTLE, AFTER = 3.0, 2.0, 2.5     # fit windows around a kick, cycles
+Q_KICK = (20e-15, 20e-15, 40e-15)    # about 1 % of a tank node's charge swing; the tail's
+                                      # shift is smaller
 SIGMA = 4e-12                 # the kick's Gaussian width
 HARMONICS = 3
 LOAD_BUF = 13e-15             # clk_drv's input (8.2 fF at 2.4 GHz, tt) and its wire
@@ -138,20 +140,22 @@ def osc_lines(env, band, vctrl):
 
 def kick_plan(f_osc):
     """(time, node index, charge) of every kick: KICKS a node at phases spread over the cycle,
-    the nodes interleaved, then a single and a doubled kick at one phase on outp and on the
-    tail for the linearity check."""
+    the nodes interleaved, then for the linearity check a single and a doubled kick in adjacent
+    slots at three phases a third of a cycle apart, on outp and on the tail."""
     period = 1.0 / f_osc
     plan = []
     slot = 0
     for i in range(KICKS):
         for k in range(3):
             phase = (i + k / 3.0) / KICKS
-            plan.append((T_SETTLE + (slot * SPACING + phase) * period, k, Q_KICK))
+            plan.append((T_SETTLE + (slot * SPACING + phase) * period, k, Q_KICK[k]))
             slot += 1
     for k in (0, 2):
-        for scale in (1, 2):
-            plan.append((T_SETTLE + (slot * SPACING + 0.05) * period, k, scale * Q_KICK))
-            slot += 1
+        for phase in (0.1, 0.43, 0.77):
+            for scale in (1, 2):
+                plan.append((T_SETTLE + (slot * SPACING + phase) * period, k,
+                             scale * Q_KICK[k]))
+                slot += 1
     t_end = T_SETTLE + (slot * SPACING + 1) * period
     return plan, t_end
 
@@ -168,7 +172,9 @@ def kick_run(env, band, vctrl, f_osc):
         sources.append("Bk%s 0 %s i = %s\n" % (NODE_TAGS[k], node, " + ".join(terms)))
     deck = bench.head(env, "noise bench: charge kicks into the oscillator at band %d" % band) + (
         osc_lines(env, band, vctrl) + "".join(sources) +
-        ".ic v(outp)=1.0 v(outn)=0.8\n"
+        "* started as the loop bench starts its oscillator: a kick from the operating point and\n"
+        "* the varactor gates and bank nodes held at rest, so that no slow drift meets the kicks\n" +
+        bench.kick("outp", "outn") + bench.rest_hold("xvco", [(None, T_HOLD)]) +
         ".control\nset num_threads=1\nset filetype=binary\n"
         "tran %g %g 0 %g\nwrite kicks.raw v(outp) v(outn) v(xvco.xcore.top)\n.endc\n.end\n"
         % (tstep, t_end, tstep))
@@ -189,13 +195,20 @@ def sensitivities(plan, w):
         d = noise.kick_shift(tc, rising, t_k, BEFORE * period, AFTER * period, SETTLE * period)
         x = noise.kick_phase(tc, rising, t_k)
         shifts.append((k, q, x, d))
-    for k, q, x, d in shifts[:3 * KICKS]:
+    singles = [sh for sh in shifts if sh[1] == Q_KICK[sh[0]]]
+    for k, q, x, d in singles:
         x_all[k].append(x)
         g_all[k].append(d / q)
     coefs = [noise.fourier_fit(x_all[k], g_all[k], HARMONICS) for k in range(3)]
+
+    # linearity: the doubled kick against the single kick of the slot before, at the same phase,
+    # where the shift is largest
     ratios = []
-    for i in range(3 * KICKS, len(shifts), 2):
-        ratios.append((NODE_TAGS[shifts[i][0]], noise.linearity(shifts[i][3], shifts[i + 1][3])))
+    pairs = list(zip(shifts[3 * KICKS::2], shifts[3 * KICKS + 1::2]))
+    for k in (0, 2):
+        single, double = max(((a[3], b[3]) for a, b in pairs if a[0] == k),
+                             key=lambda p: abs(p[0]))
+        ratios.append((NODE_TAGS[k], noise.linearity(single, double)))
 
     # bias points: the last whole cycle before the first kick
     r = tc[rising]
