@@ -60,7 +60,7 @@ T_SETTLE = 13.5e-9            # the first kick
 KICKS = 10                    # a node
 SPACING = 5                   # cycles between kicks
 BEFORE, SETTLE, AFTER = 3.0, 2.0, 2.5     # fit windows around a kick, cycles
-Q_KICK = (20e-15, 20e-15, 40e-15)    # about 1 % of a tank node's charge swing; the tail's
+Q_KICK = (10e-15, 10e-15, 40e-15)    # about 0.5 % of a tank node's charge swing; the tail's
                                       # shift is smaller
 SIGMA = 4e-12                 # the kick's Gaussian width
 HARMONICS = 3
@@ -71,6 +71,7 @@ NODE_TAGS = ("p", "n", "t")
 # .noise
 BIAS_POINTS = 16
 F_FLICKER = 1e3
+F_PUMP_TOP = 50e9             # the pump's noise is read this far past 1/t_on for its images
 
 OUTPUTS = (("p", (0,)), ("n", (1,)), ("t", (2,)), ("pn", (0, 1)), ("pt", (0, 2)), ("nt", (1, 2)))
 
@@ -289,7 +290,7 @@ def osc_noise(env, band, vctrl, bias, f_osc):
     for j, vals in enumerate(bias):
         lines.append("".join("alter Vh%s dc = %.6g\n" % (tag, v) for tag, v in zip(NODE_TAGS, vals)))
         for name, _ in OUTPUTS:
-            lines.append("noise v(o%s) Vdum lin 2 %g %g 1\nsetplot noise1\nwrite nz%02d_%s.raw all\n"
+            lines.append("noise v(o%s) Vdum lin 2 %g %.9g 1\nsetplot noise1\nwrite nz%02d_%s.raw all\n"
                          "destroy all\n" % (name, F_FLICKER, f_osc, j, name))
     lines.append(".endc\n.end\n")
     run("".join(lines), "osc_noise", env["dir"])
@@ -338,7 +339,8 @@ def block_of(dev):
 
 def pump_noise(env, code, vctrl, f):
     """The pump's output noise current (A^2/Hz) with up and dn both on, into vctrl held at
-    vctrl: (white, flicker) on the frequencies f."""
+    vctrl: (white, flicker) on the frequencies f, and the analysis' frequencies and total density
+    up to F_PUMP_TOP."""
     vdd = env["vdd"]
     deck = bench.head(env, "noise bench: pump output noise, up and dn on").replace(
         ".option method=trap\n", "") + (
@@ -349,9 +351,12 @@ def pump_noise(env, code, vctrl, f):
         "Vhc hc 0 %.6g\nVsc hc vctrl 0\nHc oc 0 Vsc 1\nVdum dum 0 0 ac 1\n"
         ".control\nset num_threads=1\nset filetype=binary\n"
         "noise v(oc) Vdum dec 10 %g %g 1\nsetplot noise1\nwrite pump_noise.raw all\n"
-        ".endc\n.end\n" % (vctrl, f[0] * 0.99, f[-1] * 1.01))
+        ".endc\n.end\n" % (vctrl, f[0] / 2, F_PUMP_TOP))
     run(deck, "pump_noise", env["dir"])
-    return spectrum(os.path.join(env["dir"], "pump_noise.raw"), f)
+    path = os.path.join(env["dir"], "pump_noise.raw")
+    r = read_raw(path)
+    total = sum(t for t, _ in device_noise(r).values())
+    return spectrum(path, f) + (r["frequency"], total)
 
 
 def resistor_noise(env, vctrl, f):
@@ -362,7 +367,7 @@ def resistor_noise(env, vctrl, f):
         "Hr or 0 Vsr 1\nVdum dum 0 0 ac 1\n"
         ".control\nset num_threads=1\nset filetype=binary\n"
         "noise v(or) Vdum dec 10 %g %g 1\nsetplot noise1\nwrite lpf_noise.raw all\n"
-        ".endc\n.end\n" % (vctrl, vctrl, f[0] * 0.99, f[-1] * 1.01))
+        ".endc\n.end\n" % (vctrl, vctrl, f[0] / 2, f[-1] * 2))
     run(deck, "lpf_noise", env["dir"])
     total, _ = spectrum(os.path.join(env["dir"], "lpf_noise.raw"), f)
     return total
@@ -515,8 +520,8 @@ def main():
         print_fig("kick_double_ratio_%s" % tag, ratio_k, "%.4f")
     for k, tag in enumerate(NODE_TAGS):
         g = noise.fourier_eval(s["coefs"][k], np.linspace(0, 2 * np.pi, 181))
-        print_fig("gamma_%s_rms_grad_per_c" % tag, np.sqrt(np.mean(g ** 2)) / 1e9, "%.4f")
-        print_fig("gamma_%s_dc_grad_per_c" % tag, s["coefs"][k][0] / 1e9, "%.4f")
+        print_fig("gamma_%s_rms_rad_per_pc" % tag, np.sqrt(np.mean(g ** 2)) * 1e-12, "%.5f")
+        print_fig("gamma_%s_dc_rad_per_pc" % tag, s["coefs"][k][0] * 1e-12, "%.5f")
     print_fig("osc_amp_v", s["amp"], "%.4f")
     lap("kicks")
 
@@ -542,7 +547,7 @@ def main():
         print("osc_top%d = %s" % (k + 1, d))
 
     # pump, filter resistor
-    s_pw, s_pf = pump_noise(env, code, v_lock, fg)
+    s_pw, s_pf, f_pump, s_pump = pump_noise(env, code, v_lock, fg)
     s_r = resistor_noise(env, v_lock, fg) * r * r
     print_fig("pump_white_pa_rthz", math.sqrt(s_pw[f1m]) * 1e12, "%.3f")
     print_fig("pump_flicker_100khz_pa_rthz", math.sqrt(np.interp(1e5, fg, s_pf)) * 1e12, "%.3f")
@@ -577,7 +582,7 @@ def main():
 
     codes = {}
     parts_at = {}
-    rj = {}
+    rj, rj_rule = {}, {}
     for key, (fr, code_k, v) in points.items():
         if (code_k, round(v, 4)) not in codes:
             codes[(code_k, round(v, 4))] = bench.measure_pump(env, code_k, v)
@@ -591,7 +596,7 @@ def main():
         fc, pm = loop.margin(icp, kv, N_DIV, r, c1, c2 + cport, tau)
         d = t_rst * fr
         l_in = {"reference": noise.reference_l(fg),
-                "pump": noise.pump_sphi(fg, s_pw, s_pf, d, icp) / 2,
+                "pump": noise.pump_gated_sphi(fg, f_pump, s_pump, t_rst, fr, icp) / 2,
                 "divider": noise.edge_sphi(fg, sigma_div, fr) / 2,
                 "detector": noise.edge_sphi(fg, sigma_pfd, fr) / 2}
         l_vco = {"vco_" + b: l for b, l in l_osc_parts.items()}
@@ -603,6 +608,12 @@ def main():
             parts[name] = noise.output_l(0.0, l, N_DIV, g)[1]
         total = sum(parts.values())
         rj[key] = noise.rj_ps(fg, total, N_DIV * fr)
+
+        # the pump by the plain rule (white times d, flicker times d^2), which takes its whole
+        # white density as white past 1/t_on
+        rule = noise.output_l(noise.pump_sphi(fg, s_pw, s_pf, d, icp) / 2, 0.0, N_DIV, g)[0]
+        rj_rule[key] = noise.rj_ps(fg, total - parts["pump"] + rule, N_DIV * fr)
+        print_fig("rj_%s_pump_rule_ps" % key, noise.rj_ps(fg, rule, N_DIV * fr), "%.4f")
         parts_at[key] = parts
         print_fig("rj_%s_ps" % key, rj[key], "%.4f")
         print_fig("fc_%s_mhz" % key, fc / 1e6, "%.4f")
@@ -610,6 +621,7 @@ def main():
         print_fig("code_%s" % key, code_k, "%d")
         print_fig("v_%s" % key, v, "%.4f")
 
+    print_fig("rj_pump_rule_worst_ps", noise.worst(rj_rule)[1], "%.4f")
     worst, value = noise.worst(rj)
     print("rj_worst_point = %s" % worst)
     fr = points[worst][0]

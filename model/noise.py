@@ -212,6 +212,39 @@ def pump_sphi(f, s_white, s_flicker, d, icp):
     return (d * s_white + d * d * s_flicker) * (TWO_PI / icp) ** 2
 
 
+def pump_gated_sphi(f, f_noise, s_noise, t_on, f_ref, icp, images=400):
+    """Input-referred S_phi of the pump's output noise current s_noise (A^2/Hz on f_noise, up
+    and dn on) that reaches vctrl only in the t_on of each reference cycle: the gate samples
+    every band of the noise, folded onto 0 to f_ref/2,
+
+        S_eff(f) = d^2 sum_m S(|f + m f_ref|) sinc^2(pi (f + m f_ref) t_on),   d = t_on f_ref,
+
+    whose limits are pump_sphi's: d S for noise white far past 1/t_on, d^2 S for noise slow
+    against T_ref. Past the last frequency of f_noise the density is taken as flat."""
+    f = _freqs(f)
+    f_noise = _freqs(f_noise)
+    s_noise = np.asarray(s_noise, dtype=float)
+    finite("pump_gated_sphi", s_noise, [t_on, f_ref, icp])
+    d = t_on * f_ref
+    if not 0 < d < 1 or icp <= 0 or np.any(s_noise < 0) or s_noise.shape != f_noise.shape:
+        raise NoiseError("pump_gated_sphi: on fraction %g, I_cp %g A or a bad density" % (d, icp))
+    if np.any(np.diff(f_noise) <= 0) or f_noise[0] > f[0] or f_noise[-1] < f[-1]:
+        raise NoiseError("pump_gated_sphi: the density's frequencies do not cover the grid")
+    log_s = np.log(np.maximum(s_noise, 1e-300))
+
+    def density(x):
+        x = np.clip(np.abs(x), f_noise[0], None)
+        return np.exp(np.interp(np.log(x), np.log(f_noise), log_s, right=log_s[-1]))
+
+    total = np.zeros_like(f)
+    for m in range(-images, images + 1):
+        x = f + m * f_ref
+        total += density(x) * np.sinc(x * t_on) ** 2
+    # the images past the last: flat at the last density, sinc^2 at its 1/x^2 envelope
+    tail = 2 * s_noise[-1] / (np.pi * t_on * f_ref) ** 2 / images
+    return d * d * (total + tail) * (TWO_PI / icp) ** 2
+
+
 def edge_sphi(f, sigma_t, f_ref):
     """Input-referred S_phi of white edge jitter sigma_t (s rms) sampled once a reference cycle:
     the variance (2 pi f_ref sigma_t)^2 spread over 0 to f_ref/2."""

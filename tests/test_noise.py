@@ -324,3 +324,20 @@ def test_tuning_helpers():
     assert noise_bench.band_step({13: 2.40e9, 14: 2.38e9}, 13) == pytest.approx(20e6)
     with pytest.raises(BenchError):
         noise_bench.band_step({13: 2.40e9}, 13)
+
+
+def test_gated_pump_has_the_rule_limits():
+    t_on, f_ref = 340e-12, 100e6
+    d = t_on * f_ref
+    fn = np.geomspace(1e3, 1e12, 2000)
+    f = np.array([1e4, 1e6, 2e7])
+    white = noise.pump_gated_sphi(f, fn, np.full(fn.size, 1e-23), t_on, f_ref, ICP)
+    assert white == pytest.approx(noise.pump_sphi(f, 1e-23, 0.0, d, ICP), rel=0.01)
+    # slow noise (a 1 MHz pole): the pulses all see one current, so d^2, as flicker
+    slow = 1e-21 / (1 + (fn / 1e6) ** 2)
+    got = noise.pump_gated_sphi(f[:1], fn, slow, t_on, f_ref, ICP)
+    assert got == pytest.approx(noise.pump_sphi(f[:1], 0.0, 1e-21, d, ICP), rel=0.01)
+    with pytest.raises(NoiseError):
+        noise.pump_gated_sphi(f, fn[fn > 1e5], np.full((fn > 1e5).sum(), 1e-23), t_on, f_ref, ICP)
+    with pytest.raises(NoiseError):
+        noise.pump_gated_sphi(f, fn, np.full(fn.size, -1e-23), t_on, f_ref, ICP)
