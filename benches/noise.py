@@ -58,8 +58,10 @@ STEPS = 200                   # time steps a cycle
 T_HOLD = 12e-9                # the slow nodes held at rest while the swing builds up
 T_SETTLE = 13.5e-9            # the first kick
 KICKS = 10                    # a node
-SPACING = 5                   # cycles between kicks
+SPACING = 5                   # cycles between kicks on outp and outn
+TAIL_SPACING = 10             # and on the tail
 BEFORE, SETTLE, AFTER = 3.0, 2.0, 2.5     # fit windows around a kick, cycles
+TAIL_SETTLE = 7.0
 Q_KICK = (10e-15, 10e-15, 40e-15)    # about 0.5 % of a tank node's charge swing; the tail's
                                       # shift is smaller
 SIGMA = 4e-12                 # the kick's Gaussian width
@@ -140,25 +142,31 @@ def osc_lines(env, band, vctrl):
 
 
 def kick_plan(f_osc):
-    """(time, node index, charge) of every kick: KICKS a node at phases spread over the cycle,
-    the nodes interleaved, then for the linearity check a single and a doubled kick in adjacent
-    slots at three phases a third of a cycle apart, on outp and on the tail."""
+    """(time, node index, charge, pair) of every kick: KICKS on outp and outn, interleaved, and
+    a single and a doubled kick (pair 1 and 2; 0 for the rest) in adjacent slots at three phases
+    a third of a cycle apart on outp; then the same on the tail, further apart, because a tail
+    kick takes several cycles to die out."""
     period = 1.0 / f_osc
     plan = []
-    slot = 0
+    t = T_SETTLE
+
+    def add(k, phase, q, pair, spacing):
+        nonlocal t
+        plan.append((t + phase * period, k, q, pair))
+        t += spacing * period
+
     for i in range(KICKS):
-        for k in range(3):
-            phase = (i + k / 3.0) / KICKS
-            plan.append((T_SETTLE + (slot * SPACING + phase) * period, k, Q_KICK[k]))
-            slot += 1
-    for k in (0, 2):
-        for phase in (0.1, 0.43, 0.77):
-            for scale in (1, 2):
-                plan.append((T_SETTLE + (slot * SPACING + phase) * period, k,
-                             scale * Q_KICK[k]))
-                slot += 1
-    t_end = T_SETTLE + (slot * SPACING + 1) * period
-    return plan, t_end
+        for k in (0, 1):
+            add(k, (i + k / 2.0) / KICKS, Q_KICK[k], 0, SPACING)
+    for phase in (0.1, 0.43, 0.77):
+        add(0, phase, Q_KICK[0], 1, SPACING)
+        add(0, phase, 2 * Q_KICK[0], 2, SPACING)
+    for i in range(KICKS):
+        add(2, i / KICKS, Q_KICK[2], 0, TAIL_SPACING)
+    for phase in (0.1, 0.43, 0.77):
+        add(2, phase, Q_KICK[2], 1, TAIL_SPACING)
+        add(2, phase, 2 * Q_KICK[2], 2, TAIL_SPACING)
+    return plan, t + period
 
 
 def kick_run(env, band, vctrl, f_osc):
@@ -169,7 +177,7 @@ def kick_run(env, band, vctrl, f_osc):
     for k, node in enumerate(NODE_NAMES):
         terms = ["%.6e*exp(-0.5*((time-%.6e)/%s)**2)" % (q / (math.sqrt(2 * math.pi) * SIGMA), t,
                                                          width)
-                 for t, kk, q in plan if kk == k]
+                 for t, kk, q, _ in plan if kk == k]
         sources.append("Bk%s 0 %s i = %s\n" % (NODE_TAGS[k], node, " + ".join(terms)))
     deck = bench.head(env, "noise bench: charge kicks into the oscillator at band %d" % band) + (
         osc_lines(env, band, vctrl) + "".join(sources) +
@@ -192,22 +200,22 @@ def sensitivities(plan, w):
     period = float(np.median(np.diff(tc[rising & (tc > T_SETTLE * 0.5)])))
     x_all, g_all = {k: [] for k in range(3)}, {k: [] for k in range(3)}
     shifts = []
-    for t_k, k, q in plan:
-        d = noise.kick_shift(tc, rising, t_k, BEFORE * period, AFTER * period, SETTLE * period)
-        x = noise.kick_phase(tc, rising, t_k)
-        shifts.append((k, q, x, d))
-    singles = [sh for sh in shifts if sh[1] == Q_KICK[sh[0]]]
-    for k, q, x, d in singles:
-        x_all[k].append(x)
-        g_all[k].append(d / q)
+    for t_k, k, q, pair in plan:
+        settle = TAIL_SETTLE if k == 2 else SETTLE
+        d = noise.kick_shift(tc, rising, t_k, BEFORE * period, AFTER * period, settle * period)
+        shifts.append((k, q, noise.kick_phase(tc, rising, t_k), d, pair))
+    for k, q, x, d, pair in shifts:
+        if pair < 2:
+            x_all[k].append(x)
+            g_all[k].append(d / q)
     coefs = [noise.fourier_fit(x_all[k], g_all[k], HARMONICS) for k in range(3)]
 
     # linearity: the doubled kick against the single kick of the slot before, at the same phase,
     # where the shift is largest
     ratios = []
-    pairs = list(zip(shifts[3 * KICKS::2], shifts[3 * KICKS + 1::2]))
     for k in (0, 2):
-        single, double = max(((a[3], b[3]) for a, b in pairs if a[0] == k),
+        mine = [sh for sh in shifts if sh[0] == k and sh[4]]
+        single, double = max(((a[3], b[3]) for a, b in zip(mine[::2], mine[1::2])),
                              key=lambda p: abs(p[0]))
         ratios.append((NODE_TAGS[k], noise.linearity(single, double)))
 
@@ -613,7 +621,7 @@ def main():
         # white density as white past 1/t_on
         rule = noise.output_l(noise.pump_sphi(fg, s_pw, s_pf, d, icp) / 2, 0.0, N_DIV, g)[0]
         rj_rule[key] = noise.rj_ps(fg, total - parts["pump"] + rule, N_DIV * fr)
-        print_fig("rj_%s_pump_rule_ps" % key, noise.rj_ps(fg, rule, N_DIV * fr), "%.4f")
+        print_fig("rj_%s_rule_ps" % key, rj_rule[key], "%.4f")
         parts_at[key] = parts
         print_fig("rj_%s_ps" % key, rj[key], "%.4f")
         print_fig("fc_%s_mhz" % key, fc / 1e6, "%.4f")
