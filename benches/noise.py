@@ -24,7 +24,6 @@ source alone at the worst point; and the block figures behind them.
 import importlib.util
 import math
 import os
-import re
 import resource
 import sys
 import time
@@ -234,13 +233,9 @@ def sensitivities(plan, w):
 
 # ---- the oscillator: .noise at the cycle's bias points ----
 
-NAME = re.compile(r"^onoise[._](?P<dev>.+?)(?P<part>\.1overf|_1overf|\.[a-z0-9]+|_thermal)?$")
-
-
 def device_noise(r):
     """{device: (total, flicker)} densities (V^2/Hz) over the analysis' frequencies from a noise1
-    plot.
-    MOS devices are onoise.m.PATH.MODEL with parts .id, .1overf and the like; resistors are
+    plot. MOS devices are onoise.m.PATH.MODEL with parts .id, .1overf and the like; resistors are
     onoise_r.PATH with _thermal and _1overf."""
     out = {}
     for name, v in r.items():

@@ -76,7 +76,9 @@ comparison.
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
 | cold start to lock in the logic testbench, reference cycles (longest) | logic | 1872 (2022) | | | |
 | reset test (any unknown output fails), lint (Verilator -Wall) | make reset-test, make lint | 0, 0 | | | |
-| jitter, logic flow rows | | not built: on signoff/pending | | | |
+| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points † | noise | 0.846 | **1.534, open** | 0.759 | |
+| its largest parts (ps): the bias cell's flicker through the tail, the pump | noise | 0.662, 0.512 | 1.345, 0.714 | 0.620, 0.421 | |
+| logic flow rows | | not built: on signoff/pending | | | |
 | start-up from 0 V (own, ≤ 500 ns) | startup | 65.8 | 63.1 | 64.2 | 73.0 |
 | oscillator start-up margin (own, ≥ 2) | vco_tb | 3.03 | 2.19 | 3.94 | **1.76, open** |
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
@@ -106,10 +108,26 @@ recorded in doc/notes/loop-lock-full-tt.md.
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. The project is open.
 
+† The jitter figures come from the noise bench (benches/noise.py, model/noise.py), not from the CI
+run above: its blocks at each corner from `signoff sim signoff/lazor.toml noise` (build/signoff/n2,
+n2s, n2f on the trees of 6a1301d and 2a92fcc), its own decks on the tree of 2a92fcc. FINALRUN
+The oscillator's impulse sensitivity comes from 42 charge kicks into outp, outn and the tail in
+one transient, its devices' noise from .noise at 16 bias points of the cycle, each device seen
+through the sensitivities of the nodes that its current reaches. The pump's noise passes through
+its on-window, and the filter resistor and the divider's and detector's edges come from their own
+.noise. The reference is assumed to be a 100 MHz crystal oscillator at -140 dBc/Hz at 10 kHz,
+falling to a -160 dBc/Hz floor. rj_ps is the worst of f_ref 97.5, 100 and 102.5 MHz with the
+middle tap's frequency on target and 0.6 band step either side. At ss_hot the row is missed: the
+bias cell's flicker reaches the tail through the 24:1 mirror unfiltered, and there the tail's
+current moves the frequency three times as much as at tt (doc/notes/noise-bias-flicker-ss-hot.md).
+The plain rule for the pump (its whole density at 1 MHz as white, times d) would read 1.84, 2.79
+and 1.48 ps at tt, ss_hot and ff_cold (doc/notes/noise-pump-gate.md).
+
 Plots (each names its run; the scripts beside them redraw them): doc/plots/tuning.png (every
 band's tuning curve, osc bench, tt), doc/plots/lock_tt.png (run a's lock transient and run b's
 phase error around the step beside the model's, loop bench, tt), doc/plots/coldstart_tt.png (the
-model's 100 MHz cold start, lock and drift through vhi, model bench, tt).
+model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/plots/phase_noise.png
+(the output phase noise by source at the worst corner's worst lock point, noise bench, ss_hot).
 
 ## Use
 
@@ -149,10 +167,10 @@ run after it (doc/notes/run-times.md).
 |---|---|
 | cells/ | leaf cells: BLOCK.sch (xschem, sizing reasons beside each device) and BLOCK.spice (netlisted by xschem through cells/netlist.sh; generated, do not edit) |
 | netlist/ | hand-written levels above: coil (pi model), vco, divider, pll (with detpump), lazor |
-| benches/ | osc.py, loop.py, model.py, startup.py, linmath.py (command benches), loopmeas.py and spice.py (their measurements), refbuf.spice (the reference's input buffer) and the block decks BLOCK_tb_WHAT.sp |
+| benches/ | osc.py, loop.py, model.py, noise.py, startup.py, linmath.py (command benches), loopmeas.py and spice.py (their measurements), refbuf.spice (the reference's input buffer) and the block decks BLOCK_tb_WHAT.sp |
 | rtl/ | ctrl and its modules (SystemVerilog, one module a file) |
 | tb/ | the ctrl testbench (logic_tb.sv around analog_model.sv), its cold-start cases from model/cal.py (expect.py), the reset test, and logic.tcl, which runs them and the lint |
-| model/ | loop.py (linear loop math), cal.py (the calibration arithmetic), vco.va (the oscillator with its band table, /2 clock and 2/3 chain, OpenVAF) with ctrl_cosim.sv, fcnt.sv and cosim.py (ctrl through Verilator) for the model bench, vcodiv.va, loop_beh.sp and beh.py (the loop bench's behavioural oscillator and loop) |
+| model/ | loop.py (linear loop math), noise.py (the noise budget's arithmetic), cal.py (the calibration arithmetic), vco.va (the oscillator with its band table, /2 clock and 2/3 chain, OpenVAF) with ctrl_cosim.sv, fcnt.sv and cosim.py (ctrl through Verilator) for the model bench, vcodiv.va, loop_beh.sp and beh.py (the loop bench's behavioural oscillator and loop) |
 | signoff/ | lazor.limits.toml (the lock's copy), lazor.toml (benches, cells, own rows, faults), pending |
 | tests/ | known-answer tests of the measurement code and the calibration arithmetic (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults: patches that signoff applies to a copy |
