@@ -110,7 +110,8 @@ reason on signoff/pending, the one list of what is not met or not built yet. The
 
 † The jitter figures come from the noise bench (benches/noise.py, model/noise.py), not from the CI
 run above: its blocks at each corner from `signoff sim signoff/lazor.toml noise` (build/signoff/n2,
-n2s, n2f on the trees of 6a1301d and 2a92fcc), its own decks on the tree of 2a92fcc.
+n2s, n2f on the trees of 6a1301d and 2a92fcc), its own decks on the tree of 2a92fcc. A whole run
+at ss_hot on 2a92fcc gave the same 1.534 ps in 11.9 minutes of CPU.
 The oscillator's impulse sensitivity comes from 42 charge kicks into outp, outn and the tail in
 one transient, its devices' noise from .noise at 16 bias points of the cycle, each device seen
 through the sensitivities of the nodes that its current reaches. The pump's noise passes through
