@@ -17,6 +17,7 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 | whole CI run of 69eb568 (the model bench and its planted fault added, another worker's oscillator runs beside it) | the spec check, then the three planted faults | spec 53 minutes with the loop bench's ff_cold corner stopped at its 40-minute limit (run a 742-753 s against 380 s before, under the load); faults 25 minutes after it, the model bench rerun at three corners with the pump fault |
 | noise bench at tt (`signoff sim signoff/lazor.toml noise --corner tt`, tree of 6a1301d with the fast calibration of 8fdacd5, seven other runs beside it) | calibration and tuning 208 s, chain deck, node, pump and pump gain, pfd reset 1012 s, kick transient 142 s (wall) | 10.8 minutes of CPU up to the kick transient; the bench stopped after it on a bad frequency check (fixed in 9fe1634) |
 | noise bench at ss_hot, the whole bench on the tree of 2a92fcc, other runs beside it | calibration and tuning 288 s, blocks 674 s, kicks 76 s, .noise points 9 s, edges 38 s, loop 25 s (wall) | 11.9 minutes of CPU (user 11:43, system 0:13); rj_ps 1.5341 |
+| noise bench at tt, the whole bench on c91944b (2a92fcc with the split chain deck of h-loop's 5eb38c4), other runs beside it | calibration and tuning 94 s, blocks 250 s, kicks 63 s, .noise points 13 s, edges 43 s, loop 14 s (wall) | 8.0 minutes of CPU (user 7:49, system 0:11); rj_ps 0.8465 |
 | the tt run's later decks replayed on the tree of 2a92fcc (its blocks read from the run) | kick transient (42 kicks, 200 steps a cycle), 96 .noise analyses at 16 bias points, the pump and filter resistor, the divider and detector edges, nine lock points | 190 s of CPU; edge decks 135 s and kicks 174 s of wall under the load |
 
 The loop bench's `minutes` is now 75 and the model bench's 30, the figures that the design review's
@@ -24,7 +25,7 @@ R8 set. The loop bench sets the spec check's length, and signoff runs the plante
 spec check, so the model bench's three corners with the pump fault add about 25 minutes. CI is over
 its 30-minute aim, at about 65 minutes on 8 cores.
 
-The noise bench's ceiling is 3 minutes of CPU a corner. It takes about 12 to 13, because it takes
-its lock point from the loop bench's own functions: the chain deck alone (230 ns of the oscillator,
-both drivers and the divider) is about 4 minutes of CPU, the pump gain about 1. Its `minutes` is
+The noise bench's ceiling is 3 minutes of CPU a corner. It takes 8.0 at tt with the split chain deck
+(11.9 at ss_hot before it), because it takes its lock point from the loop bench's own functions
+(calibration, tuning, divider and port decks, pump gain), and its own decks take about 3. Its `minutes` is
 45 for CI's load.
