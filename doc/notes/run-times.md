@@ -39,6 +39,10 @@ about 65 minutes on 8 cores, in its last run (196e139).
 | spur bench at tt and ss_hot, tree of 843a1fb (the port from the loop bench's measure_port, 135 ns) | as above | tt 6.1 minutes of CPU (11.7 wall), ss_hot 5.4 (11.0 wall): -85.38 and -71.82 dBc |
 | spe deck, 3 samples at tt, tree of 18f67e2 (the same load) | five runs of 46 ns a sample | 2.8 minutes of CPU, 55 s a sample |
 | spe deck, the row's 30 samples at tt, tree of e2e25e4 (the same load) | a 26 ns estimate at reltol 1e-3, then two runs of 46 ns a sample | 13.4 minutes of CPU, 27 s a sample |
+| noise bench at tt (`signoff sim signoff/lazor.toml noise --corner tt`, tree of 6a1301d with the fast calibration of 8fdacd5, seven other runs beside it) | calibration and tuning 208 s, chain deck, node, pump and pump gain, pfd reset 1012 s, kick transient 142 s (wall) | 10.8 minutes of CPU up to the kick transient; the bench stopped after it on a bad frequency check (fixed in 9fe1634) |
+| noise bench at ss_hot, the whole bench on the tree of 2a92fcc, other runs beside it | calibration and tuning 288 s, blocks 674 s, kicks 76 s, .noise points 9 s, edges 38 s, loop 25 s (wall) | 11.9 minutes of CPU (user 11:43, system 0:13); rj_ps 1.5341 |
+| noise bench at tt, the whole bench on c91944b (2a92fcc with the split chain deck of h-loop's 5eb38c4), other runs beside it | calibration and tuning 94 s, blocks 250 s, kicks 63 s, .noise points 13 s, edges 43 s, loop 14 s (wall) | 8.0 minutes of CPU (user 7:49, system 0:11); rj_ps 0.8465 |
+| the tt run's later decks replayed on the tree of 2a92fcc (its blocks read from the run) | kick transient (42 kicks, 200 steps a cycle), 96 .noise analyses at 16 bias points, the pump and filter resistor, the divider and detector edges, nine lock points | 190 s of CPU; edge decks 135 s and kicks 174 s of wall under the load |
 
 The loop bench's `minutes` is now 75 and the model bench's 30, the figures that the design review's
 R8 set. The loop bench sets the spec check's length, and signoff runs the planted faults after the
@@ -49,3 +53,7 @@ The spur bench and the spe deck are still over their ceilings in the architectur
 minutes a corner, 20 s a sample), measured with 10-17 runs on the 8 cores. The spur's zero-charge
 search is most of what is left: each trial holds four settling and four measured cycles on 10 ps
 steps, because coarser steps or earlier cycles read the drift wrongly (doc/notes/spur-search-steps.md).
+The noise bench's ceiling is 3 minutes of CPU a corner. It takes 8.0 at tt with the split chain deck
+(11.9 at ss_hot before it), because it takes its lock point from the loop bench's own functions
+(calibration, tuning, divider and port decks, pump gain), and its own decks take about 3. Its `minutes` is
+45 for CI's load.
