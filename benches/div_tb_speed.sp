@@ -1,20 +1,8 @@
 LAZOR divider speed bench: N = 2*(8 + p) at 2.7 and 1.5 GHz for p = 0, 4, 7; hold, release and power at 2.4 GHz
-* Three dividers (netlist/divider.spice: div2 and three div23), programmed p = 0, 4 and 7, share one
-* rail-to-rail clock with 40 ps edges behind 300 Ohm (clk_drv's div_clk tap in the PLL). Each has its
-* own supply, ramped from 0 V so that the operating point exists at every corner (the note "divider
-* bench: no operating point at ff_cold"), and its own rstb, with 100 ps edges behind 1 kOhm. N is read
-* from the fdiv period (2nd to 4th rising edge; the 1st comes at power-up, where rstb holds fdiv high)
-* in input periods, rounded to the nearest integer.
-*
-* The release count runs over the input clock's rising edges after rstb crosses vdd/2, up to the edge
-* that launched the first fdiv rise (the last clk rise before the last clk2 rise before fdiv). We
-* accept N-1 to N+2. The held chain counts N/2 clk2 edges from the first clk2 rise that sees rstb
-* high, and div2 runs free, so that rise is launched by the first or second input edge after the
-* release (N-1 or N), or by the third or fourth when the release lands too close to a clk2 rise
-* (N+1 or N+2). Every later fdiv period must be exactly N.
 .include $ROOT/netlist/divider.spice
+.include $ROOT/benches/stages.spice
 .param fclk=2.7e9 tr=40p trr=100p
-* releases of rstb: the first at trel, then one a slot, each after th held again. A slot of
+* Releases of rstb: the first at trel, then one a slot, each after th held again. A slot of
 * 3N + 11.5 input periods moves the release by 3/4 of a clk2 period, so four releases cover its
 * quarters, and x4 and x7 start T/6 and T/3 later: twelve phases, T/6 apart. sl = 1e6 keeps the
 * later releases out of the speed runs.
@@ -25,11 +13,13 @@ LAZOR divider speed bench: N = 2*(8 + p) at 2.7 and 1.5 GHz for p = 0, 4, 7; hol
 .csparam vth={vdd/2}
 .csparam vsup={vdd}
 .csparam tck={1/2.4e9}
+* each divider on its own supply, ramped so that the operating point exists at every corner
 Vd0  vdd0 0 pwl(0 0 0.5n {vdd})
 Vd4  vdd4 0 pwl(0 0 0.5n {vdd})
 Vd7  vdd7 0 pwl(0 0 0.5n {vdd})
-Vck  ck   0 pulse(0 {vdd} 1n {tr} {tr} {0.5/fclk-tr} {1/fclk})
-Rck  ck   clk 300
+Vdrv vdrv 0 {vdd}
+* a smooth square (tanh of a sine, 40 ps edges at 2.4 GHz) sets no breakpoint at each edge
+Bck  ck   0 V = {vdd/2} * (1 + tanh(4 * sin(2*pi*fclk*(time - 1n))))
 Vr0  rs0 0 pwl(0 0 {r0} 0 {r0+trr} {vdd}
 + {r0+s0-th} {vdd} {r0+s0-th+trr} 0 {r0+s0} 0 {r0+s0+trr} {vdd}
 + {r0+2*s0-th} {vdd} {r0+2*s0-th+trr} 0 {r0+2*s0} 0 {r0+2*s0+trr} {vdd}
@@ -42,27 +32,31 @@ Vr7  rs7 0 pwl(0 0 {r7} 0 {r7+trr} {vdd}
 + {r7+s7-th} {vdd} {r7+s7-th+trr} 0 {r7+s7} 0 {r7+s7+trr} {vdd}
 + {r7+2*s7-th} {vdd} {r7+2*s7-th+trr} 0 {r7+2*s7} 0 {r7+2*s7+trr} {vdd}
 + {r7+3*s7-th} {vdd} {r7+3*s7-th+trr} 0 {r7+3*s7} 0 {r7+3*s7+trr} {vdd})
-Rr0  rs0 rstb0 1k
-Rr4  rs4 rstb4 1k
-Rr7  rs7 rstb7 1k
+* the clock through clk_drv's div_clk tap, rstb from ctrl
+xk0  vdrv 0 ck clk0 divclk
+xk4  vdrv 0 ck clk4 divclk
+xk7  vdrv 0 ck clk7 divclk
+xr0  vdrv 0 rs0 rstb0 ctrlbuf
+xr4  vdrv 0 rs4 rstb4 ctrlbuf
+xr7  vdrv 0 rs7 rstb7 ctrlbuf
 * p = p2 p1 p0 tied to the instance's own supply or to ground
-x0 vdd0 0 clk rstb0 0    0    0    fdiv0 clk20 divider
-x4 vdd4 0 clk rstb4 vdd4 0    0    fdiv4 clk24 divider
-x7 vdd7 0 clk rstb7 vdd7 vdd7 vdd7 fdiv7 clk27 divider
-* fcnt's clock input on each clk2: its 10 fF wire load and about 10 fF of gates
-Cc0 clk20 0 20f
-Cc4 clk24 0 20f
-Cc7 clk27 0 20f
-* the PFD's fb input on each fdiv
-Cf0 fdiv0 0 5f
-Cf4 fdiv4 0 5f
-Cf7 fdiv7 0 5f
-.option method=trap
+x0 vdd0 0 clk0 rstb0 0    0    0    fdiv0 clk20 divider
+x4 vdd4 0 clk4 rstb4 vdd4 0    0    fdiv4 clk24 divider
+x7 vdd7 0 clk7 rstb7 vdd7 vdd7 vdd7 fdiv7 clk27 divider
+* fcnt's clock input on each clk2 (its wire and the clock inverter and gate of cells/fcnt.spice)
+* and the pfd's fb input on each fdiv
+xl0 vdrv 0 clk20 fcntin
+xl4 vdrv 0 clk24 fcntin
+xl7 vdrv 0 clk27 fcntin
+xf0 vdrv 0 fdiv0 pfdin
+xf4 vdrv 0 fdiv4 pfdin
+xf7 vdrv 0 fdiv7 pfdin
+.option method=trap klu
 .control
 set num_threads=1
-save fdiv0 fdiv4 fdiv7 clk clk20 clk24 clk27 rstb0 rstb4 rstb7 vdd4 vd4#branch
-* --- 2.7 GHz: 50 steps a period (7.4 ps); 4 periods of fdiv at N = 30
-tran 7.4p 38n
+save fdiv0 fdiv4 fdiv7 clk0 clk4 clk7 clk20 clk24 clk27 rstb0 rstb4 rstb7 vdd4 vd4#branch
+* --- 2.7 GHz: steps of at most 14.8 ps (25 a period, finer at the edges); 4 periods of fdiv at N = 30
+tran 7.4p 38n 0 14.8p
 * defaults: a measure that fails (no edge) keeps them, and the check reads 0
 let a0 = 0
 let b0 = 0
@@ -84,10 +78,10 @@ echo "n_p0 = $&n_p0"
 echo "n_p4 = $&n_p4"
 echo "n_p7 = $&n_p7"
 echo "fmax_ok = $&fmax_ok"
-* --- 1.5 GHz: 13.3 ps steps; 4 periods of fdiv at N = 30
+* --- 1.5 GHz: steps of at most 26.6 ps; 4 periods of fdiv at N = 30
 alterparam fclk=1.5e9
 reset
-tran 13.3p 64n
+tran 13.3p 64n 0 26.6p
 let c0 = 0
 let d0 = 0
 let c4 = 0
@@ -110,7 +104,7 @@ alterparam fclk=2.4e9
 alterparam trel=4n
 alterparam sl=1
 reset
-tran 8.3p 172n
+tran 8.3p 172n 0 16.6p
 * hold: fdiv stays high while clk2 runs
 meas tran fdmin0 min v(fdiv0) from=2n to=3.9n > /dev/null
 meas tran fdmin4 min v(fdiv4) from=2n to=3.9n > /dev/null
@@ -127,14 +121,19 @@ meas tran e2 when v(fdiv4)=vth rise=3 > /dev/null
 meas tran i4 avg i(Vd4) from=e1 to=e2 > /dev/null
 let p_div_mw = -i4*vsup*1e3
 echo "p_div_mw = $&p_div_mw"
-* release: the input clock's and each clk2's rising edges are periodic (div2 is never held)
-let tc = 0
-meas tran tc when v(clk)=vth rise=3 > /dev/null
+* Release: the count runs over the input clock's rising edges after rstb crosses vdd/2, up to
+* the edge that launched the first fdiv rise (the last clk rise before the last clk2 rise before
+* fdiv). The held chain counts N/2 clk2 edges from the first clk2 rise that sees rstb high, and
+* div2 runs free, so that rise is launched by the first or second input edge after the release
+* (N-1 or N), or by the third or fourth when the release lands too close to a clk2 rise (N+1 or
+* N+2). Every later fdiv period must be exactly N. The clock and each clk2 are periodic.
 let dmin = 99
 let dmax = -99
 let rel_ok = 1
 foreach d 0 4 7
   let nn = 16 + 2*$d
+  let tc = 0
+  meas tran tc when v(clk$d)=vth rise=3 > /dev/null
   let tc2 = 0
   meas tran tc2 when v(clk2$d)=vth rise=3 > /dev/null
   let k = 1
