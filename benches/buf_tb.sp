@@ -1,36 +1,42 @@
-* buf_tb: cml_buf + clk_drv from an ideal 2.4 GHz differential sine into the converter's clock load
-* inp/inn: 0.4 V a side around 0.9 V (cml_buf's inputs are AC-coupled, so the tank's own common
-* mode, about 0.47 V, gives the same figures); ibias: an ideal 50 uA sink.
-* Each cell has its own supply source, so each cell's power is read alone. The bench places
-* 0.5 pF on clk_p and clk_n (the converter's clock input and its wire) and 10 fF on div_clk (the
-* divider's first TSPC stage); the cells carry their own wire loads. The run is repeated at 2.1
-* and 2.7 GHz (beyond the 2.34-2.46 GHz of the loop).
-* Prints, at 2.4 GHz: edge_ps (worst 20-80 % rise or fall of clk_p and clk_n, three cycles each),
-* duty_p_pct and duty_n_pct (at vdd/2, mean of two cycles over the mean period of ten),
-* duty_pct (the one farther from 50 %), skew_ps (clk_p rising to clk_n falling), delay_ps (inp
-* rising through its common mode to clk_p rising through vdd/2), p_buf_mw and p_drv_mw, and
-* cin_ff (cml_buf's input capacitance per side, from the quadrature fundamental of the current
-* into inp). At 2.1 and 2.7 GHz it prints the same edge and duty figures, named with _2g1 and _2g7.
+* buf_tb: cml_buf and clk_drv from the tank into the converter's clock load, at 2.4, 2.1 and 2.7 GHz
 
-.param fin=2.4g vcm=0.9 va=0.4
+* Each side of the tank is a Norton source into its own half of the tank (L/2, 2C and Rp/2 of the
+* 2 nH, Q = 11 coil), retuned to fin, so the buffer's input sees the tank's impedance. The tank's
+* own common mode would serve as well, since cml_buf's inputs are AC-coupled.
+.param fin=2.4e9 vcm=0.9 va=0.4 lh=1n rh={11*2*3.14159265*2.4e9*2e-9/2}
+.param ch={1/((2*3.14159265*fin)*(2*3.14159265*fin)*lh)}
 
 Vbuf vddb 0 {vdd}
 Vdrv vddd 0 {vdd}
-Vinp inp 0 sin({vcm} {va} {fin})
-Vinn inn 0 sin({vcm} {-va} {fin})
-Ib ibias 0 50u
+Vbias vddi 0 {vdd}
+Vcm cm 0 {vcm}
+Iinp cm tp sin(0 {va/rh} {fin})
+Iinn cm tn sin(0 {-va/rh} {fin})
+Lp tp cm {lh}
+Ln tn cm {lh}
+Cp tp cm {ch}
+Cn tn cm {ch}
+Rp tp cm {rh}
+Rn tn cm {rh}
+* the current into cml_buf's inputs
+Vmp tp inp 0
+Vmn tn inn 0
+
+* ibias from the bias cell, its other outputs sunk from the supply
+Xbias vddi 0 0 vddi vddi ibias vddi bias
 
 Xbuf vddb 0 inp inn ibias bp bn cml_buf
 Xdrv vddd 0 bp bn clk_p clk_n div_clk clk_drv
+* the converter's clock load and div2's input on div_clk
 Cldp clk_p 0 0.5p
 Cldn clk_n 0 0.5p
-Cldd div_clk 0 10f
+Vdiv vddv 0 {vdd}
+Xdiv vddv 0 div_clk divq div2
 
 .option method=trap
 .control
 set num_threads=1
 let vcm = 0.9
-let va = 0.4
 foreach fin 2.4e9 2.1e9 2.7e9
   alterparam fin = $fin
   reset
@@ -112,11 +118,18 @@ foreach fin 2.4e9 2.1e9 2.7e9
     meas tran idrv AVG i(vdrv) FROM=$&t0 TO=$&t1
     let p_buf_mw = -ibuf*vsup*1e3
     let p_drv_mw = -idrv*vsup*1e3
-    * input capacitance per side: quadrature fundamental of the current into inp, C = Q/(va*w)
+    * input capacitance per side: the imaginary part of the fundamental of the current into inp
+    * over that of v(inp), over w
     let w = 2*pi*$fin
-    let iq = -i(vinp)*cos(w*time)
-    meas tran qint INTEG iq FROM=$&t0 TO=$&t1
-    let cin_ff = (2*qint/(t1 - t0))/(va*w)*1e15
+    let xvs = v(inp)*sin(w*time)
+    let xvc = v(inp)*cos(w*time)
+    let xis = i(vmp)*sin(w*time)
+    let xic = i(vmp)*cos(w*time)
+    meas tran fvs INTEG xvs FROM=$&t0 TO=$&t1
+    meas tran fvc INTEG xvc FROM=$&t0 TO=$&t1
+    meas tran fis INTEG xis FROM=$&t0 TO=$&t1
+    meas tran fic INTEG xic FROM=$&t0 TO=$&t1
+    let cin_ff = (fic*fvs - fis*fvc)/(fvs*fvs + fvc*fvc)/w*1e15
     echo "edge_ps = $&edge_ps"
     echo "duty_p_pct = $&dp"
     echo "duty_n_pct = $&dn"
