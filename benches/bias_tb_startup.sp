@@ -1,12 +1,7 @@
-* bias_tb_startup: start-up of the bias cell from 0 V, output currents, power, I_cp*R and power-down
-* Three copies of bias, each with its own supply:
-*   X1: supply ramps 0 -> vdd in 1 us; X2: in 10 ns; X3: supply at vdd, pd = 1 until 2 us, then 0.
-* Each output sinks from a diode-connected pfet on the same supply, sized like the fed block's:
-*   iref_cp 20 uA: pfet W=3.2 L=0.5; ibias_vco 100 uA: W=16 L=0.5; ibias_buf 50 uA: W=8 L=0.5
-*   (cml_buf's diode); ibias_div 20 uA: pfet_01v8_lvt W=2 L=1 m=8 (vtap's diode).
-* A 0 V source in each output and in each bias supply reads the currents.
-* XRF is a 30 kOhm res_high_po_0p35 (L=29.2), the filter resistor's unit: icp_r_v = i_cp * R_filter.
+* bias_tb_startup: bias start-up from 0 V, output currents, power-down, power and I_cp R
+.include $ROOT/benches/stages.spice
 
+* each output sinks from a diode-connected pfet like the one in the block it feeds
 .subckt loads vdd icp ivco ibuf idiv
 XPcp icp icp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=3.2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98 nrd=0.09 nrs=0.09 m=1
 XPvco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 nrd=0.02 nrs=0.02 m=1
@@ -36,10 +31,12 @@ Vm2vco l2vco o2vco 0
 Vm2buf l2buf o2buf 0
 Vm2div l2div o2div 0
 
-* X3: supply on, pd = 1 until 2 us
+* X3: supply on, pd = 1 from ctrl until 2 us
 V3 s3 0 {vdd}
 Vb3 s3 b3 0
-Vpd3 pd3 0 PWL(0 {vdd} 2u {vdd} 2.002u 0)
+Vdrv vdrv 0 {vdd}
+Vpd3 pd3s 0 PWL(0 {vdd} 2u {vdd} 2.002u 0)
+Xpd3 vdrv 0 pd3s pd3 ctrlbuf
 X3 b3 0 pd3 o3cp o3vco o3buf o3div bias
 Xl3 s3 l3cp l3vco l3buf l3div loads
 Vm3cp l3cp o3cp 0
@@ -47,7 +44,7 @@ Vm3vco l3vco o3vco 0
 Vm3buf l3buf o3buf 0
 Vm3div l3div o3div 0
 
-* the filter resistor's unit at this corner
+* the filter resistor's unit at this corner (30 kOhm res_high_po_0p35)
 XRF rf 0 0 sky130_fd_pr__res_high_po_0p35 L=29.2 mult=1 m=1
 Vrf rf 0 1
 
