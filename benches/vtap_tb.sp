@@ -1,84 +1,85 @@
-* vtap_tb: tap voltages, settling into the filter, off leakage, window comparator trips, power in lock
-* Five copies of vtap, each with its own supply source and an ideal 20 uA sink at ibias (bias's
-* ibias_div):
-*   XA: tap_en = 1 into the filter load (R = 30 kOhm res_high_po_0p35 L=29.2 vctrl-c1top, C1 = 13 pF
-*       from c1top, C2 = 0.5 pF from vctrl; ideal C): code 01 (0.7 V) 0-3 us, 10 (1.1 V) 3-6 us,
-*       01 6-9 us, 00 (0.9 V) 9-12 us.
-*   XB, XC: tap_en = 0, vctrl and c1top held at 0.4 V and 1.4 V: off leakage.
-*   XD: tap_en = 0, vctrl (and c1top) ramped 0.2 -> 1.6 V over 20 us and back (70 mV/us): comparator trips.
-*   XE: tap_en = 0, vctrl = c1top = 0.9 V: power in lock, and the vctrl port capacitance (ac).
-*   XF, XG: tap_en = 1, code 00 (the 0.9 V tap, highest ladder resistance), vctrl (XF) or c1top (XG)
-*       driven at vdd/2 with 1 V ac, the other output open: source impedance of each output (ac).
+* vtap_tb: tap voltages, settling into the filter, off leakage, comparator trips, power and port
+.include $ROOT/benches/stages.spice
 
-* XA: taps into the filter load
+* every vtap sinks its 20 uA from the bias cell's ibias_div output; codes come from ctrl outputs
+Vdrv vdrv 0 {vdd}
+
+* XA: into the filter (30 kOhm, 13 pF, 0.5 pF), codes 01 (0.7 V), 10 (1.1 V), 01, 00 (0.9 V)
 VsA sa 0 {vdd}
 XA sa 0 enA t1A t0A ibA vcA c1A vloA vhiA vtap
-IbA ibA 0 20u
-VenA enA 0 {vdd}
-Vt1A t1A 0 PWL(0 0 3u 0 3.001u {vdd} 6u {vdd} 6.001u 0)
-Vt0A t0A 0 PWL(0 {vdd} 3u {vdd} 3.001u 0 6u 0 6.001u {vdd} 9u {vdd} 9.001u 0)
+XIbA vdrv 0 ibA nmirror
+VenA enAs 0 {vdd}
+Vt1A t1As 0 PWL(0 0 1.5u 0 1.501u {vdd} 3u {vdd} 3.001u 0)
+Vt0A t0As 0 PWL(0 {vdd} 1.5u {vdd} 1.501u 0 3u 0 3.001u {vdd} 4.5u {vdd} 4.501u 0)
+XbeA vdrv 0 enAs enA ctrlbuf
+Xb1A vdrv 0 t1As t1A ctrlbuf
+Xb0A vdrv 0 t0As t0A ctrlbuf
 XRA vcA c1A 0 sky130_fd_pr__res_high_po_0p35 L=29.2 mult=1 m=1
 C1A c1A 0 13p
 C2A vcA 0 0.5p
 
-* XB, XC: off leakage at 0.4 V and 1.4 V
+* XB, XC: tap_en = 0, vctrl and c1top held at 0.4 V and 1.4 V (off leakage)
 VsB sb 0 {vdd}
 XB sb 0 0 0 0 ibB vcB c1B vloB vhiB vtap
-IbB ibB 0 20u
+XIbB vdrv 0 ibB nmirror
 VvB vcB 0 0.4
 VcB c1B 0 0.4
 VsC sc 0 {vdd}
 XC sc 0 0 0 0 ibC vcC c1C vloC vhiC vtap
-IbC ibC 0 20u
+XIbC vdrv 0 ibC nmirror
 VvC vcC 0 1.4
 VcC c1C 0 1.4
 
-* XD: slow ramp for the comparators
+* XD: vctrl ramped at 70 mV/us through each trip region and faster between, up and back
 VsD sd 0 {vdd}
 XD sd 0 0 0 0 ibD vcD vcD vloD vhiD vtap
-IbD ibD 0 20u
-VrD vcD 0 PWL(0 0.2 1u 0.2 21u 1.6 22u 1.6 42u 0.2)
+XIbD vdrv 0 ibD nmirror
+VrD vcD 0 PWL(0 0.2 1u 0.2 1.5u 0.45 5u 0.695 5.5u 1.045 9u 1.29 9.5u 1.6 10u 1.6
++ 10.5u 1.29 14u 1.045 14.5u 0.695 18u 0.45 18.5u 0.2)
+* ctrl's inputs on the comparator outputs
+XlD vdrv 0 vloD ctrlin
+XhD vdrv 0 vhiD ctrlin
 
-* XE: in lock (taps off, vctrl at mid-range)
+* XE: in lock, taps off and vctrl at 0.9 V (power, and the vctrl port by ac)
 VsE se 0 {vdd}
 XE se 0 0 0 0 ibE vcE vcE vloE vhiE vtap
-IbE ibE 0 20u
+XIbE vdrv 0 ibE nmirror
 VvE vcE 0 DC 0.9 AC 1
 
-* XF, XG: source impedance of each output at the 0.9 V tap
+* XF, XG: the 0.9 V tap, vctrl or c1top driven with 1 V ac (each output's source impedance)
 VsF sf 0 {vdd}
 XF sf 0 sf 0 0 ibF vcF c1F vloF vhiF vtap
-IbF ibF 0 20u
+XIbF vdrv 0 ibF nmirror
 VvF vcF 0 DC {vdd/2} AC 1
 VsG sg 0 {vdd}
 XG sg 0 sg 0 0 ibG vcG c1G vloG vhiG vtap
-IbG ibG 0 20u
+XIbG vdrv 0 ibG nmirror
 VvG c1G 0 DC {vdd/2} AC 1
 
 .option method=trap xmu=0.49
 .control
 set num_threads=1
-tran 1n 43u 0 5n
+tran 1n 19u 0 5n
 let vs = v(sa)
 let vh = vs[0]/2
 * tap voltages at the end of each code (c1top, the slower node)
-let e07 = (time gt 2.95u) * (time lt 2.99u)
-let e11 = (time gt 5.95u) * (time lt 5.99u)
-let e09 = (time gt 11.95u) * (time lt 11.99u)
+let e07 = (time gt 1.45u) * (time lt 1.49u)
+let e11 = (time gt 2.95u) * (time lt 2.99u)
+let e09 = (time gt 5.95u) * (time lt 5.99u)
 let v_tap_0p7 = mean(e07 * v(c1A)) / mean(e07)
 let v_tap_1p1 = mean(e11 * v(c1A)) / mean(e11)
 let v_tap_0p9 = mean(e09 * v(c1A)) / mean(e09)
 let vc11 = mean(e11 * v(vcA)) / mean(e11)
 * settling to 1 mV: last time, after the step, either node is more than 1 mV off its value at the end of the code
-let w1 = (time gt 3u) * (time lt 5.995u)
+let w1 = (time gt 1.5u) * (time lt 2.995u)
 let b1 = w1 * ((abs(v(c1A) - v_tap_1p1) gt 1m) + (abs(v(vcA) - vc11) gt 1m))
-let s1 = vecmax((b1 gt 0) * time) - 3u
-let w2 = (time gt 6u) * (time lt 8.995u)
-let e07b = (time gt 8.95u) * (time lt 8.99u)
+let s1 = vecmax((b1 gt 0) * time) - 1.5u
+let w2 = (time gt 3u) * (time lt 4.495u)
+let e07b = (time gt 4.45u) * (time lt 4.49u)
 let v07b = mean(e07b * v(c1A)) / mean(e07b)
 let vc07b = mean(e07b * v(vcA)) / mean(e07b)
 let b2 = w2 * ((abs(v(c1A) - v07b) gt 1m) + (abs(v(vcA) - vc07b) gt 1m))
-let s2 = vecmax((b2 gt 0) * time) - 6u
+let s2 = vecmax((b2 gt 0) * time) - 3u
 let settle_up_ns = s1 * 1e9
 let settle_down_ns = s2 * 1e9
 let settle_ns = settle_up_ns
@@ -86,7 +87,7 @@ if settle_down_ns gt settle_up_ns
   let settle_ns = settle_down_ns
 end
 * off leakage into vctrl and c1top (mean over the last 2 us)
-let wl = (time gt 40u) * (time lt 42u)
+let wl = (time gt 16.5u) * (time lt 18.5u)
 let lbv = mean(wl * i(vvB)) / mean(wl)
 let lbc = mean(wl * i(vcB)) / mean(wl)
 let lcv = mean(wl * i(vvC)) / mean(wl)
@@ -105,9 +106,9 @@ end
 if leak_c14_na gt leak_na
   let leak_na = leak_c14_na
 end
-* comparator trips: up ramp 1-21 us, down ramp 22-42 us
-let up = (time gt 1u) * (time lt 21u)
-let dn = (time gt 22u) * (time lt 42u)
+* comparator trips: up ramp 1-10 us, down ramp 10-18.5 us
+let up = (time gt 1u) * (time lt 9.5u)
+let dn = (time gt 10.5u) * (time lt 18.5u)
 let lo = v(vloD) gt vh
 let hi = v(vhiD) gt vh
 * vlo rises on the way down where vctrl is highest with vlo = 1; it clears on the way up
