@@ -1,18 +1,4 @@
-* cp_tb_match: charge-pump currents, up/dn matching and leakage over vctrl 0.3-1.5 V
-* Six copies of cp share the code bits and vctrl (Vc, swept by dc), each with its own ideal 20 uA
-* iref sink and its own ammeter:
-*   X1 up only (I_up)   X2 dn only (I_dn)   X3 up and dn both on (net)   X4 en = 0, both on (off)
-*   X5, X6 (transient at code 14): ideal up and dn pulses each 10 ns, 0.35 ns and 0.45 ns wide in
-*   turn (50 ps edges), into vctrl = 0.9 V through 100 Ohm and 100 pF; the difference of their charge
-*   per cycle over the 0.2 ns difference of widths is the pump's effective gain.
-* Codes 4, 31 and 14 in turn (alter), one ngspice session. signoff supplies models, {vdd}, cells.
-* Prints: iup_ua idn_ua (code 14, 0.9 V), iup4_ua iup31_ua (codes 4 and 31, 0.9 V), mismatch_pct
-* (worst 200 |I_up - I_dn| / (I_up + I_dn) over 0.4-1.4 V and the three codes), ileak_na (net
-* current into vctrl with up and dn both on, code 14, 0.9 V; signed), ioff_na (current into vctrl
-* with en = 0, code 14, 0.9 V; signed), icomp_pct (code 14: worst change of I_up or I_dn over
-* 0.3-1.5 V from its 0.9 V value, the compliance), kcp_ua (effective gain: charge per second of
-* up-minus-dn width, code 14, 0.9 V) and kcp_ratio (kcp_ua / iup_ua: how far the DC current
-* stands for the loop gain; the dummy node's finite buffer makes it below 1).
+* cp_tb_match: pump currents, up/dn match, leakage and compliance over vctrl 0.3-1.5 V
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -33,12 +19,15 @@ I1 i1 0 20u
 I2 i2 0 20u
 I3 i3 0 20u
 I4 i4 0 20u
+* X1 up on, X2 dn on, X3 both on, X4 both on with en = 0 (static levels, for the dc sweeps)
 *  vdd vss up upb dn dnb en icp4..icp0 iref vctrl
 X1 vdd vss hi lo lo hi hi b4 b3 b2 b1 b0 i1 v1 cp
 X2 vdd vss lo hi hi lo hi b4 b3 b2 b1 b0 i2 v2 cp
 X3 vdd vss hi lo hi lo hi b4 b3 b2 b1 b0 i3 v3 cp
 X4 vdd vss hi lo hi lo lo b4 b3 b2 b1 b0 i4 v4 cp
-* pulsed pair: X5 up 0.1 ns wider than dn, X6 dn 0.1 ns wider than up (0 V at dc: both idle)
+* X5 and X6 pulsed, 10 ns apart: X5 up 0.1 ns wider than dn, X6 dn 0.1 ns wider than up, into
+* vctrl through 100 Ohm and 100 pF (both idle at dc). The pfd's output stage in place of these
+* sources broke the dc sweeps' convergence (doc/notes/cp-bench-driver-dc.md).
 Vu5 u5 0 PULSE(0 {vdd} 10n 50p 50p 0.4n 10n)
 Vub5 ub5 0 PULSE({vdd} 0 10n 50p 50p 0.4n 10n)
 Vd5 d5 0 PULSE(0 {vdd} 10n 50p 50p 0.3n 10n)
