@@ -20,3 +20,27 @@ The loop bench's `minutes` is now 75 and the model bench's 30, the figures that 
 R8 set. The loop bench sets the spec check's length, and signoff runs the planted faults after the
 spec check, so the model bench's three corners with the pump fault add about 25 minutes. CI is over
 its 30-minute aim, at about 65 minutes on 8 cores.
+
+## Block benches
+
+Each block bench alone, `bash -c 'time signoff sim signoff/lazor.toml BENCH --corner tt -j 1'`,
+user plus system time, with six to eight other helpers' runs on the machine (load 12 to 14 on
+8 cores, which inflates CPU time as well as wall time). "Before" is the tree of 18f67e2, "after"
+the commit named. A bench with an own sscold row also runs at -40 C under `--corner tt`, and its
+time is given a run.
+
+| bench | before (CPU min) | after (CPU min) | commit | what changed |
+|---|---|---|---|---|
+| pfd_tb_pe | 5.1 | 2.5 | 17a0b46 | real ref and fb paths and loads; 10 detectors (two release cases repeated two others, the pumps of the gain cases became their steering gates); 90 ns; steps of at most 200 ps between edges |
+| fcnt_tb | more than 8.0 (stopped) | 6.0 | 8c89fa2 | smooth clock through div2's output stage, steps of at most 40 ps; the row's 1536 periods of 1.2 GHz fix 1.28 us of run |
+| div_tb_speed | 4.9 | 2.1 | cf02ec9 | smooth clock through the div_clk tap, KLU, steps of at most 25 a period |
+| cp_tb_match | 2.8 | 2.8 | d7c2cf2 | none but the header (doc/notes/cp-bench-driver-dc.md) |
+| vtap_tb | 2.0 a run | 1.15 a run | 96ea5b8 | 1.5 us a tap code, the comparator ramp slow only through the trips (19 us in place of 43) |
+| polarity | not rerun (1.7 min of wall time among eight runs) | 2.6 | c3741fa | cml_buf as the tank's load and real bias mirrors; two 100 ns runs at 50 steps a cycle stay |
+| buf_tb | 0.18 | 0.39 | a436aed | the tank's impedance, the bias cell and div2 added |
+| bias_tb_startup | under 0.2 | 0.11 a run | 6cbf7ce | pd through a ctrl buffer |
+
+Three benches stay above the 1.5-minute ceiling. fcnt_tb's row counts 1536 periods of a 1.2 GHz
+clock, so the run cannot be shorter than 1.28 us of a 306-transistor ripple counter. The polarity
+bench's figure is a frequency over cycles 150-190 of the oscillator in two runs, at the 50 steps a
+cycle that a frequency needs. cp_tb_match's vctrl sweeps need gmin stepping at every point.
