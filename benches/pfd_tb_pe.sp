@@ -96,7 +96,6 @@ xpe9 vdd vss pe9 ctrlin
 xpe10 vdd vss pe10 ctrlin
 xpe13 vdd vss pe13 ctrlin
 
-
 .option method=trap klu
 * Every detector starts clear except 10 (qu set, fb late) and 13 (qd set, fb early), as the
 * operating point may leave them, so that rst must win.

@@ -23,7 +23,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import ROOT, BenchError, corner_env, run, read_raw, rising_edges  # noqa: E402
 
 RAMP = 100e-9     # supply ramp, s
-TSTOP = 800e-9    # run, s
+TSTOP = 600e-9    # run, s: the row's 500 ns and the final period's 100 ns
 STEPS = 50        # time steps a cycle at 2.4 GHz
 BAND = 15
 TAIL = 100e-9     # the final period is the mean over this end of the run, s
@@ -54,7 +54,7 @@ def main():
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
     inc = "".join(".include %s\n" % os.path.join(ROOT, p)
-                  for p in ("netlist/coil.spice", "netlist/vco.spice"))
+                  for p in ("netlist/coil.spice", "netlist/vco.spice", "benches/stages.spice"))
     band = "".join("Vb%d b%d 0 %g\n" % (i, i, vdd if (BAND >> i) & 1 else 0.0)
                    for i in reversed(range(5)))
     deck = ("startup bench: bias, oscillator, output chain and div2 from 0 V\n"
@@ -68,6 +68,7 @@ def main():
             "xbuf vdd 0 outp outn ibb bp bn cml_buf\n"
             "xdrv vdd 0 bp bn clk_p clk_n div_clk clk_drv\n"
             "xd2 vdd 0 div_clk q div2\n"
+            "xq vdd 0 q fcntin\n"
             "Cp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
             ".control\nset num_threads=1\nset filetype=binary\n"
             "tran %g %g 0 %g uic\nwrite startup.raw v(q) v(vdd)\n.endc\n.end\n"
