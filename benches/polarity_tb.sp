@@ -26,7 +26,7 @@ Vc3   icp3  0 {vdd}
 Vc2   icp2  0 {vdd}
 Vc1   icp1  0 {vdd}
 Vc0   icp0  0 0
-Xiref vdd 0 iref nmirror i=20u l=4 w=4 m=4
+Xiref vdd 0 iref nmirror i=20u l=4 w=4 units=4
 xdp   vdd 0 ref fdiv prst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump
 * oscillator at a middle band (01111)
 Vb4   b4 0 0
@@ -34,11 +34,11 @@ Vb3   b3 0 {vdd}
 Vb2   b2 0 {vdd}
 Vb1   b1 0 {vdd}
 Vb0   b0 0 {vdd}
-Xivco vdd 0 ibv nmirror i=100u l=2 w=4 m=10
+Xivco vdd 0 ibv nmirror i=100u l=2 w=4 units=10
 Vpd   pdn 0 0
 xvco  vdd 0 outp outn vctrl b4 b3 b2 b1 b0 ibv pdn vco
 * cml_buf as the tank's load, its outputs loaded by clk_drv's inputs
-Xibuf vdd 0 ibb nmirror i=50u l=2 w=4 m=5
+Xibuf vdd 0 ibb nmirror i=50u l=2 w=4 units=5
 xbuf  vdd 0 outp outn ibb bufp bufn cml_buf
 Cbp   bufp 0 20f
 Cbn   bufn 0 20f

@@ -1,22 +1,5 @@
 * stages: the circuits that drive and load a block in the PLL, for its bench
 
-* pfd output stage, copied from cells/pfd.spice (q is the flip-flop's output)
-.subckt pfdout vdd vss q out outb
-XMNA a q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-XMPA a q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-XMNT t vdd a vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' ; matches the complement's extra stage
-XMPT t vss a vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-XMNC c a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-XMPC c a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-XMNB out t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-XMPB out t vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-XMND outb c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-XMPD outb c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
-Ca a vss 5f
-Co out vss 5f
-Cob outb vss 5f
-.ends pfdout
-
 * pump steering gates on one detector output pair, 31 unit switches each as in cells/cp.spice;
 * drain and source sit at vctrl, as they nearly do in the pump while it steers
 .subckt steern vss g gb vmid
@@ -95,10 +78,10 @@ Co o vss 2f
 .ends pfdin
 
 * a bias output: the bias cell's output nfet mirroring a reference current i, so the pin sees the
-* output's own impedance (L=2 W=4 with m=2 for ibias_div, 5 for ibias_buf and 10 for ibias_vco;
-* iref_cp L=4 W=4 m=4)
-.subckt nmirror vdd vss out i=20u l=2 w=4 m=2
+* output's own impedance (L=2 W=4 with 2 units for ibias_div, 5 for ibias_buf and 10 for
+* ibias_vco; iref_cp L=4 W=4 with 4 units)
+.subckt nmirror vdd vss out i=20u l=2 w=4 units=2
 Iref vdd d {i}
-XMD d d vss vss sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult={m} m={m}
-XMO out d vss vss sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult={m} m={m}
+XMD d d vss vss sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult={units} m={units}
+XMO out d vss vss sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult={units} m={units}
 .ends nmirror
