@@ -56,6 +56,9 @@ XG sg 0 sg 0 0 ibG vcG c1G vloG vhiG vtap
 XIbG vdrv 0 ibG nmirror
 VvG c1G 0 DC {vdd/2} AC 1
 
+* Each mirror's diode starts near its bias: from 0 V the first Newton step of the operating point
+* threw a mirror node to about 1e7 V, and the res_high_po model's body expression overflowed (ss_hot).
+.nodeset v(xiba.d)=0.8 v(xibb.d)=0.8 v(xibc.d)=0.8 v(xibd.d)=0.8 v(xibe.d)=0.8 v(xibf.d)=0.8 v(xibg.d)=0.8
 .option method=trap xmu=0.49
 .control
 set num_threads=1

@@ -1,0 +1,7 @@
+# vtap bench: the operating point overflowed the filter resistor's model at ss_hot
+
+- What failed: with each vtap's ibias sunk by a mirror of the bias cell's output, ngspice printed "Error: 4.6923e+186, 2 out of range for ^ in line b.xa.xrx3.x0.brbody" at ss_hot (125 C). gmin stepping then found the right operating point and the figures were right, but the error line marked the run as failed, so every vtap row read "not measured" there.
+- Run: `signoff sim signoff/lazor.toml vtap_tb --corner ss_hot,ff_cold` (ff_cold and the -40 C runs were clean).
+- Cause: each mirror's diode node starts at 0 V with 20 uA forced into it, so the first Newton step of the operating point put it near 1e7 V; XA's res_high_po body expression overflowed on that step.
+- Fix: a .nodeset of 0.8 V on every mirror diode (the operating point lands on 0.74 V at ss_hot).
+- Run that shows the fix: a scratch operating point of the ss_hot deck prints no error with the nodeset and the same voltages; the vtap_tb run at tt and ss_hot on the fixed deck is named in the commit after this one.
