@@ -1,5 +1,32 @@
 * vtap_tb: tap voltages, settling into the filter, off leakage, comparator trips, power and port
-.include $ROOT/benches/stages.spice
+* The model bench runs this deck outside signoff, so the stages it needs are written out here
+* (copies of benches/stages.spice).
+
+* a bias output: the bias cell's output nfet mirroring a reference current i, so the pin sees the
+* output's own impedance (L=2 W=4 with 2 units for ibias_div, 5 for ibias_buf and 10 for
+* ibias_vco; iref_cp L=4 W=4 with 4 units)
+.subckt nmirror vdd vss out i=20u l=2 w=4 units=2
+Iref vdd d {i}
+XMD d d vss vss sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult={units} m={units}
+XMO out d vss vss sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult={units} m={units}
+.ends nmirror
+
+* a ctrl output: two stages sized as a standard-cell buf_1, and its wire
+.subckt ctrlbuf vdd vss in out
+XM1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM2 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM3 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM4 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+Cw out vss 10f
+.ends ctrlbuf
+
+* a ctrl input: a standard-cell flip-flop's first gate and its wire
+.subckt ctrlin vdd vss in
+XM1 o in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM2 o in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+Cw in vss 5f
+Co o vss 1f
+.ends ctrlin
 
 * every vtap sinks its 20 uA from the bias cell's ibias_div output; codes come from ctrl outputs
 Vdrv vdrv 0 {vdd}
