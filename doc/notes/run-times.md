@@ -35,15 +35,15 @@ time is given a run.
 | fcnt_tb | more than 8.0 (stopped) | 6.0 | 8c89fa2 | smooth clock through div2's output stage, steps of at most 40 ps; the row's 1536 periods of 1.2 GHz fix 1.28 us of run |
 | div_tb_speed | 4.9 | 2.1 | cf02ec9 | smooth clock through the div_clk tap, KLU, steps of at most 25 a period |
 | cp_tb_match | 2.8 | 2.8 | d7c2cf2 | none but the header (doc/notes/cp-bench-driver-dc.md) |
-| vtap_tb | 2.0 a run | 1.15 a run | 96ea5b8 | 1.5 us a tap code, the comparator ramp slow only through the trips (19 us in place of 43) |
+| vtap_tb | 2.0 a run | 1.0-1.15 a run | a6414e0 | 1.5 us a tap code, the comparator ramp slow only through the trips (19 us in place of 43) |
 | polarity | not rerun (1.7 min of wall time among eight runs) | 2.6 | c3741fa | cml_buf as the tank's load and real bias mirrors; two 100 ns runs at 50 steps a cycle stay |
 | startup | not rerun (2.6 min of wall time among eight runs) | 2.9 a run | 8e4f9c8 | 600 ns of run in place of 800 |
 | buf_tb | 0.18 | 0.39 | a436aed | the tank's impedance, the bias cell and div2 added |
 | bias_tb_startup | under 0.2 | 0.11 a run | 6cbf7ce | pd through a ctrl buffer |
 
 Six benches stay above the 1.5-minute ceiling on this loaded machine. pfd_tb_pe and div_tb_speed
-halved (pfd_tb_pe took 6.6 minutes for ss_hot and ff_cold together). The startup bench's 600 ns at
-50 steps a 2.4 GHz cycle are set by the row's 500 ns. fcnt_tb's row counts 1536 periods of a 1.2 GHz
-clock, so the run cannot be shorter than 1.28 us of a 306-transistor ripple counter. The polarity
-bench's figure is a frequency over cycles 150-190 of the oscillator in two runs, at the 50 steps a
-cycle that a frequency needs. cp_tb_match's vctrl sweeps need gmin stepping at every point.
+halved at tt, but took 6.6 and 7.1 minutes for ss_hot and ff_cold together. The startup bench's 600
+ns at 50 steps a 2.4 GHz cycle are set by the row's 500 ns. fcnt_tb's row counts 1536 periods of a
+1.2 GHz clock, so the run cannot be shorter than 1.28 us of a 306-transistor ripple counter. The
+polarity bench's figure is a frequency over cycles 150-190 of the oscillator in two runs, at the 50
+steps a cycle that a frequency needs. cp_tb_match's vctrl sweeps need gmin stepping at every point.

@@ -4,4 +4,4 @@
 - Run: `signoff sim signoff/lazor.toml vtap_tb --corner ss_hot,ff_cold` (ff_cold and the -40 C runs were clean).
 - Cause: each mirror's diode node starts at 0 V with 20 uA forced into it, so the first Newton step of the operating point put it near 1e7 V; XA's res_high_po body expression overflowed on that step.
 - Fix: a .nodeset of 0.8 V on every mirror diode (the operating point lands on 0.74 V at ss_hot).
-- Run that shows the fix: a scratch operating point of the ss_hot deck prints no error with the nodeset and the same voltages; the vtap_tb run at tt and ss_hot on the fixed deck is named in the commit after this one.
+- Run that shows the fix: `signoff sim signoff/lazor.toml vtap_tb --corner tt,ss_hot` on a6414e0, no error, every vtap row met (ss_hot: v_tap_0p9 0.851 V, settle 260.0 ns, vlo 0.5671 V, vhi 1.1414 V).
