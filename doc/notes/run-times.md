@@ -47,3 +47,5 @@ ns at 50 steps a 2.4 GHz cycle are set by the row's 500 ns. fcnt_tb's row counts
 1.2 GHz clock, so the run cannot be shorter than 1.28 us of a 306-transistor ripple counter. The
 polarity bench's figure is a frequency over cycles 150-190 of the oscillator in two runs, at the 50
 steps a cycle that a frequency needs. cp_tb_match's vctrl sweeps need gmin stepping at every point.
+fcnt_tb took 3.7 (ss_hot) and 5.2 (ff_cold) minutes once the load had fallen to about 6, so the
+loaded figures above read up to 1.6 times high.
