@@ -6,12 +6,13 @@
 #   make logic  the ctrl testbench under Icarus and Verilator; make lint, make reset-test
 #   make cosim  ctrl with a behavioural fcnt as a d_cosim library for ngspice (build/model/ctrl_cosim.so)
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
+#   make crossings  each block's shortest bench at the crossings of the ranges (not in CI)
 SHELL := /bin/bash
 SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells lock lock-full osc test check logic lint reset-test cosim plots clean
+.PHONY: all cells lock lock-full osc test check logic lint reset-test cosim plots clean crossings crossing-runs
 
 all: cells lock
 
@@ -53,6 +54,22 @@ cosim: build/model/ctrl_cosim.so
 
 build/model/ctrl_cosim.so: $(wildcard rtl/*.sv) model/fcnt.sv model/ctrl_cosim.sv model/cosim.py
 	python3 model/cosim.py build/model
+
+# Each block's shortest bench at the crossings of the specification's ranges, two runs at a time,
+# from a configuration outside signoff/ so that CI never runs it (doc/notes/crossings.md).
+CROSS_BENCHES := bias_tb_startup vtap_tb pfd_tb_pe cp_tb_match polarity div_tb_speed fcnt_tb buf_tb \
+                 vco_tb osc startup
+CROSS_CORNERS := ss_cold ff_hot_lv ff_rc_high ss_rc_low
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).txt))
+
+crossings: cells
+	-$(MAKE) -k -j2 crossing-runs
+	tclsh crossings/run.tcl summary
+
+crossing-runs: $(CROSS_RUNS)
+
+build/crossings/%.txt: crossings/lazor-crossings.toml crossings/run.tcl
+	tclsh crossings/run.tcl $(subst ., ,$*)
 
 plots:
 	python3 doc/plots/plot_tuning.py
