@@ -68,7 +68,7 @@ crossings: cells
 
 crossing-runs: $(CROSS_RUNS)
 
-build/crossings/%.txt: crossings/lazor-crossings.toml crossings/run.tcl
+build/crossings/%.txt: crossings/lazor-crossings.toml
 	tclsh crossings/run.tcl $(subst ., ,$*)
 
 plots:
