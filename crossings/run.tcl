@@ -66,6 +66,11 @@ proc run {config logs bench corner} {
     set part $logs/$bench.$corner.part
     file delete $log $logs/$bench.$corner.failed
 
+    # the commit, with a + where a simulated file differs from it
+    set changed [exec git status --porcelain --untracked-files=no -- benches cells netlist model \
+                     signoff crossings]
+    set commit [exec git rev-parse --short HEAD][expr {$changed eq "" ? "" : "+"}]
+
     # One run a bench: the rows held at ss_hot and -40 C would otherwise run a second time at this
     # corner's process and supply with -40 C, which is no crossing.
     set temp [dict get $table $corner]
@@ -73,10 +78,9 @@ proc run {config logs bench corner} {
                      --out $logs/$bench/$corner -j 1]
     set status [catch {exec /usr/bin/time -f "cpu_s = %U %S" {*}$command >& $part}]
     set text [read_log $part]
-    set dirty [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "" : "+"}]
     set f [open $part a]
     puts $f "command = $command"
-    puts $f "commit = [exec git rev-parse --short HEAD]$dirty"
+    puts $f "commit = $commit"
     close $f
     puts -nonewline $text
 
