@@ -55,12 +55,12 @@ cosim: build/model/ctrl_cosim.so
 build/model/ctrl_cosim.so: $(wildcard rtl/*.sv) model/fcnt.sv model/ctrl_cosim.sv model/cosim.py
 	python3 model/cosim.py build/model
 
-# Each block's shortest bench at the crossings of the specification's ranges, two runs at a time,
-# from a configuration outside signoff/ so that CI never runs it (doc/notes/crossings.md).
-CROSS_BENCHES := bias_tb_startup vtap_tb pfd_tb_pe cp_tb_match polarity div_tb_speed fcnt_tb buf_tb \
-                 vco_tb osc startup
+# Each block's shortest bench at the crossings of the specification's ranges, two runs at a time
+# and the shortest benches first. Its configuration is outside signoff/, so CI never runs it.
+CROSS_BENCHES := bias_tb_startup vtap_tb cp_tb_match buf_tb vco_tb polarity div_tb_speed startup osc \
+                 pfd_tb_pe fcnt_tb
 CROSS_CORNERS := ss_cold ff_hot_lv ff_rc_high ss_rc_low
-CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).txt))
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
 
 crossings: cells
 	-$(MAKE) -k -j2 crossing-runs
