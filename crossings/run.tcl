@@ -84,8 +84,12 @@ proc run {config logs bench corner} {
     close $f
     puts -nonewline $text
 
-    # A log is kept as the run's only when the run ended and printed its rows.
-    if {$status || ![regexp -line {^row } $text]} {
+    # signoff sim exits 1 on a missed row too: a log is kept as the run's when every row it
+    # printed was judged, and when it exited 0 or missed a row.
+    set rows [regexp -all -inline -line {^row .*$} $text]
+    set judged [regexp -all -inline -line {^row [^,]+, (?:met|missed) .*$} $text]
+    set missed [regexp -all -line {^row [^,]+, missed } $text]
+    if {[llength $rows] == 0 || [llength $judged] != [llength $rows] || ($status && !$missed)} {
         file rename -force $part $logs/$bench.$corner.failed
         fail "$bench at $corner: signoff sim failed or printed no row (see $logs/$bench.$corner.failed)"
     }
@@ -115,7 +119,11 @@ proc summary {config logs} {
                 incr gaps
             }
             foreach row $rows {
-                regexp {^row ([^,]+),} $row -> name
+                if {![regexp {^row ([^,]+), (met|missed) } $row -> name]} {
+                    puts "$bench $corner: $row (not judged)"
+                    incr gaps
+                    continue
+                }
                 if {$name in $typical} {
                     puts "$bench $corner: $row (held at tt alone)"
                     continue

@@ -114,3 +114,44 @@ def test_unknown_corner(setup):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "not a corner" in done.stderr
+
+
+def test_row_not_judged(setup):
+    config, logs = setup
+    (logs / "div_tb_speed.hot.txt").write_text("row divider_fmax, failed: no figure fmax_ok\n")
+    rc, out = summary(config, logs)
+    assert rc == 1
+    assert counts(out) == (0, 1)
+    assert "(not judged)" in out
+
+
+def fake_run(setup, tmp_path, text, status):
+    config, logs = setup
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "signoff").write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {status}\n")
+    (fake / "signoff").chmod(0o755)
+    env = dict(os.environ, CROSSINGS_CONFIG=str(config), CROSSINGS_LOGS=str(logs),
+               PATH=f"{fake}:{os.environ['PATH']}")
+    done = subprocess.run(["tclsh", SCRIPT, "vco_tb", "cold"], env=env, capture_output=True,
+                          text=True)
+    return done.returncode, logs / "vco_tb.cold.txt", logs / "vco_tb.cold.failed"
+
+
+@pytest.mark.parametrize("text, status, kept", [
+    (MET.format(corner="cold"), 0, True),
+    (MISSED.format(corner="cold"), 1, True),
+    ("ngspice: timestep too small", 1, False),
+    (MET.format(corner="cold"), 1, False),
+    ("row bias_start, failed: no figure t_start_ns", 0, False),
+    ("", 0, False),
+])
+def test_run_keeps_judged_logs(setup, tmp_path, text, status, kept):
+    rc, log, failed = fake_run(setup, tmp_path, text, status)
+    assert log.exists() == kept
+    assert failed.exists() != kept
+    assert (rc == 0) == kept
+    if kept:
+        body = log.read_text()
+        assert "command = signoff sim" in body and "--at temp=-40" in body
+        assert "commit = " in body
