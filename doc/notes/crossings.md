@@ -1,0 +1,96 @@
+# Crossings of the specification's ranges
+
+The sign-off corners pair slow devices with high passives, a low supply and heat (ss_hot), and
+fast devices with low passives, a high supply and cold (ff_cold). The specification's ranges
+also allow the crossings below, which no CI corner holds. Each block's shortest bench was run
+once at each of them, outside CI.
+
+| corner | process | vdd (V) | temp (°C) | res, cap | crossing |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | high | slow and cold (the ss_hot corner run cold) |
+| ff_hot_lv | ff | 1.71 | 125 | low | fast and hot at low supply |
+| ff_rc_high | ff | 1.89 | -40 | high | passives against transistors: high with ff |
+| ss_rc_low | ss | 1.71 | 125 | low | passives against transistors: low with ss |
+
+The corners live in crossings/lazor-crossings.toml, which includes signoff/lazor.toml, so the
+benches, cells and rows are the sign-off's own and nothing is copied. CI reads only signoff/, so
+it never runs them. `make crossings` repeats every run below, two at a time, and prints every
+row. It exits 1 when a row is missed or a run could not run. One run is
+
+    signoff sim crossings/lazor-crossings.toml BENCH --corner CORNER --at temp=TEMP -j 1
+
+with TEMP the corner's own temperature. `--corner` judges every row of the bench at the corner
+given, so without `--at` each row held at ss_hot and -40 °C would run the bench a second time at
+this corner's process and supply with -40 °C, which is no crossing. Rows that the sign-off holds
+at tt alone (power) are printed and marked "tt row" below, and they are not counted as misses.
+The twin rows held at ss, 1.71 V and -40 °C (the `_sscold` rows) read the same figure as their
+plain row at every crossing, and are left out of the table.
+
+## First pass: main's blocks
+
+Every run of this pass simulated the benches and cells of main at 18f67e2 unchanged (the commits
+named add only the crossings configuration, its script and tests). A missed row is in bold.
+This pass is still running; rows without a figure have not run yet.
+
+| row | bench | unit | ss_cold | ff_hot_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| bias_start | bias_tb_startup | ns | 134.5 | 94.5 | 124.5 | 71.5 |
+| bias_icp_r | bias_tb_startup |  | 0.9647 | 0.9965 | 0.9884 | 0.9852 |
+| bias_power (tt row) | bias_tb_startup | mW | 0.1104 | 0.1665 | 0.1227 | 0.1836 |
+| vtap_taps | vtap_tb | V | 0.8508 | 0.8505 | 0.9415 | 0.8497 |
+| vtap_settle | vtap_tb | ns | 261.2 | 193.6 | 213.1 | 214 |
+| vtap_rout | vtap_tb | kOhm | 3.267 | 2.423 | 2.566 | 2.68 |
+| vtap_leak | vtap_tb | nA | 0.00109 | 2.004 | 0.00109 | 0.4361 |
+| vtap_vlo | vtap_tb | V | 0.567 | 0.5671 | 0.6272 | 0.567 |
+| vtap_vhi | vtap_tb | V | 1.141 | 1.14 | 1.262 | 1.14 |
+| pfd_stall | pfd_tb_pe |  | 1 |  |  |  |
+| pfd_pe_window | pfd_tb_pe |  | 1 |  |  |  |
+| pfd_reset | pfd_tb_pe | ps | 443.1 |  |  |  |
+| pfd_release | pfd_tb_pe |  | 1 |  |  |  |
+| cp_match | cp_tb_match | % | 0.522 | 1.522 | 0.365 | 1.162 |
+| cp_current | cp_tb_match | uA | 218.8 | 218.3 | 221.2 | 221.5 |
+| cp_off | cp_tb_match | nA | -0.01991 | -4.106 | 0.01984 | -2.095 |
+| cp_compliance | cp_tb_match | % | 4.993 | 5.736 | 2.083 | 6.138 |
+| polarity | polarity | MHz | 3.693 | 1.577 | 3.238 | 1.905 |
+| divider_fmax | div_tb_speed |  | 1 | 1 |  |  |
+| divider_fmin | div_tb_speed |  | 1 | 1 |  |  |
+| divider_reset | div_tb_speed |  | 1 | 1 |  |  |
+| divider_release | div_tb_speed |  | 1 | 1 |  |  |
+| divider_power (tt row) | div_tb_speed | mW | 0.4788 | 0.5203 |  |  |
+| buf_edge | buf_tb | ps | 54.29 | 45.38 | 35.41 | 51.97 |
+| buf_duty | buf_tb | % | 50.27 | 51.41 | 50.19 | 50.66 |
+| buf_power (tt row) | buf_tb | mW | 1.75 | 2.349 | 2.444 | 2.03 |
+| drv_power (tt row) | buf_tb | mW | 16.42 | 18.1 | **20.99 missed** | 17.27 |
+| buf_cin | buf_tb | fF | 12.6 | 11.77 | 12.59 | 11.72 |
+| vco_startup | vco_tb |  | **1.764 missed** | 2.688 | 3.264 | 2.675 |
+| vco_power (tt row) | vco_tb | mW | 3.961 | 4.326 | 4.643 | 4.273 |
+
+| bench | corner | commit | CPU s |
+|---|---|---|---|
+| bias_tb_startup | ss_cold | b7257b7 | 7 |
+| bias_tb_startup | ff_hot_lv | ca36157 | 7 |
+| bias_tb_startup | ff_rc_high | ca36157 | 8 |
+| bias_tb_startup | ss_rc_low | ca36157 | 7 |
+| vtap_tb | ss_cold | b7257b7 | 121 |
+| vtap_tb | ff_hot_lv | ca36157 | 129 |
+| vtap_tb | ff_rc_high | ca36157 | 137 |
+| vtap_tb | ss_rc_low | 6415897 | 121 |
+| pfd_tb_pe | ss_cold | b7257b7 | 308 |
+| cp_tb_match | ss_cold | ca36157 | 197 |
+| cp_tb_match | ff_hot_lv | 6415897 | 133 |
+| cp_tb_match | ff_rc_high | 6415897 | 229 |
+| cp_tb_match | ss_rc_low | 6415897 | 142 |
+| polarity | ss_cold | 6415897 | 138 |
+| polarity | ff_hot_lv | 6415897 | 126 |
+| polarity | ff_rc_high | 6415897 | 146 |
+| polarity | ss_rc_low | 6415897 | 140 |
+| div_tb_speed | ss_cold | 6415897 | 269 |
+| div_tb_speed | ff_hot_lv | 6415897 | 284 |
+| buf_tb | ss_cold | ca36157 | 14 |
+| buf_tb | ff_hot_lv | 6415897 | 13 |
+| buf_tb | ff_rc_high | 6415897 | 14 |
+| buf_tb | ss_rc_low | 6415897 | 13 |
+| vco_tb | ss_cold | 6415897 | 7 |
+| vco_tb | ff_hot_lv | 6415897 | 5 |
+| vco_tb | ff_rc_high | 6415897 | 7 |
+| vco_tb | ss_rc_low | 6415897 | 6 |
