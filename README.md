@@ -120,6 +120,8 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt).
     make logic      # the ctrl testbench under Icarus and Verilator; make lint, make reset-test
     make cosim      # ctrl with a behavioural fcnt as a d_cosim library (build/model/ctrl_cosim.so)
     make lock-full  # the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
+    make crossings  # each block's shortest bench at the crossings of the ranges (not in CI;
+                    # doc/notes/crossings.md)
 
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
