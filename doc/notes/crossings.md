@@ -28,9 +28,9 @@ plain row at every crossing, and are left out of the table.
 
 ## First pass: main's blocks
 
-Every run of this pass simulated the benches and cells of main at 18f67e2 unchanged (the commits
-named add only the crossings configuration, its script and tests). A missed row is in bold.
-This pass is still running; rows without a figure have not run yet.
+Every run of this pass simulated main's benches and cells at 18f67e2 unchanged. The commits in
+the runs table add only the crossings configuration, its script and its tests. A missed row is
+in bold.
 
 | row | bench | unit | ss_cold | ff_hot_lv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|
@@ -52,11 +52,11 @@ This pass is still running; rows without a figure have not run yet.
 | cp_off | cp_tb_match | nA | -0.01991 | -4.106 | 0.01984 | -2.095 |
 | cp_compliance | cp_tb_match | % | 4.993 | 5.736 | 2.083 | 6.138 |
 | polarity | polarity | MHz | 3.693 | 1.577 | 3.238 | 1.905 |
-| divider_fmax | div_tb_speed |  | 1 | 1 |  |  |
-| divider_fmin | div_tb_speed |  | 1 | 1 |  |  |
-| divider_reset | div_tb_speed |  | 1 | 1 |  |  |
-| divider_release | div_tb_speed |  | 1 | 1 |  |  |
-| divider_power (tt row) | div_tb_speed | mW | 0.4788 | 0.5203 |  |  |
+| divider_fmax | div_tb_speed |  | 1 | 1 | 1 | 1 |
+| divider_fmin | div_tb_speed |  | 1 | 1 | 1 | 1 |
+| divider_reset | div_tb_speed |  | 1 | 1 | 1 | 1 |
+| divider_release | div_tb_speed |  | 1 | 1 | 1 | 1 |
+| divider_power (tt row) | div_tb_speed | mW | 0.4788 | 0.5203 | 0.5945 | 0.5038 |
 | buf_edge | buf_tb | ps | 54.29 | 45.38 | 35.41 | 51.97 |
 | buf_duty | buf_tb | % | 50.27 | 51.41 | 50.19 | 50.66 |
 | buf_power (tt row) | buf_tb | mW | 1.75 | 2.349 | 2.444 | 2.03 |
@@ -64,6 +64,27 @@ This pass is still running; rows without a figure have not run yet.
 | buf_cin | buf_tb | fF | 12.6 | 11.77 | 12.59 | 11.72 |
 | vco_startup | vco_tb |  | **1.764 missed** | 2.688 | 3.264 | 2.675 |
 | vco_power (tt row) | vco_tb | mW | 3.961 | 4.326 | 4.643 | 4.273 |
+| startup | startup | ns | 72.97 | 50.51 | 51.78 | 45.09 |
+
+Two rows missed. vco_startup reads 1.764 at ss_cold, the figure that the sign-off's own row
+vco_startup_sscold already showed (ss_hot run at -40 C) and that was open on signoff/pending.
+drv_power reads 20.99 mW at ff_rc_high, but the row is held at tt alone (19.1 mW there). At
+1.89 V the driver's CV^2 f power rises by (1.89/1.8)^2 = 1.10, which accounts for all of it, so
+it is no crossing miss.
+
+Nothing else came near its limit. The closest were vtap_taps at ff_rc_high (0.942 V against
+0.96 V: the taps follow vdd/2, and at 1.89 V the middle tap sits at 0.945 V by design) and
+cp_compliance at ss_rc_low (6.1 % against 10 %). Two figures without a row moved a long way
+at ff_hot_lv. The bias cell draws 908 nA in power-down there (25.8 nA at ss_rc_low, 0.06 nA at
+ss_cold), which is subthreshold leakage of the fast devices at 125 C. The vtap switches leak
+2.0 nA (row limit 10 nA).
+
+The osc bench did not run in this pass. At ss_cold it stopped at its 10-minute time-out: the
+time-out counts wall minutes, and the machine carried a load of about 15 on 8 cores. The
+crossings configuration now sets patience = 3. The runs at ff_hot_lv and ff_rc_high were
+stopped before their time-out, when this pass gave way to the second. pfd_tb_pe ran at ss_cold
+only, and fcnt_tb did not run, since both benches were rewritten on the block benches' branch
+and the second pass runs the new ones.
 
 | bench | corner | commit | CPU s |
 |---|---|---|---|
@@ -86,6 +107,8 @@ This pass is still running; rows without a figure have not run yet.
 | polarity | ss_rc_low | 6415897 | 140 |
 | div_tb_speed | ss_cold | 6415897 | 269 |
 | div_tb_speed | ff_hot_lv | 6415897 | 284 |
+| div_tb_speed | ff_rc_high | 6415897 | 297 |
+| div_tb_speed | ss_rc_low | 6415897 | 287 |
 | buf_tb | ss_cold | ca36157 | 14 |
 | buf_tb | ff_hot_lv | 6415897 | 13 |
 | buf_tb | ff_rc_high | 6415897 | 14 |
@@ -94,3 +117,7 @@ This pass is still running; rows without a figure have not run yet.
 | vco_tb | ff_hot_lv | 6415897 | 5 |
 | vco_tb | ff_rc_high | 6415897 | 7 |
 | vco_tb | ss_rc_low | 6415897 | 6 |
+| startup | ss_cold | 3315abb | 194 |
+| startup | ff_hot_lv | 3315abb | 192 |
+| startup | ff_rc_high | 1e132b3 | 232 |
+| startup | ss_rc_low | 1e132b3 | 193 |
