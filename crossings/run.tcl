@@ -33,19 +33,22 @@ proc corners {config} {
     return $table
 }
 
-# rows that the configuration and its includes hold at tt alone
-proc typical_rows {config} {
+# rows that gate nothing at a crossing, by the configuration and its includes: those held at tt
+# alone, and stretch rows
+proc ungated_rows {config} {
     set rows {}
     set f [open $config]
     set text [read $f]
     close $f
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
-        set rows [typical_rows $included]
+        set rows [ungated_rows $included]
     }
     foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        if {[regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]
-                && [regexp -line {^corners\s*=\s*\[\s*"tt"\s*\]} $block]} {
-            lappend rows $name
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} continue
+        if {[regexp -line {^corners\s*=\s*\[\s*"tt"\s*\]} $block]} {
+            dict set rows $name "held at tt alone"
+        } elseif {[regexp -line {^stretch\s*=\s*true} $block]} {
+            dict set rows $name "stretch"
         }
     }
     return $rows
@@ -99,7 +102,7 @@ proc run {config logs bench corner} {
 proc summary {config logs} {
     set gaps 0
     set missed 0
-    set typical [typical_rows $config]
+    set ungated [ungated_rows $config]
     foreach corner [dict keys [corners $config]] {
         foreach bench $::benches {
             set log $logs/$bench.$corner.txt
@@ -124,8 +127,8 @@ proc summary {config logs} {
                     incr gaps
                     continue
                 }
-                if {$name in $typical} {
-                    puts "$bench $corner: $row (held at tt alone)"
+                if {[dict exists $ungated $name]} {
+                    puts "$bench $corner: $row ([dict get $ungated $name])"
                     continue
                 }
                 puts "$bench $corner: $row"

@@ -19,7 +19,9 @@ def setup(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "bias_power"\nfigure = "b.p"\nmax = 0.3\n'
                       'corners = ["tt"]\nreason = "typical"\n\n'
-                      '[[spec]]\nname = "bias_start"\nfigure = "b.t"\nmax = 300\n')
+                      '[[spec]]\nname = "bias_start"\nfigure = "b.t"\nmax = 300\n\n'
+                      '[[spec]]\nname = "overlap_designed"\nfigure = "o.p"\nmin = 100\n'
+                      'stretch = true\n')
     config = tmp_path / "cross.toml"
     config.write_text(f'include = "{limits}"\n' + "".join(
         f'\n[[corner]]\nname = "{name}"\nprocess = "ss"\nvdd = 1.71\ntemp = {temp}\n'
@@ -70,6 +72,17 @@ def test_typical_row_not_counted(setup):
     assert rc == 0
     assert counts(out) == (0, 0)
     assert "(held at tt alone)" in out
+
+
+def test_stretch_row_not_counted(setup):
+    config, logs = setup
+    (logs / "osc.cold.txt").write_text(
+        MET.format(corner="cold") + "\n"
+        + "row overlap_designed, missed on the schematic: 98.6 % (at least 100) at cold\n")
+    rc, out = summary(config, logs)
+    assert rc == 0
+    assert counts(out) == (0, 0)
+    assert "(stretch)" in out
 
 
 def test_missing_log(setup):
