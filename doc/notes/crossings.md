@@ -121,3 +121,79 @@ and the second pass runs the new ones.
 | startup | ff_hot_lv | 3315abb | 192 |
 | startup | ff_rc_high | 1e132b3 | 232 |
 | startup | ss_rc_low | 1e132b3 | 193 |
+
+## Second pass: the block benches and the new oscillator core
+
+Two branches were merged for this pass. The block benches' branch (h-blocks) rewrote every block
+bench but vco_tb, so that clocks and controls arrive through real stages and bias currents come
+from the bias cell. The oscillator's branch (h-vco) gave vco_core a pfet_01v8_lvt half. The first
+merge is 90a3b47, and 97eba7e simulates the same tree. cedaca5 adds a change to benches/stages.spice
+(a renamed parameter, same currents). There was not time to rerun every bench, so the cheap
+benches ran at every crossing, osc at the two passive crossings, and the merged benches that take
+their bias from the bias cell at ss_cold and ff_rc_high, where that current is lowest (bias_tb_startup:
+67 and 64 uA into the oscillator's 100 uA input, 33.6 and 31.9 uA into the buffer's 50 uA).
+
+| row | bench | unit | ss_cold | ff_hot_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| bias_start | bias_tb_startup | ns | 134.5 | 94.5 | 124.5 | 71.5 |
+| bias_icp_r | bias_tb_startup |  | 0.9647 | 0.9965 | 0.9884 | 0.9852 |
+| bias_power (tt row) | bias_tb_startup | mW | 0.1104 | 0.1665 | 0.1227 | 0.1836 |
+| vtap_taps | vtap_tb | V | 0.8508 |  |  |  |
+| vtap_settle | vtap_tb | ns | 264.3 |  |  |  |
+| vtap_rout | vtap_tb | kOhm | 3.267 |  |  |  |
+| vtap_leak | vtap_tb | nA | 0.00109 |  |  |  |
+| vtap_vlo | vtap_tb | V | 0.5671 |  |  |  |
+| vtap_vhi | vtap_tb | V | 1.141 |  |  |  |
+| buf_edge | buf_tb | ps | **no value** | 45.4 | 35.39 | 51.98 |
+| buf_duty | buf_tb | % | **no value** | 51.38 | 50.06 | 50.72 |
+| buf_power (tt row) | buf_tb | mW | **no value** | 2.931 | 1.951 | 2.891 |
+| drv_power (tt row) | buf_tb | mW | **no value** | 18.09 | **20.97 missed** | 17.26 |
+| buf_cin | buf_tb | fF | **no value** | 12.4 | 12.02 | 12.37 |
+| vco_startup | vco_tb |  | 3.011 | 2.549 | 3.237 | 2.562 |
+| vco_power (tt row) | vco_tb | mW | 4.466 | 4.688 | **5.106 missed** | 4.638 |
+| range_low | osc | GHz |  |  | 1.997 | 2.17 |
+| range_high | osc | GHz |  |  | 2.567 | 2.678 |
+| band_overlap | osc | % |  |  | 72.33 | 98.6 |
+| clock_duty | osc | % |  |  | 50.2 | 50.72 |
+| clock_edge | osc | ps |  |  | 35.96 | 52.45 |
+| band_overlap_designed (stretch) | osc | % |  |  | **72.33 missed** | **98.6 missed** |
+
+The new core mends the start-up margin at ss_cold (3.01, from 1.764), so no crossing misses a
+gated row of the oscillator. vco_power reads 5.11 mW at ff_rc_high, above the 5 mW budget, but
+that row is held at tt alone (4.87 mW there by the oscillator's own note) and 1.89 V raises it.
+
+The range holds at the passive crossings. High passives with fast devices (ff_rc_high) give
+f_high 2.567 GHz at band 0 and 0.6 V, 107 MHz above its limit, and low passives with slow devices
+(ss_rc_low) give f_low 2.170 GHz at band 31 and 1.2 V, 170 MHz below its limit. The designed
+overlap, a stretch row, is under 100 % at both, as it is at tt (97.5 %).
+
+buf_tb missed at ss_cold. The merged bench feeds cml_buf from the bias cell, which gives it
+33.6 uA there, and at 2.4 and 2.7 GHz no clock edge reached clk_p or clk_n (edge_ps 1877 and
+duty 0 % at 2.4 GHz, 54.2 ps and 48.3 % at 2.1 GHz). signoff read every buf_tb row as "not
+measured", which is a miss. On main's bench, with an ideal 50 uA, the same crossing met every row.
+At ff_rc_high the buffer gets even less current (31.9 uA), but the fast devices make up for it
+(35.4 ps, 50.1 %). doc/notes/buf-ss-cold-bias.md has the reading, and signoff/pending lists it as
+crossing_buf_ss_cold.
+
+| bench | corner | commit | CPU s |
+|---|---|---|---|
+| bias_tb_startup | ss_cold | 90a3b47 | 9 |
+| bias_tb_startup | ff_hot_lv | 90a3b47 | 10 |
+| bias_tb_startup | ff_rc_high | 90a3b47 | 8 |
+| bias_tb_startup | ss_rc_low | 90a3b47 | 9 |
+| vtap_tb | ss_cold | cedaca5 | 68 |
+| buf_tb | ss_cold | 90a3b47 | 29 |
+| buf_tb | ff_hot_lv | 97eba7e | 28 |
+| buf_tb | ff_rc_high | 97eba7e | 23 |
+| buf_tb | ss_rc_low | 97eba7e | 23 |
+| vco_tb | ss_cold | 90a3b47 | 7 |
+| vco_tb | ff_hot_lv | 90a3b47 | 6 |
+| vco_tb | ff_rc_high | 90a3b47 | 7 |
+| vco_tb | ss_rc_low | 90a3b47 | 6 |
+| osc | ff_rc_high | 97eba7e | 590 |
+| osc | ss_rc_low | 97eba7e | 488 |
+
+## Open
+
+- buf_tb at ss_cold: no 2.4 GHz clock on the bias cell's current. cml_buf is not ours to edit,
+  so it is left to the block's owner.
