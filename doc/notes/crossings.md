@@ -144,10 +144,10 @@ their bias from the bias cell at ss_cold and ff_rc_high, where that current is l
 | vtap_leak | vtap_tb | nA | 0.00109 |  | 0.00109 |  |
 | vtap_vlo | vtap_tb | V | 0.5671 |  | 0.6273 |  |
 | vtap_vhi | vtap_tb | V | 1.141 |  | 1.261 |  |
-| pfd_stall | pfd_tb_pe |  | 1 |  |  |  |
-| pfd_pe_window | pfd_tb_pe |  | 1 |  |  |  |
-| pfd_reset | pfd_tb_pe | ps | 443.9 |  |  |  |
-| pfd_release | pfd_tb_pe |  | 1 |  |  |  |
+| pfd_stall | pfd_tb_pe |  | 1 |  | 1 |  |
+| pfd_pe_window | pfd_tb_pe |  | 1 |  | 1 |  |
+| pfd_reset | pfd_tb_pe | ps | 443.9 |  | 269.3 |  |
+| pfd_release | pfd_tb_pe |  | 1 |  | 1 |  |
 | polarity | polarity | MHz | 3.666 |  | 2.967 |  |
 | divider_fmax | div_tb_speed |  | 1 |  | 1 |  |
 | divider_fmin | div_tb_speed |  | 1 |  | 1 |  |
@@ -201,6 +201,7 @@ crossing_buf_ss_cold.
 | vtap_tb | ss_cold | cedaca5 | 68 |
 | vtap_tb | ff_rc_high | 2ebb990 | 68 |
 | pfd_tb_pe | ss_cold | 2ebb990 | 150 |
+| pfd_tb_pe | ff_rc_high | 2ebb990 | 303 |
 | polarity | ss_cold | cedaca5 | 139 |
 | polarity | ff_rc_high | 2ebb990 | 132 |
 | div_tb_speed | ss_cold | cedaca5 | 138 |
