@@ -22,7 +22,8 @@ row. It exits 1 when a row is missed or a run could not run. One run is
 with TEMP the corner's own temperature. `--corner` judges every row of the bench at the corner
 given, so without `--at` each row held at ss_hot and -40 °C would run the bench a second time at
 this corner's process and supply with -40 °C, which is no crossing. Rows that the sign-off holds
-at tt alone (power) are printed and marked "tt row" below, and they are not counted as misses.
+at tt alone (power) and stretch rows are printed and marked "tt row" or "stretch" below, and they
+are not counted as misses.
 The twin rows held at ss, 1.71 V and -40 °C (the `_sscold` rows) read the same figure as their
 plain row at every crossing, and are left out of the table.
 
