@@ -6,12 +6,13 @@
 #   make logic  the ctrl testbench under Icarus and Verilator; make lint, make reset-test
 #   make cosim  ctrl with a behavioural fcnt as a d_cosim library for ngspice (build/model/ctrl_cosim.so)
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
+#   make crossings  each block's shortest bench at the crossings of the ranges (not in CI)
 SHELL := /bin/bash
 SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells lock lock-full osc test check logic lint reset-test cosim plots clean
+.PHONY: all cells lock lock-full osc test check logic lint reset-test cosim plots clean crossings crossing-runs
 
 all: cells lock
 
@@ -53,6 +54,22 @@ cosim: build/model/ctrl_cosim.so
 
 build/model/ctrl_cosim.so: $(wildcard rtl/*.sv) model/fcnt.sv model/ctrl_cosim.sv model/cosim.py
 	python3 model/cosim.py build/model
+
+# Each block's shortest bench at the crossings of the specification's ranges, two runs at a time
+# and the shortest benches first. Its configuration is outside signoff/, so CI never runs it.
+CROSS_BENCHES := bias_tb_startup vtap_tb cp_tb_match buf_tb vco_tb polarity div_tb_speed startup osc \
+                 pfd_tb_pe fcnt_tb
+CROSS_CORNERS := ss_cold ff_hot_lv ff_rc_high ss_rc_low
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
+
+crossings: cells
+	-$(MAKE) -k -j2 crossing-runs
+	tclsh crossings/run.tcl summary
+
+crossing-runs: $(CROSS_RUNS)
+
+build/crossings/%.txt: crossings/lazor-crossings.toml
+	tclsh crossings/run.tcl $(subst ., ,$*)
 
 plots:
 	python3 doc/plots/plot_tuning.py
