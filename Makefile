@@ -12,7 +12,7 @@ SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells lock lock-full osc test check logic lint reset-test cosim plots clean crossings crossing-runs
+.PHONY: all cells lock lock-full osc test check logic lint reset-test cosim plots clean crossings
 
 all: cells lock
 
@@ -56,20 +56,26 @@ build/model/ctrl_cosim.so: $(wildcard rtl/*.sv) model/fcnt.sv model/ctrl_cosim.s
 	python3 model/cosim.py build/model
 
 # Each block's shortest bench at the crossings of the specification's ranges, two runs at a time
-# and the shortest benches first. Its configuration is outside signoff/, so CI never runs it.
+# and the shortest benches first; each run's output is kept in build/crossings/BENCH.CORNER.txt.
+# Its configuration is outside signoff/, so CI never runs it. Each run is given its corner's own
+# temperature, so that the rows held at -40 C do not run the bench a second time.
 CROSS_BENCHES := bias_tb_startup vtap_tb cp_tb_match buf_tb vco_tb polarity div_tb_speed startup osc \
                  pfd_tb_pe fcnt_tb
 CROSS_CORNERS := ss_cold ff_hot_lv ff_rc_high ss_rc_low
+TEMP_ss_cold := -40
+TEMP_ff_hot_lv := 125
+TEMP_ff_rc_high := -40
+TEMP_ss_rc_low := 125
 CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
 
 crossings: cells
-	-$(MAKE) -k -j2 crossing-runs
-	tclsh crossings/run.tcl summary
-
-crossing-runs: $(CROSS_RUNS)
+	$(MAKE) -k -j2 $(CROSS_RUNS)
 
 build/crossings/%.txt: crossings/lazor-crossings.toml
-	tclsh crossings/run.tcl $(subst ., ,$*)
+	@mkdir -p build/crossings
+	set -o pipefail; signoff sim crossings/lazor-crossings.toml $(word 1,$(subst ., ,$*)) \
+	  --corner $(word 2,$(subst ., ,$*)) --at temp=$(TEMP_$(word 2,$(subst ., ,$*))) \
+	  --out build/crossings/$(subst .,/,$*) -j 1 2>&1 | tee $@.part && mv $@.part $@
 
 plots:
 	python3 doc/plots/plot_tuning.py

@@ -14,8 +14,9 @@ once at each of them, outside CI.
 
 The corners live in crossings/lazor-crossings.toml, which includes signoff/lazor.toml, so the
 benches, cells and rows are the sign-off's own and nothing is copied. CI reads only signoff/, so
-it never runs them. `make crossings` repeats every run below, two at a time, and prints every
-row. It exits 1 when a row is missed or a run could not run. One run is
+it never runs them. `make crossings` repeats every run below, two at a time, and keeps each run's output in
+build/crossings/BENCH.CORNER.txt; make stops with an error where a run misses a row or cannot
+run. One run is
 
     signoff sim crossings/lazor-crossings.toml BENCH --corner CORNER --at temp=TEMP -j 1
 
