@@ -6,12 +6,14 @@
 #   make logic  the ctrl testbench under Icarus and Verilator; make lint, make reset-test
 #   make cosim  ctrl with a behavioural fcnt as a d_cosim library for ngspice (build/model/ctrl_cosim.so)
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
+#   make counts     fcnt's band and trim counts on the transistor oscillator, taps, buffers and div2
+#                   beside model/cal.py's (COUNTS_CORNER=tt; hours of one core a window; not in CI)
 SHELL := /bin/bash
 SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells lock lock-full osc test check logic lint reset-test cosim plots clean
+.PHONY: all cells lock lock-full counts osc test check logic lint reset-test cosim plots clean
 
 all: cells lock
 
@@ -29,6 +31,22 @@ lock: cells
 LOOP_TT := build/signoff/lazor.sim.loop/spec/loop/tt
 lock-full: lock
 	mkdir -p build; set -o pipefail; python3 benches/loop.py full $(LOOP_TT) | tee build/lock-full-tt.txt
+
+# The joint counter bench takes the corner's header and cells from a loop run's folder; the three
+# windows run side by side, one core each.
+COUNTS_CORNER ?= tt
+COUNTS_DIR := build/signoff/lazor.sim.loop/spec/loop/$(COUNTS_CORNER)
+COUNTS_WINDOWS := band low high
+
+$(COUNTS_DIR)/cells.spice: $(SPICE) $(CONFIG)
+	signoff sim $(CONFIG) loop --corner $(COUNTS_CORNER)
+
+counts: cells $(COUNTS_DIR)/cells.spice
+	python3 benches/counts.py plan $(COUNTS_DIR)
+	pids=; for w in $(COUNTS_WINDOWS); do \
+	  python3 benches/counts.py window $(COUNTS_DIR) $$w > $(COUNTS_DIR)/counts/$$w.txt 2>&1 & pids="$$pids $$!"; \
+	done; rc=0; for p in $$pids; do wait $$p || rc=1; done; exit $$rc
+	mkdir -p build; set -o pipefail; python3 benches/counts.py report $(COUNTS_DIR) | tee build/counts-$(COUNTS_CORNER).txt
 
 osc: cells
 	signoff sim $(CONFIG) osc --corner tt

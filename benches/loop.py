@@ -558,8 +558,9 @@ def main_full(env):
     print_fig("full_locked", int(loopmeas.settled(f_err, pe_high, LOCK_PPM)), "%d")
 
 
-def env_from_folder(folder):
-    """The corner of a finished loop run from its folder (header.spice, cells.spice)."""
+def env_from_folder(folder, sub="full"):
+    """The corner of a finished loop run from its folder (header.spice, cells.spice); the bench
+    works in its folder `sub` there."""
     folder = os.path.abspath(folder)
     header = os.path.join(folder, "header.spice")
     netlist = os.path.join(folder, "cells.spice")
@@ -577,7 +578,7 @@ def env_from_folder(folder):
         raise BenchError("no .spiceinit in %s" % init)
     os.environ["SPICE_USERINIT_DIR"] = init
     os.environ.setdefault("PDK", "sky130A")
-    out = os.path.join(folder, "full")
+    out = os.path.join(folder, sub)
     os.makedirs(out, exist_ok=True)
     return {"corner": os.path.basename(os.path.normpath(folder)), "header": header,
             "netlist": netlist, "dir": out, "vdd": float(vdd.group(1)),
