@@ -247,6 +247,7 @@ def report(env):
         print_fig("cal_count_%s" % name, c["cal_count"], "%d")
         print_fig("diff_%s" % name, r["count"] - c["cal_count"], "%d")
         print_fig("edges_%s" % name, r["edges"], "%d")
+        print_fig("count_from_f_%s" % name, cal.count(r["f_hz"], F_REF, WINDOWS[name][4]), "%d")
         print_fig("f_%s_ghz" % name, r["f_hz"] / 1e9, "%.6f")
         print_fig("cal_f_%s_ghz" % name, c["f_hz"] / 1e9, "%.6f")
         print_fig("f_%s_ppm" % name, (r["f_hz"] / c["f_hz"] - 1) * 1e6, "%.1f")
