@@ -23,7 +23,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from spice import ROOT, BenchError, finite, run, values, read_raw, rising_edges  # noqa: E402
+from spice import ROOT, BenchError, finite, run, read_raw, rising_edges  # noqa: E402
 
 
 def _load(name, path):
@@ -80,6 +80,22 @@ def gated_edges(t, clk, en, vdd):
                          % (len(on), len(off)))
     e = rising_edges(t, clk, vdd / 2)
     return int(np.count_nonzero((e > on[0]) & (e <= off[0]))), float(on[0]), float(off[0])
+
+
+def count_at(w, t_read, vdd, bits=14):
+    """fcnt's count at t_read: each cnt line of the raw file against half the supply."""
+    t = w["time"]
+    if not t[0] <= t_read <= t[-1]:
+        raise BenchError("no time point at %.4g s to read the count" % t_read)
+    value = 0
+    for k in range(bits):
+        name = "v(cnt%d)" % k
+        if name not in w:
+            raise BenchError("%s is not in the raw file" % name)
+        v = float(np.interp(t_read, t, w[name]))
+        finite(name, [v])
+        value += (v > vdd / 2) << k
+    return value
 
 
 def mean_frequency(t, diff, t_from, t_to):
@@ -204,14 +220,14 @@ def window(env, name):
     os.makedirs(d, exist_ok=True)
     text, times = deck(env, pl, name)
     t = time.time()
-    out = run(text, "counts_tb", d)
+    run(text, "counts_tb", d)
     use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    fig = values(out, ["count", "count_at_off"])
     w = read_raw(os.path.join(d, "counts.raw"))
     edges, ton, toff = gated_edges(w["time"], w["v(clk2)"], w["v(en)"], vdd)
     f = mean_frequency(w["time"], w["v(outp)"] - w["v(outn)"], ton, toff)
     sel = (w["time"] >= ton) & (w["time"] <= toff)
-    res = {"band": pl["band"], "count": int(round(fig["count"])), "count_at_off": int(round(fig["count_at_off"])),
+    res = {"band": pl["band"], "count": count_at(w, times["tread"], vdd),
+           "count_at_off": count_at(w, times["toff"], vdd),
            "edges": edges, "f_hz": f, "vctrl_v": float(np.mean(w["v(vctrl)"][sel])),
            "c1top_v": float(np.mean(w["v(c1top)"][sel])), "ton": ton, "toff": toff,
            "points": int(len(w["time"])), "wall_s": time.time() - t,

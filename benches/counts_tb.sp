@@ -65,21 +65,16 @@ C2 cnt2 0 2f
 C1 cnt1 0 2f
 C0 cnt0 0 2f
 
-Bread nread 0 V = u(v(cnt0)-{vdd/2}) + 2*u(v(cnt1)-{vdd/2}) + 4*u(v(cnt2)-{vdd/2})
-+ + 8*u(v(cnt3)-{vdd/2}) + 16*u(v(cnt4)-{vdd/2}) + 32*u(v(cnt5)-{vdd/2}) + 64*u(v(cnt6)-{vdd/2})
-+ + 128*u(v(cnt7)-{vdd/2}) + 256*u(v(cnt8)-{vdd/2}) + 512*u(v(cnt9)-{vdd/2})
-+ + 1024*u(v(cnt10)-{vdd/2}) + 2048*u(v(cnt11)-{vdd/2}) + 4096*u(v(cnt12)-{vdd/2})
-+ + 8192*u(v(cnt13)-{vdd/2})
-
 * the tap change: vctrl and c1top start where the last count left them
 .ic v(vctrl)={vstart} v(c1top)={vstart} v(outp)=1.0 v(outn)=0.8
 .option method=trap klu gmin=1e-10
 
-* 50 steps a 2.4 GHz cycle
+* 50 steps a 2.4 GHz cycle. The count is read from the saved bits by benches/counts.py: a B-source
+* summing them through u() doubled the run's CPU time.
 .tran 8.333p {tstop} 0 8.333p
-.meas tran count find v(nread) at={tread}
-.meas tran count_at_off find v(nread) at={toff}
-.save v(outp) v(outn) v(clk2) v(en) v(clr) v(vctrl) v(c1top) v(nread) i(vdd)
+.save v(outp) v(outn) v(clk2) v(en) v(clr) v(vctrl) v(c1top) i(vdd)
+.save v(cnt13) v(cnt12) v(cnt11) v(cnt10) v(cnt9) v(cnt8) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3)
++ v(cnt2) v(cnt1) v(cnt0)
 
 .control
 set num_threads=1

@@ -172,3 +172,33 @@ def test_osc_folder_of_another_corner_is_refused(tmp_path):
         cb.osc_tuning({"header": str(mine), "corner": "tt"}, str(other))
     (other / "header.spice").write_text("* tt\n.temp 27\n")
     assert cb.osc_tuning({"header": str(mine), "corner": "tt"}, str(other)).endswith("tuning.csv")
+
+
+# the count from the bits
+
+def bits_raw(value, t_change=5e-9):
+    """cnt lines that hold 0 until t_change, then `value`."""
+    t = np.linspace(0, 10e-9, 101)
+    w = {"time": t}
+    for k in range(14):
+        w["v(cnt%d)" % k] = np.where(t < t_change, 0.0, VDD * ((value >> k) & 1))
+    return w
+
+
+def test_count_at_reads_every_bit_in_its_place():
+    for value in (1534, 6172, 1, 8192 + 3):
+        assert cb.count_at(bits_raw(value), 8e-9, VDD) == value
+    assert cb.count_at(bits_raw(1534), 2e-9, VDD) == 0
+
+
+def test_count_at_fails_on_a_missing_bit_or_time():
+    w = bits_raw(1534)
+    with pytest.raises(BenchError):
+        cb.count_at(w, 11e-9, VDD)
+    del w["v(cnt7)"]
+    with pytest.raises(BenchError):
+        cb.count_at(w, 8e-9, VDD)
+    w = bits_raw(1534)
+    w["v(cnt3)"][:] = np.nan
+    with pytest.raises(BenchError):
+        cb.count_at(w, 8e-9, VDD)
