@@ -39,7 +39,7 @@ python3 benches/counts.py report DIR
 
 ## Runs
 
-The runs below are of commit 849d214 (the report of the commit that adds this note). For lack of
+The runs below are of commit 849d214, reported by 5edd81e (which only adds count_from_f). For lack of
 time they took their header and cells from loop runs at tt and ss_hot that were stopped once
 signoff had written those two files, instead of finished ones; the files are the same. The osc
 tuning came from the plan's own osc.py runs (523 s wall at tt, 482 s at ss_hot). The machine ran
@@ -59,15 +59,15 @@ band step. That is a failure of the tuning that the model and cal.count take, no
 
 The 512-cycle trim windows (0.7 and 1.1 V taps) did not run. At 22.7 ms of one core a point
 (the tt band run) a trim window's 5.44 us, about 651,000 points, is about 4 hours of one core, so
-neither would have finished by the time this was recorded.
+neither would have finished by the time this was recorded. The counts that cal gives for them are
+6172 and 6106 at tt (dcount 66, code 17) and 6162 and 6107 at ss_hot (dcount 55, code 21).
 
 ## Run time
 
 Most of that time was not the circuit. The deck of 849d214 read the count through a B-source that
-summed the 14 cnt lines with u(), and its steps cost the solver as much again as the transistors.
+summed the 14 cnt lines with u(), and it cost the solver more than the transistors did.
 The bench now saves the cnt lines and reads each against half the supply in benches/counts.py at
 the same times. On a 2-cycle window at tt (band 13, 63 ns, 7586 points in both) the B-source deck
 took 202 s of one core and the new one 78 s, with the same count (24), the same count when en
-falls (23) and the same time points. Without KLU the old deck took 232 s. At that rate a band
-window is about 26 minutes of one core and a trim window about 1.6 hours. The counts that cal gives for them are
-6172 and 6106 at tt (dcount 66, code 17) and 6162 and 6107 at ss_hot (dcount 55, code 21).
+falls (23) and the same number of time points. Without KLU the old deck took 232 s. At that rate a band
+window is about 26 minutes of one core and a trim window about 1.6 hours.
