@@ -15,6 +15,7 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 | model bench at tt, ss_hot and ff_cold side by side (clones of a500d57, beside one other worker's runs) | the same | 10-12.5 minutes a corner |
 | whole CI run of 196e139 (clean clone, empty HOME, nothing beside it for most of the run) | the spec check, then the three planted faults | 64 minutes: spec 2185 s, faults 1492 s after it; SIGNOFF OPEN |
 | whole CI run of 69eb568 (the model bench and its planted fault added, another worker's oscillator runs beside it) | the spec check, then the three planted faults | spec 53 minutes with the loop bench's ff_cold corner stopped at its 40-minute limit (run a 742-753 s against 380 s before, under the load); faults 25 minutes after it, the model bench rerun at three corners with the pump fault |
+| joint counter bench, 128-cycle band window at tt and ss_hot (`python3 benches/counts.py window`, 849d214, doc/notes/counts-joint-bench.md) | bias, vtap, lpf, vco, cml_buf, clk_drv, div2 and fcnt for 1.49 us, KLU, count read through a B-source | 4044 s (tt) and 3683 s (ss_hot) of one core, about 178,000 points each; the bit read-out of 75fd6f1 took 78 s against 202 s on a 2-cycle window |
 
 The loop bench's `minutes` is now 75 and the model bench's 30, the figures that the design review's
 R8 set. The loop bench sets the spec check's length, and signoff runs the planted faults after the
