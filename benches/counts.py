@@ -45,11 +45,11 @@ T_CLKQ = 0.1e-9                # ctrl's flip-flop after the ref edge
 CLEAR = 2                      # fcnt_window: cycles of clr after the band or tap change
 HOLD = 2                       # and after en falls, before cnt is read
 
-# name: tap code (tap1, tap0), tap as a fraction of vdd, the tap before it, settle, window
+# name: tap code (tap1, tap0), the tap before it as a fraction of vdd, settle, window
 WINDOWS = {
-    "band": ((0, 0), cal.TAP_MID, cal.TAP_MID, 16, cal.NEIGHBOUR_CYCLES),
-    "low": ((0, 1), cal.TAP_LOW, cal.TAP_MID, 26, cal.TRIM_CYCLES),
-    "high": ((1, 0), cal.TAP_HIGH, cal.TAP_LOW, 26, cal.TRIM_CYCLES),
+    "band": ((0, 0), cal.TAP_MID, 16, cal.NEIGHBOUR_CYCLES),
+    "low": ((0, 1), cal.TAP_MID, 26, cal.TRIM_CYCLES),
+    "high": ((1, 0), cal.TAP_LOW, 26, cal.TRIM_CYCLES),
 }
 TAP_KEY = {"band": "v09", "low": "v07", "high": "v11"}
 
@@ -177,7 +177,7 @@ def plan(env, osc_dir=None):
            "v_lock": v_lock, "fit_ppm_all": fit_ppm,
            "fit_ppm": band_fit_ppm(curves[band], m["table"][band], m["v0"], m["vmin"], m["vmax"]),
            "taps": {k: m[k] for k in ("v07", "v09", "v11")}, "windows": {}}
-    for name, (_, frac, _, _, cycles) in WINDOWS.items():
+    for name, (_, _, _, cycles) in WINDOWS.items():
         f = f_at(m[TAP_KEY[name]])
         out["windows"][name] = {"f_hz": f, "cal_count": cal.count(f, F_REF, cycles),
                                 "exact": f / 2 * cycles / F_REF}
@@ -202,7 +202,7 @@ def read_plan(env):
 # ---- one window on transistors ----
 
 def deck(env, pl, name):
-    (tap1, tap0), _, before, settle, cycles = WINDOWS[name]
+    (tap1, tap0), before, settle, cycles = WINDOWS[name]
     times = window_times(settle, cycles)
     params = dict(band=pl["band"], tap1=tap1, tap0=tap0, vstart=before * env["vdd"], **times)
     text = open(os.path.join(HERE, "counts_tb.sp")).read()
@@ -263,7 +263,7 @@ def report(env):
         print_fig("cal_count_%s" % name, c["cal_count"], "%d")
         print_fig("diff_%s" % name, r["count"] - c["cal_count"], "%d")
         print_fig("edges_%s" % name, r["edges"], "%d")
-        print_fig("count_from_f_%s" % name, cal.count(r["f_hz"], F_REF, WINDOWS[name][4]), "%d")
+        print_fig("count_from_f_%s" % name, cal.count(r["f_hz"], F_REF, WINDOWS[name][3]), "%d")
         print_fig("f_%s_ghz" % name, r["f_hz"] / 1e9, "%.6f")
         print_fig("cal_f_%s_ghz" % name, c["f_hz"] / 1e9, "%.6f")
         print_fig("f_%s_ppm" % name, (r["f_hz"] / c["f_hz"] - 1) * 1e6, "%.1f")

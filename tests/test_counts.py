@@ -49,8 +49,8 @@ def test_window_without_cycles_fails():
 
 
 def test_trim_windows_step_from_the_tap_before():
-    assert cb.WINDOWS["low"][2] == cb.cal.TAP_MID
-    assert cb.WINDOWS["high"][2] == cb.cal.TAP_LOW
+    assert cb.WINDOWS["low"][1] == cb.cal.TAP_MID
+    assert cb.WINDOWS["high"][1] == cb.cal.TAP_LOW
     assert cb.WINDOWS["low"][0] == (0, 1) and cb.WINDOWS["high"][0] == (1, 0)
 
 
@@ -202,3 +202,18 @@ def test_count_at_fails_on_a_missing_bit_or_time():
     w["v(cnt3)"][:] = np.nan
     with pytest.raises(BenchError):
         cb.count_at(w, 8e-9, VDD)
+
+
+def test_trim_decks_carry_their_tap_and_start():
+    env = {"header": "h.spice", "netlist": "c.spice", "vdd": 1.8}
+    params = {}
+    for name in ("band", "low", "high"):
+        text, times = cb.deck(env, {"band": 13}, name)
+        params[name] = dict(l.split()[1].split("=") for l in text.splitlines()
+                            if l.startswith(".param") and "=" in l and "{" not in l)
+    assert params["low"]["tap0"] == "1" and params["high"]["tap1"] == "1"
+    assert float(params["low"]["vstart"]) == pytest.approx(0.9)
+    assert float(params["high"]["vstart"]) == pytest.approx(0.7)
+    assert float(params["high"]["toff"]) - float(params["high"]["ton"]) == pytest.approx(5.12e-6)
+    assert float(params["band"]["toff"]) - float(params["band"]["ton"]) == pytest.approx(1.28e-6)
+    assert params["band"]["band"] == "13"
