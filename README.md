@@ -101,7 +101,12 @@ All three planted faults are caught: tests/faults/uncrossed_pump.patch fails the
 tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench, and
 tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines swapped in cp) fails the
 model's bandwidth row. The 2 us whole transistor loop at tt (`make lock-full`, outside CI) is
-recorded in doc/notes/loop-lock-full-tt.md.
+recorded in doc/notes/loop-lock-full-tt.md. The joint counter bench (`make counts`, outside CI)
+counts the transistor oscillator through div2 and fcnt with the taps and the bias cell: its
+128-cycle band count reads 1534 at tt, equal to what the calibration arithmetic gives from the
+osc bench's tuning, and 1530 at ss_hot against 1533, because the bias cell feeds the oscillator
+more than the osc bench's ideal sinks (doc/notes/counts-joint-bench.md). Its trim windows have
+not run yet.
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. The project is open.
@@ -120,6 +125,8 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt).
     make logic      # the ctrl testbench under Icarus and Verilator; make lint, make reset-test
     make cosim      # ctrl with a behavioural fcnt as a d_cosim library (build/model/ctrl_cosim.so)
     make lock-full  # the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
+    make counts     # the joint counter bench at COUNTS_CORNER (tt): three windows side by side,
+                    # the trim windows about 1.6 hours of one core each; not in CI
 
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
