@@ -43,6 +43,7 @@ about 65 minutes on 8 cores, in its last run (196e139).
 | noise bench at ss_hot, the whole bench on the tree of 2a92fcc, other runs beside it | calibration and tuning 288 s, blocks 674 s, kicks 76 s, .noise points 9 s, edges 38 s, loop 25 s (wall) | 11.9 minutes of CPU (user 11:43, system 0:13); rj_ps 1.5341 |
 | noise bench at tt, the whole bench on c91944b (2a92fcc with the split chain deck of h-loop's 5eb38c4), other runs beside it | calibration and tuning 94 s, blocks 250 s, kicks 63 s, .noise points 13 s, edges 43 s, loop 14 s (wall) | 8.0 minutes of CPU (user 7:49, system 0:11); rj_ps 0.8465 |
 | the tt run's later decks replayed on the tree of 2a92fcc (its blocks read from the run) | kick transient (42 kicks, 200 steps a cycle), 96 .noise analyses at 16 bias points, the pump and filter resistor, the divider and detector edges, nine lock points | 190 s of CPU; edge decks 135 s and kicks 174 s of wall under the load |
+| joint counter bench, 128-cycle band window at tt and ss_hot (`python3 benches/counts.py window`, 849d214, doc/notes/counts-joint-bench.md) | bias, vtap, lpf, vco, cml_buf, clk_drv, div2 and fcnt for 1.49 us, KLU, count read through a B-source | 4044 s (tt) and 3683 s (ss_hot) of one core, about 178,000 points each; the bit read-out of 75fd6f1 took 78 s against 202 s on a 2-cycle window |
 
 The loop bench's `minutes` is now 75 and the model bench's 30, the figures that the design review's
 R8 set. The loop bench sets the spec check's length, and signoff runs the planted faults after the
