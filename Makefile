@@ -8,7 +8,7 @@
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 #   make crossings  each block's shortest bench at the crossings of the ranges (not in CI)
 #   make counts     fcnt's band and trim counts on the transistor oscillator, taps, buffers and div2
-#                   beside model/cal.py's (COUNTS_CORNER=tt; up to 1.6 hours of one core a window; not in CI)
+#                   beside model/cal.py's (COUNTS_CORNER=tt; up to 2.3 hours of one core a window; not in CI)
 SHELL := /bin/bash
 SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)

@@ -147,7 +147,7 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/pl
     make crossings  # each block's shortest bench at the crossings of the ranges (not in CI;
                     # doc/notes/crossings.md)
     make counts     # the joint counter bench at COUNTS_CORNER (tt): three windows side by side,
-                    # the trim windows about 1.6 hours of one core each; not in CI
+                    # the trim windows about 2.3 hours of one core each; not in CI
 
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;

@@ -69,5 +69,6 @@ summed the 14 cnt lines with u(), and it cost the solver more than the transisto
 The bench now saves the cnt lines and reads each against half the supply in benches/counts.py at
 the same times. On a 2-cycle window at tt (band 13, 63 ns, 7586 points in both) the B-source deck
 took 202 s of one core and the new one 78 s, with the same count (24), the same count when en
-falls (23) and the same number of time points. Without KLU the old deck took 232 s. At that rate a band
-window is about 26 minutes of one core and a trim window about 1.6 hours.
+falls (23) and the same number of time points. Without KLU the old deck took 232 s. The whole tt band window, rerun on 75fd6f1, gave the same figures (1534; 1533 when en falls;
+1535 edges; 2.39769 GHz; 178,119 points) in 2250 s of one core against 4044 s, so a trim window
+is about 2.3 hours of one core.
