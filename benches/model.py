@@ -120,8 +120,9 @@ def ramped_tuning(env, bands):
 
 def search_bands(f_at, n=None):
     """The band that the search ends on at each reference, from each band's frequency at the
-    middle tap ({band: Hz}), and the bands that the model runs in: those, and the code after the
-    100 MHz band (a step lower in frequency), where the drift through vhi steps it."""
+    middle tap ({band: Hz}), and the bands that the model runs in: those with a neighbour either
+    side, since ctrl's counts can end one band from the arithmetic's where a target sits near a
+    band edge, and the code after the 100 MHz band, where the drift through vhi steps it."""
     n = N_DIV if n is None else n
     found = {}
     for fref in F_REFS:
@@ -130,7 +131,8 @@ def search_bands(f_at, n=None):
             raise BenchError("the band search finds no band at %.4g MHz" % (fref / 1e6))
         found[fref] = band
     mid = found[100e6]
-    ramped = set(found.values()) | ({mid + 1} if mid + 1 < cal.BANDS else set())
+    ramped = {b + d for b in found.values() for d in (-1, 0, 1)} | {mid + 1, mid + 2}
+    ramped = {b for b in ramped if 0 <= b < cal.BANDS}
     return found, sorted(ramped)
 
 

@@ -65,8 +65,13 @@ def test_search_bands_and_their_neighbours():
     held = {b: 2.7e9 - b * 20e6 for b in range(32)}
     found, ramped = mb.search_bands(held)
     assert found == {97.5e6: 18, 100e6: 15, 102.5e6: 12}
-    assert ramped == [12, 15, 16, 18]
-    assert mb.search_bands({b: f + 20e6 * 12 for b, f in held.items()})[1] == [24, 27, 28, 30]
+    assert ramped == list(range(11, 20))
+    assert mb.search_bands({b: f + 20e6 * 12 for b, f in held.items()})[1] == list(range(23, 32))
+    # bands at 60 MHz steps: the neighbours of each found band, and two after the 100 MHz one
+    wide = {b: 3.1e9 - b * 60e6 for b in range(32)}
+    found, ramped = mb.search_bands(wide)
+    mid = found[100e6]
+    assert set(ramped) == {b + d for b in found.values() for d in (-1, 0, 1)} | {mid + 1, mid + 2}
     high = {b: f + 1e9 for b, f in held.items()}
     with pytest.raises(BenchError):
         mb.search_bands(high)
