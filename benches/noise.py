@@ -57,12 +57,13 @@ STEPS = 200                   # time steps a cycle
 T_HOLD = 12e-9                # the slow nodes held at rest while the swing builds up
 T_SETTLE = 13.5e-9            # the first kick
 KICKS = 10                    # a node
-SPACING = 5                   # cycles between kicks on outp and outn
+SPACING = 10                  # cycles between kicks on outp and outn: at 5 the slot before still
+                              # moved a pair's shift by 10-20 % (a ratio of 1.78 at tt)
 TAIL_SPACING = 10             # and on the tail
 BEFORE, SETTLE, AFTER = 3.0, 2.0, 2.5     # fit windows around a kick, cycles
 TAIL_SETTLE = 7.0
-Q_KICK = (10e-15, 10e-15, 40e-15)    # about 0.5 % of a tank node's charge swing; the tail's
-                                      # shift is smaller
+Q_KICK = (40e-15, 40e-15, 40e-15)    # about 2 % of a tank node's charge swing; at 10 fC the
+                                      # solver's own phase error was a third of a kick's shift
 SIGMA = 4e-12                 # the kick's Gaussian width
 HARMONICS = 3
 LOAD_BUF = 13e-15             # clk_drv's input (8.2 fF at 2.4 GHz, tt) and its wire
