@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 700 550 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 610 0 1 {name=l144 sig_type=std_logic lab=c_p}
 C {devices/lab_pin.sym} 680 580 0 0 {name=l145 sig_type=std_logic lab=vss}
 T {R2: W=1 L=4: matches R1} 760 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 580 0 0 {name=MN8 L=0.5 W=5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 580 0 0 {name=MN8 L=0.5 W=5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 550 0 1 {name=l146 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1380 580 0 0 {name=l147 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1420 610 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 580 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {MN8: W=5 L=0.5 x8: stage-2 tail, 400 uA, saturated: constant sum current, so each output is half-wave symmetric (duty)} 1460 620 0 0 0.2 0.2 {}
+T {MN8: W=5 L=0.5 x12: stage-2 tail, 600 uA at 50 uA in; still 400 uA when the bias cell gives 34 uA (ss, -40 C), which keeps the swing the inverter needs there} 1460 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 580 0 0 {name=MN9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l150 sig_type=std_logic lab=d_n}
 C {devices/lab_pin.sym} 2080 580 0 0 {name=l151 sig_type=std_logic lab=c_p}
