@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} 1380 -500 0 0 {name=l109 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1420 -470 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -500 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {MN0: W=5 L=0.5: nfet diode, Vov about 0.15 V at 50 uA: low Vdsat for the tails} 1460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -500 0 0 {name=MN1 L=0.5 W=5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -500 0 0 {name=MN1 L=0.5 W=5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -530 0 1 {name=l112 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 2080 -500 0 0 {name=l113 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2120 -470 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 -500 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {MN1: W=5 L=0.5 x6: stage-1 tail, 300 uA; saturated with the gates at vb} 2160 -460 0 0 0.2 0.2 {}
+T {MN1: W=5 L=0.5 x8: stage-1 tail, 400 uA; saturated with the gates at vb. Sized for 270 uA at ss, -40 C, where the bias cell gives 34 uA} 2160 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -140 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l116 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 -110 0 1 {name=l117 sig_type=std_logic lab=g_p}
@@ -85,7 +85,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 580 0 0 {name=R1 W=1 L=4 model=res_high_po sp
 C {devices/lab_pin.sym} 0 550 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 610 0 1 {name=l141 sig_type=std_logic lab=c_n}
 C {devices/lab_pin.sym} -20 580 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {R1: W=1 L=4: stage-1 load, 1.65 kOhm: 0.50 V swing; output common mode high so the stage-2 tail stays saturated} 60 620 0 0 0.2 0.2 {}
+T {R1: W=1 L=4: stage-1 load, 1.65 kOhm: 0.66 V swing; output common mode high so the stage-2 tail stays saturated. A larger load loses the 2.7 GHz duty in the cold} 60 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 580 0 0 {name=R2 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 550 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 610 0 1 {name=l144 sig_type=std_logic lab=c_p}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 1420 550 0 1 {name=l146 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1380 580 0 0 {name=l147 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1420 610 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 580 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {MN8: W=5 L=0.5 x12: stage-2 tail, 600 uA at 50 uA in; still 400 uA when the bias cell gives 34 uA (ss, -40 C), which keeps the swing the inverter needs there} 1460 620 0 0 0.2 0.2 {}
+T {MN8: W=5 L=0.5 x12: stage-2 tail, 600 uA, saturated: constant sum current, so each output is half-wave symmetric (duty). Still 400 uA at ss, -40 C on 34 uA from the bias cell} 1460 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 580 0 0 {name=MN9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l150 sig_type=std_logic lab=d_n}
 C {devices/lab_pin.sym} 2080 580 0 0 {name=l151 sig_type=std_logic lab=c_p}
@@ -113,7 +113,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 940 0 0 {name=R5 W=1 L=5 model=res_high_po 
 C {devices/lab_pin.sym} 700 910 0 1 {name=l158 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 970 0 1 {name=l159 sig_type=std_logic lab=d_n}
 C {devices/lab_pin.sym} 680 940 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {R5: W=1 L=5: stage-2 load, 1.98 kOhm: 0.79 V swing, enough for the self-biased inverter at ss, -40 C; RC pole near 4 GHz with about 20 fF} 760 980 0 0 0.2 0.2 {}
+T {R5: W=1 L=5: stage-2 load, 1.98 kOhm: about 0.7 V swing at ss, -40 C, enough for the self-biased inverter; RC pole near 4 GHz with about 20 fF} 760 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 940 0 0 {name=R6 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 910 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1400 970 0 1 {name=l162 sig_type=std_logic lab=d_p}
