@@ -76,6 +76,7 @@ time is given a run.
 | startup | not rerun (2.6 min of wall time among eight runs) | 2.9 a run | 8e4f9c8 | 600 ns of run in place of 800 |
 | buf_tb | 0.18 | 0.39 | a436aed | the tank's impedance, the bias cell and div2 added |
 | bias_tb_startup | under 0.2 | 0.11 a run | 6cbf7ce | pd through a ctrl buffer |
+| buf_tb | 0.51 (4f1e4b7) | 0.51 a run | 2a8ba1c | cml_buf's larger tails only; the own sscold rows add one run at ss_hot, -40 C (0.46) |
 
 Six benches stay above the 1.5-minute ceiling on this loaded machine. pfd_tb_pe and div_tb_speed
 halved at tt, but took 6.6 and 7.1 minutes for ss_hot and ff_cold together. The startup bench's 600
