@@ -18,4 +18,4 @@
 
 At tt the fix raised p_buf_mw from 2.24 to 2.76 (the limit is 3) and cin_ff from 12.23 to 12.73. Edges and duty at tt moved by under 0.1 ps and 0.1 %. p_drv_mw is unchanged (19.10 mW at tt). At ff_cold it reads 20.96 mW before the fix (scratch deck) and after it, but the drv_power row is judged at tt only.
 
-The osc bench at tt (`signoff sim signoff/lazor.toml osc --corner tt`, 16.5 minutes of CPU for its tt and tt, -40 C runs) reads nearly the same before and after the fix. On 4f1e4b7 it gave clock_duty 50.82 %, clock_edge 43.91 ps, f_low 2.08491 GHz and f_high 2.63302 GHz. On 2eaa976 it gives 50.94 %, 43.93 ps, 2.08482 GHz and 2.63290 GHz, so the tank's extra 0.5 fF a side moves the range by about 0.1 MHz.
+The osc bench at tt (`signoff sim signoff/lazor.toml osc --corner tt`, 16.5 minutes of CPU for its tt and tt, -40 C runs) reads nearly the same before and after the fix. On 4f1e4b7 it gave clock_duty 50.82 %, clock_edge 43.91 ps, f_low 2.08491 GHz and f_high 2.63302 GHz. On 2eaa976 it gives 50.94 %, 43.93 ps, 2.08482 GHz and 2.63290 GHz, so the range moves by about 0.1 MHz, in line with cin rising by 0.5 fF a side.
