@@ -1,12 +1,3 @@
-<<<<<<< HEAD
-# cml_buf: no 2.4 GHz clock at ss, -40 C on the bias cell's current (open)
-
-- What failed: buf_tb at ss, 1.71 V, -40 C (the crossings' ss_cold) found no clock edges at 2.4 and 2.7 GHz. edge_ps read 1877 and duty_pct 0 at 2.4 GHz, so every buf_tb row went without a value. At 2.1 GHz the same run gave 54.2 ps and 48.3 %.
-- Run that showed it: `tclsh crossings/run.tcl buf_tb ss_cold` on 90a3b47 (main with the block benches' and the oscillator's branches merged), 29 s of CPU. The first pass, on main's buf_tb with an ideal 50 uA into ibias, met every row there (54.3 ps, 50.3 %).
-- Cause (a reading of the figures, no waveform drawn): the merged buf_tb takes ibias from the bias cell, which gives 33.6 uA at ss, -40 C (bias_tb_startup, same commit and corner) against the 50 uA that cml_buf is sized for. Each CML stage's swing falls with it, and the self-biased inverter after them is short of overdrive in the cold (doc/notes/buf-ss-cold-swing.md). At the other three crossings the merged bench reads within 0.1 ps of the first pass, so the new tank drive is not the cause.
-- Fix: not made. cml_buf belongs to the block benches' owner. A buffer current that does not fall in the cold, or cml_buf sized for 33 uA, would serve.
-- Run that shows the fix: none yet.
-=======
 # cml_buf: no 2.4 GHz clock at ss, -40 C on the bias cell's current
 
 - What failed: buf_tb at ss, 1.71 V, -40 C (the crossings' ss_cold) found no clock edges at 2.4 and 2.7 GHz. edge_ps read 1877 and duty_pct 0 at 2.4 GHz, so every buf_tb row went without a value. At 2.1 GHz the same run gave 54.2 ps and 48.3 %.
@@ -28,4 +19,3 @@
 At tt the fix raised p_buf_mw from 2.24 to 2.76 (the limit is 3) and cin_ff from 12.23 to 12.73. Edges and duty at tt moved by under 0.1 ps and 0.1 %. p_drv_mw is unchanged (19.10 mW at tt). At ff_cold it reads 20.96 mW before the fix (scratch deck) and after it, but the drv_power row is judged at tt only.
 
 The osc bench at tt (`signoff sim signoff/lazor.toml osc --corner tt`, 16.5 minutes of CPU for its tt and tt, -40 C runs) reads nearly the same before and after the fix. On 4f1e4b7 it gave clock_duty 50.82 %, clock_edge 43.91 ps, f_low 2.08491 GHz and f_high 2.63302 GHz. On 2eaa976 it gives 50.94 %, 43.93 ps, 2.08482 GHz and 2.63290 GHz, so the range moves by about 0.1 MHz, in line with cin rising by 0.5 fF a side.
->>>>>>> h-buf
