@@ -191,8 +191,10 @@ buf_tb missed at ss_cold. The merged bench feeds cml_buf from the bias cell, whi
 duty 0 % at 2.4 GHz, 54.2 ps and 48.3 % at 2.1 GHz). signoff read every buf_tb row as "not
 measured", which is a miss. On main's bench, with an ideal 50 uA, the same crossing met every row.
 At ff_rc_high the buffer gets even less current (31.9 uA), but the fast devices make up for it
-(35.4 ps, 50.1 %). doc/notes/buf-ss-cold-bias.md has the reading, and signoff/pending lists it as
-crossing_buf_ss_cold.
+(35.4 ps, 50.1 %). cml_buf was mended for it: more tail current per bias microamp in both CML
+stages (doc/notes/buf-ss-cold-bias.md), and buf_tb then met every row at ss, 1.71 V and -40 C
+(54.31 ps, 50.30 %; 49.07 % at 2.7 GHz). The case is kept as the own rows buf_edge_sscold and
+buf_duty_sscold, which CI runs.
 
 | bench | corner | commit | CPU s |
 |---|---|---|---|
@@ -221,8 +223,6 @@ crossing_buf_ss_cold.
 
 ## Open
 
-- buf_tb at ss_cold: no 2.4 GHz clock on the bias cell's current. cml_buf belongs to the block
-  benches' owner and was not edited here.
 - fcnt_tb has not run at any crossing. Main's bench needs about 7 CPU minutes a corner and the
   merged one 6, and neither fitted beside the other runs.
 - Not rerun on the merged tree: osc at ff_hot_lv (and in neither pass), startup at every
