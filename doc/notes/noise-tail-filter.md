@@ -36,7 +36,7 @@ Before is the core as merged (9e0a669), after is bce6c29. Every run is `signoff 
 
 At tt and ff_cold the bench stops on its own kick check before and after the change, so the core as merged has no jitter figure there. vco_tb at ff_cold reads startup_margin 3.904 and p_mw 5.22 (5.17 in doc/notes/vco-startup-sscold.md, a corner the power row does not judge).
 
-The startup and vco_tb figures before are from doc/notes/vco-startup-sscold.md (72e8943), except tt's, which was rerun here on the core of 9e0a669. The osc bench was not rerun, since nothing was added on the tank. The noise bench's tuning moved a little (K_vco at the lock point -61.34 against -61.07 MHz/V at ss_hot), as the tuning transients start from an operating point where the tail gate now holds its charge.
+The startup and vco_tb figures before are from doc/notes/vco-startup-sscold.md (72e8943), except tt's, which was rerun here on the core of 9e0a669. Nothing was added on the tank, and the osc bench at ss_hot on bce6c29 (17.6 minutes of CPU for ss_hot and ss, -40 C) confirms it: f_low 1.965 GHz, f_high 2.510 GHz, overlap 53.7 %, duty 50.67 %, edge 52.5 ps, and at ss, -40 C 2.008 GHz, 2.600 GHz and 75.2 % (1.965, 2.511, 53.7 and 2.008, 2.603, 75.7 in doc/notes/vco-startup-sscold.md). The noise bench's tuning moved a little (K_vco at the lock point -61.34 against -61.07 MHz/V at ss_hot), as the tuning transients start from an operating point where the tail gate now holds its charge.
 
 ## What the bench can see
 
