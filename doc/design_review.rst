@@ -136,8 +136,9 @@ failing.
      - CI took 248 core-minutes (64 minutes on 8 cores): on a 2-core machine it would pass 120
        minutes and land nothing.
      - major
-     - Locked rows ordered longest bench first; a ceiling per bench; the model's planted fault
-       aimed at an own row held at tt; CI budgeted at 150 core-minutes.
+     - Locked rows ordered longest bench first; a ceiling per bench; the model's and the
+       polarity's planted faults aimed at own rows held at tt; CI budgeted at 150 core-minutes;
+       the oscillator runs of every bench start from a kick with the slow nodes held at rest.
      - The ledger in doc/notes/run-times.md against each CI run's user and system time.
    * - R18
      - The 2/3 chain released in a window about 1 ps wide of its clock gives extra fdiv pulses
@@ -187,7 +188,9 @@ failing.
        edges could mis-calibrate the band with every row met.
      - major
      - fcnt and vtap measured at every corner; the joint transistor bench of taps, oscillator,
-       buffers, div2 and fcnt compares its counts with model/cal.py's.
+       buffers, div2 and fcnt compares its counts with model/cal.py's. Its band count agrees at tt
+       and reads 3 low at ss_hot, where the bias cell feeds the oscillator more than the osc
+       bench's ideal sinks (doc/notes/counts-ss-hot-offset.md).
      - Own rows fcnt_count and vtap_taps; `make counts` (doc/notes/counts-joint-bench.md).
    * - S3
      - Lock time assumes a 0.5 us start-up that no bench measures.
@@ -204,8 +207,10 @@ failing.
    * - S5
      - Slow devices at 1.71 V and -40 C are never simulated.
      - major
-     - Own rows rerun the start-up, bias, the oscillator's start-up margin and range, and the
-       middle tap there. The oscillator's start-up margin there is the open case.
+     - Own rows rerun the start-up, bias, the oscillator's start-up margin and range, the middle
+       tap and the output chain there. The core's margin (1.76) was set by headroom, not current:
+       its pfet half is now lvt (3.01, doc/notes/vco-startup-sscold.md). cml_buf gave no clock
+       there on the bias cell's current until its tails got more current per microamp.
      - Own rows bias_start_sscold, bias_icp_r_sscold, vtap_taps_sscold, vco_startup_sscold,
-       range_low_sscold, range_high_sscold, band_overlap_sscold, startup_sscold; the crossing
-       runs (doc/notes/crossings.md).
+       range_low_sscold, range_high_sscold, band_overlap_sscold, startup_sscold,
+       buf_edge_sscold, buf_duty_sscold; the crossing runs (doc/notes/crossings.md).

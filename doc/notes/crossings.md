@@ -221,12 +221,45 @@ buf_duty_sscold, which CI runs.
 | osc | ff_rc_high | 97eba7e | 590 |
 | osc | ss_rc_low | 97eba7e | 488 |
 
+## Third pass: the mended cml_buf and the filtered tail
+
+The runs below simulated the tree of 1048fa4 (cml_buf with more tail current per bias
+microamp) and, for vco_tb and startup, 01635e1 (the tail mirror's gate filtered,
+doc/notes/noise-tail-filter.md), each by its `make crossings` rule. The power rows that the
+sign-off holds at tt alone are marked "tt row": at 1.71 V and 125 °C or at 1.89 V and -40 °C they
+read over their typical budgets, as expected, and no binding row depends on them.
+
+| row | bench | unit | ss_cold | ff_hot_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| buf_edge | buf_tb | ps | 54.31 | 45.42 | 35.42 | 51.97 |
+| buf_duty | buf_tb | % | 50.30 | 51.29 | 50.23 | 50.69 |
+| buf_power (tt row) | buf_tb | mW | 1.68 | 3.44 | 2.32 | 3.32 |
+| drv_power (tt row) | buf_tb | mW | 16.40 | 18.09 | 20.96 | 17.26 |
+| buf_cin | buf_tb | fF | 12.52 | 12.92 | 12.43 | 12.75 |
+| fcnt_count | fcnt_tb | count | 0 | 0 | 0 | 0 |
+| fcnt_held | fcnt_tb | count | 0 | 0 | 0 | 0 |
+| fcnt_idle (tt row) | fcnt_tb | uW | 11.45 | 19.43 | 15.14 | 12.57 |
+| vco_startup | vco_tb | | 3.011 | 2.553 | 3.236 | 2.566 |
+| vco_power (tt row) | vco_tb | mW | 4.54 | 4.71 | 5.15 | 4.68 |
+| startup | startup | ns | 137.67 | 71.96 | 70.61 | 101.63 |
+| pfd_reset | pfd_tb_pe | ps | | 351.2 | | 446.9 |
+| pfd_stall, pfd_pe_window, pfd_release | pfd_tb_pe | | | 1, 1, 1 | | 1, 1, 1 |
+| polarity | polarity | MHz | | 1.498 | | 1.651 |
+| vtap_taps | vtap_tb | V | | 0.8505 | | 0.8497 |
+| vtap_settle | vtap_tb | ns | | 195.6 | | 215.1 |
+| vtap_leak | vtap_tb | nA | | 2.004 | | 0.436 |
+| vtap_vlo / vtap_vhi | vtap_tb | V | | 0.5671 / 1.1404 | | 0.5667 / 1.1404 |
+| divider_fmax, fmin, reset, release | div_tb_speed | | | 1, 1, 1, 1 | | 1, 1, 1, 1 |
+| divider_power (tt row) | div_tb_speed | mW | | 0.513 | | 0.497 |
+
+Every row that the sign-off gates is met at every crossing of this pass. The start-up from 0 V
+is slower with the filtered tail (137.7 ns at ss_cold against 76.1 ns before), well inside its
+500 ns. The middle tap at 1.71 V sits 10 mV above its 0.84 V limit, since it is vdd/2 by design.
+The polarity bench's frequency step is smallest at the hot crossings (1.50 MHz at ff_hot_lv),
+against its own 1 MHz limit.
+
 ## Open
 
-- fcnt_tb has not run at any crossing. Main's bench needs about 7 CPU minutes a corner and the
-  merged one 6, and neither fitted beside the other runs.
-- Not rerun on the merged tree: osc at ff_hot_lv (and in neither pass), startup at every
-  crossing (the oscillator's note gives 76.1 ns at ss_cold with the new core), pfd_tb_pe,
-  polarity, vtap_tb and div_tb_speed at ff_hot_lv and ss_rc_low, and cp_tb_match, whose bench
-  changed only in its header. `make crossings` runs whatever log is missing from
-  build/crossings, so deleting that folder repeats the whole table on the current tree.
+- The osc bench at ff_hot_lv has not run in any pass (its run on 01635e1 was still going when
+  this was written); vco_tb and startup, which hold the same oscillator, met there.
+- cp_tb_match ran in the first pass only; its deck changed only in its header since.
