@@ -72,7 +72,9 @@ NODE_TAGS = ("p", "n", "t")
 
 # .noise
 BIAS_POINTS = 16
-F_FLICKER = 1e3
+# flicker is read at the jitter integral's lowest offset and extended above it as 1/f: a low-pass
+# on a bias line (the tail mirror's, about 1 kHz) then shows, and is over-read above 10 kHz
+F_FLICKER = 10e3
 F_PUMP_TOP = 50e9             # the pump's noise is read this far past 1/t_on for its images
 
 OUTPUTS = (("p", (0,)), ("n", (1,)), ("t", (2,)), ("pn", (0, 1)), ("pt", (0, 2)), ("nt", (1, 2)))

@@ -42,10 +42,12 @@ BANDS = 32
 # trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover raised by
 # TRIM_CENTRE. K_vco is not flat over the lock window, so where a search error of 0.6 step leaves
 # the loop on the slower side of the middle tap the local slope is up to a quarter below the
-# secant that the trim reads (the model bench: 1.49 MHz at ss_hot with 44). The raise centres the
-# crossover between the slowest and the fastest lock points over the corners (1.49 and 2.26 MHz).
-TRIM_CENTRE = 1.07
-TRIM_K = 47
+# secant that the trim reads, and on the faster side up to a quarter above it. With the
+# oscillator core's lvt pfet half the fastest lock point at ss_hot had 54.4 deg of margin at 47
+# (2.32 MHz, model bench of 01635e1), so the raise is 2 %: it keeps the slowest lock point above
+# 1.5 MHz and the fastest above 55 deg.
+TRIM_CENTRE = 1.02
+TRIM_K = 45
 
 # The design point that TRIM_K is taken from: the filter and the whole vctrl node as the model
 # bench measured them at tt (R, C1, and C2 of 0.24 pF with the oscillator's 0.81 pF port), and the

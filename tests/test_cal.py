@@ -119,24 +119,24 @@ def test_search_no_band_reaches_target_fails():
 
 def test_trim_known():
     code, d, ok = cal.trim_code(1000 + 66, 1000, N)
-    assert (code, d, ok) == (17, 66, True)                       # 47 * 24 / 66 = 17.09
+    assert (code, d, ok) == (16, 66, True)                       # 45 * 24 / 66 = 16.36
     code, d, ok = cal.trim_code(1000 + 48, 1000, N)
-    assert (code, ok) == (24, True)                               # 23.5 rounds up
+    assert (code, ok) == (23, True)                               # 22.5 rounds up
     code, _, _ = cal.trim_code(1000 + 64, 1000, N)
-    assert code == 18                                             # 17.6
+    assert code == 17                                             # 16.9
     code, _, _ = cal.trim_code(1000 + 67, 1000, N)
-    assert code == 17                                             # 16.8
+    assert code == 16                                             # 16.1
 
 
 def test_trim_sign_and_range():
     assert cal.trim_code(1000, 1066, N) == (31, -66, False)      # swapped taps: K_vco > 0
     assert cal.trim_code(1000, 1000, N) == (31, 0, False)        # dcount 0
-    assert cal.trim_code(1001, 1000, N) == (31, 1, False)        # 1128: clamped
+    assert cal.trim_code(1001, 1000, N) == (31, 1, False)        # 1080: clamped
     assert cal.trim_code(5000, 1000, N) == (1, 4000, False)      # 0.28: clamped
-    code, _, ok = cal.trim_code(1000 + 36, 1000, N)
-    assert (code, ok) == (31, True)                              # 31.3, the top code
     code, _, ok = cal.trim_code(1000 + 35, 1000, N)
-    assert (code, ok) == (31, False)                             # 32.2: clamped
+    assert (code, ok) == (31, True)                              # 30.9, the top code
+    code, _, ok = cal.trim_code(1000 + 34, 1000, N)
+    assert (code, ok) == (31, False)                             # 31.8: clamped
 
 
 def test_trim_k_from_exact_crossover():
