@@ -258,8 +258,10 @@ is slower with the filtered tail (137.7 ns at ss_cold against 76.1 ns before), w
 The polarity bench's frequency step is smallest at the hot crossings (1.50 MHz at ff_hot_lv),
 against its own 1 MHz limit.
 
+The osc bench at ff_hot_lv, on 01635e1, the one crossing that it had not run at: range_low
+2.141 GHz, range_high 2.626 GHz, band_overlap 67.5 %, clock_duty 51.62 %, clock_edge 45.8 ps,
+every row met (the stretch row of 100 % overlap is not).
+
 ## Open
 
-- The osc bench at ff_hot_lv has not run in any pass (its run on 01635e1 was still going when
-  this was written); vco_tb and startup, which hold the same oscillator, met there.
 - cp_tb_match ran in the first pass only; its deck changed only in its header since.
