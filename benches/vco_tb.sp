@@ -1,15 +1,5 @@
-* vco_tb: the oscillator (vco_core, tank_caps, coil) at its hardest start: band 31 (every bank
-* unit in, lowest frequency, lowest tank resistance) with vctrl at 1.35 V (the top of the usable
-* range, largest varactor capacitance).
-* ibias: ideal 100 uA sink (the bias cell's ibias_vco); 20 fF on each tank node stands in for the
-* cml_buf input. One supply source for the oscillator, so its power is read alone.
-* Small signal: a differential AC current into the tank gives the admittance of the whole
-* oscillator; a second tank (tank_caps and coil alone, same band and vctrl) gives the tank's own.
-* At f0, where the oscillator's susceptance is zero, startup_margin = -G_core/G_tank: the loop
-* gain at start (G_core = G_total - G_tank, negative when the pair regenerates).
-* Transient: from rest with a 10 fC differential kick; startup_ns = time to 90 % of the final
-* amplitude, amp_v = final differential peak, f_ghz over 20 cycles, p_mw from the supply.
-* Prints: startup_margin f0_ac_ghz f_ghz amp_v p_mw startup_ns.
+* vco_tb: start-up margin, frequency and power of the oscillator at its hardest start
+* band 31 and vctrl 1.35 V: every bank unit in, largest varactor capacitance, lowest tank resistance
 
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/vco.spice
@@ -24,6 +14,7 @@ Vb1 band1 0 {vdd}
 Vb0 band0 0 {vdd}
 Vc vctrl 0 {vc}
 Vpd pd 0 0
+* the bias cell's 100 uA ibias_vco, ideal; 20 fF a tank node for cml_buf's input
 Ib ibias 0 100u
 Xvco vdd 0 outp outn vctrl band4 band3 band2 band1 band0 ibias pd vco
 Clp outp 0 20f
@@ -52,11 +43,12 @@ let gk = real(yk)
 meas ac f0 WHEN bt=0 CROSS=1
 meas ac gtot FIND gt AT=$&f0
 meas ac gtank FIND gk AT=$&f0
+* loop gain at start: the core's conductance over the tank's at f0, where the susceptance is zero
 let startup_margin = -(gtot - gtank)/gtank
 let f0_ac_ghz = f0/1e9
 echo "startup_margin = $&startup_margin"
 echo "f0_ac_ghz = $&f0_ac_ghz"
-* ---- transient from rest ----
+* ---- transient from rest: the 10 fC kick, 90 % of the final amplitude, 20 cycles ----
 tran 7p 40n 0 7p
 let vd = v(outp) - v(outn)
 meas tran amp MAX vd FROM=35n TO=40n
