@@ -1,4 +1,72 @@
-# Run times: the loop bench and one whole CI run (the design review, R8)
+# Run times: the CI ledger, then the runs behind it
+
+CI is budgeted in core time: at most 150 core-minutes of user plus system time for one
+`bash .ci/run`, because a later machine may have 2 cores and a CI run past 120 minutes lands
+nothing. .ci/run prints its own and its children's user and system time at its end.
+
+Each bench's ceiling is the plan's, in minutes of one core alone at tt. "In CI" is the sum of the
+bench's runs in the CI run of 01635e1 (a clean clone, empty HOME, 8 cores), taken as the wall time
+of each run folder from its first file to its last. signoff runs one ngspice run a core, but for
+about half of that CI run six more runs shared the machine (the model bench at three corners and
+the noise bench at three, checking TRIM_K 45 and the noise bench's flicker point), so its load
+was 9 to 12 on 8 cores and these wall times read high against the CPU time that the same runs
+take with the machine to themselves.
+
+| run | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 103.4 (31.8, 32.3, 39.3) | yes |
+| model | 3 corners, and its planted fault at tt | 4 | 35.5, and the fault's run | yes |
+| noise | 3 corners | 3 | 31.2 (10.4, 9.9, 11.0) | yes |
+| osc | 3 corners and ss cold | 3 | 34.8 (7.4, 7.4, and 10 each at ff_cold and ss cold, where signoff stopped it at its 10-minute limit) | yes |
+| spur | 3 corners | 2 | 16.7 (4.4, 5.7, 6.5) | yes |
+| spe | 30 samples at tt | 20 s a sample | 15.9 (0.4-0.6 a sample) | yes |
+| fcnt_tb | 3 corners | 1.5 | 20.7 | yes |
+| startup | 3 corners and ss cold | 1.5 | 15.6 | yes |
+| div_tb_speed | 3 corners | 1.5 | 11.7 | yes |
+| pfd_tb_pe | 3 corners | 1.5 | 10.7 | yes |
+| polarity | 3 corners, and its planted fault at tt | 1.5 | 8.7, and the fault's run | yes |
+| cp_tb_match | 3 corners | 1.5 | 7.8 | yes |
+| vtap_tb | 3 corners and ss cold | 1.5 | 5.3 | no |
+| buf_tb | 3 corners and ss cold | 1.5 | 2.0 | no |
+| bias_tb_startup, vco_tb | 3 corners and ss cold each | 1.5 | 0.8 | no |
+| logic, linmath | once | 1, 0.1 | 0.8 | no |
+| the three planted faults | model and polarity at tt, logic, two cores each |  | 643 s of wall on 8 cores |  |
+
+| | core-minutes |
+|---|---|
+| the plan's budget | 130 (150 allowed) |
+| wall time of every run folder, summed | about 320 (302 in the run folders that finished, 20 in the two osc runs that were stopped), on 8 cores at a load of 9-12 |
+| user plus system of the whole `bash .ci/run`, as it printed | 260 (user 257.6, system 2.6; 52.9 minutes of wall) |
+
+CI's core time is not met: 260 core-minutes against 150, in a run that is not a clean measure
+(the six checking runs beside it and the two osc runs stopped at their limit cost part of it).
+The benches' own CPU times with the machine to themselves, as measured one by one this round,
+add up to about 175 core-minutes for the same set of runs, so the budget is missed even without
+that load. The ceilings below are what is left to do; the miss is on signoff/pending
+(ci_core_time).
+
+The benches over their ceilings, and why (each measured by its own runs, doc/notes/run-times.md):
+
+- loop (about 10 minutes alone at tt against 8): run a's 3 us of transistor detector, pump,
+  filter, taps and bias around the behavioural oscillator take about 4.3 minutes and run b's
+  whole transistor PLL about 3.8; the calibration and the divider and port decks came down from
+  about 12 minutes to about 2.5 with the kick start and rest hold (doc/notes/loop-osc-rest-hold.md).
+- model (about 4.4 against 4): the pump gain (52 s alone) and the ramped bands, which now include
+  each searched band's neighbours.
+- osc (about 3.3 against 3): the 32-band sweep has no cut that keeps its figures
+  (doc/notes/osc-schedule-speed.md).
+- noise (about 8 under load against 3): its lock point through the loop bench's calibration,
+  tuning, divider, port and pump gain (about 5), the kick transient, .noise points and edge decks
+  (about 3).
+- spur (about 3 alone against 2): three ripple trials of 92 ns at 10 ps steps
+  (doc/notes/spur-search-steps.md).
+- spe (about 15-27 s a sample against 20 s): two full runs a sample keep the old window
+  (doc/notes/spe-window.md).
+- the block benches fcnt_tb, pfd_tb_pe, div_tb_speed, cp_tb_match, polarity and startup (against
+  1.5): their rows fix their lengths (fcnt's 1536 periods, the start-up's 500 ns, polarity's
+  cycles 150-190), or their sweeps need gmin stepping at every point (cp).
+
+## Runs behind the ledger
 
 Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 
