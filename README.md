@@ -42,17 +42,19 @@ ss_hot corner run cold, the second review's case 5). Two changes came after that
 went from 47 to 45, because the fastest lock point at ss_hot had 54.38° of margin there, and the
 noise bench reads flicker at 10 kHz instead of 1 kHz, so that the tail mirror's low-pass shows.
 The model and noise rows are therefore from `signoff sim signoff/lazor.toml model` and `noise` at
-each corner on commit 165858a (marked ‡). The loop, spur and noise benches take their codes
-from the trim at 45 from that commit on, and CI after it has not been run here.
+each corner on commit 165858a (marked ‡). The tt jitter figures come from the noise bench with the
+flicker at 10 kHz but TRIM_K still 47, a run started just before that commit. The loop, spur
+and noise benches take their codes from the trim at 45 from that commit on, and CI after it has
+not been run here.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
 |---|---|---|---|---|---|
-| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc | 2.084 | 1.965 | @OSC_FF_LOW@ | @OSC_SC_LOW@ |
-| range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc | 2.631 | 2.510 | @OSC_FF_HIGH@ | @OSC_SC_HIGH@ |
-| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc | 97.6 | 53.7 | @OSC_FF_OV@ | @OSC_SC_OV@ |
-| clock_duty (45-55 %) | osc | 50.94 | 50.83 | @OSC_FF_DUTY@ | @OSC_SC_DUTY@ |
-| clock_edge (≤ 60 ps) | osc | 43.9 | 52.6 | @OSC_FF_EDGE@ | @OSC_SC_EDGE@ |
-| vctrl port of the oscillator at 0.9 V, band 16 (pF) | osc | 0.772 | 0.817 | @OSC_FF_CPORT@ | |
+| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc | 2.084 | 1.965 | 2.201 § | 2.008 § |
+| range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc | 2.631 | 2.510 | 2.737 § | 2.600 § |
+| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc | 97.6 | 53.7 | 113.2 § | 75.0 § |
+| clock_duty (45-55 %) | osc | 50.94 | 50.83 | 50.29 § | 51.05 § |
+| clock_edge (≤ 60 ps) | osc | 43.9 | 52.6 | 36.0 § | 54.8 § |
+| vctrl port of the oscillator at 0.9 V, band 16 (pF) | osc | 0.772 | 0.817 | 0.724 § | |
 | K_vco of band 10 (2.41 GHz at 0.9 V) at 0.6 / 0.9 / 1.2 V (MHz/V) | osc | -47.9 / -68.9 / -49.2 | | | |
 | bandwidth (1.5-2.5 MHz): worst of f_ref 97.5, 100, 102.5 MHz × lock point and a search error of ±0.6 step (range) ‡ | model | 2.193 (1.87-2.19) | 1.585 (1.59-2.22) | 2.308 (1.85-2.31) | |
 | phase_margin (≥ 55°), least of the same ‡ | model | 61.19 | 55.27 | 58.71 | |
@@ -63,17 +65,17 @@ from the trim at 45 from that commit on, and CI after it has not been run here.
 | measured for the model: pump's charge gain over its DC current, t_div (ps), start-up (ns) ‡ | model | 0.824, 628, 80.0 | 0.841, 783, 111.7 | 0.849, 484, 58.2 | |
 | example_crossover (212.8-235.2 kHz), example_phase_margin (59.85-66.15°) | linmath | 223.74, 62.66 | | | |
 | polarity: df with ref leading (own, ≥ 1 MHz) | polarity | 2.63 | 1.82 | 3.45 | |
-| band and pump code from the calibration arithmetic (TRIM_K 47) | loop (cal) | 10, 17 | 4, 20 | @L_FF_CAL@ | |
-| run a: mean frequency error over the last 0.5 us (ppm) | loop (run a) | -1.65 | 1.28 | @L_FF_A@ | |
-| run b: oscillator cycles in each fdiv period | loop (run b) | 24 | 24 | @L_FF_CNT@ | |
-| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model) | 231.0, 230.1 | 233.0, 242.8 | @L_FF_FALL@ | |
-| lock_typical, lock_corners (locked = 1) | loop | 1 | 1 | @L_FF_LOCKED@ | |
-| model_match: step_ratio (0.8-1.2) | loop | 1.004 | 0.959 | @L_FF_RATIO@ | |
+| band and pump code from the calibration arithmetic (TRIM_K 47) | loop (cal) | 10, 17 | 4, 20 | 18, 16 | |
+| run a: mean frequency error over the last 0.5 us (ppm) | loop (run a) | -1.65 | 1.28 | 0.14 | |
+| run b: oscillator cycles in each fdiv period | loop (run b) | 24 | 24 | 24 | |
+| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model) | 231.0, 230.1 | 233.0, 242.8 | 233.8, 235.1 | |
+| lock_typical, lock_corners (locked = 1) | loop | 1 | 1 | 1 | |
+| model_match: step_ratio (0.8-1.2) | loop | 1.004 | 0.959 | 0.995 | |
 | power (≤ 36 mW at tt) | loop (run b) | 28.37 | | | |
 | ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur | -76.2 | -75.6 | -95.6 | |
-| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | @SPE@ | | | |
-| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points ‡ | noise | 0.627 | @N_SS@ | @N_FF@ | |
-| its largest parts (ps): the bias line through the tail, the pump ‡ | noise | 0.212, 0.573 | @N_SS_PARTS@ | @N_FF_PARTS@ | |
+| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 107.8 (sample 11) | | | |
+| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points ‡ | noise | 0.627 | 0.750 | 0.553 | |
+| its largest parts (ps): the bias line through the tail, the pump ‡ | noise | 0.212, 0.573 | 0.130, 0.724 | 0.358, 0.399 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
 | reset test (any unknown output fails), lint (Verilator -Wall) | make reset-test, make lint | 0, 0 | | | |
 | logic flow rows | | not built: on signoff/pending | | | |
@@ -82,7 +84,13 @@ from the trim at 45 from that commit on, and CI after it has not been run here.
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
-| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | @CI_CORE@ | | | |
+| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | **260, missed** (52.9 minutes on 8 cores) | | | |
+
+§ The CI run of 01635e1 stopped the osc bench at ff_cold and at ss cold at its 10-minute limit, with
+six checking runs beside it on the machine, so those columns come from `signoff sim signoff/lazor.toml
+osc --corner ff_cold,ss_hot` on 165858a, whose oscillator is the same; the bench's limit is now 30
+minutes. CI's core time is over its 150 core-minutes; doc/notes/run-times.md has the ledger bench
+by bench, and signoff/pending lists the miss and the benches over their ceilings.
 
 The spur bench loads vctrl with the oscillator's measured port, not the running oscillator, whose
 own 2.4 GHz ripple may make the real spur about 10 dB worse (doc/notes/spur-oscillator-on-vctrl.md).
@@ -116,11 +124,11 @@ dBc/Hz at 10 kHz, falling to a -160 dBc/Hz floor. Flicker is read at 10 kHz and 
 as 1/f, which over-reads a source behind the tail's low-pass. rj_ps is the worst of f_ref 97.5,
 100 and 102.5 MHz with the middle tap's frequency on target and 0.6 band step either side.
 
-All three planted faults are caught in the CI run of 01635e1: tests/faults/uncrossed_pump.patch
+All three planted faults are caught in the CI run of 01635e1 (643 s on 8 cores): tests/faults/uncrossed_pump.patch
 fails the own row polarity_tt, tests/faults/search_farther.patch (ctrl keeps the farther band)
 fails logic_bench, and tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines
 swapped in cp) fails the own model row bandwidth_tt. Each of the two circuit faults is aimed at
-a row held at tt, so it reruns one bench run. @FAULTS@
+a row held at tt, so it reruns one bench run.
 
 The 2 us whole transistor loop at tt (`make lock-full`, outside CI) is recorded in
 doc/notes/loop-lock-full-tt.md. The joint counter bench (`make counts`, outside CI) counts the
@@ -183,11 +191,12 @@ prints at its end); doc/notes/run-times.md keeps the ledger, bench by bench.
 |---|---|
 | cells/ | leaf cells: BLOCK.sch (xschem, sizing reasons beside each device) and BLOCK.spice (netlisted by xschem through cells/netlist.sh; generated, do not edit) |
 | netlist/ | hand-written levels above: coil (pi model), vco, divider, pll (with detpump), lazor |
-| benches/ | osc.py, loop.py, model.py, noise.py, startup.py, linmath.py (command benches), loopmeas.py and spice.py (their measurements), refbuf.spice (the reference's input buffer) and the block decks BLOCK_tb_WHAT.sp |
+| benches/ | osc.py, loop.py, model.py, noise.py, spur.py, startup.py, linmath.py (command benches), counts.py with counts_tb.sp (the joint counter bench, `make counts`), stages.spice (the next-stage drivers and loads of the block decks), loopmeas.py and spice.py (their measurements), refbuf.spice (the reference's input buffer) and the block decks BLOCK_tb_WHAT.sp |
 | rtl/ | ctrl and its modules (SystemVerilog, one module a file) |
 | tb/ | the ctrl testbench (logic_tb.sv around analog_model.sv), its cold-start cases from model/cal.py (expect.py), the reset test, and logic.tcl, which runs them and the lint |
 | model/ | loop.py (linear loop math), noise.py (the noise budget's arithmetic), cal.py (the calibration arithmetic), vco.va (the oscillator with its band table, /2 clock and 2/3 chain, OpenVAF) with ctrl_cosim.sv, fcnt.sv and cosim.py (ctrl through Verilator) for the model bench, vcodiv.va, loop_beh.sp and beh.py (the loop bench's behavioural oscillator and loop) |
 | signoff/ | lazor.limits.toml (the lock's copy), lazor.toml (benches, cells, own rows, faults), pending |
+| crossings/ | lazor-crossings.toml: the project's benches and rows at the crossings of the specification's ranges, outside CI (`make crossings`) |
 | tests/ | known-answer tests of the measurement code and the calibration arithmetic (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults: patches that signoff applies to a copy |
 | doc/ | ctrl.md (the control logic and its registers), interfaces.md (ports and conventions), design_review.rst (the design reviews R1-R22 and S1-S5: each failing case, its fix and its test), notes/ (one design failure a note, and run times), plots/ |
