@@ -44,8 +44,10 @@ noise bench reads flicker at 10 kHz instead of 1 kHz, so that the tail mirror's 
 The model and noise rows are therefore from `signoff sim signoff/lazor.toml model` and `noise` at
 each corner on commit 165858a (marked ‡). The tt jitter figures come from the noise bench with the
 flicker at 10 kHz but TRIM_K still 47, a run started just before that commit. The loop, spur
-and noise benches take their codes from the trim at 45 from that commit on, and CI after it has
-not been run here.
+and noise benches take their codes from the trim at 45 from that commit on. The loop bench at 45
+(`signoff sim signoff/lazor.toml loop` on f8f60e5, tt and ss_hot) locks at both, with codes 16 and
+19, step_ratio 1.010 and 0.962 and 28.34 mW at tt; ff_cold and a whole CI run at 45 have not been
+run here.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
 |---|---|---|---|---|---|
