@@ -1,7 +1,10 @@
 """Small helpers shared by LAZOR's command benches: the corner's environment from signoff, running
 ngspice in batch, and reading its binary raw files. A failed run raises; nothing is guessed."""
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -42,23 +45,156 @@ def corner_env():
     }
 
 
-def run(deck_text, name, workdir, timeout_steps=None):
-    """Write deck_text to workdir/name.sp, run ngspice -b on it, return its output.
-    Raises BenchError on a non-zero exit, an ngspice error line or a failed measurement."""
+# ---- one simulation, run once ----
+#
+# The loop, noise, spur and model benches at one corner run several of the same decks (the band
+# search, the tuning points, the divider and port decks, the pump and its gain): the noise and
+# spur benches take their lock point from the loop bench's own functions. Each deck is therefore
+# run once for all of them: its result (ngspice's output and the files that the run wrote) is
+# kept under build/spice-cache, keyed by what ngspice reads, and a bench that runs the same deck
+# again copies it from there. The key is the deck's text with each included file replaced by the
+# hash of its content (SPICE comment lines left out, so the netlist's "cells of bench X" title
+# does not matter), the ngspice start-up file and ngspice's own file; the kit's files are keyed by
+# their path. A bench that finds another one running the same deck waits for it on a file lock,
+# so that the simulation runs once. A failed run is never kept.
+
+CACHE = os.path.join(ROOT, "build", "spice-cache")
+_INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
+_hashes = {}
+
+
+def _file_hash(path, spice_text):
+    """A file's content hash; for a SPICE file, without its comment lines."""
+    if not os.path.isfile(path):
+        raise BenchError("included file %s is missing" % path)
+    st = os.stat(path)
+    memo = (path, st.st_mtime_ns, st.st_size, spice_text)
+    if memo not in _hashes:
+        h = hashlib.sha256()
+        with open(path, "rb") as f:
+            if spice_text:
+                for line in f:
+                    if not line.lstrip().startswith(b"*"):
+                        h.update(line)
+            else:
+                h.update(f.read())
+        _hashes[memo] = h.hexdigest()
+    return _hashes[memo]
+
+
+def _file_text_key(text, workdir, depth=0):
+    """The text with every included file's path replaced by its key, recursively for the
+    project's own files."""
+    kit = os.environ.get("PDK_ROOT") or "/nonexistent-kit"
+
+    def sub(m):
+        path = m.group(2).strip("\"'")
+        if not os.path.isabs(path):
+            path = os.path.join(workdir, path)
+        path = os.path.normpath(path)
+        if path.startswith(os.path.normpath(kit) + os.sep):
+            return m.group(1) + "kit:" + path + m.group(3)
+        key = _file_hash(path, True)
+        if depth < 4 and os.path.isfile(path):
+            with open(path, errors="replace") as f:
+                inner = f.read()
+            if _INCLUDE.search(inner):
+                key += ":" + hashlib.sha256(
+                    _file_text_key(inner, os.path.dirname(path), depth + 1).encode()).hexdigest()
+        return m.group(1) + key + m.group(3)
+
+    def sub_path(m):
+        path = os.path.normpath(m.group(0))
+        if path.startswith(os.path.normpath(kit) + os.sep) or not os.path.isfile(path):
+            return m.group(0)
+        return "file:" + _file_hash(path, False)
+
+    text = _INCLUDE.sub(sub, text)
+    # any other file that the deck names by its full path (pre_osdi, a d_cosim library)
+    text = re.sub(r"(?<![\w.])/[^\s\"'(),;]+", sub_path, text)
+    return text.replace(workdir, "$WORKDIR")
+
+
+def cache_key(deck_text, workdir):
+    """The key under which a deck's result is kept: what ngspice reads when it runs it."""
+    h = hashlib.sha256()
+    h.update(_file_text_key(deck_text, os.path.abspath(workdir)).encode())
+    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if os.path.isfile(init):
+        h.update(open(init, "rb").read())
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise BenchError("ngspice is not on PATH")
+    st = os.stat(ngspice)
+    h.update(("%s %d %d" % (os.path.realpath(ngspice), st.st_size, int(st.st_mtime))).encode())
+    return h.hexdigest()
+
+
+def _snapshot(workdir):
+    return {e.name: (e.stat().st_mtime_ns, e.stat().st_size)
+            for e in os.scandir(workdir) if e.is_file()}
+
+
+def _ngspice(deck_text, name, workdir):
+    """Run ngspice -b on workdir/name.sp; return (exit code, output, files it wrote)."""
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(deck_text)
+    before = _snapshot(workdir)
     proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
-    with open(os.path.join(workdir, name + ".out"), "w") as f:
-        f.write(out)
+    after = _snapshot(workdir)
+    wrote = sorted(n for n, s in after.items() if before.get(n) != s and n != name + ".sp")
+    return proc.returncode, proc.stdout + proc.stderr, wrote
+
+
+def _check(out, code, name):
     bad = [l for l in out.splitlines()
            if re.search(r"^\s*Error|error:|Fatal|failed|singular matrix|Timestep too small", l,
                         re.IGNORECASE)
            and "warning" not in l.lower()]
-    if proc.returncode != 0 or bad:
-        raise BenchError("ngspice %s failed (exit %d): %s" % (name, proc.returncode,
+    if code != 0 or bad:
+        raise BenchError("ngspice %s failed (exit %d): %s" % (name, code,
                                                              "; ".join(bad[:5]) or out[-500:]))
+
+
+def run(deck_text, name, workdir, timeout_steps=None):
+    """Write deck_text to workdir/name.sp, run ngspice -b on it (or take the result of the same
+    deck run before, see above), return its output. Raises BenchError on a non-zero exit, an
+    ngspice error line or a failed measurement."""
+    workdir = os.path.abspath(workdir)
+    key = cache_key(deck_text, workdir)
+    entry = os.path.join(CACHE, key)
+    os.makedirs(CACHE, exist_ok=True)
+    with open(entry + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.isfile(os.path.join(entry, "files")):
+            with open(os.path.join(entry, "files")) as f:
+                wrote = f.read().split()
+            for n in wrote:
+                shutil.copyfile(os.path.join(entry, n), os.path.join(workdir, n))
+            with open(os.path.join(workdir, name + ".sp"), "w") as f:
+                f.write(deck_text)
+            with open(os.path.join(entry, "output")) as f:
+                out = f.read()
+            with open(os.path.join(workdir, name + ".out"), "w") as f:
+                f.write(out)
+            return out
+        code, out, wrote = _ngspice(deck_text, name, workdir)
+        wrote = [n for n in wrote if n != name + ".out"]
+        with open(os.path.join(workdir, name + ".out"), "w") as f:
+            f.write(out)
+        _check(out, code, name)
+        tmp = entry + ".tmp"
+        shutil.rmtree(tmp, ignore_errors=True)
+        os.makedirs(tmp)
+        for n in wrote:
+            shutil.copyfile(os.path.join(workdir, n), os.path.join(tmp, n))
+        with open(os.path.join(tmp, "output"), "w") as f:
+            f.write(out)
+        with open(os.path.join(tmp, "files"), "w") as f:
+            f.write("\n".join(wrote) + "\n")
+        shutil.rmtree(entry, ignore_errors=True)
+        os.rename(tmp, entry)
     return out
 
 
