@@ -52,8 +52,11 @@ counts: cells $(COUNTS_DIR)/cells.spice
 osc: cells
 	signoff sim $(CONFIG) osc --corner tt
 
+# The sign-off simulates every deck once: the benches' shared results (benches/spice.py) start
+# empty, and the planted faults' copies read the same folder.
 test: cells check lint reset-test
-	mkdir -p build; set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff-run.txt; rc=$$?; \
+	rm -rf build/spice-cache; mkdir -p build
+	set -o pipefail; LAZOR_SPICE_CACHE=$(CURDIR)/build/spice-cache signoff run $(CONFIG) 2>&1 | tee build/signoff-run.txt; rc=$$?; \
 	echo; echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
 
 check:

@@ -549,8 +549,9 @@ def print_fig(name, value, fmt="%.6g"):
     print(("%s = " + fmt) % (name, value))
 
 
-def measure_blocks(env):
-    """The calibration and every block figure that runs a and b and the model need."""
+def lock_point(env):
+    """The calibration and every block figure that runs a and b and the model need, printed; the
+    noise and spur benches take their lock point from here too."""
     vdd = env["vdd"]
     f_target = N_DIV * F_REF
     c = calibrate(env)
@@ -598,12 +599,15 @@ def measure_blocks(env):
     params = {"fref": F_REF, "n": N_DIV, "icp": i_eff, "r": r, "c1": c1, "c2": c2,
               "f0": f0, "kvco": kvco, "v0": v_lock, "k2": k2, "cin": cport, "vdd": vdd,
               "tdiv": t_div, "tfirst": t_first}
-    return band, code, fit, cport, params
+    return {"band": band, "code": code, "cal": c, "vs": vs, "f": f, "fit": fit, "t_div": t_div,
+            "t_first": t_first, "cport": cport, "i_up": i_up, "i_dn": i_dn, "i_eff": i_eff,
+            "r": r, "c1": c1, "c2": c2, "params": params}
 
 
 def main_loop(env):
     vdd = env["vdd"]
-    band, code, fit, cport, params = measure_blocks(env)
+    lp = lock_point(env)
+    band, code, fit, cport, params = lp["band"], lp["code"], lp["fit"], lp["cport"], lp["params"]
 
     # run a
     wall = time.time()
@@ -676,7 +680,8 @@ def main_loop(env):
 def main_full(env):
     """make lock-full: the 2 us whole transistor loop from vctrl = c1top = 0.9 V and the release."""
     vdd = env["vdd"]
-    band, code, fit, cport, params = measure_blocks(env)
+    lp = lock_point(env)
+    band, code, fit, cport, params = lp["band"], lp["code"], lp["fit"], lp["cport"], lp["params"]
     wall = time.time()
     w = transistor_loop(env, band, code, cal.TAP_MID * vdd, cal.TAP_MID * vdd, T_FULL, (), "full")
     print_fig("full_wall_s", time.time() - wall, "%.0f")

@@ -21,6 +21,7 @@ worst over the lock points of f_ref 97.5, 100 and 102.5 MHz with the 0.9 V tap's
 target and 0.6 band step either side; rj_<point>_ps for each lock point; rj_<source>_ps for each
 source alone at the worst point; and the block figures behind them.
 """
+import contextlib
 import importlib.util
 import math
 import os
@@ -50,7 +51,6 @@ import noise  # noqa: E402  (model/noise.py)
 N_DIV = bench.N_DIV
 F_REFS = (97.5e6, 100e6, 102.5e6)
 SEARCH_ERR = 0.6
-V_TUNE = (0.6, 0.7, 0.8, 1.0, 1.1, 1.2)
 
 # the kick transient
 STEPS = 200                   # time steps a cycle
@@ -475,7 +475,6 @@ def detector_jitter(env, code, vctrl):
 def main():
     env = corner_env()
     vdd = env["vdd"]
-    f_target = N_DIV * bench.F_REF
     clock = time.time()
 
     def lap(name):
@@ -483,9 +482,10 @@ def main():
         print_fig("wall_%s_s" % name, time.time() - clock, "%.0f")
         clock = time.time()
 
-    # lock point
-    c = bench.calibrate(env)
-    band, code = c["band"], c["code"]
+    # lock point: the loop bench's own (the same decks, run once for both)
+    with contextlib.redirect_stdout(sys.stderr):
+        lp = bench.lock_point(env)
+    c, band, code = lp["cal"], lp["band"], lp["code"]
     print_fig("band", band, "%d")
     print_fig("code", code, "%d")
     if not c["found"] or not c["in_range"]:
@@ -493,22 +493,17 @@ def main():
                          % (c["found"], c["in_range"]))
     v_mid = cal.TAP_MID * vdd
     v_taps = (cal.TAP_LOW * vdd, cal.TAP_HIGH * vdd)
-    vs = sorted(set(V_TUNE) | {round(v, 4) for v in v_taps})
-    f = list(bench.osc_freqs(env, band, vs, "tuning"))
-    vs.append(v_mid)
-    f.append(c["f_mid"][band])
+    vs, f = list(lp["vs"]), list(lp["f"])
     coef, span = tuning_fit(vs, f)
-    v_lock = bench.fit_tuning(vs, f, f_target)[0]
+    v_lock = lp["fit"][0]
     print_fig("vlock_v", v_lock, "%.4f")
     print_fig("kvco_lock_mhz_v", tuning_k(coef, v_lock) / 1e6, "%.3f")
     step = band_step(c["f_mid"], band)
     print_fig("band_step_mhz", step / 1e6, "%.3f")
     lap("tuning")
 
-    t_div, _, _, cport = bench.chain_deck(env, band, v_lock)
-    r, c1, c2 = bench.measure_node(env, code)
-    i_up, i_dn = bench.measure_pump(env, code, v_lock)
-    i_eff = bench.measure_pump_gain(env, code, v_lock, cport, 0.5 * bench.STEP)
+    t_div, cport, r, c1, c2 = lp["t_div"], lp["cport"], lp["r"], lp["c1"], lp["c2"]
+    i_up, i_dn, i_eff = lp["i_up"], lp["i_dn"], lp["i_eff"]
     ratio = i_eff / (0.5 * (i_up + i_dn))
     t_rst = model_bench.pfd_reset(env)
     for name, value, fmt in (("tdiv_ps", t_div * 1e12, "%.1f"), ("cport_pf", cport * 1e12, "%.4f"),

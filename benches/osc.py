@@ -35,11 +35,13 @@ doc/plots/plot_tuning.py.
 Exits non-zero when the simulation fails or a figure can't be measured.
 """
 import os
-import subprocess
 import sys
 import time
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
 
 VLO, VHI = 0.6, 1.2            # usable vctrl range (the window comparators' thresholds)
 KPTS = (0.6, 0.9, 1.2)         # where K_vco is read
@@ -374,17 +376,16 @@ def simulate(header, netlist, rundir, vdd, vc, bits, tstop, name="osc"):
     raw = os.path.join(rundir, f"{name}.raw")
     deck += [".option method=trap", ".control", "set num_threads=1", f"save {saves}",
              f"tran 1p {tstop:.6e} 0 {TMAX:.3e}", "set filetype=binary", f"write {raw}", ".endc", ".end"]
-    deckpath = os.path.join(rundir, f"{name}.sp")
-    with open(deckpath, "w") as f:
-        f.write("\n".join(deck) + "\n")
     if os.path.exists(raw):
         os.remove(raw)
     t_start = time.time()
-    r = subprocess.run(["ngspice", "-b", deckpath], cwd=rundir, capture_output=True, text=True)
-    with open(os.path.join(rundir, f"{name}.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    if r.returncode != 0 or not os.path.exists(raw):
-        fail(f"ngspice failed (exit {r.returncode}); see {rundir}/{name}.log")
+    # through spice.run, so that the model bench's tuning is this same sweep, run once
+    try:
+        spice.run("\n".join(deck) + "\n", name, rundir)
+    except spice.BenchError as e:
+        fail(f"{e}; see {rundir}/{name}.out")
+    if not os.path.exists(raw):
+        fail(f"ngspice wrote no {raw}")
     print(f"osc: ngspice {time.time() - t_start:.0f} s", file=sys.stderr)
     return read_raw(raw), chain
 

@@ -47,81 +47,126 @@ def corner_env():
 
 # ---- one simulation, run once ----
 #
-# The loop, noise, spur and model benches at one corner run several of the same decks (the band
-# search, the tuning points, the divider and port decks, the pump and its gain): the noise and
-# spur benches take their lock point from the loop bench's own functions. Each deck is therefore
-# run once for all of them: its result (ngspice's output and the files that the run wrote) is
-# kept under build/spice-cache, keyed by what ngspice reads, and a bench that runs the same deck
-# again copies it from there. The key is the deck's text with each included file replaced by the
-# hash of its content (SPICE comment lines left out, so the netlist's "cells of bench X" title
-# does not matter), the ngspice start-up file and ngspice's own file; the kit's files are keyed by
-# their path. A bench that finds another one running the same deck waits for it on a file lock,
-# so that the simulation runs once. A failed run is never kept.
+# The loop, noise, spur and model benches share their lock point and the osc sweep, so each deck's
+# result is kept under build/spice-cache and a second bench with the same deck copies it (or waits
+# on its lock while the first one runs it). The key is what ngspice reads: the deck, the top-level
+# lines of the project files that it includes and only the subcircuits that it reaches, so that a
+# planted fault's copy reruns only the decks that its patch touches.
 
-CACHE = os.path.join(ROOT, "build", "spice-cache")
-_INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
+CACHE = os.environ.get("LAZOR_SPICE_CACHE") or os.path.join(ROOT, "build", "spice-cache")
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\S+)", re.IGNORECASE)
 _hashes = {}
 
 
-def _file_hash(path, spice_text):
-    """A file's content hash; for a SPICE file, without its comment lines."""
-    if not os.path.isfile(path):
-        raise BenchError("included file %s is missing" % path)
+def _file_hash(path):
+    """A file's content hash (pre_osdi, a d_cosim library, ...)."""
     st = os.stat(path)
-    memo = (path, st.st_mtime_ns, st.st_size, spice_text)
+    memo = (path, st.st_mtime_ns, st.st_size)
     if memo not in _hashes:
-        h = hashlib.sha256()
         with open(path, "rb") as f:
-            if spice_text:
-                for line in f:
-                    if not line.lstrip().startswith(b"*"):
-                        h.update(line)
-            else:
-                h.update(f.read())
-        _hashes[memo] = h.hexdigest()
+            _hashes[memo] = hashlib.sha256(f.read()).hexdigest()
     return _hashes[memo]
 
 
-def _file_text_key(text, workdir, depth=0):
-    """The text with every included file's path replaced by its key, recursively for the
-    project's own files."""
-    kit = os.environ.get("PDK_ROOT") or "/nonexistent-kit"
+def _lines(text):
+    """SPICE lines with continuations joined and comment lines left out."""
+    out = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and out:
+            out[-1] += " " + stripped[1:].strip()
+        else:
+            out.append(stripped)
+    return out
 
-    def sub(m):
-        path = m.group(2).strip("\"'")
-        if not os.path.isabs(path):
-            path = os.path.join(workdir, path)
-        path = os.path.normpath(path)
-        if path.startswith(os.path.normpath(kit) + os.sep):
-            return m.group(1) + "kit:" + path + m.group(3)
-        key = _file_hash(path, True)
-        if depth < 4 and os.path.isfile(path):
-            with open(path, errors="replace") as f:
-                inner = f.read()
-            if _INCLUDE.search(inner):
-                key += ":" + hashlib.sha256(
-                    _file_text_key(inner, os.path.dirname(path), depth + 1).encode()).hexdigest()
-        return m.group(1) + key + m.group(3)
+
+def _instances(lines):
+    """Subcircuit names that the X lines among `lines` instantiate."""
+    names = set()
+    for line in lines:
+        if line[0] in "xX":
+            words = [w for w in re.sub(r"\s*=\s*", "=", line).split()[1:]
+                     if "=" not in w and w.lower() != "params:"]
+            if words:
+                names.add(words[-1].lower())
+    return names
+
+
+def _split(lines, source, tops, subckts):
+    """Top-level lines into tops (tagged with their source); .subckt blocks into subckts."""
+    name, body = None, []
+    for line in lines:
+        low = line.lower()
+        if name is None and low.startswith(".subckt"):
+            name, body = low.split()[1], [line]
+        elif name is not None:
+            body.append(line)
+            if low.startswith(".ends"):
+                subckts.setdefault(name, []).append("\n".join(body))
+                name = None
+        else:
+            tops.append((source, line))
+    if name is not None:
+        raise BenchError("%s: .subckt %s has no .ends" % (source, name))
+
+
+def key_text(deck_text, workdir):
+    """The deck as ngspice reads it, for the cache key (see above)."""
+    kit = os.path.normpath(os.environ.get("PDK_ROOT") or "/nonexistent-kit") + os.sep
+    tops, subckts, seen = [], {}, set()
+
+    def read(text, base, source, depth):
+        lines = []
+        for line in _lines(text):
+            m = _INCLUDE.match(line)
+            if not m:
+                lines.append(line)
+                continue
+            path = m.group(1).strip("\"'")
+            path = os.path.normpath(path if os.path.isabs(path) else os.path.join(base, path))
+            if path.startswith(kit):
+                lines.append(line.replace(m.group(1), "kit:" + path))
+            elif path not in seen:
+                if depth > 8 or not os.path.isfile(path):
+                    raise BenchError("included file %s is missing" % path)
+                seen.add(path)
+                with open(path, errors="replace") as f:
+                    read(f.read(), os.path.dirname(path), os.path.basename(path), depth + 1)
+        _split(lines, source, tops, subckts)
+
+    read(deck_text, workdir, "deck", 0)
+    reached, todo = set(), _instances(line for _, line in tops)
+    while todo:
+        name = todo.pop()
+        if name in reached or name not in subckts:
+            continue
+        reached.add(name)
+        for body in subckts[name]:
+            todo |= _instances(body.splitlines()[1:])
+    text = "\n".join("%s: %s" % t for t in tops) + "\n" + "\n".join(
+        body for name in sorted(reached) for body in subckts[name])
 
     def sub_path(m):
         path = os.path.normpath(m.group(0))
-        if path.startswith(os.path.normpath(kit) + os.sep) or not os.path.isfile(path):
+        if path.startswith(kit) or not os.path.isfile(path):
             return m.group(0)
-        return "file:" + _file_hash(path, False)
+        return "file:" + _file_hash(path)
 
-    text = _INCLUDE.sub(sub, text)
     # any other file that the deck names by its full path (pre_osdi, a d_cosim library)
-    text = re.sub(r"(?<![\w.])/[^\s\"'(),;]+", sub_path, text)
+    text = re.sub(r"(?<![\w.:])/[^\s\"'(),;]+", sub_path, text)
     return text.replace(workdir, "$WORKDIR")
 
 
 def cache_key(deck_text, workdir):
-    """The key under which a deck's result is kept: what ngspice reads when it runs it."""
-    h = hashlib.sha256()
-    h.update(_file_text_key(deck_text, os.path.abspath(workdir)).encode())
+    """The key under which a deck's result is kept."""
+    h = hashlib.sha256(key_text(deck_text, os.path.abspath(workdir)).encode())
+    # the start-up file names the project's folder, which a planted fault's copy moves
     init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
     if os.path.isfile(init):
-        h.update(open(init, "rb").read())
+        with open(init, errors="replace") as f:
+            h.update(f.read().replace(ROOT, "$ROOT").encode())
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise BenchError("ngspice is not on PATH")

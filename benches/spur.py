@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """LAZOR spur bench: the reference spur from the locked vctrl ripple and this corner's K_vco."""
+import contextlib
 import importlib.util
 import os
 import re
@@ -16,7 +17,6 @@ from spice import BenchError, finite, corner_env, read_raw, run  # noqa: E402
 _spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
 loop = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(loop)
-cal = loop.cal
 
 HARMONICS = (1, 2, 3)
 SAMPLES = 1000                # bins a reference cycle for the Fourier sums
@@ -192,32 +192,21 @@ print_fig = loop.print_fig
 
 def main():
     env = corner_env()
-    vdd = env["vdd"]
-    f_target = loop.N_DIV * loop.F_REF
     wall = time.time()
 
-    c = loop.calibrate(env)
-    band, code = c["band"], c["code"]
+    # the loop bench's lock point (the same decks, run once for both)
+    with contextlib.redirect_stdout(sys.stderr):
+        lp = loop.lock_point(env)
+    c, band, code = lp["cal"], lp["band"], lp["code"]
     print_fig("band", band, "%d")
     print_fig("code", code, "%d")
     print_fig("cal_found", int(c["found"]), "%d")
     print_fig("cal_code_in_range", int(c["in_range"]), "%d")
-    if not c["found"]:
-        raise BenchError("the band search found no band around %.4f GHz" % (f_target / 1e9))
-
-    # tuning near the lock point: the taps and the points between them; the middle tap's
-    # frequency is the calibration's own
-    low, mid, high = (x * vdd for x in (cal.TAP_LOW, cal.TAP_MID, cal.TAP_HIGH))
-    vs = [low, 0.5 * (low + mid), 0.5 * (mid + high), high]
-    f = list(loop.osc_freqs(env, band, vs, "tuning"))
-    vs.append(mid)
-    f.append(c["f_mid"][band])
-    vlock, f0, kvco, k2 = loop.fit_tuning(vs, f, f_target)
+    vlock, f0, kvco, k2 = lp["fit"]
     finite("the tuning fit", [vlock, kvco])
     print_fig("vlock_v", vlock, "%.4f")
     print_fig("kvco_mhz_v", kvco / 1e6, "%.3f")
-
-    cport = loop.measure_port(env, band, vlock)
+    cport = lp["cport"]
     if not cport > 0:
         raise BenchError("the oscillator's port capacitance is not positive: %g F" % cport)
     print_fig("cport_pf", cport * 1e12, "%.4f")

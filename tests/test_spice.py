@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, RAWS
-from spice import BenchError, corner_env, mean_freq, read_raw, rising_edges, run, settle_time, values
+from spice import BenchError, corner_env, key_text, mean_freq, read_raw, rising_edges, run, \
+    settle_time, values
 
 ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "/tmp/h.spice", "SIGNOFF_NETLIST": "/tmp/n.spice",
        "SIGNOFF_DIR": "/tmp/run", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
@@ -128,6 +129,27 @@ def test_run_reruns_when_an_included_file_changes(tmp_path, counted):
     assert counted == ["div", "div"]
     assert "v(m) = 5.000000e-01" in out1 and out2 == out1
     assert "v(m) = 7.500000e-01" in out3
+
+
+def test_run_keys_only_the_subcircuits_that_the_deck_reaches(tmp_path, counted):
+    w = tmp_path / "w"
+    w.mkdir()
+    cell = (".subckt half a m b\nXr1 a m one\nR2 m b\n+ %s\n.ends\n"
+            ".subckt one a b\nR1 a b %s\n.ends\n.subckt unused a b\nR1 a b %s\n.ends\n")
+    run(_divider(tmp_path, cell % ("1k", "1k", "5k")), "div", str(w))
+    out = run(_divider(tmp_path, cell % ("1k", "1k", "7k")), "div", str(w))
+    assert counted == ["div"] and "v(m) = 5.000000e-01" in out
+    # a change inside a reached subcircuit, and one on a continuation line, each run again
+    out = run(_divider(tmp_path, cell % ("1k", "3k", "7k")), "div", str(w))
+    assert len(counted) == 2 and "v(m) = 2.500000e-01" in out
+    out = run(_divider(tmp_path, cell % ("3k", "3k", "7k")), "div", str(w))
+    assert len(counted) == 3 and "v(m) = 5.000000e-01" in out
+
+
+def test_key_names_a_missing_include(tmp_path):
+    deck = "missing include\n.include %s\n.end\n" % (tmp_path / "nosuch.spice")
+    with pytest.raises(BenchError, match="nosuch.spice"):
+        key_text(deck, str(tmp_path))
 
 
 def test_run_failed_deck_is_not_kept(tmp_path, counted):
