@@ -7,6 +7,8 @@
 .param vc=1.35
 
 Vvco vdd 0 {vdd}
+Vbias vddi 0 {vdd}
+Vbuf vddb 0 {vdd}
 Vb4 band4 0 {vdd}
 Vb3 band3 0 {vdd}
 Vb2 band2 0 {vdd}
@@ -14,20 +16,29 @@ Vb1 band1 0 {vdd}
 Vb0 band0 0 {vdd}
 Vc vctrl 0 {vc}
 Vpd pd 0 0
-* the bias cell's 100 uA ibias_vco, ideal; 20 fF a tank node for cml_buf's input
-Ib ibias 0 100u
+* the bias cell's outputs into the core and cml_buf, its others sunk from its supply; cml_buf
+* into clk_drv and the converter's load, as in the PLL
+Xbias vddi 0 pd vddi ibias ibb vddi bias
 Xvco vdd 0 outp outn vctrl band4 band3 band2 band1 band0 ibias pd vco
-Clp outp 0 20f
-Cln outn 0 20f
+Xbuf vddb 0 outp outn ibb bp bn cml_buf
+Xdrv vddb 0 bp bn clk_p clk_n div_clk clk_drv
+Cdp clk_p 0 0.5p
+Cdn clk_n 0 0.5p
+Cdd div_clk 0 10f
 * small-signal drive of the oscillator (zero in the transient) and the 10 fC kick (zero in AC)
 Iac outn outp dc 0 ac 1 pulse(0 100u 0.1n 10p 10p 90p 1)
 
-* the tank alone: tank_caps and the coil, its ends held at 0 V DC through the centre tap
+* the tank alone: tank_caps and the coil, its ends held at 0 V DC through the centre tap, with
+* the same cml_buf load (its inputs are AC-coupled)
 Xtk tp tn vctrl band4 band3 band2 band1 band0 vbt vdd 0 tank_caps
 Xck tp tn ctk coil
 Rck ctk 0 1e9
-Clpt tp 0 20f
-Clnt tn 0 20f
+Xbiast vddi 0 pd vddi vddi ibt vddi bias
+Xbuft vddb 0 tp tn ibt btp btn cml_buf
+Xdrvt vddb 0 btp btn ctp ctn cdt clk_drv
+Ctp ctp 0 0.5p
+Ctn ctn 0 0.5p
+Ctd cdt 0 10f
 Iact tn tp dc 0 ac 1
 
 .option method=trap
