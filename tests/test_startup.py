@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from spice import BenchError
-from startup import TSTOP, startup_figures
+from startup import (FIRST, TSTOP, NoStart, judge, run_lengths, settled_before_tail,
+                     startup_figures)
 
 P_DIV2 = 2 / 2.4e9              # div2's period with the oscillator at 2.4 GHz
 T_REF = 90e-9
@@ -62,3 +63,59 @@ def test_startup_nan_fails():
     e[100] = math.nan
     with pytest.raises(BenchError):
         startup_figures(e, TSTOP, T_REF)
+
+
+def test_startup_first_run_kept_only_when_settled_before_tail():
+    t_end = 350e-9
+    assert settled_before_tail(100.0, t_end, T_REF)             # settled at 190 ns, tail from 250
+    assert settled_before_tail(160.0, t_end, T_REF)             # exactly at the tail's start
+    assert not settled_before_tail(160.01, t_end, T_REF)
+    assert not settled_before_tail(230.0, t_end, T_REF)
+    assert not settled_before_tail(None, t_end, T_REF)
+
+
+def test_startup_late_start_gets_the_whole_run():
+    """Edges that settle at 300 ns: the first 350 ns run reads a start inside its tail, so the
+    bench goes on to TSTOP, which reads the same start as the edges themselves give."""
+    e = edges(slow=300)
+    first = e[e <= FIRST]
+    t_first = startup_figures(first, FIRST, T_REF)[1]
+    assert not settled_before_tail(t_first, FIRST, T_REF)
+    t_full = startup_figures(e, TSTOP, T_REF)[1]
+    assert t_full == pytest.approx((e[300] - T_REF) * 1e9, rel=1e-12)
+    assert settled_before_tail(t_full, TSTOP, T_REF)
+    assert run_lengths() == [FIRST, TSTOP]
+
+
+def test_startup_short_tstop_is_one_run(monkeypatch):
+    import startup
+    monkeypatch.setattr(startup, "TSTOP", 230e-9)
+    assert startup.run_lengths() == [230e-9]
+
+
+def test_startup_judge_keeps_a_settled_first_run():
+    e = edges()
+    f, t_start, done = judge(e[e <= FIRST], FIRST, T_REF, False)
+    assert done and f == pytest.approx(2.4, rel=1e-9)
+    assert t_start == pytest.approx((e[20] - T_REF) * 1e9, rel=1e-12)
+
+
+def test_startup_judge_goes_on_after_a_late_first_run():
+    e = edges(slow=300)
+    assert judge(e[e <= FIRST], FIRST, T_REF, False)[2] is False
+    f, t_start, done = judge(e, TSTOP, T_REF, True)
+    assert done and t_start == pytest.approx((e[300] - T_REF) * 1e9, rel=1e-12)
+
+
+def test_startup_judge_no_start():
+    """No edges in the first run's last 100 ns: the whole run follows; in the last run it fails."""
+    e = edges()
+    late = e[e < 240e-9]
+    assert judge(late, FIRST, T_REF, False) == (None, None, False)
+    with pytest.raises(NoStart):
+        judge(late, FIRST, T_REF, True)
+
+
+def test_startup_judge_unsettled_last_run_has_no_start_time():
+    f, t_start, done = judge(edges(last=1), TSTOP, T_REF, True)
+    assert done and t_start is None
