@@ -44,11 +44,13 @@ Cbp   bufp 0 20f
 Cbn   bufn 0 20f
 .ic v(vctrl)=0.9 v(c1top)=0.9 v(outp)=1.0 v(outn)=0.8
 
+* Each run ends with the vctrl window at 90 ns: rise 190 comes at 78-86 ns at the three corners.
 * gmin 1e-10 S: at ff_cold the operating point converges only with it (doc/notes/loop-op-ff-cold.md)
 .option method=trap gmin=1e-10
 .control
 set num_threads=1
-tran 8p 100n
+save v(outp) v(outn) v(vctrl)
+tran 8p 90n
 let vd = v(outp) - v(outn)
 meas tran tc when vd=0 rise=150
 meas tran td when vd=0 rise=190
@@ -57,7 +59,8 @@ let f_lag = 40/(td-tc)
 let v_lag = vb
 alterparam dtfb=0
 reset
-tran 8p 100n
+save v(outp) v(outn) v(vctrl)
+tran 8p 90n
 let vd = v(outp) - v(outn)
 meas tran tc0 when vd=0 rise=150
 meas tran td0 when vd=0 rise=190
