@@ -45,18 +45,6 @@ XRA vcA c1A 0 sky130_fd_pr__res_high_po_0p35 L=29.2 mult=1 m=1
 C1A c1A 0 13p
 C2A vcA 0 0.5p
 
-* XB, XC: tap_en = 0, vctrl and c1top held at 0.4 V and 1.4 V (off leakage)
-VsB sb 0 {vdd}
-XB sb 0 0 0 0 ibB vcB c1B vloB vhiB vtap
-XIbB vdrv 0 ibB nmirror
-VvB vcB 0 0.4
-VcB c1B 0 0.4
-VsC sc 0 {vdd}
-XC sc 0 0 0 0 ibC vcC c1C vloC vhiC vtap
-XIbC vdrv 0 ibC nmirror
-VvC vcC 0 1.4
-VcC c1C 0 1.4
-
 * XD: vctrl ramped at 70 mV/us through each trip region and faster between, up and back
 VsD sd 0 {vdd}
 XD sd 0 0 0 0 ibD vcD vcD vloD vhiD vtap
@@ -67,29 +55,84 @@ VrD vcD 0 PWL(0 0.2 1u 0.2 1.5u 0.45 5u 0.695 5.5u 1.045 9u 1.29 9.5u 1.6 10u 1.
 XlD vdrv 0 vloD ctrlin
 XhD vdrv 0 vhiD ctrlin
 
-* XE: in lock, taps off and vctrl at 0.9 V (power, and the vctrl port by ac)
-VsE se 0 {vdd}
-XE se 0 0 0 0 ibE vcE vcE vloE vhiE vtap
-XIbE vdrv 0 ibE nmirror
-VvE vcE 0 DC 0.9 AC 1
+* XS: the off leakage, the power in lock and the source impedances, one operating point at a time
+* (set in the control section); each of vctrl and c1top is driven through a series resistor that
+* is 1 mOhm while driven and 1e15 Ohm while left open. Only its operating points are read, so the
+* transient carries one idle vtap in place of five.
+VsS ss 0 {vdd}
+XS ss 0 enS 0 0 ibS vcS c1S vloS vhiS vtap
+XIbS vdrv 0 ibS nmirror
+VenS enS 0 0
+VvS drvv 0 0.4
+RvS drvv vcS 1m
+VcS drvc 0 0.4
+RcS drvc c1S 1m
 
-* XF, XG: the 0.9 V tap, vctrl or c1top driven with 1 V ac (each output's source impedance)
-VsF sf 0 {vdd}
-XF sf 0 sf 0 0 ibF vcF c1F vloF vhiF vtap
-XIbF vdrv 0 ibF nmirror
-VvF vcF 0 DC {vdd/2} AC 1
-VsG sg 0 {vdd}
-XG sg 0 sg 0 0 ibG vcG c1G vloG vhiG vtap
-XIbG vdrv 0 ibG nmirror
-VvG c1G 0 DC {vdd/2} AC 1
-
-* Each mirror's diode starts near its bias: from 0 V the first Newton step of the operating point
-* threw a mirror node to about 1e7 V, and the res_high_po model's body expression overflowed (ss_hot).
-.nodeset v(xiba.d)=0.8 v(xibb.d)=0.8 v(xibc.d)=0.8 v(xibd.d)=0.8 v(xibe.d)=0.8 v(xibf.d)=0.8 v(xibg.d)=0.8
+* Each mirror's diode, and each comparator reference, starts near its bias: from 0 V the first
+* Newton step of the operating point threw a mirror node to about 1e7 V, and a resistor model's body
+* expression overflowed (ss_hot; doc/notes/vtap-bench-mirror-op.md).
+.nodeset v(xiba.d)=0.8 v(xibd.d)=0.8 v(xibs.d)=0.8
+.nodeset v(xa.rhi)={2*vdd/3} v(xa.rlo)={vdd/3} v(xd.rhi)={2*vdd/3} v(xd.rlo)={vdd/3}
++ v(xs.rhi)={2*vdd/3} v(xs.rlo)={vdd/3}
 .option method=trap xmu=0.49
 .control
 set num_threads=1
-tran 1n 19u 0 5n
+
+* off leakage into vctrl and c1top: taps off, both held at 0.4 V, then at 1.4 V (each analysis
+* makes a new plot, so later ones name op1's vectors by their plot)
+op
+let vdd_s = v(ss)
+let leak_v04_na = abs(i(VvS)) * 1e9
+let leak_c04_na = abs(i(VcS)) * 1e9
+alter VvS dc = 1.4
+alter VcS dc = 1.4
+op
+let leak_na = op1.leak_v04_na
+if op1.leak_c04_na gt leak_na
+  let leak_na = op1.leak_c04_na
+end
+if abs(i(VvS)) * 1e9 gt leak_na
+  let leak_na = abs(i(VvS)) * 1e9
+end
+if abs(i(VcS)) * 1e9 gt leak_na
+  let leak_na = abs(i(VcS)) * 1e9
+end
+echo "leak_na = $&leak_na"
+
+* in lock: taps off, vctrl and c1top at 0.9 V; the power including the 20 uA of the ibias diode,
+* and the capacitance of the vctrl port (part of C2, R5) with 1 V ac on both
+alter VvS dc = 0.9
+alter VcS dc = 0.9
+op
+let p_vtap_uw = abs(i(VsS)) * op1.vdd_s * 1e6
+echo "p_vtap_uw = $&p_vtap_uw"
+alter VvS acmag = 1
+alter VcS acmag = 1
+ac lin 1 1meg 1meg
+let c_vctrl_ff = abs(imag(i(VvS) + i(VcS))) / (2 * 3.14159265 * 1e6) * 1e15
+echo "c_vctrl_ff = $&c_vctrl_ff"
+
+* source impedance of each output at the 0.9 V tap, the other output open (at 10 kHz the port
+* capacitance is negligible)
+let v_full = op1.vdd_s
+let v_half = op1.vdd_s / 2
+alter VenS dc = $&v_full
+alter VvS dc = $&v_half
+alter VcS dc = $&v_half
+alter VcS acmag = 0
+alter RcS resistance = 1e15
+ac lin 1 10k 10k
+let r_vctrl_kohm = 1 / abs(i(VvS)) / 1e3
+echo "r_vctrl_kohm = $&r_vctrl_kohm"
+alter VvS acmag = 0
+alter VcS acmag = 1
+alter RvS resistance = 1e15
+alter RcS resistance = 1m
+ac lin 1 10k 10k
+let r_c1top_kohm = 1 / abs(i(VcS)) / 1e3
+echo "r_c1top_kohm = $&r_c1top_kohm"
+
+tran 1n 18.5u 0 5n
 let vs = v(sa)
 let vh = vs[0]/2
 * tap voltages at the end of each code (c1top, the slower node)
@@ -116,26 +159,6 @@ let settle_ns = settle_up_ns
 if settle_down_ns gt settle_up_ns
   let settle_ns = settle_down_ns
 end
-* off leakage into vctrl and c1top (mean over the last 2 us)
-let wl = (time gt 16.5u) * (time lt 18.5u)
-let lbv = mean(wl * i(vvB)) / mean(wl)
-let lbc = mean(wl * i(vcB)) / mean(wl)
-let lcv = mean(wl * i(vvC)) / mean(wl)
-let lcc = mean(wl * i(vcC)) / mean(wl)
-let leak_v04_na = abs(lbv) * 1e9
-let leak_c04_na = abs(lbc) * 1e9
-let leak_v14_na = abs(lcv) * 1e9
-let leak_c14_na = abs(lcc) * 1e9
-let leak_na = leak_v04_na
-if leak_c04_na gt leak_na
-  let leak_na = leak_c04_na
-end
-if leak_v14_na gt leak_na
-  let leak_na = leak_v14_na
-end
-if leak_c14_na gt leak_na
-  let leak_na = leak_c14_na
-end
 * comparator trips: up ramp 1-10 us, down ramp 10-18.5 us
 let up = (time gt 1u) * (time lt 9.5u)
 let dn = (time gt 10.5u) * (time lt 18.5u)
@@ -149,32 +172,17 @@ let vhi_trip_v = vecmin(v(vcD) + 10 * (1 - up * hi))
 let vhi_clear_v = vecmin(v(vcD) + 10 * (1 - dn * hi))
 let vlo_hyst_mv = (vlo_clear_v - vlo_trip_v) * 1e3
 let vhi_hyst_mv = (vhi_trip_v - vhi_clear_v) * 1e3
-* power in lock: taps off, vctrl at 0.9 V, including the 20 uA of the ibias diode
-let ise = mean(wl * i(vsE)) / mean(wl)
-let p_vtap_uw = abs(ise) * vs[0] * 1e6
 echo "v_tap_0p7 = $&v_tap_0p7"
 echo "v_tap_0p9 = $&v_tap_0p9"
 echo "v_tap_1p1 = $&v_tap_1p1"
 echo "settle_ns = $&settle_ns"
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
-echo "leak_na = $&leak_na"
 echo "vlo_trip_v = $&vlo_trip_v"
 echo "vlo_clear_v = $&vlo_clear_v"
 echo "vlo_hyst_mv = $&vlo_hyst_mv"
 echo "vhi_trip_v = $&vhi_trip_v"
 echo "vhi_clear_v = $&vhi_clear_v"
 echo "vhi_hyst_mv = $&vhi_hyst_mv"
-echo "p_vtap_uw = $&p_vtap_uw"
-* capacitance of the vctrl port with the taps off (part of C2, R5)
-* and the source impedance of each output with the taps on (at 10 kHz: the port capacitance is negligible)
-ac lin 1 1meg 1meg
-let c_vctrl_ff = abs(imag(i(vvE))) / (2 * 3.14159265 * 1e6) * 1e15
-ac lin 1 10k 10k
-let r_vctrl_kohm = 1 / abs(i(vvF)) / 1e3
-let r_c1top_kohm = 1 / abs(i(vvG)) / 1e3
-echo "c_vctrl_ff = $&ac1.c_vctrl_ff"
-echo "r_vctrl_kohm = $&r_vctrl_kohm"
-echo "r_c1top_kohm = $&r_c1top_kohm"
 .endc
 .end
