@@ -146,6 +146,9 @@ time is given a run.
 | buf_tb | 0.18 | 0.39 | a436aed | the tank's impedance, the bias cell and div2 added |
 | bias_tb_startup | under 0.2 | 0.11 a run | 6cbf7ce | pd through a ctrl buffer |
 | buf_tb | 0.51 (4f1e4b7) | 0.51 a run | 2a8ba1c | cml_buf's larger tails only; the own sscold rows add one run at ss_hot, -40 C (0.46) |
+| startup | 2.40 a run (143.8 s, 38b97db) | 1.19 a run (71.6 s) | 221ac87 | a first run of 350 ns, kept when div2 settles before its last 100 ns (it does at every corner and ss cold), else the whole 600 ns; old and new deck side by side at tt |
+| polarity | 2.21 (132.7 s, 38b97db) | 1.58 (94.6 s) | 1b2cccc | both runs end at 90 ns, where the vctrl window ends (11,258 time points a run in place of 12,508), and save only outp, outn and vctrl; old and new deck side by side at tt; KLU and bypass dropped (doc/notes/polarity-run-time.md) |
+| vtap_tb | 0.92 a run (110.3 s for tt and tt -40 C, 38b97db) | 0.28 a run (34.1 s for both) | 87e1222 | the five vtaps read only at operating points are one vtap set point by point with alter, so the transient carries three vtaps in place of seven; it ends at 18.5 us (doc/notes/vtap-bench-if-split.md) |
 
 Six benches stay above the 1.5-minute ceiling on this loaded machine. pfd_tb_pe and div_tb_speed
 halved at tt, but took 6.6 and 7.1 minutes for ss_hot and ff_cold together. The startup bench's 600
@@ -155,3 +158,13 @@ polarity bench's figure is a frequency over cycles 150-190 of the oscillator in 
 steps a cycle that a frequency needs. cp_tb_match's vctrl sweeps need gmin stepping at every point.
 fcnt_tb took 3.7 (ss_hot) and 5.2 (ff_cold) minutes once the load had fallen to about 6, so the
 loaded figures above read up to 1.6 times high.
+
+The startup, polarity and vtap_tb rows above were measured with about seven other runs on the
+machine (load 6 to 7), the old and new decks of startup and polarity at the same time on the same
+signoff header. In the checking runs of the final code (`signoff sim ... --corner X -j 1`) the
+polarity bench took 96.6, 87.2 and 101.2 s at tt, ss_hot and ff_cold, the startup bench 145.9 s
+for its two runs at tt, and vtap_tb 34.1, 38.4 and 46.1 s for its two runs a corner. Of the
+three, only polarity stays near the 1.5-minute ceiling: its two runs at 8 ps steps are set by the
+row's cycles 150-190 and the vctrl window to 90 ns (doc/notes/polarity-run-time.md). In CI these
+three benches make twelve runs (startup and vtap_tb at three corners and ss cold, polarity at three
+corners and its planted fault at tt), about 22 core-minutes before and 12 after at the rates above.
