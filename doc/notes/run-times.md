@@ -162,9 +162,12 @@ loaded figures above read up to 1.6 times high.
 The startup, polarity and vtap_tb rows above were measured with about seven other runs on the
 machine (load 6 to 7), the old and new decks of startup and polarity at the same time on the same
 signoff header. In the checking runs of the final code (`signoff sim ... --corner X -j 1`) the
-polarity bench took 96.6, 87.2 and 101.2 s at tt, ss_hot and ff_cold, the startup bench 145.9 s
-for its two runs at tt, and vtap_tb 34.1, 38.4 and 46.1 s for its two runs a corner. Of the
-three, only polarity stays near the 1.5-minute ceiling: its two runs at 8 ps steps are set by the
-row's cycles 150-190 and the vctrl window to 90 ns (doc/notes/polarity-run-time.md). In CI these
-three benches make twelve runs (startup and vtap_tb at three corners and ss cold, polarity at three
-corners and its planted fault at tt), about 22 core-minutes before and 12 after at the rates above.
+polarity bench took 96.6, 87.2 and 101.2 s at tt, ss_hot and ff_cold. The startup bench took
+145.9 s for its two runs at tt and 192.6 s for the two at ff_cold (the second is ff_cold again, at
+-40 C), and vtap_tb 34.1, 38.4 and 46.1 s for its two runs a corner. Under that load polarity and
+the startup bench at ff_cold (96 s a run) stay near the 1.5-minute ceiling. The polarity bench's
+two runs at 8 ps steps are set by the row's cycles 150-190 and the vctrl window to 90 ns
+(doc/notes/polarity-run-time.md), and the start-up's first run by the slowest start (228 ns at
+ss_hot, -40 C) and the final period's 100 ns. In CI these three benches make twelve runs (startup
+and vtap_tb at three corners and ss cold, polarity at three corners and its planted fault at tt),
+about 22 core-minutes before and 12 after at the rates above.
