@@ -160,15 +160,41 @@ def osc_tuning(env, osc_dir=None):
     return os.path.join(d, "tuning.csv")
 
 
+def read_tuning(path):
+    """The osc bench's tuning.csv (band, vctrl_v, f_ghz) as {band: (v, f in Hz)}, every band."""
+    if not os.path.isfile(path):
+        raise BenchError("no tuning table %s" % path)
+    rows = []
+    with open(path) as f:
+        for line in f:
+            if line.startswith("#") or not line.strip():
+                continue
+            parts = line.split(",")
+            try:
+                if len(parts) != 3:
+                    raise ValueError
+                rows.append((int(parts[0]), float(parts[1]), float(parts[2]) * 1e9))
+            except ValueError:
+                raise BenchError("unreadable tuning line: %r" % line.strip()) from None
+    curves = {}
+    for b in range(cal.BANDS):
+        pts = sorted((v, f) for bb, v, f in rows if bb == b)
+        if len(pts) < 8:
+            raise BenchError("band %d has %d tuning points" % (b, len(pts)))
+        v, f = np.array(pts).T
+        finite("tuning of band %d" % b, v, f)
+        curves[b] = (v, f)
+    return curves
+
+
 def plan(env, osc_dir=None):
     vdd = env["vdd"]
-    curves = model_bench.read_tuning(osc_tuning(env, osc_dir))
+    curves = read_tuning(osc_tuning(env, osc_dir))
     v_all = np.concatenate([v for v, _ in curves.values()])
     m = {"vmin": float(v_all.min()), "vmax": float(v_all.max()), "v0": cal.TAP_MID * vdd}
     m["table"], fit_ppm = model_bench.fit_table(curves, m["v0"])
 
-    taps = model_bench.run_deck(dict(env, dir=env["dir"]), "benches/vtap_tb.sp",
-                                "counts bench: vtap", ["v_tap_0p7", "v_tap_0p9", "v_tap_1p1"])
+    taps = model_bench.taps_and_trips(env)
     m.update(v07=taps["v_tap_0p7"], v09=taps["v_tap_0p9"], v11=taps["v_tap_1p1"])
 
     band, code, ok, v_lock = model_bench.predict(m, F_REF)

@@ -217,3 +217,22 @@ def test_trim_decks_carry_their_tap_and_start():
     assert float(params["high"]["toff"]) - float(params["high"]["ton"]) == pytest.approx(5.12e-6)
     assert float(params["band"]["toff"]) - float(params["band"]["ton"]) == pytest.approx(1.28e-6)
     assert params["band"]["band"] == "13"
+
+
+def test_read_tuning_gives_every_band(tmp_path):
+    path = tmp_path / "tuning.csv"
+    lines = ["# osc tuning curves, corner tt: band, vctrl_v, f_ghz"]
+    for b in range(32):
+        for k in range(9):
+            lines.append("%d,%.4f,%.6f" % (b, 1.2 - 0.075 * k, 2.6 - 0.02 * b + 0.05 * k))
+    path.write_text("\n".join(lines) + "\n")
+    curves = cb.read_tuning(str(path))
+    v, f = curves[7]
+    assert len(curves) == 32 and list(v) == sorted(v)
+    assert f[0] == pytest.approx((2.6 - 0.14 + 0.4) * 1e9) and f[-1] == pytest.approx(2.46e9)
+    path.write_text("\n".join(lines[:-9]) + "\n")
+    with pytest.raises(BenchError, match="band 31"):
+        cb.read_tuning(str(path))
+    path.write_text("\n".join(lines + ["3,0.9"]) + "\n")
+    with pytest.raises(BenchError, match="unreadable"):
+        cb.read_tuning(str(path))
