@@ -12,7 +12,8 @@ At the corner that signoff sets:
         after a release, the oscillator's vctrl port, the pump's DC current and its charge gain
         into the real vctrl node, the filter and the rest of the node
  a      settling run: transistor bias, pfd, cp, lpf and vtap around model/vcodiv.va (oscillator and
-        divider, fitted above), from vctrl = c1top = 0.9 V and the sequencer's release, 3 us
+        divider, fitted above), from vctrl = c1top = 0.9 V and the sequencer's release, until it
+        settles at 2 or 2.5 us, or for 3 us
  b      the whole transistor loop (every leaf cell), started in lock from run a's vctrl and c1top:
         the oscillator starts with the pump enabled and idle (detector held), then the release;
         the reference's phase is moved after the release by the first error that a short first
@@ -70,7 +71,9 @@ T_ALIGN = T_REL + 0.75 * T_REF                # in the low half of ref, after th
 T_SWITCH = T_REL + (N_PRE + 0.75) * T_REF     # the same, three compared edges later
 T_B = T_REL + (N_PRE + N_AFTER) * T_REF + 3e-9
 
-T_A = 3e-6                    # settling run
+T_A = 3e-6                    # settling run, at most
+T_A_CHECKS = (2.0e-6, 2.5e-6)  # where it may stop once settled
+STOP_PPM = 5.0                # its early stop asks for half the lock window's error
 T_FULL = 2e-6                 # make lock-full
 WINDOW = 0.5e-6               # lock window at the end of a settling run
 LOCK_PPM = 10.0
@@ -493,11 +496,31 @@ def settling_run(env, code, fit, cport, t_div, t_first):
         "* fell, and the phase wandered by 40 ps over microseconds (doc/notes/loop-run-a-steps.md)\n"
         ".option trtol=1\n"
         ".ic v(vctrl)=%.6g v(c1top)=%.6g\n" % (cal.TAP_MID * vdd, cal.TAP_MID * vdd) +
-        ".control\npre_osdi %s\nset num_threads=1\nset filetype=binary\n"
-        "tran 10p %g 0 100p\nwrite run_a.raw v(ref) v(fdiv) v(vctrl) v(c1top) v(pe)\n.endc\n.end\n"
-        % (osdi, T_A))
+        ".control\npre_osdi %s\nset num_threads=1\nset filetype=binary\n" % osdi +
+        "stop when time > %g\ntran 10p %g 0 100p\n" % (T_A_CHECKS[0], T_A) +
+        settled_or_resume(list(T_A_CHECKS[1:]), vdd) +
+        "write run_a.raw v(ref) v(fdiv) v(vctrl) v(c1top) v(pe)\n.endc\n.end\n")
     run(deck, "run_a", env["dir"])
     return read_raw(os.path.join(env["dir"], "run_a.raw"))
+
+
+def settled_or_resume(later, vdd):
+    """ngspice control lines for a run stopped at its first check: it ends at a check where fdiv's
+    mean frequency over the last WINDOW is within STOP_PPM of F_REF with pe low, and otherwise
+    goes on to the next check in `later`, then to its end. The bench judges the run's end by its
+    own window either way."""
+    out = "let more = 1\n"
+    for k, t_next in enumerate(list(later) + [None]):
+        out += ("if more > 0\nlet tnow = time[length(time)-1]\nlet w = tnow - %g\n"
+                "meas tran ta when v(fdiv)=%g rise=1 from=$&w\n"
+                "meas tran tb when v(fdiv)=%g rise=last from=$&w\n"
+                "meas tran pemax max v(pe) from=$&w to=$&tnow\n"
+                "let ppm = abs((floor((tb - ta)*%g + 0.5)/((tb - ta)*%g) - 1)*1e6)\n"
+                "if ppm < %g\nif pemax < %g\nlet more = 0\nend\nend\nend\n"
+                % (WINDOW, vdd / 2, vdd / 2, F_REF, F_REF, STOP_PPM, vdd / 2))
+        out += "if more > 0\ndelete all\n%sresume\nend\n" % (
+            "stop when time > %g\n" % t_next if t_next else "")
+    return out
 
 
 def lock_window(w, t_stop, vdd):
@@ -613,9 +636,11 @@ def main_loop(env):
     wall = time.time()
     wa = settling_run(env, code, fit, cport, params["tdiv"], params["tfirst"])
     print_fig("a_wall_s", time.time() - wall, "%.0f")
-    f_err_a, pe_a, t_set_a = lock_window(wa, T_A, vdd)
-    va = float(np.interp(T_A, wa["time"], wa["v(vctrl)"]))
-    ca = float(np.interp(T_A, wa["time"], wa["v(c1top)"]))
+    t_a = float(wa["time"][-1])
+    print_fig("a_t_end_us", t_a * 1e6, "%.3f")
+    f_err_a, pe_a, t_set_a = lock_window(wa, t_a, vdd)
+    va = float(wa["v(vctrl)"][-1])
+    ca = float(wa["v(c1top)"][-1])
     a_ok = loopmeas.settled(f_err_a, pe_a, LOCK_PPM)
     print_fig("a_f_err_ppm", f_err_a, "%.3f")
     print_fig("a_pe_high", int(pe_a), "%d")
