@@ -198,3 +198,25 @@ def test_port_charge_short_or_garbled_fails():
     i[100] = np.nan
     with pytest.raises(BenchError):
         bench.port_charge(t, vd, i, t_step, t_end)
+
+
+# run a's early stop: ngspice ends at the first check where fdiv holds STOP_PPM with pe low
+
+def _stop_deck(f, pe_level):
+    return ("run a's stop\nBf fdiv 0 v = 0.9 + 0.9*sin(2*pi*%g*time)\nRf fdiv 0 1k\n"
+            "Vpe pe 0 %g\n.control\nset num_threads=1\nset filetype=binary\n"
+            "stop when time > 2e-6\ntran 100p 3e-6 0 100p\n%swrite a.raw v(fdiv)\n.endc\n.end\n"
+            % (f, pe_level, bench.settled_or_resume([2.5e-6], 1.8)))
+
+
+@pytest.mark.parametrize("f, pe_level, t_end", [
+    (1e8, 0.0, 2.0e-6),            # on frequency: stops at the first check
+    (1e8 * (1 + 4e-6), 0.0, 2.0e-6),
+    (1e8 * (1 + 8e-6), 0.0, 3.0e-6),   # within the lock window's 10 ppm, not the stop's 5
+    (1e8 * (1 - 8e-6), 0.0, 3.0e-6),
+    (1e8, 1.8, 3.0e-6),            # pe high: never stops early
+])
+def test_run_a_stops_only_when_settled(tmp_path, f, pe_level, t_end):
+    bench.run(_stop_deck(f, pe_level), "a", str(tmp_path))
+    t = bench.read_raw(str(tmp_path / "a.raw"))["time"]
+    assert t[-1] == pytest.approx(t_end, abs=1e-9)
