@@ -1,16 +1,28 @@
 LAZOR fcnt bench: 1536 periods of a 1.2 GHz clock in one enable window must read 1536 (+-1)
 .include $ROOT/benches/stages.spice
 
-* en rises a third of a clock period after a rising edge and stays high for exactly 1536 periods
-.param fclk=1.2e9 ncyc=1536 tr=40p
-.param ton={5n + 20/fclk + 1/(3*fclk)} toff={ton + ncyc/fclk}
+* en rises a third of a clock period after a rising edge and stays high for exactly 1536 periods;
+* enable=0 keeps it low for the idle run
+.param fclk=1.2e9 ncyc=1536 tr=40p enable=1
+.param ton={5n + 6/fclk + 1/(3*fclk)} toff={ton + ncyc/fclk}
+.param tcount={toff + 5n} theld={toff + 25n}
+* idle: 16 clock periods from 8 ns after clr falls
+.param tidle={5n + 6/fclk} tidle_end={tidle + 16/fclk}
+.csparam ncyc={ncyc}
+.csparam tcount={tcount}
+.csparam theld={theld}
+.csparam tstop={theld + 1n}
+.csparam tidle={tidle}
+.csparam tidle_end={tidle_end}
+.csparam tidle_stop={tidle_end + 1n}
+.csparam vth={vdd/2}
 Vdd  vdd 0 pwl(0 0 0.5n {vdd})
 Vdrv vdrv 0 pwl(0 0 0.5n {vdd})
 
 * clk2 through div2's output stage, en and clr through ctrl outputs
 * a smooth square (tanh of a sine) sets no breakpoint at each edge
 Bck  cks  0 V = {vdd/2} * (1 + tanh(4 * sin(2*pi*fclk*(time - 1n - tr/2))))
-Ven  ens  0 pwl(0 0 {ton} 0 {ton+tr} {vdd} {toff} {vdd} {toff+tr} 0)
+Ven  ens  0 pwl(0 0 {ton} 0 {ton+tr} {enable*vdd} {toff} {enable*vdd} {toff+tr} 0)
 Vclr clrs 0 pwl(0 0 0.5n {vdd} 3n {vdd} 3.1n 0)
 xck  vdrv 0 cks clk div2out
 xen  vdrv 0 ens en ctrlbuf
@@ -34,29 +46,43 @@ xl2 vdrv 0 cnt2 ctrlin
 xl1 vdrv 0 cnt1 ctrlin
 xl0 vdrv 0 cnt0 ctrlin
 
-* the count as a number, each bit read at half the supply
-Bread nread 0 V = u(v(cnt0)-{vdd/2}) + 2*u(v(cnt1)-{vdd/2}) + 4*u(v(cnt2)-{vdd/2})
-+ + 8*u(v(cnt3)-{vdd/2}) + 16*u(v(cnt4)-{vdd/2}) + 32*u(v(cnt5)-{vdd/2}) + 64*u(v(cnt6)-{vdd/2})
-+ + 128*u(v(cnt7)-{vdd/2}) + 256*u(v(cnt8)-{vdd/2}) + 512*u(v(cnt9)-{vdd/2})
-+ + 1024*u(v(cnt10)-{vdd/2}) + 2048*u(v(cnt11)-{vdd/2}) + 4096*u(v(cnt12)-{vdd/2})
-+ + 8192*u(v(cnt13)-{vdd/2})
-
-.option method=trap
+* Bypass skips the model evaluation of the counter's idle stages. The bits are read after the
+* run because a B-source summing them cost 14 % more time.
+.option method=trap klu bypass=1
 .control
 set num_threads=1
-save nread vdd vdd#branch
-* en falls at 1302 ns; the count is read 5 ns later and again 40 ns later
-tran 16.6p 1348n 0 40p
-meas tran count find v(nread) at=1307n
-meas tran count_held find v(nread) at=1347n
-* idle power with en low and the clock running
-meas tran i_idle avg i(Vdd) from=1310n to=1347n > /dev/null
-meas tran v_dd find v(vdd) at=1347n > /dev/null
-let count_err = count - 1536
+save vdd vdd#branch cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 cnt11 cnt12 cnt13
+
+* The count: 80 ps steps at the default trtol forced a rejected step at nearly every clock edge,
+* so trtol is 20, and vntol of 100 uV lets bypass skip the settled stages. The count is read 5 ns
+* after en falls and again 25 ns after.
+option trtol=20 vntol=1e-4
+tran 40p $&tstop 0 80p
+let count = 0
+let count_held = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  meas tran early find v(cnt$bit) at=tcount > /dev/null
+  meas tran late find v(cnt$bit) at=theld > /dev/null
+  let count = count + weight*(early gt vth)
+  let count_held = count_held + weight*(late gt vth)
+  let weight = 2*weight
+end
+let count_err = count - ncyc
 let held_err = count_held - count
-let p_idle_uw = -i_idle*v_dd*1e6
 echo "count_err = $&count_err"
 echo "held_err = $&held_err"
+
+* Idle power with en low and the clock running, in a short run of its own at the default
+* tolerances and 40 ps steps: it depends on the clock path's edges, and moved by up to 35 % with
+* the count run's settings.
+alterparam enable=0
+reset
+option trtol=7 vntol=1e-6
+tran 16.6p $&tidle_stop 0 40p
+meas tran i_idle avg i(Vdd) from=tidle to=tidle_end > /dev/null
+meas tran v_dd find v(vdd) at=tidle_end > /dev/null
+let p_idle_uw = -i_idle*v_dd*1e6
 echo "p_idle_uw = $&p_idle_uw"
 .endc
 .end
