@@ -51,12 +51,14 @@ xl7 vdrv 0 clk27 fcntin
 xf0 vdrv 0 fdiv0 pfdin
 xf4 vdrv 0 fdiv4 pfdin
 xf7 vdrv 0 fdiv7 pfdin
-.option method=trap klu
+* Bypass with a vntol of 100 uV skips the model evaluation of the settled stages, and 20 steps a
+* clock period (finer at the edges) give the same counts as 25 did.
+.option method=trap klu bypass=1 vntol=1e-4
 .control
 set num_threads=1
 save fdiv0 fdiv4 fdiv7 clk0 clk4 clk7 clk20 clk24 clk27 rstb0 rstb4 rstb7 vdd4 vd4#branch
-* --- 2.7 GHz: steps of at most 14.8 ps (25 a period, finer at the edges); 4 periods of fdiv at N = 30
-tran 7.4p 38n 0 14.8p
+* --- 2.7 GHz: steps of at most 18.5 ps (20 a period, finer at the edges); 4 periods of fdiv at N = 30
+tran 9.25p 38n 0 18.5p
 * defaults: a measure that fails (no edge) keeps them, and the check reads 0
 let a0 = 0
 let b0 = 0
@@ -78,10 +80,10 @@ echo "n_p0 = $&n_p0"
 echo "n_p4 = $&n_p4"
 echo "n_p7 = $&n_p7"
 echo "fmax_ok = $&fmax_ok"
-* --- 1.5 GHz: steps of at most 26.6 ps; 4 periods of fdiv at N = 30
+* --- 1.5 GHz: steps of at most 33.3 ps; 4 periods of fdiv at N = 30
 alterparam fclk=1.5e9
 reset
-tran 13.3p 64n 0 26.6p
+tran 16.65p 64n 0 33.3p
 let c0 = 0
 let d0 = 0
 let c4 = 0
@@ -104,7 +106,7 @@ alterparam fclk=2.4e9
 alterparam trel=4n
 alterparam sl=1
 reset
-tran 8.3p 172n 0 16.6p
+tran 10.4p 172n 0 20.8p
 * hold: fdiv stays high while clk2 runs
 meas tran fdmin0 min v(fdiv0) from=2n to=3.9n > /dev/null
 meas tran fdmin4 min v(fdiv4) from=2n to=3.9n > /dev/null
