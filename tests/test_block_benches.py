@@ -110,3 +110,64 @@ def test_reset_fb_late_goes_to_up(tmp_path):
     assert v["pin_phase_ps"] == pytest.approx(38.0, abs=0.5)
     assert v["reset_ps"] == pytest.approx(345.0, abs=0.5)
     assert v["reset_dn_ps"] == pytest.approx(340.0, abs=0.5)
+
+
+# fcnt_tb: the count from the 14 bits, read at half the supply 5 ns and 25 ns after en falls
+
+COUNT = bench_lines("fcnt_tb.sp", "let count = 0", 'echo "held_err')
+
+
+def count_deck(early, late, high=1.8, low=0.0, bits=14):
+    """Bit k of `early` until 10 ns and of `late` after it, as levels `high` and `low`; the
+    count is read at 6 ns and 20 ns."""
+    sources = []
+    for k in range(bits):
+        v1 = high if early >> k & 1 else low
+        v2 = high if late >> k & 1 else low
+        sources.append("V%d cnt%d 0 pwl(0 %g 10n %g 10.1n %g)" % (k, k, v1, v1, v2))
+    return """count known answer
+.param vdd=1.8
+.csparam ncyc=1536
+.csparam tcount=6n
+.csparam theld=20n
+.csparam vth={vdd/2}
+%s
+.control
+set num_threads=1
+tran 0.1n 25n
+%s
+.endc
+.end
+""" % ("\n".join(sources), COUNT)
+
+
+def test_count_reads_the_window(tmp_path):
+    out = run(count_deck(1536, 1536), "count", str(tmp_path))
+    v = values(out, ["count_err", "held_err"])
+    assert (v["count_err"], v["held_err"]) == (0, 0)
+
+
+def test_count_weights_every_bit(tmp_path):
+    # 1535 sets bits 0-8 and 10, 8193 bits 0 and 13: a wrong weight or order moves both
+    out = run(count_deck(1535, 8193), "count", str(tmp_path))
+    v = values(out, ["count_err", "held_err"])
+    assert v["count_err"] == -1
+    assert v["held_err"] == 8193 - 1535
+
+
+def test_count_held_reads_a_later_change(tmp_path):
+    out = run(count_deck(1537, 1536), "count", str(tmp_path))
+    v = values(out, ["count_err", "held_err"])
+    assert (v["count_err"], v["held_err"]) == (1, -1)
+
+
+@pytest.mark.parametrize("high, low, expect", [(1.0, 0.0, 0), (0.8, 0.0, -1536), (1.8, 0.95, 16383 - 1536)])
+def test_count_threshold_is_half_the_supply(tmp_path, high, low, expect):
+    out = run(count_deck(1536, 1536, high=high, low=low), "count", str(tmp_path))
+    assert values(out, ["count_err"])["count_err"] == expect
+
+
+def test_count_missing_bit_fails(tmp_path):
+    with pytest.raises(BenchError):
+        out = run(count_deck(1536, 1536, bits=13), "count", str(tmp_path))
+        values(out, ["count_err", "held_err"])
