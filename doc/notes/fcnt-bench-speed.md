@@ -42,3 +42,21 @@ other helpers' runs (load 6-8 on 8 cores):
 
 The row's 1536 periods fix 1280 ns of the 1315 ns count run, so the bench stays near the
 1.5-minute ceiling: about 5 ms of one core for each of its 16,487 points.
+
+At the other corners (the same command with `--corner`, 38b97db against 1f4e72f):
+
+| corner | CPU before | CPU after | count_err, held_err before and after | p_idle_uw before, after |
+|---|---|---|---|---|
+| tt | 275.5 s | 87.3 s | 0, 0 and 0, 0 | 13.8614, 13.7947 (-0.5 %) |
+| ss_hot | 207.8 s | 96.2 s | 0, 0 and 0, 0 | 12.5673, 12.6899 (+1.0 %) |
+| ff_cold | 288.4 s | 240.1 s | 0, 0 and 0, 0 | 15.1368, 15.8019 (+4.4 %) |
+
+ff_cold gains little. Its edges are faster, and with trtol 20 a step of up to 80 ps spans a
+whole edge, so Newton takes about 12.5 iterations a point there against 5.8 at tt (33,734
+iterations on the 128-period cut against 26,754 at 40 ps and the default trtol; 60 ps took
+34,001). No setting that we tried was best at both corners, and the tt ceiling sets the choice.
+
+The idle power at ff_cold still falls over the first microsecond: with en never raised it reads
+15.80 uW over 10-23 ns, 15.67 over 40-53 ns and 15.37 over 10-50 ns, and 15.14 after the count
+(1310-1347 ns). At tt and ss_hot the idle run is within 1 % of the old figure. The row on it is
+held at tt.
