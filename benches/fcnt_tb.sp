@@ -6,7 +6,7 @@ LAZOR fcnt bench: 1536 periods of a 1.2 GHz clock in one enable window must read
 .param fclk=1.2e9 ncyc=1536 tr=40p enable=1
 .param ton={5n + 6/fclk + 1/(3*fclk)} toff={ton + ncyc/fclk}
 .param tcount={toff + 5n} theld={toff + 25n}
-* idle: 16 clock periods from 8 ns after clr falls
+* idle: 16 clock periods from 10 ns, about 7 ns after clr falls
 .param tidle={5n + 6/fclk} tidle_end={tidle + 16/fclk}
 .csparam ncyc={ncyc}
 .csparam tcount={tcount}
