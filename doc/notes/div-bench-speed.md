@@ -8,7 +8,7 @@
 
 | corner | CPU before | CPU after | p_div_mw before, after | t_div_ps before, after |
 |---|---|---|---|---|
-| tt | 117.3 s | 88.7 s | 0.538057, 0.538197 | 275.484, 278.874 |
+| tt | 117.3 s (104.9 s side by side with the new deck) | 88.7 s (77.4 s side by side; 100.5 s in another run) | 0.538057, 0.538197 | 275.484, 278.874 |
 | ss_hot | 116.8 s | 74.5 s | 0.496619, 0.496797 | 367.545, 368.396 |
 | ff_cold | 172.9 s | 165.6 s | 0.58296, 0.581528 | 212.267, 213.500 |
 

@@ -39,6 +39,10 @@ other helpers' runs (load 6-8 on 8 cores):
 | bits read after the run, KLU, bypass, 6 periods before en, 25 ns after | 33,962 | 190.2 s | 0, 0, 13.6799 |
 | count at 80 ps steps and trtol 20, idle power in its own run | 16,487 + 656 | 108.3 s | 0, 0, 13.7947 |
 | 1f4e72f (vntol 100 uV in the count run as well) | 16,487 + 656 | 87.3 s | 0, 0, 13.7947 |
+| 38b97db and 1463f2f side by side, started together | 34,772 and 16,487 + 656 | 234.7 s and 90.3 s | the same |
+
+The same deck took 87.3, 90.3 and 112.8 s in three runs under different loads, so the bench sits
+at the ceiling rather than clearly under it. A vntol of 1 mV gave nothing more.
 
 The row's 1536 periods fix 1280 ns of the 1315 ns count run, so the bench stays near the
 1.5-minute ceiling: about 5 ms of one core for each of its 16,487 points.

@@ -146,8 +146,8 @@ time is given a run.
 | buf_tb | 0.18 | 0.39 | a436aed | the tank's impedance, the bias cell and div2 added |
 | bias_tb_startup | under 0.2 | 0.11 a run | 6cbf7ce | pd through a ctrl buffer |
 | buf_tb | 0.51 (4f1e4b7) | 0.51 a run | 2a8ba1c | cml_buf's larger tails only; the own sscold rows add one run at ss_hot, -40 C (0.46) |
-| fcnt_tb | 4.59 (38b97db) | 1.46 | 1f4e72f | the count in a run at 80 ps steps, trtol 20 and vntol 100 uV (16,487 points in place of 34,772), the idle power in a 23 ns run of its own at the default settings, the bits read after the run in place of a B-source, KLU and bypass |
-| div_tb_speed | 1.96 (38b97db) | 1.48 | 4aa9507 | bypass with vntol 100 uV, 20 steps a clock period in place of 25 |
+| fcnt_tb | 3.91 (38b97db) | 1.50 | 1f4e72f | the two trees side by side (other runs of 1f4e72f at tt: 1.46 and 1.88); the count in a run at 80 ps steps, trtol 20 and vntol 100 uV (16,487 points in place of 34,772), the idle power in a 23 ns run of its own at the default settings, the bits read after the run in place of a B-source, KLU and bypass |
+| div_tb_speed | 1.75 (38b97db) | 1.29 | 4aa9507 | the two trees side by side (other runs of 4aa9507 at tt: 1.48 and 1.68); bypass with vntol 100 uV, 20 steps a clock period in place of 25 |
 
 Six benches stay above the 1.5-minute ceiling on this loaded machine. pfd_tb_pe and div_tb_speed
 halved at tt, but took 6.6 and 7.1 minutes for ss_hot and ff_cold together. The startup bench's 600
