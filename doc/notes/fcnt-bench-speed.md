@@ -2,7 +2,7 @@
 
 The bench spends its time in Newton iterations, not in time points. On a 128-period cut of the
 deck (tt, signoff's header of a run on 38b97db) the original settings took 4875 time points and
-22,977 iterations, about 4.7 a point, at about 1 ms of one core each, three quarters of it in the
+22,977 iterations, about 4.7 a point, at about 1.5 ms of one core each, four fifths of it in the
 device models. With the counter held idle and the clock running it still took 4.5 iterations a
 point, and with the clock stopped as well 2.05, so the clock path sets the count.
 
