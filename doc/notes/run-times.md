@@ -149,6 +149,8 @@ time is given a run.
 | startup | 2.40 a run (143.8 s, 38b97db) | 1.19 a run (71.6 s) | 221ac87 | a first run of 350 ns, kept when div2 settles before its last 100 ns (it does at every corner and ss cold), else the whole 600 ns; old and new deck side by side at tt |
 | polarity | 2.21 (132.7 s, 38b97db) | 1.58 (94.6 s) | 1b2cccc | both runs end at 90 ns, where the vctrl window ends (11,258 time points a run in place of 12,508), and save only outp, outn and vctrl; old and new deck side by side at tt; KLU and bypass dropped (doc/notes/polarity-run-time.md) |
 | vtap_tb | 0.92 a run (110.3 s for tt and tt -40 C, 38b97db) | 0.28 a run (34.1 s for both) | 87e1222 | the five vtaps read only at operating points are one vtap set point by point with alter, so the transient carries three vtaps in place of seven; it ends at 18.5 us (doc/notes/vtap-bench-if-split.md) |
+| fcnt_tb | 3.91 (38b97db) | 1.50 | 1f4e72f | the two trees side by side (other runs of 1f4e72f at tt: 1.46 and 1.88); the count in a run at 80 ps steps, trtol 20 and vntol 100 uV (16,487 points in place of 34,772), the idle power in a 23 ns run of its own at the default settings, the bits read after the run in place of a B-source, KLU and bypass |
+| div_tb_speed | 1.75 (38b97db) | 1.29 | 4aa9507 | the two trees side by side (other runs of 4aa9507 at tt: 1.48 and 1.68); bypass with vntol 100 uV, 20 steps a clock period in place of 25 |
 
 Six benches stay above the 1.5-minute ceiling on this loaded machine. pfd_tb_pe and div_tb_speed
 halved at tt, but took 6.6 and 7.1 minutes for ss_hot and ff_cold together. The startup bench's 600
