@@ -17,7 +17,7 @@ Blocks, measured at this corner through the header and netlist that signoff give
  divider  the delay from the oscillator to fdiv, the first edge after a release and the
           oscillator's vctrl port (benches/loop.py)
  fcnt     a 32-period count of a 1.2 GHz clock
- startup  bias, oscillator and div2 from 0 V (the deck of benches/startup.py, 230 ns)
+ startup  bias, oscillator and div2 from 0 V (benches/startup.py)
 
 Model (model/vco.va through OpenVAF, ctrl and a counter through Verilator and d_cosim): a cold
 start at f_ref of 97.5, 100 and 102.5 MHz, from the enable write through the band search, the
@@ -373,14 +373,12 @@ def fcnt_count(env):
 
 
 def startup_time(env):
-    """The startup bench's deck at this corner, run for 230 ns with the final period read over the
-    last 50 ns (its start-up ends about 165 ns in): t_start (s)."""
+    """The startup bench's own runs at this corner (the same decks, run once for both): t_start
+    (s)."""
     e, d = sub_env(env, "startup")
     spec = importlib.util.spec_from_file_location("startup_bench", os.path.join(HERE, "startup.py"))
     startup = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(startup)
-    startup.TSTOP = 230e-9
-    startup.TAIL = 50e-9
     saved = os.environ.get("SIGNOFF_DIR")
     out = io.StringIO()
     try:
