@@ -262,6 +262,21 @@ The osc bench at ff_hot_lv, on 01635e1, the one crossing that it had not run at:
 2.141 GHz, range_high 2.626 GHz, band_overlap 67.5 %, clock_duty 51.62 %, clock_edge 45.8 ps,
 every row met (the stretch row of 100 % overlap is not).
 
+## Fourth pass: vco_tb on the bias cell
+
+vco_tb now biases the core from the bias cell and loads it with cml_buf into clk_drv (bee4cf4), in
+place of an ideal 100 uA sink and 20 fF. Its `make crossings` runs on the tree of 1090a91 (a few
+seconds each):
+
+| row | bench | unit | ss_cold | ff_hot_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| vco_startup | vco_tb | | 2.341 | 3.422 | 2.367 | 3.638 |
+| vco_power (tt row) | vco_tb | mW | 3.07 | 7.04 | 3.35 | 7.86 |
+
+The start-up margin holds 2 at every crossing. It is lowest cold, where the bias cell gives the core
+about 67 uA, and the core draws up to 7.9 mW hot with low passives, where the bias cell's V/R
+reference gives it more than its nominal 100 uA. The power row is held at tt alone (4.92 mW there).
+
 ## Open
 
 - cp_tb_match ran in the first pass only; its deck changed only in its header since.
