@@ -1,6 +1,8 @@
 * cp_tb_match: pump currents, up/dn match, leakage and compliance over vctrl 0.3-1.5 V
+.include $ROOT/benches/stages.spice
 
-* Two pumps serve every analysis. Each input has a dc level for the dc analyses and a pulse for
+* Two pumps serve every analysis. Each pin pair is driven by a copy of the pfd's output stage,
+* whose input stands for the detector's flip-flop: a dc level for the dc analyses and a pulse for
 * the transient, so no pump sits idle through an analysis that does not read it.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -13,15 +15,15 @@ Vb1 b1 0 0
 Vb0 b0 0 0
 
 * pump 1: up on for the sweeps; in the transient up 0.1 ns wider than dn, every 10 ns from 1 ns
-Vu1 u1 0 DC {vdd} PULSE(0 {vdd} 1n 50p 50p 0.4n 10n)
-Vub1 ub1 0 DC 0 PULSE({vdd} 0 1n 50p 50p 0.4n 10n)
-Vd1 d1 0 DC 0 PULSE(0 {vdd} 1n 50p 50p 0.3n 10n)
-Vdb1 db1 0 DC {vdd} PULSE({vdd} 0 1n 50p 50p 0.3n 10n)
+Vqu1 qu1 0 DC {vdd} PULSE(0 {vdd} 1n 50p 50p 0.4n 10n)
+Xu1 vdd vss qu1 u1 ub1 pfdout
+Vqd1 qd1 0 DC 0 PULSE(0 {vdd} 1n 50p 50p 0.3n 10n)
+Xd1 vdd vss qd1 d1 db1 pfdout
 * pump 2: dn on for the sweeps; in the transient dn 0.1 ns wider than up
-Vu2 u2 0 DC 0 PULSE(0 {vdd} 1n 50p 50p 0.3n 10n)
-Vub2 ub2 0 DC {vdd} PULSE({vdd} 0 1n 50p 50p 0.3n 10n)
-Vd2 d2 0 DC {vdd} PULSE(0 {vdd} 1n 50p 50p 0.4n 10n)
-Vdb2 db2 0 DC 0 PULSE({vdd} 0 1n 50p 50p 0.4n 10n)
+Vqu2 qu2 0 DC 0 PULSE(0 {vdd} 1n 50p 50p 0.3n 10n)
+Xu2 vdd vss qu2 u2 ub2 pfdout
+Vqd2 qd2 0 DC {vdd} PULSE(0 {vdd} 1n 50p 50p 0.4n 10n)
+Xd2 vdd vss qd2 d2 db2 pfdout
 Ven2 en2 0 {vdd}
 
 * vctrl through an ammeter (current from vc into the pump is positive), and 100 Ohm and 100 pF
@@ -98,10 +100,8 @@ echo "idn_ua = $&idn_ua"
 echo "icomp_pct = $&icomp_pct"
 
 * ---- leakage with up and dn both on (pump 1), and both on with en = 0 (pump 2), at 0.9 V ----
-alter @vd1[dc] = $vdv
-alter @vdb1[dc] = 0
-alter @vu2[dc] = $vdv
-alter @vub2[dc] = 0
+alter @vqd1[dc] = $vdv
+alter @vqu2[dc] = $vdv
 alter @ven2[dc] = 0
 alter @vc[dc] = 0.9
 op
@@ -111,13 +111,22 @@ echo "ileak_na = $&ileak_na"
 echo "ioff_na = $&ioff_na"
 
 * ---- effective gain at code 14: 6 cycles, the charge of the last two ----
+* The stage widens a 0.35 ns pulse more than a 0.45 ns one, so the charge is divided by the
+* up-minus-dn widths measured at the pump's pins (0.2 ns with ideal pulses).
 alter @ven2[dc] = $vdv
 alter R1 = 100
 alter R2 = 100
 tran 2p 51n 0 20p
 meas tran q5 INTEG i(vm1) from=30.9n to=50.9n
 meas tran q6 INTEG i(vm2) from=30.9n to=50.9n
-let kcp_ua = -(q5 - q6) / 2 / 0.2n * 1e6
+let vh = $vdv / 2
+meas tran wu1 TRIG v(u1) VAL=$&vh RISE=1 TD=30.9n TARG v(u1) VAL=$&vh FALL=1 TD=30.9n
+meas tran wd1 TRIG v(d1) VAL=$&vh RISE=1 TD=30.9n TARG v(d1) VAL=$&vh FALL=1 TD=30.9n
+meas tran wu2 TRIG v(u2) VAL=$&vh RISE=1 TD=30.9n TARG v(u2) VAL=$&vh FALL=1 TD=30.9n
+meas tran wd2 TRIG v(d2) VAL=$&vh RISE=1 TD=30.9n TARG v(d2) VAL=$&vh FALL=1 TD=30.9n
+let dw_ps = ((wu1 - wd1) - (wu2 - wd2)) * 1e12
+let kcp_ua = -(q5 - q6) / 2 / (dw_ps * 1e-12) * 1e6
+echo "dw_ps = $&dw_ps"
 let kcp_ratio = kcp_ua / $iup14
 echo "kcp_ua = $&kcp_ua"
 echo "kcp_ratio = $&kcp_ratio"

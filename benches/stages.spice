@@ -11,6 +11,24 @@ XMP1 vmid g vmid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='W*0.29' as='W*0
 XMP2 vmid gb vmid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=31 m=31
 .ends steerp
 
+* the pfd's output stage on one flip-flop output: its inverter, then the pass gate and the
+* inverter that match the two paths, and the drivers of the pump pin and its complement, with wires
+.subckt pfdout vdd vss q out outb
+XM1 a q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM2 a q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM3 t vdd a vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM4 t vss a vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM5 c a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM6 c a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM7 out t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM8 out t vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM9 outb c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+XM10 outb c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+Ca a vss 5f
+Co out vss 5f
+Cob outb vss 5f
+.ends pfdout
+
 * clk_drv's div_clk tap: its last predriver node and the tap inverter with its wire
 .subckt divclk vdd vss in out
 XM1 p3 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
