@@ -10,8 +10,12 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vvc vc 0 0.9
 
-* ref reaches each detector through its own refbuf, fb through the divider's output stage
+* ref reaches each detector through its own refbuf, fb through the divider's output stage. The
+* gain cases (8, 9) stop after their cycle at 60 ns and the release cases (10, 13) after the one
+* at 50 ns, the last that the figures read, so those detectors sit still for the rest of the run.
 Vref refs 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper})
+Vref8 refs8 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper} 6)
+Vref10 refs10 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper} 5)
 * 0.3 ns late and early (pe stays low), 3 ns late and early (pe stays high)
 Vfb1 fb1s 0 PULSE(0 {vdd} {tfb+0.3n} {trise} {trise} {tper/2-trise} {tper})
 Vfb2 fb2s 0 PULSE(0 {vdd} {tfb-0.3n} {trise} {trise} {tper/2-trise} {tper})
@@ -25,11 +29,11 @@ Vfa fa 0 PULSE(0 {vdd} {tfb+0.3n} {trise} {trise} 2n {2*tper})
 Vfc fc 0 PULSE(0 {vdd} {tfb+tper+3n} {trise} {trise} 2n {2*tper})
 Bfb7 fb7s 0 V = max(v(fa), v(fc))
 * 20 ps late and early, the gain near lock
-Vfb8 fb8s 0 PULSE(0 {vdd} {tfb+20p} {trise} {trise} {tper/2-trise} {tper})
-Vfb9 fb9s 0 PULSE(0 {vdd} {tfb-20p} {trise} {trise} {tper/2-trise} {tper})
+Vfb8 fb8s 0 PULSE(0 {vdd} {tfb+20p} {trise} {trise} {tper/2-trise} {tper} 6)
+Vfb9 fb9s 0 PULSE(0 {vdd} {tfb-20p} {trise} {trise} {tper/2-trise} {tper} 6)
 * 1 ns late and early for the release from rst
-Vfb10 fb10s 0 PULSE(0 {vdd} {tfb+1n} {trise} {trise} {tper/2-trise} {tper})
-Vfb13 fb13s 0 PULSE(0 {vdd} {tfb-1n} {trise} {trise} {tper/2-trise} {tper})
+Vfb10 fb10s 0 PULSE(0 {vdd} {tfb+1n} {trise} {trise} {tper/2-trise} {tper} 5)
+Vfb13 fb13s 0 PULSE(0 {vdd} {tfb-1n} {trise} {trise} {tper/2-trise} {tper} 5)
 * pfd_rst from ctrl, falling with ref at 45 ns
 Vrst rsts 0 PULSE({vdd} 0 {trel} {trise} {trise} 1 2)
 xrst vdd vss rsts rst ctrlbuf
@@ -41,10 +45,10 @@ xr3 vdd vss refs ref3 refbuf
 xr4 vdd vss refs ref4 refbuf
 xr6 vdd vss refs ref6 refbuf
 xr7 vdd vss refs ref7 refbuf
-xr8 vdd vss refs ref8 refbuf
-xr9 vdd vss refs ref9 refbuf
-xr10 vdd vss refs ref10 refbuf
-xr13 vdd vss refs ref13 refbuf
+xr8 vdd vss refs8 ref8 refbuf
+xr9 vdd vss refs8 ref9 refbuf
+xr10 vdd vss refs10 ref10 refbuf
+xr13 vdd vss refs10 ref13 refbuf
 xf1 vdd vss fb1s f1 divout
 xf2 vdd vss fb2s f2 divout
 xf3 vdd vss fb3s f3 divout
@@ -96,7 +100,9 @@ xpe9 vdd vss pe9 ctrlin
 xpe10 vdd vss pe10 ctrlin
 xpe13 vdd vss pe13 ctrlin
 
-.option method=trap klu
+* bypass skips the models of devices whose terminals have not moved, which is most of the ten
+* detectors between their edges
+.option method=trap klu bypass=1
 * Every detector starts clear except 10 (qu set, fb late) and 13 (qd set, fb early), as the
 * operating point may leave them, so that rst must win.
 .ic v(x1.qu)=0 v(x1.qd)=0 v(x2.qu)=0 v(x2.qd)=0 v(x3.qu)=0 v(x3.qd)=0
