@@ -103,6 +103,11 @@ xpe13 vdd vss pe13 ctrlin
 * bypass skips the models of devices whose terminals have not moved, which is most of the ten
 * detectors between their edges
 .option method=trap klu bypass=1
+* only what the figures read is kept
+.save v(vdd) v(ref1) v(ref6) v(ref8) v(ref9) v(ref10) v(ref13) v(f6) v(f8) v(f9) v(f10) v(f13)
+.save v(pe1) v(pe2) v(pe3) v(pe4) v(pe6) v(pe7) v(pe10) v(pe13)
+.save v(up3) v(upb3) v(dn4) v(dnb4) v(up6) v(dn6) v(up8) v(dn8) v(up9) v(dn9)
+.save v(up10) v(dn10) v(up13) v(dn13)
 * Every detector starts clear except 10 (qu set, fb late) and 13 (qd set, fb early), as the
 * operating point may leave them, so that rst must win.
 .ic v(x1.qu)=0 v(x1.qd)=0 v(x2.qu)=0 v(x2.qd)=0 v(x3.qu)=0 v(x3.qd)=0

@@ -8,7 +8,7 @@ about 14 s. The 200 ps step limit is not what sets the points: between edges the
 45 ns, the stalled divider misses its first edge at 50 ns and pe is read high from 70 to 90 ns,
 and case 7's pe changes are counted up to 85 ns.
 
-Three attempts, each a scratch copy of the deck at tt beside the unchanged deck (same load):
+Three attempts, each on a scratch copy of the deck at tt:
 
 1. `.option bypass=1`, so the models of devices whose terminals have not moved are not
    evaluated again. Device load time fell from 111 s to 74 s. reset_ps moved from 345.884 to
@@ -22,10 +22,14 @@ Three attempts, each a scratch copy of the deck at tt beside the unchanged deck 
 3. Dead ends. Pulse sources rewritten as behavioural trapezoids, to drop their breakpoints,
    took 294 points for the first 25 ns against 663, but ngspice stepped over the 50 ps ramps (up
    to 140 ps a step), so the pin edges moved by tens of ps, too much for the 20 ps gain cases.
-   Starting the gain cases at 50 ns in place of 10 ns, or reading them at 40 ns and stopping
-   them there, was no faster (95.9 s against 90.9 s for the deck of attempt 2 in an earlier run, 109.2 s
-   against 108.9 s side by side), and the changed step
-   sequence moved reset_ps by 0.75 ps and rel_err_ps by 4 ps. A higher Newton limit (itl4 = 30)
-   changed nothing: the 10 % rejected points are truncation-error rejections.
+   Starting the gain cases at 50 ns in place of 10 ns, or reading them at 40 ns and stopping them
+   there, was no faster (95.9 s against 90.9 s for the deck of attempt 2 in an earlier run, 109.2 s
+   against 108.9 s side by side), and the changed step sequence moved reset_ps by 0.75 ps and
+   rel_err_ps by 4 ps. A higher Newton limit (itl4 = 30) changed nothing, since the 10 % rejected
+   points are truncation-error rejections. A looser truncation tolerance (trtol 14 in place of 7)
+   took 2291 points in place of 2811 but moved pfd_gain from 1.113 to 1.260, skew_ps from 15 to
+   25 ps and reset_dn_ps by 5.6 ps.
+
+Keeping only the vectors that the figures read (.save) took another 5 % off a 30 ns scratch run.
 
 Best time, with the deck of the closing commit: see doc/notes/run-times.md (block benches).
