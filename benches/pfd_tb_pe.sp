@@ -11,11 +11,10 @@ Vss vss 0 0
 Vvc vc 0 0.9
 
 * ref reaches each detector through its own refbuf, fb through the divider's output stage. The
-* gain cases (8, 9) stop after their cycle at 60 ns and the release cases (10, 13) after the one
-* at 50 ns, the last that the figures read, so those detectors sit still for the rest of the run.
+* release detectors (10, 13) become the gain cases for their cycle at 60 ns and stop after it, the
+* last that the figures read, so they sit still for the rest of the run.
 Vref refs 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper})
-Vref8 refs8 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper} 6)
-Vref10 refs10 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper} 5)
+Vref10 refs10 0 PULSE(0 {vdd} {tref} {trise} {trise} {tper/2-trise} {tper} 6)
 * 0.3 ns late and early (pe stays low), 3 ns late and early (pe stays high)
 Vfb1 fb1s 0 PULSE(0 {vdd} {tfb+0.3n} {trise} {trise} {tper/2-trise} {tper})
 Vfb2 fb2s 0 PULSE(0 {vdd} {tfb-0.3n} {trise} {trise} {tper/2-trise} {tper})
@@ -28,12 +27,14 @@ Bfb6 fb6s 0 V = v(fb5s) * (time < tstall ? 1 : 0)
 Vfa fa 0 PULSE(0 {vdd} {tfb+0.3n} {trise} {trise} 2n {2*tper})
 Vfc fc 0 PULSE(0 {vdd} {tfb+tper+3n} {trise} {trise} 2n {2*tper})
 Bfb7 fb7s 0 V = max(v(fa), v(fc))
-* 20 ps late and early, the gain near lock
-Vfb8 fb8s 0 PULSE(0 {vdd} {tfb+20p} {trise} {trise} {tper/2-trise} {tper} 6)
-Vfb9 fb9s 0 PULSE(0 {vdd} {tfb-20p} {trise} {trise} {tper/2-trise} {tper} 6)
-* 1 ns late and early for the release from rst
-Vfb10 fb10s 0 PULSE(0 {vdd} {tfb+1n} {trise} {trise} {tper/2-trise} {tper} 5)
-Vfb13 fb13s 0 PULSE(0 {vdd} {tfb-1n} {trise} {trise} {tper/2-trise} {tper} 5)
+* 1 ns late and early for the release from rst up to the cycle at 50 ns, then 20 ps late and
+* early in the cycle at 60 ns for the gain near lock (the switch at 57 ns falls while both are low)
+Vfb10 fb10r 0 PULSE(0 {vdd} {tfb+1n} {trise} {trise} {tper/2-trise} {tper} 5)
+Vfb13 fb13r 0 PULSE(0 {vdd} {tfb-1n} {trise} {trise} {tper/2-trise} {tper} 5)
+Vfb8 fb8s 0 PULSE(0 {vdd} {tfb+5*tper+20p} {trise} {trise} {tper/2-trise} {tper} 1)
+Vfb9 fb9s 0 PULSE(0 {vdd} {tfb+5*tper-20p} {trise} {trise} {tper/2-trise} {tper} 1)
+Bfb10 fb10s 0 V = time < 57n ? v(fb10r) : v(fb8s)
+Bfb13 fb13s 0 V = time < 57n ? v(fb13r) : v(fb9s)
 * pfd_rst from ctrl, falling with ref at 45 ns
 Vrst rsts 0 PULSE({vdd} 0 {trel} {trise} {trise} 1 2)
 xrst vdd vss rsts rst ctrlbuf
@@ -45,8 +46,6 @@ xr3 vdd vss refs ref3 refbuf
 xr4 vdd vss refs ref4 refbuf
 xr6 vdd vss refs ref6 refbuf
 xr7 vdd vss refs ref7 refbuf
-xr8 vdd vss refs8 ref8 refbuf
-xr9 vdd vss refs8 ref9 refbuf
 xr10 vdd vss refs10 ref10 refbuf
 xr13 vdd vss refs10 ref13 refbuf
 xf1 vdd vss fb1s f1 divout
@@ -55,8 +54,6 @@ xf3 vdd vss fb3s f3 divout
 xf4 vdd vss fb4s f4 divout
 xf6 vdd vss fb6s f6 divout
 xf7 vdd vss fb7s f7 divout
-xf8 vdd vss fb8s f8 divout
-xf9 vdd vss fb9s f9 divout
 xf10 vdd vss fb10s f10 divout
 xf13 vdd vss fb13s f13 divout
 X1 vdd vss ref1 f1 vss up1 upb1 dn1 dnb1 pe1 pfd
@@ -65,8 +62,6 @@ X3 vdd vss ref3 f3 vss up3 upb3 dn3 dnb3 pe3 pfd
 X4 vdd vss ref4 f4 vss up4 upb4 dn4 dnb4 pe4 pfd
 X6 vdd vss ref6 f6 vss up6 upb6 dn6 dnb6 pe6 pfd
 X7 vdd vss ref7 f7 vss up7 upb7 dn7 dnb7 pe7 pfd
-X8 vdd vss ref8 f8 vss up8 upb8 dn8 dnb8 pe8 pfd
-X9 vdd vss ref9 f9 vss up9 upb9 dn9 dnb9 pe9 pfd
 X10 vdd vss ref10 f10 rst up10 upb10 dn10 dnb10 pe10 pfd
 X13 vdd vss ref13 f13 rst up13 upb13 dn13 dnb13 pe13 pfd
 xsn1 vss up1 upb1 vc steern
@@ -81,10 +76,6 @@ xsn6 vss up6 upb6 vc steern
 xsp6 vdd dn6 dnb6 vc steerp
 xsn7 vss up7 upb7 vc steern
 xsp7 vdd dn7 dnb7 vc steerp
-xsn8 vss up8 upb8 vc steern
-xsp8 vdd dn8 dnb8 vc steerp
-xsn9 vss up9 upb9 vc steern
-xsp9 vdd dn9 dnb9 vc steerp
 xsn10 vss up10 upb10 vc steern
 xsp10 vdd dn10 dnb10 vc steerp
 xsn13 vss up13 upb13 vc steern
@@ -95,24 +86,22 @@ xpe3 vdd vss pe3 ctrlin
 xpe4 vdd vss pe4 ctrlin
 xpe6 vdd vss pe6 ctrlin
 xpe7 vdd vss pe7 ctrlin
-xpe8 vdd vss pe8 ctrlin
-xpe9 vdd vss pe9 ctrlin
 xpe10 vdd vss pe10 ctrlin
 xpe13 vdd vss pe13 ctrlin
 
-* bypass skips the models of devices whose terminals have not moved, which is most of the ten
+* bypass skips the models of devices whose terminals have not moved, which is most of the eight
 * detectors between their edges
 .option method=trap klu bypass=1
 * only what the figures read is kept
-.save v(vdd) v(ref1) v(ref6) v(ref8) v(ref9) v(ref10) v(ref13) v(f6) v(f8) v(f9) v(f10) v(f13)
+.save v(vdd) v(ref1) v(ref6) v(ref10) v(ref13) v(f6) v(f10) v(f13)
 .save v(pe1) v(pe2) v(pe3) v(pe4) v(pe6) v(pe7) v(pe10) v(pe13)
-.save v(up3) v(upb3) v(dn4) v(dnb4) v(up6) v(dn6) v(up8) v(dn8) v(up9) v(dn9)
+.save v(up3) v(upb3) v(dn4) v(dnb4) v(up6) v(dn6)
 .save v(up10) v(dn10) v(up13) v(dn13)
 * Every detector starts clear except 10 (qu set, fb late) and 13 (qd set, fb early), as the
 * operating point may leave them, so that rst must win.
 .ic v(x1.qu)=0 v(x1.qd)=0 v(x2.qu)=0 v(x2.qd)=0 v(x3.qu)=0 v(x3.qd)=0
 .ic v(x4.qu)=0 v(x4.qd)=0 v(x6.qu)=0 v(x6.qd)=0
-.ic v(x7.qu)=0 v(x7.qd)=0 v(x8.qu)=0 v(x8.qd)=0 v(x9.qu)=0 v(x9.qd)=0
+.ic v(x7.qu)=0 v(x7.qd)=0
 .ic v(x10.qu)={vdd} v(x10.u_qb)=0 v(x13.qd)={vdd} v(x13.d_qb)=0
 .control
 set num_threads=1
@@ -123,10 +112,10 @@ let vh = vecmax(v(vdd))/2
 meas tran tr1 WHEN v(ref1)=$&vh RISE=1 TD=56n
 meas tran tr6 WHEN v(ref6)=$&vh RISE=1 TD=36n
 meas tran tf6 WHEN v(f6)=$&vh RISE=1 TD=36n
-meas tran tr8 WHEN v(ref8)=$&vh RISE=1 TD=56n
-meas tran tr9 WHEN v(ref9)=$&vh RISE=1 TD=56n
-meas tran tf8 WHEN v(f8)=$&vh RISE=1 TD=56n
-meas tran tf9 WHEN v(f9)=$&vh RISE=1 TD=56n
+meas tran trgl WHEN v(ref10)=$&vh RISE=1 TD=56n
+meas tran trge WHEN v(ref13)=$&vh RISE=1 TD=56n
+meas tran tfgl WHEN v(f10)=$&vh RISE=1 TD=56n
+meas tran tfge WHEN v(f13)=$&vh RISE=1 TD=56n
 meas tran tf10 WHEN v(f10)=$&vh RISE=1 TD=46n
 meas tran tf13 WHEN v(f13)=$&vh RISE=1 TD=46n
 meas tran tq10 WHEN v(ref10)=$&vh RISE=1 TD=46n
@@ -153,11 +142,11 @@ let reset_dn_ps = wdn*1e12
 let pin_phase_ps = ph6*1e12
 
 * gain near lock: up-minus-dn width per phase at the pins (1 = ideal)
-meas tran wu8 TRIG v(up8) VAL=$&vh RISE=1 TD=56n TARG v(up8) VAL=$&vh FALL=1 TD=56n
-meas tran wd8 TRIG v(dn8) VAL=$&vh RISE=1 TD=56n TARG v(dn8) VAL=$&vh FALL=1 TD=56n
-meas tran wu9 TRIG v(up9) VAL=$&vh RISE=1 TD=56n TARG v(up9) VAL=$&vh FALL=1 TD=56n
-meas tran wd9 TRIG v(dn9) VAL=$&vh RISE=1 TD=56n TARG v(dn9) VAL=$&vh FALL=1 TD=56n
-let pfd_gain = ((wu8 - wd8) - (wu9 - wd9)) / ((tf8 - tr8) - (tf9 - tr9))
+meas tran wugl TRIG v(up10) VAL=$&vh RISE=1 TD=56n TARG v(up10) VAL=$&vh FALL=1 TD=56n
+meas tran wdgl TRIG v(dn10) VAL=$&vh RISE=1 TD=56n TARG v(dn10) VAL=$&vh FALL=1 TD=56n
+meas tran wuge TRIG v(up13) VAL=$&vh RISE=1 TD=56n TARG v(up13) VAL=$&vh FALL=1 TD=56n
+meas tran wdge TRIG v(dn13) VAL=$&vh RISE=1 TD=56n TARG v(dn13) VAL=$&vh FALL=1 TD=56n
+let pfd_gain = ((wugl - wdgl) - (wuge - wdge)) / ((tfgl - trgl) - (tfge - trge))
 
 * skew of the complementary pairs (long up in case 3, long dn in case 4)
 meas tran tu1 WHEN v(up3)=$&vh RISE=1 TD=56n

@@ -1,14 +1,14 @@
-# pfd bench: 1.5 CPU minutes at tt not reached
+# pfd bench: where its time goes, and what was cut
 
-The detector bench runs ten detectors for 90 ns, and its time goes into their edges. At tt the
-transient takes 3072 time points, about 320 a 10 ns reference cycle, at 4.4 Newton iterations a
-point and about 10 ms of one core an iteration (5859 equations, 1640 devices), so a cycle costs
+The detector bench of 38b97db ran ten detectors for 90 ns, and its time went into their edges. At
+tt the transient took 3072 time points, about 320 a 10 ns reference cycle, at 4.4 Newton iterations a
+point and about 10 ms of one core an iteration (5859 equations, 1640 devices), so a cycle cost
 about 14 s. The 200 ps step limit is not what sets the points: between edges the steps are
 30-50 ps. The figures fix the nine cycles. The release cases are held from 2 ns and released at
 45 ns, the stalled divider misses its first edge at 50 ns and pe is read high from 70 to 90 ns,
 and case 7's pe changes are counted up to 85 ns.
 
-Three attempts, each on a scratch copy of the deck at tt:
+Attempts, each on a scratch copy of the deck or the deck itself at tt:
 
 1. `.option bypass=1`, so the models of devices whose terminals have not moved are not
    evaluated again. Device load time fell from 111 s to 74 s. reset_ps moved from 345.884 to
@@ -32,4 +32,17 @@ Three attempts, each on a scratch copy of the deck at tt:
 
 Keeping only the vectors that the figures read (.save) took another 5 % off a 30 ns scratch run.
 
-Best time, with the deck of the closing commit: see doc/notes/run-times.md (block benches).
+4. The release detectors (10, 13) serve as the gain cases too: after their release cycle at
+   50 ns their fb switches, while both fb pulses are low at 57 ns, to 20 ps late and early for
+   the cycle at 60 ns, and detectors 8 and 9 are gone. Eight detectors in place of ten, and the
+   fb edges 20 ps beside every ref edge no longer add breakpoints. Kept. signoff sim at tt, this
+   deck and the one of 38b97db side by side: 70.0 s against 135.5 s of CPU.
+
+The timing figures move with the step sequence by about 1 to 3 ps, and that is their resolution
+here: the same deck reads the gain cases' widths 2 to 5 ps apart in its cycles at 60 and 70 ns
+(pfd_gain 1.107 and 1.057 at tt), and starting cases 8 and 9 later moved reset_ps by 0.75 ps. Against
+38b97db, attempt 4 reads reset_ps 346.66 against 345.88 ps and rel_err_ps 27.57 against 26.47 ps
+at tt, reset_dn_ps 433.09 against 430.30 ps and pfd_gain 0.928 against 0.949 at ss_hot.
+
+The bench now takes about 1.2 CPU minutes at tt beside one other run (doc/notes/run-times.md,
+block benches).
