@@ -42,7 +42,8 @@ The timing figures move with the step sequence by about 1 to 3 ps, and that is t
 here: the same deck reads the gain cases' widths 2 to 5 ps apart in its cycles at 60 and 70 ns
 (pfd_gain 1.107 and 1.057 at tt), and starting cases 8 and 9 later moved reset_ps by 0.75 ps. Against
 38b97db, attempt 4 reads reset_ps 346.66 against 345.88 ps and rel_err_ps 27.57 against 26.47 ps
-at tt, reset_dn_ps 433.09 against 430.30 ps and pfd_gain 0.928 against 0.949 at ss_hot.
+at tt, reset_dn_ps 433.09 against 430.30 ps and pfd_gain 0.928 against 0.949 at ss_hot, reset_ps
+271.50 against 269.30 ps and rel_err_ps 6.98 against 11.34 ps at ff_cold.
 
 The bench now takes about 1.2 CPU minutes at tt beside one other run (doc/notes/run-times.md,
 block benches).

@@ -62,9 +62,8 @@ The benches over their ceilings, and why (each measured by its own runs, doc/not
   (doc/notes/spur-search-steps.md).
 - spe (about 15-27 s a sample against 20 s): two full runs a sample keep the old window
   (doc/notes/spe-window.md).
-- the block benches fcnt_tb, pfd_tb_pe, div_tb_speed, polarity and startup (against 1.5): their
-  rows fix their lengths (fcnt's 1536 periods, the start-up's 500 ns, polarity's cycles 150-190,
-  the detector's nine reference cycles).
+- the block benches fcnt_tb, div_tb_speed, polarity and startup (against 1.5): their rows fix
+  their lengths (fcnt's 1536 periods, the start-up's 500 ns, polarity's cycles 150-190).
 
 ## Runs behind the ledger
 
@@ -147,7 +146,7 @@ time is given a run.
 | bias_tb_startup | under 0.2 | 0.11 a run | 6cbf7ce | pd through a ctrl buffer |
 | buf_tb | 0.51 (4f1e4b7) | 0.51 a run | 2a8ba1c | cml_buf's larger tails only; the own sscold rows add one run at ss_hot, -40 C (0.46) |
 | cp_tb_match | 1.61 (38b97db, a clone run beside the new deck) | 0.33 | 81cca74, ba72b2e | two pumps in place of six, each input with a dc level for the sweeps and a pulse for the transient; noopiter ahead of the gmin stepping that every vctrl point needs; pulses from 1 ns; the pins driven by the pfd's output stage (ss_hot 0.31, ff_cold 0.51) |
-| pfd_tb_pe | 2.6 and 2.4 (38b97db, a clone run beside the new deck) | 1.81 and 1.58 (beside the old deck) | 9757ca3, 4f528fc | device bypass; the gain and release cases stop after their last read cycle; only the read vectors saved (ss_hot 1.31, ff_cold 1.96); the nine cycles stay (doc/notes/pfd-bench-speed.md) |
+| pfd_tb_pe | 2.26 (38b97db, a clone run beside the new deck) | 1.17 | 9757ca3, 4f528fc, e4a315b | device bypass; the release detectors serve as the gain cases too (eight detectors in place of ten), and stop after their cycle at 60 ns; only the read vectors saved (ss_hot 0.88, ff_cold 1.54); timing figures within 1-3 ps (doc/notes/pfd-bench-speed.md) |
 
 Six benches stay above the 1.5-minute ceiling on this loaded machine. pfd_tb_pe and div_tb_speed
 halved at tt, but took 6.6 and 7.1 minutes for ss_hot and ff_cold together. The startup bench's 600
@@ -155,8 +154,7 @@ ns at 50 steps a 2.4 GHz cycle are set by the row's 500 ns. fcnt_tb's row counts
 1.2 GHz clock, so the run cannot be shorter than 1.28 us of a 306-transistor ripple counter. The
 polarity bench's figure is a frequency over cycles 150-190 of the oscillator in two runs, at the 50
 steps a cycle that a frequency needs. cp_tb_match's vctrl sweeps still need gmin stepping at every
-point, but on two pumps in place of six, and the bench is under its ceiling. pfd_tb_pe takes 1.6 to
-1.8 minutes at tt beside one other run, because its rows fix nine reference cycles of ten
-detectors at about 14 s of one core a cycle (doc/notes/pfd-bench-speed.md).
+point, but on two pumps in place of six, and the bench is under its ceiling. pfd_tb_pe is under it
+too with eight detectors in place of ten and device bypass (doc/notes/pfd-bench-speed.md).
 fcnt_tb took 3.7 (ss_hot) and 5.2 (ff_cold) minutes once the load had fallen to about 6, so the
 loaded figures above read up to 1.6 times high.
