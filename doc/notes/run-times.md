@@ -62,9 +62,8 @@ The benches over their ceilings, and why (each measured by its own runs, doc/not
   (doc/notes/spur-search-steps.md).
 - spe (about 15-27 s a sample against 20 s): two full runs a sample keep the old window
   (doc/notes/spe-window.md).
-- the block benches fcnt_tb, pfd_tb_pe, div_tb_speed, cp_tb_match, polarity and startup (against
-  1.5): their rows fix their lengths (fcnt's 1536 periods, the start-up's 500 ns, polarity's
-  cycles 150-190), or their sweeps need gmin stepping at every point (cp).
+- the block benches fcnt_tb, div_tb_speed, polarity and startup (against 1.5): their rows fix
+  their lengths (fcnt's 1536 periods, the start-up's 500 ns, polarity's cycles 150-190).
 
 ## Runs behind the ledger
 
@@ -151,13 +150,17 @@ time is given a run.
 | vtap_tb | 0.92 a run (110.3 s for tt and tt -40 C, 38b97db) | 0.28 a run (34.1 s for both) | 87e1222 | the five vtaps read only at operating points are one vtap set point by point with alter, so the transient carries three vtaps in place of seven; it ends at 18.5 us (doc/notes/vtap-bench-if-split.md) |
 | fcnt_tb | 3.91 (38b97db) | 1.50 | 1f4e72f | the two trees side by side (other runs of 1f4e72f at tt: 1.46 and 1.88); the count in a run at 80 ps steps, trtol 20 and vntol 100 uV (16,487 points in place of 34,772), the idle power in a 23 ns run of its own at the default settings, the bits read after the run in place of a B-source, KLU and bypass |
 | div_tb_speed | 1.75 (38b97db) | 1.29 | 4aa9507 | the two trees side by side (other runs of 4aa9507 at tt: 1.48 and 1.68); bypass with vntol 100 uV, 20 steps a clock period in place of 25 |
+| cp_tb_match | 1.61 (38b97db, a clone run beside the new deck) | 0.33 | 81cca74, ba72b2e | two pumps in place of six, each input with a dc level for the sweeps and a pulse for the transient; noopiter ahead of the gmin stepping that every vctrl point needs; pulses from 1 ns; the pins driven by the pfd's output stage (ss_hot 0.31, ff_cold 0.51) |
+| pfd_tb_pe | 2.26 (38b97db, a clone run beside the new deck) | 1.17 | 9757ca3, 4f528fc, e4a315b | device bypass; the release detectors serve as the gain cases too (eight detectors in place of ten), and stop after their cycle at 60 ns; only the read vectors saved (ss_hot 0.88, ff_cold 1.54); timing figures within 1-3 ps (doc/notes/pfd-bench-speed.md) |
 
 Six benches stay above the 1.5-minute ceiling on this loaded machine. pfd_tb_pe and div_tb_speed
 halved at tt, but took 6.6 and 7.1 minutes for ss_hot and ff_cold together. The startup bench's 600
 ns at 50 steps a 2.4 GHz cycle are set by the row's 500 ns. fcnt_tb's row counts 1536 periods of a
 1.2 GHz clock, so the run cannot be shorter than 1.28 us of a 306-transistor ripple counter. The
 polarity bench's figure is a frequency over cycles 150-190 of the oscillator in two runs, at the 50
-steps a cycle that a frequency needs. cp_tb_match's vctrl sweeps need gmin stepping at every point.
+steps a cycle that a frequency needs. cp_tb_match's vctrl sweeps still need gmin stepping at every
+point, but on two pumps in place of six, and the bench is under its ceiling. pfd_tb_pe is under it
+too with eight detectors in place of ten and device bypass (doc/notes/pfd-bench-speed.md).
 fcnt_tb took 3.7 (ss_hot) and 5.2 (ff_cold) minutes once the load had fallen to about 6, so the
 loaded figures above read up to 1.6 times high.
 
