@@ -277,6 +277,17 @@ The start-up margin holds 2 at every crossing. It is lowest cold, where the bias
 about 67 uA, and the core draws up to 7.9 mW hot with low passives, where the bias cell's V/R
 reference gives it more than its nominal 100 uA. The power row is held at tt alone (4.92 mW there).
 
+cp_tb_match, with its up and dn now through the pfd's output stage (9a691c5), at the same four
+crossings on the tree of 9a691c5:
+
+| row | bench | unit | ss_cold | ff_hot_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| cp_match | cp_tb_match | % | 0.52 | 1.52 | 0.36 | 1.16 |
+| cp_current | cp_tb_match | uA | 218.8 | 218.3 | 221.2 | 221.5 |
+| cp_off | cp_tb_match | nA | -0.020 | -4.106 | 0.020 | -2.096 |
+| cp_compliance | cp_tb_match | % | 4.99 | 5.74 | 2.08 | 6.14 |
+
+Every row is met. The off current grows hot (4.1 nA at ff_hot_lv), against its 10 nA.
+
 ## Open
 
-- cp_tb_match ran in the first pass only; its deck changed only in its header since.
