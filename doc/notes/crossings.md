@@ -288,6 +288,3 @@ crossings on the tree of 9a691c5:
 | cp_compliance | cp_tb_match | % | 4.99 | 5.74 | 2.08 | 6.14 |
 
 Every row is met. The off current grows hot (4.1 nA at ff_hot_lv), against its 10 nA.
-
-## Open
-
