@@ -35,64 +35,56 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 
 ## Results
 
-The figures below come from two kinds of run, each named. Most are from one `bash .ci/run`
-(`signoff run signoff/lazor.toml`) of commit 01635e1 on a clean clone with an empty HOME, on
-schematic netlists with wire loads, by bench and corner. "ss cold" is ss, 1.71 V, -40 °C (the
-ss_hot corner run cold, the second review's case 5). Two changes came after that run: TRIM_K
-went from 47 to 45, because the fastest lock point at ss_hot had 54.38° of margin there, and the
-noise bench reads flicker at 10 kHz instead of 1 kHz, so that the tail mirror's low-pass shows.
-The model and noise rows are therefore from `signoff sim signoff/lazor.toml model` and `noise` at
-each corner on commit 165858a (marked ‡). The tt jitter figures come from the noise bench with the
-flicker at 10 kHz but TRIM_K still 47, a run started just before that commit. The loop, spur
-and noise benches take their codes from the trim at 45 from that commit on. The loop bench at 45
-(`signoff sim signoff/lazor.toml loop` on f8f60e5, tt and ss_hot) locks at both, with codes 16 and
-19, step_ratio 1.010 and 0.962 and 28.34 mW at tt; ff_cold and a whole CI run at 45 have not been
-run here.
+Every figure below comes from one `bash .ci/run` (`signoff run signoff/lazor.toml`) of commit
+e53c246 on a clean clone with an empty HOME, on schematic netlists with wire loads, by bench and
+corner. "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the second review's case 5).
+The run ended in SIGNOFF OPEN: every row is met but the four logic-flow rows, which are not built
+yet and stand on signoff/pending.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
 |---|---|---|---|---|---|
-| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc | 2.084 | 1.965 | 2.201 § | 2.008 § |
-| range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc | 2.631 | 2.510 | 2.737 § | 2.600 § |
-| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc | 97.6 | 53.7 | 113.2 § | 75.0 § |
-| clock_duty (45-55 %) | osc | 50.94 | 50.83 | 50.29 § | 51.05 § |
-| clock_edge (≤ 60 ps) | osc | 43.9 | 52.6 | 36.0 § | 54.8 § |
-| vctrl port of the oscillator at 0.9 V, band 16 (pF) | osc | 0.772 | 0.817 | 0.724 § | |
-| K_vco of band 10 (2.41 GHz at 0.9 V) at 0.6 / 0.9 / 1.2 V (MHz/V) | osc | -47.9 / -68.9 / -49.2 | | | |
-| bandwidth (1.5-2.5 MHz): worst of f_ref 97.5, 100, 102.5 MHz × lock point and a search error of ±0.6 step (range) ‡ | model | 2.193 (1.87-2.19) | 1.585 (1.59-2.22) | 2.308 (1.85-2.31) | |
-| phase_margin (≥ 55°), least of the same ‡ | model | 61.19 | 55.27 | 58.71 | |
-| lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts ‡ | model | 19.20 | 19.20 | 19.20 | |
-| locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest ‡ | model | 0.001 | 0.007 | 0.000 | |
-| band and pump code at 97.5 / 100 / 102.5 MHz ‡ | model | 14, 17 / 11, 16 / 7, 16 | 7, 20 / 4, 19 / 1, 18 | 22, 16 / 17, 15 / 13, 15 | |
-| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) ‡ | model | 1, yes, 0.42 | 1, yes, 0.62 | 1, yes, 0.39 | |
-| measured for the model: pump's charge gain over its DC current, t_div (ps), start-up (ns) ‡ | model | 0.824, 628, 80.0 | 0.841, 783, 111.7 | 0.849, 484, 58.2 | |
+| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc | 2.084 | 1.965 | 2.201 | 2.008 |
+| range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc | 2.631 | 2.510 | 2.737 | 2.600 |
+| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc | 97.6 | 53.7 | 113.2 | 75.0 |
+| clock_duty (45-55 %) | osc | 50.94 | 50.83 | 50.29 | 51.05 |
+| clock_edge (≤ 60 ps) | osc | 43.9 | 52.6 | 36.0 | 54.8 |
+| vctrl port of the oscillator at 0.9 V, band 16 (pF) | osc | 0.772 | 0.817 | 0.724 | 0.643 |
+| K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc | -47.9 / -68.9 / -49.2 | -53.8 / -51.1 / -31.0 | -34.0 / -76.8 / -67.2 | |
+| bandwidth (1.5-2.5 MHz): worst of f_ref 97.5, 100, 102.5 MHz × lock point and a search error of ±0.6 step (range) | model | 2.193 (1.87-2.19) | 1.585 (1.59-2.22) | 2.308 (1.85-2.31) | |
+| phase_margin (≥ 55°), least of the same | model | 61.19 | 55.27 | 58.71 | |
+| lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model | 19.20 | 19.20 | 19.20 | |
+| locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model | 0.001 | -0.007 | 0.000 | |
+| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl) | model | 14, 17 / 11, 16 / 7, 16 | 7, 20 / 4, 19 / 1, 18 | 22, 16 / 17, 15 / 13, 15 | |
+| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model | 1, yes, 0.42 | 1, yes, 0.61 | 1, yes, 0.39 | |
+| measured for the model: pump's charge gain over its DC current, t_div (ps), start-up (ns) | model | 0.824, 628, 80.0 | 0.841, 783, 114.4 | 0.849, 484, 57.4 | |
 | example_crossover (212.8-235.2 kHz), example_phase_margin (59.85-66.15°) | linmath | 223.74, 62.66 | | | |
 | polarity: df with ref leading (own, ≥ 1 MHz) | polarity | 2.63 | 1.82 | 3.45 | |
-| band and pump code from the calibration arithmetic (TRIM_K 47) | loop (cal) | 10, 17 | 4, 20 | 18, 16 | |
-| run a: mean frequency error over the last 0.5 us (ppm) | loop (run a) | -1.65 | 1.28 | 0.14 | |
+| band and pump code from the calibration arithmetic on the transistor oscillator (TRIM_K 45) | loop (cal) | 10, 16 | 4, 19 | 18, 15 | |
+| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a) | -3.84, 2.5 | 3.54, 2.5 | 2.69, 2.0 | |
 | run b: oscillator cycles in each fdiv period | loop (run b) | 24 | 24 | 24 | |
-| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model) | 231.0, 230.1 | 233.0, 242.8 | 233.8, 235.1 | |
+| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model) | 222.5, 220.2 | 224.2, 233.3 | 227.2, 225.7 | |
 | lock_typical, lock_corners (locked = 1) | loop | 1 | 1 | 1 | |
-| model_match: step_ratio (0.8-1.2) | loop | 1.004 | 0.959 | 0.995 | |
-| power (≤ 36 mW at tt) | loop (run b) | 28.37 | | | |
-| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur | -76.2 | -75.6 | -95.6 | |
+| model_match: step_ratio (0.8-1.2) | loop | 1.010 | 0.961 | 1.007 | |
+| power (≤ 36 mW at tt) | loop (run b) | 28.34 | | | |
+| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur | -77.1 | -76.6 | -90.9 | |
 | static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 107.8 (sample 11) | | | |
-| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points ‡ | noise | 0.627 | 0.750 | 0.553 | |
-| its largest parts (ps): the bias line through the tail, the pump ‡ | noise | 0.212, 0.573 | 0.130, 0.724 | 0.358, 0.399 | |
+| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise | 0.628 | 0.747 | 0.553 | |
+| its largest parts (ps): the bias line through the tail, the pump | noise | 0.225, 0.569 | 0.132, 0.720 | 0.357, 0.400 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
 | reset test (any unknown output fails), lint (Verilator -Wall) | make reset-test, make lint | 0, 0 | | | |
 | logic flow rows | | not built: on signoff/pending | | | |
 | start-up from 0 V (own, ≤ 500 ns) | startup | 80.0 | 114.4 | 57.4 | 137.7 |
-| oscillator start-up margin (own, ≥ 2) | vco_tb | 2.95 | 2.11 | 3.90 | 3.01 |
+| oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb | 2.95 | 2.22 | 3.85 | 2.34 |
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
-| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | **260, missed** (52.9 minutes on 8 cores) | | | |
+| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | **193.4, missed** (37.3 minutes on 8 cores) | | | |
 
-§ The CI run of 01635e1 stopped the osc bench at ff_cold and at ss cold at its 10-minute limit, with
-six checking runs beside it on the machine, so those columns come from `signoff sim signoff/lazor.toml
-osc --corner ff_cold,ss_hot` on 165858a, whose oscillator is the same; the bench's limit is now 30
-minutes. CI's core time is over its 150 core-minutes; doc/notes/run-times.md has the ledger bench
-by bench, and signoff/pending lists the miss and the benches over their ceilings.
+CI's core time is over its 150 core-minutes. The loop bench is 72.7 of the 193.4: its whole
+transistor run takes 11-14 minutes a corner. doc/notes/run-times.md has the ledger bench by bench
+and the three attempts, and signoff/pending lists the miss and the benches over their ceilings.
+The benches that share decks (the lock point of the loop, noise and spur benches, the start-up of
+the startup and model benches) run each deck once and copy its result (benches/spice.py).
 
 The spur bench loads vctrl with the oscillator's measured port, not the running oscillator, whose
 own 2.4 GHz ripple may make the real spur about 10 dB worse (doc/notes/spur-oscillator-on-vctrl.md).
@@ -126,19 +118,20 @@ dBc/Hz at 10 kHz, falling to a -160 dBc/Hz floor. Flicker is read at 10 kHz and 
 as 1/f, which over-reads a source behind the tail's low-pass. rj_ps is the worst of f_ref 97.5,
 100 and 102.5 MHz with the middle tap's frequency on target and 0.6 band step either side.
 
-All three planted faults are caught in the CI run of 01635e1 (643 s on 8 cores): tests/faults/uncrossed_pump.patch
+All three planted faults are caught in the CI run of e53c246 (179 s after the spec check): tests/faults/uncrossed_pump.patch
 fails the own row polarity_tt, tests/faults/search_farther.patch (ctrl keeps the farther band)
 fails logic_bench, and tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines
 swapped in cp) fails the own model row bandwidth_tt. Each of the two circuit faults is aimed at
-a row held at tt, so it reruns one bench run.
+a row held at tt, so it reruns one bench run, and the pump fault's model run takes every deck
+that does not hold the pump from the spec check's runs.
 
 The 2 us whole transistor loop at tt (`make lock-full`, outside CI) is recorded in
 doc/notes/loop-lock-full-tt.md. The joint counter bench (`make counts`, outside CI) counts the
 transistor oscillator through div2 and fcnt with the taps and the bias cell: its 128-cycle band
-count reads 1534 at tt, equal to what the calibration arithmetic gives from the osc bench's
-tuning, and 1530 at ss_hot against 1533, because the bias cell feeds the oscillator more than the
-osc bench's ideal sinks (doc/notes/counts-joint-bench.md, on the cells of 18f67e2). Its trim
-windows have not run to the end. Each block's shortest bench ran at the crossings of the ranges
+count reads 1543 at tt on the cells of 1090a91, against 1542 from the calibration arithmetic on
+the osc bench's tuning. At ss_hot it read 1530 against 1533 on the cells of 18f67e2, because the
+bias cell feeds the oscillator more than the osc bench's ideal sinks
+(doc/notes/counts-joint-bench.md). Its trim windows have not run to the end. Each block's shortest bench ran at the crossings of the ranges
 (slow and cold, fast and hot at 1.71 V, passives against transistors), outside CI: every gated
 row is met there on the final cells (doc/notes/crossings.md).
 
@@ -155,7 +148,8 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/pl
 
     make            # netlists the leaf cells (xschem), runs the loop bench at tt, prints its figures
     make test       # the known-answer tests (tests/, pytest), then the sign-off: signoff run
-                    # signoff/lazor.toml and signoff/pending (CI: .ci/run)
+                    # signoff/lazor.toml, six benches at a time on eight cores, and
+                    # signoff/pending (CI: .ci/run)
     make check      # the known-answer tests alone
     make logic      # the ctrl testbench under Icarus and Verilator; make lint, make reset-test
     make cosim      # ctrl with a behavioural fcnt as a d_cosim library (build/model/ctrl_cosim.so)

@@ -72,3 +72,13 @@ took 202 s of one core and the new one 78 s, with the same count (24), the same 
 falls (23) and the same number of time points. Without KLU the old deck took 232 s. The whole tt band window, rerun on 75fd6f1, gave the same figures (1534; 1533 when en falls;
 1535 edges; 2.39769 GHz; 178,119 points) in 2250 s of one core against 4044 s, so a trim window
 is about 2.3 hours of one core.
+
+## The band window on the present cells
+
+The plan stopped once the model bench's read_tuning and run_deck were removed in cc762ed; it now
+reads the osc bench's tuning.csv itself and takes the taps from the model bench's taps_and_trips
+(7fb6e55). On the cells of 1090a91 (the lvt pfet core with its filtered tail, the stronger
+cml_buf), `python3 benches/counts.py window build/signoff/lazor.sim.loop/spec/loop/tt band`
+counted 1543 (1542 when en falls; 1543 edges; band 10 at 2.41051 GHz, vctrl 0.8958 V) in 1503 s of
+one core and 178,167 points. The plan's count from the osc bench's tuning is 1542, so the two
+agree within one count. ss_hot and the trim windows were not rerun.

@@ -2,68 +2,74 @@
 
 CI is budgeted in core time: at most 150 core-minutes of user plus system time for one
 `bash .ci/run`, because a later machine may have 2 cores and a CI run past 120 minutes lands
-nothing. .ci/run prints its own and its children's user and system time at its end.
+nothing. .ci/run prints its own and its children's user and system time at its end, and
+`make test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md).
 
-Each bench's ceiling is the plan's, in minutes of one core alone at tt. "In CI" is the sum of the
-bench's runs in the CI run of 01635e1 (a clean clone, empty HOME, 8 cores), taken as the wall time
-of each run folder from its first file to its last. signoff runs one ngspice run a core, but for
-about half of that CI run six more runs shared the machine (the model bench at three corners and
-the noise bench at three, checking TRIM_K 45 and the noise bench's flicker point), so its load
-was 9 to 12 on 8 cores and these wall times read high against the CPU time that the same runs
-take with the machine to themselves.
+## The ledger: CI run of e53c246
 
-| run | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+`bash .ci/run` on a clean clone of e53c246 with an empty HOME, nothing else on the machine:
+37.3 minutes of wall, 191.4 core-minutes of user and 2.0 of system time, SIGNOFF OPEN. The spec
+check took 2039 s and the three planted faults 179 s after it. "In CI" is the wall time of each
+run folder from its first file to its last, summed over the bench's runs; with six runs on eight
+cores it is close to their CPU time (the osc deck at tt took 7.6 minutes of one core alone on the
+idle machine after the run, against 7.1 in the run). The ceilings are the plan's, in minutes of
+one core a run.
+
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
 |---|---|---|---|---|
-| loop | 3 corners | 8 | 103.4 (31.8, 32.3, 39.3) | yes |
-| model | 3 corners, and its planted fault at tt | 4 | 35.5, and the fault's run | yes |
-| noise | 3 corners | 3 | 31.2 (10.4, 9.9, 11.0) | yes |
-| osc | 3 corners and ss cold | 3 | 34.8 (7.4, 7.4, and 10 each at ff_cold and ss cold, where signoff stopped it at its 10-minute limit) | yes |
-| spur | 3 corners | 2 | 16.7 (4.4, 5.7, 6.5) | yes |
-| spe | 30 samples at tt | 20 s a sample | 15.9 (0.4-0.6 a sample) | yes |
-| fcnt_tb | 3 corners | 1.5 | 20.7 | yes |
-| startup | 3 corners and ss cold | 1.5 | 15.6 | yes |
-| div_tb_speed | 3 corners | 1.5 | 11.7 | yes |
-| pfd_tb_pe | 3 corners | 1.5 | 10.7 | yes |
-| polarity | 3 corners, and its planted fault at tt | 1.5 | 8.7, and the fault's run | yes |
-| cp_tb_match | 3 corners | 1.5 | 7.8 | yes |
-| vtap_tb | 3 corners and ss cold | 1.5 | 5.3 | no |
-| buf_tb | 3 corners and ss cold | 1.5 | 2.0 | no |
-| bias_tb_startup, vco_tb | 3 corners and ss cold each | 1.5 | 0.8 | no |
-| logic, linmath | once | 1, 0.1 | 0.8 | no |
-| the three planted faults | model and polarity at tt, logic, two cores each |  | 643 s of wall on 8 cores |  |
+| loop | 3 corners | 8 | 72.7 (tt 23.5, ss_hot 23.0, ff_cold 26.2) | yes |
+| osc | 3 corners and ss cold | 3 | 30.7 (7.1, 7.0, 9.5, 7.1) | yes |
+| model | 3 corners | 4 | 29.8 (9.5, 8.9, 11.4) | yes |
+| spe | 30 samples at tt | 20 s a sample | 13.0 (0.3-0.5 a sample) | yes |
+| noise | 3 corners | 3 | 8.6 (2.7, 2.4, 3.5) | at ff_cold |
+| spur | 3 corners | 2 | 6.5 (2.1, 1.8, 2.6) | at tt and ff_cold |
+| fcnt_tb | 3 corners | 1.5 | 5.8 (1.5, 1.4, 2.9) | at ff_cold |
+| polarity | 3 corners | 1.5 | 5.0 (1.7, 1.5, 1.8) | yes |
+| div_tb_speed | 3 corners | 1.5 | 4.8 (1.3, 1.2, 2.3) | at ff_cold |
+| pfd_tb_pe | 3 corners | 1.5 | 3.4 (1.1, 1.0, 1.4) | no |
+| vco_tb, buf_tb, vtap_tb, cp_tb_match | 3 corners, and ss cold for all but cp | 1.5 | 1.6, 1.4, 1.1, 1.1 | no |
+| startup | ss cold (the three corners' runs came from the model bench's, see below) | 1.5 | 0.9 | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.6, 0.4, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | 179 s of wall after the spec check | |
+| sum of the run folders | | | 187.4 | |
 
 | | core-minutes |
 |---|---|
 | the plan's budget | 130 (150 allowed) |
-| wall time of every run folder, summed | about 320 (302 in the run folders that finished, 20 in the two osc runs that were stopped), on 8 cores at a load of 9-12 |
-| user plus system of the whole `bash .ci/run`, as it printed | 260 (user 257.6, system 2.6; 52.9 minutes of wall) |
+| CI run of 01635e1 (attempt 1: kick-started oscillator runs, the model's held and ramped tuning, faster block benches; six checking runs beside it) | 260 |
+| CI run of e53c246 (attempt 2: below) | 193.4 |
 
-CI's core time is not met: 260 core-minutes against 150, in a run that is not a clean measure
-(the six checking runs beside it and the two osc runs stopped at their limit cost part of it).
-The benches' own CPU times with the machine to themselves, as measured one by one this round,
-add up to about 175 core-minutes for the same set of runs, so the budget is missed even without
-that load. The ceilings below are what is left to do; the miss is on signoff/pending
-(ci_core_time).
+CI's core time is not met: 193.4 core-minutes against 150. The loop bench alone is 72.7 of them.
+Its run a (the settling run) took 5.5-6.7 minutes a corner in this run and its run b (the whole
+transistor PLL, 46 ns then 166 ns at 8.3 ps steps) 11-14, and the lock point that the noise and
+spur benches now share with it about 4. The third attempt, KLU in runs a and b, was about a fifth
+faster but put run b on another operating point at ff_cold (doc/notes/loop-klu-ff-cold.md) and
+was not taken. The miss is on signoff/pending (ci_core_time, ci_bench_ceilings).
 
-The benches over their ceilings, and why (each measured by its own runs, doc/notes/run-times.md):
+What attempt 2 changed:
 
-- loop (about 10 minutes alone at tt against 8): run a's 3 us of transistor detector, pump,
-  filter, taps and bias around the behavioural oscillator take about 4.3 minutes and run b's
-  whole transistor PLL about 3.8; the calibration and the divider and port decks came down from
-  about 12 minutes to about 2.5 with the kick start and rest hold (doc/notes/loop-osc-rest-hold.md).
-- model (about 4.4 against 4): the pump gain (52 s alone) and the ramped bands, which now include
-  each searched band's neighbours.
-- osc (about 3.3 against 3): the 32-band sweep has no cut that keeps its figures
-  (doc/notes/osc-schedule-speed.md).
-- noise (about 8 under load against 3): its lock point through the loop bench's calibration,
-  tuning, divider, port and pump gain (about 5), the kick transient, .noise points and edge decks
-  (about 3).
-- spur (about 3 alone against 2): three ripple trials of 92 ns at 10 ps steps
-  (doc/notes/spur-search-steps.md).
-- spe (about 15-27 s a sample against 20 s): two full runs a sample keep the old window
-  (doc/notes/spe-window.md).
-- the block benches fcnt_tb, div_tb_speed, polarity and startup (against 1.5): their rows fix
-  their lengths (fcnt's 1536 periods, the start-up's 500 ns, polarity's cycles 150-190).
+- One run of each deck. benches/spice.py keeps each deck's result under build/spice-cache, keyed
+  by what ngspice reads (the deck, the project files' top-level lines and only the subcircuits
+  that the deck reaches). The noise and spur benches take their lock point from the loop bench's
+  lock_point (the same calibration, tuning, divider, port, pump and pump-gain decks), the model
+  bench takes its start-up from the startup bench's runs, and `make test` shares the folder with
+  the planted faults' copies, so the pump fault's model run reruns only the decks that hold the
+  pump. The faults took 179 s after the spec check, against 643 s in the run of 01635e1.
+- Run a stops at 2 or 2.5 us once fdiv holds 5 ppm with pe low (at 2.5 us at tt and ss_hot, 2.0
+  at ff_cold in this run), else runs its 3 us.
+- The block benches, each with its figures within their resolution (the table below and the
+  notes it names): startup a 350 ns first run, polarity to 90 ns, vtap_tb one vtap for the static
+  points, cp_tb_match two pumps (was six) with the pfd's output stage as the driver, pfd_tb_pe
+  device bypass and eight detectors (was ten), fcnt_tb 80 ps steps at trtol 20 with bypass and the
+  idle power in a run of its own, div_tb_speed bypass and 20 steps a clock period.
+- signoff runs six benches at a time on eight cores (doc/notes/ci-jobs.md).
+
+A try at moving the model bench onto the osc sweep and the loop's lock point failed
+(doc/notes/model-tuning-from-osc-sweep.md).
+
+The runs behind this and the earlier ledgers are in the table below. The osc bench's "about 3.3
+minutes of one core alone" of the earlier ledger was an estimate; the same deck takes 7.6 minutes
+alone with the present core.
 
 ## Runs behind the ledger
 
@@ -71,6 +77,10 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 
 | run | what | time |
 |---|---|---|
+| whole CI run of 01635e1 (clean clone, empty HOME, six checking runs beside it for about half of it) | the spec check and the three planted faults, signoff on every core | 52.9 minutes, 260 core-minutes (user 257.6, system 2.6); SIGNOFF FAIL (margin at ss_hot, two osc runs stopped at their limit, jitter), each mended after it |
+| whole CI run of e53c246 (clean clone, empty HOME, nothing beside it) | the same, signoff six at a time | 37.3 minutes, 193.4 core-minutes (user 191.4, system 2.0); spec check 2039 s, faults 179 s; SIGNOFF OPEN |
+| osc deck of that run at tt, alone on the idle machine afterwards | 3.217 us, 467,242 time points | 455.8 s of one core |
+| loop bench at tt and ff_cold with KLU in runs a and b (a tree on e53c246, two runs side by side) | lock point from the shared decks, run a, run b | tt 897.6 s of CPU (run a 314 s, run b 584 s of wall), figures as before; ff_cold run b off lock (doc/notes/loop-klu-ff-cold.md) |
 | the whole transistor PLL, first loop (commit 09993c7) | 2 us at 8.33 ps steps, KLU, fcnt held as its clock load | more than 50 minutes of one core a corner; CI 58 minutes |
 | loop bench alone, `signoff sim signoff/lazor.toml loop --corner tt` (f26a497, three other runs beside it) | calibration (seven oscillator runs of 150 ns, nine tuning points), chain deck, pump and node, run a (3 us), run b (166 ns, every leaf cell), model | 13 minutes: run a 241 s, run b 228 s |
 | loop bench in the CI run of b417aae | the same at tt, ss_hot and ff_cold beside the other benches, run b with its 46 ns first pass and without KLU | 26.5, 25.2 and 30.0 minutes; run a 380, 375 and 410 s; run b 574, 489 and 594 s |
