@@ -38,8 +38,8 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 Every figure below comes from one `bash .ci/run` (`signoff run signoff/lazor.toml`) of commit
 e53c246 on a clean clone with an empty HOME, on schematic netlists with wire loads, by bench and
 corner. "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the second review's case 5).
-The run ended in SIGNOFF OPEN: every row is met but the four logic-flow rows, which are not built
-yet and stand on signoff/pending.
+The run ended in SIGNOFF OPEN: every gated row is met but the four logic-flow rows, which are not
+built yet and stand on signoff/pending; of the stretch rows, band_overlap_designed (100 %) is not.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
 |---|---|---|---|---|---|
