@@ -138,8 +138,11 @@ failing.
      - major
      - Locked rows ordered longest bench first; a ceiling per bench; the model's and the
        polarity's planted faults aimed at own rows held at tt; CI budgeted at 150 core-minutes;
-       the oscillator runs of every bench start from a kick with the slow nodes held at rest.
-     - The ledger in doc/notes/run-times.md against each CI run's user and system time.
+       the oscillator runs of every bench start from a kick with the slow nodes held at rest;
+       each deck run once for every bench that needs it (benches/spice.py), the planted faults
+       sharing the spec check's runs; six benches at a time on eight cores.
+     - The ledger in doc/notes/run-times.md against each CI run's user and system time: 193.4
+       core-minutes in the CI run of e53c246, still over 150 (signoff/pending, ci_core_time).
    * - R18
      - The 2/3 chain released in a window about 1 ps wide of its clock gives extra fdiv pulses
        before its count.
