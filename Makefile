@@ -4,6 +4,7 @@
 #               the pending list
 #   make check  the known-answer tests alone (tests/, pytest)
 #   make logic  the ctrl testbench under Icarus and Verilator; make lint, make reset-test
+#   make layout tank_caps drawn by layout/tank_caps.tcl in Magic (build/layout/tank_caps.mag and .gds)
 #   make cosim  ctrl with a behavioural fcnt as a d_cosim library for ngspice (build/model/ctrl_cosim.so)
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 #   make crossings  each block's shortest bench at the crossings of the ranges (not in CI)
@@ -14,7 +15,7 @@ SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells lock lock-full counts crossings osc test check logic lint reset-test cosim plots clean
+.PHONY: all cells layout lock lock-full counts crossings osc test check logic lint reset-test cosim plots clean
 
 all: cells lock
 
@@ -22,6 +23,20 @@ cells: $(SPICE)
 
 cells/%.spice: cells/%.sch cells/netlist.sh
 	sh cells/netlist.sh $<
+
+layout: build/layout/tank_caps.gds build/layout/tank_caps.spice
+
+# LVS netlist: the schematic without its ideal wire-load capacitors (Cw*), which the extraction
+# replaces with the drawn wiring (doc/notes/layout-wire-loads.md)
+build/layout/tank_caps.spice: cells/tank_caps.spice build/layout/tank_caps.gds
+	grep -v '^Cw' $< > $@
+	@test $$(grep -c '^Cw' $<) -eq $$(( $$(wc -l < $<) - $$(wc -l < $@) )) && ! grep -q '^C' $@
+
+build/layout/tank_caps.gds: layout/tank_caps.tcl
+	rm -rf build/layout; mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tank_caps.tcl \
+	  build/layout < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "layout: no $@"; exit 1; }
 
 # The whole transistor loop at the typical corner, with the behavioural loop beside it.
 lock: cells
