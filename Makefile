@@ -116,9 +116,10 @@ build/crossings/%.txt: crossings/lazor-crossings.toml
 	  --corner $(word 2,$(subst ., ,$*)) --at temp=$(TEMP_$(word 2,$(subst ., ,$*))) \
 	  --out build/crossings/$(subst .,/,$*) -j 1 2>&1 | tee $@.part && mv $@.part $@
 
-plots:
+plots: layout
 	python3 doc/plots/plot_tuning.py
 	python3 doc/plots/plot_lock.py
+	python3 doc/plots/plot_layout.py
 
 clean:
 	rm -rf build
