@@ -1,16 +1,15 @@
-# tank_caps layout from Magic's sky130A device generators (see cells/tank_caps.spice)
+# tank_caps drawn with Magic's sky130A device generators, at the sizes of cells/tank_caps.spice
 # usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tank_caps.tcl OUTDIR
-#
-# Coordinates are in um. The outp half is drawn at x < 0 as the mirror image of the outn half
-# (side -1 and +1): each side's devices are placed with getcell, flipped on the outp side, and
-# each side's wires are painted through the same procedures with x multiplied by the side.
-# The bank switches, the band inverters, the vb divider and Cf sit on the axis.
 
 set out [lindex $argv end]
 file mkdir $out
 cd $out
 
 # ---- helpers ----
+# Coordinates are in um. We draw the outp half at x < 0 as the mirror image of the outn half
+# (side -1 and +1): a side's devices are placed by getcell, flipped on the outp side, and its
+# wires go through the same procedures with x multiplied by the side. The bank switches, the
+# band inverters, the vb divider and Cf sit on the axis.
 
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
 
@@ -63,7 +62,7 @@ proc sdev {s type u y args} {
 
 # ---- device geometry (unrotated, origin at the centre, as the generators draw it) ----
 
-# strip pitch: L + 0.33 where gate contacts alternate (nf > 1, L < 0.35), else L + 0.29
+# strip pitch: L + 0.33 where gate contacts alternate (nf > 1 and L < 0.3 here), else L + 0.29
 proc pitch {l nf} { if {$nf > 1 && $l < 0.3} { return [expr {$l + 0.33}] } { return [expr {$l + 0.29}] } }
 # x of source/drain strip k (0..nf), x of gate j (0..nf-1)
 proc sdx {l nf k} { expr {($k - $nf / 2.0) * [pitch $l $nf]} }
