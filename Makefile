@@ -1,7 +1,7 @@
 # LAZOR: 2.4 GHz integer-N charge-pump PLL with an LC oscillator (SKY130)
 #   make        netlists the leaf cells, runs the typical lock (loop bench, tt) and prints the results
-#   make test   the known-answer tests, then the project's sign-off: signoff run signoff/lazor.toml and
-#               the pending list
+#   make test   the known-answer tests, then the project's sign-off: signoff run signoff/tank_caps.toml
+#               (the drawn cell) and signoff/lazor.toml, and the pending list
 #   make check  the known-answer tests alone (tests/, pytest)
 #   make logic  the ctrl testbench under Icarus and Verilator; make lint, make reset-test
 #   make layout tank_caps drawn by layout/tank_caps.tcl in Magic (build/layout/tank_caps.mag and .gds)
@@ -72,10 +72,12 @@ osc: cells
 # two idle, because with every core busy each ngspice run takes about a third more CPU time
 # (doc/notes/ci-jobs.md).
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 2)); else echo $$n; fi)
-test: cells check lint reset-test
+test: cells layout check lint reset-test
 	rm -rf build/spice-cache; mkdir -p build
-	set -o pipefail; LAZOR_SPICE_CACHE=$(CURDIR)/build/spice-cache signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.txt; rc=$$?; \
-	echo; echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
+	set -o pipefail; signoff run signoff/tank_caps.toml -j $(JOBS) 2>&1 | tee build/signoff-tank_caps.txt; rc_tank=$$?; \
+	LAZOR_SPICE_CACHE=$(CURDIR)/build/spice-cache signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.txt; rc=$$?; \
+	echo; echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; \
+	if [ $$rc_tank -ne 0 ]; then exit $$rc_tank; fi; exit $$rc
 
 check:
 	python3 -m pytest -q tests

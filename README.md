@@ -135,6 +135,15 @@ bias cell feeds the oscillator more than the osc bench's ideal sinks
 (slow and cold, fast and hot at 1.71 V, passives against transistors), outside CI: every gated
 row is met there on the final cells (doc/notes/crossings.md).
 
+tank_caps, the switched bank and the varactor pair, is drawn by a short Magic script
+(layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 193.6 µm, the two halves
+mirror images about the axis that holds the bank switches. Its own configuration
+(signoff/tank_caps.toml, run by `make test` before the PLL's) judges DRC, LVS against the
+schematic without its ideal wire loads, and tank_q on the extracted cell: 41.2, 31.3 and 38.6 at
+tt, ss_hot and ff_cold against at least 25 (`signoff run signoff/tank_caps.toml` on ec042bb). The
+PLL's benches still simulate the schematic, so no figure in the table above comes from the
+layout yet (signoff/pending, tank_caps_layout).
+
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. The project is open.
 
@@ -152,6 +161,7 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/pl
                     # signoff/pending (CI: .ci/run)
     make check      # the known-answer tests alone
     make logic      # the ctrl testbench under Icarus and Verilator; make lint, make reset-test
+    make layout     # tank_caps drawn in Magic (build/layout/)
     make cosim      # ctrl with a behavioural fcnt as a d_cosim library (build/model/ctrl_cosim.so)
     make lock-full  # the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
     make crossings  # each block's shortest bench at the crossings of the ranges (not in CI;
@@ -161,7 +171,7 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/pl
 
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
-OpenVAF; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
+OpenVAF; Magic, Netgen and KLayout; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
 with numpy and pytest (.ci/run installs them; matplotlib only to redraw plots). CI is
 budgeted in core time, at most 150 core-minutes (user plus system of `bash .ci/run`, which it
 prints at its end); doc/notes/run-times.md keeps the ledger, bench by bench.

@@ -31,6 +31,7 @@ one core a run.
 | startup | ss cold (the three corners' runs came from the model bench's, see below) | 1.5 | 0.9 | no |
 | logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.6, 0.4, 0.0 | no |
 | the three planted faults | model and polarity at tt, logic | | 179 s of wall after the spec check | |
+| tank_caps configuration (added after this run) | make layout, DRC, LVS, extraction, tank_tb at 3 corners, the layout fault | 10 (the plan's) | 0.8 of CPU (`signoff run signoff/tank_caps.toml -j 2` on ec042bb: 43.3 s user, 3.8 s system, 30 s of wall) | no |
 | sum of the run folders | | | 187.4 | |
 
 | | core-minutes |
