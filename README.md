@@ -38,7 +38,7 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 Every figure below comes from one `bash .ci/run` (`signoff run signoff/lazor.toml`) of commit
 e53c246 on a clean clone with an empty HOME, on schematic netlists with wire loads, by bench and
 corner. "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the second review's case 5).
-The run ended in SIGNOFF OPEN: every gated row is met but the four logic-flow rows, which are not
+The next clean run, of bf2edfc, gave the same value for every row. The run ended in SIGNOFF OPEN: every gated row is met but the four logic-flow rows, which are not
 built yet and stand on signoff/pending; of the stretch rows, band_overlap_designed (100 %) is not.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
@@ -78,7 +78,7 @@ built yet and stand on signoff/pending; of the stretch rows, band_overlap_design
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
-| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | **193.4, missed** (37.3 minutes on 8 cores) | | | |
+| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | **193.4, missed** (37.3 minutes on 8 cores); 211.4 in the run of bf2edfc (41.8 minutes) | | | |
 
 CI's core time is over its 150 core-minutes. The loop bench is 72.7 of the 193.4: its whole
 transistor run takes 11-14 minutes a corner. doc/notes/run-times.md has the ledger bench by bench

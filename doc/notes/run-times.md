@@ -40,7 +40,9 @@ one core a run.
 | CI run of 01635e1 (attempt 1: kick-started oscillator runs, the model's held and ramped tuning, faster block benches; six checking runs beside it) | 260 |
 | CI run of e53c246 (attempt 2: below) | 193.4 |
 
-CI's core time is not met: 193.4 core-minutes against 150. The loop bench alone is 72.7 of them.
+CI's core time is not met: 193.4 core-minutes against 150. The next clean run (bf2edfc, with
+tank_caps' own configuration added, about a minute of it) took 211.4 with the same figures, so
+the same work varies by about a tenth from run to run on this machine. The loop bench alone is 72.7 of them.
 Its run a (the settling run) took 5.5-6.7 minutes a corner in this run and its run b (the whole
 transistor PLL, 46 ns then 166 ns at 8.3 ps steps) 11-14, and the lock point that the noise and
 spur benches now share with it about 4. The third attempt, KLU in runs a and b, was about a fifth
@@ -80,6 +82,7 @@ Measured on this machine (8 cores, 24 GB), ngspice 45, one thread a run.
 |---|---|---|
 | whole CI run of 01635e1 (clean clone, empty HOME, six checking runs beside it for about half of it) | the spec check and the three planted faults, signoff on every core | 52.9 minutes, 260 core-minutes (user 257.6, system 2.6); SIGNOFF FAIL (margin at ss_hot, two osc runs stopped at their limit, jitter), each mended after it |
 | whole CI run of e53c246 (clean clone, empty HOME, nothing beside it) | the same, signoff six at a time | 37.3 minutes, 193.4 core-minutes (user 191.4, system 2.0); spec check 2039 s, faults 179 s; SIGNOFF OPEN |
+| whole CI run of bf2edfc (clean clone, empty HOME, nothing beside it) | tank_caps' configuration first (SIGNOFF PASS), then the same as e53c246 | 41.8 minutes, 211.4 core-minutes (user 208.9, system 2.5); spec check 2255 s, faults 193 s; SIGNOFF OPEN, every figure in values.csv equal to the run of e53c246; the run folders' wall times read 3-15 % longer bench by bench (loop 76.4, model 33.9) |
 | osc deck of that run at tt, alone on the idle machine afterwards | 3.217 us, 467,242 time points | 455.8 s of one core |
 | loop bench at tt and ff_cold with KLU in runs a and b (a tree on e53c246, two runs side by side) | lock point from the shared decks, run a, run b | tt 897.6 s of CPU (run a 314 s, run b 584 s of wall), figures as before; ff_cold run b off lock (doc/notes/loop-klu-ff-cold.md) |
 | the whole transistor PLL, first loop (commit 09993c7) | 2 us at 8.33 ps steps, KLU, fcnt held as its clock load | more than 50 minutes of one core a corner; CI 58 minutes |
