@@ -140,7 +140,7 @@ tank_caps, the switched bank and the varactor pair, is drawn by a short Magic sc
 mirror images about the axis that holds the bank switches. Its own configuration
 (signoff/tank_caps.toml, run by `make test` before the PLL's) judges DRC, LVS against the
 schematic without its ideal wire loads, and tank_q on the extracted cell: 41.2, 31.3 and 38.6 at
-tt, ss_hot and ff_cold against at least 25 (`signoff run signoff/tank_caps.toml` on ec042bb). The
+tt, ss_hot and ff_cold against at least 25 (CI run of bf2edfc, SIGNOFF PASS). The
 PLL's benches still simulate the schematic, so no figure in the table above comes from the
 layout yet (signoff/pending, tank_caps_layout).
 
