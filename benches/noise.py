@@ -9,9 +9,10 @@ transient, its devices' noise from .noise at bias points of the cycle, the pump'
 resistor's, the divider's and the detector's noise from their own .noise, the reference as an
 assumption, and the loop's transfers from model/loop.py.
 
-Lock point: model/cal.py's band search and trim on this corner's transistor oscillator at 100 MHz,
-as the loop bench runs them, then the band's tuning, the divider's delay and the oscillator's vctrl
-port (benches/loop.py), the filter, the pump's current and its charge gain into the real node.
+Lock point: the loop bench's own (benches/loop.py lock_point, the same decks): model/cal.py's band
+search and trim on this corner's transistor oscillator at 100 MHz, the band's tuning, the divider's
+delay, the oscillator's vctrl port, the filter, the pump's current and its charge gain into the
+real node.
 
 Reference (assumed, not simulated): a 100 MHz crystal oscillator at -140 dBc/Hz at 10 kHz, falling
 20 dB a decade to a -160 dBc/Hz floor.
