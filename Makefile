@@ -21,16 +21,12 @@ all: cells lock
 
 cells: $(SPICE)
 
-cells/%.spice: cells/%.sch cells/netlist.sh
+PARTS := $(wildcard cells/parts/*.sch cells/parts/*.sym)
+
+cells/%.spice: cells/%.sch cells/netlist.sh $(PARTS)
 	sh cells/netlist.sh $<
 
-layout: build/layout/tank_caps.gds build/layout/tank_caps.spice
-
-# LVS netlist: the schematic without its ideal wire-load capacitors (Cw*), which the extraction
-# replaces with the drawn wiring (doc/notes/layout-wire-loads.md)
-build/layout/tank_caps.spice: cells/tank_caps.spice build/layout/tank_caps.gds
-	grep -v '^Cw' $< > $@
-	@test $$(grep -c '^Cw' $<) -eq $$(( $$(wc -l < $<) - $$(wc -l < $@) )) && ! grep -q '^C' $@
+layout: build/layout/tank_caps.gds
 
 build/layout/tank_caps.gds: layout/tank_caps.tcl
 	rm -rf build/layout; mkdir -p build/layout

@@ -60,18 +60,6 @@ C {devices/lab_pin.sym} 1200 870 0 0 {name=l22 sig_type=std_logic lab=gp2}
 C {devices/lab_pin.sym} 1200 930 0 0 {name=l23 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Rhp: res_high_po_0p35 L=2: 3 kOhm gate bias to vb, as Rg} 1240 880 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1200 0 0 {name=Cwp1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l25 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {Cwp1: 20f: wire load, tank node (until drawn)} 40 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1200 0 0 {name=Cwp2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l27 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {Cwp2: 5f: wire load, varactor gate} 440 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1200 0 0 {name=Cwp3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l29 sig_type=std_logic lab=gp2}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {Cwp3: 5f: wire load, varactor gate} 1240 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=Ccn model=cap_mim_m3_1 W=31.41 L=31.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l31 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l32 sig_type=std_logic lab=gn}
@@ -108,18 +96,6 @@ C {devices/lab_pin.sym} 3600 870 0 0 {name=l50 sig_type=std_logic lab=gn2}
 C {devices/lab_pin.sym} 3600 930 0 0 {name=l51 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 3580 900 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {Rhn: res_high_po_0p35 L=2: 3 kOhm gate bias to vb, as Rg} 3640 880 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 1200 0 0 {name=Cwn1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 1170 0 0 {name=l53 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2400 1230 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {Cwn1: 20f: wire load, tank node (until drawn)} 2440 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 1200 0 0 {name=Cwn2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 1170 0 0 {name=l55 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 2800 1230 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {Cwn2: 5f: wire load, varactor gate} 2840 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 1200 0 0 {name=Cwn3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3600 1170 0 0 {name=l57 sig_type=std_logic lab=gn2}
-C {devices/lab_pin.sym} 3600 1230 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {Cwn3: 5f: wire load, varactor gate} 3640 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4800 0 0 0 {name=Rv1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4800 -30 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4800 30 0 0 {name=l60 sig_type=std_logic lab=vb}
@@ -130,10 +106,6 @@ C {devices/lab_pin.sym} 4800 270 0 0 {name=l62 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 4800 330 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4780 300 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {Rv2: res_high_po_0p35 L=4.26: vb divider, lower leg: vb = 0.145 vdd = 0.26 V; Thevenin 4.5 kOhm keeps the staggered gates about 11 ns} 4840 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4800 600 0 0 {name=Cwv m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4800 570 0 0 {name=l65 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 4800 630 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {Cwv: 5f: wire load, vb} 4840 580 0 0 0.2 0.2 {}
 T {bank bit 0: 1 unit(s)} 0 1600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=Cp0 model=cap_mim_m3_1 W=6.04 L=6.04 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l67 sig_type=std_logic lab=outp}
