@@ -78,7 +78,7 @@ N 720 140 740 140 {lab=rst}
 C {devices/lab_pin.sym} 740 140 0 1 {name=l3 sig_type=std_logic lab=rst}
 N 500 20 840 20 {lab=pb}
 
-T {FF1, the toggle: stage 1 gives x1 = NOT(o1 AND (mb OR pb)) while clk is low} 840 -470 0 0 0.25 0.25 {}
+T {FF1, the toggle, whose stage 1 gives x1 = NOT(o1 AND (mb OR pb)) while clk is low} 840 -470 0 0 0.25 0.25 {}
 T {M4 1.5
 swallow branch, three pfets
 in series, as wide as M3} 906 -274 0 0 0.2 0.2 {}
@@ -196,9 +196,9 @@ C {devices/capa.sym} 2060 200 0 0 {name=C1 hide_texts=true m=1 value=10f footpri
 N 2060 20 2060 170 {lab=q}
 N 2060 230 2060 400 {lab=vss}
 
-T {FF2, the end of cycle: stage 1 gives x2 = NAND(q, modin) while clk is low, held low while rst = 1} 2140 -470 0 0 0.25 0.25 {}
+T {FF2, the end of cycle, whose stage 1 gives x2 = NAND(q, modin) while clk is low, held low while rst = 1} 2140 -470 0 0 0.25 0.25 {}
 T {M35 2.0
-in series with M18 only: rst high
+in series with M18 only. rst high
 cuts the q branch, and modin, high
 in the hold, keeps M19 off} 2206 -280 0 0 0.2 0.2 {}
 T {M18 1.0

@@ -168,8 +168,8 @@ N 1160 0 1160 170 {lab=q}
 N 1160 230 1160 400 {lab=vss}
 N 1160 0 1160 -80 {lab=q}
 
-T {qb: toggle data and
-the next bit's clock} 1320 -140 0 0 0.2 0.2 {}
+T {qb is the toggle data
+and the next bit's clock} 1320 -140 0 0 0.2 0.2 {}
 T {M17 1.68} 1306 -214 0 0 0.2 0.2 {}
 T {M18 0.84} 1306 106 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1280 -200 0 0 {name=M17 hide_texts=true L=0.15 W=1.68 body=vdd nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
