@@ -26,7 +26,13 @@ PARTS := $(wildcard cells/parts/*.sch cells/parts/*.sym)
 cells/%.spice: cells/%.sch cells/netlist.sh $(PARTS)
 	sh cells/netlist.sh $<
 
-layout: build/layout/tank_caps.gds
+layout: build/layout/tank_caps.gds build/layout/tank_caps.pex.spice
+
+# The netlist that the PLL's benches simulate: signoff's extraction of the drawn cell with its
+# fingers and MIM units merged (layout/merge_fingers.tcl), capacitors as extracted
+build/layout/tank_caps.pex.spice: build/layout/tank_caps.gds cells/tank_caps.spice layout/merge_fingers.tcl
+	signoff extract signoff/tank_caps.toml tank_caps
+	tclsh layout/merge_fingers.tcl build/extracted/tank_caps.spice $@
 
 build/layout/tank_caps.gds: layout/tank_caps.tcl
 	rm -rf build/layout; mkdir -p build/layout
