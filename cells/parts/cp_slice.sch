@@ -1,0 +1,123 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cp_slice: one binary slice of the pump, weight x 16 uA each way} 40 -520 0 0 0.35 0.35 {}
+T {Both sources stay on. The steering pairs send them into vctrl or into dmy, and icp = 0 turns them off at their gates.} 40 -470 0 0 0.2 0.2 {}
+N 40 -400 1740 -400 {lab=vdd}
+N 40 400 1740 400 {lab=vss}
+N 40 0 120 0 {lab=icp}
+N 120 -60 120 60 {lab=icp}
+N 160 -400 160 -90 {lab=vdd}
+N 160 90 160 400 {lab=vss}
+N 160 -30 160 30 {lab=icpb}
+N 160 0 980 0 {lab=icpb}
+N 980 -300 980 260 {lab=icpb}
+N 980 -300 1020 -300 {lab=icpb}
+N 980 260 1020 260 {lab=icpb}
+N 460 -400 460 -330 {lab=vdd}
+N 460 -270 460 -200 {lab=gate_p}
+N 760 -270 760 -200 {lab=gate_p}
+N 1060 -270 1060 -200 {lab=gate_p}
+N 460 -200 1440 -200 {lab=gate_p}
+N 1440 -200 1440 -260 {lab=gate_p}
+N 680 -350 1060 -350 {lab=vbp}
+N 760 -350 760 -330 {lab=vbp}
+N 1060 -350 1060 -330 {lab=vbp}
+N 760 230 760 200 {lab=gate_n}
+N 1060 230 1060 200 {lab=gate_n}
+N 760 200 1440 200 {lab=gate_n}
+N 1440 200 1440 260 {lab=gate_n}
+N 760 290 760 340 {lab=vbn}
+N 680 340 760 340 {lab=vbn}
+N 1060 290 1060 400 {lab=vss}
+N 1480 -400 1480 -290 {lab=vdd}
+N 1480 -230 1480 -150 {lab=tail_p}
+N 1380 -150 1620 -150 {lab=tail_p}
+N 1480 290 1480 400 {lab=vss}
+N 1480 230 1480 150 {lab=tail_n}
+N 1380 150 1620 150 {lab=tail_n}
+N 1380 -90 1380 90 {lab=dmy}
+N 1300 0 1380 0 {lab=dmy}
+N 1620 -90 1620 90 {lab=vctrl}
+N 1620 0 1740 0 {lab=vctrl}
+C {devices/iopin.sym} 40 -400 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 40 400 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 40 0 0 0 {name=p3 lab=icp}
+C {devices/ipin.sym} 680 -350 0 0 {name=p4 lab=vbp}
+C {devices/ipin.sym} 680 340 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} 1340 -120 0 0 {name=p6 lab=up}
+C {devices/ipin.sym} 1580 -120 0 0 {name=p7 lab=upb}
+C {devices/ipin.sym} 1580 120 0 0 {name=p8 lab=dn}
+C {devices/ipin.sym} 1340 120 0 0 {name=p9 lab=dnb}
+C {devices/iopin.sym} 1300 0 0 1 {name=p14 lab=dmy}
+C {devices/iopin.sym} 1740 0 0 0 {name=p15 lab=vctrl}
+C {sky130_fd_pr/nfet_01v8.sym} 140 60 0 0 {name=MNB L=0.15 W=0.65 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 140 -60 0 0 {name=MPB L=0.15 W=1.3 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -300 2 1 {name=MNPG L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=MPPG L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -300 0 0 {name=MPU L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 260 0 0 {name=MNG L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=MNU L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -260 0 0 {name=MPS L=1 W=8 nf=2 mult="'4*weight'" ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -120 0 0 {name=MPV L=0.15 W=2 nf=1 mult=weight ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -120 0 0 {name=MPX L=0.15 W=2 nf=1 mult=weight ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 260 0 0 {name=MNS L=1 W=3 nf=2 mult="'4*weight'" ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MNV L=0.15 W=1 nf=1 mult=weight ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 120 0 0 {name=MNX L=0.15 W=1 nf=1 mult=weight ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 160 60 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l3 sig_type=std_logic lab=icp}
+C {devices/lab_pin.sym} 460 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -300 0 0 {name=l5 sig_type=std_logic lab=icp}
+C {devices/lab_pin.sym} 760 -300 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -300 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 260 0 0 {name=l8 sig_type=std_logic lab=icp}
+C {devices/lab_pin.sym} 760 260 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 260 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -260 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -120 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -120 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 120 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 120 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 260 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {MPB, MNB
+1.3/0.15, 0.65/0.15
+icpb, the complement
+of icp} 200 -190 0 0 0.2 0.2 {}
+T {MPU 1/0.15
+icp = 0 pulls the
+source gate to vdd} 220 -280 0 0 0.2 0.2 {}
+T {MNPG, MPPG 1.0/0.15
+icp = 1 passes vbp (0.7-1.1 V)
+to the source gate. A full gate,
+since a lone pfet is nearly off
+there at ff_cold.} 700 -180 0 0 0.2 0.2 {}
+T {MNG 1/0.15
+icp = 1 passes vbn} 790 300 0 0 0.2 0.2 {}
+T {MNU 1/0.15
+icp = 0 pulls the
+source gate to vss} 1090 300 0 0 0.2 0.2 {}
+T {MPS 8/1 nf=2, m = 4 weight
+up source, 4 sub-units of 4 uA
+a unit; wide so that it stays
+saturated down to 0.25 V
+(vctrl 1.4 V at ss_hot)} 1540 -390 0 0 0.2 0.2 {}
+T {MPV, MPX 2/0.15, m = weight
+steer into vctrl while up = 1,
+else into dmy; one 2 um switch
+a unit keeps the drop equal} 1400 -75 0 0 0.2 0.2 {}
+T {MNV, MNX 1/0.15, m = weight
+steer out of vctrl while dn = 1,
+else out of dmy; 1 um a unit} 1400 20 0 0 0.2 0.2 {}
+T {MNS 3/1 nf=2, m = 4 weight
+dn source, gate from the replica
+loop; wide for 0.2 V of headroom
+at vctrl 0.4 V} 1540 290 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 300 0 0 0 {name=w1 sig_type=std_logic lab=icpb}
+C {devices/lab_wire.sym} 1200 -200 0 0 {name=w2 sig_type=std_logic lab=gate_p}
+C {devices/lab_wire.sym} 1200 200 0 0 {name=w3 sig_type=std_logic lab=gate_n}
+C {devices/lab_wire.sym} 1560 -150 0 0 {name=w4 sig_type=std_logic lab=tail_p}
+C {devices/lab_wire.sym} 1560 150 0 0 {name=w5 sig_type=std_logic lab=tail_n}
