@@ -56,9 +56,10 @@ N 630 -300 1030 -300 {lab=outn}
 N 1030 -300 1430 -300 {lab=outn}
 N 1430 -300 2100 -300 {lab=outn}
 N 2100 -300 2200 -300 {lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -500 0 0 {name=Cf model=cap_mim_m3_1 W=22.23 L=22.23 MF=1 spiceprefix=X}
-T {fixed differential C,
-band 0 at 2.70 GHz at tt} -770 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -500 0 0 {name=Cf model=cap_mim_m3_1 W=20.35 L=20.35 MF=1 spiceprefix=X}
+T {fixed differential C, trimmed by
+the drawn cell's wiring: band 0 at 2.63 GHz
+at tt on the extracted cell} -770 -530 0 0 0.2 0.2 {}
 N -900 -700 -900 -530 {lab=outp}
 N -900 -470 -900 -300 {lab=outn}
 C {parts/tank_caps_bit.sym} -200 -500 0 0 {name=xb0 side=6.04 n=1 wswitch=15.3}

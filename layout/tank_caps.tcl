@@ -325,23 +325,25 @@ foreach s {-1 1} {
 
 # Cf across the tank, above the coupling caps: top plate on outp, bottom plate (its via strip) on outn
 set ycf [expr {$yc0 + 33.1 + 11.315}]
-dev cap_mim_m3_1 0 $ycf 0 w 22.23 l 22.23
-rect metal4 -1.53 [expr {$ycf - 12.6}] 0.07 [expr {$ycf - 10.915}]
-via v4 -0.73 [expr {$ycf - 11.6}]
-rect metal4 11.8 [expr {$ycf - 0.8}] 13.5 [expr {$ycf + 0.8}]
-via v4 12.7 $ycf
-rect metal5 11.25 [expr {$ycf - 1.0}] 13.6 [expr {$ycf + 1.0}]
+set cf 20.35
+set cfh [expr {$cf / 2.0}]
+dev cap_mim_m3_1 0 $ycf 0 w $cf l $cf
+rect metal4 -1.53 [expr {$ycf - $cfh - 1.485}] 0.07 [expr {$ycf - $cfh + 0.2}]
+via v4 -0.73 [expr {$ycf - $cfh - 0.485}]
+rect metal4 [expr {$cfh + 0.685}] [expr {$ycf - 0.8}] [expr {$cfh + 2.385}] [expr {$ycf + 0.8}]
+via v4 [expr {$cfh + 1.585}] $ycf
+rect metal5 [expr {$cfh + 0.135}] [expr {$ycf - 1.0}] 13.6 [expr {$ycf + 1.0}]
 
 # ---- outp and outn on m5: a stripe over each bank column, bars to the coupling caps and Cf ----
 foreach s {-1 1} {
   for {set c 0} {$c < 4} {incr c} {
     set uc [expr {$col0 + $c * $px - 0.73}]
-    set ytop [expr {$c > 0 ? $ybar + 1.0 : ($s > 0 ? $ycf + 1.0 : $ycf - 10.6)}]
+    set ytop [expr {$c > 0 ? $ybar + 1.0 : ($s > 0 ? $ycf + 1.0 : $ycf - $cfh + 0.515)}]
     srect $s metal5 [expr {$uc - 1.0}] $m5low [expr {$uc + 1.0}] $ytop
   }
   srect $s metal5 [expr {$col0 - 0.73}] [expr {$ybar - 1.0}] [expr {$udd - 0.73 + 0.8}] [expr {$ybar + 1.0}]
 }
-rect metal5 [expr {-($col0 - 0.73) - 1.0}] [expr {$ycf - 12.6}] 0.07 [expr {$ycf - 10.6}]
+rect metal5 [expr {-($col0 - 0.73) - 1.0}] [expr {$ycf - $cfh - 1.485}] 0.07 [expr {$ycf - $cfh + 0.515}]
 
 # ---- ports ----
 proc port_label {name layer x y idx} {
