@@ -468,7 +468,7 @@ def detector_jitter(env, code, vctrl):
     t_stop = bench.T0 + 1.35 * bench.T_REF
     return edge_jitter(env, "pfd_edges", "noise bench: detector edges", circuit, t_stop,
                        bench.T0 + 0.9 * bench.T_REF,
-                       (("xdp.up", "xdp.xpfd.ou_t"), ("xdp.dn", "xdp.xpfd.od_t")))
+                       (("xdp.up", "xdp.xpfd.xoutu.t"), ("xdp.dn", "xdp.xpfd.xoutd.t")))
 
 
 # ---- the bench ----
