@@ -19,8 +19,8 @@ C {devices/opin.sym} 3300 60 0 0 {name=p3 lab=iref_cp}
 C {devices/opin.sym} 3600 60 0 0 {name=p4 lab=ibias_vco}
 C {devices/opin.sym} 3900 60 0 0 {name=p5 lab=ibias_buf}
 C {devices/opin.sym} 4200 60 0 0 {name=p6 lab=ibias_div}
-N 0 -500 4300 -500 {lab=vdd}
-N 0 700 4300 700 {lab=vss}
+N 0 -500 3040 -500 {lab=vdd}
+N 0 700 4140 700 {lab=vss}
 
 T {MPI W=1 L=0.15, MNI W=0.5 L=0.15
 pd inverter, logic only} 40 -720 0 0 0.2 0.2 {}

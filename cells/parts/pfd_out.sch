@@ -51,10 +51,10 @@ N 600 70 600 40 {lab=vdd}
 C {devices/lab_pin.sym} 600 40 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l7 sig_type=std_logic lab=vss}
-N 580 -200 620 -200 {lab=vdd}
+N 580 -200 600 -200 {lab=vdd}
 N 600 -110 600 -200 {lab=vdd}
 N 600 110 600 200 {lab=vss}
-N 580 200 620 200 {lab=vss}
+N 580 200 600 200 {lab=vss}
 N 570 -110 520 -110 {lab=a}
 N 570 110 520 110 {lab=a}
 N 520 -110 520 110 {lab=a}
