@@ -189,19 +189,19 @@ C {devices/lab_pin.sym} 1820 160 0 0 {name=l27 sig_type=std_logic lab=vss}
 
 T {MPE1a, MPE1b W=2.0 L=0.15
 MNE1a, MNE1b W=0.65 L=0.15
-xb = not (up or dn)} 260 960 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 1330 0 0 {name=l28 sig_type=std_logic lab=qu}
-C {devices/lab_pin.sym} 200 1380 0 0 {name=l29 sig_type=std_logic lab=qd}
+xb = not (up or dn)} 160 960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 1330 0 0 {name=l28 sig_type=std_logic lab=qu}
+C {devices/lab_pin.sym} 100 1380 0 0 {name=l29 sig_type=std_logic lab=qd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1180 0 0 {name=MPE1a L=0.15 W=2.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1280 0 0 {name=MPE1b L=0.15 W=2.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1480 0 0 {name=MNE1a L=0.15 W=0.65 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1480 0 0 {name=MNE1a L=0.15 W=0.65 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1480 0 0 {name=MNE1b L=0.15 W=0.65 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1100 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 1700 0 0 {name=l31 sig_type=std_logic lab=vss}
-N 200 1330 280 1330 {lab=qu}
-N 200 1380 380 1380 {lab=qd}
-N 280 1480 280 1180 {lab=qu}
-N 280 1180 480 1180 {lab=qu}
+C {devices/lab_pin.sym} 200 1700 0 0 {name=l31 sig_type=std_logic lab=vss}
+N 100 1330 180 1330 {lab=qu}
+N 100 1380 380 1380 {lab=qd}
+N 180 1480 180 1180 {lab=qu}
+N 180 1180 480 1180 {lab=qu}
 N 380 1480 380 1280 {lab=qd}
 N 380 1280 480 1280 {lab=qd}
 N 500 1100 540 1100 {lab=vdd}
@@ -211,16 +211,16 @@ N 520 1180 540 1180 {lab=vdd}
 N 520 1280 540 1280 {lab=vdd}
 N 540 1100 540 1280 {lab=vdd}
 N 520 1310 520 1420 {lab=xb}
-N 320 1450 320 1420 {lab=xb}
+N 220 1450 220 1420 {lab=xb}
 N 420 1450 420 1420 {lab=xb}
-N 320 1420 520 1420 {lab=xb}
-N 320 1510 320 1700 {lab=vss}
+N 220 1420 520 1420 {lab=xb}
+N 220 1510 220 1700 {lab=vss}
 N 420 1510 420 1700 {lab=vss}
-N 320 1480 340 1480 {lab=vss}
-N 340 1480 340 1700 {lab=vss}
+N 220 1480 240 1480 {lab=vss}
+N 240 1480 240 1700 {lab=vss}
 N 420 1480 440 1480 {lab=vss}
 N 440 1480 440 1700 {lab=vss}
-N 300 1700 440 1700 {lab=vss}
+N 200 1700 440 1700 {lab=vss}
 N 520 1400 680 1400 {lab=xb}
 
 T {MPE2 W=1.3 L=0.15
@@ -251,14 +251,15 @@ tau is about 1.3 ns, so pulses over about 1 ns
 (0.9-1.4 ns over corners) set pe
 CE MIM 6 x 6 um, 76 fF: the RC of the long-pulse
 delay; MIM, so it tracks the resistor only loosely} 420 2060 0 0 0.2 0.2 {}
-N 600 1400 600 1800 {lab=xb}
-N 600 1800 630 1800 {lab=xb}
-C {sky130_fd_pr/res_high_po_0p35.sym} 660 1800 3 0 {name=RE L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 660 1860 0 0 {name=l35 sig_type=std_logic lab=vss}
-N 660 1820 660 1860 {lab=vss}
-N 690 1800 880 1800 {lab=rc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1830 0 0 {name=CE model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 1860 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 600 1400 600 1750 {lab=xb}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1780 0 0 {name=RE L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 540 1780 0 0 {name=l35 sig_type=std_logic lab=vss}
+N 580 1780 540 1780 {lab=vss}
+N 600 1810 600 1850 {lab=rc}
+N 600 1850 880 1850 {lab=rc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1880 0 0 {name=CE model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1950 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 780 1910 780 1950 {lab=vss}
 
 T {MPE3 W=0.84 L=0.15
 MNE3 W=0.42 L=0.15
