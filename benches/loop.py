@@ -126,17 +126,43 @@ def sequencer():
 
 # ---- the transistor oscillator: frequencies for the calibration ----
 
-def rest_pairs(prefix):
+def bank_form(text):
+    """How the netlist names a bank bit's switch nodes: "xb%d.x%s" inside the schematic's
+    tank_caps_bit parts, "xb%d_x%s" in the flat extraction (x1/n becomes x1_n)."""
+    if re.search(r"^\.subckt tank_caps_bit\b", text, re.M | re.I):
+        return "xb%d.x%s"
+    if re.search(r"\bxb0_xp\b", text):
+        return "xb%d_x%s"
+    raise BenchError("tank_caps holds neither its tank_caps_bit parts nor the extracted xb0_xp: "
+                     "the rest hold would miss the bank's switch nodes")
+
+
+_BANK = {}
+
+
+def netlist_bank():
+    """bank_form of the netlist that signoff gives this run ($SIGNOFF_NETLIST)."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise BenchError("SIGNOFF_NETLIST is unset: no netlist to name the bank's nodes from")
+    if path not in _BANK:
+        with open(path) as f:
+            _BANK[path] = bank_form(f.read())
+    return _BANK[path]
+
+
+def rest_pairs(prefix, bank=None):
     """The oscillator's slow nodes in their pairs either side of the tank, each pair on resistors
     behind MIMs, with the capacitance that each node sees: the varactor gates of both groups and
     the bank's switch nodes."""
     tank = prefix + ".xtank."
+    bank = bank or netlist_bank()
     pairs = [(tank + "gp", tank + "gn", 2e-12), (tank + "gp2", tank + "gn2", 0.85e-12)]
-    pairs += [(tank + "x%dp" % k, tank + "x%dn" % k, 73e-15 * 2 ** k) for k in range(5)]
+    pairs += [(tank + bank % (k, "p"), tank + bank % (k, "n"), 73e-15 * 2 ** k) for k in range(5)]
     return pairs
 
 
-def rest_hold(prefix, holds, width=W_HOLD, tau=1.2e-9):
+def rest_hold(prefix, holds, width=W_HOLD, tau=1.2e-9, bank=None):
     """Netlist lines that hold the slow nodes at their operating-point values over each hold
     (t_on, t_off), t_on None for a hold from the start.
 
@@ -153,7 +179,7 @@ def rest_hold(prefix, holds, width=W_HOLD, tau=1.2e-9):
         else:
             gate.append("0.25*(1 + tanh((time - %.6e)/%.3e))*%s" % (on, width, fall))
     lines = ["Bhold hold 0 v = %s\n" % " + ".join(gate)]
-    for k, (p, n, cap) in enumerate(rest_pairs(prefix)):
+    for k, (p, n, cap) in enumerate(rest_pairs(prefix, bank)):
         err = "%.4g*v(hold)*(v(hf%d) - v(hr%d))" % (cap / tau, k, k)
         lines.append("Bhq%d hq%d 0 v = 0.5*(v(%s) + v(%s))\nRhf%d hq%d hf%d 300\n"
                      "Chf%d hf%d 0 1p\nRhr%d hq%d hr%d 1e6\nChr%d hr%d 0 1e-3\n"

@@ -96,7 +96,7 @@ def test_staircase_holds_each_point():
 
 def test_rest_hold_gate_and_currents():
     sched = bench.osc_schedule(3)
-    text = bench.rest_hold("xvco", [(s[0], s[2]) for s in sched])
+    text = bench.rest_hold("xvco", [(s[0], s[2]) for s in sched], bank="xb%d_x%s")
     gate = text.splitlines()[0].split(" v = ")[1]
     assert evaluate(gate, 1e-9) == pytest.approx(1.0, abs=1e-6)
     for t_on, t_step, t_off, t_from, t_to in sched:
@@ -113,6 +113,21 @@ def test_rest_hold_gate_and_currents():
     assert gp.endswith("*v(hold)*(v(hf0) - v(hr0))")
     assert "Bhq0 hq0 0 v = 0.5*(v(xvco.xtank.gp) + v(xvco.xtank.gn))" in text
     assert len([l for l in lines if l.startswith("Bhp")]) == 7
+    assert "Bhp6 xvco.xtank.xb4_xp 0 i = " in text and "Bhn6 xvco.xtank.xb4_xn 0 i = " in text
+
+
+def test_bank_form_schematic_extracted_and_neither(monkeypatch):
+    schematic = ".subckt tank_caps outp outn\nxb0 outp outn band0 vdd vss tank_caps_bit n=1\n" \
+                ".ends\n.subckt tank_caps_bit outp outn band vdd vss n='1'\n.ends\n"
+    extracted = ".subckt tank_caps outp outn\nCw1 xb0_xp vss 1f\nCw2 xb4_xn vss 1f\n.ends\n"
+    assert bench.bank_form(schematic) == "xb%d.x%s"
+    assert bench.bank_form(extracted) == "xb%d_x%s"
+    for text in (".subckt tank_caps outp outn\nXMs0 x0p band0 x0n vss nfet\n.ends\n", ""):
+        with pytest.raises(bench.BenchError):
+            bench.bank_form(text)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.rest_pairs("xvco")
 
 
 def test_kick_charge():

@@ -55,3 +55,6 @@ N 1000 -150 1000 -60 {lab=xn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -30 2 1 {name=Cn model=cap_mim_m3_1 W=side L=side MF=n spiceprefix=X}
 T {as Cp, on outn} 1140 -40 0 0 0.2 0.2 {}
 N 1000 0 1000 60 {lab=outn}
+C {devices/lab_wire.sym} 140 -180 0 0 {name=l4 sig_type=std_logic lab=bb}
+C {devices/lab_wire.sym} 700 -300 0 0 {name=l5 sig_type=std_logic lab=xp}
+C {devices/lab_wire.sym} 700 -60 0 0 {name=l6 sig_type=std_logic lab=xn}
