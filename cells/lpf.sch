@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {lpf: the loop filter} -600 -560 0 0 0.5 0.5 {}
-T {R from vctrl to c1top in series with C1, and C2 across vctrl. The zero 1/(2 pi R C1) is at 330 kHz (f_c/6) and the pole 1/(2 pi R C2tot)
-at 8 MHz (4 f_c) for f_c = 2 MHz. The loop's C2 is the whole vctrl node: the varactor control port (0.73-0.78 pF, osc bench) and the taps
-(0.04 pF) already make it about 0.8 pF (the design review, R5), so the cell adds only 0.1 pF.
+T {R from vctrl to c1top in series with C1. The loop's C2 is the whole vctrl node, with no capacitor of its own here: the oscillator's
+control port on the extracted tank (0.94 pF at ss_hot, model bench) and the pump and taps (0.16 pF) make it about 1.1 pF (the design
+review, R5). A 0.1 pF C2 in this cell cost the margin at the fastest lock point 1.5 deg once the drawn tank came in.
 R is built of the same res_high_po W=0.35 L=29.2 units as the bias cell's V/R reference copy, so I_cp*R holds over process and temperature.
 The generic symbol carries mult because the kit's _0p35 wrapper with mult > 1 simulates as one unit.} -600 -500 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -100 2 0 {name=p1 lab=vctrl}
@@ -28,12 +28,6 @@ C {devices/capa.sym} -500 0 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ce
 T {wire load on vctrl
 until drawn} -470 50 0 0 0.2 0.2 {}
 N -500 30 -500 200 {lab=vss}
-N -200 -100 -200 -30 {lab=vctrl}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {0.1 pF, local charge store at the
-pump output; the varactor port is
-the rest of C2} -180 60 0 0 0.2 0.2 {}
-N -200 30 -200 200 {lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 -100 3 0 {name=R1 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=5}
 N 200 -80 200 200 {lab=vss}
 N 230 -100 370 -100 {lab=r1}
