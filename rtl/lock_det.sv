@@ -18,14 +18,18 @@ module lock_det (
     logic [6:0]  clear_run;
     logic [14:0] history;
     logic [15:0] window;
-    logic [4:0]  ones;
+    logic [4:0]  history_ones;
+    logic        lol_hit;
 
     assign window = {history, pe_s && !mask};
 
+    // pe_s comes from the falling edge, half a period before it is used, so the registered
+    // history is counted on its own and pe_s only tips a count of LOL_COUNT - 1
     always_comb begin
-        ones = '0;
-        for (int i = 0; i < 16; i++) ones = ones + {4'd0, window[i]};
+        history_ones = '0;
+        for (int i = 1; i < 16; i++) history_ones = history_ones + {4'd0, window[i]};
     end
+    assign lol_hit = history_ones >= LOL_COUNT || (window[0] && history_ones == LOL_COUNT - 5'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -46,7 +50,7 @@ module lock_det (
                     lock <= 1'b1;
                     clear_run <= '0;
                 end else clear_run <= clear_run + 7'd1;
-            end else if (ones >= LOL_COUNT) begin
+            end else if (lol_hit) begin
                 lock <= 1'b0;
                 lol <= 1'b1;
                 history <= '0;
