@@ -5,6 +5,7 @@
 #   make check  the known-answer tests alone (tests/, pytest)
 #   make logic  the ctrl testbench under Icarus and Verilator; make lint, make reset-test
 #   make layout tank_caps drawn by layout/tank_caps.tcl in Magic (build/layout/tank_caps.mag and .gds)
+#   make flow   ctrl through the stock OpenROAD flow on sky130hd (flow/flow.tcl, build/flow): slack, DRC, LVS
 #   make cosim  ctrl with a behavioural fcnt as a d_cosim library for ngspice (build/model/ctrl_cosim.so)
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 #   make crossings  each block's shortest bench at the crossings of the ranges (not in CI)
@@ -15,7 +16,7 @@ SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells layout lock lock-full counts crossings osc test check logic lint reset-test cosim plots clean
+.PHONY: all cells layout flow lock lock-full counts crossings osc test check logic lint reset-test cosim plots clean
 
 all: cells lock
 
@@ -33,6 +34,9 @@ build/layout/tank_caps.gds: layout/tank_caps.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tank_caps.tcl \
 	  build/layout < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; echo "layout: no $@"; exit 1; }
+
+flow:
+	tclsh flow/flow.tcl
 
 # The whole transistor loop at the typical corner, with the behavioural loop beside it.
 lock: cells
