@@ -30,7 +30,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export LAZOR_SDC    = $(SDC_FILE)
 export POST_CTS_TCL = $(LAZOR_ROOT)/flow/post_cts.tcl
 
-# Pin access with one access point a pin, in the global and the detailed router: the stock
-# search took 232 s of the global route's 252 s and as long again in the detailed route.
+# Pin access with one access point a pin: the stock search took 232 s of the global route's
+# 252 s and as long again in the detailed route. The detailed router then takes the access
+# points that the global route left in the database, which gave the same routing.
 export PRE_GLOBAL_ROUTE_TCL = $(LAZOR_ROOT)/flow/pre_global_route.tcl
-export DETAILED_ROUTE_ARGS  = -min_access_points 1 -drc_report_iter_step 5 -verbose 1
+export DETAILED_ROUTE_ARGS  = -no_pin_access -min_access_points 1 -drc_report_iter_step 5 -verbose 1
