@@ -72,7 +72,7 @@ built yet and stand on signoff/pending; of the stretch rows, band_overlap_design
 | its largest parts (ps): the bias line through the tail, the pump | noise | 0.225, 0.569 | 0.132, 0.720 | 0.357, 0.400 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
 | reset test (any unknown output fails), lint (Verilator -Wall) | make reset-test, make lint | 0, 0 | | | |
-| logic flow rows | | not built: on signoff/pending | | | |
+| logic_setup, logic_hold (≥ 0 ns): worst setup at ss_100C_1v60, worst hold at ff_n40C_1v95, 5 % derate; logic_drc, logic_lvs (0) (`signoff sim` of 4817d7e, not yet in a CI run; doc/notes/flow-ctrl.md) | flow | 0.155, 0.113; 0, 0 | | | |
 | start-up from 0 V (own, ≤ 500 ns) | startup | 80.0 | 114.4 | 57.4 | 137.7 |
 | oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb | 2.95 | 2.22 | 3.85 | 2.34 |
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
@@ -162,6 +162,8 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/pl
     make check      # the known-answer tests alone
     make logic      # the ctrl testbench under Icarus and Verilator; make lint, make reset-test
     make layout     # tank_caps drawn in Magic (build/layout/)
+    make flow       # ctrl through the stock OpenROAD flow on sky130hd, then its slack, DRC and LVS
+                    # (flow/flow.tcl, build/flow/)
     make cosim      # ctrl with a behavioural fcnt as a d_cosim library (build/model/ctrl_cosim.so)
     make lock-full  # the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
     make crossings  # each block's shortest bench at the crossings of the ranges (not in CI;
@@ -171,7 +173,7 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/pl
 
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
-OpenVAF; Magic, Netgen and KLayout; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
+OpenVAF; Magic, Netgen and KLayout; OpenROAD, Yosys and ORFS under $FLOW_HOME; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
 with numpy and pytest (.ci/run installs them; matplotlib only to redraw plots). CI is
 budgeted in core time, at most 150 core-minutes (user plus system of `bash .ci/run`, which it
 prints at its end); doc/notes/run-times.md keeps the ledger, bench by bench.
