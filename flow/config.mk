@@ -14,6 +14,10 @@ export CORE_UTILIZATION = 30
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.45
 
+# A site either side of every cell leaves the detailed router a third fewer violations to mend
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # The stock flow repairs only the corners that it is given, so it gets the two that we time.
 SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
@@ -31,7 +35,7 @@ export LAZOR_SDC    = $(SDC_FILE)
 export POST_CTS_TCL = $(LAZOR_ROOT)/flow/post_cts.tcl
 
 # Pin access with one access point a pin: the stock search took 232 s of the global route's
-# 252 s and as long again in the detailed route. The detailed router then takes the access
-# points that the global route left in the database, which gave the same routing.
+# 252 s and as long again in the detailed route. The detailed route keeps its own pin access,
+# because the antenna repair's diodes have none from the global route.
 export PRE_GLOBAL_ROUTE_TCL = $(LAZOR_ROOT)/flow/pre_global_route.tcl
-export DETAILED_ROUTE_ARGS  = -no_pin_access -min_access_points 1 -drc_report_iter_step 5 -verbose 1
+export DETAILED_ROUTE_ARGS  = -min_access_points 1 -drc_report_iter_step 5 -verbose 1
