@@ -72,7 +72,7 @@ built yet and stand on signoff/pending; of the stretch rows, band_overlap_design
 | its largest parts (ps): the bias line through the tail, the pump | noise | 0.225, 0.569 | 0.132, 0.720 | 0.357, 0.400 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
 | reset test (any unknown output fails), lint (Verilator -Wall) | make reset-test, make lint | 0, 0 | | | |
-| logic_setup, logic_hold (≥ 0 ns): worst setup at ss_100C_1v60, worst hold at ff_n40C_1v95, 5 % derate; logic_drc, logic_lvs (0) (`signoff sim` of 4817d7e, not yet in a CI run; doc/notes/flow-ctrl.md) | flow | 0.155, 0.113; 0, 0 | | | |
+| logic_setup, logic_hold (≥ 0 ns): worst setup at ss_100C_1v60, worst hold at ff_n40C_1v95, 5 % derate; logic_drc, logic_lvs (0) (`signoff sim` of 997fa38, not yet in a CI run; doc/notes/flow-ctrl.md) | flow | 0.141, 0.099; 0, 0 | | | |
 | start-up from 0 V (own, ≤ 500 ns) | startup | 80.0 | 114.4 | 57.4 | 137.7 |
 | oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb | 2.95 | 2.22 | 3.85 | 2.34 |
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |

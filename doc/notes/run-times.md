@@ -32,7 +32,7 @@ one core a run.
 | logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.6, 0.4, 0.0 | no |
 | the three planted faults | model and polarity at tt, logic | | 179 s of wall after the spec check | |
 | tank_caps configuration (added after this run) | make layout, DRC, LVS, extraction, tank_tb at 3 corners, the layout fault | 10 (the plan's) | 0.8 of CPU (`signoff run signoff/tank_caps.toml -j 2` on ec042bb: 43.3 s user, 3.8 s system, 30 s of wall) | no |
-| flow (added after this run) | once | 5 | 8.4 of CPU (`signoff sim signoff/lazor.toml flow --corner tt -j 1` on 4817d7e: 491.2 s user, 14.5 s system, 8.4 minutes of wall; ORFS' steps 6.4, doc/notes/flow-ctrl.md) | yes |
+| flow (added after this run) | once | 5 | 11.3 of CPU (`signoff sim signoff/lazor.toml flow --corner tt -j 1` on 997fa38: 655.8 s user, 19.9 s system, 11.2 minutes of wall, other helpers' runs beside it; ORFS' steps 8.4, with a second detailed route for an antenna diode; doc/notes/flow-ctrl.md) | yes |
 | sum of the run folders | | | 187.4 | |
 
 | | core-minutes |
