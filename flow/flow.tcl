@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ctrl through the kit's stock OpenROAD flow (ORFS, sky130hd), then timing, DRC and LVS of its layout.
-# tclsh runs the whole; openroad, magic and netgen run their own steps of this file (FLOW_STEP).
+# tclsh runs the whole, and openroad, magic and netgen each run one step of this file (FLOW_STEP).
 
 # ---- figures from the tools' logs ----
 
