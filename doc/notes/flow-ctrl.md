@@ -80,16 +80,16 @@ it), synthesis to the tree 1.0, the rest 0.4. The detailed route ran twice in th
 first pass (pin access 53 s, four iterations of 31-49 s) left one antenna violation, so ORFS
 placed a diode and routed again, with its own pin access (61 s) and three more iterations. The
 checks after the flow took about 2.3 minutes of wall: the three OpenSTA sessions 10 s, the
-KLayout deck 82 s (87 s of wall), Magic's extraction 34 s and Netgen 6 s. The rest is make and ORFS' scripts around
-the steps. CPU times on this machine move with the load: the same KLayout deck took 57 s in
-another run.
+KLayout deck 82 s (87 s of wall), Magic's extraction 34 s and Netgen 6 s. The rest is make and
+ORFS' scripts around the steps. CPU times on this machine move with the load: the same KLayout
+deck took 57 s in another run.
 
 The flow already runs on one core (NUM_CORES = 1, each tool one thread) with a 2 µm core margin.
 What was tried, each a whole run unless named otherwise:
 
 | settings | CPU minutes | kept |
 |---|---|---|
-| utilisation 40 %, density 0.60, stock pin access | over 12 (stopped in the detailed route's second iteration: 4.4 in the global route, 4 in the detailed route's pin access, 2 an iteration) | no |
+| utilisation 40 %, density 0.60, stock pin access (730701b) | over 12, stopped by hand in the detailed route's third iteration: 4.4 in the global route, 4.3 in the detailed route's pin access, 2.1 an iteration | no |
 | the same, one access point a pin | 8.2 for ORFS' steps (scratch run to the end of the flow) | no |
 | utilisation 30 %, density 0.45, one access point a pin | 7.6 for ORFS' steps (scratch run) | yes |
 | the same, and the detailed route reusing the global route's pin access (-no_pin_access) | 8.4 for the bench, 6.4 for ORFS' steps (4817d7e) | no: a scratch run with the padding stopped at DRT-0218, since the antenna repair's diode had no access points when the detailed route ran again |
@@ -102,5 +102,5 @@ congestion (met1 and met2 at 27 % in the global route). The miss is on signoff/p
 ## Not covered
 
 DRC runs the kit's KLayout deck only, not Magic's full rules. The timing sees nominal wires at
-both corners, because the platform has no RC corners. The flow's make lvs is not used, since it
-fails as installed.
+both corners, because the platform has no RC corners. The flow's own make lvs was not run (it
+fails as installed on this machine), and its KLayout DRC target was not run either.
