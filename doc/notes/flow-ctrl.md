@@ -8,7 +8,8 @@ in build/flow (ORFS's WORK_HOME), or in the bench's run folder under signoff.
 
 Every figure below comes from one `signoff sim signoff/lazor.toml flow --corner tt -j 1` of
 997fa38 (its run folder build/signoff/lazor.sim.flow/spec/flow/tt), with other helpers' runs on
-the machine.
+the machine. `make flow` on 68d7eb6, which changes only comments, printed the same figures to
+the last digit in 12.2 CPU minutes (710.5 s user, 21.4 s system).
 
 ## Results
 
