@@ -15,11 +15,11 @@ At the corner that signoff sets:
         divider, fitted above), from vctrl = c1top = 0.9 V and the sequencer's release, until it
         settles at 2 or 2.5 us, or for 3 us
  b      the whole transistor loop (every leaf cell), started in lock from run a's vctrl and c1top:
-        the oscillator starts with the pump enabled and idle (detector held), then the release;
-        the reference's phase is moved after the release by the first error that a short first
-        pass gave (the divider's first edge lands within a couple of oscillator cycles of the ref
-        edge), and after three compared edges it steps; the error at each of the ten ref edges
-        after the step
+        the oscillator starts with the pump enabled and idle (detector and div_rstb held), then
+        the release; the reference's phase is moved after the release by the first error that a
+        short first pass gave (the divider's first edge lands within a couple of oscillator cycles
+        of the ref edge), and after three compared edges it steps; the first fdiv edge after the
+        release against its ref edge, and the error at each of the ten ref edges after the step
  model  the behavioural loop (model/loop_beh.sp) with the same start and step
 
 locked = 1 when run a holds its mean frequency within 10 ppm with pe low over its last 0.5 us,
@@ -667,6 +667,10 @@ def main_loop(env):
     ref_b = rising_edges(t, wb["v(ref)"], vdd / 2)
     fdiv_b = rising_edges(t, wb["v(fdiv)"], vdd / 2)
     osc_b = rising_edges(t, wb["v(xlz.xpll.outp)"] - wb["v(xlz.xpll.outn)"], 0.0)
+    # run b starts in lock with div_rstb held, so drst and the chain leave reset as in a real
+    # release: the first fdiv edge must land within the static phase error of its ref edge
+    e_first_b = loopmeas.first_edge_error(ref_b, fdiv_b, T_REL, T_REF)
+    print_fig("b_first_err_ps", e_first_b * 1e12, "%.2f")
     e_b = loopmeas.edge_errors(ref_b, fdiv_b, T_REL + 0.5 * T_REF, T_REF)
     for k, e in enumerate(e_b[:N_PRE + N_AFTER]):
         print("b_err%02d_ps = %.2f" % (k + 1, e * 1e12))

@@ -1,6 +1,7 @@
-"""The loop bench's measurements: phase error at each reference edge, its fall after a phase step,
-oscillator cycles in each divider period, supply power, and the lock decision. Each takes plain
-arrays of times or samples and raises BenchError where it can't measure."""
+"""The loop bench's measurements: phase error at each reference edge and at the first divider edge
+after a release, its fall after a phase step, oscillator cycles in each divider period, supply
+power, and the lock decision. Each takes plain arrays of times or samples and raises BenchError
+where it can't measure."""
 import numpy as np
 
 from spice import BenchError, finite
@@ -25,6 +26,24 @@ def edge_errors(ref_edges, fdiv_edges, t_from, period):
                              % (near.size, t))
         out.append(near[0] - t)
     return np.array(out)
+
+
+def first_edge_error(ref_edges, fdiv_edges, t_release, period):
+    """The first fdiv rising edge after t_release minus the ref rising edge it is compared with,
+    the one within half a period of it (s). An fdiv edge with no ref edge that near, or no edge
+    after the release, raises."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fdiv = np.asarray(fdiv_edges, dtype=float)
+    finite("first_edge_error", ref, fdiv, [t_release, period])
+    after = fdiv[fdiv > t_release]
+    if after.size == 0 or ref.size == 0:
+        raise BenchError("no fdiv edge after the release at %.4g s, or no ref edges" % t_release)
+    first = after[0]
+    near = ref[np.abs(ref - first) < 0.5 * period]
+    if near.size != 1:
+        raise BenchError("%d ref edges within half a period of the first fdiv edge at %.4g s"
+                         % (near.size, first))
+    return float(first - near[0])
 
 
 def step_fall(errors, before, after=10):

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from spice import BenchError
-from loopmeas import cycles_per_period, edge_errors, locked, mean_power_mw, settled, step_fall
+from loopmeas import cycles_per_period, edge_errors, first_edge_error, locked, mean_power_mw, \
+    settled, step_fall
 
 T_REF = 10e-9                   # 100 MHz reference
 T_OSC = T_REF / 24              # 2.4 GHz oscillator, N = 24
@@ -45,6 +46,41 @@ def test_edge_errors_nan_ref_fails():
 
 
 # step_fall
+
+# first_edge_error: the first fdiv edge after a release against its ref edge
+
+def test_first_edge_error_known_both_signs():
+    ref = ref_edges()
+    t_rel = ref[3] + 0.1e-9
+    fdiv = np.array([ref[4] + 40e-12, ref[5] + 10e-12])
+    assert first_edge_error(ref, fdiv, t_rel, T_REF) == pytest.approx(40e-12, abs=1e-18)
+    fdiv = np.array([ref[4] - 120e-12, ref[5] - 5e-12])
+    assert first_edge_error(ref, fdiv, t_rel, T_REF) == pytest.approx(-120e-12, abs=1e-18)
+
+
+def test_first_edge_error_takes_the_first_edge_not_the_nearest():
+    # an extra fdiv pulse 3 ns after the release is the first edge, far from any ref edge
+    ref = ref_edges()
+    t_rel = ref[3] + 0.1e-9
+    fdiv = np.array([t_rel + 3e-9, ref[4] + 2e-12])
+    assert first_edge_error(ref, fdiv, t_rel, T_REF) == pytest.approx(3.1e-9, abs=1e-18)
+    # and an edge before the release is not counted
+    fdiv = np.array([ref[3] - 0.2e-9, ref[4] + 60e-12])
+    assert first_edge_error(ref, fdiv, t_rel, T_REF) == pytest.approx(60e-12, abs=1e-18)
+
+
+def test_first_edge_error_missing_or_garbled_fails():
+    ref = ref_edges()
+    t_rel = ref[3] + 0.1e-9
+    with pytest.raises(BenchError):
+        first_edge_error(ref, [ref[2]], t_rel, T_REF)
+    with pytest.raises(BenchError):
+        first_edge_error([], [ref[4]], t_rel, T_REF)
+    with pytest.raises(BenchError):
+        first_edge_error(ref, [ref[4], np.nan], t_rel, T_REF)
+    with pytest.raises(BenchError):
+        first_edge_error(ref[:4], [ref[3] + 5e-9 + 0.3e-9, ref[3] + 20e-9], t_rel, T_REF)
+
 
 def test_step_fall_known():
     # 3 edges before the step, then the error falls from 300 ps by 20 ps an edge
