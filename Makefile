@@ -8,6 +8,7 @@
 #   make cosim  ctrl with a behavioural fcnt as a d_cosim library for ngspice (build/model/ctrl_cosim.so)
 #   make lock-full  the 2 us whole transistor loop at tt (about 75 minutes of one core; not in CI)
 #   make crossings  each block's shortest bench at the crossings of the ranges (not in CI)
+#   make div-window the 2/3 chain released across the old 1 ps window at tt and ss_hot (not in CI)
 #   make counts     fcnt's band and trim counts on the transistor oscillator, taps, buffers and div2
 #                   beside model/cal.py's (COUNTS_CORNER=tt; up to 2.3 hours of one core a window; not in CI)
 SHELL := /bin/bash
@@ -15,7 +16,7 @@ SCH   := $(wildcard cells/*.sch)
 SPICE := $(SCH:.sch=.spice)
 CONFIG := signoff/lazor.toml
 
-.PHONY: all cells layout lock lock-full counts crossings osc test check logic lint reset-test cosim plots clean
+.PHONY: all cells layout lock lock-full counts crossings div-window osc test check logic lint reset-test cosim plots clean
 
 all: cells lock
 
@@ -113,6 +114,16 @@ build/crossings/%.txt: crossings/lazor-crossings.toml
 	set -o pipefail; signoff sim crossings/lazor-crossings.toml $(word 1,$(subst ., ,$*)) \
 	  --corner $(word 2,$(subst ., ,$*)) --at temp=$(TEMP_$(word 2,$(subst ., ,$*))) \
 	  --out build/crossings/$(subst .,/,$*) -j 1 2>&1 | tee $@.part && mv $@.part $@
+
+# The divider released across the old window in 0.125 ps steps, N = 16, one corner after the other;
+# each run's output is kept in build/div-window/CORNER.txt. Its configuration is outside signoff/.
+DIV_WINDOW_CORNERS := tt ss_hot
+div-window: cells
+	@mkdir -p build/div-window
+	set -o pipefail; for c in $(DIV_WINDOW_CORNERS); do \
+	  signoff sim sweeps/lazor-sweeps.toml div_tb_window --corner $$c --out build/div-window/$$c -j 1 2>&1 \
+	    | tee build/div-window/$$c.txt || exit 1; \
+	done
 
 plots: layout
 	python3 doc/plots/plot_tuning.py
