@@ -187,6 +187,8 @@ xf23 vdrv 0 fdiv23 pfdin
 .option method=trap klu bypass=1 vntol=1e-4
 .control
 set num_threads=1
+* made before the first run, so that it outlasts each run's own plot
+let nn = 16
 * first pass: a clk2 rise after 2.5 ns and the delay from a source's start to its rstb at vdd/2
 tran 20.8p 4.5n 0 20.8p
 meas tran tc2 when v(ckh0)=vth rise=1 from=2.5n > /dev/null
@@ -205,7 +207,6 @@ while k lt 24
   let k = k + 1
 end
 reset
-let nn = 16
 let tstop = tc2 + 1e-9 + (nn + 5)*tck
 tran 20.8p $&tstop 0 20.8p
 * the offsets reached: each rstb crossing after the clk2 rise before it

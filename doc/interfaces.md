@@ -17,11 +17,12 @@ first (`band4 band3 band2 band1 band0`). Supplies are `vdd` and `vss`; a bench f
 | cml_buf | vdd vss inp inn ibias outp outn | CML pair isolating the tank, then CML-to-CMOS; CMOS rail-to-rail outputs. ibias: 50 uA sunk by bias. |
 | clk_drv | vdd vss inp inn clk_p clk_n div_clk | tapered inverters into 0.5 pF on each of clk_p, clk_n; div_clk a small CMOS tap for the divider, in phase with clk_p. |
 | div2 | vdd vss clk q | TSPC divide-by-2, never held: fcnt counts its output during calibration (R12). |
+| drst | vdd vss clk rstb q | static flip-flop on clk2's falling edge between the divider's rstb and the three div23 cells: q = 0 at once while rstb is low, and q rises one stage after the first clk2 fall that sees rstb high, so the chain leaves reset half a clk2 period before the edge that samples it (R18). The clear gives it a known state in every run (R19). |
 | div23 | vdd vss clk p modin modout q rstb | Vaucher 2/3 cell in TSPC; rstb = 0 holds the chain at its full count, so the first fdiv edge after a release comes about N input cycles later (R13). |
 | fcnt | vdd vss clk en clr cnt13 ... cnt0 | static ripple counter on the /2 clock; en retimed inside; clr = 1 clears; counts held while en = 0. |
 
-Levels above (hand-written, netlist/): `vco` (vco_core, tank_caps, coil), `divider` (div2 and three
-div23: N = 2·(8 + p), fdiv out; its rstb holds only the 2/3 chain), `pll` (every analog block; the
+Levels above (hand-written, netlist/): `vco` (vco_core, tank_caps, coil), `divider` (div2, drst and
+three div23: N = 2·(8 + p), fdiv out; its rstb holds only the 2/3 chain, through drst), `pll` (every analog block; the
 detector is crossed into the pump, R2; ports pfd_rst and div_rstb), `lazor` (pll with the codes
 as fixed levels until ctrl is co-simulated in it; the sequencer's pfd_rst, div_rstb and cp_en are
 its ports). The control logic, ctrl (rtl/), has its ports and registers in doc/ctrl.md; its
