@@ -5,7 +5,7 @@ LAZOR divider release bench across the old window: N = 16 at 2.4 GHz, releases 0
 * Releases at 676.6-677.35 ps (the window seen at tt) and 621-623 ps (at ss_hot) after a clk2
 * rise, where the 2/3 chain released straight from ctrl gave extra fdiv pulses
 * (doc/notes/div-release-metastable.md). A first pass finds a clk2 rise and ctrl's buffer delay,
-* then each source is placed so that its rstb crosses vdd/2 at its offset.
+* a second corrects each source so that its rstb crosses vdd/2 at its offset.
 .csparam vth={vdd/2}
 .csparam tck={1/2.4e9}
 Vd   vd   0 pwl(0 0 0.5n {vdd})
@@ -187,14 +187,18 @@ xf23 vdrv 0 fdiv23 pfdin
 .option method=trap klu bypass=1 vntol=1e-4
 .control
 set num_threads=1
-* made before the first run, so that it outlasts each run's own plot
+* made before the first run, so that they outlast each run's own plot
 let nn = 16
+let tcl = 0
+let dbl = 0
+let emax = 0
 * first pass: a clk2 rise after 2.5 ns and the delay from a source's start to its rstb at vdd/2
 tran 20.8p 4.5n 0 20.8p
 meas tran tc2 when v(ckh0)=vth rise=1 from=2.5n > /dev/null
 meas tran trel0 when v(rstb0)=vth rise=1 > /dev/null
-let dbuf = trel0 - 3e-9
-let dbuf_ps = dbuf*1e12
+let tcl = tc2
+let dbl = trel0 - 3e-9
+let dbuf_ps = dbl*1e12
 echo "buffer_delay_ps = $&dbuf_ps"
 let k = 0
 while k lt 24
@@ -202,18 +206,42 @@ while k lt 24
   if k ge 7
     let off = 621e-12 + 0.125e-12*(k - 7)
   end
-  let sk = tc2 + off - dbuf
+  let sk = tcl + off - dbl
+  alterparam s$&k=$&sk
+  let k = k + 1
+end
+* Second pass, up to the releases: each source moves by its offset's error. The first pass alone
+* left them 0.6-1.3 ps late at tt.
+reset
+let tshort = tcl + 1.2e-9
+tran 20.8p $&tshort 0 20.8p
+let k = 0
+while k lt 24
+  let off = 676.6e-12 + 0.125e-12*k
+  if k ge 7
+    let off = 621e-12 + 0.125e-12*(k - 7)
+  end
+  let rk = 0
+  let ck = 0
+  meas tran rk when v(rstb$&k)=vth rise=1 > /dev/null
+  let cfrom = rk - 2*tck
+  meas tran ck when v(ckh$&k)=vth rise=1 from=$&cfrom > /dev/null
+  let sk = tcl + off - dbl + off - (rk - ck)
   alterparam s$&k=$&sk
   let k = k + 1
 end
 reset
-let tstop = tc2 + 1e-9 + (nn + 5)*tck
+let tstop = tcl + 1e-9 + (nn + 5)*tck
 tran 20.8p $&tstop 0 20.8p
-* the offsets reached: each rstb crossing after the clk2 rise before it
+* the offsets reached: each rstb crossing after the clk2 rise before it, and its error
 let omin = 1
 let omax = -1
 let k = 0
 while k lt 24
+  let off = 676.6e-12 + 0.125e-12*k
+  if k ge 7
+    let off = 621e-12 + 0.125e-12*(k - 7)
+  end
   let rk = 0
   let ck = 0
   meas tran rk when v(rstb$&k)=vth rise=1 > /dev/null
@@ -226,12 +254,17 @@ while k lt 24
   if ok gt omax
     let omax = ok
   end
+  if abs(ok - off) gt emax
+    let emax = abs(ok - off)
+  end
   let k = k + 1
 end
 let omin = omin*1e12
 let omax = omax*1e12
+let emax = emax*1e12
 echo "offset_min_ps = $&omin"
 echo "offset_max_ps = $&omax"
+echo "offset_err_max_ps = $&emax"
 let extra = 0
 let nrel = 24
 let fmin = 1e9
