@@ -190,3 +190,19 @@ two runs at 8 ps steps are set by the row's cycles 150-190 and the vctrl window 
 ss_hot, -40 C) and the final period's 100 ns. In CI these three benches make twelve runs (startup
 and vtap_tb at three corners and ss cold, polarity at three corners and its planted fault at tt),
 about 22 core-minutes before and 12 after at the rates above.
+
+The divider's release (drst, R18) added a block bench and slowed the speed bench. Measured with
+`bash -c 'time signoff sim signoff/lazor.toml BENCH --corner X -j 1'`, user plus system, with
+three to five other helpers' runs on the machine (load 5 to 10):
+
+| bench | tt | ss_hot | ff_cold | tree |
+|---|---|---|---|---|
+| div_tb_release (twelve dividers a run, N = 16, 24, 30 in turn, each run N + 7 input periods past 2 ns) | 2.29 | 1.66 | 4.03 | 06e9938 |
+| div_tb_speed with drst | 1.89 | 1.41 | 5.66 | 06e9938 |
+| div_tb_speed without drst | 1.58 | 1.02 | 2.92 | f04b458 |
+| div_tb_window (`make div-window`, 24 dividers at N = 16, three passes; not in CI) | 7.5 for tt and ss_hot together | | | 02262de |
+
+div_tb_release is over the 1.5-minute ceiling at tt and ff_cold. Its first cut counted two fdiv
+periods after each release and took 2.69 minutes at tt; counting to N + 4.5 input periods, with
+the later periods left to the speed bench, took it to 2.01 on the same cell (a4e7ded). Like the
+speed bench, it is slowest at ff_cold, where the fast edges cost many rejected steps.
