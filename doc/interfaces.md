@@ -17,7 +17,7 @@ first (`band4 band3 band2 band1 band0`). Supplies are `vdd` and `vss`; a bench f
 | cml_buf | vdd vss inp inn ibias outp outn | CML pair isolating the tank, then CML-to-CMOS; CMOS rail-to-rail outputs. ibias: 50 uA sunk by bias. |
 | clk_drv | vdd vss inp inn clk_p clk_n div_clk | tapered inverters into 0.5 pF on each of clk_p, clk_n; div_clk a small CMOS tap for the divider, in phase with clk_p. |
 | div2 | vdd vss clk q | TSPC divide-by-2, never held: fcnt counts its output during calibration (R12). |
-| drst | vdd vss clk rstb q | static flip-flop on clk2's falling edge between the divider's rstb and the three div23 cells: q = 0 at once while rstb is low, and q rises one stage after the first clk2 fall that sees rstb high, so the chain leaves reset half a clk2 period before the edge that samples it (R18). The clear gives it a known state in every run (R19). |
+| drst | vdd vss clk rstb q | static flip-flop on clk2 between the divider's rstb and the three div23 cells: q = 0 at once while rstb is low, and q rises two stages after the first clk2 rise that sees rstb high, most of a clk2 period away from where the chain decides its start (R18; doc/notes/drst-falling-edge.md says why not the falling edge). The clear gives it a known state in every run (R19). |
 | div23 | vdd vss clk p modin modout q rstb | Vaucher 2/3 cell in TSPC; rstb = 0 holds the chain at its full count, so the first fdiv edge after a release comes about N input cycles later (R13). |
 | fcnt | vdd vss clk en clr cnt13 ... cnt0 | static ripple counter on the /2 clock; en retimed inside; clr = 1 clears; counts held while en = 0. |
 
