@@ -147,17 +147,23 @@ failing.
      - The 2/3 chain released in a window about 1 ps wide of its clock gives extra fdiv pulses
        before its count.
      - major
-     - A leaf cell drst that retimes div_rstb's rise to the falling edge of the /2 clock. Not
-       built yet: on signoff/pending (div_release_window).
-     - The divider bench's release at 12 phases (own row divider_release); the sweep across the
-       old window comes with drst.
+     - A leaf cell drst retimes div_rstb's rise to a clk2 edge. The falling edge that the review
+       named put q where the chain decides its start at ss_hot (about 210 ps ahead of a clk2
+       rise), or loaded clk2 past 2.7 GHz (doc/notes/drst-falling-edge.md), so drst samples on
+       the rising edge and q rises two stages after it.
+     - div_tb_release: twelve phases across a clk2 period at N = 16, 24 and 30, own row
+       divider_release_extra (0 at tt, ss_hot and ff_cold on 06e9938); divider_release at 12
+       phases; ``make div-window``, 0.125 ps steps across the old window (0 at tt and ss_hot
+       on 02262de).
    * - R19
      - drst as a plain flip-flop has no start state, so run b can leave reset late and read a
        first error of 0.6-1.7 ns.
      - major
-     - drst clears at once while div_rstb is low; every loop run starts with div_rstb held. Comes
-       with drst.
-     - step_ratio at every corner; the loop bench's first compared edge.
+     - drst clears at once while div_rstb is low (M7 on the master, M26 on q); every deck that
+       holds the divider (loop, model, noise) starts with div_rstb held and releases it.
+     - The loop bench's b_first_err_ps, own row loop_first_edge (within the static phase
+       error's 150 ps): 0.06 ps at tt on 06e9938, step_ratio 0.9855 there; step_ratio at
+       every corner.
    * - R20
      - A per-node sum of the sensitivity squared keeps no cross term: a source across the tank
        reads 3 dB low and its dc terms invent flicker upconversion.

@@ -206,3 +206,7 @@ div_tb_release is over the 1.5-minute ceiling at tt and ff_cold. Its first cut c
 periods after each release and took 2.69 minutes at tt; counting to N + 4.5 input periods, with
 the later periods left to the speed bench, took it to 2.01 on the same cell (a4e7ded). Like the
 speed bench, it is slowest at ff_cold, where the fast edges cost many rejected steps.
+
+The loop bench at tt on 06e9938 took 35.8 CPU minutes (run a 872 s and run b 1104 s of wall)
+beside the same load, against 33.9 on f04b458 (488 and 983 s): locked 1, step_ratio 0.9855
+against 0.9867, power_mw 28.417 against 28.360, the divider and fcnt 0.607 mW against 0.551.
