@@ -33,7 +33,7 @@ def _load(name, path):
     return module
 
 
-loop_bench = _load("loop_bench", "loop.py")
+import loop as loop_bench  # noqa: E402  (benches/loop.py)
 model_bench = _load("model_bench", "model.py")
 import cal  # noqa: E402  (model/cal.py, on the path through model.py)
 

@@ -1,4 +1,4 @@
-"""linmath: the model's linear math (model/loop.py) on the 130 nm worked example and on the
+"""linmath: the model's linear math (model/loopmath.py) on the 130 nm worked example and on the
 closed form of the sampling delay (design review R5). Command bench, no corners.
 
 Prints:
@@ -18,7 +18,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-import loop  # noqa: E402  (model/loop.py)
+import loopmath  # noqa: E402  (model/loopmath.py)
 
 # The 130 nm worked example (the 130 nm thesis, section 3.3.1, Table 3.3; K_vco as the
 # specification states it, requirement 3).
@@ -33,13 +33,13 @@ LAZOR = dict(icp=220e-6, kvco_hz=48e6, n=24, r=30e3, c1=13e-12, c2=0.53e-12)
 def main():
     failures = []
 
-    fc, pm = loop.margin(**EXAMPLE)
+    fc, pm = loopmath.margin(**EXAMPLE)
     print(f"fc_khz = {fc / 1e3:.2f}")
     print(f"pm_deg = {pm:.2f}")
 
-    tau = loop.sampling_delay(F_REF, T_DIV)
-    fc0, pm0 = loop.margin(**LAZOR, tau=0.0)
-    fc1, pm1 = loop.margin(**LAZOR, tau=tau)
+    tau = loopmath.sampling_delay(F_REF, T_DIV)
+    fc0, pm0 = loopmath.margin(**LAZOR, tau=0.0)
+    fc1, pm1 = loopmath.margin(**LAZOR, tau=tau)
     wc = 2.0 * math.pi * fc0
     err = abs(pm1 - (pm0 - math.degrees(wc * tau)))
     print(f"delay_check_err_deg = {err:.3e}")

@@ -26,7 +26,7 @@ crosses vhi, which ctrl must answer with one band step, keeping lock.
 
 Prints (name = number): lock_us (the slowest of the three cold starts, from the enable write to
 lock), f_err_ppm (the largest mean frequency error over the last microsecond of a lock run),
-bw_mhz and pm_deg (model/loop.py at the local slope of the tuning where each run locked, and
+bw_mhz and pm_deg (model/loopmath.py at the local slope of the tuning where each run locked, and
 where a band-search error of 0.6 step either side of the 0.9 V tap would leave it: bw_mhz is the
 one farthest from 2 MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
 """
@@ -45,14 +45,11 @@ sys.path.insert(0, HERE)
 from spice import ROOT, BenchError, finite, corner_env, run, values  # noqa: E402
 import osc  # noqa: E402  (benches/osc.py: the oscillator deck and its windows)
 
-# benches/loop.py under its own name: model/loop.py is `loop` (the linear math)
-_spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
-bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(bench)
+import loop as bench  # noqa: E402  (benches/loop.py)
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import cal  # noqa: E402  (model/cal.py)
-import loop  # noqa: E402  (model/loop.py)
+import loopmath  # noqa: E402  (model/loopmath.py)
 import beh  # noqa: E402  (model/beh.py: compile_va)
 
 P_DIV = 4
@@ -676,13 +673,13 @@ def lock_points(m, band, v_lock):
 
 
 def loop_figures(m, band, code, v, fref):
-    """Crossover (Hz) and margin (deg) of model/loop.py at the band's local slope at v."""
+    """Crossover (Hz) and margin (deg) of model/loopmath.py at the band's local slope at v."""
     k = table_k(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])
     if k >= 0:
         raise BenchError("band %d's tuning does not fall at %.3f V (K = %.3g Hz/V)" % (band, v, k))
     icp = 0.5 * (m["i_up"][code] + m["i_dn"][code]) * m["pump_ratio"]
-    tau = loop.sampling_delay(fref, m["tdiv"])
-    fc, pm = loop.margin(icp, k, N_DIV, m["r"], m["c1"], m["c2"] + m["cport"], tau)
+    tau = loopmath.sampling_delay(fref, m["tdiv"])
+    fc, pm = loopmath.margin(icp, k, N_DIV, m["r"], m["c1"], m["c2"] + m["cport"], tau)
     return fc, pm, k
 
 

@@ -7,7 +7,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 printed here is an estimate: the oscillator's impulse sensitivity from charge kicks in one
 transient, its devices' noise from .noise at bias points of the cycle, the pump's, the filter
 resistor's, the divider's and the detector's noise from their own .noise, the reference as an
-assumption, and the loop's transfers from model/loop.py.
+assumption, and the loop's transfers from model/loopmath.py.
 
 Lock point: the loop bench's own (benches/loop.py lock_point, the same decks): model/cal.py's band
 search and trim on this corner's transistor oscillator at 100 MHz, the band's tuning, the divider's
@@ -36,17 +36,15 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from spice import ROOT, BenchError, finite, corner_env, run, read_raw, values  # noqa: E402
 
-# benches/loop.py and benches/model.py under names of their own: model/loop.py is `loop`
-_spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
-bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(bench)
+# benches/loop.py and benches/model.py under names of their own: model/loopmath.py is `loop`
+import loop as bench  # noqa: E402  (benches/loop.py)
 _spec = importlib.util.spec_from_file_location("model_bench", os.path.join(HERE, "model.py"))
 model_bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(model_bench)
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import cal  # noqa: E402  (model/cal.py)
-import loop  # noqa: E402  (model/loop.py)
+import loopmath  # noqa: E402  (model/loopmath.py)
 import noise  # noqa: E402  (model/noise.py)
 
 N_DIV = bench.N_DIV
@@ -593,9 +591,9 @@ def main():
         kv = tuning_k(coef, v)
         if kv >= 0:
             raise BenchError("the tuning does not fall at %.3f V" % v)
-        tau = loop.sampling_delay(fr, t_div)
-        g = loop.open_loop(1j * 2 * np.pi * fg, icp, kv, N_DIV, r, c1, c2 + cport, tau)
-        fc, pm = loop.margin(icp, kv, N_DIV, r, c1, c2 + cport, tau)
+        tau = loopmath.sampling_delay(fr, t_div)
+        g = loopmath.open_loop(1j * 2 * np.pi * fg, icp, kv, N_DIV, r, c1, c2 + cport, tau)
+        fc, pm = loopmath.margin(icp, kv, N_DIV, r, c1, c2 + cport, tau)
         d = t_rst * fr
         l_in = {"reference": noise.reference_l(fg),
                 "pump": noise.pump_gated_sphi(fg, f_pump, s_pump, t_rst, fr, icp) / 2,

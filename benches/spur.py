@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """LAZOR spur bench: the reference spur from the locked vctrl ripple and this corner's K_vco."""
 import contextlib
-import importlib.util
 import os
 import re
 import sys
@@ -13,10 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from spice import BenchError, finite, corner_env, read_raw, run  # noqa: E402
 
-# benches/loop.py under a name of its own: model/loop.py, the linear loop, is also `loop`
-_spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(HERE, "loop.py"))
-loop = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(loop)
+import loop  # noqa: E402  (benches/loop.py)
 
 HARMONICS = (1, 2, 3)
 SAMPLES = 1000                # bins a reference cycle for the Fourier sums

@@ -56,7 +56,7 @@ failing.
      - The margin was read in continuous time and without the varactor's port on vctrl: 50-53°
        against 62.6°.
      - major
-     - model/loop.py multiplies the loop gain by the sampling delay; the vctrl node is measured
+     - model/loopmath.py multiplies the loop gain by the sampling delay; the vctrl node is measured
        whole at every corner; the filter resized.
      - phase_margin (model); own row delay_check (a delay removes exactly omega_c tau);
        model_match.

@@ -21,7 +21,7 @@ Trim: with the band chosen, the counts at the 0.7 V and 1.1 V taps give the osci
     code   = clamp(round(TRIM_K * N / dcount), 1, 31)
 
 so that I_cp K_vco / N, and with it the crossover, holds. TRIM_K comes from the exact crossover of
-model/loop.py at the design point (see trim_k_design).
+model/loopmath.py at the design point (see trim_k_design).
 """
 
 import math
@@ -139,12 +139,12 @@ def trim_code(count_low, count_high, n, trim_k=TRIM_K):
 
 
 def trim_k_design(design=DESIGN):
-    """TRIM_K before TRIM_CENTRE, from the exact crossover of model/loop.py at the design point: the
+    """TRIM_K before TRIM_CENTRE, from the exact crossover of model/loopmath.py at the design point: the
     code that puts f_c at fc_hz, times the dcount that the design gain gives, over N (not
     rounded)."""
-    import loop  # model/loop.py
+    import loopmath  # model/loopmath.py
     d = design
-    icp = loop.icp_for_crossover(d["fc_hz"], d["kvco_hz"], d["n"], d["r"], d["c1"], d["c2"])
+    icp = loopmath.icp_for_crossover(d["fc_hz"], d["kvco_hz"], d["n"], d["r"], d["c1"], d["c2"])
     dv = (TAP_HIGH - TAP_LOW) * d["vdd"]
     dcount = d["kvco_hz"] * dv / 2.0 * TRIM_CYCLES / d["f_ref"]
     return icp / d["icp_lsb"] * dcount / d["n"]

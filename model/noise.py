@@ -17,7 +17,7 @@ where < > is the cycle average, h_w carries the white part and h_f the flicker p
 source across the tank counts through the difference of its two nodes and its dc terms cancel.
 
 Loop. Input-referred sources (reference, pump, detector, divider) reach the output through
-N^2 |G/(1+G)|^2, the oscillator's own noise through |1/(1+G)|^2, with G from model/loop.py.
+N^2 |G/(1+G)|^2, the oscillator's own noise through |1/(1+G)|^2, with G from model/loopmath.py.
 
     rj = sqrt(2 int L(f) df) / (2 pi f_out)
 """

@@ -35,7 +35,7 @@ module regs (
     localparam logic [2:0] CTRL = 3'd0, DIV = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4,
                            COUNT_LO = 3'd5, COUNT_HI = 3'd6, TRIM_K = 3'd7;
 
-    // TRIM_K from the exact crossover of model/loop.py at the design point (model/cal.py)
+    // TRIM_K from the exact crossover of model/loopmath.py at the design point (model/cal.py)
     localparam logic [7:0] TRIM_K_RESET = 8'd45;
 
     logic lol_sticky;

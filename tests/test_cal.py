@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import cal
-import loop as linear  # model/loop.py
+import loopmath as linear  # model/loopmath.py
 
 
 F_REF = 100e6

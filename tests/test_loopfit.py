@@ -1,4 +1,3 @@
-import importlib.util
 import os
 
 import numpy as np
@@ -7,9 +6,7 @@ import pytest
 from spice import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-_spec = importlib.util.spec_from_file_location("loopbench", os.path.join(ROOT, "benches", "loop.py"))
-bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(bench)
+import loop as bench  # noqa: E402  (benches/loop.py)
 
 V = np.array([0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3])
 

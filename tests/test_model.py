@@ -177,12 +177,12 @@ def test_lock_points_at_a_search_error_of_0p6_step():
 
 
 def test_loop_figures_use_local_slope_and_pump_code():
-    import loop
+    import loopmath
     m = table_m(synthetic_curves(k=-50e6, k3=-100e6), pump_ratio=0.8)
     fc, pm, k = mb.loop_figures(m, 13, 16, 1.1, 100e6)
     assert k == pytest.approx(-50e6 - 3 * 100e6 * 0.04, rel=1e-6)
-    want = loop.margin(16 * 16e-6 * 0.8, k, 24, 24e3, 24e-12, 1.05e-12,
-                       loop.sampling_delay(100e6, 0.65e-9))
+    want = loopmath.margin(16 * 16e-6 * 0.8, k, 24, 24e3, 24e-12, 1.05e-12,
+                       loopmath.sampling_delay(100e6, 0.65e-9))
     assert (fc, pm) == pytest.approx(want, rel=1e-9)
     assert mb.loop_figures(m, 13, 8, 1.1, 100e6)[0] < 0.6 * fc
     assert mb.loop_figures(m, 13, 16, 0.9, 100e6)[0] < fc

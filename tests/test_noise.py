@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-import loop  # model/loop.py
+import loopmath  # model/loopmath.py
 import noise  # model/noise.py
 from noise import NoiseError
 from spice import BenchError
@@ -178,7 +178,7 @@ def second_order(f):
 def test_white_pump_through_loop_matches_closed_form():
     f = np.array([1e4, 3e5, 1e6, 3e6, 1e7])
     s_w, d = 4e-24, 0.034
-    g = loop.open_loop(1j * TWO_PI * f, ICP, KVCO, N, R, C1, 1e-21, 0.0)
+    g = loopmath.open_loop(1j * TWO_PI * f, ICP, KVCO, N, R, C1, 1e-21, 0.0)
     l_in = noise.pump_sphi(f, s_w, 0.0, d, ICP) / 2
     ours = noise.output_l(l_in, 0.0, N, g)[0]
     closed = d * s_w * (TWO_PI / ICP) ** 2 / 2 * second_order(f)
@@ -203,8 +203,8 @@ def test_pump_rejects_bad_inputs():
 
 
 def test_transfers_at_their_asymptotes():
-    g_low = loop.open_loop(1j * TWO_PI * 1e3, ICP, KVCO, N, R, C1, 1e-12, 6e-9)
-    g_high = loop.open_loop(1j * TWO_PI * 10e9, ICP, KVCO, N, R, C1, 1e-12, 6e-9)
+    g_low = loopmath.open_loop(1j * TWO_PI * 1e3, ICP, KVCO, N, R, C1, 1e-12, 6e-9)
+    g_high = loopmath.open_loop(1j * TWO_PI * 10e9, ICP, KVCO, N, R, C1, 1e-12, 6e-9)
     low_in, low_vco = noise.output_l(1.0, 1.0, N, np.array([g_low]))
     high_in, high_vco = noise.output_l(1.0, 1.0, N, np.array([g_high]))
     assert low_in[0] == pytest.approx(N ** 2, rel=1e-3)

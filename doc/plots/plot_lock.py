@@ -24,12 +24,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 from spice import read_raw, rising_edges  # noqa: E402
 import loopmeas  # noqa: E402
 import beh  # noqa: E402
-import importlib.util  # noqa: E402
 
-# benches/loop.py, for the run's timing (model/loop.py has the same module name)
-_spec = importlib.util.spec_from_file_location("loopbench", os.path.join(ROOT, "benches", "loop.py"))
-loop = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(loop)
+# benches/loop.py, for the run's timing (model/loopmath.py has the same module name)
+import loop  # noqa: E402  (benches/loop.py)
 
 
 def main():

@@ -191,7 +191,7 @@ prints at its end); doc/notes/run-times.md keeps the ledger, bench by bench.
   (the design review, R2) and the polarity bench guards that sense.
 - C2 of the loop is the whole vctrl node: the varactor's control port (0.77-0.82 pF at 0.9 V,
   band 16) is most of it, so the filter cell adds only 0.1 pF, with R = 24 kOhm and C1 = 20 pF for
-  a margin near 63° with the sampling delay (model/loop.py).
+  a margin near 63° with the sampling delay (model/loopmath.py).
 
 ## Layout of the repository
 

@@ -62,7 +62,7 @@ difference dcount is proportional to |K_vco|, and the pump code is
     code = clamp(round(TRIM_K · N / dcount), 1, 31)
 
 computed as (2·TRIM_K·N + dcount) div (2·dcount) by a 16-step restoring divider. TRIM_K is 45
-at reset. model/loop.py's exact crossover gives 44 at the design point (model/cal.py,
+at reset. model/loopmath.py's exact crossover gives 44 at the design point (model/cal.py,
 `trim_k_design`), and we raise it 2 % because K_vco is not flat over the lock window. A lock point
 on the slower side of the middle tap sees a local slope up to a quarter below the secant that the
 trim reads, and one on the faster side up to a quarter above it, where the phase margin is least.

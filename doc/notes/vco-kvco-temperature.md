@@ -3,7 +3,7 @@
 - What failed: R3 asks |K_vco| flat within +-10 % over vctrl 0.6-1.2 V; the osc bench reads +-17 to 19 % per band at tt, +-25 to 32 % at ss_hot and +-34 to 38 % at ff_cold (K at 0.6, 0.9 and 1.2 V; at the band nearest 2.4 GHz: tt -47.5/-67.3/-47.5, ss_hot -58.5/-56.4/-33.4, ff_cold -31.3/-67.3/-58.3 MHz/V). With the first varactor size the least band overlap at ss_hot was 78 % (designed target 100 %).
 - Run that showed it: osc at tt, ss_hot and ff_cold (kvco_bNN_v0p6/v0p9/v1p2_mhzv); the pfet_01v8 C-V sweep at the three corners.
 - Cause: the varactor's C-V midpoint moves -0.11 V at ss_hot (125 C) and +0.09 V at ff_cold (-40 C) against tt, so K peaks near 0.6-0.9 V at ss_hot and near 0.9-1.2 V at ff_cold, and part of the slope leaves 0.45-1.35 V at ss_hot. At one temperature, a gate swing of 0.3-0.5 V smooths the staggered C-V steps to no better than about +-18 %: with gates at vss or above, no group can centre below vctrl = 0.76 V (pfet_01v8 at L=0.15).
-- Fix so far: the tank in place is still the first two-group pfet_01v8 design (gates at vss and at 0.26 V; see "Set aside" below for its figures with the 0.6-1.2 V window). The best pfet_01v8 design found, attempt 5 below (three groups, one of them on its accumulation edge), reads +-8.6 % at tt, +-8.8 % at ss_hot and +-13.6 % at ff_cold over the holding bands, but it more than doubles the oscillator's vctrl port (1.63-1.72 pF against 0.70-0.82 pF), and with the present filter model/loop.py gives about 51 deg of margin at 2 MHz (55 MHz/V, 6 ns of delay), against the phase_margin row's 55 deg. It needs the filter resized with it, so it is not in the product yet.
+- Fix so far: the tank in place is still the first two-group pfet_01v8 design (gates at vss and at 0.26 V; see "Set aside" below for its figures with the 0.6-1.2 V window). The best pfet_01v8 design found, attempt 5 below (three groups, one of them on its accumulation edge), reads +-8.6 % at tt, +-8.8 % at ss_hot and +-13.6 % at ff_cold over the holding bands, but it more than doubles the oscillator's vctrl port (1.63-1.72 pF against 0.70-0.82 pF), and with the present filter model/loopmath.py gives about 51 deg of margin at 2 MHz (55 MHz/V, 6 ns of delay), against the phase_margin row's 55 deg. It needs the filter resized with it, so it is not in the product yet.
 - Run that shows the fix: none yet for the tank in place; attempts 4 and 5 below for the three-group design.
 
 ## Attempts on R14 (window 0.6-1.2 V)
@@ -50,4 +50,4 @@ Attempt 5 (osc at tt, ss_hot and ff_cold). The fit was corrected at each corner 
 
 Every osc row but band_overlap_designed was met, and so were the rows at ss, 1.71 V, -40 C (f_low 2.019 GHz, f_high 2.664 GHz, overlap 30.1 %, against attempt 4's 46.3 %). vco_tb gives a start-up margin of 2.90 (tt), 2.13 (ss_hot) and 3.70 (ff_cold), 1.71 at ss, 1.71 V, -40 C (1.79 with attempt 3's tank), and 4.82 mW at tt. Every holding band at tt and ss_hot is within +-10 %. At ff_cold, bands 15 to 19 and 21 are within it, and bands 20 and 22 to 24 read +-10.2, 10.8, 10.9 and 13.6 %. The held-vctrl deck reads band 20 and band 24 at ff_cold as -43.6/-53.3/-50.2 and -40.9/-49.5/-44.6 MHz/V (+-10.1 and +-9.5 % at the three points), but between them the curve peaks near 0.75 V and spreads +-12 to 13 % over the window.
 
-Result: attempt 5 is the flattest pfet_01v8 design, and it is not in the product (see "Fix so far"). The limit is the vss group. Its gates can't go below vss, so its step sits at vctrl 0.76 V at tt, 0.62 V at ss_hot and 0.86 V at ff_cold, and every other group moves with it. The shape also changes with the tank's swing, which falls from 0.51 V on band 0 to 0.37 V on band 31 at tt, so the bands far from 2.4 GHz spread +-12 to 17 %. At ss, 1.71 V, -40 C K spreads +-51 % over the holding bands (band 10: -23.6/-50.8/-69.1 MHz/V), where every step sits higher still. Note that the flat sum costs varactor area: in the fit the third group takes away about 0.9 of the net slope at tt, so the vctrl port grows from 0.70 pF (attempt 3) to 1.63-1.72 pF. With the present filter (24 kOhm, 20.1 pF and 0.10 pF), 55 MHz/V and a 6 ns loop delay, model/loop.py puts the phase margin at a 2 MHz crossover at 51 degrees with a 1.61 pF port, against 63 with 0.70 pF, so the filter must be set again from the model bench.
+Result: attempt 5 is the flattest pfet_01v8 design, and it is not in the product (see "Fix so far"). The limit is the vss group. Its gates can't go below vss, so its step sits at vctrl 0.76 V at tt, 0.62 V at ss_hot and 0.86 V at ff_cold, and every other group moves with it. The shape also changes with the tank's swing, which falls from 0.51 V on band 0 to 0.37 V on band 31 at tt, so the bands far from 2.4 GHz spread +-12 to 17 %. At ss, 1.71 V, -40 C K spreads +-51 % over the holding bands (band 10: -23.6/-50.8/-69.1 MHz/V), where every step sits higher still. Note that the flat sum costs varactor area: in the fit the third group takes away about 0.9 of the net slope at tt, so the vctrl port grows from 0.70 pF (attempt 3) to 1.63-1.72 pF. With the present filter (24 kOhm, 20.1 pF and 0.10 pF), 55 MHz/V and a 6 ns loop delay, model/loopmath.py puts the phase margin at a 2 MHz crossover at 51 degrees with a 1.61 pF port, against 63 with 0.70 pF, so the filter must be set again from the model bench.
