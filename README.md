@@ -35,54 +35,62 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` (`signoff run signoff/lazor.toml`) of commit
-e53c246 on a clean clone with an empty HOME, on schematic netlists with wire loads, by bench and
-corner. "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the second review's case 5).
-The next clean run, of bf2edfc, gave the same value for every row. The run ended in SIGNOFF OPEN: every gated row is met but the four logic-flow rows, which are not
-built yet and stand on signoff/pending; of the stretch rows, band_overlap_designed (100 %) is not.
+Every figure below comes from one `bash .ci/run` of commit b34ddb0 on a clean clone with an empty
+HOME, by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
+signoff/lazor.toml` (SIGNOFF PASS: every row of the specification and every own row met, the
+three planted faults caught). "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the
+second review's case 5). Every bench that holds tank_caps (osc, loop, model, noise, spur,
+startup, polarity, vco_tb) simulates its extracted layout (capacitance only, `make layout`); the other
+cells are schematics. Of the stretch rows, band_overlap_designed (100 %) is not met.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
 |---|---|---|---|---|---|
-| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc | 2.084 | 1.965 | 2.201 | 2.008 |
-| range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc | 2.631 | 2.510 | 2.737 | 2.600 |
-| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc | 97.6 | 53.7 | 113.2 | 75.0 |
-| clock_duty (45-55 %) | osc | 50.94 | 50.83 | 50.29 | 51.05 |
-| clock_edge (≤ 60 ps) | osc | 43.9 | 52.6 | 36.0 | 54.8 |
-| vctrl port of the oscillator at 0.9 V, band 16 (pF) | osc | 0.772 | 0.817 | 0.724 | 0.643 |
-| K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc | -47.9 / -68.9 / -49.2 | -53.8 / -51.1 / -31.0 | -34.0 / -76.8 / -67.2 | |
-| bandwidth (1.5-2.5 MHz): worst of f_ref 97.5, 100, 102.5 MHz × lock point and a search error of ±0.6 step (range) | model | 2.193 (1.87-2.19) | 1.585 (1.59-2.22) | 2.308 (1.85-2.31) | |
-| phase_margin (≥ 55°), least of the same | model | 61.19 | 55.27 | 58.71 | |
-| lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model | 19.20 | 19.20 | 19.20 | |
-| locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model | 0.001 | -0.007 | 0.000 | |
-| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl) | model | 14, 17 / 11, 16 / 7, 16 | 7, 20 / 4, 19 / 1, 18 | 22, 16 / 17, 15 / 13, 15 | |
-| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model | 1, yes, 0.42 | 1, yes, 0.61 | 1, yes, 0.39 | |
-| measured for the model: pump's charge gain over its DC current, t_div (ps), start-up (ns) | model | 0.824, 628, 80.0 | 0.841, 783, 114.4 | 0.849, 484, 57.4 | |
+| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc, extracted | 2.089 | 1.975 | 2.199 | 2.018 |
+| range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc, extracted | 2.624 | 2.516 | 2.715 | 2.605 |
+| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc, extracted | 87.1 | 33.4 | 129.2 | 59.3 |
+| clock_duty (45-55 %) | osc, extracted | 50.88 | 50.71 | 50.29 | 50.90 |
+| clock_edge (≤ 60 ps) | osc, extracted | 43.9 | 52.5 | 36.0 | 54.8 |
+| vctrl port of the oscillator at 0.9 V, band 16 (pF) | osc, extracted | 0.896 | 0.936 | 0.855 | 0.769 |
+| K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc, extracted | -47.1 / -66.8 / -47.7 | -53.0 / -50.3 / -30.5 | -33.7 / -73.6 / -64.1 | |
+| bandwidth (1.5-2.5 MHz): worst of f_ref 97.5, 100, 102.5 MHz × lock point and a search error of ±0.6 step (range) | model, extracted | 2.132 (1.92-2.13) | 1.569 (1.57-2.27) | 2.204 (1.90-2.20) | |
+| phase_margin (≥ 55°), least of the same | model, extracted | 60.84 | 56.61 | 59.81 | |
+| lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model, extracted | 19.26 | 19.20 | 19.20 | |
+| locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model, extracted | -0.001 | 0.002 | 0.000 | |
+| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl) | model, extracted | 14, 18 / 11, 17 / 7, 16 | 8, 21 / 5, 20 / 2, 19 | 21, 17 / 17, 16 / 13, 15 | |
+| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.44 | 1, yes, 0.54 | 1, yes, 0.35 | |
+| measured for the model: pump's charge gain over its DC current, t_div (ps), start-up (ns) | model, extracted | 0.828, 631, 80.5 | 0.831, 787, 116.3 | 0.840, 486, 57.9 | |
 | example_crossover (212.8-235.2 kHz), example_phase_margin (59.85-66.15°) | linmath | 223.74, 62.66 | | | |
-| polarity: df with ref leading (own, ≥ 1 MHz) | polarity | 2.63 | 1.82 | 3.45 | |
-| band and pump code from the calibration arithmetic on the transistor oscillator (TRIM_K 45) | loop (cal) | 10, 16 | 4, 19 | 18, 15 | |
-| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a) | -3.84, 2.5 | 3.54, 2.5 | 2.69, 2.0 | |
-| run b: oscillator cycles in each fdiv period | loop (run b) | 24 | 24 | 24 | |
-| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model) | 222.5, 220.2 | 224.2, 233.3 | 227.2, 225.7 | |
-| lock_typical, lock_corners (locked = 1) | loop | 1 | 1 | 1 | |
-| model_match: step_ratio (0.8-1.2) | loop | 1.010 | 0.961 | 1.007 | |
-| power (≤ 36 mW at tt) | loop (run b) | 28.34 | | | |
-| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur | -77.1 | -76.6 | -90.9 | |
-| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 107.8 (sample 11) | | | |
-| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise | 0.628 | 0.747 | 0.553 | |
-| its largest parts (ps): the bias line through the tail, the pump | noise | 0.225, 0.569 | 0.132, 0.720 | 0.357, 0.400 | |
+| polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 2.71 | 2.14 | 2.88 | |
+| band and pump code from the calibration arithmetic on the transistor oscillator (TRIM_K 45) | loop (cal), extracted | 10, 16 | 4, 19 | 17, 16 | |
+| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a), extracted | -5.13, 2.5 | -0.93, 3.0 | -2.66, 2.0 | |
+| run b: oscillator cycles in each fdiv period | loop (run b), extracted | 24 | 24 | 24 | |
+| run b: first fdiv edge after the release against its ref edge (own, within ±150 ps) | loop (run b), extracted | 0.01 | -0.01 | -0.04 | |
+| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model), extracted | 217.0, 217.0 | 183.4, 213.6 | 234.2, 240.4 | |
+| lock_typical, lock_corners (locked = 1) | loop, extracted | 1 | 1 | 1 | |
+| model_match: step_ratio (0.8-1.2) | loop, extracted | 1.000 | 0.859 | 0.974 | |
+| power (≤ 36 mW at tt) | loop (run b), extracted | 28.39 | | | |
+| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | -77.9 | -73.6 | -89.8 | |
+| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 113.5 (sample 12) | | | |
+| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.599 | 0.756 | 0.580 | |
+| its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.538, 0.222 | 0.728, 0.139 | 0.420, 0.375 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
 | reset test (any unknown output fails), lint (Verilator -Wall) | make reset-test, make lint | 0, 0 | | | |
-| logic_setup, logic_hold (≥ 0 ns): worst setup at ss_100C_1v60, worst hold at ff_n40C_1v95, 5 % derate; logic_drc, logic_lvs (0) (`signoff sim` of 997fa38, not yet in a CI run; doc/notes/flow-ctrl.md) | flow | 0.141, 0.099; 0, 0 | | | |
-| start-up from 0 V (own, ≤ 500 ns) | startup | 80.0 | 114.4 | 57.4 | 137.7 |
-| oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb | 2.95 | 2.22 | 3.85 | 2.34 |
+| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.141, 0.099 | | | |
+| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | 0, 0; 4.30 | | | |
+| start-up from 0 V (own, ≤ 500 ns) | startup, extracted | 80.5 | 116.3 | 57.9 | 139.1 |
+| oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb, extracted | 2.98 | 2.25 | 3.89 | 2.38 |
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
+| divider release: extra fdiv pulses over twelve release phases at N = 16, 24, 30 (own, 0) | div_tb_release | 0 | 0 | 0 | |
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
-| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | **193.4, missed** (37.3 minutes on 8 cores); 211.4 in the run of bf2edfc (41.8 minutes) | | | |
+| tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.2 | 29.2 | 34.1 | |
+| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | **255.5, missed** (47.2 minutes on 8 cores) | | | |
 
-CI's core time is over its 150 core-minutes. The loop bench is 72.7 of the 193.4: its whole
-transistor run takes 11-14 minutes a corner. doc/notes/run-times.md has the ledger bench by bench
-and the three attempts, and signoff/pending lists the miss and the benches over their ceilings.
+CI's core time is over its 150 core-minutes: 255.5 in this run, against 193.4 on e53c246 before
+the drawn tank, the flow, drst and its release bench came in. The loop bench is 85.6 of it: its
+whole transistor run takes 27-30 minutes a corner of wall with six runs on eight cores.
+doc/notes/run-times.md has the ledger bench by bench and the three attempts, and signoff/pending
+lists the miss and the benches over their ceilings.
 The benches that share decks (the lock point of the loop, noise and spur benches, the start-up of
 the startup and model benches) run each deck once and copy its result (benches/spice.py).
 
@@ -90,18 +98,35 @@ The spur bench loads vctrl with the oscillator's measured port, not the running 
 own 2.4 GHz ripple may make the real spur about 10 dB worse (doc/notes/spur-oscillator-on-vctrl.md).
 The spe row is judged on its 30 samples at tt. The same 30 samples at ss_hot reached 160.1 ps on
 the tree that became c710972 (doc/notes/spe-cp-dummy-offset.md), which is on signoff/pending.
+The filter cell lost its own C2 in this round, and spe's worst sample at tt moved from 107.8 to
+113.5 ps.
 
-The oscillator core changed in this round. Its pfet half is now pfet_01v8_lvt, because at ss,
-1.71 V and -40 °C the pair took 1.64 V of the supply and left the tail 66 mV, so the start-up
-margin there was 1.76 whatever the current (doc/notes/vco-startup-sscold.md). The larger pair
-moved every band down 1-2.5 % and raised the oscillator's port, so the fastest lock point lost
-margin and TRIM_K moved to 45 (doc/ctrl.md). The tail mirror's gate is now filtered (26 MOhm and
-5.4 pF, a pole near 1 kHz, with a bypass for the start-up), because the bias cell's flicker
-reached the tail unfiltered and set the jitter (doc/notes/noise-tail-filter.md). cml_buf's tails
-draw more current per bias microamp, because at ss, 1.71 V and -40 °C the bias cell gives it a
-third less and the buffer gave no clock there (doc/notes/buf-ss-cold-bias.md).
+The drawn tank_caps came into every bench that holds it in this round. Magic finds about 180 fF
+of differential capacitance at band 0 that the schematic's 20 fF wire loads did not hold (the bank
+switches' drain-to-source wiring, the tank nodes' wiring, and plate-to-plate capacitance beside
+each MIM, part of which is Magic counting metal4 over metal3 inside the MIM), so every band fell
+and range_high missed at ss_hot (2.411 GHz). The fixed capacitor Cf shrank from 22.23 to 20.35 µm a
+side to give it back (doc/notes/tank-caps-extracted-range.md). Magic writes each finger and MIM
+unit as a device, which ran the osc deck three times slower, so `make layout` merges them
+(layout/merge_fingers.tcl, doc/notes/tank-caps-extracted-speed.md). The lock points moved to
+steeper parts of the tuning curves, and the margin at ss_hot's fastest lock point fell to 54.7°
+until the filter cell's own 0.1 pF C2 was removed (doc/notes/model-margin-extracted-tank.md).
+The loop bench's rest hold had lost the bank's nodes when the schematic gained its bank part, and
+now finds them under either naming (doc/notes/loop-rest-hold-bank-names.md). The transistor loop
+follows the model within 3 % at tt and ff_cold, but its step response at ss_hot is 14 % slower
+than the model's (step_ratio 0.859, 0.961 on the schematic tank); the cause is not found yet.
 
-The model's bandwidth spreads from 1.59 to 2.31 MHz over the corners and lock points because K_vco
+The divider's 2/3 chain now leaves reset through drst, a static flip-flop that clears while
+div_rstb is low and releases on the rising edge of the /2 clock, where the design review (R18)
+asked for the falling edge: on the falling edge q reached the chain at its own decision point at
+ss_hot (doc/notes/drst-falling-edge.md; signoff/pending, drst_rising_edge). ctrl goes through
+OpenROAD-flow-scripts on sky130hd (flow/, doc/notes/flow-ctrl.md); lock_det's loss-of-lock count
+was restructured, proved equal by Yosys, to meet setup at the slow corner
+(doc/notes/flow-lock-det-half-period.md). Every leaf cell is now a schematic drawn with wires,
+its repeated structures as parts in cells/parts/, each netlist shown equal to the one before by
+Netgen.
+
+The model's bandwidth spreads from 1.57 to 2.27 MHz over the corners and lock points because K_vco
 is not flat over the 0.6-1.2 V window: the trim reads the secant from 0.7 to 1.1 V, and the local
 slope where a search error leaves the loop differs from it by up to a quarter. The plan's ±10 %
 flatness is recorded attempt by attempt in doc/notes/vco-kvco-temperature.md, and R14_window is
@@ -118,7 +143,7 @@ dBc/Hz at 10 kHz, falling to a -160 dBc/Hz floor. Flicker is read at 10 kHz and 
 as 1/f, which over-reads a source behind the tail's low-pass. rj_ps is the worst of f_ref 97.5,
 100 and 102.5 MHz with the middle tap's frequency on target and 0.6 band step either side.
 
-All three planted faults are caught in the CI run of e53c246 (179 s after the spec check): tests/faults/uncrossed_pump.patch
+All three planted faults are caught in the CI run of b34ddb0 (224 s after the spec check): tests/faults/uncrossed_pump.patch
 fails the own row polarity_tt, tests/faults/search_farther.patch (ctrl keeps the farther band)
 fails logic_bench, and tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines
 swapped in cp) fails the own model row bandwidth_tt. Each of the two circuit faults is aimed at
@@ -133,19 +158,22 @@ the osc bench's tuning. At ss_hot it read 1530 against 1533 on the cells of 18f6
 bias cell feeds the oscillator more than the osc bench's ideal sinks
 (doc/notes/counts-joint-bench.md). Its trim windows have not run to the end. Each block's shortest bench ran at the crossings of the ranges
 (slow and cold, fast and hot at 1.71 V, passives against transistors), outside CI: every gated
-row is met there on the final cells (doc/notes/crossings.md).
+row was met there on the cells of 18f67e2 (doc/notes/crossings.md). They were not rerun on the
+drawn tank, drst or the filter without C2.
 
 tank_caps, the switched bank and the varactor pair, is drawn by a short Magic script
-(layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 193.6 µm, the two halves
-mirror images about the axis that holds the bank switches. Its own configuration
+(layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 192.7 µm, the two halves
+mirror images about the axis that holds the bank switches and Cf. Its own configuration
 (signoff/tank_caps.toml, run by `make test` before the PLL's) judges DRC, LVS against the
-schematic without its ideal wire loads, and tank_q on the extracted cell: 41.2, 31.3 and 38.6 at
-tt, ss_hot and ff_cold against at least 25 (CI run of bf2edfc, SIGNOFF PASS). The
-PLL's benches still simulate the schematic, so no figure in the table above comes from the
-layout yet (signoff/pending, tank_caps_layout).
+schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of b34ddb0, the planted
+layout fault caught by LVS).
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
-reason on signoff/pending, the one list of what is not met or not built yet. The project is open.
+reason on signoff/pending, the one list of what is not met or not built yet. Both configurations
+ended in SIGNOFF PASS in the CI run of b34ddb0, but the project is still open: signoff/pending
+holds the project's own misses, first CI's core time (255.5 core-minutes against 150), then the
+benches over their ceilings, the joint counter bench's trim windows, the ideal drives of two
+benches, K_vco's flatness (R14), spe's mismatch at ss_hot, and drst's clock edge.
 
 Plots (each names its run; the scripts beside them redraw them): doc/plots/tuning.png (every
 band's tuning curve, osc bench, tt), doc/plots/lock_tt.png (run a's lock transient and run b's
@@ -189,22 +217,26 @@ prints at its end); doc/notes/run-times.md keeps the ledger, bench by bench.
 - The varactor is an inversion-mode pfet_01v8 whose gate is AC-coupled to the tank and whose
   channel and well sit on vctrl, so K_vco is negative: the detector is crossed into the pump
   (the design review, R2) and the polarity bench guards that sense.
-- C2 of the loop is the whole vctrl node: the varactor's control port (0.77-0.82 pF at 0.9 V,
-  band 16) is most of it, so the filter cell adds only 0.1 pF, with R = 24 kOhm and C1 = 20 pF for
-  a margin near 63° with the sampling delay (model/loopmath.py).
+- C2 of the loop is the whole vctrl node: the oscillator's control port on the extracted tank
+  (about 0.9-1.0 pF) with the pump and the taps, so the filter cell holds only R = 24 kOhm and
+  C1 = 20 pF (model/loopmath.py gives a margin near 61° at tt with the sampling delay).
+- The divider's 2/3 chain leaves reset through a retiming flip-flop (drst) on the /2 clock, so
+  it always starts at one phase of its clock (the design review, R18).
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| cells/ | leaf cells: BLOCK.sch (xschem, sizing reasons beside each device) and BLOCK.spice (netlisted by xschem through cells/netlist.sh; generated, do not edit) |
-| netlist/ | hand-written levels above: coil (pi model), vco, divider, pll (with detpump), lazor |
+| cells/ | leaf cells: BLOCK.sch (xschem, drawn with wires, sizing reasons beside each device) and BLOCK.spice (netlisted by xschem through cells/netlist.sh; generated, do not edit); cells/parts/ holds the structures drawn once and placed several times (a bank bit, a flip-flop, a pump slice) |
+| netlist/ | hand-written levels above: coil (pi model), vco, divider (div2, drst and three div23), pll (with detpump), lazor |
+| layout/ | tank_caps.tcl (the drawn cell, Magic) and merge_fingers.tcl (the extraction's fingers merged for the benches), both run by `make layout` |
+| flow/ | ctrl through OpenROAD-flow-scripts on sky130hd: config.mk, constraint.sdc and flow.tcl, which runs the flow and then timing, DRC and LVS (`make flow`, the flow bench) |
 | benches/ | osc.py, loop.py, model.py, noise.py, spur.py, startup.py, linmath.py (command benches), counts.py with counts_tb.sp (the joint counter bench, `make counts`), stages.spice (the next-stage drivers and loads of the block decks), loopmeas.py and spice.py (their measurements), refbuf.spice (the reference's input buffer) and the block decks BLOCK_tb_WHAT.sp |
 | rtl/ | ctrl and its modules (SystemVerilog, one module a file) |
 | tb/ | the ctrl testbench (logic_tb.sv around analog_model.sv), its cold-start cases from model/cal.py (expect.py), the reset test, and logic.tcl, which runs them and the lint |
-| model/ | loop.py (linear loop math), noise.py (the noise budget's arithmetic), cal.py (the calibration arithmetic), vco.va (the oscillator with its band table, /2 clock and 2/3 chain, OpenVAF) with ctrl_cosim.sv, fcnt.sv and cosim.py (ctrl through Verilator) for the model bench, vcodiv.va, loop_beh.sp and beh.py (the loop bench's behavioural oscillator and loop) |
+| model/ | loopmath.py (linear loop math), noise.py (the noise budget's arithmetic), cal.py (the calibration arithmetic), vco.va (the oscillator with its band table, /2 clock and 2/3 chain, OpenVAF) with ctrl_cosim.sv, fcnt.sv and cosim.py (ctrl through Verilator) for the model bench, vcodiv.va, loop_beh.sp and beh.py (the loop bench's behavioural oscillator and loop) |
 | signoff/ | lazor.limits.toml (the lock's copy), lazor.toml (benches, cells, own rows, faults), pending |
 | crossings/ | lazor-crossings.toml: the project's benches and rows at the crossings of the specification's ranges, outside CI (`make crossings`) |
 | tests/ | known-answer tests of the measurement code and the calibration arithmetic (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults: patches that signoff applies to a copy |
-| doc/ | ctrl.md (the control logic and its registers), interfaces.md (ports and conventions), design_review.rst (the design reviews R1-R22 and S1-S5: each failing case, its fix and its test), notes/ (one design failure a note, and run times), plots/ |
+| doc/ | datasheet.md (pins, registers, performance with min, typical and max, power by block, the port from 130 nm), ctrl.md (the control logic and its registers), interfaces.md (ports and conventions), design_review.rst (the design reviews R1-R22 and S1-S5: each failing case, its fix and its test), notes/ (one design failure a note, and run times), plots/ |

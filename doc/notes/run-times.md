@@ -5,7 +5,52 @@ CI is budgeted in core time: at most 150 core-minutes of user plus system time f
 nothing. .ci/run prints its own and its children's user and system time at its end, and
 `make test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md).
 
-## The ledger: CI run of e53c246
+## The ledger: CI run of b34ddb0
+
+`bash .ci/run` on a clean clone of b34ddb0 with an empty HOME, nothing else on the machine: 47.2
+minutes of wall, 252.6 core-minutes of user and 2.8 of system time. tank_caps' configuration
+(make layout, DRC, LVS, extraction, tank_tb at three corners, the layout fault) ended in SIGNOFF
+PASS, and lazor's in SIGNOFF PASS: its spec check took 2542 s and the three planted faults 224 s
+after it. "In CI" is the wall time of each run folder from its first file to its last, summed
+over the bench's runs; with six runs on eight cores it is close to their CPU time. Every bench
+that holds tank_caps simulates the extracted cell with its fingers merged.
+
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 85.6 (tt 27.6, ss_hot 27.7, ff_cold 30.2) | yes |
+| osc | 3 corners and ss cold | 3 | 39.4 (9.0, 8.6, 11.4, 10.4) | yes |
+| model | 3 corners | 4 | 36.4 (11.8, 11.0, 13.5) | yes |
+| spe | 30 samples at tt | 20 s a sample | 13.0 (0.4-0.6 a sample) | yes |
+| flow | once | 5 | 12.4 | yes |
+| noise | 3 corners | 3 | 9.0 (3.0, 2.4, 3.6) | at tt and ff_cold |
+| div_tb_speed | 3 corners | 1.5 | 8.2 (2.1, 2.1, 4.1) | yes |
+| div_tb_release | 3 corners | 1.5 | 8.2 (2.1, 2.2, 3.9) | yes |
+| fcnt_tb | 3 corners | 1.5 | 7.7 (1.8, 1.7, 4.2) | yes |
+| spur | 3 corners | 2 | 7.1 (2.2, 2.0, 2.9) | at tt and ff_cold |
+| polarity | 3 corners | 1.5 | 6.1 (2.1, 1.9, 2.2) | yes |
+| pfd_tb_pe | 3 corners | 1.5 | 4.8 (1.4, 1.3, 2.1) | at ff_cold |
+| vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 2.0, 1.8, 1.7, 1.4 | no |
+| startup | ss cold (the three corners' runs came from the model bench's) | 1.5 | 1.2 | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.7, 0.5, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | 224 s of wall after the spec check | |
+| tank_caps configuration | make layout, DRC, LVS, extraction, tank_tb, the layout fault | 10 (the plan's) | under a minute of wall | no |
+| sum of the run folders | | | 247.2 | |
+
+| | core-minutes |
+|---|---|
+| the plan's budget | 130 (150 allowed) |
+| CI run of 01635e1 (attempt 1) | 260 |
+| CI run of e53c246 (attempt 2) | 193.4 |
+| CI run of b34ddb0 (the drawn tank in every oscillator bench, the flow, drst and its release bench added) | 255.5 |
+
+CI's core time is not met. Against e53c246, the loop bench grew by 13 minutes and the osc and
+model benches by 9 and 7: the extracted tank_caps carries 182 capacitors and its merged devices,
+and the merged netlist still ran a 150 ns cut of the osc deck 1.2 times slower than the
+schematic (doc/notes/tank-caps-extracted-speed.md). The flow (12.4), div_tb_release (8.2) and
+drst's load on div_tb_speed (3.4 more) are new. The miss stays on signoff/pending (ci_core_time,
+ci_bench_ceilings), with the three recorded attempts below.
+
+## CI run of e53c246
 
 `bash .ci/run` on a clean clone of e53c246 with an empty HOME, nothing else on the machine:
 37.3 minutes of wall, 191.4 core-minutes of user and 2.0 of system time, SIGNOFF OPEN. The spec

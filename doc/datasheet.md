@@ -1,0 +1,156 @@
+# LAZOR datasheet
+
+LAZOR is a 2.4 GHz integer-N charge-pump PLL with an LC oscillator for SKY130 (sky130A). It makes
+the sampling clock of a 2.4 GS/s data converter on a 1.8 V mixed-signal chip from a 100 MHz
+reference. A tristate phase-frequency detector drives a differential charge pump into a passive
+RC filter, which tunes a cross-coupled LC oscillator with a 5-bit switched MIM bank. A CML buffer
+and tapered inverters drive the converter's two 0.5 pF clock loads, and a TSPC divide-by-2 with
+three 2/3 cells feeds the detector. The control logic (ctrl) searches the band by counting the
+/2 clock, trims the pump current to the oscillator's measured gain, releases the loop and watches
+the lock.
+
+Every figure here comes from one clean run of the project's CI (`bash .ci/run`, which runs
+`signoff run signoff/lazor.toml`) of commit b34ddb0 on a clean clone, unless its row names another
+run. Both configurations ended in SIGNOFF PASS there. The "from"
+column says whether a figure comes from transistor schematics ("schematic"), from schematics with
+the drawn and extracted tank_caps ("extracted"), from the behavioural loop fed by the block
+benches ("model") or from the noise budget ("estimate"). Every bench that holds tank_caps
+simulates its extraction.
+
+## Use
+
+The reference enters at `ref`. After `rst_n` is released, a write of CTRL.enable = 1 starts the
+calibration: about 0.5 µs of bias settling, the binary band search at the 0.9 V tap, the trim at
+the 0.7 V and 1.1 V taps, and the release. STATUS.lock rises within 25 µs at every corner. In
+lock, the window comparators step the band by one when vctrl leaves 0.6-1.2 V, and a loss of lock
+recalibrates when CTRL.auto_recal is set. DIV selects N = 2·(8 + p), 16 to 30 (24 at reset).
+
+## Default conditions
+
+| condition | value |
+|---|---|
+| supply | 1.8 V ±5 % (1.71-1.89 V) |
+| temperature | -40 to 125 °C |
+| reference | 97.5-102.5 MHz, square, through the reference buffer (benches/refbuf.spice) |
+| N | 24 (DIV.p = 4) |
+| load | 0.5 pF on each of clk_p and clk_n |
+| corners | tt: tt, 1.8 V, 27 °C; ss_hot: ss, 1.71 V, 125 °C, resistors and capacitors high; ff_cold: ff, 1.89 V, -40 °C, resistors and capacitors low; ss cold: ss_hot at -40 °C |
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| vdd, vss | supply | core supply and ground (bias, detector, pump, taps, logic) |
+| vdd_vco, vdd_buf, vdd_drv, vdd_div | supply | oscillator, CML buffer, clock driver and divider supplies, 1.8 V |
+| ref | in | reference clock |
+| clk_p, clk_n | out | converter clock, CMOS, 0.5 pF each |
+| rst_n | in | ctrl reset, low active, asynchronous assertion |
+| reg_we, reg_addr[2:0], reg_wdata[7:0] | in | register write, taken on the rising ref edge |
+| reg_rdata[7:0] | out | register read |
+| lock, cal_done, cal_err | out | status |
+
+## Registers
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 cal_start, 2 manual, 3 ld_en, 4 auto_recal | 0x18 | read/write; cal_start is a pulse and reads 0 |
+| 1 | DIV | 2:0 p, N = 2·(8 + p) | 4 (N = 24) | read/write; a write while enabled recalibrates |
+| 2 | BAND | 4:0 | 16 | a write sets the manual band; a read gives the band in use |
+| 3 | ICP | 4:0 | 14 | a write sets the manual pump code; a read gives the code in use |
+| 4 | STATUS | 0 lock, 1 cal_done, 2 cal_err, 3 lol_sticky, 4 vlo, 5 vhi | 0 | read; writing 1 to bit 3 clears lol_sticky |
+| 5 | COUNT_LO | 7:0 of the last count | 0 | read |
+| 6 | COUNT_HI | 13:8 of the last count | 0 | read |
+| 7 | TRIM_K | 7:0 | 45 | read/write |
+
+doc/ctrl.md describes the sequence, the search, the trim and the recovery.
+
+## Performance
+
+Min and max are over the corners run (tt, ss_hot, ff_cold, and ss cold where the row has it),
+with the corner in parentheses; typical is tt. "extracted" means transistor schematics with the
+drawn tank_caps' extraction in place of its schematic.
+
+| parameter | min | typ | max | limit | from | bench |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 31 at vctrl 1.2 V (GHz) | 1.975 (ss_hot) | 2.089 | 2.199 (ff_cold) | ≤ 2.34 | extracted | osc |
+| highest frequency, band 0 at vctrl 0.6 V (GHz) | 2.516 (ss_hot) | 2.624 | 2.715 (ff_cold) | ≥ 2.46 | extracted | osc |
+| overlap of adjacent bands (% of a step) | 33.4 (ss_hot) | 87.1 | 129.2 (ff_cold) | ≥ 25 | extracted | osc |
+| clock duty cycle at 0.5 pF (%) | 50.29 (ff_cold) | 50.88 | 50.90 (ss cold) | 45-55 | extracted | osc |
+| clock edge, 20-80 % at 0.5 pF (ps) | 36.0 (ff_cold) | 43.9 | 54.8 (ss cold) | ≤ 60 | extracted | osc |
+| loop bandwidth after trim (MHz), over f_ref, lock point and ±0.6 band step of search error | 1.569 (ss_hot) | 1.92-2.13 | 2.272 (ss_hot) | 1.5-2.5 | model | model |
+| phase margin (deg), least of the same | 56.61 (ss_hot) | 60.84 | 60.84 (tt) | ≥ 55 | model | model |
+| lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ss_hot) | 19.26 | 19.26 (tt) | ≤ 25 | model | model |
+| frequency error in lock, last microsecond (ppm) | -0.001 (tt) | -0.001 | 0.002 (ss_hot) | ≤ 10 | model | model |
+| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.580 (ff_cold) | 0.599 | 0.756 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
+| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -89.8 (ff_cold) | -77.9 | -73.6 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
+| static phase error, worst of 30 mismatch samples, untrimmed (ps) | | 113.5 | | ≤ 150 | schematic | spe |
+| power of the analog blocks in lock, both 0.5 pF loads (mW) | 26.45 (ss_hot) | 28.39 | 30.96 (ff_cold) | ≤ 36 at tt | extracted | loop |
+| transistor loop's phase-step response over the model's | 0.859 (ss_hot) | 1.000 | 0.974 (ff_cold) | 0.8-1.2 | extracted | loop |
+| lock of the transistor loop from the calibration (locked) | 1 | 1 | 1 | 1 | extracted | loop |
+| start-up from a 0 V supply to a steady /2 clock (ns) | 57.9 (ff_cold) | 80.5 | 139.1 (ss cold) | own, ≤ 500 | extracted | startup |
+| oscillator start-up margin on the bias cell | 2.25 (ss_hot) | 2.98 | 3.89 (ff_cold) | own, ≥ 2 | extracted | vco_tb |
+| tank_caps' least Q at 2.4 GHz, every code, vctrl 0.45 and 1.35 V | 29.2 (ss_hot) | 38.2 | 38.2 (tt) | ≥ 25 | extracted alone | tank_tb (tank_caps.toml) |
+| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.141 | | ≥ 0 | routed layout | flow |
+| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.099 | | ≥ 0 | routed layout | flow |
+| ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 0, 0 | | 0 | routed layout | flow |
+
+The phase-step response at ss_hot is the one figure near its limit: the transistor loop's phase
+error falls 183 ps in ten cycles after a 300 ps step, against the model's 214 ps. The
+calibration puts the loop near vctrl 0.9 V there, and the cause of the difference is not found
+yet.
+
+## Power by block
+
+The analog blocks' supplies over the last five reference cycles of the transistor loop in lock
+(loop bench, run b, extracted), and ctrl from its routed layout (flow bench, OpenSTA at tt with
+an input activity of 0.1; 2.68 mW with no input toggling).
+
+| block | tt (mW) | ss_hot (mW) | ff_cold (mW) |
+|---|---|---|---|
+| bias, pfd, cp, vtap | 1.04 | 0.98 | 1.27 |
+| vco (core and tank) | 4.81 | 4.94 | 5.01 |
+| cml_buf | 2.77 | 2.67 | 2.99 |
+| clk_drv with both 0.5 pF loads | 19.15 | 17.31 | 21.04 |
+| divider and fcnt | 0.61 | 0.56 | 0.66 |
+| analog total (the power row) | 28.39 | 26.45 | 30.96 |
+| ctrl | 4.30 | | |
+
+The power row judges the transistor blocks at tt (28.39 against 36 mW). With ctrl the IP draws
+about 32.7 mW at tt.
+
+## Port from 130 nm
+
+LAZOR carries a published 130 nm 866 MHz synthesizer to SKY130. It keeps that design's tristate
+phase-frequency detector, differential charge pump, passive RC filter, cross-coupled LC
+oscillator with buffer and modular 2/3 divider chain. The specification asks for three changes:
+
+| change | why |
+|---|---|
+| The 2 MHz reference and N = 433 become a 100 MHz reference and N = 16-30 (24 nominal) | The converter needs a clean clock and a loop that settles: the bandwidth moves from 224 kHz to 2 MHz, and the divider's noise gain from 433 to 24. |
+| The resistor divider between the filter and the oscillator is dropped | The original reports that it slowed the loop. |
+| A switched capacitor bank is added (5 bits of cap_mim_m3_1 with nfet switches) | Corners move the tank by more than a varactor tunes: the bands cover 2.34-2.46 GHz at every corner only with the bank and its calibration. |
+
+The port needed more than those three:
+
+| change | why |
+|---|---|
+| Calibration logic (ctrl): a binary band search by counting the /2 clock, a trim of the pump code to the measured oscillator gain, lock detection and recovery | The band must be chosen at every start, and K_vco varies by about 2:1 over bands and corners, so the pump current is set to hold I_cp·K_vco. |
+| Taps at 0.7, 0.9 and 1.1 V and window comparators at 0.6 and 1.2 V on vctrl | The search and trim run open loop at known control voltages, and the loop steps the band before vctrl reaches the ends of the varactor's range. |
+| Inversion-mode pfet_01v8 varactors with their gates AC-coupled to the tank, channel and well on vctrl | K_vco is negative, so the detector's outputs cross into the pump (the design review, R2). |
+| The loop's C2 is the vctrl node itself | The varactors' control port is about 1 pF, near the C2 that a 2 MHz loop needs with R = 24 kOhm. |
+| A constant-gm bias cell with start-up feeds every block, and the pump's reference is k·vdd/R through a copy of the filter resistor | I_cp·R then holds over process and temperature. |
+| The divider is a TSPC /2 followed by three 2/3 cells, and the chain leaves reset through a retiming flip-flop (drst) | The first stage runs at up to 2.7 GHz, and a release at an arbitrary phase of the /2 clock gave extra fdiv pulses (the design review, R18). |
+| A CML buffer and tapered inverters drive two 0.5 pF loads | The converter's clock load replaces the 130 nm design's test buffer. |
+
+## Plots
+
+| plot | what | run |
+|---|---|---|
+| doc/plots/tuning.png | every band's tuning curve | osc bench, tt |
+| doc/plots/lock_tt.png | the transistor loop's lock and its phase step beside the model's | loop bench, tt |
+| doc/plots/coldstart_tt.png | the model's cold start, lock and drift through vhi | model bench, tt |
+| doc/plots/phase_noise.png | output phase noise by source at the worst lock point | noise bench |
+| doc/plots/layout.png | the drawn tank_caps | make layout |
+| doc/plots/ctrl_layout.png | ctrl placed and routed | make flow |
+
+Each plot names its run in its title, and the script beside it redraws it.
