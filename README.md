@@ -114,7 +114,8 @@ until the filter cell's own 0.1 pF C2 was removed (doc/notes/model-margin-extrac
 The loop bench's rest hold had lost the bank's nodes when the schematic gained its bank part, and
 now finds them under either naming (doc/notes/loop-rest-hold-bank-names.md). The transistor loop
 follows the model within 3 % at tt and ff_cold, but its step response at ss_hot is 14 % slower
-than the model's (step_ratio 0.859, 0.961 on the schematic tank); the cause is not found yet.
+than the model's (step_ratio 0.859, 0.961 on the schematic tank): run b was still pulling in when
+it stepped there, and the whole cause is not found yet (doc/notes/loop-step-ratio-ss-hot.md).
 
 The divider's 2/3 chain now leaves reset through drst, a static flip-flop that clears while
 div_rstb is low and releases on the rising edge of the /2 clock, where the design review (R18)

@@ -95,9 +95,9 @@ drawn tank_caps' extraction in place of its schematic.
 | ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 0, 0 | | 0 | routed layout | flow |
 
 The phase-step response at ss_hot is the one figure near its limit: the transistor loop's phase
-error falls 183 ps in ten cycles after a 300 ps step, against the model's 214 ps. The
-calibration puts the loop near vctrl 0.9 V there, and the cause of the difference is not found
-yet.
+error falls 183 ps in ten cycles after a 300 ps step, against the model's 214 ps. The loop was
+still pulling in when the step came (doc/notes/loop-step-ratio-ss-hot.md), and the whole cause is
+not found yet.
 
 ## Power by block
 
