@@ -151,6 +151,6 @@ The port needed more than those three:
 | doc/plots/coldstart_tt.png | the model's cold start, lock and drift through vhi | model bench, tt |
 | doc/plots/phase_noise.png | output phase noise by source at the worst lock point | noise bench |
 | doc/plots/layout.png | the drawn tank_caps | make layout |
-| doc/plots/ctrl_layout.png | ctrl placed and routed | make flow |
+| doc/plots/ctrl_layout.png | ctrl placed and routed | flow bench (make flow) |
 
 Each plot names its run in its title, and the script beside it redraws it.
