@@ -163,7 +163,9 @@ failing.
        holds the divider (loop, model, noise) starts with div_rstb held and releases it.
      - The loop bench's b_first_err_ps, own row loop_first_edge (within the static phase
        error's 150 ps): 0.06 ps at tt on 06e9938, step_ratio 0.9855 there; step_ratio at
-       every corner.
+       every corner. run b's reference is moved by the first error of a short first pass
+       from the same start, so the row holds run b's release to that pass's: a start state
+       left by the operating point would show as a difference between the two.
    * - R20
      - A per-node sum of the sensitivity squared keeps no cross term: a source across the tank
        reads 3 dB low and its dc terms invent flicker upconversion.
