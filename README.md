@@ -186,11 +186,11 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/pl
 
     make            # netlists the leaf cells (xschem), runs the loop bench at tt, prints its figures
     make test       # the known-answer tests (tests/, pytest), then the sign-off: signoff run
-                    # signoff/lazor.toml, six benches at a time on eight cores, and
-                    # signoff/pending (CI: .ci/run)
+                    # signoff/tank_caps.toml and signoff/lazor.toml, six benches at a time on
+                    # eight cores, and signoff/pending (CI: .ci/run)
     make check      # the known-answer tests alone
     make logic      # the ctrl testbench under Icarus and Verilator; make lint, make reset-test
-    make layout     # tank_caps drawn in Magic (build/layout/)
+    make layout     # tank_caps drawn in Magic, extracted and its fingers merged (build/layout/)
     make flow       # ctrl through the stock OpenROAD flow on sky130hd, then its slack, DRC and LVS
                     # (flow/flow.tcl, build/flow/)
     make cosim      # ctrl with a behavioural fcnt as a d_cosim library (build/model/ctrl_cosim.so)
@@ -199,6 +199,10 @@ model's 100 MHz cold start, lock and drift through vhi, model bench, tt), doc/pl
                     # doc/notes/crossings.md)
     make counts     # the joint counter bench at COUNTS_CORNER (tt): three windows side by side,
                     # the trim windows about 2.3 hours of one core each; not in CI
+    make div-window # the 2/3 chain released across the old 1 ps window at tt and ss_hot, 0.125 ps
+                    # steps (not in CI; doc/notes/div-release-metastable.md)
+    make plots      # redraws the tuning, lock and layout plots from the run folders that signoff sim
+                    # leaves (each script in doc/plots/ names its own)
 
 Tools the project needs, all on this machine's image: **`signoff`**, the project's sign-off
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
