@@ -55,8 +55,6 @@ proc timing_step {} {
     set ::clock_tree_built 1
     read_sdc $env(FLOW_SDC)
     set_propagated_clock [all_clocks]
-    set_timing_derate -early 0.95
-    set_timing_derate -late 1.05
     read_spef $results/6_final.spef
 
     check_setup -verbose
@@ -106,36 +104,6 @@ proc lvs_step {} {
 }
 
 # ---- the run ----
-
-proc fail {message} {
-    puts stderr "flow: $message"
-    exit 1
-}
-
-# run a tool, keep its output in a log, fail on a non-zero exit; returns the log
-proc run {log args} {
-    if {[catch {exec {*}$args >& $log} message]} {
-        fail "[lindex $args 0] failed (see $log): [lindex [split $message \n] 0]"
-    }
-    return [slurp $log]
-}
-
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# a figure of a log, or exit 1
-proc read_figure {text name log} {
-    if {[catch {figure $text $name} message]} {fail "$log: $message"}
-    return $message
-}
-
-proc need {tool} {
-    if {[auto_execok $tool] eq ""} {fail "$tool is not on PATH"}
-}
 
 proc main {} {
     global env
@@ -222,6 +190,10 @@ switch -- $env(FLOW_STEP) {
     extract {extract_step}
     lvs {lvs_step}
     procs {}
-    run {main}
+    run {
+        set script_name flow
+        source [file join [file dirname [file normalize [info script]]] .. tb tools.tcl]
+        main
+    }
     default {puts stderr "flow: unknown step $env(FLOW_STEP)"; exit 1}
 }

@@ -9,36 +9,12 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source tb/figures.tcl
+source tb/tools.tcl
+set script_name logic
 set rtl [lsort [glob rtl/*.sv]]
 set tuning tests/cases/tuning_tt.txt
 if {[info exists env(SIGNOFF_DIR)]} {set work $env(SIGNOFF_DIR)} else {set work build/logic}
 file mkdir $work
-
-proc fail {message} {
-    puts stderr "logic: $message"
-    exit 1
-}
-
-# run a tool, keep its output in a log, fail on a non-zero exit
-proc run {log args} {
-    if {[catch {exec {*}$args >& $log} message]} {
-        fail "[lindex $args 0] failed (see $log): [lindex [split $message \n] 0]"
-    }
-    set f [open $log]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# a figure of a log, or exit 1
-proc read_figure {text name log} {
-    if {[catch {figure $text $name} message]} {fail "$log: $message"}
-    return $message
-}
-
-proc need {tool} {
-    if {[auto_execok $tool] eq ""} {fail "$tool is not on PATH"}
-}
 
 switch -- [lindex $argv 0] {
     bench {

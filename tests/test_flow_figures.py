@@ -1,24 +1,11 @@
-import os
-import subprocess
-
 import pytest
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+from tclproc import call_proc
 
 
 def tcl(call, text, tmp_path):
-    """Runs a proc of flow/flow.tcl on `text` (read from a file); returns its result, or raises
-    with Tcl's error when the proc fails."""
-    log = tmp_path / "log.txt"
-    log.write_text(text)
-    script = ("set env(FLOW_STEP) procs\nsource flow/flow.tcl\nset f [open {%s}]\nset text [read $f]\n"
-              "close $f\nputs [%s]\n" % (log, call))
-    path = tmp_path / "call.tcl"
-    path.write_text(script)
-    proc = subprocess.run(["tclsh", str(path)], capture_output=True, cwd=ROOT)
-    if proc.returncode != 0:
-        raise RuntimeError(proc.stderr.decode())
-    return proc.stdout.decode().strip()
+    """A proc of flow/flow.tcl on `text`."""
+    return call_proc("set env(FLOW_STEP) procs\nsource flow/flow.tcl", call, text, tmp_path)
 
 
 TIMING = """worst slack max 1.234
