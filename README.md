@@ -238,7 +238,7 @@ prints at its end); doc/notes/run-times.md keeps the ledger, bench by bench.
 | flow/ | ctrl through OpenROAD-flow-scripts on sky130hd: config.mk, constraint.sdc and flow.tcl, which runs the flow and then timing, DRC and LVS (`make flow`, the flow bench) |
 | benches/ | osc.py, loop.py, model.py, noise.py, spur.py, startup.py, linmath.py (command benches), counts.py with counts_tb.sp (the joint counter bench, `make counts`), stages.spice (the next-stage drivers and loads of the block decks), loopmeas.py and spice.py (their measurements), refbuf.spice (the reference's input buffer) and the block decks BLOCK_tb_WHAT.sp |
 | rtl/ | ctrl and its modules (SystemVerilog, one module a file) |
-| tb/ | the ctrl testbench (logic_tb.sv around analog_model.sv), its cold-start cases from model/cal.py (expect.py), the reset test, and logic.tcl, which runs them and the lint |
+| tb/ | the ctrl testbench (logic_tb.sv around analog_model.sv), its cold-start cases from model/cal.py (expect.py), the reset test, and logic.tcl, which runs them and the lint, with tools.tcl (the run helpers that it shares with flow/flow.tcl) |
 | model/ | loopmath.py (linear loop math), noise.py (the noise budget's arithmetic), cal.py (the calibration arithmetic), vco.va (the oscillator with its band table, /2 clock and 2/3 chain, OpenVAF) with ctrl_cosim.sv, fcnt.sv and cosim.py (ctrl through Verilator) for the model bench, vcodiv.va, loop_beh.sp and beh.py (the loop bench's behavioural oscillator and loop) |
 | signoff/ | lazor.limits.toml (the lock's copy), lazor.toml (benches, cells, own rows, faults), pending |
 | crossings/ | lazor-crossings.toml: the project's benches and rows at the crossings of the specification's ranges, outside CI (`make crossings`) |
