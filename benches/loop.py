@@ -104,24 +104,30 @@ def smooth_step(t, rising, width=30e-12):
     return "{vdd}*0.5*(1 + %d*tanh((time - %.6e)/%.3e))" % (sign, t, width)
 
 
-def reference(node, shifts=()):
-    """The reference: a smooth clock (first rising edge at T0) through refbuf onto `node`. For
-    each (tswitch, dstep) its edges come dstep earlier after tswitch, the phase moved over about
-    1 ns of ref's low half."""
+def reference(node, shifts=(), fref=F_REF):
+    """The reference: a smooth clock at fref (first rising edge at T0) through refbuf onto `node`.
+    For each (tswitch, dstep) its edges come dstep earlier after tswitch, the phase moved over
+    about 1 ns of ref's low half."""
     shift = "".join(" + %.6e*0.5*(1 + tanh((time - %.6e)/0.2n))" % (d, t) for t, d in shifts)
     shift = shift[3:] if shift else "0"
     return ("Bref refs 0 v = {vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e + %s))))\n"
-            "xrb vdd 0 refs %s refbuf\n" % (F_REF, T0, shift, node))
+            "xrb vdd 0 refs %s refbuf\n" % (fref, T0, shift, node))
 
 
-def sequencer():
+def release_time(fref=F_REF):
+    """The rising ref edge on which the sequencer releases div_rstb."""
+    return T0 + K_REL / fref
+
+
+def sequencer(fref=F_REF):
     """The release that ctrl will make: div_rstb on a rising ref edge, pfd_rst on the falling edge
     after it. The pump is enabled from the start and idle while the detector is held: its
     current-matching loop (vbn, 2 pF) needs far longer than a reference cycle to settle after
     cp_en rises (doc/notes/loop-cp-enable.md)."""
-    return ("Bdrst div_rstb 0 v = %s\n" % smooth_step(T_REL + T_CLKQ, True) +
+    t_rel = release_time(fref)
+    return ("Bdrst div_rstb 0 v = %s\n" % smooth_step(t_rel + T_CLKQ, True) +
             "Vcpen cp_en 0 {vdd}\n" +
-            "Bprst pfd_rst 0 v = %s\n" % smooth_step(T_REL + 0.5 * T_REF + T_CLKQ, False))
+            "Bprst pfd_rst 0 v = %s\n" % smooth_step(t_rel + 0.5 / fref + T_CLKQ, False))
 
 
 # ---- the transistor oscillator: frequencies for the calibration ----
@@ -260,21 +266,23 @@ def read_points(t, vd, vctrl, sched, vctrls):
     return np.array(out)
 
 
-def calibrate(env):
-    """Band search and trim on this corner's transistor oscillator (model/cal.py)."""
+def calibrate(env, fref=F_REF, taps=None):
+    """Band search and trim on this corner's transistor oscillator (model/cal.py) for fref, with
+    vctrl on the taps (low, middle, high; by default the ladder's fractions of vdd)."""
     vdd = env["vdd"]
+    if taps is None:
+        taps = (cal.TAP_LOW * vdd, cal.TAP_MID * vdd, cal.TAP_HIGH * vdd)
     mid = {}
 
     def count_at(band, cycles):
         if band not in mid:
-            mid[band] = osc_freqs(env, band, [cal.TAP_MID * vdd], "band%02d" % band)[0]
-        return cal.count(mid[band], F_REF, cycles)
+            mid[band] = osc_freqs(env, band, [taps[1]], "band%02d" % band)[0]
+        return cal.count(mid[band], fref, cycles)
 
     band, found, trace = cal.band_search(count_at, N_DIV)
-    taps = [cal.TAP_LOW * vdd, cal.TAP_HIGH * vdd]
-    f_taps = osc_freqs(env, band, taps, "taps")
-    code, dcount, in_range = cal.trim_code(cal.count(f_taps[0], F_REF, cal.TRIM_CYCLES),
-                                           cal.count(f_taps[1], F_REF, cal.TRIM_CYCLES), N_DIV)
+    f_taps = osc_freqs(env, band, [taps[0], taps[2]], "taps")
+    code, dcount, in_range = cal.trim_code(cal.count(f_taps[0], fref, cal.TRIM_CYCLES),
+                                           cal.count(f_taps[1], fref, cal.TRIM_CYCLES), N_DIV)
     return {"band": band, "found": found, "trace": trace, "f_mid": mid, "code": code,
             "dcount": dcount, "in_range": in_range}
 
@@ -398,6 +406,38 @@ def measure_port(env, band, vlock, dv=0.02):
                        t_end) / dv
 
 
+_RES = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_\S+)\s*(.*)$",
+                  re.I | re.M)
+
+
+def port_resistor(netlist_text, cell="tank_caps", port="vctrl"):
+    """The kit resistor in series with `cell`'s `port` in a netlist: (model, parameters), or None
+    when the port has none. Two such resistors raise."""
+    m = re.search(r"^\.subckt\s+%s\s+(.*?)^\.ends" % cell, netlist_text, re.I | re.M | re.S)
+    if not m:
+        raise BenchError("the netlist holds no .subckt %s" % cell)
+    body = re.sub(r"\n\+", " ", m.group(1))
+    found = [(r.group(5), r.group(6).strip()) for r in _RES.finditer(body)
+             if port in (r.group(2).lower(), r.group(3).lower())]
+    if len(found) > 1:
+        raise BenchError("%d resistors at %s's %s port" % (len(found), cell, port))
+    return found[0] if found else None
+
+
+def port_resistance(env, tag="r3"):
+    """The tank's series resistor at its vctrl port in this run's netlist, its value (ohm) at
+    this corner from its current at 1 V; 0 when the port has none."""
+    with open(env["netlist"]) as f:
+        found = port_resistor(f.read())
+    if not found:
+        return 0.0
+    model, params = found
+    deck = (head(env, "loop bench: the tank's resistor at its vctrl port") +
+            "V1 a 0 1\nXR a 0 0 %s %s\n.control\nop\nlet r = 1/abs(i(v1))\n"
+            "echo \"r_ohm = $&r\"\n.endc\n.end\n" % (model, params))
+    return values(run(deck, tag, env["dir"]), ["r_ohm"])["r_ohm"]
+
+
 def port_charge(t, vd, i, t_step, t_end):
     """The charge into vctrl (the source's current i, ngspice's sign) from the step at t_step to
     t_end, less the leak before it: each over whole oscillator periods, the leak from 40 ns
@@ -434,40 +474,54 @@ def measure_pump(env, code, vctrl):
     return out[0] * 1e-6, -out[1] * 1e-6
 
 
-def measure_pump_gain(env, code, vctrl, cport, delta=150e-12):
+def measure_pump_gain(env, code, vctrl, cport, delta=150e-12, fref=F_REF, r3=0.0,
+                      windows=((2, 12),)):
     """The detector and pump's charge per unit phase error into the real vctrl node: two copies
-    of bias, pfd, cp (code), lpf, vtap and the oscillator's port (cport), from vctrl = c1top =
-    vctrl, with fdiv delta late in one and delta early in the other (ref and fdiv through
-    refbuf, the detector released as the sequencer does). The pump's output charge is read
-    through a 0 V source over ten cycles; the gain is the difference of the two over 2 delta, in
-    A. The node's own swing counts: the charge that the pump takes back after each pulse, as
-    vctrl returns, is part of what the loop sees."""
+    of bias, pfd, cp (code), lpf, vtap and the oscillator's port (cport, behind the tank's r3),
+    from vctrl = c1top = vctrl, with fdiv delta late in one and delta early in the other (ref and
+    fdiv through refbuf, the detector released as the sequencer does). The pump's output charge
+    is read through a 0 V source over each window (from, to) of reference cycles after the
+    release; the gain in each is the difference of the two over 2 delta, in A.
+
+    The node's own swing counts: after each pulse the pump takes part of its charge back as vctrl
+    returns, and gives it again over about a hundred nanoseconds, so a window of the first ten
+    cycles reads lower than the steady state that a late window reads."""
     vdd = env["vdd"]
-    t_from, t_to = T0 + 2 * T_REF - 1e-9, T0 + 12 * T_REF - 1e-9
+    t_ref = 1.0 / fref
     clock = "{vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e))))"
     lines = [head(env, "loop bench: detector and pump gain into the vctrl node"),
              "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\nVte tap_en 0 0\nVt1 tap1 0 0\n"
              "Vt0 tap0 0 0\n", bits(code, 5, "icp", vdd),
-             "Bref refs 0 v = %s\nxrb vdd 0 refs ref refbuf\n" % (clock % (F_REF, T0)),
-             "Brst rst 0 v = %s\n" % smooth_step(T0 + 0.5 * T_REF + T_CLKQ, False)]
+             "Bref refs 0 v = %s\nxrb vdd 0 refs ref refbuf\n" % (clock % (fref, T0)),
+             "Brst rst 0 v = %s\n" % smooth_step(T0 + 0.5 * t_ref + T_CLKQ, False)]
     for k, d in ((1, delta), (2, -delta)):
+        port = ("Rport%d vc%d vvar%d %.6g\nCport%d vvar%d 0 %.6g\n" % (k, k, k, r3, k, k, cport)
+                if r3 > 0 else "Cport%d vc%d 0 %.6g\n" % (k, k, cport))
         lines.append(
-            "Bfb%d fbs%d 0 v = %s\nxfb%d vdd 0 fbs%d fb%d refbuf\n" % (k, k, clock % (F_REF, T0 + d), k, k, k) +
+            "Bfb%d fbs%d 0 v = %s\nxfb%d vdd 0 fbs%d fb%d refbuf\n" % (k, k, clock % (fref, T0 + d), k, k, k) +
             "xbias%d vdd 0 pd iref%d ibv%d ibb%d ibd%d bias\nVbv%d ibv%d 0 1.0\nVbb%d ibb%d 0 1.0\n"
             % ((k,) * 9) +
             "xpfd%d vdd 0 ref fb%d rst up%d upb%d dn%d dnb%d pe%d pfd\n" % ((k,) * 7) +
             "xcp%d vdd 0 dn%d dnb%d up%d upb%d en icp4 icp3 icp2 icp1 icp0 iref%d cpo%d cp\n"
             % ((k,) * 7) +
-            "Vm%d cpo%d vc%d 0\nxlpf%d vc%d c1t%d 0 lpf\nCport%d vc%d 0 %.6g\n"
-            % ((k,) * 8 + (cport,)) +
+            "Vm%d cpo%d vc%d 0\nxlpf%d vc%d c1t%d 0 lpf\n" % ((k,) * 6) + port +
             "xtap%d vdd 0 tap_en tap1 tap0 ibd%d vc%d c1t%d vlo%d vhi%d vtap\n" % ((k,) * 6))
+    meas = []
+    for j, (a, b) in enumerate(windows):
+        t_from, t_to = T0 + a * t_ref - 1e-9, T0 + b * t_ref - 1e-9
+        meas.append("meas tran q1_%d integ i(Vm1) from=%g to=%g\n"
+                    "meas tran q2_%d integ i(Vm2) from=%g to=%g\n"
+                    "let ieff = (q2_%d - q1_%d)/(%g*%g)\necho \"ieff%d_ua = $&ieff\"\n"
+                    % (j, t_from, t_to, j, t_from, t_to, j, j, b - a, 2 * delta / 1e6, j))
+    t_stop = T0 + max(b for _, b in windows) * t_ref
     lines.append(".ic v(vc1)=%.6g v(c1t1)=%.6g v(vc2)=%.6g v(c1t2)=%.6g\n" % ((vctrl,) * 4) +
-                 ".control\nset num_threads=1\ntran 2p %g 0 20p\n"
-                 "meas tran q1 integ i(Vm1) from=%g to=%g\nmeas tran q2 integ i(Vm2) from=%g to=%g\n"
-                 "let ieff = (q2 - q1)/(%g*%g)\necho \"ieff_ua = $&ieff\"\n.endc\n.end\n"
-                 % (t_to + 1e-9, t_from, t_to, t_from, t_to, (t_to - t_from) / T_REF, 2 * delta / 1e6))
+                 ".control\nset num_threads=1\nsave vm1#branch vm2#branch\ntran 2p %g 0 20p\n"
+                 % t_stop + "".join(meas) + ".endc\n.end\n")
     # i(Vm) > 0: charge into vctrl. fdiv late (copy 1): the crossed pump discharges vctrl
-    return values(run("".join(lines), "pump_gain", env["dir"]), ["ieff_ua"])["ieff_ua"] * 1e-6
+    names = ["ieff%d_ua" % j for j in range(len(windows))]
+    v = values(run("".join(lines), "pump_gain", env["dir"]), names)
+    out = [v[n] * 1e-6 for n in names]
+    return out[0] if len(windows) == 1 else out
 
 
 def measure_node(env, code):
@@ -500,7 +554,7 @@ def measure_node(env, code):
 
 # ---- run a: the settling run ----
 
-def settling_run(env, code, fit, cport, t_div, t_first):
+def settling_run(env, code, fit, cport, t_div, t_first, r3=0.0):
     vdd = env["vdd"]
     v_lock, f0, kvco, k2 = fit
     osdi = beh.compile_va(env["dir"])
@@ -512,8 +566,10 @@ def settling_run(env, code, fit, cport, t_div, t_first):
         "xdp vdd 0 ref fdiv pfd_rst cp_en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
         "Vte tap_en 0 0\nVt1 tap1 0 0\nVt0 tap0 0 0\n"
         "xtap vdd 0 tap_en tap1 tap0 ibd vctrl c1top vlo vhi vtap\n"
-        "* the behavioural oscillator and divider, its output through the 1 kOhm of a divider stage\n"
-        "Nvd vctrl div_rstb fdivs 0 vcodiv_m\n"
+        "* the behavioural oscillator and divider behind the tank's port resistor, its output\n"
+        "* through the 1 kOhm of a divider stage\n" +
+        ("R3 vctrl vvar %.6g\n" % r3 if r3 > 0 else "V3 vctrl vvar 0\n") +
+        "Nvd vvar div_rstb fdivs 0 vcodiv_m\n"
         ".model vcodiv_m lazor_vcodiv f0=%.9g kvco=%.6g v0=%.6g k2=%.6g cin=%.6g vdd=%g n=%d "
         "tdiv=%.6g tfirst=%.6g tedge=0\n" % (f0, kvco, v_lock, k2, cport, vdd, N_DIV, t_div,
                                                t_first) +
@@ -561,15 +617,18 @@ def lock_window(w, t_stop, vdd):
 
 # ---- run b and lock-full: the whole transistor loop ----
 
-def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, shifts, name):
+def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, shifts, name, fref=F_REF):
     """The whole transistor PLL (every leaf cell) from vctrl0 and c1top0, released by the
-    sequencer; the reference's phase moves by each of `shifts` (see reference)."""
+    sequencer; the reference (fref) moves its phase by each of `shifts` (see reference)."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
     sup = "".join("V%s %s 0 {vdd}\n" % (n, n) for n, _ in SUPPLIES)
+    # only what is read is kept: every node of a 2 us run took 6 GB
+    vectors = ("v(ref) v(fdiv) v(vctrl) v(c1top) v(pe) v(xlz.xpll.outp) v(xlz.xpll.outn) "
+               + " ".join("i(V%s)" % n for n, _ in SUPPLIES))
     deck = head(env, "loop bench, %s: the whole transistor PLL (band %d, icp %d)"
                 % (name, band, code)) + sup + (
-        reference("ref", shifts) + sequencer() +
+        reference("ref", shifts, fref) + sequencer(fref) +
         "xlz vdd vdd_vco vdd_buf vdd_drv vdd_div 0 ref pfd_rst div_rstb cp_en clk_p clk_n vctrl "
         "c1top fdiv pe vlo vhi lazor band=%d icp=%d p=%d\n" % (band, code, P_DIV) +
         "* the converter's clock load\nCp clk_p 0 0.5p\nCn clk_n 0 0.5p\n"
@@ -578,10 +637,9 @@ def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, shifts, name):
         ".option gmin=1e-10\n"
         ".ic v(vctrl)=%.6g v(c1top)=%.6g v(xlz.xpll.outp)=1.0 v(xlz.xpll.outn)=0.8\n"
         % (vctrl0, c1top0) +
-        ".control\nset num_threads=1\nset filetype=binary\n"
+        ".control\nset num_threads=1\nset filetype=binary\nsave %s\n" % vectors +
         "tran %g %g 0 %g\n" % (tstep, t_stop, tstep) +
-        "write %s.raw v(ref) v(fdiv) v(vctrl) v(c1top) v(pe) v(xlz.xpll.outp) v(xlz.xpll.outn) %s"
-        "\n.endc\n.end\n" % (name, " ".join("i(V%s)" % n for n, _ in SUPPLIES)))
+        "write %s.raw %s\n.endc\n.end\n" % (name, vectors))
     run(deck, name, env["dir"])
     return read_raw(os.path.join(env["dir"], "%s.raw" % name))
 
@@ -634,9 +692,11 @@ def lock_point(env):
     print_fig("tdiv_ps", t_div * 1e12, "%.1f")
     print_fig("tfirst_ns", t_first * 1e9, "%.4f")
     print_fig("cport_pf", cport * 1e12, "%.4f")
+    r3 = port_resistance(env)
+    print_fig("r3_kohm", r3 / 1e3, "%.4f")
     i_up, i_dn = measure_pump(env, code, v_lock)
     r, c1, c2 = measure_node(env, code)
-    i_eff = measure_pump_gain(env, code, v_lock, cport, 0.5 * STEP)
+    i_eff = measure_pump_gain(env, code, v_lock, cport, 0.5 * STEP, r3=r3)
     print_fig("icp_up_ua", i_up * 1e6, "%.3f")
     print_fig("icp_dn_ua", i_dn * 1e6, "%.3f")
     print_fig("icp_eff_ua", i_eff * 1e6, "%.3f")
@@ -646,10 +706,10 @@ def lock_point(env):
     # the model's pump: the charge per unit phase error into the real node, not the DC current
     # (doc/notes/cp-node-swing.md)
     params = {"fref": F_REF, "n": N_DIV, "icp": i_eff, "r": r, "c1": c1, "c2": c2,
-              "f0": f0, "kvco": kvco, "v0": v_lock, "k2": k2, "cin": cport, "vdd": vdd,
+              "f0": f0, "kvco": kvco, "v0": v_lock, "k2": k2, "cin": cport, "r3": r3, "vdd": vdd,
               "tdiv": t_div, "tfirst": t_first}
     return {"band": band, "code": code, "cal": c, "vs": vs, "f": f, "fit": fit, "t_div": t_div,
-            "t_first": t_first, "cport": cport, "i_up": i_up, "i_dn": i_dn, "i_eff": i_eff,
+            "t_first": t_first, "cport": cport, "r3": r3, "i_up": i_up, "i_dn": i_dn, "i_eff": i_eff,
             "r": r, "c1": c1, "c2": c2, "params": params}
 
 
@@ -660,7 +720,7 @@ def main_loop(env):
 
     # run a
     wall = time.time()
-    wa = settling_run(env, code, fit, cport, params["tdiv"], params["tfirst"])
+    wa = settling_run(env, code, fit, cport, params["tdiv"], params["tfirst"], lp["r3"])
     print_fig("a_wall_s", time.time() - wall, "%.0f")
     t_a = float(wa["time"][-1])
     print_fig("a_t_end_us", t_a * 1e6, "%.3f")

@@ -1,10 +1,16 @@
 """The loop bench's measurements: phase error at each reference edge and at the first divider edge
-after a release, its fall after a phase step, oscillator cycles in each divider period, supply
-power, and the lock decision. Each takes plain arrays of times or samples and raises BenchError
-where it can't measure."""
+after a release, its fall after a phase step, the loop's gain and delay fitted to the error's
+response to a step, oscillator cycles in each divider period, supply power, and the lock decision.
+Each takes plain arrays of times or samples and raises BenchError where it can't measure."""
+import os
+import sys
+
 import numpy as np
 
 from spice import BenchError, finite
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import loopmath  # noqa: E402  (model/loopmath.py)
 
 
 def edge_errors(ref_edges, fdiv_edges, t_from, period):
@@ -57,6 +63,65 @@ def step_fall(errors, before, after=10):
         raise BenchError("%d errors, %d needed for a step after %d" % (e.size, before + after,
                                                                        before))
     return float(e[before] - e[before + after - 1])
+
+
+def step_response(ref_edges, errors, t_step, before=12, after=70):
+    """The error's response to a phase step of the reference made at t_step (s), from the errors at
+    each ref edge: (t, e), t from the first ref edge after t_step and e normalised to 1 there.
+    The `before` errors ahead of the step give the loop's own drift, a straight line, which is
+    taken off first."""
+    ref = np.asarray(ref_edges, dtype=float)
+    e = np.asarray(errors, dtype=float)
+    finite("step_response", ref, e, [t_step])
+    if ref.size != e.size:
+        raise BenchError("%d ref edges for %d errors" % (ref.size, e.size))
+    k = int(np.searchsorted(ref, t_step))
+    if k < before or ref.size - k < after:
+        raise BenchError("the step at %.4g s has %d errors before it and %d after, %d and %d "
+                         "needed" % (t_step, k, ref.size - k, before, after))
+    drift = np.polyval(np.polyfit(ref[k - before:k], e[k - before:k], 1), ref)
+    step = e[k] - drift[k]
+    if abs(step) < 1e-12:
+        raise BenchError("no step in the errors at %.4g s" % t_step)
+    return ref[k:k + after] - ref[k], (e[k:k + after] - drift[k:k + after]) / step
+
+
+GAINS = np.geomspace(0.4, 2.5, 81)           # the loop's gain over the model's, first pass
+DELAYS = np.arange(-2e-9, 4.01e-9, 0.25e-9)  # its delay less the model's sampling delay
+
+
+def fit_step(t, e, loop, gains=GAINS, delays=DELAYS):
+    """The gain and delay of the linear loop `loop` (model/loopmath.py's arguments: icp, kvco_hz,
+    n, r, c1, c2, tau, r3, c3) that best fit a normalised step response (t, e), by least
+    squares on a grid and then on a grid ten times finer about its best point. Returns
+    (gain, delay, rms): I_cp times gain and tau plus delay reproduce the response."""
+    t = np.asarray(t, dtype=float)
+    e = np.asarray(e, dtype=float)
+    finite("fit_step", t, e)
+    if t.size < 10 or t.size != e.size:
+        raise BenchError("fit_step: %d times for %d errors, at least 10 needed" % (t.size, e.size))
+    lp = dict(loop)
+    icp, tau = lp.pop("icp"), lp.pop("tau")
+
+    def best(gs, ds):
+        g, d = np.meshgrid(gs, ds)
+        g, d = g.ravel(), d.ravel()
+        keep = tau + d >= 0
+        g, d = g[keep], d[keep]
+        sim = loopmath.phase_step_error(t, icp * g, tau=tau + d, **lp)
+        sse = np.sum((sim - e) ** 2, axis=1)
+        j = int(np.argmin(sse))
+        return g[j], d[j], float(np.sqrt(sse[j] / t.size))
+
+    g, d, _ = best(gains, delays)
+    ratio = gains[1] / gains[0]
+    step = delays[1] - delays[0]
+    g, d, rms = best(g * ratio ** np.linspace(-1, 1, 21), d + step * np.linspace(-1, 1, 21))
+    edge = (g >= gains[-1] or g <= gains[0] or d >= delays[-1] or d <= delays[0])
+    if edge:
+        raise BenchError("fit_step: the best fit (gain %.3g, delay %.3g ns) is at the edge of the "
+                         "grid" % (g, d * 1e9))
+    return float(g), float(d), rms
 
 
 def cycles_per_period(osc_edges, fdiv_edges):

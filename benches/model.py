@@ -55,6 +55,9 @@ import beh  # noqa: E402  (model/beh.py: compile_va)
 P_DIV = 4
 N_DIV = 2 * (8 + P_DIV)
 F_REFS = (97.5e6, 100e6, 102.5e6)
+F_SWEEP = 0.1e6                # the reference's steps over its range for bw_mhz and pm_deg
+PUMP_EARLY = (2, 12)           # reference cycles of the pump gain's windows: the first ten,
+PUMP_LATE = (40, 60)           # and the steady state, once what the node gives back has returned
 CODE_NOM = 14
 FC_TARGET = 2e6
 SEARCH_ERR = 0.6               # band steps either side of the 0.9 V tap
@@ -117,9 +120,10 @@ def ramped_tuning(env, bands):
 
 def search_bands(f_at, n=None):
     """The band that the search ends on at each reference, from each band's frequency at the
-    middle tap ({band: Hz}), and the bands that the model runs in: those with a neighbour either
-    side, since ctrl's counts can end one band from the arithmetic's where a target sits near a
-    band edge, and the code after the 100 MHz band, where the drift through vhi steps it."""
+    middle tap ({band: Hz}), and the bands that the model runs in: every band from the one
+    below the slowest reference's to the one above the fastest's (the references between them
+    end in those, and ctrl's counts can end one band from the arithmetic's where a target sits near
+    a band edge), and the code after the 100 MHz band, where the drift through vhi steps it."""
     n = N_DIV if n is None else n
     found = {}
     for fref in F_REFS:
@@ -128,7 +132,7 @@ def search_bands(f_at, n=None):
             raise BenchError("the band search finds no band at %.4g MHz" % (fref / 1e6))
         found[fref] = band
     mid = found[100e6]
-    ramped = {b + d for b in found.values() for d in (-1, 0, 1)} | {mid + 1, mid + 2}
+    ramped = set(range(min(found.values()) - 1, max(found.values()) + 2)) | {mid + 1, mid + 2}
     ramped = {b for b in ramped if 0 <= b < cal.BANDS}
     return found, sorted(ramped)
 
@@ -318,10 +322,17 @@ echo "vhi_trip_v = $&vhi_trip_v"
 """
 
 
+def vtap_taps(env):
+    """vtap's tap voltages (V) and output resistances (kOhm): {v_tap_0p7, v_tap_0p9, v_tap_1p1,
+    r_vctrl_kohm, r_c1top_kohm}."""
+    return values(run(bench.head(env, "model bench: vtap taps") + VTAP_DC_DECK, "vtap_dc",
+                      env["dir"]),
+                  ["v_tap_0p7", "v_tap_0p9", "v_tap_1p1", "r_vctrl_kohm", "r_c1top_kohm"])
+
+
 def taps_and_trips(env):
-    """vtap's tap voltages (V), its output resistances (Ohm) and the comparators' trips (V)."""
-    t = values(run(bench.head(env, "model bench: vtap taps") + VTAP_DC_DECK, "vtap_dc", env["dir"]),
-               ["v_tap_0p7", "v_tap_0p9", "v_tap_1p1", "r_vctrl_kohm", "r_c1top_kohm"])
+    """vtap's tap voltages (V), its output resistances (kOhm) and the comparators' trips (V)."""
+    t = vtap_taps(env)
     t.update(values(run(bench.head(env, "model bench: vtap trips") + VTAP_TRIP_DECK, "vtap_trip",
                         env["dir"]), ["vlo_trip_v", "vhi_trip_v"]))
     return t
@@ -447,8 +458,9 @@ def model_deck(m, fref, osdi, lib, drift=0.0, t_drift=1.0, t_stop=T_LOCKRUN):
         ".model dac_one dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15"
         " t_rise=10e-12 t_fall=10e-12)",
         "",
-        "* oscillator, /2 clock and 2/3 chain (model/vco.va)",
-        "Nvco vctrl b4a b3a b2a b1a b0a pda rstba ena fdiva clk2a 0 vco_m",
+        "* oscillator, /2 clock and 2/3 chain (model/vco.va), behind the tank's port resistor",
+        port_resistor_line(m, "vctrl", "vvar"),
+        "Nvco vvar b4a b3a b2a b1a b0a pda rstba ena fdiva clk2a 0 vco_m",
         ".model vco_m lazor_vco v0=%.6g vmin=%.6g vmax=%.6g cin=%.6e vdd=%g n=%d tdiv=%.6e"
         % (m["v0"], m["vmin"], m["vmax"], m["cport"], vdd, N_DIV, m["tdiv"]),
         "+ tfirst=%.6e tstart=%.6e drift=%.6e tdrift=%.6e tdrift_end=%.6e" % (
@@ -525,6 +537,14 @@ def model_deck(m, fref, osdi, lib, drift=0.0, t_drift=1.0, t_stop=T_LOCKRUN):
         ".endc",
         ".end",
         ""])
+
+
+def port_resistor_line(m, node, var):
+    """The tank's series resistor at its vctrl port between node and the varactors' var, or a
+    0 V source where the tank has none."""
+    if m["r3"] > 0:
+        return "R3 %s %s %.6e" % (node, var, m["r3"])
+    return "V3 %s %s 0" % (node, var)
 
 
 EVENT_NODES = ("ref", "fdiv", "lock", "cal_done", "cal_err", "pe", "vlo", "vhi", "band0", "band1",
@@ -673,13 +693,19 @@ def lock_points(m, band, v_lock):
 
 
 def loop_figures(m, band, code, v, fref):
-    """Crossover (Hz) and margin (deg) of model/loopmath.py at the band's local slope at v."""
+    """Crossover (Hz) and margin (deg) of model/loopmath.py at the band's local slope at v.
+
+    The pump's gain here is its steady charge per unit phase error into the real node
+    (pump_ratio_ss of its DC current): what the pump takes back as vctrl swings returns over
+    about a hundred nanoseconds, inside the loop's response, and the whole transistor loop's
+    step response fits this gain (doc/notes/model-pump-gain.md). The cold starts' pump keeps
+    pump_ratio, the share in the node over the first ten cycles."""
     k = table_k(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])
     if k >= 0:
         raise BenchError("band %d's tuning does not fall at %.3f V (K = %.3g Hz/V)" % (band, v, k))
-    icp = 0.5 * (m["i_up"][code] + m["i_dn"][code]) * m["pump_ratio"]
+    icp = 0.5 * (m["i_up"][code] + m["i_dn"][code]) * m["pump_ratio_ss"]
     tau = loopmath.sampling_delay(fref, m["tdiv"])
-    fc, pm = loopmath.margin(icp, k, N_DIV, m["r"], m["c1"], m["c2"] + m["cport"], tau)
+    fc, pm = loopmath.margin(icp, k, N_DIV, m["r"], m["c1"], m["c2"], tau, m["r3"], m["cport"])
     return fc, pm, k
 
 
@@ -759,12 +785,19 @@ def measure_blocks(env):
     print_fig("tdiv_ps", m["tdiv"] * 1e12, "%.1f")
     print_fig("tfirst_ns", m["tfirst"] * 1e9, "%.4f")
     print_fig("cport_pf", m["cport"] * 1e12, "%.4f")
+    m["r3"] = bench.port_resistance(env)
+    print_fig("r3_kohm", m["r3"] / 1e3, "%.4f")
     lap("divider")
 
-    i_eff = bench.measure_pump_gain(env, CODE_NOM, m["v09"], m["cport"])
-    m["pump_ratio"] = i_eff / (0.5 * (m["i_up"][CODE_NOM] + m["i_dn"][CODE_NOM]))
+    i_eff, i_ss = bench.measure_pump_gain(env, CODE_NOM, m["v09"], m["cport"], r3=m["r3"],
+                                          windows=(PUMP_EARLY, PUMP_LATE))
+    i_dc = 0.5 * (m["i_up"][CODE_NOM] + m["i_dn"][CODE_NOM])
+    m["pump_ratio"] = i_eff / i_dc
+    m["pump_ratio_ss"] = i_ss / i_dc
     print_fig("icp%02d_eff_ua" % CODE_NOM, i_eff * 1e6, "%.3f")
+    print_fig("icp%02d_ss_ua" % CODE_NOM, i_ss * 1e6, "%.3f")
     print_fig("pump_ratio", m["pump_ratio"], "%.4f")
+    print_fig("pump_ratio_ss", m["pump_ratio_ss"], "%.4f")
     lap("pump_gain")
 
     err = fcnt_count(env)
@@ -855,6 +888,27 @@ def main():
         print("model bench: a cold start gave no band or code: bw_mhz and pm_deg not given",
               file=sys.stderr)
         return 1
+    # every reference in the range, 0.1 MHz apart: the band and code that the arithmetic gives
+    # and the lock points that a search error of 0.6 step either side of the tap would leave
+    sweep = []
+    for fref in np.arange(F_REFS[0], F_REFS[-1] + 1e3, F_SWEEP):
+        band, code, ok, v_lock = predict(m, fref)
+        if not ok:
+            raise BenchError("the arithmetic finds no band or code at %.4g MHz" % (fref / 1e6))
+        for _, v in lock_points(m, band, v_lock):
+            fc, pm, _ = loop_figures(m, band, code, v, fref)
+            sweep.append((fc, pm, fref))
+    lo, hi = min(sweep), max(sweep)
+    low_pm = min(sweep, key=lambda x: x[1])
+    print_fig("sweep_bw_min_mhz", lo[0] / 1e6, "%.4f")
+    print_fig("sweep_bw_min_fref_mhz", lo[2] / 1e6, "%.2f")
+    print_fig("sweep_bw_max_mhz", hi[0] / 1e6, "%.4f")
+    print_fig("sweep_bw_max_fref_mhz", hi[2] / 1e6, "%.2f")
+    print_fig("sweep_pm_min_deg", low_pm[1], "%.2f")
+    print_fig("sweep_pm_min_fref_mhz", low_pm[2] / 1e6, "%.2f")
+    bws += [x[0] for x in sweep]
+    pms += [x[1] for x in sweep]
+
     print_fig("bw_mhz", worst_bw(bws) / 1e6, "%.4f")
     print_fig("bw_min_mhz", min(bws) / 1e6, "%.4f")
     print_fig("bw_max_mhz", max(bws) / 1e6, "%.4f")

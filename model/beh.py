@@ -20,6 +20,7 @@ Parameters (SI units; any left out keeps the deck's value, shown in brackets):
                 the pump (design review R2), so a positive value is refused
     k2          curvature, Hz/V^2 [0]: f = f0 + kvco (v - v0) + k2 (v - v0)^2
     cin         the oscillator's vctrl port, F [0.76e-12]
+    r3          the tank's resistor in series with that port, ohm [0: none]
     vdd         supply and logic swing, V [1.8]
     tdiv        oscillator edge to fdiv edge, s [0.5e-9]
     tfirst      the divider's release to its first fdiv edge, s [0: n/f0 + tdiv]

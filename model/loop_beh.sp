@@ -20,6 +20,7 @@ LAZOR behavioural loop: ideal detector, crossed ideal pump, RC filter, Verilog-A
 .param v0     = 0.9        ; V
 .param k2     = 0          ; Hz/V^2
 .param cin    = 0.76e-12   ; F, the oscillator's vctrl port
+.param r3     = 0          ; ohm, the tank's resistor in series with that port (0: none)
 .param vdd    = 1.8        ; V
 .param tdiv   = 0.5e-9     ; s, oscillator edge to fdiv edge
 .param tfirst = 0          ; s, release to the first fdiv edge (0: n/f0 + tdiv)
@@ -78,9 +79,14 @@ Rf  vctrl c1top {r}
 Cf1 c1top 0 {c1}
 Cf2 vctrl 0 {c2}
 
-* ---- oscillator and divider (model/vcodiv.va), held until trel ----
+* ---- oscillator and divider (model/vcodiv.va) behind the tank's port resistor, held until trel ----
+.if (r3 > 0)
+R3 vctrl vvar {r3}
+.else
+V3 vctrl vvar 0
+.endif
 Vrstb rstb 0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
-Nvd vctrl rstb fdiva 0 vcodiv_m
+Nvd vvar rstb fdiva 0 vcodiv_m
 .model vcodiv_m lazor_vcodiv f0={f0} kvco={kvco} v0={v0} k2={k2} cin={cin} vdd={vdd} n={n}
 + tdiv={tdiv} tfirst={tfirst}
 Afd [fdiva] [fdiv] adc_fd

@@ -8,6 +8,11 @@ filter (R in series with C1, C2 across both):
 
     G(s) = (I_cp / 2 pi) * Z(s) * (2 pi K_vco / s) / N * exp(-s tau)
 
+The oscillator's varactors may sit behind a series resistor R3 with their own capacitance C3 (the
+vctrl port): Z(s) is then the pump node's impedance, C2 in parallel with R + 1/(s C1) and with
+R3 + 1/(s C3), times the divider 1 / (1 + s R3 C3) to the varactors. With R3 = 0, C3 simply adds
+to C2.
+
 tau is the sampling delay of the detector, T_ref/2 + t_div for LAZOR (design review R5); the 130 nm
 worked example keeps its continuous form (tau = 0).
 
@@ -27,26 +32,32 @@ import numpy as np
 TWO_PI = 2.0 * math.pi
 
 
-def filter_impedance(s, r, c1, c2):
-    """Z(s) of the filter seen by the pump: R + 1/(s C1) in parallel with 1/(s C2), in ohm."""
-    tau_z = r * c1                      # the zero, 1/(R C1)
-    tau_p = r * c1 * c2 / (c1 + c2)     # the pole, 1/(R C1 C2/(C1+C2)) ~ 1/(R C2)
-    return (1.0 + s * tau_z) / (s * (c1 + c2) * (1.0 + s * tau_p))
+def filter_impedance(s, r, c1, c2, r3=0.0, c3=0.0):
+    """Z(s) from the pump's current to the varactors' control voltage, in ohm: R + 1/(s C1) in
+    parallel with 1/(s C2), and R3 in series with C3 beside them (see above)."""
+    if r3 <= 0.0:
+        c2 = c2 + c3
+        tau_z = r * c1                      # the zero, 1/(R C1)
+        tau_p = r * c1 * c2 / (c1 + c2)     # the pole, 1/(R C1 C2/(C1+C2)) ~ 1/(R C2)
+        return (1.0 + s * tau_z) / (s * (c1 + c2) * (1.0 + s * tau_p))
+    y = s * c2 + s * c1 / (1.0 + s * r * c1) + s * c3 / (1.0 + s * r3 * c3)
+    return 1.0 / (y * (1.0 + s * r3 * c3))
 
 
-def open_loop(s, icp, kvco_hz, n, r, c1, c2, tau=0.0):
+def open_loop(s, icp, kvco_hz, n, r, c1, c2, tau=0.0, r3=0.0, c3=0.0):
     """G(s), dimensionless: detector (I_cp/2pi per rad), filter, oscillator (2pi K_vco/s), 1/N,
     and the sampling delay exp(-s tau)."""
     kvco = TWO_PI * abs(kvco_hz)        # rad/s per V
-    return (icp / TWO_PI) * filter_impedance(s, r, c1, c2) * (kvco / s) / n * np.exp(-s * tau)
+    return ((icp / TWO_PI) * filter_impedance(s, r, c1, c2, r3, c3) * (kvco / s) / n
+            * np.exp(-s * tau))
 
 
-def crossover(icp, kvco_hz, n, r, c1, c2, tol=1e-12):
+def crossover(icp, kvco_hz, n, r, c1, c2, tol=1e-12, r3=0.0, c3=0.0):
     """Unity-gain crossover w_c (rad/s): bisection on log w of |G(j w)| = 1.
 
     The delay does not change |G|, so it is not an argument here."""
     def mag(w):
-        return abs(open_loop(1j * w, icp, kvco_hz, n, r, c1, c2))
+        return abs(open_loop(1j * w, icp, kvco_hz, n, r, c1, c2, 0.0, r3, c3))
 
     lo, hi = 1.0, 1e13                  # 0.16 Hz .. 1.6 THz brackets any loop built here
     if not (mag(lo) > 1.0 > mag(hi)):
@@ -62,20 +73,20 @@ def crossover(icp, kvco_hz, n, r, c1, c2, tol=1e-12):
     return math.sqrt(lo * hi)
 
 
-def phase_at(w, icp, kvco_hz, n, r, c1, c2, tau=0.0, points=20000):
+def phase_at(w, icp, kvco_hz, n, r, c1, c2, tau=0.0, points=20000, r3=0.0, c3=0.0):
     """arg G(j w) in radians, unwrapped along a log sweep from w/1e4 up to w.
 
     Far below the zero the double integrator holds arg G at -pi, which anchors the branch."""
     ws = np.geomspace(w * 1e-4, w, points)
-    ph = np.unwrap(np.angle(open_loop(1j * ws, icp, kvco_hz, n, r, c1, c2, tau)))
+    ph = np.unwrap(np.angle(open_loop(1j * ws, icp, kvco_hz, n, r, c1, c2, tau, r3, c3)))
     ph -= TWO_PI * round((ph[0] + math.pi) / TWO_PI)   # the branch nearest -pi at the start
     return float(ph[-1])
 
 
-def margin(icp, kvco_hz, n, r, c1, c2, tau=0.0):
+def margin(icp, kvco_hz, n, r, c1, c2, tau=0.0, r3=0.0, c3=0.0):
     """(f_c in Hz, phase margin in degrees) of the open loop, exact crossover."""
-    wc = crossover(icp, kvco_hz, n, r, c1, c2)
-    pm = 180.0 + math.degrees(phase_at(wc, icp, kvco_hz, n, r, c1, c2, tau))
+    wc = crossover(icp, kvco_hz, n, r, c1, c2, r3=r3, c3=c3)
+    pm = 180.0 + math.degrees(phase_at(wc, icp, kvco_hz, n, r, c1, c2, tau, r3=r3, c3=c3))
     return wc / TWO_PI, pm
 
 
@@ -85,10 +96,80 @@ def sampling_delay(fref, tdiv):
     return 0.5 / fref + tdiv
 
 
-def icp_for_crossover(fc_hz, kvco_hz, n, r, c1, c2):
+def icp_for_crossover(fc_hz, kvco_hz, n, r, c1, c2, r3=0.0, c3=0.0):
     """The pump current (A) that puts the exact crossover at fc_hz: |G| is proportional to I_cp,
     so I_cp = 1 / |G(j 2 pi f_c)| at I_cp = 1 A. The delay does not enter."""
-    return 1.0 / abs(open_loop(1j * TWO_PI * fc_hz, 1.0, kvco_hz, n, r, c1, c2))
+    return 1.0 / abs(open_loop(1j * TWO_PI * fc_hz, 1.0, kvco_hz, n, r, c1, c2, 0.0, r3, c3))
+
+
+def expm(a):
+    """exp(a) of a small square matrix: Taylor series after scaling by a power of 2, then
+    squaring."""
+    a = np.asarray(a, dtype=float)
+    norm = np.max(np.sum(np.abs(a), axis=1))
+    k = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    x = a / 2.0 ** k
+    out, term = np.eye(len(a)), np.eye(len(a))
+    for j in range(1, 18):
+        term = term @ x / j
+        out = out + term
+    for _ in range(k):
+        out = out @ out
+    return out
+
+
+def phase_step_error(t, icp, kvco_hz, n, r, c1, c2, tau=0.0, r3=0.0, c3=0.0, dt=None):
+    """The detector's phase error after a unit step of the reference's phase at t = 0 (1 just
+    after it, 0 once the loop has pulled in), at the times t (s), for the loop above. icp and tau
+    may be arrays of one length, one loop each: returns an array of shape (len(icp), len(t)).
+
+    The filter and the oscillator's phase are integrated exactly over each time step dt with the
+    pump's current held, and the current reads the error tau earlier:
+
+        i(t)        = I_cp / 2 pi * e(t - tau),      e = 1 - theta_out / N
+        C2 dv/dt    = i - (v - v1) / R - (v - v3) / R3
+        C1 dv1/dt   = (v - v1) / R
+        C3 dv3/dt   = (v - v3) / R3                  (v3 = v when R3 = 0, C3 then in C2)
+        d(theta_out / N)/dt = 2 pi K_vco v3 / N
+    """
+    t = np.asarray(t, dtype=float)
+    icp = np.atleast_1d(np.asarray(icp, dtype=float))
+    tau = np.broadcast_to(np.atleast_1d(np.asarray(tau, dtype=float)), icp.shape)
+    if t.ndim != 1 or t.size == 0 or not np.all(np.isfinite(t)) or t.min() < 0:
+        raise ValueError("phase_step_error: times must be finite and not negative")
+    if not (np.all(icp > 0) and np.all(tau >= 0)):
+        raise ValueError("phase_step_error: I_cp > 0 and tau >= 0 are needed")
+    kvco = TWO_PI * abs(kvco_hz) / n                    # rad/s per V at the detector
+    if r3 > 0.0:
+        a = np.array([[-1 / (r * c2) - 1 / (r3 * c2), 1 / (r * c2), 1 / (r3 * c2), 0.0],
+                      [1 / (r * c1), -1 / (r * c1), 0.0, 0.0],
+                      [1 / (r3 * c3), 0.0, -1 / (r3 * c3), 0.0],
+                      [0.0, 0.0, kvco, 0.0]])
+    else:
+        c2 = c2 + c3
+        a = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
+                      [1 / (r * c1), -1 / (r * c1), 0.0],
+                      [kvco, 0.0, 0.0]])
+    m = len(a)
+    if dt is None:
+        dt = min(50e-12, max(float(np.max(tau)), 1e-9) / 40.0)
+    aug = np.zeros((m + 1, m + 1))
+    aug[:m, :m] = a * dt
+    aug[0, m] = dt / c2
+    e_aug = expm(aug)
+    phi, gam = e_aug[:m, :m], e_aug[:m, m]
+    steps = int(math.ceil(t.max() / dt)) + 1
+    lag = np.rint(tau / dt).astype(int)
+    cols = np.arange(icp.size)
+    err = np.ones((steps + 1, icp.size))
+    z = np.zeros((m, icp.size))
+    for k in range(steps):
+        back = k - lag
+        e_then = np.where(back >= 0, err[np.maximum(back, 0), cols], 0.0)
+        z = phi @ z + np.outer(gam, icp / TWO_PI * e_then)
+        err[k + 1] = 1.0 - z[m - 1]
+    grid = np.arange(steps + 1) * dt
+    return np.array([np.interp(t, grid, err[:, j]) for j in range(icp.size)])
 
 
 def closed_loop(s, icp, kvco_hz, n, r, c1, c2, tau=0.0):

@@ -26,7 +26,8 @@ def table_m(curves=None, **kw):
     table, _ = mb.fit_table(curves or synthetic_curves(), V0)
     m = dict(table=table, v0=V0, vmin=VMIN, vmax=VMAX, v09=0.9, v07=0.7, v11=1.1,
              i_up={c: c * 16e-6 for c in range(1, 32)}, i_dn={c: c * 16e-6 for c in range(1, 32)},
-             pump_ratio=1.0, r=24e3, c1=24e-12, c2=0.25e-12, cport=0.8e-12, tdiv=0.65e-9)
+             pump_ratio=1.0, pump_ratio_ss=1.0, r=24e3, c1=24e-12, c2=0.25e-12, cport=0.8e-12,
+             r3=0.0, tdiv=0.65e-9)
     m.update(kw)
     return m
 
@@ -178,12 +179,18 @@ def test_lock_points_at_a_search_error_of_0p6_step():
 
 def test_loop_figures_use_local_slope_and_pump_code():
     import loopmath
-    m = table_m(synthetic_curves(k=-50e6, k3=-100e6), pump_ratio=0.8)
+    m = table_m(synthetic_curves(k=-50e6, k3=-100e6), pump_ratio=0.5, pump_ratio_ss=0.8)
     fc, pm, k = mb.loop_figures(m, 13, 16, 1.1, 100e6)
     assert k == pytest.approx(-50e6 - 3 * 100e6 * 0.04, rel=1e-6)
     want = loopmath.margin(16 * 16e-6 * 0.8, k, 24, 24e3, 24e-12, 1.05e-12,
-                       loopmath.sampling_delay(100e6, 0.65e-9))
+                           loopmath.sampling_delay(100e6, 0.65e-9))
     assert (fc, pm) == pytest.approx(want, rel=1e-9)
+    # the tank's port resistor takes its pole's phase and leaves the crossover
+    fc3, pm3, _ = mb.loop_figures(dict(m, r3=2e3), 13, 16, 1.1, 100e6)
+    want3 = loopmath.margin(16 * 16e-6 * 0.8, k, 24, 24e3, 24e-12, 0.25e-12,
+                            loopmath.sampling_delay(100e6, 0.65e-9), 2e3, 0.8e-12)
+    assert (fc3, pm3) == pytest.approx(want3, rel=1e-9)
+    assert pm3 < pm - 0.5 and fc3 == pytest.approx(fc, rel=0.03)
     assert mb.loop_figures(m, 13, 8, 1.1, 100e6)[0] < 0.6 * fc
     assert mb.loop_figures(m, 13, 16, 0.9, 100e6)[0] < fc
     rising = table_m(synthetic_curves(k=50e6, k3=0.0))

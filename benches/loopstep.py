@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""LAZOR loop step bench: the whole transistor loop's crossover and margin at one reference, read
+from its phase error's response to a step, beside the model's at the same lock point.
+
+    python3 benches/loopstep.py        signoff command bench `loop_step` (every leaf cell)
+
+At the corner that signoff sets, with the reference at F_REF:
+ cal     model/cal.py's band search and trim on this corner's transistor oscillator (loop.py),
+         with vctrl on vtap's own taps
+ blocks  the band's tuning about the lock point, the divider's delay, the oscillator's vctrl port
+         and the tank's series resistor at that port, the pump's steady charge per unit phase error
+         into the real node at the code (as the model bench takes it), and R, C1 and the rest of
+         the vctrl node
+ start   the transistor oscillator's frequency at two vctrl points with its slow nodes left to
+         settle, so that the loop starts where it locks
+ loop    the whole transistor PLL from there, released as the sequencer releases it, its reference
+         moved by the first error of a short first pass, and N_PRE cycles later moved STEP_SHARE of
+         a period earlier; the error at each ref edge after that
+ fit     the gain and delay of model/loopmath.py's loop with these blocks that best fit the error's
+         response (loopmeas.fit_step)
+
+Prints step_fc_mhz and step_pm_deg (the crossover and margin of the fitted loop), model_fc_mhz and
+model_pm_deg (model/loopmath.py with that pump gain and the local slope of the tuning),
+step_fc_ratio (the two crossovers' ratio) and the block figures.
+"""
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice import ROOT, BenchError, corner_env, finite, run, values, read_raw, rising_edges, \
+    mean_freq  # noqa: E402
+import loop  # noqa: E402  (benches/loop.py)
+import loopmeas  # noqa: E402
+import model  # noqa: E402  (benches/model.py: vtap's taps)
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import loopmath  # noqa: E402  (model/loopmath.py)
+
+# The search leaves the loop on the fast side of the middle tap where the target sits up to half a
+# band step above a band's tap frequency. At ss_hot band 3 ends that way at 101.3 MHz, 0.45 step
+# above its tap, and locks near 0.7 V where the tuning is steepest (at 101.4 MHz the counts of
+# bands 2 and 3 tie at the tap, and the tie goes to band 2, on the slow side).
+F_REF = 101.3e6
+N_PRE = 30                    # reference cycles from the release to the step
+N_AFTER = 70                  # compared edges after it
+N_DRIFT = 12                  # compared edges before it that give the loop's own drift
+STEP_SHARE = 0.01             # the step, as a share of the reference period
+RMS_MAX = 0.1                 # a worse fit is not a linear loop's response
+T_SETTLE = 120e-9             # the oscillator's slow nodes settle within this at a vctrl step
+T_READ = 30e-9
+DV_START = 0.02               # the two vctrl points, either side of the tuning's lock point
+
+
+def settled_freqs(env, band, vctrls, tag):
+    """The transistor oscillator's frequency at each vctrl of `vctrls`, each held T_SETTLE with
+    the slow nodes free (the rest hold only at the start) and read over its last T_READ."""
+    vdd = env["vdd"]
+    tstep = 1.0 / (2.4e9 * loop.STEPS)
+    levels = [(loop.T_START + k * T_SETTLE, v) for k, v in enumerate(vctrls)]
+    t_end = loop.T_START + len(vctrls) * T_SETTLE
+    deck = (loop.head(env, "loop step bench: oscillator at band %d, slow nodes settled" % band) +
+            "Vdd vdd 0 {vdd}\n" +
+            loop.osc_lines(band, vdd, "Bc vctrl 0 v = %s\n"
+                           % loop.staircase(vctrls[0], levels[1:], loop.W_STEP)) +
+            "Cd div_clk 0 10f\n" + loop.rest_hold("xvco", [(None, loop.T_START)]) +
+            ".control\nset num_threads=1\nset filetype=binary\nsave v(outp) v(outn)\n"
+            "tran %g %g 0 %g\nwrite %s.raw v(outp) v(outn)\n.endc\n.end\n"
+            % (tstep, t_end, tstep, tag))
+    run(deck, tag, env["dir"])
+    r = read_raw(os.path.join(env["dir"], "%s.raw" % tag))
+    edges = rising_edges(r["time"], r["v(outp)"] - r["v(outn)"], 0.0)
+    return np.array([mean_freq(edges, t + T_SETTLE - T_READ, t + T_SETTLE)
+                     for t, _ in [(loop.T_START, None)] + levels[1:]])
+
+
+def start_point(v_points, f_points, f_target):
+    """vctrl where the straight line through two (vctrl, f) points meets f_target. The points
+    must lie either side of it, or close to: at most half their spacing outside."""
+    (v1, v2), (f1, f2) = v_points, f_points
+    finite("start_point", [v1, v2, f1, f2, f_target])
+    if f1 == f2 or v1 == v2:
+        raise BenchError("the two tuning points do not move the frequency")
+    v = v1 + (f_target - f1) * (v2 - v1) / (f2 - f1)
+    lo, hi = min(v1, v2), max(v1, v2)
+    if not (lo - 0.5 * (hi - lo) <= v <= hi + 0.5 * (hi - lo)):
+        raise BenchError("the lock point %.4f V lies far outside the tuning points %.4f and %.4f V"
+                         % (v, v1, v2))
+    return v
+
+
+def model_loop(i_cp, kvco, r, c1, c2, cport, r3, t_div, fref=F_REF):
+    """model/loopmath.py's arguments for this lock point (without the pump current's own gain)."""
+    return dict(icp=i_cp, kvco_hz=kvco, n=loop.N_DIV, r=r, c1=c1, c2=c2,
+                tau=loopmath.sampling_delay(fref, t_div), r3=r3, c3=cport)
+
+
+def loop_figures(lp):
+    """(f_c, margin) of model/loopmath.py for the arguments of model_loop."""
+    lp = dict(lp)
+    return loopmath.margin(lp.pop("icp"), tau=lp.pop("tau"), **lp)
+
+
+def main():
+    env = corner_env()
+    vdd = env["vdd"]
+    t_ref = 1.0 / F_REF
+    f_target = loop.N_DIV * F_REF
+    print_fig = loop.print_fig
+    print_fig("fref_mhz", F_REF / 1e6, "%.4f")
+
+    # the calibration on vtap's own taps, as ctrl reads them
+    taps = model.vtap_taps(env)
+    taps = (taps["v_tap_0p7"], taps["v_tap_0p9"], taps["v_tap_1p1"])
+    for name, v in zip(("low", "mid", "high"), taps):
+        print_fig("tap_%s_v" % name, v, "%.4f")
+    c = loop.calibrate(env, F_REF, taps)
+    band, code = c["band"], c["code"]
+    print_fig("cal_band", band, "%d")
+    print_fig("cal_code", code, "%d")
+    if not c["found"] or not c["in_range"]:
+        raise BenchError("calibration at %.4g MHz: band found %d, code in range %d"
+                         % (F_REF / 1e6, c["found"], c["in_range"]))
+
+    vs = sorted(set(loop.V_POINTS) | {round(x * vdd, 4) for x in (loop.cal.TAP_LOW,
+                                                                   loop.cal.TAP_MID,
+                                                                   loop.cal.TAP_HIGH)})
+    f = loop.osc_freqs(env, band, vs, "tuning")
+    v_lock, f0, kvco, k2 = loop.fit_tuning(vs, f, f_target)
+    print_fig("v_lock_held", v_lock, "%.4f")
+    print_fig("kvco_lock_mhzv", kvco / 1e6, "%.3f")
+
+    t_div, t_first, hops, cport = loop.chain_deck(env, band, v_lock)
+    print_fig("tdiv_ps", t_div * 1e12, "%.1f")
+    print_fig("cport_pf", cport * 1e12, "%.4f")
+    r3 = loop.port_resistance(env)
+    print_fig("r3_kohm", r3 / 1e3, "%.4f")
+    i_up, i_dn = loop.measure_pump(env, code, v_lock)
+    r, c1, c2 = loop.measure_node(env, code)
+    i_cp = loop.measure_pump_gain(env, code, v_lock, cport, fref=F_REF, r3=r3,
+                                  windows=(model.PUMP_LATE,))
+    print_fig("icp_dc_ua", 0.5 * (i_up + i_dn) * 1e6, "%.3f")
+    print_fig("icp_ss_ua", i_cp * 1e6, "%.3f")
+    print_fig("r_kohm", r / 1e3, "%.3f")
+    print_fig("c1_pf", c1 * 1e12, "%.4f")
+    print_fig("c2_rest_pf", c2 * 1e12, "%.4f")
+    lp = model_loop(i_cp, kvco, r, c1, c2, cport, r3, t_div)
+    fc_m, pm_m = loop_figures(lp)
+    print_fig("model_fc_mhz", fc_m / 1e6, "%.4f")
+    print_fig("model_pm_deg", pm_m, "%.2f")
+
+    # the loop's start: where the oscillator, its slow nodes settled, runs at N f_ref
+    v_pts = (v_lock - DV_START, v_lock + DV_START)
+    f_pts = settled_freqs(env, band, list(v_pts), "start")
+    v0 = start_point(v_pts, f_pts, f_target)
+    print_fig("v_start", v0, "%.4f")
+
+    # first pass: the divider's first edge after the release against its ref edge
+    t_rel = loop.release_time(F_REF)
+    wall = time.time()
+    w0 = loop.transistor_loop(env, band, code, v0, v0, t_rel + t_ref + 3e-9, (), "step_p0",
+                              F_REF)
+    e_first = loopmeas.edge_errors(rising_edges(w0["time"], w0["v(ref)"], vdd / 2),
+                                   rising_edges(w0["time"], w0["v(fdiv)"], vdd / 2),
+                                   t_rel + 0.5 * t_ref, t_ref)[0]
+    print_fig("release_err_ps", e_first * 1e12, "%.2f")
+
+    # the loop, aligned after the release and stepped N_PRE cycles later, in ref's low half
+    t_align = t_rel + 0.75 * t_ref
+    t_switch = t_rel + (N_PRE + 0.75) * t_ref
+    t_stop = t_rel + (N_PRE + N_AFTER + 1) * t_ref + 3e-9
+    step = STEP_SHARE * t_ref
+    w = loop.transistor_loop(env, band, code, v0, v0, t_stop, ((t_align, -e_first),
+                                                                (t_switch, step)), "step", F_REF)
+    print_fig("loop_wall_s", time.time() - wall, "%.0f")
+    t = w["time"]
+    ref = rising_edges(t, w["v(ref)"], vdd / 2)
+    fdiv = rising_edges(t, w["v(fdiv)"], vdd / 2)
+    ref = ref[ref >= t_rel + 0.5 * t_ref]
+    err = loopmeas.edge_errors(ref, fdiv, t_rel + 0.5 * t_ref, t_ref)
+    k = int(np.searchsorted(ref, t_switch))
+    print_fig("spe_ps", float(np.mean(err[k - N_DRIFT:k])) * 1e12, "%.2f")
+    print_fig("drift_ps_per_cycle", float(np.polyfit(np.arange(N_DRIFT), err[k - N_DRIFT:k],
+                                                     1)[0]) * 1e12, "%.3f")
+    for j, e in enumerate(err[k:k + 20]):
+        print("err%02d_ps = %.2f" % (j, e * 1e12))
+    ts, es = loopmeas.step_response(ref, err, t_switch, N_DRIFT, N_AFTER)
+    gain, delay, rms = loopmeas.fit_step(ts, es, lp)
+    print_fig("fit_gain", gain, "%.4f")
+    print_fig("fit_delay_ns", delay * 1e9, "%.3f")
+    print_fig("fit_rms", rms, "%.4f")
+    if rms > RMS_MAX:
+        raise BenchError("the fit leaves %.3f of the step (at most %.2f): not a linear loop's "
+                         "response" % (rms, RMS_MAX))
+    fc, pm = loop_figures(dict(lp, icp=lp["icp"] * gain, tau=lp["tau"] + delay))
+    print_fig("step_fc_mhz", fc / 1e6, "%.4f")
+    print_fig("step_pm_deg", pm, "%.2f")
+    print_fig("step_fc_ratio", fc / fc_m, "%.4f")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as e:  # BenchError or a bug: the bench fails
+        import traceback
+        traceback.print_exc()
+        print("loop step bench: %s" % e, file=sys.stderr)
+        sys.exit(1)
