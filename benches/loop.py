@@ -284,7 +284,7 @@ def calibrate(env, fref=F_REF, taps=None):
     code, dcount, in_range = cal.trim_code(cal.count(f_taps[0], fref, cal.TRIM_CYCLES),
                                            cal.count(f_taps[1], fref, cal.TRIM_CYCLES), N_DIV)
     return {"band": band, "found": found, "trace": trace, "f_mid": mid, "code": code,
-            "dcount": dcount, "in_range": in_range}
+            "dcount": dcount, "in_range": in_range, "f_taps": f_taps}
 
 
 def fit_tuning(v, f, f_target):

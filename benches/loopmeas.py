@@ -87,7 +87,7 @@ def step_response(ref_edges, errors, t_step, before=12, after=70):
 
 
 GAINS = np.geomspace(0.4, 2.5, 81)           # the loop's gain over the model's, first pass
-DELAYS = np.arange(-2e-9, 4.01e-9, 0.25e-9)  # its delay less the model's sampling delay
+DELAYS = np.arange(-5e-9, 5.01e-9, 0.25e-9)  # its delay less the model's sampling delay
 
 
 def fit_step(t, e, loop, gains=GAINS, delays=DELAYS):

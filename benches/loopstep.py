@@ -6,7 +6,8 @@ from its phase error's response to a step, beside the model's at the same lock p
 
 At the corner that signoff sets, with the reference at F_REF:
  cal     model/cal.py's band search and trim on this corner's transistor oscillator (loop.py),
-         with vctrl on vtap's own taps
+         with vctrl on vtap's own taps; the loop takes the highest code that the counts' phases
+         allow
  blocks  the band's tuning about the lock point, the divider's delay, the oscillator's vctrl port
          and the tank's series resistor at that port, the pump's steady charge per unit phase error
          into the real node at the code (as the model bench takes it), and R, C1 and the rest of
@@ -91,6 +92,14 @@ def start_point(v_points, f_points, f_target):
     return v
 
 
+def fastest_code(f_taps, fref=F_REF):
+    """The trim's code (model/cal.py) when the count at the low tap reads its floor and the one at
+    the high tap one more: (code, dcount, in_range)."""
+    cal = loop.cal
+    return cal.trim_code(cal.count(f_taps[0], fref, cal.TRIM_CYCLES),
+                         cal.count(f_taps[1], fref, cal.TRIM_CYCLES) + 1, loop.N_DIV)
+
+
 def model_loop(i_cp, kvco, r, c1, c2, cport, r3, t_div, fref=F_REF):
     """model/loopmath.py's arguments for this lock point (without the pump current's own gain)."""
     return dict(icp=i_cp, kvco_hz=kvco, n=loop.N_DIV, r=r, c1=c1, c2=c2,
@@ -117,12 +126,19 @@ def main():
     for name, v in zip(("low", "mid", "high"), taps):
         print_fig("tap_%s_v" % name, v, "%.4f")
     c = loop.calibrate(env, F_REF, taps)
-    band, code = c["band"], c["code"]
+    band = c["band"]
     print_fig("cal_band", band, "%d")
-    print_fig("cal_code", code, "%d")
+    print_fig("cal_dcount", c["dcount"], "%d")
+    print_fig("cal_code", c["code"], "%d")
     if not c["found"] or not c["in_range"]:
         raise BenchError("calibration at %.4g MHz: band found %d, code in range %d"
                          % (F_REF / 1e6, c["found"], c["in_range"]))
+    # each 512-cycle count can read one more than its floor with the counter's phase, so the trim
+    # can end one count short and one code higher: the loop runs at that code, its fastest
+    code, dcount, ok = fastest_code(c["f_taps"], F_REF)
+    print_fig("code", code, "%d")
+    if not ok:
+        raise BenchError("the trim's fastest code at %.4g MHz is out of range" % (F_REF / 1e6))
 
     vs = sorted(set(loop.V_POINTS) | {round(x * vdd, 4) for x in (loop.cal.TAP_LOW,
                                                                    loop.cal.TAP_MID,

@@ -175,3 +175,16 @@ def test_port_resistor_found_or_absent():
         bench.port_resistor(TANK.replace("X2 vss gp", "X2 vctrl gp"))
     with pytest.raises(BenchError):
         bench.port_resistor(".subckt other a b\n.ends\n")
+
+
+def test_fastest_code_is_one_count_short():
+    import cal
+    f_ref = 101.3e6
+    count = lambda f: cal.count(f, f_ref, cal.TRIM_CYCLES)  # noqa: E731
+    f_low = 2.46e9
+    f_high = f_low - 56.5 * 2 * f_ref / cal.TRIM_CYCLES        # 56 counts apart at their floors
+    assert count(f_low) - count(f_high) == 56
+    code, dcount, ok = loopstep.fastest_code((f_low, f_high), f_ref)
+    assert dcount == 55 and ok
+    assert code == cal.trim_code(count(f_low), count(f_high) + 1, 24)[0]
+    assert code > cal.trim_code(count(f_low), count(f_high), 24)[0]
