@@ -696,10 +696,14 @@ def lock_point(env):
     print_fig("r3_kohm", r3 / 1e3, "%.4f")
     i_up, i_dn = measure_pump(env, code, v_lock)
     r, c1, c2 = measure_node(env, code)
-    i_eff = measure_pump_gain(env, code, v_lock, cport, 0.5 * STEP, r3=r3)
+    # the pump's charge per unit phase error into the real node over the first ten cycles (what a
+    # phase step's first ten cycles see) and in the steady state (what the loop's gain is)
+    i_eff, i_ss = measure_pump_gain(env, code, v_lock, cport, 0.5 * STEP, r3=r3,
+                                    windows=((2, 12), (40, 60)))
     print_fig("icp_up_ua", i_up * 1e6, "%.3f")
     print_fig("icp_dn_ua", i_dn * 1e6, "%.3f")
     print_fig("icp_eff_ua", i_eff * 1e6, "%.3f")
+    print_fig("icp_ss_ua", i_ss * 1e6, "%.3f")
     print_fig("r_kohm", r / 1e3, "%.3f")
     print_fig("c1_pf", c1 * 1e12, "%.4f")
     print_fig("c2_rest_pf", c2 * 1e12, "%.4f")
@@ -710,6 +714,7 @@ def lock_point(env):
               "tdiv": t_div, "tfirst": t_first}
     return {"band": band, "code": code, "cal": c, "vs": vs, "f": f, "fit": fit, "t_div": t_div,
             "t_first": t_first, "cport": cport, "r3": r3, "i_up": i_up, "i_dn": i_dn, "i_eff": i_eff,
+            "i_ss": i_ss,
             "r": r, "c1": c1, "c2": c2, "params": params}
 
 

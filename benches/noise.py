@@ -378,6 +378,25 @@ def resistor_noise(env, vctrl, f):
     return total
 
 
+def port_resistor_noise(env, vctrl, f):
+    """The tank's port resistor's noise current (A^2/Hz) with both ends held at vctrl, on f: the
+    device as the netlist gives it."""
+    with open(env["netlist"]) as fh:
+        found = bench.port_resistor(fh.read())
+    if not found:
+        raise BenchError("the tank has no resistor at its vctrl port")
+    deck = bench.head(env, "noise bench: the tank's port resistor").replace(
+        ".option method=trap\n", "") + (
+        "Vhr hr 0 %.6g\nXr3 hr b 0 %s %s\nVsr b hv 0\nVhv hv 0 %.6g\n"
+        "Hr or 0 Vsr 1\nVdum dum 0 0 ac 1\n"
+        ".control\nset num_threads=1\nset filetype=binary\n"
+        "noise v(or) Vdum dec 10 %g %g 1\nsetplot noise1\nwrite r3_noise.raw all\n"
+        ".endc\n.end\n" % (vctrl, found[0], found[1], vctrl, f[0] / 2, f[-1] * 2))
+    run(deck, "r3_noise", env["dir"])
+    total, _ = spectrum(os.path.join(env["dir"], "r3_noise.raw"), f)
+    return total
+
+
 def spectrum(path, f):
     """(white, flicker) densities of a noise1 plot, summed over its devices, on f (log
     interpolation). white is the total less every flicker part."""
@@ -501,13 +520,15 @@ def main():
     print_fig("band_step_mhz", step / 1e6, "%.3f")
     lap("tuning")
 
-    t_div, cport, r, c1, c2 = lp["t_div"], lp["cport"], lp["r"], lp["c1"], lp["c2"]
-    i_up, i_dn, i_eff = lp["i_up"], lp["i_dn"], lp["i_eff"]
+    t_div, cport, r3, r, c1, c2 = lp["t_div"], lp["cport"], lp["r3"], lp["r"], lp["c1"], lp["c2"]
+    i_up, i_dn, i_eff = lp["i_up"], lp["i_dn"], lp["i_ss"]
+    # the loop's gain: the pump's steady charge per unit phase error (doc/notes/model-pump-gain.md)
     ratio = i_eff / (0.5 * (i_up + i_dn))
     t_rst = model_bench.pfd_reset(env)
     for name, value, fmt in (("tdiv_ps", t_div * 1e12, "%.1f"), ("cport_pf", cport * 1e12, "%.4f"),
                              ("r_kohm", r / 1e3, "%.3f"), ("c1_pf", c1 * 1e12, "%.4f"),
-                             ("c2_rest_pf", c2 * 1e12, "%.4f"), ("icp_eff_ua", i_eff * 1e6, "%.3f"),
+                             ("c2_rest_pf", c2 * 1e12, "%.4f"), ("r3_kohm", r3 / 1e3, "%.4f"),
+                             ("icp_ss_ua", i_eff * 1e6, "%.3f"),
                              ("pump_ratio", ratio, "%.4f"), ("pfd_reset_ps", t_rst * 1e12, "%.1f")):
         print_fig(name, value, fmt)
     lap("blocks")
@@ -549,9 +570,12 @@ def main():
     # pump, filter resistor
     s_pw, s_pf, f_pump, s_pump = pump_noise(env, code, v_lock, fg)
     s_r = resistor_noise(env, v_lock, fg) * r * r
+    s_r3 = port_resistor_noise(env, v_lock, fg) * r3 * r3 if r3 > 0 else None
     print_fig("pump_white_pa_rthz", math.sqrt(s_pw[f1m]) * 1e12, "%.3f")
     print_fig("pump_flicker_100khz_pa_rthz", math.sqrt(np.interp(1e5, fg, s_pf)) * 1e12, "%.3f")
     print_fig("lpf_r_nv_rthz", math.sqrt(s_r[f1m]) * 1e9, "%.3f")
+    if s_r3 is not None:
+        print_fig("tank_r3_nv_rthz", math.sqrt(s_r3[f1m]) * 1e9, "%.3f")
     lap("pump_lpf")
 
     s_div, slope_div, _ = divider_jitter(env)
@@ -592,15 +616,18 @@ def main():
         if kv >= 0:
             raise BenchError("the tuning does not fall at %.3f V" % v)
         tau = loopmath.sampling_delay(fr, t_div)
-        g = loopmath.open_loop(1j * 2 * np.pi * fg, icp, kv, N_DIV, r, c1, c2 + cport, tau)
-        fc, pm = loopmath.margin(icp, kv, N_DIV, r, c1, c2 + cport, tau)
+        g = loopmath.open_loop(1j * 2 * np.pi * fg, icp, kv, N_DIV, r, c1, c2, tau, r3, cport)
+        fc, pm = loopmath.margin(icp, kv, N_DIV, r, c1, c2, tau, r3, cport)
         d = t_rst * fr
         l_in = {"reference": noise.reference_l(fg),
                 "pump": noise.pump_gated_sphi(fg, f_pump, s_pump, t_rst, fr, icp) / 2,
                 "divider": noise.edge_sphi(fg, sigma_div, fr) / 2,
                 "detector": noise.edge_sphi(fg, sigma_pfd, fr) / 2}
         l_vco = {"vco_" + b: l for b, l in l_osc_parts.items()}
-        l_vco["lpf_r"] = noise.resistor_sphi(fg, s_r, abs(kv), r, c1, c2 + cport) / 2
+        l_vco["lpf_r"] = noise.resistor_sphi(fg, s_r, abs(kv), r, c1, c2, r3, cport) / 2
+        if r3 > 0:
+            l_vco["tank_r3"] = noise.port_resistor_sphi(fg, s_r3, abs(kv), r, c1, c2, r3,
+                                                        cport) / 2
         parts = {}
         for name, l in l_in.items():
             parts[name] = noise.output_l(l, 0.0, N_DIV, g)[0]

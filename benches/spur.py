@@ -129,9 +129,10 @@ def between(a, b, w):
 
 # ---- decks ----
 
-def ripple_deck(env, code, vlock, cport):
+def ripple_deck(env, code, vlock, cport, r3=0.0):
     """Transistor bias, detector and pump (detpump, as in the pll), filter and taps at the trimmed
-    code, with the oscillator's measured port capacitance on vctrl, from vctrl = c1top = vlock.
+    code, with the oscillator's measured port capacitance on vctrl behind the tank's port
+    resistor r3 (node vvar), from vctrl = c1top = vlock.
     ref, fdiv and pfd_rst come through refbuf, fdiv `spe` behind ref. Trials at SPE_FIRST, and
     then at the secant's zero while it lies more than SPE_REACH from both of the last two, read
     the drift of the mean vctrl between the two halves of the measured cycles; each trial writes its
@@ -156,7 +157,8 @@ def ripple_deck(env, code, vlock, cport):
         "* the oscillator's port as its measured capacitance. With the oscillator itself here,\n"
         "* its start-up kick moved the pump's charge a cycle for 250-300 ns, longer than a\n"
         "* trial can run (doc/notes/spur-oscillator-on-vctrl.md)\n"
-        "Cport vctrl 0 %.6g\n" % cport +
+        ("R3 vctrl vvar %.6g\nCport vvar 0 %.6g\n" % (r3, cport) if r3 > 0 else
+         "V3 vctrl vvar 0\nCport vvar 0 %.6g\n" % cport) +
         ".ic v(vctrl)=%.6g v(c1top)=%.6g\n.option klu\n" % (vlock, vlock) +
         ".control\nset num_threads=1\nset filetype=binary\n"
         "let x = vector(%d)\nlet s = vector(%d)\n" % (TRIALS + 1, TRIALS + 1) +
@@ -168,7 +170,7 @@ def ripple_deck(env, code, vlock, cport):
         "  meas tran vb avg v(vctrl) from=%g to=%g\n" % (t_mid, t_end) +
         "  let s[k] = (vb - va)/%d\n  let sk = s[k]\n" % half +
         "  echo \"search spe = $&xk slope = $&sk\"\n"
-        + "".join("  if k = %d\n    write ripple%d.raw v(vctrl)\n  end\n" % (k, k)
+        + "".join("  if k = %d\n    write ripple%d.raw v(vvar)\n  end\n" % (k, k)
                   for k in range(TRIALS)) +
         "  if k >= 1\n"
         "    let x[k+1] = x[k] - s[k]*(x[k] - x[k-1])/(s[k] - s[k-1])\n"
@@ -207,13 +209,14 @@ def main():
         raise BenchError("the oscillator's port capacitance is not positive: %g F" % cport)
     print_fig("cport_pf", cport * 1e12, "%.4f")
     print_fig("prep_wall_s", time.time() - wall, "%.0f")
-    spur(env, code, vlock, cport, kvco)
+    print_fig("r3_kohm", lp["r3"] / 1e3, "%.4f")
+    spur(env, code, vlock, cport, kvco, lp["r3"])
 
 
-def spur(env, code, vlock, cport, kvco):
+def spur(env, code, vlock, cport, kvco, r3=0.0):
     """The ripple at zero net charge and the worst spur from it."""
     wall = time.time()
-    out = run(ripple_deck(env, code, vlock, cport), "ripple", env["dir"])
+    out = run(ripple_deck(env, code, vlock, cport, r3), "ripple", env["dir"])
     trials = search_trials(out)
     for k, (x, s) in enumerate(trials):
         print("trial%d_spe_ps = %.4f" % (k, x * 1e12))
@@ -227,7 +230,7 @@ def spur(env, code, vlock, cport, kvco):
     measured = []
     for k in (len(trials) - 2, len(trials) - 1):
         r = read_raw(os.path.join(env["dir"], "ripple%d.raw" % k))
-        measured.append(ripple_phasors(r["time"], r["v(vctrl)"], T_START, loop.T_REF, CYCLES))
+        measured.append(ripple_phasors(r["time"], r["v(vvar)"], T_START, loop.T_REF, CYCLES))
     amps = np.abs(between(measured[0][0], measured[1][0], weight))
     drift = between(measured[0][1], measured[1][1], weight)
     print_fig("drift_uv", drift * loop.T_REF * 1e6, "%.3f")

@@ -264,14 +264,34 @@ def edge_jitter(s_v_total, slope):
     return math.sqrt(s_v_total) / abs(slope)
 
 
-def resistor_sphi(f, s_v, kvco_hz, r, c1, c2):
+def resistor_sphi(f, s_v, kvco_hz, r, c1, c2, r3=0.0, c3=0.0):
     """Open-loop S_phi of the oscillator from the filter resistor's noise voltage s_v (V^2/Hz, in
-    series with R): at vctrl it is s_v |C1 / (C1 + C2 + s R C1 C2)|^2, then 2 pi K_vco / s."""
+    series with R): the divider from R's branch to the pump's node, C2 with the varactors' port
+    (R3 and C3) beside it, then R3 and C3 to the varactors, then 2 pi K_vco / s. With no R3 the
+    node's voltage is s_v |C1 / (C1 + C2 + s R C1 C2)|^2."""
     f = _freqs(f)
     s_v = np.broadcast_to(np.asarray(s_v, dtype=float), f.shape)
-    finite("resistor_sphi", s_v, [kvco_hz, r, c1, c2])
+    finite("resistor_sphi", s_v, [kvco_hz, r, c1, c2, r3, c3])
     s = 1j * TWO_PI * f
-    h = c1 / (c1 + c2 + s * r * c1 * c2)
+    z_rest = 1.0 / (s * c2 + (s * c3 / (1.0 + s * r3 * c3) if r3 > 0 else s * c3))
+    h = z_rest / (r + 1.0 / (s * c1) + z_rest)
+    if r3 > 0:
+        h = h / (1.0 + s * r3 * c3)
+    return s_v * np.abs(h) ** 2 * (kvco_hz / f) ** 2
+
+
+def port_resistor_sphi(f, s_v, kvco_hz, r, c1, c2, r3, c3):
+    """Open-loop S_phi of the oscillator from the noise voltage s_v (V^2/Hz) in series with the
+    tank's port resistor R3: it divides between C3 and the rest of the loop, R3 and the pump's
+    node (C2 beside R + 1/(s C1))."""
+    f = _freqs(f)
+    s_v = np.broadcast_to(np.asarray(s_v, dtype=float), f.shape)
+    finite("port_resistor_sphi", s_v, [kvco_hz, r, c1, c2, r3, c3])
+    if r3 <= 0 or c3 <= 0:
+        raise NoiseError("port_resistor_sphi needs R3 > 0 and C3 > 0")
+    s = 1j * TWO_PI * f
+    z_pump = 1.0 / (s * c2 + s * c1 / (1.0 + s * r * c1))
+    h = (1.0 / (s * c3)) / (r3 + 1.0 / (s * c3) + z_pump)
     return s_v * np.abs(h) ** 2 * (kvco_hz / f) ** 2
 
 

@@ -341,3 +341,36 @@ def test_gated_pump_has_the_rule_limits():
         noise.pump_gated_sphi(f, fn[fn > 1e5], np.full((fn > 1e5).sum(), 1e-23), t_on, f_ref, ICP)
     with pytest.raises(NoiseError):
         noise.pump_gated_sphi(f, fn, np.full(fn.size, -1e-23), t_on, f_ref, ICP)
+
+
+def _network_sphi(f, which, r, c1, c2, r3, c3):
+    """The varactors' voltage over a unit noise voltage in series with R or with R3, by nodal
+    analysis of pump node p, C1's top t and varactor node v (a Norton source across the
+    resistor), times (K_vco / f)^2."""
+    out = []
+    for fk in f:
+        s = 1j * TWO_PI * fk
+        g, g3 = 1 / r, 1 / r3
+        y = np.array([[s * c2 + g + g3, -g, -g3], [-g, g + s * c1, 0], [-g3, 0, g3 + s * c3]])
+        i = np.zeros(3, complex)
+        if which == "r":        # v_n in series with R from p to t: Norton current g v_n from p to t
+            i[0], i[1] = -g, g
+        else:                   # in series with R3 from p to v
+            i[0], i[2] = -g3, g3
+        v = np.linalg.solve(y, i)
+        out.append(abs(v[2]) ** 2 * (KVCO / fk) ** 2)
+    return np.array(out)
+
+
+def test_resistor_transfers_with_the_port_resistor():
+    f = np.array([1e4, 1e6, 3e7, 1e9])
+    r3, c3, c2 = 1.7e3, 0.9e-12, 0.4e-12
+    np.testing.assert_allclose(noise.resistor_sphi(f, 1.0, KVCO, R, C1, c2, r3, c3),
+                               _network_sphi(f, "r", R, C1, c2, r3, c3), rtol=1e-9)
+    np.testing.assert_allclose(noise.port_resistor_sphi(f, 1.0, KVCO, R, C1, c2, r3, c3),
+                               _network_sphi(f, "r3", R, C1, c2, r3, c3), rtol=1e-9)
+    # without R3 the port is part of C2
+    np.testing.assert_allclose(noise.resistor_sphi(f, 1.0, KVCO, R, C1, c2, 0.0, c3),
+                               noise.resistor_sphi(f, 1.0, KVCO, R, C1, c2 + c3), rtol=1e-12)
+    with pytest.raises(NoiseError):
+        noise.port_resistor_sphi(f, 1.0, KVCO, R, C1, c2, 0.0, c3)
