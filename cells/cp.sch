@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {cp: differential (current-steering) charge pump, I_cp = code x 16 uA, code = icp4..icp0} 40 -420 0 0 0.4 0.4 {}
+T {cp: differential (current-steering) charge pump, I_cp = code x 32 uA, code = icp4..icp0} 40 -420 0 0 0.4 0.4 {}
 T {Every up and dn source stays on. Its steering pair sends it into vctrl or into the dummy node dmy, which buffer A holds at vctrl.
-The sources are binary slices of 16 uA units (four 4 uA sub-units of iref/5), gated by the code bits. en = 0 turns both polarities off.
+The sources are binary slices of 32 uA units (eight 4 uA sub-units of iref/5), gated by the code bits. en = 0 turns both polarities off.
 Matching: a replica half-unit (MPR, MNR) feeds node x, tied to vctrl through RX. Amplifier B moves vbn until x = vctrl, so each nfet
 unit sinks what a pfet unit sources at the present vctrl (I_dn = I_up over 0.4-1.4 V at every corner).} 40 -350 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p0 lab=vdd}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 1400 140 0 0 {name=l20 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l21 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1500 60 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 340 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {bit 4: 256 uA} 1520 350 0 0 0.2 0.2 {}
+T {bit 4: 512 uA} 1520 350 0 0 0.2 0.2 {}
 N 1600 170 1700 170 {lab=vctrl}
 N 1600 230 1780 230 {lab=dmy}
 
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 1400 640 0 0 {name=l34 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1400 670 0 0 {name=l35 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 1500 420 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 700 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {bit 3: 128 uA} 1520 710 0 0 0.2 0.2 {}
+T {bit 3: 256 uA} 1520 710 0 0 0.2 0.2 {}
 N 1600 530 1700 530 {lab=vctrl}
 N 1600 590 1780 590 {lab=dmy}
 
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 1400 1000 0 0 {name=l44 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1400 1030 0 0 {name=l45 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 1500 780 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 1060 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {bit 2: 64 uA} 1520 1070 0 0 0.2 0.2 {}
+T {bit 2: 128 uA} 1520 1070 0 0 0.2 0.2 {}
 N 1600 890 1700 890 {lab=vctrl}
 N 1600 950 1780 950 {lab=dmy}
 
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1400 1360 0 0 {name=l54 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1400 1390 0 0 {name=l55 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 1500 1140 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 1420 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {bit 1: 32 uA} 1520 1430 0 0 0.2 0.2 {}
+T {bit 1: 64 uA} 1520 1430 0 0 0.2 0.2 {}
 N 1600 1250 1700 1250 {lab=vctrl}
 N 1600 1310 1780 1310 {lab=dmy}
 
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 1400 1720 0 0 {name=l64 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1400 1750 0 0 {name=l65 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 1500 1500 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 1780 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {bit 0: 16 uA} 1520 1790 0 0 0.2 0.2 {}
+T {bit 0: 32 uA} 1520 1790 0 0 0.2 0.2 {}
 N 1600 1610 1700 1610 {lab=vctrl}
 N 1600 1670 1780 1670 {lab=dmy}
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp_slice: one binary slice of the pump, weight x 16 uA each way} 40 -520 0 0 0.35 0.35 {}
+T {cp_slice: one binary slice of the pump, weight x 32 uA each way} 40 -520 0 0 0.35 0.35 {}
 T {Both sources stay on. The steering pairs send them into vctrl or into dmy, and icp = 0 turns them off at their gates.} 40 -470 0 0 0.2 0.2 {}
 N 40 -400 1740 -400 {lab=vdd}
 N 40 400 1740 400 {lab=vss}
@@ -61,12 +61,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=MPPG L=0.15 W=1.0 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8.sym} 440 -300 0 0 {name=MPU L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 740 260 0 0 {name=MNG L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=MNU L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -260 0 0 {name=MPS L=1 W=8 nf=2 mult="'4*weight'" ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -120 0 0 {name=MPV L=0.15 W=2 nf=1 mult=weight ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -120 0 0 {name=MPX L=0.15 W=2 nf=1 mult=weight ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 260 0 0 {name=MNS L=1 W=3 nf=2 mult="'4*weight'" ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MNV L=0.15 W=1 nf=1 mult=weight ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 120 0 0 {name=MNX L=0.15 W=1 nf=1 mult=weight ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -260 0 0 {name=MPS L=1 W=8 nf=2 mult="'8*weight'" ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -120 0 0 {name=MPV L=0.15 W=2 nf=1 mult="'2*weight'" ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -120 0 0 {name=MPX L=0.15 W=2 nf=1 mult="'2*weight'" ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 260 0 0 {name=MNS L=1 W=3 nf=2 mult="'8*weight'" ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MNV L=0.15 W=1 nf=1 mult="'2*weight'" ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 120 0 0 {name=MNX L=0.15 W=1 nf=1 mult="'2*weight'" ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 160 60 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l3 sig_type=std_logic lab=icp}
@@ -100,19 +100,19 @@ icp = 1 passes vbn} 790 300 0 0 0.2 0.2 {}
 T {MNU 1/0.15
 icp = 0 pulls the
 source gate to vss} 1090 300 0 0 0.2 0.2 {}
-T {MPS 8/1 nf=2, m = 4 weight
-up source, 4 sub-units of 4 uA
+T {MPS 8/1 nf=2, m = 8 weight
+up source, 8 sub-units of 4 uA
 a unit; wide so that it stays
 saturated down to 0.25 V
 (vctrl 1.4 V at ss_hot)} 1540 -390 0 0 0.2 0.2 {}
-T {MPV, MPX 2/0.15, m = weight
+T {MPV, MPX 2/0.15, m = 2 weight
 steer into vctrl while up = 1,
-else into dmy; one 2 um switch
-a unit keeps the drop equal} 1400 -75 0 0 0.2 0.2 {}
-T {MNV, MNX 1/0.15, m = weight
+else into dmy; two 2 um switches
+a unit keep the drop equal} 1400 -75 0 0 0.2 0.2 {}
+T {MNV, MNX 1/0.15, m = 2 weight
 steer out of vctrl while dn = 1,
-else out of dmy; 1 um a unit} 1400 20 0 0 0.2 0.2 {}
-T {MNS 3/1 nf=2, m = 4 weight
+else out of dmy; 2 um a unit} 1400 20 0 0 0.2 0.2 {}
+T {MNS 3/1 nf=2, m = 8 weight
 dn source, gate from the replica
 loop; wide for 0.2 V of headroom
 at vctrl 0.4 V} 1540 290 0 0 0.2 0.2 {}
