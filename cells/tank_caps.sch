@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tank_caps: the switched capacitors of the LAZOR tank} -2400 -1240 0 0 0.5 0.5 {}
-T {The varactor gates are AC-coupled to the tank through MIM, with sources, drains and n-wells on vctrl, so K_vco is negative (the frequency falls as vctrl rises).
+T {The varactor gates are AC-coupled to the tank through MIM, with sources, drains and n-wells on vvar (vctrl through R3), so K_vco is negative (the frequency falls as vctrl rises).
 The main group (L=0.15 and L=0.18) has its gates at vss, the staggered group (L=0.35) at vb = 0.26 V from the res_high_po divider (vb is an output).
 The kit puts the pfet C-V midpoint at Vgs = -0.76 V (L=0.15) to -0.93 V (L=0.35) at 27 C, 0.11 V less at 125 C and 0.09 V more at -40 C. Gates at vss put it at
 vctrl = 0.8-1.0 V. A gate bias of 0.45 V would make K_vco change sign below 0.9 V.
@@ -14,7 +14,7 @@ Bank bit k has 2^k units of 6.1 um on each side and 2^k switch units of W=15.6 b
 carries (osc bench), with its switch scaled to W=15.3.} -2400 -1160 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -2000 -700 2 0 {name=p1 lab=outp}
 C {devices/iopin.sym} 2200 -300 0 0 {name=p2 lab=outn}
-C {devices/ipin.sym} -1860 -60 1 0 {name=p3 lab=vctrl}
+C {devices/ipin.sym} -1720 -90 2 0 {name=p3 lab=vctrl}
 C {devices/ipin.sym} 1260 -500 0 0 {name=p4 lab=band4}
 C {devices/ipin.sym} 860 -500 0 0 {name=p5 lab=band3}
 C {devices/ipin.sym} 460 -500 0 0 {name=p6 lab=band2}
@@ -121,17 +121,27 @@ C {sky130_fd_pr/pfet_01v8.sym} -1880 0 0 0 {name=Map L=0.15 W=250 nf=50 mult=1 a
 T {main varactor, the short L
 puts its C-V step at low
 vctrl (0.76 V)} -1730 -25 0 0 0.2 0.2 {}
-N -1860 -30 -1860 -60 {lab=vctrl}
-N -1860 -30 -1860 0 {lab=vctrl}
-N -1860 0 -1860 30 {lab=vctrl}
-N -1860 30 -1860 90 {lab=vctrl}
+N -1860 -30 -1860 -60 {lab=vvar}
+N -1860 -90 -1860 -60 {lab=vvar}
+N -1860 -90 -1830 -90 {lab=vvar}
+C {devices/lab_wire.sym} -1850 -90 0 0 {name=l10 sig_type=std_logic lab=vvar}
+C {sky130_fd_pr/res_high_po_0p69.sym} -1800 -90 1 1 {name=R3 L=2 model=res_high_po_0p69 spiceprefix=X mult=1}
+N -1770 -90 -1720 -90 {lab=vctrl}
+N -1800 -70 -1800 -55 {lab=vss}
+C {devices/lab_pin.sym} -1800 -55 3 0 {name=l11 sig_type=std_logic lab=vss}
+T {1.5 kOhm (1.7 at ss_hot): the varactors' 2f charge
+current circulates on vvar instead of rippling the
+pump's node; pole with the port's 0.9 pF near 100 MHz} -1640 -125 0 0 0.2 0.2 {}
+N -1860 -30 -1860 0 {lab=vvar}
+N -1860 0 -1860 30 {lab=vvar}
+N -1860 30 -1860 90 {lab=vvar}
 N -1900 0 -1900 120 {lab=gp}
 C {sky130_fd_pr/pfet_01v8.sym} -1880 120 0 0 {name=Mbp L=0.18 W=31 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {main group, step at 0.81 V,
 fills the slope between
 the groups} -1730 95 0 0 0.2 0.2 {}
-N -1860 90 -1860 120 {lab=vctrl}
-N -1860 120 -1860 150 {lab=vctrl}
+N -1860 90 -1860 120 {lab=vvar}
+N -1860 120 -1860 150 {lab=vvar}
 N -1900 120 -1900 210 {lab=gp}
 C {sky130_fd_pr/res_high_po_0p35.sym} -1900 240 0 0 {name=Rgp L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {3 kOhm gate bias to vss, gate
@@ -149,10 +159,10 @@ C {sky130_fd_pr/pfet_01v8.sym} -1330 0 0 0 {name=Mcp L=0.35 W=60 nf=12 mult=1 ad
 T {staggered varactor on vb, step
 at 1.2 V, flattens K_vco
 toward 1.2 V} -1180 -25 0 0 0.2 0.2 {}
-N -1310 -30 -1310 -60 {lab=vctrl}
-C {devices/lab_pin.sym} -1310 -60 1 0 {name=l3 sig_type=std_logic lab=vctrl}
-N -1310 -30 -1310 0 {lab=vctrl}
-N -1310 0 -1310 30 {lab=vctrl}
+N -1310 -30 -1310 -60 {lab=vvar}
+C {devices/lab_pin.sym} -1310 -60 1 0 {name=l3 sig_type=std_logic lab=vvar}
+N -1310 -30 -1310 0 {lab=vvar}
+N -1310 0 -1310 30 {lab=vvar}
 N -1350 0 -1350 90 {lab=gp2}
 C {sky130_fd_pr/res_high_po_0p35.sym} -1350 120 0 0 {name=Rhp L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {3 kOhm gate bias to vb, as Rgp} -1200 110 0 0 0.2 0.2 {}
@@ -170,16 +180,16 @@ N 2100 -120 2100 0 {lab=gn}
 C {devices/lab_wire.sym} 2100 -60 0 0 {name=l5 sig_type=std_logic lab=gn}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 0 0 0 {name=Man L=0.15 W=250 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as Map} 2270 -10 0 0 0.2 0.2 {}
-N 2140 -30 2140 -60 {lab=vctrl}
-C {devices/lab_pin.sym} 2140 -60 1 0 {name=l6 sig_type=std_logic lab=vctrl}
-N 2140 -30 2140 0 {lab=vctrl}
-N 2140 0 2140 30 {lab=vctrl}
-N 2140 30 2140 90 {lab=vctrl}
+N 2140 -30 2140 -60 {lab=vvar}
+C {devices/lab_pin.sym} 2140 -60 1 0 {name=l6 sig_type=std_logic lab=vvar}
+N 2140 -30 2140 0 {lab=vvar}
+N 2140 0 2140 30 {lab=vvar}
+N 2140 30 2140 90 {lab=vvar}
 N 2100 0 2100 120 {lab=gn}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 120 0 0 {name=Mbn L=0.18 W=31 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as Mbp} 2270 110 0 0 0.2 0.2 {}
-N 2140 90 2140 120 {lab=vctrl}
-N 2140 120 2140 150 {lab=vctrl}
+N 2140 90 2140 120 {lab=vvar}
+N 2140 120 2140 150 {lab=vvar}
 N 2100 120 2100 210 {lab=gn}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 240 0 0 {name=Rgn L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {as Rgp} 2250 230 0 0 0.2 0.2 {}
@@ -192,10 +202,10 @@ N 2900 -120 2900 0 {lab=gn2}
 C {devices/lab_wire.sym} 2900 -60 0 0 {name=l7 sig_type=std_logic lab=gn2}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 0 0 0 {name=Mcn L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as Mcp} 3070 -10 0 0 0.2 0.2 {}
-N 2940 -30 2940 -60 {lab=vctrl}
-C {devices/lab_pin.sym} 2940 -60 1 0 {name=l8 sig_type=std_logic lab=vctrl}
-N 2940 -30 2940 0 {lab=vctrl}
-N 2940 0 2940 30 {lab=vctrl}
+N 2940 -30 2940 -60 {lab=vvar}
+C {devices/lab_pin.sym} 2940 -60 1 0 {name=l8 sig_type=std_logic lab=vvar}
+N 2940 -30 2940 0 {lab=vvar}
+N 2940 0 2940 30 {lab=vvar}
 N 2900 0 2900 90 {lab=gn2}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2900 120 0 0 {name=Rhn L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {as Rhp} 3050 110 0 0 0.2 0.2 {}

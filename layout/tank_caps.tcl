@@ -242,6 +242,15 @@ via v1 0 $yb
 set yvt [expr {$c1 + [rty 30]}]
 via v1 0 $yvt
 
+# R3 from the vctrl port to the varactors' strap (vvar), turned across the axis in the gap
+# between bit 0's switch and Rv2; its vvar end (+x) goes up on m3 to the strap
+set yr3 [expr {$ys - 3.5}]
+dev res_high_po_0p69 0 $yr3 90 l 2 guard 1
+via v1 [expr {-[rty 2]}] $yr3
+via13 [rty 2] $yr3
+rect metal3 [expr {[rty 2] - 0.21}] $yr3 [expr {[rty 2] + 0.21}] $yv
+via v2 [rty 2] $yv
+
 # axis rails: vss below the varactors, vdd above, vb between the hold resistors
 rect metal2 [expr {-$edge_vss}] [expr {$ys - 0.2}] $edge_vss [expr {$ys + 0.2}]
 rect metal2 [expr {-$edge_vdd}] [expr {$yvt - 0.2}] $edge_vdd [expr {$yvt + 0.2}]
@@ -265,7 +274,7 @@ foreach s {-1 1} {
   svia $s v1 4.4 [expr {$yv - 1.0}]
   svia $s v1 4.4 $yb
 
-  # varactors: strips on vctrl through one m2 strap, gates joined on m3 at the inner end
+  # varactors: strips on vvar through one m2 strap, gates joined on m3 at the inner end
   foreach k {a b c} {
     lassign $var($k) u l w nf
     sdev $s pfet_01v8 $u $yv l $l w $w nf $nf guard 1
@@ -353,7 +362,7 @@ proc port_label {name layer x y idx} {
 }
 port_label outp metal5 [expr {-($col0 - 0.73)}] [expr {$m5low + 1.0}] 1
 port_label outn metal5 [expr {$col0 - 0.73}] [expr {$m5low + 1.0}] 2
-port_label vctrl metal2 0 $yv 3
+port_label vctrl metal2 [expr {-[rty 2]}] $yr3 3
 set i 4
 foreach b {4 3 2 1 0} { port_label band$b metal3 $trunk($b) -1.8 $i; incr i }
 port_label vb metal2 -3.0 $yb 9
