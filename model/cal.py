@@ -40,22 +40,22 @@ CODE_MIN, CODE_MAX = 1, 31
 BANDS = 32
 
 # trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover raised by
-# TRIM_CENTRE. K_vco is not flat over the lock window, so where a search error of 0.6 step leaves
-# the loop on the slower side of the middle tap the local slope is up to a quarter below the
-# secant that the trim reads, and on the faster side up to a quarter above it. With the
-# oscillator core's lvt pfet half the fastest lock point at ss_hot had 54.4 deg of margin at 47
-# (2.32 MHz, model bench of 01635e1), so the raise is 2 %: it keeps the slowest lock point above
-# 1.5 MHz and the fastest above 55 deg.
-TRIM_CENTRE = 1.02
-TRIM_K = 45
+# TRIM_CENTRE. K_vco is not flat over the lock window: at ss_hot a search error of 0.6 step on the
+# slower side of the middle tap leaves the loop near 1.09 V, where the slope is 38-45 MHz/V, and on
+# the faster side near 0.65 V, where it is 58-65 MHz/V, so the slowest lock point there has 0.63
+# of the fastest's crossover. The raise puts that spread in the middle of 1.5-2.5 MHz; the other
+# corners' spreads are narrower and sit inside it.
+TRIM_CENTRE = 1.09
+TRIM_K = 59
 
-# The design point that TRIM_K is taken from: the filter and the whole vctrl node as the model
-# bench measured them at tt (R, C1, and C2 of 0.24 pF with the oscillator's 0.81 pF port), and the
-# pump's charge per unit phase error for one code step into that node. That is 15.71 uA of DC
-# current times 0.832, because the pump gives part of each pulse back as vctrl swings
-# (doc/notes/cp-node-swing.md).
-DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=24.06e3, c1=24.04e-12, c2=1.05e-12,
-              icp_lsb=13.07e-6, vdd=1.8)
+# The design point that TRIM_K is taken from: the filter and the vctrl node as the model bench
+# measured them at tt (R, C1, C2 of the pump's node with the filter's own 0.8 pF, and the
+# oscillator's 0.89 pF port behind the tank's 1.47 kOhm port resistor), and the pump's charge per
+# unit phase error for one code step into that node in the steady state: 31.42 uA of DC current
+# times 0.796, because the pump gives part of each pulse back as vctrl swings
+# (doc/notes/model-pump-gain.md).
+DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=10.007e3, c1=47.01e-12, c2=0.958e-12,
+              r3=1.4677e3, c3=0.8905e-12, icp_lsb=25.01e-6, vdd=1.8)
 
 
 def count(f_vco, f_ref, cycles):
@@ -144,7 +144,8 @@ def trim_k_design(design=DESIGN):
     rounded)."""
     import loopmath  # model/loopmath.py
     d = design
-    icp = loopmath.icp_for_crossover(d["fc_hz"], d["kvco_hz"], d["n"], d["r"], d["c1"], d["c2"])
+    icp = loopmath.icp_for_crossover(d["fc_hz"], d["kvco_hz"], d["n"], d["r"], d["c1"], d["c2"],
+                                     d["r3"], d["c3"])
     dv = (TAP_HIGH - TAP_LOW) * d["vdd"]
     dcount = d["kvco_hz"] * dv / 2.0 * TRIM_CYCLES / d["f_ref"]
     return icp / d["icp_lsb"] * dcount / d["n"]

@@ -118,24 +118,25 @@ def test_search_no_band_reaches_target_fails():
 # trim: code = clamp(round(TRIM_K N / dcount), 1, 31), out of range flagged (R3)
 
 def test_trim_known():
-    code, d, ok = cal.trim_code(1000 + 66, 1000, N)
+    """TRIM_K 45 here, so that the rounding cases stay as written."""
+    code, d, ok = cal.trim_code(1000 + 66, 1000, N, 45)
     assert (code, d, ok) == (16, 66, True)                       # 45 * 24 / 66 = 16.36
-    code, d, ok = cal.trim_code(1000 + 48, 1000, N)
+    code, d, ok = cal.trim_code(1000 + 48, 1000, N, 45)
     assert (code, ok) == (23, True)                               # 22.5 rounds up
-    code, _, _ = cal.trim_code(1000 + 64, 1000, N)
+    code, _, _ = cal.trim_code(1000 + 64, 1000, N, 45)
     assert code == 17                                             # 16.9
-    code, _, _ = cal.trim_code(1000 + 67, 1000, N)
+    code, _, _ = cal.trim_code(1000 + 67, 1000, N, 45)
     assert code == 16                                             # 16.1
 
 
 def test_trim_sign_and_range():
-    assert cal.trim_code(1000, 1066, N) == (31, -66, False)      # swapped taps: K_vco > 0
-    assert cal.trim_code(1000, 1000, N) == (31, 0, False)        # dcount 0
-    assert cal.trim_code(1001, 1000, N) == (31, 1, False)        # 1080: clamped
-    assert cal.trim_code(5000, 1000, N) == (1, 4000, False)      # 0.28: clamped
-    code, _, ok = cal.trim_code(1000 + 35, 1000, N)
+    assert cal.trim_code(1000, 1066, N, 45) == (31, -66, False)      # swapped taps: K_vco > 0
+    assert cal.trim_code(1000, 1000, N, 45) == (31, 0, False)        # dcount 0
+    assert cal.trim_code(1001, 1000, N, 45) == (31, 1, False)        # 1080: clamped
+    assert cal.trim_code(5000, 1000, N, 45) == (1, 4000, False)      # 0.28: clamped
+    code, _, ok = cal.trim_code(1000 + 35, 1000, N, 45)
     assert (code, ok) == (31, True)                              # 30.9, the top code
-    code, _, ok = cal.trim_code(1000 + 34, 1000, N)
+    code, _, ok = cal.trim_code(1000 + 34, 1000, N, 45)
     assert (code, ok) == (31, False)                             # 31.8: clamped
 
 
@@ -148,6 +149,7 @@ def test_trim_k_from_exact_crossover():
     for kvco in (40e6, 64e6):
         dcount = kvco * (cal.TAP_HIGH - cal.TAP_LOW) * d["vdd"] / 2 * cal.TRIM_CYCLES / d["f_ref"]
         icp = cal.TRIM_K / cal.TRIM_CENTRE * N / dcount * d["icp_lsb"]
-        fcs.append(linear.margin(icp, kvco, N, d["r"], d["c1"], d["c2"])[0])
+        fcs.append(linear.margin(icp, kvco, N, d["r"], d["c1"], d["c2"], 0.0, d["r3"],
+                                 d["c3"])[0])
     assert fcs[0] == pytest.approx(fcs[1], rel=1e-9)
     assert fcs[0] == pytest.approx(2e6, rel=0.015)

@@ -61,13 +61,14 @@ difference dcount is proportional to |K_vco|, and the pump code is
 
     code = clamp(round(TRIM_K · N / dcount), 1, 31)
 
-computed as (2·TRIM_K·N + dcount) div (2·dcount) by a 16-step restoring divider. TRIM_K is 45
-at reset. model/loopmath.py's exact crossover gives 44 at the design point (model/cal.py,
-`trim_k_design`), and we raise it 2 % because K_vco is not flat over the lock window. A lock point
-on the slower side of the middle tap sees a local slope up to a quarter below the secant that the
-trim reads, and one on the faster side up to a quarter above it, where the phase margin is least.
-45 keeps the slowest lock point of the model bench above 1.5 MHz and the fastest above 55° over
-the corners. For example, at N = 24 and 48 MHz/V, dcount is 49 and the code is 23. A dcount
+computed as (2·TRIM_K·N + dcount) div (2·dcount) by a 16-step restoring divider. TRIM_K is 59
+at reset. model/loopmath.py's exact crossover gives 54 at the design point (model/cal.py,
+`trim_k_design`), and we raise it 9 % because K_vco is not flat over the lock window. At ss_hot a
+search error of 0.6 step on the slower side of the middle tap leaves the loop near 1.09 V, where
+the slope is 38-45 MHz/V, and on the faster side near 0.65 V, where it is 58-65 MHz/V, so the
+slowest lock point has about 0.63 of the fastest one's crossover. 59 puts that spread in the
+middle of 1.5-2.5 MHz; the other corners' spreads are narrower. For example, at N = 24 and 48 MHz/V, dcount is 49 and the code
+is 29. A dcount
 of zero or less, or a code that had to be clamped, is out of range (R3). The code is still
 clamped and shown in ICP, but the sequencer sets cal_err and keeps the loop open.
 
@@ -139,7 +140,7 @@ pfd_rst are 1 and every other control output is 0, with band 16, icp 14 and p 4.
 | 4 | STATUS | 0 lock, 1 cal_done, 2 cal_err, 3 lol_sticky, 4 vlo, 5 vhi | 0 | read; writing 1 to bit 3 clears lol_sticky |
 | 5 | COUNT_LO | 7:0 of the last count | 0 | read |
 | 6 | COUNT_HI | 13:8 of the last count | 0 | read |
-| 7 | TRIM_K | 7:0 | 45 | read/write |
+| 7 | TRIM_K | 7:0 | 59 | read/write |
 
 With CTRL.manual set, the sequencer skips the search and the trim and closes the loop on the
 BAND and ICP values. cal_done then stays low, since nothing was calibrated.
