@@ -18,7 +18,7 @@ xrb   vdd 0 refs ref refbuf
 xfb   vdd 0 fdivs fdiv divout
 * the detector is held reset until 7.5 ns, in the low half of the first cycle (R9)
 Brst  prst  0 v = {vdd/2} * (1 - tanh((time - 7.5n) / 30p))
-* pump code 14 (224 uA), its 20 uA reference and the oscillator's 100 uA through the bias cell's
+* pump code 14 (448 uA), its 20 uA reference and the oscillator's 100 uA through the bias cell's
 * output mirrors
 Ven   en    0 {vdd}
 Vc4   icp4  0 0

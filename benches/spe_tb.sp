@@ -22,7 +22,7 @@ xfb vdd 0 fdivs fdiv refbuf
 * detector held clear, released on the falling ref edge before the first compared edge (R9)
 Bprst prsts 0 v = {vdd/2}*(1 - tanh((time - 5.1n)/30p))
 
-* pump code 14 (224 uA)
+* pump code 14 (448 uA)
 Ven en 0 {vdd}
 Vc4 icp4 0 0
 Vc3 icp3 0 {vdd}

@@ -12,7 +12,7 @@ that is missing or not a finite number raises BehError: a check that can't run f
 Parameters (SI units; any left out keeps the deck's value, shown in brackets):
     fref        reference frequency, Hz [100e6]
     n           divide ratio, an integer [24]
-    icp         pump current, A [224e-6, code 14 of 16 uA]
+    icp         pump current, A [224e-6]
     r, c1       filter resistor (vctrl to c1top) and C1, ohm and F [24e3, 20e-12]
     c2          the vctrl node less the oscillator's port, F [0.1e-12]
     f0, v0      oscillator frequency at control voltage v0, Hz and V [2.39e9, 0.9]

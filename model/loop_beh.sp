@@ -11,7 +11,7 @@ LAZOR behavioural loop: ideal detector, crossed ideal pump, RC filter, Verilog-A
 * ---- parameters ----
 .param fref   = 100e6      ; Hz, reference
 .param n      = 24         ; divide ratio
-.param icp    = 224e-6     ; A, pump current: code 14 of 16 uA
+.param icp    = 224e-6     ; A, pump current (the loop bench gives the measured one)
 .param r      = 24e3       ; ohm, filter R
 .param c1     = 20e-12     ; F, filter C1
 .param c2     = 0.1e-12    ; F, the vctrl node less the oscillator's port

@@ -3,7 +3,7 @@
 * calibration arithmetic of model/cal.py), the taps and the counter are off: the state in which
 * calibration leaves the loop. The sequencer's outputs (pfd_rst, div_rstb, cp_en) are ports, so a
 * bench can release the loop as ctrl will. The ctrl's Verilator co-simulation replaces the levels.
-* Parameters: band (0..31), icp (1..31, I_cp = icp * 16 uA), p (0..7, N = 2*(8+p)), vdd.
+* Parameters: band (0..31), icp (1..31, I_cp = icp * 32 uA), p (0..7, N = 2*(8+p)), vdd.
 .subckt lazor vdd vdd_vco vdd_buf vdd_drv vdd_div vss ref pfd_rst div_rstb cp_en clk_p clk_n
 + vctrl c1top fdiv pe vlo vhi band=15 icp=14 p=4
 * bit k of a code as a level: vdd * (floor(code/2^k) - 2*floor(code/2^(k+1)))
