@@ -5,8 +5,9 @@ The plan was reviewed before any circuit, again after the first transistor loop 
 again after the model (R17-R22), each time by readers who had no part in the work and worked
 concrete cases through it. A second review of the plan raised five more cases, S1-S5 here (the "second review, case 1" to "case 5" that signoff/lazor.toml's reasons name). Every
 finding below was checked against the plan's own figures or a run before the plan changed, and
-no requirement was eased. The table gives the failing case, how bad it was, what was done, and
-the test or run that fails if the fault comes back.
+no requirement was eased. L1 came later, from the whole transistor loop's step response at
+ss_hot set beside the model's. The table gives the failing case, how bad it was, what was done,
+and the test or run that fails if the fault comes back.
 
 Severity: *critical*, the loop does not lock or calibrate at some corner; *major*, a binding row
 is missed or a check cannot see the fault; *minor*, a margin or an estimate is off without a row
@@ -225,3 +226,10 @@ failing.
      - Own rows bias_start_sscold, bias_icp_r_sscold, vtap_taps_sscold, vco_startup_sscold,
        range_low_sscold, range_high_sscold, band_overlap_sscold, startup_sscold,
        buf_edge_sscold, buf_duty_sscold; the crossing runs (doc/notes/crossings.md).
+   * - L1
+     - At ss_hot the whole loop's gain moved with its static phase error, up to 1.5 times; the
+       model read it a fifth low.
+     - major
+     - Port resistor in tank_caps, 0.8 pF C2, 10 kOhm R, pump doubled; model takes the pump's
+       steady gain.
+     - Own rows loop_step_bandwidth, loop_step_margin, loop_step_model.
