@@ -59,6 +59,9 @@ T_HOLD = 6e-9                 # rest hold after a vctrl step
 T_READ = 15e-9                # read window: 36 cycles
 W_HOLD = 0.5e-9               # edge width of the holds
 W_STEP = 0.3e-9               # edge width of the vctrl steps
+DV_START = 0.02               # the settled read's two vctrl points, either side of a lock point
+T_SETTLE = 120e-9             # a level of a settled read: the slow nodes left free settle in this
+T_SETTLED_READ = 30e-9        # and its read window, at the level's end
 
 T0 = 3e-9                     # first rising ref edge
 K_REL = 3                     # div_rstb released on this ref edge, pfd_rst half a period later
@@ -248,6 +251,43 @@ def osc_freqs(env, band, vctrls, tag):
     run(deck, tag, env["dir"])
     r = read_raw(os.path.join(env["dir"], "%s.raw" % tag))
     return read_points(r["time"], r["v(outp)"] - r["v(outn)"], r["v(vctrl)"], sched, vctrls)
+
+
+def settled_freqs(env, band, vctrls, tag):
+    """The transistor oscillator's frequency at each vctrl of `vctrls`, each held T_SETTLE with
+    the slow nodes free (the rest hold only at the start) and read over its last
+    T_SETTLED_READ."""
+    vdd = env["vdd"]
+    tstep = 1.0 / (2.4e9 * STEPS)
+    levels = [(T_START + k * T_SETTLE, v) for k, v in enumerate(vctrls)]
+    t_end = T_START + len(vctrls) * T_SETTLE
+    deck = (head(env, "loop bench: oscillator at band %d, slow nodes settled" % band) +
+            "Vdd vdd 0 {vdd}\n" +
+            osc_lines(band, vdd, "Bc vctrl 0 v = %s\n" % staircase(vctrls[0], levels[1:], W_STEP)) +
+            "Cd div_clk 0 10f\n" + rest_hold("xvco", [(None, T_START)]) +
+            ".control\nset num_threads=1\nset filetype=binary\nsave v(outp) v(outn)\n"
+            "tran %g %g 0 %g\nwrite %s.raw v(outp) v(outn)\n.endc\n.end\n"
+            % (tstep, t_end, tstep, tag))
+    run(deck, tag, env["dir"])
+    r = read_raw(os.path.join(env["dir"], "%s.raw" % tag))
+    edges = rising_edges(r["time"], r["v(outp)"] - r["v(outn)"], 0.0)
+    return np.array([mean_freq(edges, t + T_SETTLE - T_SETTLED_READ, t + T_SETTLE)
+                     for t, _ in [(T_START, None)] + levels[1:]])
+
+
+def start_point(v_points, f_points, f_target):
+    """vctrl where the straight line through two (vctrl, f) points meets f_target. The points
+    must lie either side of it, or close to: at most half their spacing outside."""
+    (v1, v2), (f1, f2) = v_points, f_points
+    finite("start_point", [v1, v2, f1, f2, f_target])
+    if f1 == f2 or v1 == v2:
+        raise BenchError("the two tuning points do not move the frequency")
+    v = v1 + (f_target - f1) * (v2 - v1) / (f2 - f1)
+    lo, hi = min(v1, v2), max(v1, v2)
+    if not (lo - 0.5 * (hi - lo) <= v <= hi + 0.5 * (hi - lo)):
+        raise BenchError("the lock point %.4f V lies far outside the tuning points %.4f and %.4f V"
+                         % (v, v1, v2))
+    return v
 
 
 def read_points(t, vd, vctrl, sched, vctrls):
@@ -617,9 +657,11 @@ def lock_window(w, t_stop, vdd):
 
 # ---- run b and lock-full: the whole transistor loop ----
 
-def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, shifts, name, fref=F_REF):
+def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, shifts, name, fref=F_REF,
+                    t_hold=None):
     """The whole transistor PLL (every leaf cell) from vctrl0 and c1top0, released by the
-    sequencer; the reference (fref) moves its phase by each of `shifts` (see reference)."""
+    sequencer; the reference (fref) moves its phase by each of `shifts` (see reference). With
+    t_hold, vctrl and c1top are held at their start until then, while the oscillator starts."""
     vdd = env["vdd"]
     tstep = 1.0 / (2.4e9 * STEPS)
     sup = "".join("V%s %s 0 {vdd}\n" % (n, n) for n, _ in SUPPLIES)
@@ -636,12 +678,21 @@ def transistor_loop(env, band, code, vctrl0, c1top0, t_stop, shifts, name, fref=
         "* failed at ff_cold (doc/notes/loop-op-ff-cold.md, doc/notes/loop-run-b-op.md)\n"
         ".option gmin=1e-10\n"
         ".ic v(vctrl)=%.6g v(c1top)=%.6g v(xlz.xpll.outp)=1.0 v(xlz.xpll.outn)=0.8\n"
-        % (vctrl0, c1top0) +
+        % (vctrl0, c1top0) + (start_hold(vctrl0, c1top0, t_hold) if t_hold else "") +
         ".control\nset num_threads=1\nset filetype=binary\nsave %s\n" % vectors +
         "tran %g %g 0 %g\n" % (tstep, t_stop, tstep) +
         "write %s.raw %s\n.endc\n.end\n" % (name, vectors))
     run(deck, name, env["dir"])
     return read_raw(os.path.join(env["dir"], "%s.raw" % name))
+
+
+def start_hold(vctrl0, c1top0, t_off, g=1e-3):
+    """Lines that pull vctrl and c1top to their start values through g until t_off: as the
+    oscillator starts, its varactors take charge from vctrl for some tens of nanoseconds, which
+    would otherwise leave the loop pulling in when the step comes (doc/notes/loop-run-b-start.md)."""
+    gate = "0.5*(1 - tanh((time - %.6e)/%.3e))" % (t_off, W_HOLD)
+    return ("Bsv vctrl 0 i = %g*%s*(v(vctrl) - %.6g)\nBsc c1top 0 i = %g*%s*(v(c1top) - %.6g)\n"
+            % (g, gate, vctrl0, g, gate, c1top0))
 
 
 def model_step(env, params, vctrl0, c1top0, t0):
@@ -741,18 +792,24 @@ def main_loop(env):
     print_fig("a_c1top_end", ca, "%.5f")
     print_fig("a_settled", int(a_ok), "%d")
 
-    # run b: first up to the divider's first edge after the release, which lands within a
-    # couple of oscillator cycles of the ref edge, as div2's phase falls; then again with the
-    # reference's phase moved by that error after the release, so that the loop starts in lock,
-    # and with the step
+    # run b starts where the transistor oscillator, its slow nodes settled, runs at N f_ref, with
+    # vctrl and c1top held there while the oscillator starts. First up to the divider's first
+    # edge after the release, which lands within a couple of oscillator cycles of the ref edge,
+    # as div2's phase falls; then again with the reference's phase moved by that error after the
+    # release, so that the loop starts in lock, and with the step
     wall = time.time()
-    w0 = transistor_loop(env, band, code, va, ca, T_REL + T_REF + 3e-9, (), "run_b0")
+    v_pts = (va - DV_START, va + DV_START)
+    vb = start_point(v_pts, settled_freqs(env, band, list(v_pts), "start"), N_DIV * F_REF)
+    print_fig("b_v_start", vb, "%.5f")
+    t_hold = T_REL - 2 * W_HOLD
+    w0 = transistor_loop(env, band, code, vb, vb, T_REL + T_REF + 3e-9, (), "run_b0",
+                         t_hold=t_hold)
     e_first = loopmeas.edge_errors(rising_edges(w0["time"], w0["v(ref)"], vdd / 2),
                                    rising_edges(w0["time"], w0["v(fdiv)"], vdd / 2),
                                    T_REL + 0.5 * T_REF, T_REF)[0]
     print_fig("b_release_err_ps", e_first * 1e12, "%.2f")
-    wb = transistor_loop(env, band, code, va, ca, T_B, ((T_ALIGN, -e_first), (T_SWITCH, STEP)),
-                         "run_b")
+    wb = transistor_loop(env, band, code, vb, vb, T_B, ((T_ALIGN, -e_first), (T_SWITCH, STEP)),
+                         "run_b", t_hold=t_hold)
     print_fig("b_wall_s", time.time() - wall, "%.0f")
     t = wb["time"]
     ref_b = rising_edges(t, wb["v(ref)"], vdd / 2)

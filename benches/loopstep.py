@@ -50,46 +50,6 @@ N_AFTER = 70                  # compared edges after it
 N_DRIFT = 12                  # compared edges before it that give the loop's own drift
 STEP_SHARE = 0.01             # the step, as a share of the reference period
 RMS_MAX = 0.1                 # a worse fit is not a linear loop's response
-T_SETTLE = 120e-9             # the oscillator's slow nodes settle within this at a vctrl step
-T_READ = 30e-9
-DV_START = 0.02               # the two vctrl points, either side of the tuning's lock point
-
-
-def settled_freqs(env, band, vctrls, tag):
-    """The transistor oscillator's frequency at each vctrl of `vctrls`, each held T_SETTLE with
-    the slow nodes free (the rest hold only at the start) and read over its last T_READ."""
-    vdd = env["vdd"]
-    tstep = 1.0 / (2.4e9 * loop.STEPS)
-    levels = [(loop.T_START + k * T_SETTLE, v) for k, v in enumerate(vctrls)]
-    t_end = loop.T_START + len(vctrls) * T_SETTLE
-    deck = (loop.head(env, "loop step bench: oscillator at band %d, slow nodes settled" % band) +
-            "Vdd vdd 0 {vdd}\n" +
-            loop.osc_lines(band, vdd, "Bc vctrl 0 v = %s\n"
-                           % loop.staircase(vctrls[0], levels[1:], loop.W_STEP)) +
-            "Cd div_clk 0 10f\n" + loop.rest_hold("xvco", [(None, loop.T_START)]) +
-            ".control\nset num_threads=1\nset filetype=binary\nsave v(outp) v(outn)\n"
-            "tran %g %g 0 %g\nwrite %s.raw v(outp) v(outn)\n.endc\n.end\n"
-            % (tstep, t_end, tstep, tag))
-    run(deck, tag, env["dir"])
-    r = read_raw(os.path.join(env["dir"], "%s.raw" % tag))
-    edges = rising_edges(r["time"], r["v(outp)"] - r["v(outn)"], 0.0)
-    return np.array([mean_freq(edges, t + T_SETTLE - T_READ, t + T_SETTLE)
-                     for t, _ in [(loop.T_START, None)] + levels[1:]])
-
-
-def start_point(v_points, f_points, f_target):
-    """vctrl where the straight line through two (vctrl, f) points meets f_target. The points
-    must lie either side of it, or close to: at most half their spacing outside."""
-    (v1, v2), (f1, f2) = v_points, f_points
-    finite("start_point", [v1, v2, f1, f2, f_target])
-    if f1 == f2 or v1 == v2:
-        raise BenchError("the two tuning points do not move the frequency")
-    v = v1 + (f_target - f1) * (v2 - v1) / (f2 - f1)
-    lo, hi = min(v1, v2), max(v1, v2)
-    if not (lo - 0.5 * (hi - lo) <= v <= hi + 0.5 * (hi - lo)):
-        raise BenchError("the lock point %.4f V lies far outside the tuning points %.4f and %.4f V"
-                         % (v, v1, v2))
-    return v
 
 
 def fastest_code(f_taps, fref=F_REF):
@@ -168,16 +128,17 @@ def main():
     print_fig("model_pm_deg", pm_m, "%.2f")
 
     # the loop's start: where the oscillator, its slow nodes settled, runs at N f_ref
-    v_pts = (v_lock - DV_START, v_lock + DV_START)
-    f_pts = settled_freqs(env, band, list(v_pts), "start")
-    v0 = start_point(v_pts, f_pts, f_target)
+    v_pts = (v_lock - loop.DV_START, v_lock + loop.DV_START)
+    f_pts = loop.settled_freqs(env, band, list(v_pts), "start")
+    v0 = loop.start_point(v_pts, f_pts, f_target)
     print_fig("v_start", v0, "%.4f")
 
     # first pass: the divider's first edge after the release against its ref edge
     t_rel = loop.release_time(F_REF)
     wall = time.time()
+    t_hold = t_rel - 2 * loop.W_HOLD
     w0 = loop.transistor_loop(env, band, code, v0, v0, t_rel + t_ref + 3e-9, (), "step_p0",
-                              F_REF)
+                              F_REF, t_hold)
     e_first = loopmeas.edge_errors(rising_edges(w0["time"], w0["v(ref)"], vdd / 2),
                                    rising_edges(w0["time"], w0["v(fdiv)"], vdd / 2),
                                    t_rel + 0.5 * t_ref, t_ref)[0]
@@ -189,7 +150,8 @@ def main():
     t_stop = t_rel + (N_PRE + N_AFTER + 1) * t_ref + 3e-9
     step = STEP_SHARE * t_ref
     w = loop.transistor_loop(env, band, code, v0, v0, t_stop, ((t_align, -e_first),
-                                                                (t_switch, step)), "step", F_REF)
+                                                                (t_switch, step)), "step", F_REF,
+                             t_hold)
     print_fig("loop_wall_s", time.time() - wall, "%.0f")
     t = w["time"]
     ref = rising_edges(t, w["v(ref)"], vdd / 2)

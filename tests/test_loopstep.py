@@ -148,12 +148,12 @@ def test_step_response_short_or_flat_fails():
 # the bench's start point and the tank's resistor
 
 def test_start_point_known_and_far_fails():
-    assert loopstep.start_point((0.7, 0.74), (2.436e9, 2.4336e9), 2.4348e9) == pytest.approx(0.72)
-    assert loopstep.start_point((0.74, 0.7), (2.4336e9, 2.436e9), 2.4348e9) == pytest.approx(0.72)
+    assert bench.start_point((0.7, 0.74), (2.436e9, 2.4336e9), 2.4348e9) == pytest.approx(0.72)
+    assert bench.start_point((0.74, 0.7), (2.4336e9, 2.436e9), 2.4348e9) == pytest.approx(0.72)
     with pytest.raises(BenchError):
-        loopstep.start_point((0.7, 0.74), (2.436e9, 2.4336e9), 2.45e9)
+        bench.start_point((0.7, 0.74), (2.436e9, 2.4336e9), 2.45e9)
     with pytest.raises(BenchError):
-        loopstep.start_point((0.7, 0.74), (2.436e9, 2.436e9), 2.436e9)
+        bench.start_point((0.7, 0.74), (2.436e9, 2.436e9), 2.436e9)
 
 
 TANK = """
