@@ -156,7 +156,7 @@ def ripple_deck(env, code, vlock, cport, r3=0.0):
         "* ctrl's inputs\nCpe pe 0 10f\nCvlo vlo 0 10f\nCvhi vhi 0 10f\n"
         "* the oscillator's port as its measured capacitance. With the oscillator itself here,\n"
         "* its start-up kick moved the pump's charge a cycle for 250-300 ns, longer than a\n"
-        "* trial can run (doc/notes/spur-oscillator-on-vctrl.md)\n"
+        "* trial can run (doc/notes/spur-oscillator-on-vctrl.md); behind the tank's port resistor\n" +
         ("R3 vctrl vvar %.6g\nCport vvar 0 %.6g\n" % (r3, cport) if r3 > 0 else
          "V3 vctrl vvar 0\nCport vvar 0 %.6g\n" % cport) +
         ".ic v(vctrl)=%.6g v(c1top)=%.6g\n.option klu\n" % (vlock, vlock) +
