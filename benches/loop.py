@@ -515,13 +515,15 @@ def measure_pump(env, code, vctrl):
 
 
 def measure_pump_gain(env, code, vctrl, cport, delta=150e-12, fref=F_REF, r3=0.0,
-                      windows=((2, 12),)):
+                      windows=((2, 12),), offsets=False):
     """The detector and pump's charge per unit phase error into the real vctrl node: two copies
     of bias, pfd, cp (code), lpf, vtap and the oscillator's port (cport, behind the tank's r3),
     from vctrl = c1top = vctrl, with fdiv delta late in one and delta early in the other (ref and
     fdiv through refbuf, the detector released as the sequencer does). The pump's output charge
     is read through a 0 V source over each window (from, to) of reference cycles after the
-    release; the gain in each is the difference of the two over 2 delta, in A.
+    release; the gain in each is the difference of the two over 2 delta, in A. With offsets, also
+    the fdiv offset (s, positive late) at which the two copies' straight line gives no charge in
+    each window, the static phase error that the pump's own mismatch asks for.
 
     The node's own swing counts: after each pulse the pump takes part of its charge back as vctrl
     returns, and gives it again over about a hundred nanoseconds, so a window of the first ten
@@ -552,16 +554,22 @@ def measure_pump_gain(env, code, vctrl, cport, delta=150e-12, fref=F_REF, r3=0.0
         meas.append("meas tran q1_%d integ i(Vm1) from=%g to=%g\n"
                     "meas tran q2_%d integ i(Vm2) from=%g to=%g\n"
                     "let ieff = (q2_%d - q1_%d)/(%g*%g)\necho \"ieff%d_ua = $&ieff\"\n"
-                    % (j, t_from, t_to, j, t_from, t_to, j, j, b - a, 2 * delta / 1e6, j))
+                    "let zoff = %g*(q1_%d + q2_%d)/(q2_%d - q1_%d)\necho \"zoff%d_ps = $&zoff\"\n"
+                    % (j, t_from, t_to, j, t_from, t_to, j, j, b - a, 2 * delta / 1e6, j,
+                       delta * 1e12, j, j, j, j, j))
     t_stop = T0 + max(b for _, b in windows) * t_ref
     lines.append(".ic v(vc1)=%.6g v(c1t1)=%.6g v(vc2)=%.6g v(c1t2)=%.6g\n" % ((vctrl,) * 4) +
                  ".control\nset num_threads=1\nsave vm1#branch vm2#branch\ntran 2p %g 0 20p\n"
                  % t_stop + "".join(meas) + ".endc\n.end\n")
     # i(Vm) > 0: charge into vctrl. fdiv late (copy 1): the crossed pump discharges vctrl
     names = ["ieff%d_ua" % j for j in range(len(windows))]
-    v = values(run("".join(lines), "pump_gain", env["dir"]), names)
+    zoffs = ["zoff%d_ps" % j for j in range(len(windows))]
+    v = values(run("".join(lines), "pump_gain", env["dir"]), names + zoffs)
     out = [v[n] * 1e-6 for n in names]
-    return out[0] if len(windows) == 1 else out
+    zero = [v[n] * 1e-12 for n in zoffs]
+    if len(windows) == 1:
+        out, zero = out[0], zero[0]
+    return (out, zero) if offsets else out
 
 
 def measure_node(env, code):
@@ -749,12 +757,13 @@ def lock_point(env):
     r, c1, c2 = measure_node(env, code)
     # the pump's charge per unit phase error into the real node over the first ten cycles (what a
     # phase step's first ten cycles see) and in the steady state (what the loop's gain is)
-    i_eff, i_ss = measure_pump_gain(env, code, v_lock, cport, 0.5 * STEP, r3=r3,
-                                    windows=((2, 12), (40, 60)))
+    (i_eff, i_ss), (_, spe0) = measure_pump_gain(env, code, v_lock, cport, 0.5 * STEP, r3=r3,
+                                                 windows=((2, 12), (40, 60)), offsets=True)
     print_fig("icp_up_ua", i_up * 1e6, "%.3f")
     print_fig("icp_dn_ua", i_dn * 1e6, "%.3f")
     print_fig("icp_eff_ua", i_eff * 1e6, "%.3f")
     print_fig("icp_ss_ua", i_ss * 1e6, "%.3f")
+    print_fig("spe0_ps", spe0 * 1e12, "%.2f")
     print_fig("r_kohm", r / 1e3, "%.3f")
     print_fig("c1_pf", c1 * 1e12, "%.4f")
     print_fig("c2_rest_pf", c2 * 1e12, "%.4f")
@@ -765,7 +774,7 @@ def lock_point(env):
               "tdiv": t_div, "tfirst": t_first}
     return {"band": band, "code": code, "cal": c, "vs": vs, "f": f, "fit": fit, "t_div": t_div,
             "t_first": t_first, "cport": cport, "r3": r3, "i_up": i_up, "i_dn": i_dn, "i_eff": i_eff,
-            "i_ss": i_ss,
+            "i_ss": i_ss, "spe0": spe0,
             "r": r, "c1": c1, "c2": c2, "params": params}
 
 
@@ -795,8 +804,9 @@ def main_loop(env):
     # run b starts where the transistor oscillator, its slow nodes settled, runs at N f_ref, with
     # vctrl and c1top held there while the oscillator starts. First up to the divider's first
     # edge after the release, which lands within a couple of oscillator cycles of the ref edge,
-    # as div2's phase falls; then again with the reference's phase moved by that error after the
-    # release, so that the loop starts in lock, and with the step
+    # as div2's phase falls; then again with the reference's phase moved so that the error after
+    # the release is the static phase error at which the pump's steady charge is zero, so that the
+    # loop starts in lock, and with the step
     wall = time.time()
     v_pts = (va - DV_START, va + DV_START)
     vb = start_point(v_pts, settled_freqs(env, band, list(v_pts), "start"), N_DIV * F_REF)
@@ -808,8 +818,9 @@ def main_loop(env):
                                    rising_edges(w0["time"], w0["v(fdiv)"], vdd / 2),
                                    T_REL + 0.5 * T_REF, T_REF)[0]
     print_fig("b_release_err_ps", e_first * 1e12, "%.2f")
-    wb = transistor_loop(env, band, code, vb, vb, T_B, ((T_ALIGN, -e_first), (T_SWITCH, STEP)),
-                         "run_b", t_hold=t_hold)
+    wb = transistor_loop(env, band, code, vb, vb, T_B,
+                         ((T_ALIGN, lp["spe0"] - e_first), (T_SWITCH, STEP)), "run_b",
+                         t_hold=t_hold)
     print_fig("b_wall_s", time.time() - wall, "%.0f")
     t = wb["time"]
     ref_b = rising_edges(t, wb["v(ref)"], vdd / 2)
@@ -830,7 +841,9 @@ def main_loop(env):
     # its divider's first edge on run b's
     t_first_b = float(fdiv_b[fdiv_b > T_REL][0] - (T_REL + T_CLKQ))
     print_fig("b_tfirst_ns", t_first_b * 1e9, "%.4f")
-    t0_model = ref_b[ref_b > T_REL + 0.5 * T_REF][0] - (K_REL + 1) * T_REF
+    # the model's pump has no offset: its reference comes spe0 later, so that it too starts at
+    # its own static phase error
+    t0_model = ref_b[ref_b > T_REL + 0.5 * T_REF][0] - (K_REL + 1) * T_REF + lp["spe0"]
     m = model_step(env, dict(params, tfirst=t_first_b), va, ca, t0_model)
     e_m = loopmeas.edge_errors(m["ref_edges"], m["fdiv_edges"], T_REL + 0.5 * T_REF, T_REF)
     fall_m = loopmeas.step_fall(e_m, N_PRE, N_AFTER)

@@ -15,8 +15,9 @@ At the corner that signoff sets, with the reference at F_REF:
  start   the transistor oscillator's frequency at two vctrl points with its slow nodes left to
          settle, so that the loop starts where it locks
  loop    the whole transistor PLL from there, released as the sequencer releases it, its reference
-         moved by the first error of a short first pass, and N_PRE cycles later moved STEP_SHARE of
-         a period earlier; the error at each ref edge after that
+         moved so that the first error of a short first pass becomes the static phase error at
+         which the pump's steady charge is zero, and N_PRE cycles later moved STEP_SHARE of a
+         period earlier; the error at each ref edge after that
  fit     the gain and delay of model/loopmath.py's loop with these blocks that best fit the error's
          response (loopmeas.fit_step)
 
@@ -115,10 +116,11 @@ def main():
     print_fig("r3_kohm", r3 / 1e3, "%.4f")
     i_up, i_dn = loop.measure_pump(env, code, v_lock)
     r, c1, c2 = loop.measure_node(env, code)
-    i_cp = loop.measure_pump_gain(env, code, v_lock, cport, fref=F_REF, r3=r3,
-                                  windows=(model.PUMP_LATE,))
+    i_cp, spe0 = loop.measure_pump_gain(env, code, v_lock, cport, fref=F_REF, r3=r3,
+                                        windows=(model.PUMP_LATE,), offsets=True)
     print_fig("icp_dc_ua", 0.5 * (i_up + i_dn) * 1e6, "%.3f")
     print_fig("icp_ss_ua", i_cp * 1e6, "%.3f")
+    print_fig("spe0_ps", spe0 * 1e12, "%.2f")
     print_fig("r_kohm", r / 1e3, "%.3f")
     print_fig("c1_pf", c1 * 1e12, "%.4f")
     print_fig("c2_rest_pf", c2 * 1e12, "%.4f")
@@ -149,7 +151,7 @@ def main():
     t_switch = t_rel + (N_PRE + 0.75) * t_ref
     t_stop = t_rel + (N_PRE + N_AFTER + 1) * t_ref + 3e-9
     step = STEP_SHARE * t_ref
-    w = loop.transistor_loop(env, band, code, v0, v0, t_stop, ((t_align, -e_first),
+    w = loop.transistor_loop(env, band, code, v0, v0, t_stop, ((t_align, spe0 - e_first),
                                                                 (t_switch, step)), "step", F_REF,
                              t_hold)
     print_fig("loop_wall_s", time.time() - wall, "%.0f")
