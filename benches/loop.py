@@ -14,13 +14,16 @@ At the corner that signoff sets:
  a      settling run: transistor bias, pfd, cp, lpf and vtap around model/vcodiv.va (oscillator and
         divider, fitted above), from vctrl = c1top = 0.9 V and the sequencer's release, until it
         settles at 2 or 2.5 us, or for 3 us
- b      the whole transistor loop (every leaf cell), started in lock from run a's vctrl and c1top:
-        the oscillator starts with the pump enabled and idle (detector and div_rstb held), then
-        the release; the reference's phase is moved after the release by the first error that a
-        short first pass gave (the divider's first edge lands within a couple of oscillator cycles
-        of the ref edge), and after three compared edges it steps; the first fdiv edge after the
-        release against its ref edge, and the error at each of the ten ref edges after the step
- model  the behavioural loop (model/loop_beh.sp) with the same start and step
+ b      the whole transistor loop (every leaf cell), started in lock: vctrl and c1top where the
+        transistor oscillator, its slow nodes settled, runs at N f_ref, held there while it starts
+        with the pump enabled and idle (detector and div_rstb held), then the release; the
+        reference's phase is moved after the release so that the first error that a short first
+        pass gave (the divider's first edge lands within a couple of oscillator cycles of the ref
+        edge) becomes the static phase error at which the pump's steady charge is zero, and after
+        three compared edges it steps; the first fdiv edge after the release against its ref
+        edge, and the error at each of the ten ref edges after the step
+ model  the behavioural loop (model/loop_beh.sp) from run a's end and the same step, its offset-
+        free pump started at its own static phase error
 
 locked = 1 when run a holds its mean frequency within 10 ppm with pe low over its last 0.5 us,
 every fdiv period of run b holds N oscillator cycles, and run b's error falls after the step by at
