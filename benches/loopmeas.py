@@ -65,25 +65,23 @@ def step_fall(errors, before, after=10):
     return float(e[before] - e[before + after - 1])
 
 
-def step_response(ref_edges, errors, t_step, before=12, after=70):
-    """The error's response to a phase step of the reference made at t_step (s), from the errors at
-    each ref edge: (t, e), t from the first ref edge after t_step and e normalised to 1 there.
-    The `before` errors ahead of the step give the loop's own drift, a straight line, which is
-    taken off first."""
-    ref = np.asarray(ref_edges, dtype=float)
-    e = np.asarray(errors, dtype=float)
-    finite("step_response", ref, e, [t_step])
-    if ref.size != e.size:
-        raise BenchError("%d ref edges for %d errors" % (ref.size, e.size))
-    k = int(np.searchsorted(ref, t_step))
-    if k < before or ref.size - k < after:
-        raise BenchError("the step at %.4g s has %d errors before it and %d after, %d and %d "
-                         "needed" % (t_step, k, ref.size - k, before, after))
-    drift = np.polyval(np.polyfit(ref[k - before:k], e[k - before:k], 1), ref)
-    step = e[k] - drift[k]
-    if abs(step) < 1e-12:
-        raise BenchError("no step in the errors at %.4g s" % t_step)
-    return ref[k:k + after] - ref[k], (e[k:k + after] - drift[k:k + after]) / step
+def step_pair_response(errors_up, errors_down, k_step, step, after=70):
+    """The error's response to a phase step from two runs from one start, with steps of +step and
+    -step made just before compared edge k_step: (e_up - e_down) / (2 step) at that edge and the
+    `after` - 1 edges that follow, 1 at the first. What the two runs share, the start's own
+    settling and the pump's offset, cancels, and so do the even orders of the detector's curve."""
+    up = np.asarray(errors_up, dtype=float)
+    down = np.asarray(errors_down, dtype=float)
+    finite("step_pair_response", up, down, [step])
+    if step <= 0:
+        raise BenchError("step_pair_response: the step must be positive")
+    if k_step < 1 or min(up.size, down.size) < k_step + after:
+        raise BenchError("%d and %d errors for a step at edge %d and %d after it"
+                         % (up.size, down.size, k_step, after))
+    before = np.abs(up[:k_step] - down[:k_step])
+    if np.max(before) > 0.01 * step:
+        raise BenchError("the two runs part %.3g ps before their steps" % (np.max(before) * 1e12))
+    return (up[k_step:k_step + after] - down[k_step:k_step + after]) / (2.0 * step)
 
 
 GAINS = np.geomspace(0.4, 2.5, 81)           # the loop's gain over the model's, first pass

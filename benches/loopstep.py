@@ -17,7 +17,8 @@ At the corner that signoff sets, with the reference at F_REF:
  loop    the whole transistor PLL from there, released as the sequencer releases it, its reference
          moved so that the first error of a short first pass becomes the static phase error at
          which the pump's steady charge is zero, and N_PRE cycles later moved STEP_SHARE of a
-         period earlier; the error at each ref edge after that
+         period earlier in one run and later in another; half the difference of their errors at
+         each ref edge after that is the response to the step, free of the start's own settling
  fit     the gain and delay of model/loopmath.py's loop with these blocks that best fit the error's
          response (loopmeas.fit_step)
 
@@ -46,9 +47,8 @@ import loopmath  # noqa: E402  (model/loopmath.py)
 # above its tap, and locks near 0.7 V where the tuning is steepest (at 101.4 MHz the counts of
 # bands 2 and 3 tie at the tap, and the tie goes to band 2, on the slow side).
 F_REF = 101.3e6
-N_PRE = 30                    # reference cycles from the release to the step
-N_AFTER = 70                  # compared edges after it
-N_DRIFT = 12                  # compared edges before it that give the loop's own drift
+N_PRE = 5                     # reference cycles from the release to the step
+N_AFTER = 60                  # compared edges after it
 STEP_SHARE = 0.01             # the step, as a share of the reference period
 RMS_MAX = 0.1                 # a worse fit is not a linear loop's response
 
@@ -146,27 +146,29 @@ def main():
                                    t_rel + 0.5 * t_ref, t_ref)[0]
     print_fig("release_err_ps", e_first * 1e12, "%.2f")
 
-    # the loop, aligned after the release and stepped N_PRE cycles later, in ref's low half
+    # two runs from that start, aligned after the release and stepped N_PRE cycles later (in
+    # ref's low half) by +STEP_SHARE and -STEP_SHARE of a period
     t_align = t_rel + 0.75 * t_ref
     t_switch = t_rel + (N_PRE + 0.75) * t_ref
     t_stop = t_rel + (N_PRE + N_AFTER + 1) * t_ref + 3e-9
     step = STEP_SHARE * t_ref
-    w = loop.transistor_loop(env, band, code, v0, v0, t_stop, ((t_align, spe0 - e_first),
-                                                                (t_switch, step)), "step", F_REF,
-                             t_hold)
+    errs = []
+    for sign, name in ((1, "step_up"), (-1, "step_down")):
+        w = loop.transistor_loop(env, band, code, v0, v0, t_stop,
+                                 ((t_align, spe0 - e_first), (t_switch, sign * step)), name,
+                                 F_REF, t_hold)
+        t = w["time"]
+        ref = rising_edges(t, w["v(ref)"], vdd / 2)
+        fdiv = rising_edges(t, w["v(fdiv)"], vdd / 2)
+        ref = ref[ref >= t_rel + 0.5 * t_ref]
+        errs.append(loopmeas.edge_errors(ref, fdiv, t_rel + 0.5 * t_ref, t_ref))
     print_fig("loop_wall_s", time.time() - wall, "%.0f")
-    t = w["time"]
-    ref = rising_edges(t, w["v(ref)"], vdd / 2)
-    fdiv = rising_edges(t, w["v(fdiv)"], vdd / 2)
-    ref = ref[ref >= t_rel + 0.5 * t_ref]
-    err = loopmeas.edge_errors(ref, fdiv, t_rel + 0.5 * t_ref, t_ref)
     k = int(np.searchsorted(ref, t_switch))
-    print_fig("spe_ps", float(np.mean(err[k - N_DRIFT:k])) * 1e12, "%.2f")
-    print_fig("drift_ps_per_cycle", float(np.polyfit(np.arange(N_DRIFT), err[k - N_DRIFT:k],
-                                                     1)[0]) * 1e12, "%.3f")
-    for j, e in enumerate(err[k:k + 20]):
-        print("err%02d_ps = %.2f" % (j, e * 1e12))
-    ts, es = loopmeas.step_response(ref, err, t_switch, N_DRIFT, N_AFTER)
+    print_fig("spe_ps", 0.5 * float(errs[0][k - 1] + errs[1][k - 1]) * 1e12, "%.2f")
+    es = loopmeas.step_pair_response(errs[0], errs[1], k, step, N_AFTER)
+    ts = ref[k:k + N_AFTER] - ref[k]
+    for j, e in enumerate(es[:20]):
+        print("resp%02d = %.4f" % (j, e))
     gain, delay, rms = loopmeas.fit_step(ts, es, lp)
     print_fig("fit_gain", gain, "%.4f")
     print_fig("fit_delay_ns", delay * 1e9, "%.3f")

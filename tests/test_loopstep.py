@@ -124,27 +124,6 @@ def test_fit_off_the_grid_or_garbled_fails():
         loopmeas.fit_step(t[:5], e[:5], LOOP)
 
 
-def test_step_response_takes_the_drift_off():
-    ref = 3e-9 + np.arange(120) * T_REF
-    t, e = response(LOOP, count=80)
-    drift = 20e-12 + 0.3e-12 * np.arange(120)         # ps a cycle
-    err = drift.copy()
-    err[40:] += 99e-12 * e[:80]
-    ts, es = loopmeas.step_response(ref, err, ref[40] - 2e-9, before=12, after=70)
-    np.testing.assert_allclose(es, e[:70], atol=1e-9)
-    np.testing.assert_allclose(ts, t[:70], atol=1e-15)
-
-
-def test_step_response_short_or_flat_fails():
-    ref = 3e-9 + np.arange(60) * T_REF
-    with pytest.raises(BenchError):
-        loopmeas.step_response(ref, np.zeros(60), ref[40], before=12, after=70)
-    with pytest.raises(BenchError):
-        loopmeas.step_response(ref, np.zeros(60), ref[30], before=12, after=20)
-    with pytest.raises(BenchError):
-        loopmeas.step_response(ref, np.zeros(59), ref[30], before=12, after=20)
-
-
 # the bench's start point and the tank's resistor
 
 def test_start_point_known_and_far_fails():
@@ -188,3 +167,30 @@ def test_fastest_code_is_one_count_short():
     assert dcount == 55 and ok
     assert code == cal.trim_code(count(f_low), count(f_high) + 1, 24)[0]
     assert code > cal.trim_code(count(f_low), count(f_high), 24)[0]
+
+
+def test_step_pair_response_cancels_what_the_runs_share():
+    t, e = response(LOOP, count=80)
+    start = 30e-12 * np.exp(-np.arange(80) / 15.0) + 22e-12        # the start's own settling
+    step = 98.7e-12
+    up = start.copy()
+    down = start.copy()
+    up[5:] += step * e[:75]
+    down[5:] -= step * e[:75]
+    got = loopmeas.step_pair_response(up, down, 5, step, 60)
+    np.testing.assert_allclose(got, e[:60], atol=1e-12)
+    # steps of another size or sign show
+    assert loopmeas.step_pair_response(up, down, 5, 2 * step, 60)[0] == pytest.approx(0.5)
+    assert loopmeas.step_pair_response(down, up, 5, step, 60)[0] == pytest.approx(-1.0)
+
+
+def test_step_pair_response_parted_or_short_fails():
+    up = np.zeros(70)
+    down = np.zeros(70)
+    down[2] = 5e-12                                                   # parted before the step
+    with pytest.raises(BenchError):
+        loopmeas.step_pair_response(up, down, 5, 98.7e-12, 60)
+    with pytest.raises(BenchError):
+        loopmeas.step_pair_response(np.zeros(50), np.zeros(50), 5, 98.7e-12, 60)
+    with pytest.raises(BenchError):
+        loopmeas.step_pair_response(np.zeros(70), np.zeros(70), 5, -1e-12, 60)
