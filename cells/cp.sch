@@ -54,7 +54,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2480 600 0 0 {name=MNRS L=0.15 W=0.5 nf=1 mult=1 
 C {sky130_fd_pr/res_high_po_0p35.sym} 2660 380 2 1 {name=RX L=54 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 300 0 0 {name=MPB L=1 W=8 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 600 0 0 {name=MNB L=1 W=3 nf=1 mult=2 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {parts/cp_amp.sym} 2000 400 0 0 {name=xa scale=4}
+C {parts/cp_amp.sym} 2000 400 0 0 {name=xa scale=12}
 C {parts/cp_amp.sym} 3000 560 0 0 {name=xb scale=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 660 0 0 {name=CVBN model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 720 0 0 {name=CD model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
@@ -211,7 +211,11 @@ C {devices/lab_pin.sym} 1960 280 0 0 {name=l71 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2000 500 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1960 520 0 0 {name=l73 sig_type=std_logic lab=vbt}
 T {A: unity-gain buffer, holds dmy
-at vctrl; scale 4 (16 uA tails)} 2060 200 0 0 0.2 0.2 {}
+at vctrl; scale 12 (48 uA tails, about 0.3 mA
+out): it takes the idle difference of the
+up and dn sources (a code's mismatch), and
+dmy's offset from vctrl steers C_tail x offset
+into vctrl each cycle (static phase error)} 2060 200 0 0 0.2 0.2 {}
 T {CD MIM 31.5 x 31.5 um, 2 pF
 dominant pole of buffer A; holds dmy
 while only one source steers into it.
