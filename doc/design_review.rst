@@ -227,9 +227,9 @@ failing.
        range_low_sscold, range_high_sscold, band_overlap_sscold, startup_sscold,
        buf_edge_sscold, buf_duty_sscold; the crossing runs (doc/notes/crossings.md).
    * - L1
-     - At ss_hot the whole loop's gain moved with its static phase error, up to 1.5 times; the
-       model read it a fifth low.
+     - At ss_hot the whole loop's gain moved with its phase error, up to 1.5 times; the model
+       read it a fifth low.
      - major
-     - Port resistor in tank_caps, 0.8 pF C2, 10 kOhm R, pump doubled; model takes the pump's
-       steady gain.
-     - Own rows loop_step_bandwidth, loop_step_margin, loop_step_model.
+     - Port resistor, 0.8 pF C2, 10 kOhm R, doubled pump; bandwidth still open
+       (signoff/pending).
+     - Rows loop_step_bandwidth, loop_step_margin, loop_step_model.

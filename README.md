@@ -35,121 +35,101 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` of commit b34ddb0 on a clean clone with an empty
+Every figure below comes from one `bash .ci/run` of commit a409e6f on a clean clone with an empty
 HOME, by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
-signoff/lazor.toml` (SIGNOFF PASS: every row of the specification and every own row met, the
-three planted faults caught). "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the
-second review's case 5). Every bench that holds tank_caps (osc, loop, model, noise, spur,
-startup, polarity, vco_tb) simulates its extracted layout (capacitance only, `make layout`); the other
-cells are schematics. Of the stretch rows, band_overlap_designed (100 %) is not met.
+signoff/lazor.toml` (SIGNOFF OPEN: every row of the specification met, every own row met but
+loop_step_bandwidth, which is on signoff/pending, and the three planted faults caught). "ss cold"
+is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the second review's case 5). Every bench that
+holds tank_caps (osc, loop, loop_step, model, noise, spur, startup, polarity, vco_tb) simulates
+its extracted layout (capacitance only, `make layout`); the other cells are schematics. Of the
+stretch rows, band_overlap_designed (100 %) is not met.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
 |---|---|---|---|---|---|
-| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc, extracted | 2.089 | 1.975 | 2.199 | 2.018 |
-| range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc, extracted | 2.624 | 2.516 | 2.715 | 2.605 |
-| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc, extracted | 87.1 | 33.4 | 129.2 | 59.3 |
-| clock_duty (45-55 %) | osc, extracted | 50.88 | 50.71 | 50.29 | 50.90 |
-| clock_edge (≤ 60 ps) | osc, extracted | 43.9 | 52.5 | 36.0 | 54.8 |
-| vctrl port of the oscillator at 0.9 V, band 16 (pF) | osc, extracted | 0.896 | 0.936 | 0.855 | 0.769 |
-| K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc, extracted | -47.1 / -66.8 / -47.7 | -53.0 / -50.3 / -30.5 | -33.7 / -73.6 / -64.1 | |
-| bandwidth (1.5-2.5 MHz): worst of f_ref 97.5, 100, 102.5 MHz × lock point and a search error of ±0.6 step (range) | model, extracted | 2.132 (1.92-2.13) | 1.569 (1.57-2.27) | 2.204 (1.90-2.20) | |
-| phase_margin (≥ 55°), least of the same | model, extracted | 60.84 | 56.61 | 59.81 | |
-| lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model, extracted | 19.26 | 19.20 | 19.20 | |
-| locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model, extracted | -0.001 | 0.002 | 0.000 | |
-| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl) | model, extracted | 14, 18 / 11, 17 / 7, 16 | 8, 21 / 5, 20 / 2, 19 | 21, 17 / 17, 16 / 13, 15 | |
-| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.44 | 1, yes, 0.54 | 1, yes, 0.35 | |
-| measured for the model: pump's charge gain over its DC current, t_div (ps), start-up (ns) | model, extracted | 0.828, 631, 80.5 | 0.831, 787, 116.3 | 0.840, 486, 57.9 | |
+| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc, extracted | 2.091 | 1.978 | 2.201 | 2.021 |
+| range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc, extracted | 2.624 | 2.517 | 2.716 | 2.605 |
+| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc, extracted | 84.3 | 30.6 | 126.8 | 56.6 |
+| clock_duty (45-55 %) | osc, extracted | 50.87 | 50.70 | 50.29 | 50.88 |
+| clock_edge (≤ 60 ps) | osc, extracted | 43.9 | 52.6 | 36.0 | 54.8 |
+| vctrl port of the oscillator at 0.9 V, band 16, behind the port resistor (pF) | osc, extracted | 0.877 | 0.902 | 0.845 | 0.778 |
+| K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc, extracted | -45.0 / -64.1 / -41.4 | -45.7 / -48.3 / -25.2 | -36.9 / -71.4 / -57.6 | -24.8 / -64.3 / -56.5 |
+| bandwidth (1.5-2.5 MHz): worst over f_ref 97.5-102.5 MHz in 0.1 MHz steps × the lock point and a search error of ±0.6 step (range) | model, extracted | 2.275 (1.88-2.28) | 1.532 (1.53-2.35) | 2.279 (1.85-2.28) | |
+| phase_margin (≥ 55°), least of the same | model, extracted | 61.62 | 58.79 | 61.77 | |
+| lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model, extracted | 19.26 | 20.75 | 19.20 | |
+| locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model, extracted | -0.000 | 0.001 | 0.000 | |
+| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl, TRIM_K 59) | model, extracted | 14, 23 / 11, 24 / 7, 22 | 8, 27 / 5, 27 / 2, 25 | 21, 22 / 17, 21 / 13, 21 | |
+| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.44 | 1, yes, 0.55 | 1, yes, 0.39 | |
+| measured for the model: the pump's steady charge gain over its DC current (code 14), t_div (ps), start-up (ns) | model, extracted | 0.776, 631, 81.3 | 0.781, 787, 116.3 | 0.745, 486, 58.3 | |
 | example_crossover (212.8-235.2 kHz), example_phase_margin (59.85-66.15°) | linmath | 223.74, 62.66 | | | |
-| polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 2.71 | 2.14 | 2.88 | |
-| band and pump code from the calibration arithmetic on the transistor oscillator (TRIM_K 45) | loop (cal), extracted | 10, 16 | 4, 19 | 17, 16 | |
-| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a), extracted | -5.13, 2.5 | -0.93, 3.0 | -2.66, 2.0 | |
+| polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 2.16 | 1.72 | 2.30 | |
+| band and pump code from the calibration arithmetic on the transistor oscillator at 100 MHz | loop (cal), extracted | 11, 22 | 4, 26 | 17, 21 | |
+| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a), extracted | 0.06, 2.0 | -2.16, 3.0 | -3.11, 2.0 | |
 | run b: oscillator cycles in each fdiv period | loop (run b), extracted | 24 | 24 | 24 | |
-| run b: first fdiv edge after the release against its ref edge (own, within ±150 ps) | loop (run b), extracted | 0.01 | -0.01 | -0.04 | |
-| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model), extracted | 217.0, 217.0 | 183.4, 213.6 | 234.2, 240.4 | |
+| run b: first fdiv edge after the release against its ref edge (own, within ±150 ps), the pump's zero-charge static phase error | loop (run b), extracted | 37.07, 37.06 | 74.98, 74.99 | 44.19, 44.32 | |
+| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model), extracted | 240.2, 222.9 | 228.2, 219.6 | 254.5, 232.9 | |
 | lock_typical, lock_corners (locked = 1) | loop, extracted | 1 | 1 | 1 | |
-| model_match: step_ratio (0.8-1.2) | loop, extracted | 1.000 | 0.859 | 0.974 | |
-| power (≤ 36 mW at tt) | loop (run b), extracted | 28.39 | | | |
-| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | -77.9 | -73.6 | -89.8 | |
-| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 113.5 (sample 12) | | | |
-| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.599 | 0.756 | 0.580 | |
-| its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.538, 0.222 | 0.728, 0.139 | 0.420, 0.375 | |
+| model_match: step_ratio (0.8-1.2) | loop, extracted | 1.078 | 1.039 | 1.093 | |
+| power (≤ 36 mW at tt) | loop (run b), extracted | 29.52 | | | |
+| loop_step: the whole loop's crossover after a 1 % phase step at 101.3 MHz, band 3, code 26 (own, 1.5-2.5 MHz), its margin (own, ≥ 55°), over the model's (own, 0.8-1.2) | loop_step, extracted | | **2.652, missed**; 58.73; 1.095 | | |
+| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | -83.7 | -70.2 | -80.3 | |
+| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 86.9 (sample 12) | | | |
+| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.551 | 0.729 | 0.559 | |
+| its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.497, 0.203 | 0.704, 0.136 | 0.405, 0.363 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
-| reset test (any unknown output fails), lint (Verilator -Wall) | make reset-test, make lint | 0, 0 | | | |
-| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.141, 0.099 | | | |
-| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | 0, 0; 4.30 | | | |
-| start-up from 0 V (own, ≤ 500 ns) | startup, extracted | 80.5 | 116.3 | 57.9 | 139.1 |
+| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.174, 0.093 | | | |
+| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | 0, 0; 4.36 | | | |
+| start-up from 0 V (own, ≤ 500 ns) | startup, extracted | 81.3 | 116.3 | 58.3 | 138.6 |
 | oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb, extracted | 2.98 | 2.25 | 3.89 | 2.38 |
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
 | divider release: extra fdiv pulses over twelve release phases at N = 16, 24, 30 (own, 0) | div_tb_release | 0 | 0 | 0 | |
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
 | tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.2 | 29.2 | 34.1 | |
-| CI's core time (≤ 150 core-minutes), user plus system of `bash .ci/run` | .ci/run | **255.5, missed** (47.2 minutes on 8 cores) | | | |
+| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run | **474 yardsticks, missed** (162.5 core-minutes at 20.57 s a yardstick; 57.7 minutes on 8 cores) | | | |
 
-CI's core time is over its 150 core-minutes: 255.5 in this run, against 193.4 on e53c246 before
-the drawn tank, the flow, drst and its release bench came in. The loop bench is 85.6 of it: its
-whole transistor run takes 27-30 minutes a corner of wall with six runs on eight cores.
-doc/notes/run-times.md has the ledger bench by bench and the three attempts, and signoff/pending
-lists the miss and the benches over their ceilings.
-The benches that share decks (the lock point of the loop, noise and spur benches, the start-up of
-the startup and model benches) run each deck once and copy its result (benches/spice.py).
+The whole transistor loop at ss_hot crosses over at 2.652 MHz where the search and trim leave it
+fastest (loop_step, 101.3 MHz, band 3 on the fast side of the middle tap, code 26), 1.095 of the
+model's 2.421 MHz at that lock point. Two things put it there (doc/notes/pump-gain-small-signal.md):
+the lock window (0.6 band step either side of the 0.9 V tap, about 0.65-1.10 V at ss_hot) is not
+centred on K_vco's peak, which sits near 0.75 V at ss_hot, 0.90 V at tt and 1.05 V at ss cold,
+and the pump's charge per unit phase error in lock falls as vctrl rises, so that the loop is
+fastest where both are highest. The model bench takes one pump gain for every lock point
+(signoff/pending, model_pump_gain), and its bandwidth rows hold with 2 % to spare at ss_hot's
+slowest lock point (1.532 MHz). The plan's ±10 % flatness of K_vco is recorded attempt by attempt
+in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending.
 
-The spur bench loads vctrl with the oscillator's measured port, not the running oscillator, whose
-own 2.4 GHz ripple may make the real spur about 10 dB worse (doc/notes/spur-oscillator-on-vctrl.md).
-The spe row is judged on its 30 samples at tt. The same 30 samples at ss_hot reached 160.1 ps on
-the tree that became c710972 (doc/notes/spe-cp-dummy-offset.md), which is on signoff/pending.
-The filter cell lost its own C2 in this round, and spe's worst sample at tt moved from 107.8 to
-113.5 ps.
+CI's core time is over its budget: 162.5 core-minutes, 474 yardsticks of 20.57 s (the machine's
+yardstick, idle, measured before the run). The loop bench (44.8 minutes of run folders over three
+corners), the loop step bench (37.1 at ss_hot alone, the longest single run), the
+model (25.8) and the osc bench (15.5) are most of it. doc/notes/run-times.md has the ledger bench
+by bench, and signoff/pending lists the miss and the benches over their ceilings. The benches
+that share decks (the lock point of the loop, noise and spur benches, the start-up of the startup
+and model benches) run each deck once and copy its result (benches/spice.py).
 
-The drawn tank_caps came into every bench that holds it in this round. Magic finds about 180 fF
-of differential capacitance at band 0 that the schematic's 20 fF wire loads did not hold (the bank
-switches' drain-to-source wiring, the tank nodes' wiring, and plate-to-plate capacitance beside
-each MIM, part of which is Magic counting metal4 over metal3 inside the MIM), so every band fell
-and range_high missed at ss_hot (2.411 GHz). The fixed capacitor Cf shrank from 22.23 to 20.35 µm a
-side to give it back (doc/notes/tank-caps-extracted-range.md). Magic writes each finger and MIM
-unit as a device, which ran the osc deck three times slower, so `make layout` merges them
-(layout/merge_fingers.tcl, doc/notes/tank-caps-extracted-speed.md). The lock points moved to
-steeper parts of the tuning curves, and the margin at ss_hot's fastest lock point fell to 54.7°
-until the filter cell's own 0.1 pF C2 was removed (doc/notes/model-margin-extracted-tank.md).
-The loop bench's rest hold had lost the bank's nodes when the schematic gained its bank part, and
-now finds them under either naming (doc/notes/loop-rest-hold-bank-names.md). The transistor loop
-follows the model within 3 % at tt and ff_cold, but its step response at ss_hot is 14 % slower
-than the model's (step_ratio 0.859, 0.961 on the schematic tank): run b was still pulling in when
-it stepped there, and the whole cause is not found yet (doc/notes/loop-step-ratio-ss-hot.md).
-
-The divider's 2/3 chain now leaves reset through drst, a static flip-flop that clears while
-div_rstb is low and releases on the rising edge of the /2 clock, where the design review (R18)
-asked for the falling edge: on the falling edge q reached the chain at its own decision point at
-ss_hot (doc/notes/drst-falling-edge.md; signoff/pending, drst_rising_edge). ctrl goes through
-OpenROAD-flow-scripts on sky130hd (flow/, doc/notes/flow-ctrl.md); lock_det's loss-of-lock count
-was restructured, proved equal by Yosys, to meet setup at the slow corner
-(doc/notes/flow-lock-det-half-period.md). Every leaf cell is now a schematic drawn with wires,
-its repeated structures as parts in cells/parts/, each netlist shown equal to the one before by
-Netgen.
-
-The model's bandwidth spreads from 1.57 to 2.27 MHz over the corners and lock points because K_vco
-is not flat over the 0.6-1.2 V window: the trim reads the secant from 0.7 to 1.1 V, and the local
-slope where a search error leaves the loop differs from it by up to a quarter. The plan's ±10 %
-flatness is recorded attempt by attempt in doc/notes/vco-kvco-temperature.md, and R14_window is
-on signoff/pending.
+The spur bench loads vctrl with the oscillator's measured port behind the port resistor, not the
+running oscillator (doc/notes/spur-oscillator-on-vctrl.md). The spe row is judged on its 30 samples
+at tt; the same samples read 129.7 ps at ss_hot and 69.5 ps at ff_cold with buffer A at its
+present scale (scratch signoff sim runs, doc/notes/spe-cp-dummy-offset.md).
 
 The jitter is an estimate (benches/noise.py, model/noise.py): ngspice has no periodic noise
 analysis and its devices are silent in transient. The oscillator's impulse sensitivity comes
 from 40 fC charge kicks into outp, outn and the tail in one transient, its devices' noise from
 .noise at 16 bias points of the cycle, each device seen through the difference of the
 sensitivities of the nodes that its current joins. The pump's noise passes through its on-window
-(doc/notes/noise-pump-gate.md), and the filter resistor and the divider's and detector's edges
-come from their own .noise. The reference is assumed to be a 100 MHz crystal oscillator at -140
-dBc/Hz at 10 kHz, falling to a -160 dBc/Hz floor. Flicker is read at 10 kHz and extended above it
-as 1/f, which over-reads a source behind the tail's low-pass. rj_ps is the worst of f_ref 97.5,
-100 and 102.5 MHz with the middle tap's frequency on target and 0.6 band step either side.
+(doc/notes/noise-pump-gate.md), and the filter resistor, the tank's port resistor and the
+divider's and detector's edges come from their own .noise. The reference is assumed to be a 100
+MHz crystal oscillator at -140 dBc/Hz at 10 kHz, falling to a -160 dBc/Hz floor. Flicker is read
+at 10 kHz and extended above it as 1/f, which over-reads a source behind the tail's low-pass.
+rj_ps is the worst of f_ref 97.5, 100 and 102.5 MHz with the middle tap's frequency on target and
+0.6 band step either side.
 
-All three planted faults are caught in the CI run of b34ddb0 (224 s after the spec check): tests/faults/uncrossed_pump.patch
-fails the own row polarity_tt, tests/faults/search_farther.patch (ctrl keeps the farther band)
-fails logic_bench, and tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines
-swapped in cp) fails the own model row bandwidth_tt. Each of the two circuit faults is aimed at
-a row held at tt, so it reruns one bench run, and the pump fault's model run takes every deck
-that does not hold the pump from the spec check's runs.
+All three planted faults are caught in the CI run of a409e6f (263 s after the spec check's 3167
+s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
+tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench, and
+tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines swapped in cp) fails the
+own model row bandwidth_tt. Each of the two circuit faults is aimed at a row held at tt, so it
+reruns one bench run, and the pump fault's model run takes every deck that does not hold the pump
+from the spec check's runs.
 
 The 2 us whole transistor loop at tt (`make lock-full`, outside CI) is recorded in
 doc/notes/loop-lock-full-tt.md. The joint counter bench (`make counts`, outside CI) counts the
@@ -157,24 +137,34 @@ transistor oscillator through div2 and fcnt with the taps and the bias cell: its
 count reads 1543 at tt on the cells of 1090a91, against 1542 from the calibration arithmetic on
 the osc bench's tuning. At ss_hot it read 1530 against 1533 on the cells of 18f67e2, because the
 bias cell feeds the oscillator more than the osc bench's ideal sinks
-(doc/notes/counts-joint-bench.md). Its trim windows have not run to the end. Each block's shortest bench ran at the crossings of the ranges
-(slow and cold, fast and hot at 1.71 V, passives against transistors), outside CI: every gated
-row was met there on the cells of 18f67e2 (doc/notes/crossings.md). They were not rerun on the
-drawn tank, drst or the filter without C2.
+(doc/notes/counts-joint-bench.md). Its trim windows have not run to the end. Each block's
+shortest bench ran at the crossings of the ranges (slow and cold, fast and hot at 1.71 V,
+passives against transistors), outside CI: every gated row was met there on the cells of 18f67e2
+(doc/notes/crossings.md). They were not rerun on the drawn tank, drst, the port resistor or the
+present filter and pump.
 
-tank_caps, the switched bank and the varactor pair, is drawn by a short Magic script
-(layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 192.7 µm, the two halves
-mirror images about the axis that holds the bank switches and Cf. Its own configuration
+The divider's 2/3 chain leaves reset through drst, a static flip-flop that clears while
+div_rstb is low and releases on the rising edge of the /2 clock, where the design review (R18)
+asked for the falling edge: on the falling edge q reached the chain at its own decision point at
+ss_hot (doc/notes/drst-falling-edge.md; signoff/pending, drst_rising_edge). ctrl goes through
+OpenROAD-flow-scripts on sky130hd (flow/, doc/notes/flow-ctrl.md); lock_det's loss-of-lock count
+is restructured, proved equal by Yosys, to meet setup at the slow corner
+(doc/notes/flow-lock-det-half-period.md). Every leaf cell is a schematic drawn with wires, its
+repeated structures as parts in cells/parts/.
+
+tank_caps, the switched bank, the varactor pair and its port resistor, is drawn by a short Magic
+script (layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 192.7 µm, the two
+halves mirror images about the axis that holds the bank switches and Cf. Its own configuration
 (signoff/tank_caps.toml, run by `make test` before the PLL's) judges DRC, LVS against the
-schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of b34ddb0, the planted
+schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of a409e6f, the planted
 layout fault caught by LVS).
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
-reason on signoff/pending, the one list of what is not met or not built yet. Both configurations
-ended in SIGNOFF PASS in the CI run of b34ddb0, but the project is still open: signoff/pending
-holds the project's own misses, first CI's core time (255.5 core-minutes against 150), then the
-benches over their ceilings, the joint counter bench's trim windows, the ideal drives of two
-benches, K_vco's flatness (R14), spe's mismatch at ss_hot, and drst's clock edge.
+reason on signoff/pending, the one list of what is not met or not built yet. In the CI run of
+a409e6f tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN (loop_step_bandwidth).
+signoff/pending also holds the project's own misses: the model's single pump gain, CI's core
+time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
+of two benches, K_vco's flatness (R14), and drst's clock edge.
 
 Plots (each names its run; the scripts beside them redraw them): doc/plots/tuning.png (every
 band's tuning curve, osc bench, tt), doc/plots/lock_tt.png (run a's lock transient and run b's
@@ -208,8 +198,9 @@ Tools the project needs, all on this machine's image: **`signoff`**, the project
 command (its last line is the verdict: only SIGNOFF PASS is signed off); ngspice 45; xschem;
 OpenVAF; Magic, Netgen and KLayout; OpenROAD, Yosys and ORFS under $FLOW_HOME; Icarus Verilog and Verilator; Tcl (tclsh); the sky130A kit under $PDK_ROOT; Python 3
 with numpy and pytest (.ci/run installs them; matplotlib only to redraw plots). CI is
-budgeted in core time, at most 150 core-minutes (user plus system of `bash .ci/run`, which it
-prints at its end); doc/notes/run-times.md keeps the ledger, bench by bench.
+budgeted in core time, at most 200 yardsticks and aimed at 150 (user plus system of `bash
+.ci/run`, which it prints at its end, over the seconds of the machine's yardstick run on the idle
+machine); doc/notes/run-times.md keeps the ledger, bench by bench, with the yardstick of each run.
 
 ## What changed from the 130 nm design, and why
 
@@ -222,9 +213,11 @@ prints at its end); doc/notes/run-times.md keeps the ledger, bench by bench.
 - The varactor is an inversion-mode pfet_01v8 whose gate is AC-coupled to the tank and whose
   channel and well sit on vctrl, so K_vco is negative: the detector is crossed into the pump
   (the design review, R2) and the polarity bench guards that sense.
-- C2 of the loop is the whole vctrl node: the oscillator's control port on the extracted tank
-  (about 0.9-1.0 pF) with the pump and the taps, so the filter cell holds only R = 24 kOhm and
-  C1 = 20 pF (model/loopmath.py gives a margin near 61° at tt with the sampling delay).
+- The varactors sit behind a port resistor in the tank cell (res_high_po, about 1.5 kOhm at tt),
+  so that their ripple current at twice the oscillation frequency stays off the pump's node; the
+  filter cell holds R = 10 kOhm, C1 = 45 pF and its own C2 of 0.8 pF at that node, and the pump
+  steps in 32 uA units. model/loopmath.py carries the port resistor and the varactors' port as a
+  second RC beside C2.
 - The divider's 2/3 chain leaves reset through a retiming flip-flop (drst) on the /2 clock, so
   it always starts at one phase of its clock (the design review, R18).
 

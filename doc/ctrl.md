@@ -63,13 +63,13 @@ difference dcount is proportional to |K_vco|, and the pump code is
 
 computed as (2·TRIM_K·N + dcount) div (2·dcount) by a 16-step restoring divider. TRIM_K is 59
 at reset. model/loopmath.py's exact crossover gives 54 at the design point (model/cal.py,
-`trim_k_design`), and we raise it 9 % because K_vco is not flat over the lock window. At ss_hot a
-search error of 0.6 step on the slower side of the middle tap leaves the loop near 1.09 V, where
-the slope is 38-45 MHz/V, and on the faster side near 0.65 V, where it is 58-65 MHz/V, so the
-slowest lock point has about 0.63 of the fastest one's crossover. 59 puts that spread in the
-middle of 1.5-2.5 MHz; the other corners' spreads are narrower. For example, at N = 24 and 48 MHz/V, dcount is 49 and the code
-is 29. A dcount
-of zero or less, or a code that had to be clamped, is out of range (R3). The code is still
+`trim_k_design`), and TRIM_CENTRE raises it 9 % because K_vco is not flat over the lock window.
+At ss_hot a search error of 0.6 step on the slower side of the middle tap leaves the loop near
+1.09 V, where the slope is 38-45 MHz/V, and on the faster side near 0.65 V, where it is 58-65
+MHz/V, so the slowest lock point has about 0.63 of the fastest one's crossover. 59 puts that
+spread in the middle of 1.5-2.5 MHz; the other corners' spreads are narrower. For example, at
+N = 24 and 48 MHz/V, dcount is 49 and the code is 29. A dcount of zero or less, or a code that
+had to be clamped, is out of range (R3). The code is still
 clamped and shown in ICP, but the sequencer sets cal_err and keeps the loop open.
 
 model/cal.py holds these formulas once, for the loop bench and the logic testbench.

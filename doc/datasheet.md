@@ -10,8 +10,10 @@ three 2/3 cells feeds the detector. The control logic (ctrl) searches the band b
 the lock.
 
 Every figure here comes from one clean run of the project's CI (`bash .ci/run`, which runs
-`signoff run signoff/lazor.toml`) of commit b34ddb0 on a clean clone, unless its row names another
-run. Both configurations ended in SIGNOFF PASS there. The "from"
+`signoff run signoff/lazor.toml`) of commit a409e6f on a clean clone, unless its row names another
+run. tank_caps ended in SIGNOFF PASS there and the PLL in SIGNOFF OPEN: one own row, the whole
+transistor loop's crossover where the trim leaves it fastest at ss_hot, is missed and on
+signoff/pending. The "from"
 column says whether a figure comes from transistor schematics ("schematic"), from schematics with
 the drawn and extracted tank_caps ("extracted"), from the behavioural loop fed by the block
 benches ("model") or from the noise budget ("estimate"). Every bench that holds tank_caps
@@ -60,7 +62,7 @@ recalibrates when CTRL.auto_recal is set. DIV selects N = 2·(8 + p), 16 to 30 (
 | 4 | STATUS | 0 lock, 1 cal_done, 2 cal_err, 3 lol_sticky, 4 vlo, 5 vhi | 0 | read; writing 1 to bit 3 clears lol_sticky |
 | 5 | COUNT_LO | 7:0 of the last count | 0 | read |
 | 6 | COUNT_HI | 13:8 of the last count | 0 | read |
-| 7 | TRIM_K | 7:0 | 45 | read/write |
+| 7 | TRIM_K | 7:0 | 59 | read/write |
 
 doc/ctrl.md describes the sequence, the search, the trim and the recovery.
 
@@ -72,51 +74,53 @@ drawn tank_caps' extraction in place of its schematic.
 
 | parameter | min | typ | max | limit | from | bench |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 31 at vctrl 1.2 V (GHz) | 1.975 (ss_hot) | 2.089 | 2.199 (ff_cold) | ≤ 2.34 | extracted | osc |
-| highest frequency, band 0 at vctrl 0.6 V (GHz) | 2.516 (ss_hot) | 2.624 | 2.715 (ff_cold) | ≥ 2.46 | extracted | osc |
-| overlap of adjacent bands (% of a step) | 33.4 (ss_hot) | 87.1 | 129.2 (ff_cold) | ≥ 25 | extracted | osc |
-| clock duty cycle at 0.5 pF (%) | 50.29 (ff_cold) | 50.88 | 50.90 (ss cold) | 45-55 | extracted | osc |
+| lowest frequency, band 31 at vctrl 1.2 V (GHz) | 1.978 (ss_hot) | 2.091 | 2.201 (ff_cold) | ≤ 2.34 | extracted | osc |
+| highest frequency, band 0 at vctrl 0.6 V (GHz) | 2.517 (ss_hot) | 2.624 | 2.716 (ff_cold) | ≥ 2.46 | extracted | osc |
+| overlap of adjacent bands (% of a step) | 30.6 (ss_hot) | 84.3 | 126.8 (ff_cold) | ≥ 25 | extracted | osc |
+| clock duty cycle at 0.5 pF (%) | 50.29 (ff_cold) | 50.87 | 50.88 (ss cold) | 45-55 | extracted | osc |
 | clock edge, 20-80 % at 0.5 pF (ps) | 36.0 (ff_cold) | 43.9 | 54.8 (ss cold) | ≤ 60 | extracted | osc |
-| loop bandwidth after trim (MHz), over f_ref, lock point and ±0.6 band step of search error | 1.569 (ss_hot) | 1.92-2.13 | 2.272 (ss_hot) | 1.5-2.5 | model | model |
-| phase margin (deg), least of the same | 56.61 (ss_hot) | 60.84 | 60.84 (tt) | ≥ 55 | model | model |
-| lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ss_hot) | 19.26 | 19.26 (tt) | ≤ 25 | model | model |
-| frequency error in lock, last microsecond (ppm) | -0.001 (tt) | -0.001 | 0.002 (ss_hot) | ≤ 10 | model | model |
-| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.580 (ff_cold) | 0.599 | 0.756 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
-| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -89.8 (ff_cold) | -77.9 | -73.6 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
-| static phase error, worst of 30 mismatch samples, untrimmed (ps) | | 113.5 | | ≤ 150 | schematic | spe |
-| power of the analog blocks in lock, both 0.5 pF loads (mW) | 26.45 (ss_hot) | 28.39 | 30.96 (ff_cold) | ≤ 36 at tt | extracted | loop |
-| transistor loop's phase-step response over the model's | 0.859 (ss_hot) | 1.000 | 0.974 (ff_cold) | 0.8-1.2 | extracted | loop |
+| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 0.1 MHz steps, lock point and ±0.6 band step of search error | 1.532 (ss_hot) | 1.88-2.28 | 2.348 (ss_hot) | 1.5-2.5 | model | model |
+| phase margin (deg), least of the same | 58.79 (ss_hot) | 61.62 | 61.77 (ff_cold) | ≥ 55 | model | model |
+| transistor loop's crossover and margin where the trim leaves it fastest (101.3 MHz, band 3, code 26) | | | 2.652 MHz, 58.73° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
+| lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ff_cold) | 19.26 | 20.75 (ss_hot) | ≤ 25 | model | model |
+| frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.001 (ss_hot) | ≤ 10 | model | model |
+| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.551 (tt) | 0.551 | 0.729 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
+| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -83.7 (tt) | -83.7 | -70.2 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
+| static phase error, worst of 30 mismatch samples, untrimmed (ps) | | 86.9 | | ≤ 150 | schematic | spe |
+| power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.59 (ss_hot) | 29.52 | 32.44 (ff_cold) | ≤ 36 at tt | extracted | loop |
+| transistor loop's phase-step response over the model's | 1.039 (ss_hot) | 1.078 | 1.093 (ff_cold) | 0.8-1.2 | extracted | loop |
 | lock of the transistor loop from the calibration (locked) | 1 | 1 | 1 | 1 | extracted | loop |
-| start-up from a 0 V supply to a steady /2 clock (ns) | 57.9 (ff_cold) | 80.5 | 139.1 (ss cold) | own, ≤ 500 | extracted | startup |
+| start-up from a 0 V supply to a steady /2 clock (ns) | 58.3 (ff_cold) | 81.3 | 138.6 (ss cold) | own, ≤ 500 | extracted | startup |
 | oscillator start-up margin on the bias cell | 2.25 (ss_hot) | 2.98 | 3.89 (ff_cold) | own, ≥ 2 | extracted | vco_tb |
 | tank_caps' least Q at 2.4 GHz, every code, vctrl 0.45 and 1.35 V | 29.2 (ss_hot) | 38.2 | 38.2 (tt) | ≥ 25 | extracted alone | tank_tb (tank_caps.toml) |
-| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.141 | | ≥ 0 | routed layout | flow |
-| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.099 | | ≥ 0 | routed layout | flow |
+| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.174 | | ≥ 0 | routed layout | flow |
+| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.093 | | ≥ 0 | routed layout | flow |
 | ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 0, 0 | | 0 | routed layout | flow |
 
-The phase-step response at ss_hot is the one figure near its limit: the transistor loop's phase
-error falls 183 ps in ten cycles after a 300 ps step, against the model's 214 ps. The loop was
-still pulling in when the step came (doc/notes/loop-step-ratio-ss-hot.md), and the whole cause is
-not found yet.
+Every figure above is from the CI run of a409e6f. One is outside its limit: the whole transistor
+loop at ss_hot crosses over at 2.652 MHz where the band search and trim leave it fastest, 1.095 of
+the model's figure at that lock point. The lock window there is not centred on K_vco's peak, and
+the pump's charge per unit phase error in lock falls as vctrl rises, so the loop is fastest where
+both are highest (doc/notes/pump-gain-small-signal.md; signoff/pending).
 
 ## Power by block
 
 The analog blocks' supplies over the last five reference cycles of the transistor loop in lock
 (loop bench, run b, extracted), and ctrl from its routed layout (flow bench, OpenSTA at tt with
-an input activity of 0.1; 2.68 mW with no input toggling).
+an input activity of 0.1), both in the CI run of a409e6f.
 
 | block | tt (mW) | ss_hot (mW) | ff_cold (mW) |
 |---|---|---|---|
-| bias, pfd, cp, vtap | 1.04 | 0.98 | 1.27 |
+| bias, pfd, cp, vtap | 2.18 | 2.13 | 2.73 |
 | vco (core and tank) | 4.81 | 4.94 | 5.01 |
 | cml_buf | 2.77 | 2.67 | 2.99 |
-| clk_drv with both 0.5 pF loads | 19.15 | 17.31 | 21.04 |
+| clk_drv with both 0.5 pF loads | 19.15 | 17.30 | 21.06 |
 | divider and fcnt | 0.61 | 0.56 | 0.66 |
-| analog total (the power row) | 28.39 | 26.45 | 30.96 |
-| ctrl | 4.30 | | |
+| analog total (the power row) | 29.52 | 27.59 | 32.44 |
+| ctrl | 4.36 | | |
 
-The power row judges the transistor blocks at tt (28.39 against 36 mW). With ctrl the IP draws
-about 32.7 mW at tt.
+The power row judges the transistor blocks at tt (29.52 against 36 mW). With ctrl the IP draws
+about 33.9 mW at tt.
 
 ## Port from 130 nm
 
@@ -136,8 +140,8 @@ The port needed more than those three:
 |---|---|
 | Calibration logic (ctrl): a binary band search by counting the /2 clock, a trim of the pump code to the measured oscillator gain, lock detection and recovery | The band must be chosen at every start, and K_vco varies by about 2:1 over bands and corners, so the pump current is set to hold I_cp·K_vco. |
 | Taps at 0.7, 0.9 and 1.1 V and window comparators at 0.6 and 1.2 V on vctrl | The search and trim run open loop at known control voltages, and the loop steps the band before vctrl reaches the ends of the varactor's range. |
-| Inversion-mode pfet_01v8 varactors with their gates AC-coupled to the tank, channel and well on vctrl | K_vco is negative, so the detector's outputs cross into the pump (the design review, R2). |
-| The loop's C2 is the vctrl node itself | The varactors' control port is about 1 pF, near the C2 that a 2 MHz loop needs with R = 24 kOhm. |
+| Inversion-mode pfet_01v8 varactors with their gates AC-coupled to the tank, channel and well on vvar, fed from vctrl through the tank's port resistor (res_high_po, 1.47 kOhm at tt, 1.71 at ss_hot, 1.25 at ff_cold) | K_vco is negative, so the detector's outputs cross into the pump (the design review, R2). The resistor keeps the varactors' ripple current at twice the oscillation frequency inside the tank cell, where on vctrl it made the pump's charge depend on the phase error (doc/notes/vctrl-ripple-pump-gain.md). |
+| The filter is R = 10 kOhm and C1 = 45 pF with its own C2 of 0.8 pF at the pump's node, beside the varactors' port (about 0.9-1.0 pF) behind the port resistor; the pump's unit is 32 uA | With the port behind its resistor, the pump's node alone gave a quarter of each pulse back; 0.8 pF holds it, and the lower R with the doubled pump keeps the pole of R and the node well above the crossover (doc/notes/cp-node-port-resistor.md). |
 | A constant-gm bias cell with start-up feeds every block, and the pump's reference is k·vdd/R through a copy of the filter resistor | I_cp·R then holds over process and temperature. |
 | The divider is a TSPC /2 followed by three 2/3 cells, and the chain leaves reset through a retiming flip-flop (drst) | The first stage runs at up to 2.7 GHz, and a release at an arbitrary phase of the /2 clock gave extra fdiv pulses (the design review, R18). |
 | A CML buffer and tapered inverters drive two 0.5 pF loads | The converter's clock load replaces the 130 nm design's test buffer. |

@@ -1,6 +1,6 @@
 # Loop: the trimmed loop is fastest where K_vco and the pump's own gain peak together
 
-- What failed: loop_step_bandwidth read 2.5707 MHz at ss_hot (at most 2.5) in the CI run of f827ad5: 101.3 MHz, band 3, code 26, lock at 0.761 V where K_vco is 60.1 MHz/V; its margin 58.89 deg and its ratio to the model's 2.3895 MHz at the same lock point (1.076) were met. `signoff sim signoff/lazor.toml loop_step --corner ss_hot` on f827ad5's tree read the same: fit_gain 1.086 of the model's pump gain, fit_delay -1.575 ns, fit_rms 0.022. The model bench's rows hold at every corner (ss_hot 1.539-2.357 MHz over the reference sweep, `signoff sim signoff/lazor.toml model --corner ss_hot` on f827ad5's tree), so the transistor loop's fast end sits about 8 % above the model's and outside the range.
+- What failed: loop_step_bandwidth read 2.5707 MHz at ss_hot (at most 2.5) in the CI run of f827ad5: 101.3 MHz, band 3, code 26, lock at 0.761 V where K_vco is 60.1 MHz/V; its margin 58.89 deg and its ratio to the model's 2.3895 MHz at the same lock point (1.076) were met. `signoff sim signoff/lazor.toml loop_step --corner ss_hot` on f827ad5's tree read the same: fit_gain 1.086 of the model's pump gain, fit_delay -1.575 ns, fit_rms 0.022. The model bench's rows hold at every corner (ss_hot 1.539-2.357 MHz over the reference sweep, `signoff sim signoff/lazor.toml model --corner ss_hot` on f827ad5's tree), so the transistor loop's fast end sits about 8 % above the model's and outside the range. With buffer A at scale 12 (aab97e5, for the static phase error) the CI run of a409e6f read 2.6521 MHz, 58.73 deg and 1.0953 of the model's 2.4213 MHz (fit_gain 1.109): the faster dummy keeps more of each pulse, as the table below leads one to expect.
 - Cause, in two parts.
   1. The lock window is not centred on K_vco's peak. The band search leaves the loop up to 0.6 band step either side of the middle tap (0.851 V at ss_hot), which spans about 0.65-1.10 V. Scratch runs of the loop bench's held-vctrl oscillator deck (loop.osc_freqs, 50 mV steps, the cells of f827ad5) put the peak of |K_vco| at 0.75 V at ss_hot (band 3: 61.6 MHz/V, 42.6 at 1.10 V), 0.90 V at tt (band 8: 69.2), 1.00 V at ff_cold (band 12: 74.7) and 1.05 V at ss, 1.71 V, -40 C (band 3: 100.6, 42.0 at 0.65 V). The taps are fixed shares of vdd (0.7, 0.9 and 1.1 V at 1.8 V), so the window sits on the peak only at tt; the varactors' C-V midpoint moves with temperature (doc/notes/vco-kvco-temperature.md).
   2. The pump's charge per cycle is not a straight line in the phase error, and its slope falls as vctrl rises. Scratch copies of the loop bench's pump gain deck (bias, pfd, cp, lpf, vtap and the port, 0.94 pF behind 1.713 kOhm, ss_hot, cycles 40-60 after the release, the cells of f827ad5 with buffer A at scale 12 as in aab97e5), over the DC current at that code and vctrl:
@@ -17,4 +17,4 @@
 
   The model bench takes one gain for every lock point, the 40-60 cycle figure over +-150 ps at code 14 and the middle tap (pump_ratio_ss, 0.781 at ss_hot), so it misses both the steeper slope in lock and its fall with vctrl. At the fast end of the window the pump's gain is highest where K_vco is highest, and at the slow end both are lowest. A scratch change of the model bench to the slope at code 14 and the middle tap (copied out, not committed) read, at TRIM_K 59, 2.208-2.666 MHz at tt, 1.662-2.538 at ss_hot and 2.169-2.678 at ff_cold (least margin 57.39 deg): a spread of 1.61 that 1.5-2.5 MHz holds with about 2 % to spare either side once TRIM_K is set again, before the slope's fall with vctrl is counted.
 - Fix: not made. It needs a pump whose kept charge does not depend on vctrl (dmy that follows vctrl's fast swing without the delay that the bootstrapped dummy capacitor added, doc/notes/vctrl-ripple-pump-gain.md), the model's gain from the pump's slope at each lock point's code and vctrl, and a lock window that follows K_vco's peak with temperature (taps, and the vlo and vhi trips with them, from a reference that tracks the varactors' C-V midpoint); then TRIM_K again. loop_step_bandwidth stays on signoff/pending with this note.
-- Attempts on the row: the present design (2.516 MHz on e2acc0a's cells, doc/notes/loop-step-reference.md); the dummy capacitor bootstrapped to vctrl (not kept, doc/notes/vctrl-ripple-pump-gain.md); the tank's port resistor with a 0.8 pF C2, the doubled pump and a 10 kOhm R (2.5707 MHz, above).
+- Runs on the row: the design before the port resistor (2.516 MHz on e2acc0a's cells, doc/notes/loop-step-reference.md); attempt 1, the dummy capacitor bootstrapped to vctrl (not kept, doc/notes/vctrl-ripple-pump-gain.md); attempt 2, the tank's port resistor with a 0.8 pF C2, the doubled pump and a 10 kOhm R (2.5707 MHz on f827ad5, above; 2.6521 MHz with buffer A at scale 12 on a409e6f).

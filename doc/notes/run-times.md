@@ -1,9 +1,51 @@
 # Run times: the CI ledger, then the runs behind it
 
-CI is budgeted in core time: at most 150 core-minutes of user plus system time for one
-`bash .ci/run`, because a later machine may have 2 cores and a CI run past 120 minutes lands
-nothing. .ci/run prints its own and its children's user and system time at its end, and
-`make test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md).
+CI is budgeted in core time: at most 200 yardsticks (aimed at 150) of user plus system time for
+one `bash .ci/run`, a yardstick being the seconds that the machine's yardstick run prints on the
+idle machine, because a later machine may have 2 cores and a CI run past 120 minutes lands
+nothing. .ci/run prints its own and its children's user and system time at its end, and `make
+test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md). The sections
+before the one of a409e6f give the budget as the 150 core-minutes that it was then.
+
+## The ledger: CI run of a409e6f
+
+The yardstick on this machine, idle, just before the run: 20.57 s (its yardstick_s; the budget is
+then 68.6 core-minutes, the aim 51.4). `bash .ci/run` on a clean clone of a409e6f with an
+empty HOME, nothing else on the machine: 57.7 minutes of wall, 161.4 core-minutes of user and 1.1
+of system time, 162.5 in all: 474 yardsticks. tank_caps' configuration ended in SIGNOFF PASS and
+lazor's in SIGNOFF OPEN (loop_step_bandwidth on signoff/pending); its spec check took 3167 s and
+the three planted faults 263 s after it. "In CI" is the wall time of each run folder from its
+first file to its last, summed over the bench's runs (156.0 minutes in all).
+
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 44.8 (tt 13.8, ss_hot 14.8, ff_cold 16.2) | yes |
+| loop_step (new: the whole transistor loop's phase step at one reference) | ss_hot | 8 (the loop's; the plan has none of its own) | 37.1 | yes |
+| model | 3 corners | 4 | 25.8 (8.4, 7.9, 9.5) | yes |
+| osc | 3 corners and ss cold | 3 | 15.5 (3.8, 3.5, 4.5, 3.8) | yes |
+| spe | 30 samples at tt | 20 s a sample | 4.9 (0.2 a sample) | no |
+| flow | once | 5 | 4.8 | no |
+| noise | 3 corners | 3 | 4.1 (1.4, 1.1, 1.6) | no |
+| div_tb_speed, div_tb_release, fcnt_tb | 3 corners each | 1.5 | 2.9, 2.9, 2.9 (at most 1.4, 1.3, 1.5 a run) | no |
+| spur | 3 corners | 2 | 2.8 (1.0, 0.9, 1.0) | no |
+| polarity | 3 corners | 1.5 | 2.3 (0.7, 0.7, 0.9) | no |
+| pfd_tb_pe | 3 corners | 1.5 | 1.7 (0.5, 0.5, 0.6) | no |
+| vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 0.8, 0.7, 0.6, 0.5 | no |
+| startup | ss cold (the three corners' runs came from the model bench's) | 1.5 | 0.5 | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.3, 0.1, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | 263 s of wall after the spec check | |
+
+| | core-minutes | yardsticks (20.57 s) |
+|---|---|---|
+| the budget | 68.6 | 200 |
+| the aim | 51.4 | 150 |
+| CI run of a409e6f | 162.5 | 474 |
+
+CI's core time is not met, by more than twice. Against the CI run of b34ddb0 (255.5 core-minutes,
+below; no yardstick was recorded for that run, so the two are not compared as budgets), the loop
+bench's run folders fell from 85.6 to 44.8 minutes and the osc and model benches' from 39.4 and
+36.4 to 15.5 and 25.8; the loop step bench (37.1, new) is the longest single run. The miss stays
+on signoff/pending (ci_core_time, ci_bench_ceilings).
 
 ## The ledger: CI run of b34ddb0
 
