@@ -104,7 +104,8 @@ corners), the loop step bench (37.1 at ss_hot alone, the longest single run), th
 model (25.8) and the osc bench (15.5) are most of it. doc/notes/run-times.md has the ledger bench
 by bench, and signoff/pending lists the miss and the benches over their ceilings. The benches
 that share decks (the lock point of the loop, noise and spur benches, the start-up of the startup
-and model benches) run each deck once and copy its result (benches/spice.py).
+and model benches) run each deck once and copy its result (benches/spice.py), against the
+project's rule that each bench runs what it reads: signoff/pending, spice_result_cache.
 
 The spur bench loads vctrl with the oscillator's measured port behind the port resistor, not the
 running oscillator (doc/notes/spur-oscillator-on-vctrl.md). The spe row is judged on its 30 samples
@@ -162,8 +163,8 @@ layout fault caught by LVS).
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. In the CI run of
 a409e6f tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN (loop_step_bandwidth).
-signoff/pending also holds the project's own misses: the model's single pump gain, CI's core
-time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
+signoff/pending also holds the project's own misses: the model's single pump gain, the shared
+deck results, CI's core time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
 of two benches, K_vco's flatness (R14), and drst's clock edge.
 
 Plots (each names its run; the scripts beside them redraw them): doc/plots/tuning.png (every

@@ -13,7 +13,7 @@
 | 26, 1.05 V | 0.716 | 0.764 / 0.762 / 0.811 | 89 |
 | 14, 0.85 V | 0.787 | 0.873 / 0.858 / 0.856 | 77 |
 
-  With buffer A at scale 4 (f827ad5's own cells), code 26 at 0.761 V read 0.836 over +-150 ps about zero offset, and about 48 ps late 0.978, 0.993, 0.901 and 0.815 over +-10, 30, 100 and 200 ps. With vctrl held by a source, the slope at code 26 is 1.146 of DC at 0.76 V and 1.008 at 1.05 V, so most of the fall is the pump switching into a node that moves. At 1.05 V (slope 0.811 over +-40 ps as drawn) dmy held still by a 2 nF load read 0.546, vbn held by 2 nF 0.768, 15 fF a unit more on each tail node 0.803, and the slices' bias pass gates made as wide as their weight 0.816; at 0.76 V the last two read 0.953 and 0.997 against 0.990. So the charge that the pump keeps depends on how closely dmy follows vctrl's swing, and it falls with vctrl; the mechanism is not pinned down further.
+  With buffer A at scale 4 (f827ad5's own cells), code 26 at 0.761 V read 0.836 over +-150 ps about zero offset, and about 48 ps late 0.978, 0.993, 0.901 and 0.815 over +-10, 30, 100 and 200 ps. With vctrl held by a source, the slope at code 26 is 1.146 of DC at 0.76 V and 1.008 at 1.05 V, so most of the fall is the pump switching into a node that moves. At 1.05 V (slope 0.811 over +-40 ps as drawn) dmy held still by a 2 nF load read 0.546, vbn held by 2 nF 0.768, 15 fF a unit more on each tail node 0.803, and the slices' bias pass gates made as wide as their weight 0.816; at 0.76 V the last two read 0.953 and 0.997 against 0.990. Buffer A made faster did not help: at 1.05 and 0.76 V its dummy capacitor at a quarter (0.5 pF) read 0.734 and 0.967, and buffer A at scale 24 0.792 and 0.984. So the charge that the pump keeps depends on what dmy does while vctrl swings (held still it is far worse), not simply on how fast buffer A follows, and it falls with vctrl; the mechanism is not pinned down further.
 
   The model bench takes one gain for every lock point, the 40-60 cycle figure over +-150 ps at code 14 and the middle tap (pump_ratio_ss, 0.781 at ss_hot), so it misses both the steeper slope in lock and its fall with vctrl. At the fast end of the window the pump's gain is highest where K_vco is highest, and at the slow end both are lowest. A scratch change of the model bench to the slope at code 14 and the middle tap (copied out, not committed) read, at TRIM_K 59, 2.208-2.666 MHz at tt, 1.662-2.538 at ss_hot and 2.169-2.678 at ff_cold (least margin 57.39 deg): a spread of 1.61 that 1.5-2.5 MHz holds with about 2 % to spare either side once TRIM_K is set again, before the slope's fall with vctrl is counted.
 - Fix: not made. It needs a pump whose kept charge does not depend on vctrl (dmy that follows vctrl's fast swing without the delay that the bootstrapped dummy capacitor added, doc/notes/vctrl-ripple-pump-gain.md), the model's gain from the pump's slope at each lock point's code and vctrl, and a lock window that follows K_vco's peak with temperature (taps, and the vlo and vhi trips with them, from a reference that tracks the varactors' C-V midpoint); then TRIM_K again. loop_step_bandwidth stays on signoff/pending with this note.
