@@ -109,8 +109,8 @@ project's rule that each bench runs what it reads: signoff/pending, spice_result
 
 The spur bench loads vctrl with the oscillator's measured port behind the port resistor, not the
 running oscillator (doc/notes/spur-oscillator-on-vctrl.md). The spe row is judged on its 30 samples
-at tt; the same samples read 129.7 ps at ss_hot and 69.5 ps at ff_cold with buffer A at its
-present scale (scratch signoff sim runs, doc/notes/spe-cp-dummy-offset.md).
+at tt; the same samples read 129.7 ps at ss_hot and 69.5 ps at ff_cold (`signoff sim
+signoff/lazor.toml spe --corner ss_hot`, and ff_cold, on fffa50a; doc/notes/spe-cp-dummy-offset.md).
 
 The jitter is an estimate (benches/noise.py, model/noise.py): ngspice has no periodic noise
 analysis and its devices are silent in transient. The oscillator's impulse sensitivity comes

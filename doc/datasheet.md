@@ -86,7 +86,7 @@ drawn tank_caps' extraction in place of its schematic.
 | frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.001 (ss_hot) | ≤ 10 | model | model |
 | random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.551 (tt) | 0.551 | 0.729 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
 | reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -83.7 (tt) | -83.7 | -70.2 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
-| static phase error, worst of 30 mismatch samples, untrimmed (ps) | | 86.9 | | ≤ 150 | schematic | spe |
+| static phase error, worst of 30 mismatch samples, untrimmed (ps); ss_hot and ff_cold from `signoff sim` of spe on fffa50a, CI judges tt | 69.5 (ff_cold) | 86.9 | 129.7 (ss_hot) | ≤ 150 | schematic | spe |
 | power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.59 (ss_hot) | 29.52 | 32.44 (ff_cold) | ≤ 36 at tt | extracted | loop |
 | transistor loop's phase-step response over the model's | 1.039 (ss_hot) | 1.078 | 1.093 (ff_cold) | 0.8-1.2 | extracted | loop |
 | lock of the transistor loop from the calibration (locked) | 1 | 1 | 1 | 1 | extracted | loop |
@@ -97,7 +97,8 @@ drawn tank_caps' extraction in place of its schematic.
 | ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.093 | | ≥ 0 | routed layout | flow |
 | ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 0, 0 | | 0 | routed layout | flow |
 
-Every figure above is from the CI run of a409e6f. One is outside its limit: the whole transistor
+Every figure above is from the CI run of a409e6f but the static phase error at ss_hot and ff_cold,
+whose run its row names. One is outside its limit: the whole transistor
 loop at ss_hot crosses over at 2.652 MHz where the band search and trim leave it fastest, 1.095 of
 the model's figure at that lock point. The lock window there is not centred on K_vco's peak, and
 the pump's charge per unit phase error in lock falls as vctrl rises, so the loop is fastest where
