@@ -74,15 +74,14 @@ counts: cells $(COUNTS_DIR)/cells.spice
 osc: cells
 	signoff sim $(CONFIG) osc --corner tt
 
-# The sign-off simulates every deck once: the benches' shared results (benches/spice.py) start
-# empty, and the planted faults' copies read the same folder. On more than four cores it leaves
-# two idle, because with every core busy each ngspice run takes about a third more CPU time
+# Every bench runs every deck that it reads in its own run folder. On more than four cores the
+# sign-off leaves two idle, because with every core busy each ngspice run takes about a third more CPU time
 # (doc/notes/ci-jobs.md).
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 2)); else echo $$n; fi)
 test: cells layout check lint reset-test
-	rm -rf build/spice-cache; mkdir -p build
+	mkdir -p build
 	set -o pipefail; signoff run signoff/tank_caps.toml -j $(JOBS) 2>&1 | tee build/signoff-tank_caps.txt; rc_tank=$$?; \
-	LAZOR_SPICE_CACHE=$(CURDIR)/build/spice-cache signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.txt; rc=$$?; \
+	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.txt; rc=$$?; \
 	echo; echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; \
 	if [ $$rc_tank -ne 0 ]; then exit $$rc_tank; fi; exit $$rc
 

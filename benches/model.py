@@ -381,8 +381,7 @@ def fcnt_count(env):
 
 
 def startup_time(env):
-    """The startup bench's own runs at this corner (the same decks, run once for both): t_start
-    (s)."""
+    """The startup bench's decks, run here in the model bench's own folder: t_start (s)."""
     e, d = sub_env(env, "startup")
     spec = importlib.util.spec_from_file_location("startup_bench", os.path.join(HERE, "startup.py"))
     startup = importlib.util.module_from_spec(spec)

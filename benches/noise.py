@@ -500,7 +500,7 @@ def main():
         print_fig("wall_%s_s" % name, time.time() - clock, "%.0f")
         clock = time.time()
 
-    # lock point: the loop bench's own (the same decks, run once for both)
+    # lock point: the loop bench's, its decks run here
     with contextlib.redirect_stdout(sys.stderr):
         lp = bench.lock_point(env)
     c, band, code = lp["cal"], lp["band"], lp["code"]

@@ -379,7 +379,7 @@ def simulate(header, netlist, rundir, vdd, vc, bits, tstop, name="osc"):
     if os.path.exists(raw):
         os.remove(raw)
     t_start = time.time()
-    # through spice.run, so that the model bench's tuning is this same sweep, run once
+    # through spice.run, which checks the output for error lines
     try:
         spice.run("\n".join(deck) + "\n", name, rundir)
     except spice.BenchError as e:

@@ -1,7 +1,5 @@
 """Small helpers shared by LAZOR's command benches: the corner's environment from signoff, running
 ngspice in batch, and reading its binary raw files. A failed run raises; nothing is guessed."""
-import fcntl
-import hashlib
 import os
 import re
 import shutil
@@ -45,151 +43,17 @@ def corner_env():
     }
 
 
-# ---- one simulation, run once ----
+# ---- one simulation ----
 #
-# The loop, noise, spur and model benches share their lock point and the osc sweep, so each deck's
-# result is kept under build/spice-cache and a second bench with the same deck copies it (or waits
-# on its lock while the first one runs it). The key is what ngspice reads: the deck, the top-level
-# lines of the project files that it includes and only the subcircuits that it reaches, so that a
-# planted fault's copy reruns only the decks that its patch touches.
-
-CACHE = os.environ.get("LAZOR_SPICE_CACHE") or os.path.join(ROOT, "build", "spice-cache")
-_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\S+)", re.IGNORECASE)
-_hashes = {}
-
-
-def _file_hash(path):
-    """A file's content hash (pre_osdi, a d_cosim library, ...)."""
-    st = os.stat(path)
-    memo = (path, st.st_mtime_ns, st.st_size)
-    if memo not in _hashes:
-        with open(path, "rb") as f:
-            _hashes[memo] = hashlib.sha256(f.read()).hexdigest()
-    return _hashes[memo]
-
-
-def _lines(text):
-    """SPICE lines with continuations joined and comment lines left out."""
-    out = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and out:
-            out[-1] += " " + stripped[1:].strip()
-        else:
-            out.append(stripped)
-    return out
-
-
-def _instances(lines):
-    """Subcircuit names that the X lines among `lines` instantiate."""
-    names = set()
-    for line in lines:
-        if line[0] in "xX":
-            words = [w for w in re.sub(r"\s*=\s*", "=", line).split()[1:]
-                     if "=" not in w and w.lower() != "params:"]
-            if words:
-                names.add(words[-1].lower())
-    return names
-
-
-def _split(lines, source, tops, subckts):
-    """Top-level lines into tops (tagged with their source); .subckt blocks into subckts."""
-    name, body = None, []
-    for line in lines:
-        low = line.lower()
-        if name is None and low.startswith(".subckt"):
-            name, body = low.split()[1], [line]
-        elif name is not None:
-            body.append(line)
-            if low.startswith(".ends"):
-                subckts.setdefault(name, []).append("\n".join(body))
-                name = None
-        else:
-            tops.append((source, line))
-    if name is not None:
-        raise BenchError("%s: .subckt %s has no .ends" % (source, name))
-
-
-def key_text(deck_text, workdir):
-    """The deck as ngspice reads it, for the cache key (see above)."""
-    kit = os.path.normpath(os.environ.get("PDK_ROOT") or "/nonexistent-kit") + os.sep
-    tops, subckts, seen = [], {}, set()
-
-    def read(text, base, source, depth):
-        lines = []
-        for line in _lines(text):
-            m = _INCLUDE.match(line)
-            if not m:
-                lines.append(line)
-                continue
-            path = m.group(1).strip("\"'")
-            path = os.path.normpath(path if os.path.isabs(path) else os.path.join(base, path))
-            if path.startswith(kit):
-                lines.append(line.replace(m.group(1), "kit:" + path))
-            elif path not in seen:
-                if depth > 8 or not os.path.isfile(path):
-                    raise BenchError("included file %s is missing" % path)
-                seen.add(path)
-                with open(path, errors="replace") as f:
-                    read(f.read(), os.path.dirname(path), os.path.basename(path), depth + 1)
-        _split(lines, source, tops, subckts)
-
-    read(deck_text, workdir, "deck", 0)
-    reached, todo = set(), _instances(line for _, line in tops)
-    while todo:
-        name = todo.pop()
-        if name in reached or name not in subckts:
-            continue
-        reached.add(name)
-        for body in subckts[name]:
-            todo |= _instances(body.splitlines()[1:])
-    text = "\n".join("%s: %s" % t for t in tops) + "\n" + "\n".join(
-        body for name in sorted(reached) for body in subckts[name])
-
-    def sub_path(m):
-        path = os.path.normpath(m.group(0))
-        if path.startswith(kit) or not os.path.isfile(path):
-            return m.group(0)
-        return "file:" + _file_hash(path)
-
-    # any other file that the deck names by its full path (pre_osdi, a d_cosim library)
-    text = re.sub(r"(?<![\w.:])/[^\s\"'(),;]+", sub_path, text)
-    return text.replace(workdir, "$WORKDIR")
-
-
-def cache_key(deck_text, workdir):
-    """The key under which a deck's result is kept."""
-    h = hashlib.sha256(key_text(deck_text, os.path.abspath(workdir)).encode())
-    # the start-up file names the project's folder, which a planted fault's copy moves
-    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
-    if os.path.isfile(init):
-        with open(init, errors="replace") as f:
-            h.update(f.read().replace(ROOT, "$ROOT").encode())
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise BenchError("ngspice is not on PATH")
-    st = os.stat(ngspice)
-    h.update(("%s %d %d" % (os.path.realpath(ngspice), st.st_size, int(st.st_mtime))).encode())
-    return h.hexdigest()
-
-
-def _snapshot(workdir):
-    return {e.name: (e.stat().st_mtime_ns, e.stat().st_size)
-            for e in os.scandir(workdir) if e.is_file()}
-
+# Every deck that a bench reads runs in that bench's own run folder: benches share no results.
 
 def _ngspice(deck_text, name, workdir):
-    """Run ngspice -b on workdir/name.sp; return (exit code, output, files it wrote)."""
+    """Run ngspice -b on workdir/name.sp; return (exit code, output)."""
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(deck_text)
-    before = _snapshot(workdir)
     proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    after = _snapshot(workdir)
-    wrote = sorted(n for n, s in after.items() if before.get(n) != s and n != name + ".sp")
-    return proc.returncode, proc.stdout + proc.stderr, wrote
+    return proc.returncode, proc.stdout + proc.stderr
 
 
 def _check(out, code, name):
@@ -202,44 +66,17 @@ def _check(out, code, name):
                                                              "; ".join(bad[:5]) or out[-500:]))
 
 
-def run(deck_text, name, workdir, timeout_steps=None):
-    """Write deck_text to workdir/name.sp, run ngspice -b on it (or take the result of the same
-    deck run before, see above), return its output. Raises BenchError on a non-zero exit, an
-    ngspice error line or a failed measurement."""
+def run(deck_text, name, workdir):
+    """Write deck_text to workdir/name.sp, run ngspice -b on it there and return its output (also
+    written to workdir/name.out). Raises BenchError on a non-zero exit, an ngspice error line or
+    a failed measurement."""
     workdir = os.path.abspath(workdir)
-    key = cache_key(deck_text, workdir)
-    entry = os.path.join(CACHE, key)
-    os.makedirs(CACHE, exist_ok=True)
-    with open(entry + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.isfile(os.path.join(entry, "files")):
-            with open(os.path.join(entry, "files")) as f:
-                wrote = f.read().split()
-            for n in wrote:
-                shutil.copyfile(os.path.join(entry, n), os.path.join(workdir, n))
-            with open(os.path.join(workdir, name + ".sp"), "w") as f:
-                f.write(deck_text)
-            with open(os.path.join(entry, "output")) as f:
-                out = f.read()
-            with open(os.path.join(workdir, name + ".out"), "w") as f:
-                f.write(out)
-            return out
-        code, out, wrote = _ngspice(deck_text, name, workdir)
-        wrote = [n for n in wrote if n != name + ".out"]
-        with open(os.path.join(workdir, name + ".out"), "w") as f:
-            f.write(out)
-        _check(out, code, name)
-        tmp = entry + ".tmp"
-        shutil.rmtree(tmp, ignore_errors=True)
-        os.makedirs(tmp)
-        for n in wrote:
-            shutil.copyfile(os.path.join(workdir, n), os.path.join(tmp, n))
-        with open(os.path.join(tmp, "output"), "w") as f:
-            f.write(out)
-        with open(os.path.join(tmp, "files"), "w") as f:
-            f.write("\n".join(wrote) + "\n")
-        shutil.rmtree(entry, ignore_errors=True)
-        os.rename(tmp, entry)
+    if not shutil.which("ngspice"):
+        raise BenchError("ngspice is not on PATH")
+    code, out = _ngspice(deck_text, name, workdir)
+    with open(os.path.join(workdir, name + ".out"), "w") as f:
+        f.write(out)
+    _check(out, code, name)
     return out
 
 

@@ -192,7 +192,7 @@ def main():
     env = corner_env()
     wall = time.time()
 
-    # the loop bench's lock point (the same decks, run once for both)
+    # the loop bench's lock point, its decks run here
     with contextlib.redirect_stdout(sys.stderr):
         lp = loop.lock_point(env)
     c, band, code = lp["cal"], lp["band"], lp["code"]

@@ -211,11 +211,11 @@ C {devices/lab_pin.sym} 1960 280 0 0 {name=l71 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2000 500 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1960 520 0 0 {name=l73 sig_type=std_logic lab=vbt}
 T {A: unity-gain buffer, holds dmy
-at vctrl; scale 12 (48 uA tails, about 0.3 mA
-out): it takes the idle difference of the
-up and dn sources (a code's mismatch), and
-dmy's offset from vctrl steers C_tail x offset
-into vctrl each cycle (static phase error)} 2060 200 0 0 0.2 0.2 {}
+at vctrl; scale 12 (48 uA tails; 0.25 mA
+more than at scale 4, op at tt, code 14):
+it sinks the idle difference of the up and
+dn sources, and dmy's offset from vctrl
+moves the static phase error (spe bench)} 2060 200 0 0 0.2 0.2 {}
 T {CD MIM 31.5 x 31.5 um, 2 pF
 dominant pole of buffer A; holds dmy
 while only one source steers into it.

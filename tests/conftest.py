@@ -20,9 +20,3 @@ for _name, _data in _make_raw.cases().items():
     with open(os.path.join(RAWS, _name), "wb") as _f:
         _f.write(_data)
 
-
-# benches/spice.py keeps each deck's result under build/spice-cache; the tests keep theirs in a
-# fresh folder of the session, so that no test reads what a bench or an earlier session ran.
-import spice  # noqa: E402
-
-spice.CACHE = tempfile.mkdtemp(prefix="lazor-spice-cache-")

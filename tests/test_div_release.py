@@ -67,7 +67,7 @@ MAY_FAIL = ("rel", "f1", "f2")
 def read(tmp_path, deck):
     """Run the deck as signoff runs the bench: a failed measurement of the bench's may_fail list
     is allowed, any other error line fails."""
-    code, out, _ = _ngspice(deck, "release", str(tmp_path))
+    code, out = _ngspice(deck, "release", str(tmp_path))
     names = "|".join(MAY_FAIL)
     allowed = re.compile(r"meas tran (%s) when .* failed!|measure\s+(%s)\s+when" % (names, names))
     bad = [l for l in out.splitlines()

@@ -1,4 +1,3 @@
-import importlib
 import importlib.util
 import math
 import os
@@ -7,8 +6,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, RAWS
-from spice import BenchError, corner_env, key_text, mean_freq, read_raw, rising_edges, run, \
-    settle_time, values
+from spice import BenchError, corner_env, mean_freq, read_raw, rising_edges, run, settle_time, \
+    values
 
 ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "/tmp/h.spice", "SIGNOFF_NETLIST": "/tmp/n.spice",
        "SIGNOFF_DIR": "/tmp/run", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
@@ -79,85 +78,6 @@ def test_run_failed_measurement_fails(tmp_path):
             "tran 5p 2n\nmeas tran tnever when v(a)=2 rise=1\n.endc\n.end\n")
     with pytest.raises(BenchError, match="failed"):
         run(deck, "nomeas", str(tmp_path))
-
-
-# run's cache: the same deck runs once; what it reads decides whether it runs again
-
-@pytest.fixture
-def counted(tmp_path, monkeypatch):
-    """spice.run with its cache in a fresh folder, and a count of the ngspice runs."""
-    spice = importlib.import_module("spice")
-    monkeypatch.setattr(spice, "CACHE", str(tmp_path / "cache"))
-    calls = []
-    real = spice._ngspice
-
-    def counting(*a):
-        calls.append(a[1])
-        return real(*a)
-
-    monkeypatch.setattr(spice, "_ngspice", counting)
-    return calls
-
-
-def test_run_same_deck_runs_once(tmp_path, counted):
-    deck = open(os.path.join(CASES, "sine.sp")).read()
-    a, b = tmp_path / "a", tmp_path / "b"
-    a.mkdir()
-    b.mkdir()
-    out_a = run(deck, "sine", str(a))
-    out_b = run(deck, "sine", str(b))
-    assert counted == ["sine"]
-    assert out_a == out_b
-    assert (b / "sine.raw").read_bytes() == (a / "sine.raw").read_bytes()
-    assert (b / "sine.out").read_text() == out_a
-
-
-def _divider(tmp_path, text):
-    lib = tmp_path / "half.spice"
-    lib.write_text(text)
-    return ("divider through an included cell\n.include %s\nV1 a 0 1\nX1 a m 0 half\n"
-            ".control\nop\nprint v(m)\n.endc\n.end\n" % lib)
-
-
-def test_run_reruns_when_an_included_file_changes(tmp_path, counted):
-    w = tmp_path / "w"
-    w.mkdir()
-    cell = ".subckt half a m b\nR1 a m 1k\nR2 m b %s\n.ends\n"
-    out1 = run(_divider(tmp_path, cell % "1k"), "div", str(w))
-    out2 = run(_divider(tmp_path, "* a comment line only\n" + cell % "1k"), "div", str(w))
-    out3 = run(_divider(tmp_path, cell % "3k"), "div", str(w))
-    assert counted == ["div", "div"]
-    assert "v(m) = 5.000000e-01" in out1 and out2 == out1
-    assert "v(m) = 7.500000e-01" in out3
-
-
-def test_run_keys_only_the_subcircuits_that_the_deck_reaches(tmp_path, counted):
-    w = tmp_path / "w"
-    w.mkdir()
-    cell = (".subckt half a m b\nXr1 a m one\nR2 m b\n+ %s\n.ends\n"
-            ".subckt one a b\nR1 a b %s\n.ends\n.subckt unused a b\nR1 a b %s\n.ends\n")
-    run(_divider(tmp_path, cell % ("1k", "1k", "5k")), "div", str(w))
-    out = run(_divider(tmp_path, cell % ("1k", "1k", "7k")), "div", str(w))
-    assert counted == ["div"] and "v(m) = 5.000000e-01" in out
-    # a change inside a reached subcircuit, and one on a continuation line, each run again
-    out = run(_divider(tmp_path, cell % ("1k", "3k", "7k")), "div", str(w))
-    assert len(counted) == 2 and "v(m) = 2.500000e-01" in out
-    out = run(_divider(tmp_path, cell % ("3k", "3k", "7k")), "div", str(w))
-    assert len(counted) == 3 and "v(m) = 5.000000e-01" in out
-
-
-def test_key_names_a_missing_include(tmp_path):
-    deck = "missing include\n.include %s\n.end\n" % (tmp_path / "nosuch.spice")
-    with pytest.raises(BenchError, match="nosuch.spice"):
-        key_text(deck, str(tmp_path))
-
-
-def test_run_failed_deck_is_not_kept(tmp_path, counted):
-    deck = "garbled deck\nV1 a 0 1\nX1 a 0 nosuch\n.control\ntran 5p 1n\n.endc\n.end\n"
-    for _ in range(2):
-        with pytest.raises(BenchError, match="unknown subckt"):
-            run(deck, "bad", str(tmp_path))
-    assert counted == ["bad", "bad"]
 
 
 def test_values_reads_each_name():

@@ -93,19 +93,19 @@ model's 2.421 MHz at that lock point. Two things put it there (doc/notes/pump-ga
 the lock window (0.6 band step either side of the 0.9 V tap, about 0.65-1.10 V at ss_hot) is not
 centred on K_vco's peak, which sits near 0.75 V at ss_hot, 0.90 V at tt and 1.05 V at ss cold,
 and the pump's charge per unit phase error in lock falls as vctrl rises, so that the loop is
-fastest where both are highest. The model bench takes one pump gain for every lock point
-(signoff/pending, model_pump_gain), and its bandwidth rows hold with 2 % to spare at ss_hot's
+fastest where both are highest. The model bench takes one pump gain for every lock point, and
+its bandwidth rows hold with 2 % to spare at ss_hot's
 slowest lock point (1.532 MHz). The plan's ±10 % flatness of K_vco is recorded attempt by attempt
 in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending.
 
 CI's core time is over its budget: 162.5 core-minutes, 474 yardsticks of 20.57 s (the machine's
 yardstick, idle, measured before the run). The loop bench (44.8 minutes of run folders over three
-corners), the loop step bench (37.1 at ss_hot alone, the longest single run), the
-model (25.8) and the osc bench (15.5) are most of it. doc/notes/run-times.md has the ledger bench
-by bench, and signoff/pending lists the miss and the benches over their ceilings. The benches
-that share decks (the lock point of the loop, noise and spur benches, the start-up of the startup
-and model benches) run each deck once and copy its result (benches/spice.py), against the
-project's rule that each bench runs what it reads: signoff/pending, spice_result_cache.
+corners), the loop step bench (37.1 at ss_hot alone, the longest single run), the model (25.8)
+and the osc bench (15.5) are most of it. doc/notes/run-times.md has the ledger bench by bench, and
+signoff/pending lists the miss and the benches over their ceilings. In that run the benches still
+copied each other's results of shared decks (the loop, noise and spur benches' lock point, the
+startup and model benches' start-up); every bench now runs every deck that it reads in its own run
+folder (benches/spice.py).
 
 The spur bench loads vctrl with the oscillator's measured port behind the port resistor, not the
 running oscillator (doc/notes/spur-oscillator-on-vctrl.md). The spe row is judged on its 30 samples
@@ -129,8 +129,8 @@ s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
 tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench, and
 tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines swapped in cp) fails the
 own model row bandwidth_tt. Each of the two circuit faults is aimed at a row held at tt, so it
-reruns one bench run, and the pump fault's model run takes every deck that does not hold the pump
-from the spec check's runs.
+reruns one bench run, and the pump fault is judged on one model run at tt, every deck of it run in
+its own folder.
 
 The 2 us whole transistor loop at tt (`make lock-full`, outside CI) is recorded in
 doc/notes/loop-lock-full-tt.md. The joint counter bench (`make counts`, outside CI) counts the
@@ -163,8 +163,7 @@ layout fault caught by LVS).
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. In the CI run of
 a409e6f tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN (loop_step_bandwidth).
-signoff/pending also holds the project's own misses: the model's single pump gain, the shared
-deck results, CI's core time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
+signoff/pending also holds the project's own misses: CI's core time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
 of two benches, K_vco's flatness (R14), and drst's clock edge.
 
 Plots (each names its run; the scripts beside them redraw them): doc/plots/tuning.png (every
