@@ -36,7 +36,7 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 ## Results
 
 Every figure below comes from one `bash .ci/run` of commit a409e6f on a clean clone with an empty
-HOME, by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
+HOME (the CI time row from the run of 3f86a73, whose compared figures are the same), by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
 signoff/lazor.toml` (SIGNOFF OPEN: every row of the specification met, every own row met but
 loop_step_bandwidth, which is on signoff/pending, and the three planted faults caught). "ss cold"
 is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the second review's case 5). Every bench that
@@ -85,7 +85,7 @@ stretch rows, band_overlap_designed (100 %) is not met.
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
 | tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.2 | 29.2 | 34.1 | |
-| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run | **474 yardsticks, missed** (162.5 core-minutes at 20.57 s a yardstick; 57.7 minutes on 8 cores) | | | |
+| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of 3f86a73 | **565 yardsticks, missed** (201.5 core-minutes at 21.4 s a yardstick; 60.0 minutes on 8 cores) | | | |
 
 The whole transistor loop at ss_hot crosses over at 2.652 MHz where the search and trim leave it
 fastest (loop_step, 101.3 MHz, band 3 on the fast side of the middle tap, code 26), 1.095 of the
@@ -98,14 +98,14 @@ its bandwidth rows hold with 2 % to spare at ss_hot's
 slowest lock point (1.532 MHz). The plan's ±10 % flatness of K_vco is recorded attempt by attempt
 in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending.
 
-CI's core time is over its budget: 162.5 core-minutes, 474 yardsticks of 20.57 s (the machine's
-yardstick, idle, measured before the run). The loop bench (44.8 minutes of run folders over three
-corners), the loop step bench (37.1 at ss_hot alone, the longest single run), the model (25.8)
-and the osc bench (15.5) are most of it. doc/notes/run-times.md has the ledger bench by bench, and
-signoff/pending lists the miss and the benches over their ceilings. In that run the benches still
-copied each other's results of shared decks (the loop, noise and spur benches' lock point, the
-startup and model benches' start-up); every bench now runs every deck that it reads in its own run
-folder (benches/spice.py).
+CI's core time is over its budget: 201.5 core-minutes in the CI run of 3f86a73, 565 yardsticks
+of 21.4 s (the machine's yardstick, idle, measured before the run). That run is the first in which
+every bench runs every deck that it reads in its own run folder (benches/spice.py); the rows'
+figures that were compared with a409e6f's are the same (doc/notes/run-times.md). The loop bench
+(47.9 minutes of run folders over three corners), the loop step bench (30.9 at ss_hot alone, the
+longest single run), the model (26.0), noise (23.4) and spur (19.5) benches are most of it, the
+last two now running the loop bench's lock point themselves. doc/notes/run-times.md has the
+ledger bench by bench, and signoff/pending lists the miss and the benches over their ceilings.
 
 The spur bench loads vctrl with the oscillator's measured port behind the port resistor, not the
 running oscillator (doc/notes/spur-oscillator-on-vctrl.md). The spe row is judged on its 30 samples
@@ -124,8 +124,8 @@ at 10 kHz and extended above it as 1/f, which over-reads a source behind the tai
 rj_ps is the worst of f_ref 97.5, 100 and 102.5 MHz with the middle tap's frequency on target and
 0.6 band step either side.
 
-All three planted faults are caught in the CI run of a409e6f (263 s after the spec check's 3167
-s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
+All three planted faults are caught in the CI runs of a409e6f and 3f86a73 (440 s after the spec
+check's 3126 s in the second): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
 tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench, and
 tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines swapped in cp) fails the
 own model row bandwidth_tt. Each of the two circuit faults is aimed at a row held at tt, so it
@@ -157,12 +157,12 @@ tank_caps, the switched bank, the varactor pair and its port resistor, is drawn 
 script (layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 192.7 µm, the two
 halves mirror images about the axis that holds the bank switches and Cf. Its own configuration
 (signoff/tank_caps.toml, run by `make test` before the PLL's) judges DRC, LVS against the
-schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of a409e6f, the planted
+schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI runs of a409e6f and 3f86a73, the planted
 layout fault caught by LVS).
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
-reason on signoff/pending, the one list of what is not met or not built yet. In the CI run of
-a409e6f tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN (loop_step_bandwidth).
+reason on signoff/pending, the one list of what is not met or not built yet. In the CI runs of
+a409e6f and 3f86a73 tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN (loop_step_bandwidth).
 signoff/pending also holds the project's own misses: CI's core time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
 of two benches, K_vco's flatness (R14), and drst's clock edge.
 

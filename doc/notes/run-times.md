@@ -5,7 +5,51 @@ one `bash .ci/run`, a yardstick being the seconds that the machine's yardstick r
 idle machine, because a later machine may have 2 cores and a CI run past 120 minutes lands
 nothing. .ci/run prints its own and its children's user and system time at its end, and `make
 test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md). The sections
-before the one of a409e6f give the budget as the 150 core-minutes that it was then.
+before the ones of 3f86a73 and a409e6f give the budget as the 150 core-minutes that it was then.
+
+## The ledger: CI run of 3f86a73
+
+The yardstick on this machine, idle, just before the run: 21.4 s (its yardstick_s; the budget is
+then 71.3 core-minutes, the aim 53.5). `bash .ci/run` on a clean clone of 3f86a73 with an empty
+HOME, nothing else on the machine: 60.0 minutes of wall, 200.1 core-minutes of user and 1.3 of
+system time, 201.5 in all: 565 yardsticks. tank_caps' configuration ended in SIGNOFF PASS and
+lazor's in SIGNOFF OPEN (loop_step_bandwidth on signoff/pending); its spec check took 3126 s and
+the three planted faults 440 s after it. This is the first run in which no bench copies another's
+results (benches/spice.py runs every deck in the bench's own folder): the noise and spur benches
+run the loop bench's lock point themselves, the startup bench its three corners, and the planted
+pump fault's model run all its decks. The figures of the rows compared with the run of a409e6f
+below (bandwidth, margin, lock time, locked frequency, jitter, spur, static phase error, power,
+model_match, the loop and loop_step rows, range, overlap, polarity, start-up) are the same.
+
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 47.9 (tt 15.2, ss_hot 15.6, ff_cold 17.0) | yes |
+| loop_step | ss_hot | 8 (the loop's) | 30.9 | yes |
+| model | 3 corners | 4 | 26.0 (8.5, 7.9, 9.5) | yes |
+| noise | 3 corners | 3 | 23.4 (7.8, 7.4, 8.3) | yes (it ran 1.1-1.6 a corner with the loop bench's decks copied) |
+| spur | 3 corners | 2 | 19.5 (6.4, 6.2, 6.9) | yes (0.9-1.0 with them copied) |
+| osc | 3 corners and ss cold | 3 | 15.7 (3.8, 3.5, 4.5, 3.8) | yes |
+| spe | 30 samples at tt | 20 s a sample | 5.0 (0.2 a sample) | no |
+| flow | once | 5 | 4.9 | no |
+| div_tb_release, div_tb_speed, fcnt_tb | 3 corners each | 1.5 | 3.3, 3.2, 3.0 (at most 1.5 a run) | no |
+| polarity, pfd_tb_pe | 3 corners each | 1.5 | 2.3, 2.0 | no |
+| startup | 3 corners and ss cold | 1.5 | 2.0 (0.5, 0.4, 0.6, 0.5) | no |
+| vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 0.8, 0.7, 0.6, 0.5 | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.3, 0.1, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | 440 s of wall after the spec check | |
+| sum of the run folders | | | 192.1 | |
+
+| | core-minutes | yardsticks (21.4 s) |
+|---|---|---|
+| the budget | 71.3 | 200 |
+| the aim | 53.5 | 150 |
+| CI run of 3f86a73 | 201.5 | 565 |
+
+CI's core time is not met, by nearly three times. Against a409e6f the run folders grew by 36
+minutes: the noise and spur benches' own lock points added 19.3 and 16.7 and the startup bench's
+three corners 1.5, while the loop step bench ran 6.2 less; the planted faults took 177 s more of
+wall. The miss stays on
+signoff/pending (ci_core_time, ci_bench_ceilings).
 
 ## The ledger: CI run of a409e6f
 
