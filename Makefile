@@ -59,7 +59,7 @@ lock-full: lock
 # windows run side by side, one core each.
 COUNTS_CORNER ?= tt
 COUNTS_DIR := build/signoff/lazor.sim.loop/spec/loop/$(COUNTS_CORNER)
-COUNTS_WINDOWS := band low high
+COUNTS_WINDOWS := band lower upper
 
 $(COUNTS_DIR)/cells.spice: $(SPICE) $(CONFIG)
 	signoff sim $(CONFIG) loop --corner $(COUNTS_CORNER)

@@ -5,7 +5,8 @@
                                                  search at 100 MHz and the counts that cal gives;
                                                  OSC, a finished osc run's folder at the same
                                                  corner, gives the tuning in place of a new run
-    python3 benches/counts.py window DIR NAME    one window on transistors (band, low or high)
+    python3 benches/counts.py window DIR NAME    one window on transistors (band, lower or upper:
+                                                 the trim's two taps on the plan's side)
     python3 benches/counts.py report DIR         the counts, their differences and verdicts
 
 DIR is a finished loop run's folder (header.spice and cells.spice with every leaf cell), as
@@ -45,13 +46,28 @@ T_CLKQ = 0.1e-9                # ctrl's flip-flop after the ref edge
 CLEAR = 2                      # fcnt_window: cycles of clr after the band or tap change
 HOLD = 2                       # and after en falls, before cnt is read
 
-# name: tap code (tap1, tap0), the tap before it as a fraction of vdd, settle, window
-WINDOWS = {
-    "band": ((0, 0), cal.TAP_MID, 16, cal.NEIGHBOUR_CYCLES),
-    "low": ((0, 1), cal.TAP_MID, 26, cal.TRIM_CYCLES),
-    "high": ((1, 0), cal.TAP_LOW, 26, cal.TRIM_CYCLES),
-}
-TAP_KEY = {"band": "v09", "low": "v07", "high": "v11"}
+# name: tap code (tap1, tap0), the tap before it as a fraction of vdd, settle, window; the trim's
+# pair is on the side of the middle tap that the search leaves the loop (model/cal.py, lock_side)
+WINDOW_NAMES = ("band", "lower", "upper")
+TAP_CODE = {"v07": (0, 1), "v09": (0, 0), "v11": (1, 0)}
+TAP_SHARE = {"v07": cal.TAP_LOW, "v09": cal.TAP_MID, "v11": cal.TAP_HIGH}
+SIDE_TAPS = {"low": ("v07", "v09"), "high": ("v09", "v11")}
+
+
+def tap_keys(side):
+    """The tap of each window on this side: {name: "v07" | "v09" | "v11"}."""
+    if side not in SIDE_TAPS:
+        raise BenchError("no side %r (low, high)" % (side,))
+    lower, upper = SIDE_TAPS[side]
+    return {"band": "v09", "lower": lower, "upper": upper}
+
+
+def windows(side):
+    """{name: (tap code, the tap before it, settle, cycles)} for the search's side."""
+    keys = tap_keys(side)
+    return {"band": ((0, 0), cal.TAP_MID, 16, cal.NEIGHBOUR_CYCLES),
+            "lower": (TAP_CODE[keys["lower"]], cal.TAP_MID, 26, cal.TRIM_CYCLES),
+            "upper": (TAP_CODE[keys["upper"]], TAP_SHARE[keys["lower"]], 26, cal.TRIM_CYCLES)}
 
 
 def print_fig(name, value, fmt="%.6g"):
@@ -199,17 +215,23 @@ def plan(env, osc_dir=None):
 
     band, code, ok, v_lock = model_bench.predict(m, F_REF)
     f_at = lambda v: model_bench.table_f(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
-    out = {"corner": env["corner"], "vdd": vdd, "band": band, "code": code, "cal_ok": bool(ok),
+    # the search's side: the band's 128-cycle count at the middle tap against the target
+    side = "high" if cal.count(f_at(m["v09"]), F_REF, cal.NEIGHBOUR_CYCLES) >= \
+        cal.target(N_DIV, cal.NEIGHBOUR_CYCLES) else "low"
+    out = {"corner": env["corner"], "vdd": vdd, "band": band, "side": side, "code": code,
+           "cal_ok": bool(ok),
            "v_lock": v_lock, "fit_ppm_all": fit_ppm,
            "fit_ppm": band_fit_ppm(curves[band], m["table"][band], m["v0"], m["vmin"], m["vmax"]),
            "taps": {k: m[k] for k in ("v07", "v09", "v11")}, "windows": {}}
-    for name, (_, _, _, cycles) in WINDOWS.items():
-        f = f_at(m[TAP_KEY[name]])
+    keys = tap_keys(side)
+    for name, (_, _, _, cycles) in windows(side).items():
+        f = f_at(m[keys[name]])
         out["windows"][name] = {"f_hz": f, "cal_count": cal.count(f, F_REF, cycles),
                                 "exact": f / 2 * cycles / F_REF}
     with open(os.path.join(env["dir"], "plan.json"), "w") as fp:
         json.dump(out, fp, indent=1)
     print_fig("band", band, "%d")
+    print_fig("side_high", int(side == "high"), "%d")
     print_fig("cal_code", code, "%d")
     for k in ("v07", "v09", "v11"):
         print_fig("tap_%s_v" % k, m[k], "%.4f")
@@ -228,7 +250,7 @@ def read_plan(env):
 # ---- one window on transistors ----
 
 def deck(env, pl, name):
-    (tap1, tap0), before, settle, cycles = WINDOWS[name]
+    (tap1, tap0), before, settle, cycles = windows(pl["side"])[name]
     times = window_times(settle, cycles)
     params = dict(band=pl["band"], tap1=tap1, tap0=tap0, vstart=before * env["vdd"], **times)
     text = open(os.path.join(HERE, "counts_tb.sp")).read()
@@ -238,8 +260,8 @@ def deck(env, pl, name):
 
 
 def window(env, name):
-    if name not in WINDOWS:
-        raise BenchError("no window %r (band, low, high)" % name)
+    if name not in WINDOW_NAMES:
+        raise BenchError("no window %r (band, lower, upper)" % name)
     pl = read_plan(env)
     vdd = env["vdd"]
     d = os.path.join(env["dir"], name)
@@ -272,7 +294,7 @@ def report(env):
     print_fig("band", pl["band"], "%d")
     print_fig("tuning_ppm", pl["fit_ppm"], "%.1f")
     got = {}
-    for name in WINDOWS:
+    for name in WINDOW_NAMES:
         path = os.path.join(env["dir"], name, "result.json")
         if not os.path.isfile(path):
             print("%s: not run (no %s)" % (name, path))
@@ -289,7 +311,7 @@ def report(env):
         print_fig("cal_count_%s" % name, c["cal_count"], "%d")
         print_fig("diff_%s" % name, r["count"] - c["cal_count"], "%d")
         print_fig("edges_%s" % name, r["edges"], "%d")
-        print_fig("count_from_f_%s" % name, cal.count(r["f_hz"], F_REF, WINDOWS[name][3]), "%d")
+        print_fig("count_from_f_%s" % name, cal.count(r["f_hz"], F_REF, windows(pl["side"])[name][3]), "%d")
         print_fig("f_%s_ghz" % name, r["f_hz"] / 1e9, "%.6f")
         print_fig("cal_f_%s_ghz" % name, c["f_hz"] / 1e9, "%.6f")
         print_fig("f_%s_ppm" % name, (r["f_hz"] / c["f_hz"] - 1) * 1e6, "%.1f")
@@ -298,14 +320,14 @@ def report(env):
         print_fig("within1_%s" % name, int(near), "%d")
         print_fig("within_tuning_%s" % name, int(within), "%d")
         print_fig("cpu_%s_s" % name, r["cpu_s"], "%.0f")
-    if "low" in got and "high" in got:
-        code, dcount, ok = cal.trim_code(got["low"], got["high"], N_DIV)
+    if "lower" in got and "upper" in got:
+        code, dcount, ok = cal.trim_code(got["lower"], got["upper"], N_DIV)
         print_fig("dcount", dcount, "%d")
         print_fig("code", code, "%d")
-        print_fig("cal_dcount", pl["windows"]["low"]["cal_count"]
-                  - pl["windows"]["high"]["cal_count"], "%d")
+        print_fig("cal_dcount", pl["windows"]["lower"]["cal_count"]
+                  - pl["windows"]["upper"]["cal_count"], "%d")
         print_fig("cal_code", pl["code"], "%d")
-    missing = [n for n in WINDOWS if n not in got]
+    missing = [n for n in WINDOW_NAMES if n not in got]
     if missing:
         raise BenchError("windows not run: " + ", ".join(missing))
 

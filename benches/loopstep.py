@@ -54,8 +54,8 @@ RMS_MAX = 0.1                 # a worse fit is not a linear loop's response
 
 
 def fastest_code(f_taps, fref=F_REF):
-    """The trim's code (model/cal.py) when the count at the low tap reads its floor and the one at
-    the high tap one more: (code, dcount, in_range)."""
+    """The trim's code (model/cal.py) when the count at the lower tap of its pair reads its floor
+    and the one at the upper tap one more: (code, dcount, in_range)."""
     cal = loop.cal
     return cal.trim_code(cal.count(f_taps[0], fref, cal.TRIM_CYCLES),
                          cal.count(f_taps[1], fref, cal.TRIM_CYCLES) + 1, loop.N_DIV)

@@ -27,8 +27,8 @@ crosses vhi, which ctrl must answer with one band step, keeping lock.
 Prints (name = number): lock_us (the slowest of the three cold starts, from the enable write to
 lock), f_err_ppm (the largest mean frequency error over the last microsecond of a lock run),
 bw_mhz and pm_deg (model/loopmath.py at the local slope of the tuning where each run locked, and
-where a band-search error of 0.6 step either side of the 0.9 V tap would leave it: bw_mhz is the
-one farthest from 2 MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
+where a band-search error of 0.6 step either side of the 0.9 V tap would leave it, each with the
+trim's code on its side of the tap: bw_mhz is the one farthest from 2 MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
 """
 import contextlib
 import importlib.util
@@ -716,11 +716,34 @@ def worst_bw(values_hz, target=FC_TARGET):
 def predict(m, fref):
     """Band and code that model/cal.py's arithmetic gives on the model's table at fref."""
     f_at = lambda b, v: table_f(m["table"][b], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
-    band, found, _ = cal.band_search(lambda b, cyc: cal.count(f_at(b, m["v09"]), fref, cyc), N_DIV)
-    code, _, ok = cal.trim_code(cal.count(f_at(band, m["v07"]), fref, cal.TRIM_CYCLES),
-                                cal.count(f_at(band, m["v11"]), fref, cal.TRIM_CYCLES), N_DIV)
+    band, found, trace = cal.band_search(lambda b, cyc: cal.count(f_at(b, m["v09"]), fref, cyc),
+                                         N_DIV)
+    codes = side_codes(m, band, fref)
+    code, ok = codes[cal.lock_side(band, trace, N_DIV)] if found else (cal.CODE_MAX, False)
     v_lock = solve_v(m["table"][band], N_DIV * fref, m["v0"], m["vmin"], m["vmax"])
     return band, code, found and ok, v_lock
+
+
+def side_codes(m, band, fref):
+    """The trim's code, and whether it is in range, on each side of the middle tap: {side: (code,
+    in_range)}, from the counts at that side's pair of taps."""
+    f_at = lambda v: table_f(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
+    out = {}
+    for side in ("low", "high"):
+        lower, upper = cal.side_taps(side, (m["v07"], m["v09"], m["v11"]))
+        code, _, ok = cal.trim_code(cal.count(f_at(lower), fref, cal.TRIM_CYCLES),
+                                    cal.count(f_at(upper), fref, cal.TRIM_CYCLES), N_DIV)
+        out[side] = (code, ok)
+    return out
+
+
+def point_code(m, band, fref, name, code):
+    """The code at a lock point of lock_points: the run's (or the arithmetic's) own at "lock"; at
+    a search error's point the trim's on that point's side (the faster point locks below the
+    middle tap, the slower above)."""
+    if name == "lock":
+        return code
+    return side_codes(m, band, fref)["low" if name == "faster" else "high"][0]
 
 
 def measure_blocks(env):
@@ -876,7 +899,8 @@ def main():
             continue
         tag = ("%.1f" % (r["fref"] / 1e6)).replace(".", "p")
         for name, v in lock_points(m, r["band"], r["vctrl"]):
-            fc, pm, k = loop_figures(m, r["band"], r["code"], v, r["fref"])
+            code = point_code(m, r["band"], r["fref"], name, r["code"])
+            fc, pm, k = loop_figures(m, r["band"], code, v, r["fref"])
             print_fig("bw_%s_%s_mhz" % (tag, name), fc / 1e6, "%.4f")
             print_fig("pm_%s_%s_deg" % (tag, name), pm, "%.2f")
             print_fig("k_%s_%s_mhzv" % (tag, name), k / 1e6, "%.3f")
@@ -894,15 +918,18 @@ def main():
         band, code, ok, v_lock = predict(m, fref)
         if not ok:
             raise BenchError("the arithmetic finds no band or code at %.4g MHz" % (fref / 1e6))
-        for _, v in lock_points(m, band, v_lock):
-            fc, pm, _ = loop_figures(m, band, code, v, fref)
-            sweep.append((fc, pm, fref))
+        for name, v in lock_points(m, band, v_lock):
+            point = point_code(m, band, fref, name, code)
+            fc, pm, _ = loop_figures(m, band, point, v, fref)
+            sweep.append((fc, pm, fref, band, point, v))
     lo, hi = min(sweep), max(sweep)
     low_pm = min(sweep, key=lambda x: x[1])
-    print_fig("sweep_bw_min_mhz", lo[0] / 1e6, "%.4f")
-    print_fig("sweep_bw_min_fref_mhz", lo[2] / 1e6, "%.2f")
-    print_fig("sweep_bw_max_mhz", hi[0] / 1e6, "%.4f")
-    print_fig("sweep_bw_max_fref_mhz", hi[2] / 1e6, "%.2f")
+    for end, x in (("min", lo), ("max", hi)):
+        print_fig("sweep_bw_%s_mhz" % end, x[0] / 1e6, "%.4f")
+        print_fig("sweep_bw_%s_fref_mhz" % end, x[2] / 1e6, "%.2f")
+        print_fig("sweep_bw_%s_band" % end, x[3], "%d")
+        print_fig("sweep_bw_%s_code" % end, x[4], "%d")
+        print_fig("sweep_bw_%s_vctrl" % end, x[5], "%.4f")
     print_fig("sweep_pm_min_deg", low_pm[1], "%.2f")
     print_fig("sweep_pm_min_fref_mhz", low_pm[2] / 1e6, "%.2f")
     bws += [x[0] for x in sweep]

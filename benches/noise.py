@@ -510,7 +510,7 @@ def main():
         raise BenchError("calibration failed: band found %d, code in range %d"
                          % (c["found"], c["in_range"]))
     v_mid = cal.TAP_MID * vdd
-    v_taps = (cal.TAP_LOW * vdd, cal.TAP_HIGH * vdd)
+    v_taps = (cal.TAP_LOW * vdd, cal.TAP_MID * vdd, cal.TAP_HIGH * vdd)
     vs, f = list(lp["vs"]), list(lp["f"])
     coef, span = tuning_fit(vs, f)
     v_lock = lp["fit"][0]
@@ -588,21 +588,27 @@ def main():
     sigma_pfd = math.sqrt(sum(x * x for x in s_pfd))
     lap("edges")
 
-    # the loop at every lock point
-    v_low, v_high = v_taps
+    # the loop at every lock point, each with the trim's code on its side of the middle tap (the
+    # faster point locks below it, the slower above, a target on the tap counts as above)
     f_tap = float(np.polyval(coef, v_mid))
     points = {}
     for fr in F_REFS:
         tag = ("%.1f" % (fr / 1e6)).replace(".", "p")
-        code_k, _, ok = cal.trim_code(cal.count(float(np.polyval(coef, v_low)), fr, cal.TRIM_CYCLES),
-                                      cal.count(float(np.polyval(coef, v_high)), fr, cal.TRIM_CYCLES),
-                                      N_DIV)
-        if not ok:
-            raise BenchError("the trim at %.1f MHz gives no code in range" % (fr / 1e6))
-        centre = ("lock", v_lock) if fr == bench.F_REF else ("tap", v_mid)
-        for name, v in (centre, ("faster", tuning_v(coef, span, f_tap + SEARCH_ERR * step)),
-                        ("slower", tuning_v(coef, span, f_tap - SEARCH_ERR * step))):
-            points["%s_%s" % (tag, name)] = (fr, code_k, v)
+        side_code = {}
+        for side in ("low", "high"):
+            lower, upper = cal.side_taps(side, v_taps)
+            code_k, _, ok = cal.trim_code(cal.count(float(np.polyval(coef, lower)), fr, cal.TRIM_CYCLES),
+                                          cal.count(float(np.polyval(coef, upper)), fr, cal.TRIM_CYCLES),
+                                          N_DIV)
+            if not ok:
+                raise BenchError("the trim at %.1f MHz gives no code in range on the %s side"
+                                 % (fr / 1e6, side))
+            side_code[side] = code_k
+        centre = ("lock", v_lock, c["side"]) if fr == bench.F_REF else ("tap", v_mid, "high")
+        for name, v, side in (centre,
+                              ("faster", tuning_v(coef, span, f_tap + SEARCH_ERR * step), "low"),
+                              ("slower", tuning_v(coef, span, f_tap - SEARCH_ERR * step), "high")):
+            points["%s_%s" % (tag, name)] = (fr, side_code[side], v)
 
     codes = {}
     parts_at = {}

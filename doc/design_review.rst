@@ -42,7 +42,7 @@ failing.
      - The trim read the average gain over 0.5-1.4 V while the bandwidth follows the local slope;
        the code overflowed and a zero count difference divided by zero.
      - major
-     - Taps at 0.7 and 1.1 V driven from under 12 kOhm, 512 cycles each; code clamped to 1-31;
+     - Taps at 0.7, 0.9 and 1.1 V driven from under 12 kOhm, 512 cycles at two; code clamped to 1-31;
        an out-of-range difference sets cal_err; the model's bandwidth taken at the local slope.
      - bandwidth at every corner (model); logic_bench (count differences 0, 1 and 4000);
        vtap_settle, vtap_rout.
@@ -117,7 +117,8 @@ failing.
    * - R14
      - K_vco peaks at 0.9 V, so the secant trim misreads the local gain where the loop locks.
      - major
-     - Window at 0.6-1.2 V; bandwidth and margin rows taken as the worst over the lock points.
+     - Window at 0.6-1.2 V; the trim counts at the two taps on the lock's side of the middle tap;
+       bandwidth and margin rows taken as the worst over the lock points.
        K_vco is not flat within 10 % with pfet_01v8 varactors (five attempts recorded in
        doc/notes/vco-kvco-temperature.md): open, on signoff/pending (R14_window).
      - bandwidth and phase_margin over f_ref of 97.5, 100 and 102.5 MHz and 0.6 step either side
@@ -230,6 +231,6 @@ failing.
      - At ss_hot the whole loop's gain moved with its phase error, up to 1.5 times; the model
        read it a fifth low.
      - major
-     - Port resistor, 0.8 pF C2, 10 kOhm R, doubled pump; bandwidth still open
-       (signoff/pending).
+     - Port resistor, 0.8 pF C2, 10 kOhm R, doubled pump; the trim reads the tap pair on the
+       lock's side of the middle tap, TRIM_K 57.
      - Rows loop_step_bandwidth, loop_step_margin, loop_step_model.

@@ -15,12 +15,18 @@ the target. The search ends on the lowest-frequency band at or above the target.
 that band or the next, so one more 128-cycle count gives the pair on both sides of the target,
 and the nearer is kept (the design review, R1).
 
-Trim: with the band chosen, the counts at the 0.7 V and 1.1 V taps give the oscillator's gain,
+Trim: with the band chosen, the counts at two adjacent taps give the oscillator's gain on the side
+of the middle tap where the loop will lock. The search's last count of the chosen band says which
+side that is: at or above the target, the band is fast at 0.9 V and vctrl must rise to lock, so the
+trim counts at the 0.9 V and 1.1 V taps; below it, at the 0.7 V and 0.9 V taps. K_vco is not flat
+over 0.6-1.2 V and its peak moves with temperature (0.75 V at ss_hot, 0.90 V at tt), so the slope
+between adjacent taps is nearer the slope where the loop locks than the secant over both steps.
 
-    dcount = count(0.7 V) - count(1.1 V)       (positive: K_vco < 0)
-    code   = clamp(round(TRIM_K * N / dcount), 1, 31)
+    dcount = count(lower tap) - count(upper tap)     (positive: K_vco < 0)
+    code   = clamp(round(TRIM_K * N / (2 dcount)), 1, 31)
 
-so that I_cp K_vco / N, and with it the crossover, holds. TRIM_K comes from the exact crossover of
+TRIM_K stays the product over the two tap steps (0.7-1.1 V), as 2 dcount is that span's count, so
+that I_cp K_vco / N, and with it the crossover, holds. TRIM_K comes from the exact crossover of
 model/loopmath.py at the design point (see trim_k_design).
 """
 
@@ -40,13 +46,14 @@ CODE_MIN, CODE_MAX = 1, 31
 BANDS = 32
 
 # trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover raised by
-# TRIM_CENTRE. K_vco is not flat over the lock window: at ss_hot a search error of 0.6 step on the
-# slower side of the middle tap leaves the loop near 1.09 V, where the slope is 38-45 MHz/V, and on
-# the faster side near 0.65 V, where it is 58-65 MHz/V, so the slowest lock point there has 0.63
-# of the fastest's crossover. The raise puts that spread in the middle of 1.5-2.5 MHz; the other
-# corners' spreads are narrower and sit inside it.
-TRIM_CENTRE = 1.09
-TRIM_K = 59
+# TRIM_CENTRE. K_vco is not flat over the lock window and the pump's charge per unit phase error
+# is not flat in vctrl: at ss_hot the loop locks fastest on the low side near K_vco's peak (0.76 V,
+# band 3 at 101.3 MHz, where the whole transistor loop crosses over 1.10 times the model's
+# figure) and slowest where a search error of 0.6 step on the high side leaves it near 1.10 V
+# (about 42 MHz/V against the high pair's 54). The raise puts the transistor loop's fastest point
+# and the model's slowest inside 1.5-2.5 MHz; the other corners' spreads are narrower.
+TRIM_CENTRE = 1.055
+TRIM_K = 57
 
 # The design point that TRIM_K is taken from: the filter and the vctrl node as the model bench
 # measured them at tt (R, C1, C2 of the pump's node with the filter's own 0.8 pF, and the
@@ -126,14 +133,34 @@ def band_search(count_at, n):
     return band, True, trace
 
 
-def trim_code(count_low, count_high, n, trim_k=TRIM_K):
-    """Pump code from the counts at the 0.7 V and 1.1 V taps. Returns (code, dcount, in_range):
-    in_range is False when dcount <= 0 or the unclamped code falls outside 1..31 (cal_err)."""
-    dcount = count_low - count_high
+def lock_side(band, trace, n):
+    """Which pair of taps the trim counts at: "high" (0.9 and 1.1 V) when the search's last
+    128-cycle count of band is at or above the target, the loop then locking above the middle tap;
+    "low" (0.7 and 0.9 V) when it is below."""
+    for b, cycles, c, goal in reversed(trace):
+        if b == band and cycles == NEIGHBOUR_CYCLES:
+            return "high" if c >= goal else "low"
+    raise ValueError("lock_side: band %d has no %d-cycle count in the trace" % (band, NEIGHBOUR_CYCLES))
+
+
+def side_taps(side, taps):
+    """The (lower, upper) tap voltages that the trim counts at, from taps = (low, mid, high)."""
+    if side == "high":
+        return taps[1], taps[2]
+    if side == "low":
+        return taps[0], taps[1]
+    raise ValueError("side must be 'low' or 'high', not %r" % (side,))
+
+
+def trim_code(count_lower, count_upper, n, trim_k=TRIM_K):
+    """Pump code from the counts at the lower and the upper of two adjacent taps. Returns (code,
+    dcount, in_range): in_range is False when dcount <= 0 or the unclamped code falls outside
+    1..31 (cal_err)."""
+    dcount = count_lower - count_upper
     if dcount <= 0:
         return CODE_MAX, dcount, False
-    # round half up in integers, as the logic does: floor((2 K N + d) / (2 d))
-    raw = (2 * trim_k * n + dcount) // (2 * dcount)
+    # round half up in integers, as the logic does: floor((2 K N + 2 d) / (4 d))
+    raw = (2 * trim_k * n + 2 * dcount) // (4 * dcount)
     code = min(max(raw, CODE_MIN), CODE_MAX)
     return code, dcount, raw == code
 

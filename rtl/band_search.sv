@@ -2,7 +2,9 @@
 // the 0.9 V tap, and a trial bit stays set while its count is at or above the target N/2 per
 // reference cycle, so the search ends on the slowest band that is still fast enough. Bit 0's
 // 128-cycle trial is that band or the next one; we count the other, keep the nearer of the pair,
-// and move the pair by one band (once) when a short count has left it beside the target.
+// and move the pair by one band (once) when a short count has left it beside the target. above says
+// that the chosen band's count is at or above the target, so the loop will lock above the 0.9 V
+// tap; the trim counts on that side of it.
 module band_search (
     input  logic        clk,
     input  logic        rst_n,
@@ -14,7 +16,8 @@ module band_search (
     output logic [1:0]  win_length,
     output logic [4:0]  band,
     output logic        done,
-    output logic        found
+    output logic        found,
+    output logic        above
 );
 
     localparam logic [1:0] LEN_32 = 2'd0, LEN_128 = 2'd1;
@@ -53,6 +56,7 @@ module band_search (
             band <= 5'd16;
             done <= 1'b0;
             found <= 1'b0;
+            above <= 1'b0;
         end else begin
             win_req <= 1'b0;
             if (!run) begin
@@ -67,6 +71,7 @@ module band_search (
                         shifted <= 1'b0;
                         done <= 1'b0;
                         found <= 1'b0;
+                        above <= 1'b0;
                         band <= 5'd16;
                         win_length <= LEN_32;
                         win_req <= 1'b1;
@@ -145,6 +150,7 @@ module band_search (
                         end else begin
                             // the nearer of the pair; a tie keeps the faster band
                             band <= (goal_128 - count_high < count_low - goal_128) ? low + 5'd1 : low;
+                            above <= !(goal_128 - count_high < count_low - goal_128);
                             found <= 1'b1;
                             state <= FINISH;
                         end

@@ -81,19 +81,19 @@ module ctrl (
         .cnt, .fcnt_en, .fcnt_clr, .done(win_done), .count(win_count)
     );
 
-    logic       search_done, search_found;
+    logic       search_done, search_found, search_above;
     logic [4:0] search_band;
     band_search u_search (
         .clk(ref_clk), .rst_n(reset_n), .run(search_run), .p,
         .win_done, .win_count, .win_req(search_req), .win_length(search_length),
-        .band(search_band), .done(search_done), .found(search_found)
+        .band(search_band), .done(search_done), .found(search_found), .above(search_above)
     );
 
     logic       trim_done, trim_ok;
     logic [4:0] trim_code;
     logic [1:0] trim_tap;
     trim u_trim (
-        .clk(ref_clk), .rst_n(reset_n), .run(trim_run), .p, .trim_k,
+        .clk(ref_clk), .rst_n(reset_n), .run(trim_run), .p, .trim_k, .above(search_above),
         .win_done, .win_count, .win_req(trim_req), .tap(trim_tap),
         .done(trim_done), .ok(trim_ok), .code(trim_code)
     );

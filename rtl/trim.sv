@@ -1,13 +1,16 @@
-// Bandwidth trim. With the band chosen, fcnt counts 512 reference cycles at the 0.7 V tap and at
-// the 1.1 V tap; their difference dcount is proportional to |K_vco|. The pump code is then
-// round(TRIM_K N / dcount), clamped to 1..31, so that I_cp K_vco / N holds; a dcount of zero or
-// less, or a code that had to be clamped, is reported as out of range (cal_err).
+// Bandwidth trim. With the band chosen, fcnt counts 512 reference cycles at two adjacent taps on
+// the side of the 0.9 V tap where the loop will lock (above: 0.9 and 1.1 V; else 0.7 and 0.9 V);
+// their difference dcount is proportional to |K_vco| there. The pump code is then
+// round(TRIM_K N / (2 dcount)), clamped to 1..31, so that I_cp K_vco / N holds (TRIM_K is the
+// product over both tap steps, whose count is 2 dcount); a dcount of zero or less, or a code that
+// had to be clamped, is reported as out of range (cal_err).
 module trim (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
     input  logic [2:0]  p,
     input  logic [7:0]  trim_k,
+    input  logic        above,
     input  logic        win_done,
     input  logic [13:0] win_count,
     output logic        win_req,
@@ -19,17 +22,17 @@ module trim (
 
     localparam logic [1:0] TAP_MID = 2'b00, TAP_LOW = 2'b01, TAP_HIGH = 2'b10;
 
-    typedef enum logic [2:0] {IDLE, LOW, HIGH, DIVIDE, CLAMP, FINISH} state_t;
+    typedef enum logic [2:0] {IDLE, LOWER, UPPER, DIVIDE, CLAMP, FINISH} state_t;
     state_t state;
 
-    logic [13:0] count_low;
+    logic [13:0] count_lower;
     logic [14:0] dcount;
     logic [15:0] numerator, denominator, quotient;
     logic [15:0] remainder;
     logic [16:0] shifted;
     logic [3:0]  step;
 
-    assign dcount = {1'b0, count_low} - {1'b0, win_count};
+    assign dcount = {1'b0, count_lower} - {1'b0, win_count};
     assign shifted = {remainder, numerator[step]};
 
     // 2 TRIM_K N = 4 TRIM_K (8 + p)
@@ -39,7 +42,7 @@ module trim (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
-            count_low <= '0;
+            count_lower <= '0;
             numerator <= '0;
             denominator <= '0;
             quotient <= '0;
@@ -61,20 +64,20 @@ module trim (
                     IDLE: begin
                         done <= 1'b0;
                         ok <= 1'b0;
-                        tap <= TAP_LOW;
+                        tap <= above ? TAP_MID : TAP_LOW;
                         win_req <= 1'b1;
-                        state <= LOW;
+                        state <= LOWER;
                     end
 
-                    LOW:
+                    LOWER:
                         if (win_done) begin
-                            count_low <= win_count;
-                            tap <= TAP_HIGH;
+                            count_lower <= win_count;
+                            tap <= above ? TAP_HIGH : TAP_MID;
                             win_req <= 1'b1;
-                            state <= HIGH;
+                            state <= UPPER;
                         end
 
-                    HIGH:
+                    UPPER:
                         if (win_done) begin
                             tap <= TAP_MID;
                             if (dcount[14] || dcount == 15'd0) begin
@@ -82,9 +85,9 @@ module trim (
                                 ok <= 1'b0;
                                 state <= FINISH;
                             end else begin
-                                // round half up: (2 K N + d) / (2 d)
-                                numerator <= twice_kn + {1'b0, dcount};
-                                denominator <= {dcount, 1'b0};
+                                // round half up: (2 K N + 2 d) / (4 d)
+                                numerator <= twice_kn + {dcount, 1'b0};
+                                denominator <= {dcount[13:0], 2'b00};
                                 quotient <= '0;
                                 remainder <= '0;
                                 step <= 4'd15;

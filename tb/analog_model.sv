@@ -37,7 +37,7 @@ module analog_model (
     int  bump_band = -1;             // one count window read `bump` off (fcnt's one count)
     int  bump_cycles = 0;
     int  bump = 0;
-    int  force_dcount = -1;          // trim counts forced to differ by this much
+    int  force_dcount = -1;          // adjacent taps' trim counts forced to differ by this much
     int  force_pe = 0;               // 1: pe high whatever the phase error
     real pe_delay_ns = 5.3;          // pe changes this long after the rising ref edge
     real vlo_v = 0.6;
@@ -150,9 +150,12 @@ module analog_model (
             window_cycles++;
         end
         count_now = f_constant ? window_count(f_first, window_cycles) : $rtoi($floor(acc));
+        // forced: the 1.1 V tap reads its own count, and each tap step down force_dcount more,
+        // so either pair of adjacent taps differs by force_dcount
         if (force_dcount >= 0 && tap_en && window_cycles == 512) begin
             count_now = window_count(f_vco(band, 1.1), 512);
-            if (tap == 2'b01) count_now = count_now + force_dcount;
+            if (tap == 2'b01) count_now = count_now + 2 * force_dcount;
+            else if (tap == 2'b00) count_now = count_now + force_dcount;
         end
         if (band == bump_band[4:0] && bump_band >= 0 && window_cycles == bump_cycles)
             count_now = count_now + bump;

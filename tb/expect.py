@@ -53,10 +53,14 @@ class Case:
         band, found, trace = cal.band_search(self.count_at, self.n)
         if not found:
             return 0, band, 0, 0, len(trace)
-        high = cal.count(self.f(band, 1100), self.f_ref, cal.TRIM_CYCLES)
-        low = high + self.force_dcount if self.force_dcount >= 0 else \
-            cal.count(self.f(band, 700), self.f_ref, cal.TRIM_CYCLES)
-        code, _, ok = cal.trim_code(low, high, self.n)
+        lower, upper = cal.side_taps(cal.lock_side(band, trace, self.n), (700, 900, 1100))
+        if self.force_dcount >= 0:
+            # the model's forced counts: 1.1 V its own, each tap step down force_dcount more
+            base = cal.count(self.f(band, 1100), self.f_ref, cal.TRIM_CYCLES)
+            counts = [base + (1100 - mv) // 200 * self.force_dcount for mv in (lower, upper)]
+        else:
+            counts = [cal.count(self.f(band, mv), self.f_ref, cal.TRIM_CYCLES) for mv in (lower, upper)]
+        code, _, ok = cal.trim_code(counts[0], counts[1], self.n)
         return 1, band, code, int(ok), len(trace)
 
     def line(self):

@@ -262,6 +262,7 @@ module logic_tb;
         string tuning, expected;
         logic [7:0] value;
         int cycles, rises, start, nominal, n26;
+        real upper_v;
         real delays [6];
 
         delays = '{0.1, 2.5, 4.9, 5.1, 7.5, 9.9};
@@ -296,15 +297,18 @@ module logic_tb;
         // cold starts: every case of expected.txt
         for (int i = 0; i < n_cases; i++) cold_start(i);
 
-        // last count read back: the 1.1 V trim count
+        // last count read back: the trim's count at the upper tap of its pair, 1.1 V when the
+        // band's 128-cycle count at 0.9 V is at or above the target (the loop locks above the
+        // middle tap), else 0.9 V
         case_name = "count_register";
         lock_nominal(RUN, cycles);
         reg_read(COUNT_LO, value);
         start = int'(value);
         reg_read(COUNT_HI, value);
         start = start + 256 * int'(value);
-        check(start == model.window_count(model.f_vco(band, 1.1), 512),
-              $sformatf("COUNT %0d is not the last (1.1 V) count", start));
+        upper_v = (model.window_count(model.f_vco(band, 0.9), 128) >= c_n[nominal] / 2 * 128) ? 1.1 : 0.9;
+        check(start == model.window_count(model.f_vco(band, upper_v), 512),
+              $sformatf("COUNT %0d is not the last (%.1f V) count", start, upper_v));
 
         // manual codes: no search or trim
         case_name = "manual";

@@ -115,29 +115,57 @@ def test_search_no_band_reaches_target_fails():
     assert not found and band == 31
 
 
-# trim: code = clamp(round(TRIM_K N / dcount), 1, 31), out of range flagged (R3)
+# trim: code = clamp(round(TRIM_K N / (2 dcount)), 1, 31) over one tap step, out of range flagged (R3)
 
 def test_trim_known():
     """TRIM_K 45 here, so that the rounding cases stay as written."""
-    code, d, ok = cal.trim_code(1000 + 66, 1000, N, 45)
-    assert (code, d, ok) == (16, 66, True)                       # 45 * 24 / 66 = 16.36
-    code, d, ok = cal.trim_code(1000 + 48, 1000, N, 45)
+    code, d, ok = cal.trim_code(1000 + 33, 1000, N, 45)
+    assert (code, d, ok) == (16, 33, True)                       # 45 * 24 / 66 = 16.36
+    code, d, ok = cal.trim_code(1000 + 24, 1000, N, 45)
     assert (code, ok) == (23, True)                               # 22.5 rounds up
-    code, _, _ = cal.trim_code(1000 + 64, 1000, N, 45)
+    code, _, _ = cal.trim_code(1000 + 32, 1000, N, 45)
     assert code == 17                                             # 16.9
-    code, _, _ = cal.trim_code(1000 + 67, 1000, N, 45)
-    assert code == 16                                             # 16.1
+    code, _, _ = cal.trim_code(1000 + 34, 1000, N, 45)
+    assert code == 16                                             # 15.9
 
 
 def test_trim_sign_and_range():
-    assert cal.trim_code(1000, 1066, N, 45) == (31, -66, False)      # swapped taps: K_vco > 0
+    assert cal.trim_code(1000, 1033, N, 45) == (31, -33, False)      # swapped taps: K_vco > 0
     assert cal.trim_code(1000, 1000, N, 45) == (31, 0, False)        # dcount 0
-    assert cal.trim_code(1001, 1000, N, 45) == (31, 1, False)        # 1080: clamped
-    assert cal.trim_code(5000, 1000, N, 45) == (1, 4000, False)      # 0.28: clamped
-    code, _, ok = cal.trim_code(1000 + 35, 1000, N, 45)
-    assert (code, ok) == (31, True)                              # 30.9, the top code
-    code, _, ok = cal.trim_code(1000 + 34, 1000, N, 45)
-    assert (code, ok) == (31, False)                             # 31.8: clamped
+    assert cal.trim_code(1001, 1000, N, 45) == (31, 1, False)        # 540: clamped
+    assert cal.trim_code(5000, 1000, N, 45) == (1, 4000, False)      # 0.14: clamped
+    code, _, ok = cal.trim_code(1000 + 18, 1000, N, 46)
+    assert (code, ok) == (31, True)                              # 30.7, the top code
+    code, _, ok = cal.trim_code(1000 + 17, 1000, N, 46)
+    assert (code, ok) == (31, False)                             # 32.5: clamped
+
+
+def test_lock_side_from_the_last_pair_count():
+    """The band's last 128-cycle count at the middle tap: at or above the target, the loop locks
+    above the tap and the trim counts at 0.9 and 1.1 V; below it, at 0.7 and 0.9 V."""
+    goal = cal.target(N, 128)
+    trace = [(4, 128, goal + 3, goal), (5, 128, goal - 9, goal)]
+    assert cal.lock_side(4, trace, N) == "high"
+    assert cal.lock_side(5, trace, N) == "low"
+    assert cal.lock_side(4, [(4, 128, goal, goal)], N) == "high"      # on the target: the tie's band
+    # a band counted twice: the later count is the one that the pair was judged on
+    assert cal.lock_side(6, [(6, 128, goal + 1, goal), (6, 128, goal - 1, goal)], N) == "low"
+    with pytest.raises(ValueError):
+        cal.lock_side(7, trace, N)
+    assert cal.side_taps("high", (0.7, 0.9, 1.1)) == (0.9, 1.1)
+    assert cal.side_taps("low", (0.7, 0.9, 1.1)) == (0.7, 0.9)
+    with pytest.raises(ValueError):
+        cal.side_taps("middle", (0.7, 0.9, 1.1))
+
+
+def test_search_side_agrees_with_the_chosen_band():
+    """On a table whose target sits 0.3 step either side of band 10's tap, the search ends on
+    band 10 and the side follows the target."""
+    for offset, side in ((0.3, "low"), (-0.3, "high")):
+        freqs = table(10, offset)
+        band, found, trace = cal.band_search(counter(freqs), N)
+        assert found and band == 10
+        assert cal.lock_side(band, trace, N) == side
 
 
 def test_trim_k_from_exact_crossover():

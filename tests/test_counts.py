@@ -49,9 +49,14 @@ def test_window_without_cycles_fails():
 
 
 def test_trim_windows_step_from_the_tap_before():
-    assert cb.WINDOWS["low"][1] == cb.cal.TAP_MID
-    assert cb.WINDOWS["high"][1] == cb.cal.TAP_LOW
-    assert cb.WINDOWS["low"][0] == (0, 1) and cb.WINDOWS["high"][0] == (1, 0)
+    low, high = cb.windows("low"), cb.windows("high")
+    assert low["lower"][:2] == ((0, 1), cb.cal.TAP_MID)
+    assert low["upper"][:2] == ((0, 0), cb.cal.TAP_LOW)
+    assert high["lower"][:2] == ((0, 0), cb.cal.TAP_MID)
+    assert high["upper"][:2] == ((1, 0), cb.cal.TAP_MID)
+    assert low["band"] == high["band"]
+    with pytest.raises(BenchError):
+        cb.windows("middle")
 
 
 # edges in the window and the oscillator's frequency
@@ -118,9 +123,9 @@ def test_band_fit_ppm():
 
 def write_plan(folder, band=13):
     w = {"band": {"f_hz": 2.4e9, "cal_count": 1536, "exact": 1536.2},
-         "low": {"f_hz": 2.41e9, "cal_count": 6169, "exact": 6169.6},
-         "high": {"f_hz": 2.39e9, "cal_count": 6118, "exact": 6118.4}}
-    plan = {"band": band, "code": 14, "fit_ppm": 50.0, "windows": w}
+         "lower": {"f_hz": 2.41e9, "cal_count": 6169, "exact": 6169.6},
+         "upper": {"f_hz": 2.39e9, "cal_count": 6118, "exact": 6118.4}}
+    plan = {"band": band, "side": "low", "code": 14, "fit_ppm": 50.0, "windows": w}
     (folder / "plan.json").write_text(json.dumps(plan))
 
 
@@ -134,14 +139,14 @@ def write_result(folder, name, count, band=13):
 def test_report_prints_differences_and_trim(tmp_path, capsys):
     write_plan(tmp_path)
     write_result(tmp_path, "band", 1537)
-    write_result(tmp_path, "low", 6167)
-    write_result(tmp_path, "high", 6118)
+    write_result(tmp_path, "lower", 6167)
+    write_result(tmp_path, "upper", 6118)
     cb.report({"dir": str(tmp_path)})
     out = capsys.readouterr().out
     assert "diff_band = 1\n" in out and "within1_band = 1\n" in out
-    assert "diff_low = -2\n" in out and "within1_low = 0\n" in out
+    assert "diff_lower = -2\n" in out and "within1_lower = 0\n" in out
     # 6169.6 counts at 50 ppm: 0.31 counts of slack, still short of 2
-    assert "within_tuning_low = 0\n" in out
+    assert "within_tuning_lower = 0\n" in out
     assert "dcount = 49\n" in out and "cal_dcount = 51\n" in out
 
 
@@ -151,8 +156,8 @@ def test_report_fails_on_a_missing_window_or_another_band(tmp_path, capsys):
     with pytest.raises(BenchError):
         cb.report({"dir": str(tmp_path)})
     assert "count_band = 1536" in capsys.readouterr().out
-    write_result(tmp_path, "low", 6169, band=12)
-    write_result(tmp_path, "high", 6118)
+    write_result(tmp_path, "lower", 6169, band=12)
+    write_result(tmp_path, "upper", 6118)
     with pytest.raises(BenchError):
         cb.report({"dir": str(tmp_path)})
 
@@ -207,16 +212,23 @@ def test_count_at_fails_on_a_missing_bit_or_time():
 def test_trim_decks_carry_their_tap_and_start():
     env = {"header": "h.spice", "netlist": "c.spice", "vdd": 1.8}
     params = {}
-    for name in ("band", "low", "high"):
-        text, times = cb.deck(env, {"band": 13}, name)
-        params[name] = dict(l.split()[1].split("=") for l in text.splitlines()
-                            if l.startswith(".param") and "=" in l and "{" not in l)
-    assert params["low"]["tap0"] == "1" and params["high"]["tap1"] == "1"
-    assert float(params["low"]["vstart"]) == pytest.approx(0.9)
-    assert float(params["high"]["vstart"]) == pytest.approx(0.7)
-    assert float(params["high"]["toff"]) - float(params["high"]["ton"]) == pytest.approx(5.12e-6)
-    assert float(params["band"]["toff"]) - float(params["band"]["ton"]) == pytest.approx(1.28e-6)
-    assert params["band"]["band"] == "13"
+    for side in ("low", "high"):
+        for name in ("band", "lower", "upper"):
+            text, times = cb.deck(env, {"band": 13, "side": side}, name)
+            params[(side, name)] = dict(l.split()[1].split("=") for l in text.splitlines()
+                                        if l.startswith(".param") and "=" in l and "{" not in l)
+    low_lower, low_upper = params[("low", "lower")], params[("low", "upper")]
+    assert low_lower["tap0"] == "1" and low_upper["tap0"] == "0" and low_upper["tap1"] == "0"
+    assert float(low_lower["vstart"]) == pytest.approx(0.9)
+    assert float(low_upper["vstart"]) == pytest.approx(0.7)
+    high_lower, high_upper = params[("high", "lower")], params[("high", "upper")]
+    assert high_lower["tap0"] == "0" and high_lower["tap1"] == "0" and high_upper["tap1"] == "1"
+    assert float(high_lower["vstart"]) == pytest.approx(0.9)
+    assert float(high_upper["vstart"]) == pytest.approx(0.9)
+    assert float(low_upper["toff"]) - float(low_upper["ton"]) == pytest.approx(5.12e-6)
+    band = params[("low", "band")]
+    assert float(band["toff"]) - float(band["ton"]) == pytest.approx(1.28e-6)
+    assert band["band"] == "13"
 
 
 def test_read_tuning_gives_every_band(tmp_path):

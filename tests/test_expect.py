@@ -25,9 +25,9 @@ def test_case_ends_on_nearest_band(steps, band):
     table = synthetic()
     found, got, code, ok, counts = expect.Case("x", table, scale=expect.placed(table, 10, steps)).expect()
     assert (found, got, ok, counts) == (1, band, 1, 6)
-    # 50 MHz/V over 0.4 V, scaled by about 0.96: dcount = 20 MHz * 0.96 * 256 / 100 MHz = 49,
-    # code = 59 * 24 / 49 = 28.9
-    assert code == 29
+    # 50 MHz/V over one 0.2 V tap step, scaled by about 0.96: dcount = 10 MHz * 0.96 * 256 /
+    # 100 MHz = 24.6, 24 between the floors here, code = TRIM_K * 24 / (2 * 24)
+    assert code == (2 * cal.TRIM_K * 24 + 2 * 24) // (4 * 24)
 
 
 def test_forced_dcount_and_dead_oscillator():
@@ -35,7 +35,7 @@ def test_forced_dcount_and_dead_oscillator():
     scale = expect.placed(table, 10, 0.3)
     assert expect.Case("d", table, scale=scale, force_dcount=0).expect()[2:4] == (31, 0)
     assert expect.Case("d", table, scale=scale, force_dcount=4000).expect()[2:4] == (1, 0)
-    assert expect.Case("d", table, scale=scale, force_dcount=72).expect()[2:4] == (20, 1)      # 1416 / 72
+    assert expect.Case("d", table, scale=scale, force_dcount=72).expect()[2:4] == (10, 1)      # 57 * 24 / 144 = 9.5
     assert expect.Case("dead", table, scale=scale, start=-1).expect() == (0, 0, 0, 0, 0)
 
 

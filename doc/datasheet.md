@@ -23,7 +23,7 @@ simulates its extraction.
 
 The reference enters at `ref`. After `rst_n` is released, a write of CTRL.enable = 1 starts the
 calibration: about 0.5 µs of bias settling, the binary band search at the 0.9 V tap, the trim at
-the 0.7 V and 1.1 V taps, and the release. STATUS.lock rises within 25 µs at every corner. In
+the two taps on the side of it where the loop will lock, and the release. STATUS.lock rises within 25 µs at every corner. In
 lock, the window comparators step the band by one when vctrl leaves 0.6-1.2 V, and a loss of lock
 recalibrates when CTRL.auto_recal is set. DIV selects N = 2·(8 + p), 16 to 30 (24 at reset).
 
@@ -139,7 +139,7 @@ The port needed more than those three:
 
 | change | why |
 |---|---|
-| Calibration logic (ctrl): a binary band search by counting the /2 clock, a trim of the pump code to the measured oscillator gain, lock detection and recovery | The band must be chosen at every start, and K_vco varies by about 2:1 over bands and corners, so the pump current is set to hold I_cp·K_vco. |
+| Calibration logic (ctrl): a binary band search by counting the /2 clock, a trim of the pump code to the oscillator gain measured between the two taps on the lock's side of the middle tap, lock detection and recovery | The band must be chosen at every start, and K_vco varies by about 2:1 over bands and corners, so the pump current is set to hold I_cp·K_vco; K_vco peaks inside the window at a vctrl that moves with temperature, so the slope on the lock's side is nearer the local slope than the secant over the whole window. |
 | Taps at 0.7, 0.9 and 1.1 V and window comparators at 0.6 and 1.2 V on vctrl | The search and trim run open loop at known control voltages, and the loop steps the band before vctrl reaches the ends of the varactor's range. |
 | Inversion-mode pfet_01v8 varactors with their gates AC-coupled to the tank, channel and well on vvar, fed from vctrl through the tank's port resistor (res_high_po, 1.47 kOhm at tt, 1.71 at ss_hot, 1.25 at ff_cold) | K_vco is negative, so the detector's outputs cross into the pump (the design review, R2). The resistor keeps the varactors' ripple current at twice the oscillation frequency inside the tank cell, where on vctrl it made the pump's charge depend on the phase error (doc/notes/vctrl-ripple-pump-gain.md). |
 | The filter is R = 10 kOhm and C1 = 45 pF with its own C2 of 0.8 pF at the pump's node, beside the varactors' port (about 0.9-1.0 pF) behind the port resistor; the pump's unit is 32 uA | With the port behind its resistor, the pump's node alone gave a quarter of each pulse back; 0.8 pF holds it, and the lower R with the doubled pump keeps the pole of R and the node well above the crossover (doc/notes/cp-node-port-resistor.md). |
