@@ -17,8 +17,8 @@
 
   The model bench takes one gain for every lock point, the 40-60 cycle figure over +-150 ps at code 14 and the middle tap (pump_ratio_ss, 0.781 at ss_hot), so it misses both the steeper slope in lock and its fall with vctrl. At the fast end of the window the pump's gain is highest where K_vco is highest, and at the slow end both are lowest. A scratch change of the model bench to the slope at code 14 and the middle tap (copied out, not committed) read, at TRIM_K 59, 2.208-2.666 MHz at tt, 1.662-2.538 at ss_hot and 2.169-2.678 at ff_cold (least margin 57.39 deg): a spread of 1.61 that 1.5-2.5 MHz holds with about 2 % to spare either side once TRIM_K is set again, before the slope's fall with vctrl is counted.
 - Fix (attempt 3): the trim reads the gain on the lock's side of the middle tap, and TRIM_K is set again. The search's last 128-cycle count of the chosen band at the 0.9 V tap says where the loop will lock (at or above the target: above the tap, since K_vco < 0), and the trim counts its two 512-cycle windows at the two taps on that side (0.9 and 1.1 V, or 0.7 and 0.9 V) in place of 0.7 and 1.1 V; code = round(TRIM_K N / (2 dcount)), so TRIM_K keeps its meaning over both tap steps. On band 3 at ss_hot the low pair reads 61.1 MHz/V against 57.4 over both steps, where the loop locks at 0.76 V with 60.1 (kv3 scratch curve above). The cold start's timeline is unchanged (two windows). It does not touch the pump's fall with vctrl, which stays in the spread.
-  - At TRIM_K 59, `signoff sim signoff/lazor.toml model` on the change: 1.948-2.280 MHz at tt, 1.585-2.306 at ss_hot, 1.924-2.322 at ff_cold (1.88-2.28, 1.532-2.348 and 1.85-2.28 before); loop_step at ss_hot: code 25 in place of 26, 2.564 MHz, 1.096 of the model's 2.340 (missed).
+  - At TRIM_K 59 (3cbbd18's tree with cal.py and regs.sv at 59, not committed), `signoff sim signoff/lazor.toml model`: 1.948-2.280 MHz at tt, 1.585-2.306 at ss_hot, 1.924-2.322 at ff_cold (1.88-2.28, 1.532-2.348 and 1.85-2.28 before); loop_step at ss_hot: code 25 in place of 26, 2.564 MHz, 1.096 of the model's 2.340 (missed).
   - The transistor loop's fastest point and the model's slowest (97.9 MHz, band 7, code 27, the search error's point at 1.096 V on the high side) then span 1.62, inside 1.5-2.5's 1.67. TRIM_K 57 (TRIM_CENTRE 1.055) is the highest value whose fastest code at 101.3 MHz is 24; 56 gives the same code there and a lower slowest point.
-  - At TRIM_K 57, `signoff sim` on the change: model 1.869-2.188 MHz at tt, 1.532-2.230 at ss_hot, 1.846-2.250 at ff_cold, least margin 59.72 deg; loop_step at ss_hot 2.4727 MHz (met), 59.79 deg, 1.0964 of the model; loop at tt model_match 1.083; noise at ss_hot 0.794 ps; spur at ss_hot -69.94 dBc. The rows hold with about 1 % (loop_step) and 2 % (the model's slowest point at ss_hot) to spare.
+  - At TRIM_K 57, `signoff sim` on 3cbbd18's tree: model 1.869-2.188 MHz at tt, 1.532-2.230 at ss_hot, 1.846-2.250 at ff_cold, least margin 59.72 deg; loop_step at ss_hot 2.4727 MHz (met), 59.79 deg, 1.0964 of the model; loop at tt model_match 1.083; noise at ss_hot 0.794 ps; spur at ss_hot -69.94 dBc. The rows hold with about 1 % (loop_step) and 2 % (the model's slowest point at ss_hot) to spare.
   - Still open behind it: the pump's kept charge falls with vctrl (the table above), and the lock window does not follow K_vco's peak with temperature. At ss, 1.71 V, -40 C the same model bench reads 0.993-2.860 MHz (codes 29-30; the search error's point at 0.556 V on band 11, where the tuning is flat), issue 28's fault.
 - Runs on the row: the design before the port resistor (2.516 MHz on e2acc0a's cells, doc/notes/loop-step-reference.md); attempt 1, the dummy capacitor bootstrapped to vctrl (not kept, doc/notes/vctrl-ripple-pump-gain.md); attempt 2, the tank's port resistor with a 0.8 pF C2, the doubled pump and a 10 kOhm R (2.5707 MHz on f827ad5, above; 2.6521 MHz with buffer A at scale 12 on a409e6f); attempt 3, the trim on the lock's side with TRIM_K 57 (2.4727 MHz, met, above).
