@@ -10,10 +10,8 @@ three 2/3 cells feeds the detector. The control logic (ctrl) searches the band b
 the lock.
 
 Every figure here comes from one clean run of the project's CI (`bash .ci/run`, which runs
-`signoff run signoff/lazor.toml`) of commit a409e6f on a clean clone, unless its row names another
-run. tank_caps ended in SIGNOFF PASS there and the PLL in SIGNOFF OPEN: one own row, the whole
-transistor loop's crossover where the trim leaves it fastest at ss_hot, is missed and on
-signoff/pending. The "from"
+`signoff run signoff/lazor.toml`) of commit ff8573e on a clean clone, unless its row names another
+run. tank_caps and the PLL both ended in SIGNOFF PASS there. The "from"
 column says whether a figure comes from transistor schematics ("schematic"), from schematics with
 the drawn and extracted tank_caps ("extracted"), from the behavioural loop fed by the block
 benches ("model") or from the noise budget ("estimate"). Every bench that holds tank_caps
@@ -79,49 +77,49 @@ drawn tank_caps' extraction in place of its schematic.
 | overlap of adjacent bands (% of a step) | 30.6 (ss_hot) | 84.3 | 126.8 (ff_cold) | ≥ 25 | extracted | osc |
 | clock duty cycle at 0.5 pF (%) | 50.29 (ff_cold) | 50.87 | 50.88 (ss cold) | 45-55 | extracted | osc |
 | clock edge, 20-80 % at 0.5 pF (ps) | 36.0 (ff_cold) | 43.9 | 54.8 (ss cold) | ≤ 60 | extracted | osc |
-| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 0.1 MHz steps, lock point and ±0.6 band step of search error | 1.532 (ss_hot) | 1.88-2.28 | 2.348 (ss_hot) | 1.5-2.5 | model | model |
-| phase margin (deg), least of the same | 58.79 (ss_hot) | 61.62 | 61.77 (ff_cold) | ≥ 55 | model | model |
-| transistor loop's crossover and margin where the trim leaves it fastest (101.3 MHz, band 3, code 26) | | | 2.652 MHz, 58.73° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
+| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 0.1 MHz steps, lock point and ±0.6 band step of search error | 1.532 (ss_hot) | 1.87-2.19 | 2.250 (ff_cold) | 1.5-2.5 | model | model |
+| phase margin (deg), least of the same | 59.72 (ss_hot) | 61.94 | 61.84 (ff_cold) | ≥ 55 | model | model |
+| transistor loop's crossover and margin where the trim leaves it fastest (101.3 MHz, band 3, code 24) | | | 2.473 MHz, 59.79° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
 | lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ff_cold) | 19.26 | 20.75 (ss_hot) | ≤ 25 | model | model |
-| frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.001 (ss_hot) | ≤ 10 | model | model |
-| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.551 (tt) | 0.551 | 0.729 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
-| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -83.7 (tt) | -83.7 | -70.2 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
+| frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.000 (ss_hot) | ≤ 10 | model | model |
+| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.552 (tt) | 0.552 | 0.794 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
+| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -85.5 (tt) | -85.5 | -69.9 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
 | static phase error, worst of 30 mismatch samples, untrimmed (ps); ss_hot and ff_cold from `signoff sim` of spe on fffa50a, CI judges tt | 69.5 (ff_cold) | 86.9 | 129.7 (ss_hot) | ≤ 150 | schematic | spe |
-| power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.59 (ss_hot) | 29.52 | 32.44 (ff_cold) | ≤ 36 at tt | extracted | loop |
-| transistor loop's phase-step response over the model's | 1.039 (ss_hot) | 1.078 | 1.093 (ff_cold) | 0.8-1.2 | extracted | loop |
+| power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.64 (ss_hot) | 29.46 | 32.37 (ff_cold) | ≤ 36 at tt | extracted | loop |
+| transistor loop's phase-step response over the model's | 1.042 (ss_hot) | 1.083 | 1.100 (ff_cold) | 0.8-1.2 | extracted | loop |
 | lock of the transistor loop from the calibration (locked) | 1 | 1 | 1 | 1 | extracted | loop |
 | start-up from a 0 V supply to a steady /2 clock (ns) | 58.3 (ff_cold) | 81.3 | 138.6 (ss cold) | own, ≤ 500 | extracted | startup |
 | oscillator start-up margin on the bias cell | 2.25 (ss_hot) | 2.98 | 3.89 (ff_cold) | own, ≥ 2 | extracted | vco_tb |
 | tank_caps' least Q at 2.4 GHz, every code, vctrl 0.45 and 1.35 V | 29.2 (ss_hot) | 38.2 | 38.2 (tt) | ≥ 25 | extracted alone | tank_tb (tank_caps.toml) |
-| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.174 | | ≥ 0 | routed layout | flow |
-| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.093 | | ≥ 0 | routed layout | flow |
+| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.160 | | ≥ 0 | routed layout | flow |
+| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.088 | | ≥ 0 | routed layout | flow |
 | ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 0, 0 | | 0 | routed layout | flow |
 
-Every figure above is from the CI run of a409e6f but the static phase error at ss_hot and ff_cold,
-whose run its row names. One is outside its limit: the whole transistor
-loop at ss_hot crosses over at 2.652 MHz where the band search and trim leave it fastest, 1.095 of
-the model's figure at that lock point. The lock window there is not centred on K_vco's peak, and
-the pump's charge per unit phase error in lock falls as vctrl rises, so the loop is fastest where
-both are highest (doc/notes/pump-gain-small-signal.md; signoff/pending).
+Every figure above is from the CI run of ff8573e but the static phase error at ss_hot and ff_cold,
+whose run its row names. The tightest are the transistor loop's crossover where the band search
+and trim leave it fastest at ss_hot (2.473 MHz, 1.096 of the model's figure at that lock point)
+and the model's slowest lock point there (1.532 MHz): K_vco is not flat over the lock window, so
+the trim reads its gain on the lock's side of the middle tap, and the pump's charge per unit phase
+error in lock falls as vctrl rises (doc/notes/pump-gain-small-signal.md).
 
 ## Power by block
 
 The analog blocks' supplies over the last five reference cycles of the transistor loop in lock
 (loop bench, run b, extracted), and ctrl from its routed layout (flow bench, OpenSTA at tt with
-an input activity of 0.1), both in the CI run of a409e6f.
+an input activity of 0.1), both in the CI run of ff8573e.
 
 | block | tt (mW) | ss_hot (mW) | ff_cold (mW) |
 |---|---|---|---|
-| bias, pfd, cp, vtap | 2.18 | 2.13 | 2.73 |
+| bias, pfd, cp, vtap | 2.12 | 2.18 | 2.67 |
 | vco (core and tank) | 4.81 | 4.94 | 5.01 |
 | cml_buf | 2.77 | 2.67 | 2.99 |
-| clk_drv with both 0.5 pF loads | 19.15 | 17.30 | 21.06 |
+| clk_drv with both 0.5 pF loads | 19.15 | 17.31 | 21.06 |
 | divider and fcnt | 0.61 | 0.56 | 0.66 |
-| analog total (the power row) | 29.52 | 27.59 | 32.44 |
-| ctrl | 4.36 | | |
+| analog total (the power row) | 29.46 | 27.64 | 32.37 |
+| ctrl | 4.08 | | |
 
-The power row judges the transistor blocks at tt (29.52 against 36 mW). With ctrl the IP draws
-about 33.9 mW at tt.
+The power row judges the transistor blocks at tt (29.46 against 36 mW). With ctrl the IP draws
+about 33.5 mW at tt.
 
 ## Port from 130 nm
 

@@ -5,7 +5,34 @@ one `bash .ci/run`, a yardstick being the seconds that the machine's yardstick r
 idle machine, because a later machine may have 2 cores and a CI run past 120 minutes lands
 nothing. .ci/run prints its own and its children's user and system time at its end, and `make
 test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md). The sections
-before the ones of 3f86a73 and a409e6f give the budget as the 150 core-minutes that it was then.
+before the ones of ff8573e, 3f86a73 and a409e6f give the budget as the 150 core-minutes that it was then.
+
+## The ledger: CI run of ff8573e
+
+The yardstick on this machine, idle, just before the run: 20.81 s (its yardstick_s; the budget is
+then 69.4 core-minutes, the aim 52.0). `bash .ci/run` on a clean clone of ff8573e with an empty
+HOME, nothing else on the machine: 53.6 minutes of wall, 180.2 core-minutes of user and 1.2 of
+system time, 181.4 in all: 523 yardsticks. Both configurations ended in SIGNOFF PASS; lazor's spec
+check took 2767 s and the three planted faults 412 s after it. The benches are those of 3f86a73;
+the trim's change (3cbbd18) moves no bench's work.
+
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 42.2 (tt 13.2, ss_hot 14.0, ff_cold 15.0) | yes |
+| loop_step | ss_hot | 8 (the loop's) | 26.7 | yes |
+| model | 3 corners | 4 | 24.2 (7.9, 7.5, 8.9) | yes |
+| noise | 3 corners | 3 | 20.5 (6.7, 6.5, 7.4) | yes |
+| spur | 3 corners | 2 | 17.5 (5.7, 5.6, 6.3) | yes |
+| osc | 3 corners and ss cold | 3 | 15.4 (3.7, 3.5, 4.5, 3.7) | yes |
+| spe | 30 samples at tt | 20 s a sample | 4.9 (0.2 a sample) | no |
+| flow | once | 5 | 4.5 | no |
+| div_tb_release, div_tb_speed, fcnt_tb | 3 corners each | 1.5 | 2.6, 2.7, 2.7 (at most 1.4 a run) | no |
+| polarity, pfd_tb_pe | 3 corners each | 1.5 | 2.2, 1.5 | no |
+| startup | 3 corners and ss cold | 1.5 | 1.9 (0.5, 0.4, 0.6, 0.4) | no |
+| vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 0.7, 0.6, 0.6, 0.4 | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.3, 0.1, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | 412 s of wall after the spec check | |
+| sum of the run folders | | | 172.5 | |
 
 ## The ledger: CI run of 3f86a73
 
