@@ -215,9 +215,7 @@ def plan(env, osc_dir=None):
 
     band, code, ok, v_lock = model_bench.predict(m, F_REF)
     f_at = lambda v: model_bench.table_f(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
-    # the search's side: the band's 128-cycle count at the middle tap against the target
-    side = "high" if cal.count(f_at(m["v09"]), F_REF, cal.NEIGHBOUR_CYCLES) >= \
-        cal.target(N_DIV, cal.NEIGHBOUR_CYCLES) else "low"
+    side = cal.lock_side(band, model_bench.search(m, F_REF)[2], N_DIV)
     out = {"corner": env["corner"], "vdd": vdd, "band": band, "side": side, "code": code,
            "cal_ok": bool(ok),
            "v_lock": v_lock, "fit_ppm_all": fit_ppm,

@@ -713,37 +713,33 @@ def worst_bw(values_hz, target=FC_TARGET):
     return max(values_hz, key=lambda f: abs(np.log(f / target)))
 
 
+def search(m, fref):
+    """model/cal.py's band search on the model's table at fref: (band, found, trace)."""
+    f_at = lambda b: table_f(m["table"][b], m["v09"], m["v0"], m["vmin"], m["vmax"])  # noqa: E731
+    return cal.band_search(lambda b, cyc: cal.count(f_at(b), fref, cyc), N_DIV)
+
+
 def predict(m, fref):
     """Band and code that model/cal.py's arithmetic gives on the model's table at fref."""
-    f_at = lambda b, v: table_f(m["table"][b], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
-    band, found, trace = cal.band_search(lambda b, cyc: cal.count(f_at(b, m["v09"]), fref, cyc),
-                                         N_DIV)
-    codes = side_codes(m, band, fref)
-    code, ok = codes[cal.lock_side(band, trace, N_DIV)] if found else (cal.CODE_MAX, False)
+    band, found, trace = search(m, fref)
+    code, _, ok = side_codes(m, band, fref)[cal.lock_side(band, trace, N_DIV)] if found else \
+        (cal.CODE_MAX, 0, False)
     v_lock = solve_v(m["table"][band], N_DIV * fref, m["v0"], m["vmin"], m["vmax"])
     return band, code, found and ok, v_lock
 
 
 def side_codes(m, band, fref):
-    """The trim's code, and whether it is in range, on each side of the middle tap: {side: (code,
-    in_range)}, from the counts at that side's pair of taps."""
+    """model/cal.py's trim on each side of the middle tap, on band's row of the model's table."""
     f_at = lambda v: table_f(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
-    out = {}
-    for side in ("low", "high"):
-        lower, upper = cal.side_taps(side, (m["v07"], m["v09"], m["v11"]))
-        code, _, ok = cal.trim_code(cal.count(f_at(lower), fref, cal.TRIM_CYCLES),
-                                    cal.count(f_at(upper), fref, cal.TRIM_CYCLES), N_DIV)
-        out[side] = (code, ok)
-    return out
+    return cal.side_codes(f_at, (m["v07"], m["v09"], m["v11"]), fref, N_DIV)
 
 
 def point_code(m, band, fref, name, code):
     """The code at a lock point of lock_points: the run's (or the arithmetic's) own at "lock"; at
-    a search error's point the trim's on that point's side (the faster point locks below the
-    middle tap, the slower above)."""
+    a search error's point the trim's on that point's side (cal.SEARCH_ERROR_SIDE)."""
     if name == "lock":
         return code
-    return side_codes(m, band, fref)["low" if name == "faster" else "high"][0]
+    return side_codes(m, band, fref)[cal.SEARCH_ERROR_SIDE[name]][0]
 
 
 def measure_blocks(env):

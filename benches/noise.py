@@ -594,21 +594,18 @@ def main():
     points = {}
     for fr in F_REFS:
         tag = ("%.1f" % (fr / 1e6)).replace(".", "p")
-        side_code = {}
-        for side in ("low", "high"):
-            lower, upper = cal.side_taps(side, v_taps)
-            code_k, _, ok = cal.trim_code(cal.count(float(np.polyval(coef, lower)), fr, cal.TRIM_CYCLES),
-                                          cal.count(float(np.polyval(coef, upper)), fr, cal.TRIM_CYCLES),
-                                          N_DIV)
+        side_code = cal.side_codes(lambda v: float(np.polyval(coef, v)), v_taps, fr, N_DIV)
+        for side, (_, _, ok) in side_code.items():
             if not ok:
                 raise BenchError("the trim at %.1f MHz gives no code in range on the %s side"
                                  % (fr / 1e6, side))
-            side_code[side] = code_k
         centre = ("lock", v_lock, c["side"]) if fr == bench.F_REF else ("tap", v_mid, "high")
         for name, v, side in (centre,
-                              ("faster", tuning_v(coef, span, f_tap + SEARCH_ERR * step), "low"),
-                              ("slower", tuning_v(coef, span, f_tap - SEARCH_ERR * step), "high")):
-            points["%s_%s" % (tag, name)] = (fr, side_code[side], v)
+                              ("faster", tuning_v(coef, span, f_tap + SEARCH_ERR * step),
+                               cal.SEARCH_ERROR_SIDE["faster"]),
+                              ("slower", tuning_v(coef, span, f_tap - SEARCH_ERR * step),
+                               cal.SEARCH_ERROR_SIDE["slower"])):
+            points["%s_%s" % (tag, name)] = (fr, side_code[side][0], v)
 
     codes = {}
     parts_at = {}

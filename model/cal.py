@@ -152,6 +152,22 @@ def side_taps(side, taps):
     raise ValueError("side must be 'low' or 'high', not %r" % (side,))
 
 
+# where a search error leaves the loop, and so whose pair of taps the trim reads there: the target
+# above the band's middle-tap frequency ("faster") locks below the tap, and the other way round
+SEARCH_ERROR_SIDE = {"faster": "low", "slower": "high"}
+
+
+def side_codes(f_at, taps, fref, n, trim_k=TRIM_K):
+    """The trim on each side of the middle tap: {side: (code, dcount, in_range)}, from f_at(v), the
+    band's frequency at vctrl v, and taps = (low, mid, high)."""
+    out = {}
+    for side in ("low", "high"):
+        lower, upper = side_taps(side, taps)
+        out[side] = trim_code(count(f_at(lower), fref, TRIM_CYCLES),
+                              count(f_at(upper), fref, TRIM_CYCLES), n, trim_k)
+    return out
+
+
 def trim_code(count_lower, count_upper, n, trim_k=TRIM_K):
     """Pump code from the counts at the lower and the upper of two adjacent taps. Returns (code,
     dcount, in_range): in_range is False when dcount <= 0 or the unclamped code falls outside

@@ -41,6 +41,10 @@ module band_search (
     logic [4:0] trial;
     assign trial = accepted | (5'd1 << bit_index);
 
+    // the pair's slower band is the nearer (a tie keeps the faster band)
+    logic slower_nearer;
+    assign slower_nearer = goal_128 - count_high < count_low - goal_128;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
@@ -148,9 +152,9 @@ module band_search (
                                 state <= SHIFT_HI;
                             end
                         end else begin
-                            // the nearer of the pair; a tie keeps the faster band
-                            band <= (goal_128 - count_high < count_low - goal_128) ? low + 5'd1 : low;
-                            above <= !(goal_128 - count_high < count_low - goal_128);
+                            // the nearer of the pair; the faster one is at or above the target
+                            band <= slower_nearer ? low + 5'd1 : low;
+                            above <= !slower_nearer;
                             found <= 1'b1;
                             state <= FINISH;
                         end

@@ -181,3 +181,16 @@ def test_trim_k_from_exact_crossover():
                                  d["c3"])[0])
     assert fcs[0] == pytest.approx(fcs[1], rel=1e-9)
     assert fcs[0] == pytest.approx(2e6, rel=0.015)
+
+
+def test_side_codes_read_each_pair():
+    """A tuning that falls 60 MHz/V below 0.9 V and 40 above: each side's code comes from its own
+    pair's counts, so the low side's (steeper) code is the smaller."""
+    f_at = lambda v: 2.4e9 - (60e6 * (v - 0.9) if v < 0.9 else 40e6 * (v - 0.9))  # noqa: E731
+    codes = cal.side_codes(f_at, (0.7, 0.9, 1.1), F_REF, N)
+    for side, (lower, upper) in (("low", (0.7, 0.9)), ("high", (0.9, 1.1))):
+        expect = cal.trim_code(cal.count(f_at(lower), F_REF, cal.TRIM_CYCLES),
+                               cal.count(f_at(upper), F_REF, cal.TRIM_CYCLES), N)
+        assert codes[side] == expect
+    assert codes["low"][0] < codes["high"][0]
+    assert cal.SEARCH_ERROR_SIDE == {"faster": "low", "slower": "high"}
