@@ -6,7 +6,7 @@ S {}
 E {}
 T {tank_caps: the switched capacitors of the LAZOR tank} -2400 -1240 0 0 0.5 0.5 {}
 T {The varactor gates are AC-coupled to the tank through MIM, with sources, drains and n-wells on vvar (vctrl through R3), so K_vco is negative (the frequency falls as vctrl rises).
-The main group (L=0.15 and L=0.18) has its gates at vss, the staggered group (L=0.35) at vb = 0.26 V from the res_high_po divider (vb is an output).
+The main group (L=0.15 and L=0.18) has its gates at vss, the staggered group (L=0.35) at vb, which two pfet diodes from vdd make follow the pfet threshold (vb is an output).
 The kit puts the pfet C-V midpoint at Vgs = -0.76 V (L=0.15) to -0.93 V (L=0.35) at 27 C, 0.11 V less at 125 C and 0.09 V more at -40 C. Gates at vss put it at
 vctrl = 0.8-1.0 V. A gate bias of 0.45 V would make K_vco change sign below 0.9 V.
 Bank bit k has 2^k units of 6.1 um on each side and 2^k switch units of W=15.6 between them, binary by MF and mult (xb1 to xb4). band = 1 switches the bit in
@@ -92,22 +92,46 @@ N 1370 -800 1370 -580 {lab=vdd}
 N 1430 -700 1430 -580 {lab=outp}
 N 1370 -420 1370 500 {lab=vss}
 N 1430 -420 1430 -300 {lab=outn}
-C {sky130_fd_pr/res_high_po_0p35.sym} -2300 0 0 0 {name=Rv1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {vb divider, upper leg,
-50 uA from vdd} -2170 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -2300 120 0 0 {name=Rv2 L=4.26 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {lower leg, vb = 0.145 vdd = 0.26 V;
-4.5 kOhm Thevenin settles the
-staggered gates in about 11 ns} -2170 100 0 0 0.2 0.2 {}
-N -2300 -800 -2300 -30 {lab=vdd}
-N -2300 30 -2300 60 {lab=vb}
+C {sky130_fd_pr/res_high_po_0p35.sym} -2300 -270 0 0 {name=Rt L=13 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {12 kOhm, 8 uA at tt} -2560 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2320 -160 0 0 {name=Md1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -2320 -40 0 0 {name=Md2 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two pfet_01v8 diodes, wells on
+their sources: vb = vdd - 2 Vsg - I Rt
+follows the varactor threshold} -2620 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -2300 120 0 0 {name=Rb1 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -2300 210 0 0 {name=Rb2 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+N -2300 150 -2300 180 {lab=rb1}
+N -2320 210 -2350 210 {lab=vss}
+T {vb 0.15 V at tt, 0.21 V at ss 125 C,
+0.02 V at ss 1.71 V -40 C, where both
+diodes are off and Rb1, Rb2 hold vb near vss} -2170 100 0 0 0.2 0.2 {}
+N -2300 -800 -2300 -300 {lab=vdd}
+N -2320 -270 -2350 -270 {lab=vss}
+N -2350 -270 -2350 -100 {lab=vss}
+N -2300 -240 -2300 -220 {lab=vs}
+N -2300 -220 -2300 -190 {lab=vs}
+C {devices/lab_wire.sym} -2300 -230 0 0 {name=l14 sig_type=std_logic lab=vs}
+C {devices/lab_wire.sym} -2300 -85 0 0 {name=l15 sig_type=std_logic lab=vd}
+N -2300 -160 -2260 -160 {lab=vs}
+N -2260 -160 -2260 -220 {lab=vs}
+N -2260 -220 -2300 -220 {lab=vs}
+N -2340 -160 -2340 -130 {lab=vd}
+N -2340 -130 -2300 -130 {lab=vd}
+N -2300 -130 -2300 -70 {lab=vd}
+N -2300 -40 -2260 -40 {lab=vd}
+N -2260 -40 -2260 -100 {lab=vd}
+N -2260 -100 -2300 -100 {lab=vd}
+N -2340 -40 -2340 -10 {lab=vb}
+N -2340 -10 -2300 -10 {lab=vb}
+N -2300 -10 -2300 60 {lab=vb}
 N -2300 60 -2300 90 {lab=vb}
 N -2300 60 -2200 60 {lab=vb}
-N -2300 150 -2300 500 {lab=vss}
-N -2320 0 -2350 0 {lab=vss}
-N -2350 0 -2350 120 {lab=vss}
+N -2300 240 -2300 500 {lab=vss}
 N -2320 120 -2350 120 {lab=vss}
-N -2350 120 -2350 500 {lab=vss}
+N -2350 -100 -2350 120 {lab=vss}
+N -2350 120 -2350 210 {lab=vss}
+N -2350 210 -2350 500 {lab=vss}
 N -1900 -700 -1900 -200 {lab=outp}
 N -1900 -200 -1900 -180 {lab=outp}
 N -1900 -200 -1350 -200 {lab=outp}

@@ -6,7 +6,7 @@ again after the model (R17-R22), each time by readers who had no part in the wor
 concrete cases through it. A second review of the plan raised five more cases, S1-S5 here (the "second review, case 1" to "case 5" that signoff/lazor.toml's reasons name). Every
 finding below was checked against the plan's own figures or a run before the plan changed, and
 no requirement was eased. L1 came later, from the whole transistor loop's step response at
-ss_hot set beside the model's. The table gives the failing case, how bad it was, what was done,
+ss_hot set beside the model's, and L2 from the model run at ss, 1.71 V, -40 C. The table gives the failing case, how bad it was, what was done,
 and the test or run that fails if the fault comes back.
 
 Severity: *critical*, the loop does not lock or calibrate at some corner; *major*, a binding row
@@ -234,3 +234,10 @@ failing.
      - Port resistor, 0.8 pF C2, 10 kOhm R, doubled pump; the trim reads the tap pair on the
        lock's side of the middle tap, TRIM_K 57.
      - Rows loop_step_bandwidth, loop_step_margin, loop_step_model.
+   * - L2
+     - At ss, 1.71 V, -40 C the varactors' step rose above the lock window's lower half; bandwidth
+       after trim spread 0.99-2.86 MHz.
+     - major
+     - The staggered group's bias follows the pfet threshold (two diodes from vdd). The fast end,
+       2.71 MHz, stays open on signoff/pending.
+     - Rows bandwidth_sscold, phase_margin_sscold.

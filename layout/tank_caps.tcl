@@ -9,7 +9,7 @@ cd $out
 # Coordinates are in um. We draw the outp half at x < 0 as the mirror image of the outn half
 # (side -1 and +1): a side's devices are placed by getcell, flipped on the outp side, and its
 # wires go through the same procedures with x multiplied by the side. The bank switches, the
-# band inverters, the vb divider and Cf sit on the axis.
+# band inverters, Rt of the vb generator and Cf sit on the axis.
 
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
 
@@ -231,19 +231,71 @@ set yv [expr {$ys + 11.26}]
 set yb [expr {$ys + 6.26}]
 set yc0 [expr {$yv + 4.6}]
 
-# vb divider on the axis: Rv2 (vb to vss) below Rv1 (vdd to vb)
-set c2 [expr {$ys + [rty 4.26]}]
-dev res_high_po_0p35 0 $c2 0 l 4.26 guard 1
-set c1 [expr {$c2 + 22.9}]
-dev res_high_po_0p35 0 $c1 0 l 30 guard 1
-via v1 0 $ys
-rect metal1 -0.125 [expr {$c2 + [rty 4.26]}] 0.125 [expr {$c1 - [rty 30]}]
-via v1 0 $yb
-set yvt [expr {$c1 + [rty 30]}]
+# Rt on the axis, from the vdd rail down to vs
+set yvt [expr {$ys + 42.03}]
+set c1 [expr {$yvt - [rty 13]}]
+dev res_high_po_0p35 0 $c1 0 l 13 guard 1
 via v1 0 $yvt
+set yvm [expr {$c1 - [rty 13]}]
+
+# vb generator in the free corner above bank bit 0 on the outn side: the diodes Md1 and Md2
+# (wells on their sources) and Rb in two legs. vs comes down the axis on m3 and across on m2
+# just below the vss rail; vb goes back on m3 under the varactors to the vb wire.
+set yvsl [expr {$ys - 1.5}]
+via13 0 $yvm
+rect metal3 -0.21 $yvsl 0.21 $yvm
+via v2 0 $yvsl
+set yd0 108.5
+set ud1 45.0
+set ud2 49.0
+set wd 5.0
+set ygc [expr {$wd / 2.0 + 0.32}]
+foreach u [list $ud1 $ud2] {
+  dev pfet_01v8 $u $yd0 0 w $wd l 0.15 nf 1 guard 1
+  # well tie to the source strip
+  via mcon [expr {$u - 0.79}] $yd0
+  rect metal1 [expr {$u - 0.935}] [expr {$yd0 - 0.145}] [expr {$u - 0.105}] [expr {$yd0 + 0.145}]
+  # gate (top contact) to the drain strip
+  set ygt [expr {$yd0 + $ygc}]
+  rect metal1 [expr {$u - 0.1}] [expr {$ygt - 0.115}] [expr {$u + 0.335}] [expr {$ygt + 0.115}]
+  rect metal1 [expr {$u + 0.105}] [expr {$ygt - 1.0}] [expr {$u + 0.335}] [expr {$ygt + 0.115}]
+  # the bottom gate contact's metal, grown to the minimum area
+  rect metal1 [expr {$u - 0.145}] [expr {$yd0 - $ygc - 0.35}] [expr {$u + 0.145}] [expr {$yd0 - $ygc + 0.115}]
+}
+# vs to Md1's source and well
+rect metal2 -0.16 [expr {$yvsl - 0.16}] [expr {$ud1 - 0.79 + 0.16}] [expr {$yvsl + 0.16}]
+rect metal2 [expr {$ud1 - 0.79 - 0.16}] $yd0 [expr {$ud1 - 0.79 + 0.16}] $yvsl
+via v1 [expr {$ud1 - 0.79}] $yd0
+# vd: Md1's drain to Md2's source
+set yvd [expr {$yd0 - 1.5}]
+via v1 [expr {$ud1 + 0.22}] $yvd
+via v1 [expr {$ud2 - 0.22}] $yvd
+rect metal2 [expr {$ud1 + 0.22}] [expr {$yvd - 0.16}] [expr {$ud2 - 0.22}] [expr {$yvd + 0.16}]
+# Rb: two legs of 10 um, vb at the first leg's top, vss at the second's
+set rleg {53.0 55.5}
+set yrb0 [expr {$yd0 - [rty 10]}]
+set yrb1 [expr {$yd0 + [rty 10]}]
+foreach u $rleg { dev res_high_po_0p35 $u $yd0 0 l 10 guard 1 }
+rect metal1 [lindex $rleg 0] [expr {$yrb0 - 0.125}] [lindex $rleg 1] [expr {$yrb0 + 0.125}]
+via v1 [lindex $rleg 1] $yrb1
+rect metal2 [expr {[lindex $rleg 1] - 0.16}] $yrb1 [expr {[lindex $rleg 1] + 0.16}] $ys
+# vb: Md2's drain, the first leg and, on m3, the vb wire at u = 4.4
+set yvb2 [expr {$bank_top - 0.5}]
+set yvb3 [expr {$ys + 2.0}]
+set ydr [expr {$yd0 + 1.0}]
+set udr [expr {$ud2 + 0.22}]
+via v1 $udr $ydr
+rect metal2 [expr {$udr - 0.16}] $ydr [expr {$udr + 0.16}] $yvb2
+via v2 $udr $yvb2
+rect metal3 [expr {$udr - 0.21}] $yvb2 [expr {$udr + 0.21}] $yvb3
+rect metal3 4.4 [expr {$yvb3 - 0.21}] [expr {$udr + 0.21}] [expr {$yvb3 + 0.21}]
+via v2 4.4 $yvb3
+rect metal2 4.24 $yvb3 4.56 $yb
+via v1 [lindex $rleg 0] $yrb1
+rect metal2 $udr [expr {$yrb1 - 0.16}] [lindex $rleg 0] [expr {$yrb1 + 0.16}]
 
 # R3 from the vctrl port to the varactors' strap (vvar), turned across the axis in the gap
-# between bit 0's switch and Rv2; its vvar end (+x) goes up on m3 to the strap
+# between bit 0's switch and the vss rail; its vvar end (+x) goes up on m3 to the strap
 set yr3 [expr {$ys - 3.5}]
 dev res_high_po_0p69 0 $yr3 90 l 2 guard 1
 via v1 [expr {-[rty 2]}] $yr3

@@ -210,7 +210,9 @@ machine); doc/notes/run-times.md keeps the ledger, bench by bench, with the yard
   the tank more than a varactor tunes.
 - The varactor is an inversion-mode pfet_01v8 whose gate is AC-coupled to the tank and whose
   channel and well sit on vctrl, so K_vco is negative: the detector is crossed into the pump
-  (the design review, R2) and the polarity bench guards that sense.
+  (the design review, R2) and the polarity bench guards that sense. The staggered group's gate
+  bias is vdd less two pfet diodes, so it falls to about 0 V when the pfet threshold is high (slow
+  devices, cold) and keeps its group's C-V step inside the lock window there.
 - The varactors sit behind a port resistor in the tank cell (res_high_po, about 1.5 kOhm at tt),
   so that their ripple current at twice the oscillation frequency stays off the pump's node; the
   filter cell holds R = 10 kOhm, C1 = 45 pF and its own C2 of 0.8 pF at that node, and the pump

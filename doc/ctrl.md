@@ -147,7 +147,7 @@ pfd_rst are 1 and every other control output is 0, with band 16, icp 14 and p 4.
 | 4 | STATUS | 0 lock, 1 cal_done, 2 cal_err, 3 lol_sticky, 4 vlo, 5 vhi | 0 | read; writing 1 to bit 3 clears lol_sticky |
 | 5 | COUNT_LO | 7:0 of the last count | 0 | read |
 | 6 | COUNT_HI | 13:8 of the last count | 0 | read |
-| 7 | TRIM_K | 7:0 | 59 | read/write |
+| 7 | TRIM_K | 7:0 | 57 | read/write |
 
 With CTRL.manual set, the sequencer skips the search and the trim and closes the loop on the
 BAND and ICP values. cal_done then stays low, since nothing was calibrated.

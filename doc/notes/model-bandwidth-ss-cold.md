@@ -1,0 +1,9 @@
+# Model: the bandwidth after trim at ss, 1.71 V, -40 C leaves 1.5-2.5 MHz (open)
+
+- What failed: at slow devices, 1.71 V and -40 C (ss_hot run cold, resistors and capacitors high) the model's bandwidth after band search and trim spread over 0.993-2.860 MHz, against 1.5-2.5 MHz. Run: `signoff sim signoff/lazor.toml model --corner ss_hot --at temp=-40` on 3cbbd18's tree (codes 29-30, least margin 58.43 deg). The slowest point was the search error's point on the faster side, 0.556 V on band 11, where K_vco was 20 MHz/V against the low pair's secant of about 60. The rows ran at tt, ss_hot and ff_cold only, so nothing failed.
+- Cause: the pfet_01v8 C-V step rises with the threshold, and most at slow devices and cold. With the main group's gates at vss and the staggered group's at a fixed share of vdd (0.248 V at 1.71 V), K_vco peaked at 1.05 V there and lost most of its slope below 0.7 V, while the band search leaves the lock point anywhere within about half a band step of the 0.85 V tap. The tank's swing is also smallest there (0.52 V differential at band 31), so the steps are not smoothed.
+- What the gate bias can and can't do: a gate below vss would move the main group's step down, and no node of the chip sits there. Scratch runs of the loop bench's held-vctrl oscillator deck (the cells of ff8573e's CI run with schematic candidate tanks, ss cold, bands 9 and 12) read the lock points over 0.6 step either side of the tap against the side pair's secant. With the staggered gates at 0.01 V the ratio K(lock)/secant spans 0.83-1.24, against 0.51-1.26 at 0.248 V. The top of that range, a lock just below the middle tap read by the low pair, stays at 1.24-1.26 for every bias from 0 to 0.22 V: it is the main group's own step, centred near 0.9 V at this corner.
+- Fix (attempt 1, in place): vb is vdd less two diode-connected pfet_01v8 (W=5, L=0.15, wells on their sources) and the drop on Rt (13 um), with Rb (two legs of 10 um) to vss, all res_high_po_0p35 in tank_caps. vb follows the threshold: 0.175 V at tt, 0.254 V at ss_hot, 0.156 V at ff_cold and 0.017 V at ss cold, where both diodes are off (operating point of the extracted cell). The generator draws 8-10 uA, where the divider drew about 55 uA. A stronger rise at hot, tried first (two diodes below a 0.95 vdd tap, 0.41 V at ss_hot), flattened K_vco there but cut the least band overlap at ss_hot from 30.6 to 16.4 % (osc bench), and it lowered K until the trim's code passed 31 at 97.5 MHz (model bench). So the bias at ss_hot stays near the divider's.
+  - `signoff sim` of model on the tree of this note: 1.828-2.256 MHz at tt, 1.511-2.251 at ss_hot, 1.903-2.182 at ff_cold, and 1.788-2.710 at ss cold (least margin 59.40 deg there). Before, on ff8573e's CI run: 1.869-2.188, 1.532-2.230 and 1.846-2.250.
+  - osc at ss_hot: least overlap 29.5 % (30.6 before). tank_caps: DRC and LVS clean, SIGNOFF PASS.
+- Still open: the fast end at ss cold, 2.710 MHz at 102.3 MHz (band 6, code 21, lock at 0.829 V just below the middle tap), where the low pair's secant reads 0.8 of the slope at the lock. The slow end at ss_hot (1.511 MHz, band 7, code 27, the search error's point at 1.098 V) sits 0.7 % inside the row, so TRIM_K can't move down to meet it. The corners differ also in the pump's kept charge (pump_ratio_ss 0.90 at ss cold, 0.78 at ss_hot), which the trim does not see. The next attempt is the trim's pair: the pair centred on where the search says the loop will lock, both steps for a lock near the middle tap.
