@@ -35,10 +35,10 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` of commit ff8573e on a clean clone with an empty
+Every figure below comes from one `bash .ci/run` of commit 73e6b3d on a clean clone with an empty
 HOME, by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
-signoff/lazor.toml` (SIGNOFF PASS: every row of the specification and every own row met, and the
-three planted faults caught). "ss cold"
+signoff/lazor.toml` (SIGNOFF OPEN: every row of the specification and 78 of 79 rows met, and the
+three planted faults caught; the own row bandwidth_sscold is missed and on signoff/pending). "ss cold"
 is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the second review's case 5). Every bench that
 holds tank_caps (osc, loop, loop_step, model, noise, spur, startup, polarity, vco_tb) simulates
 its extracted layout (capacitance only, `make layout`); the other cells are schematics. Of the
@@ -46,62 +46,64 @@ stretch rows, band_overlap_designed (100 %) is not met.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
 |---|---|---|---|---|---|
-| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc, extracted | 2.091 | 1.978 | 2.201 | 2.021 |
+| range_low: f_low at band 31, vctrl 1.2 V (≤ 2.34 GHz) | osc, extracted | 2.090 | 1.978 | 2.198 | 2.016 |
 | range_high: f_high at band 0, vctrl 0.6 V (≥ 2.46 GHz) | osc, extracted | 2.624 | 2.517 | 2.716 | 2.605 |
-| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc, extracted | 84.3 | 30.6 | 126.8 | 56.6 |
+| band_overlap over 0.6-1.2 V (≥ 25 %; stretch 100 %) | osc, extracted | 95.4 | 29.5 | 151.9 | 88.6 |
 | clock_duty (45-55 %) | osc, extracted | 50.87 | 50.70 | 50.29 | 50.88 |
 | clock_edge (≤ 60 ps) | osc, extracted | 43.9 | 52.6 | 36.0 | 54.8 |
-| vctrl port of the oscillator at 0.9 V, band 16, behind the port resistor (pF) | osc, extracted | 0.877 | 0.902 | 0.845 | 0.778 |
-| K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc, extracted | -45.0 / -64.1 / -41.4 | -45.7 / -48.3 / -25.2 | -36.9 / -71.4 / -57.6 | -24.8 / -64.3 / -56.5 |
-| bandwidth (1.5-2.5 MHz): worst over f_ref 97.5-102.5 MHz in 0.1 MHz steps × the lock point and a search error of ±0.6 step (range) | model, extracted | 2.188 (1.87-2.19) | 1.532 (1.53-2.23) | 2.250 (1.85-2.25) | |
-| phase_margin (≥ 55°), least of the same | model, extracted | 61.94 | 59.72 | 61.84 | |
-| lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model, extracted | 19.26 | 20.75 | 19.20 | |
-| locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model, extracted | -0.000 | 0.000 | 0.000 | |
-| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl, TRIM_K 57) | model, extracted | 14, 24 / 11, 23 / 7, 21 | 8, 24 / 5, 25 / 2, 23 | 21, 21 / 17, 21 / 13, 19 | |
-| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.45 | 1, yes, 0.59 | 1, yes, 0.39 | |
-| measured for the model: the pump's steady charge gain over its DC current (code 14), t_div (ps), start-up (ns) | model, extracted | 0.776, 631, 81.3 | 0.781, 787, 116.3 | 0.745, 486, 58.3 | |
+| vctrl port of the oscillator at 0.9 V, band 16, behind the port resistor (pF) | osc, extracted | 0.901 | 0.916 | 0.864 | 0.829 |
+| K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc, extracted | -50.0 / -68.5 / -39.5 | -45.2 / -48.0 / -25.1 | -43.4 / -80.9 / -57.6 | -37.0 / -78.9 / -54.7 |
+| bandwidth (1.5-2.5 MHz; ss cold: own row bandwidth_sscold): worst over f_ref 97.5-102.5 MHz in 0.1 MHz steps × the lock point and a search error of ±0.6 step (range) | model, extracted | 2.256 (1.83-2.26) | 1.511 (1.51-2.25) | 2.182 (1.90-2.18) | 2.710 (1.79-2.71), missed |
+| phase_margin (≥ 55°; ss cold: own row phase_margin_sscold), least of the same | model, extracted | 60.71 | 59.46 | 61.80 | 59.40 |
+| lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model, extracted | 19.26 | 20.75 | 19.25 | 19.20 |
+| locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model, extracted | -0.000 | 0.000 | 0.000 | 0.000 |
+| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl, TRIM_K 57) | model, extracted | 14, 22 / 10, 21 / 7, 21 | 8, 24 / 5, 24 / 2, 23 | 21, 20 / 17, 19 / 13, 18 | 12, 22 / 9, 21 / 6, 21 |
+| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.51 | 1, yes, 0.59 | 1, yes, 0.42 | 1, yes, 0.34 |
+| measured for the model: the pump's steady charge gain over its DC current (code 14), t_div (ps), start-up (ns) | model, extracted | 0.774, 631, 81.3 | 0.781, 787, 116.3 | 0.744, 485, 57.9 | 0.905, 811, 139.0 |
 | example_crossover (212.8-235.2 kHz), example_phase_margin (59.85-66.15°) | linmath | 223.74, 62.66 | | | |
-| polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 2.16 | 1.72 | 2.30 | |
-| band and pump code from the calibration arithmetic on the transistor oscillator at 100 MHz | loop (cal), extracted | 11, 21 | 4, 27 | 17, 20 | |
-| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a), extracted | 0.42, 2.0 | -2.04, 3.0 | -3.35, 2.0 | |
+| polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 2.34 | 1.70 | 2.64 | |
+| band and pump code from the calibration arithmetic on the transistor oscillator at 100 MHz | loop (cal), extracted | 10, 21 | 4, 27 | 17, 18 | |
+| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a), extracted | -3.31, 2.5 | -5.43, 2.5 | -0.55, 2.0 | |
 | run b: oscillator cycles in each fdiv period | loop (run b), extracted | 24 | 24 | 24 | |
-| run b: first fdiv edge after the release against its ref edge (own, within ±150 ps), the pump's zero-charge static phase error | loop (run b), extracted | 35.87, 35.83 | 73.32, 73.31 | 44.08, 44.21 | |
-| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model), extracted | 233.3, 215.5 | 236.1, 226.7 | 247.5, 225.1 | |
+| run b: first fdiv edge after the release against its ref edge (own, within ±150 ps), the pump's zero-charge static phase error | loop (run b), extracted | 58.47, 58.51 | 73.59, 73.59 | 40.08, 40.08 | |
+| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model), extracted | 253.8, 226.1 | 238.5, 226.1 | 256.6, 224.4 | |
 | lock_typical, lock_corners (locked = 1) | loop, extracted | 1 | 1 | 1 | |
-| model_match: step_ratio (0.8-1.2) | loop, extracted | 1.083 | 1.042 | 1.100 | |
-| power (≤ 36 mW at tt) | loop (run b), extracted | 29.46 | | | |
-| loop_step: the whole loop's crossover after a 1 % phase step at 101.3 MHz, band 3, code 24 (own, 1.5-2.5 MHz), its margin (own, ≥ 55°), over the model's (own, 0.8-1.2) | loop_step, extracted | | 2.473; 59.79; 1.096 | | |
-| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | -85.5 | -69.9 | -81.4 | |
+| model_match: step_ratio (0.8-1.2) | loop, extracted | 1.123 | 1.055 | 1.143 | |
+| power (≤ 36 mW at tt) | loop (run b), extracted | 29.57 | | | |
+| loop_step: the whole loop's crossover after a 1 % phase step at 101.3 MHz, band 3, code 24 (own, 1.5-2.5 MHz), its margin (own, ≥ 55°), over the model's (own, 0.8-1.2) | loop_step, extracted | | 2.433; 60.01; 1.085 | | |
+| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | -74.0 | -69.9 | -87.0 | |
 | static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 86.9 (sample 12) | | | |
-| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.552 | 0.794 | 0.566 | |
-| its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.494, 0.211 | 0.770, 0.144 | 0.402, 0.376 | |
+| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.637 | 0.794 | 0.556 | |
+| its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.577, 0.235 | 0.769, 0.145 | 0.408, 0.354 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
-| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.160, 0.088 | | | |
-| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | 0, 0; 4.08 | | | |
-| start-up from 0 V (own, ≤ 500 ns) | startup, extracted | 81.3 | 116.3 | 58.3 | 138.6 |
+| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.153, 0.123 | | | |
+| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | 0, 0; 4.33 | | | |
+| start-up from 0 V (own, ≤ 500 ns) | startup, extracted | 81.3 | 116.3 | 57.9 | 139.0 |
 | oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb, extracted | 2.98 | 2.25 | 3.89 | 2.38 |
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
 | divider release: extra fdiv pulses over twelve release phases at N = 16, 24, 30 (own, 0) | div_tb_release | 0 | 0 | 0 | |
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
-| tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.2 | 29.2 | 34.1 | |
-| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of ff8573e | **523 yardsticks, missed** (181.4 core-minutes at 20.81 s a yardstick; 53.6 minutes on 8 cores) | | | |
+| tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.1 | 29.2 | 34.0 | |
+| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of 73e6b3d | **541 yardsticks, missed** (183.6 core-minutes at 20.35 s a yardstick; 53.2 minutes on 8 cores) | | | |
 
-The whole transistor loop at ss_hot crosses over at 2.473 MHz where the search and trim leave it
-fastest (loop_step, 101.3 MHz, band 3 on the fast side of the middle tap, code 24), 1.096 of the
-model's 2.255 MHz at that lock point. The trim counts at the two taps on the side of the middle tap
+The whole transistor loop at ss_hot crosses over at 2.433 MHz where the search and trim leave it
+fastest (loop_step, 101.3 MHz, band 3 on the fast side of the middle tap, code 24), 1.085 of the
+model's 2.242 MHz at that lock point. The trim counts at the two taps on the side of the middle tap
 where the loop will lock (doc/ctrl.md), because K_vco is not flat over the lock window and its
 peak moves with temperature (near 0.75 V at ss_hot, 0.90 V at tt); the pump's charge per unit
 phase error in lock also falls as vctrl rises (doc/notes/pump-gain-small-signal.md). The rows
-hold there with about 1 % to spare on the transistor loop's fastest point and 2 % on the model's
-slowest point at ss_hot (1.532 MHz). The plan's ±10 % flatness of K_vco is recorded attempt by
+hold there with about 3 % to spare on the transistor loop's fastest point and 0.7 % on the model's
+slowest point at ss_hot (1.511 MHz). At ss cold the model's fastest point, 2.710 MHz (a lock just
+below the middle tap, read by the low pair), misses the own row bandwidth_sscold; it is on
+signoff/pending (doc/notes/model-bandwidth-ss-cold.md). The plan's ±10 % flatness of K_vco is recorded attempt by
 attempt in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending.
 
-CI's core time is over its budget: 181.4 core-minutes in the CI run of ff8573e, 523 yardsticks
-of 20.81 s (the machine's yardstick, idle, measured before the run). Every bench runs every deck
-that it reads in its own run folder (benches/spice.py). The loop bench (42.2 minutes of run
-folders over three corners), the loop step bench (26.7 at ss_hot alone, the longest single run),
-the model (24.2), noise (20.5) and spur (17.5) benches are most of it, the last two running the
+CI's core time is over its budget: 183.6 core-minutes in the CI run of 73e6b3d, 541 yardsticks
+of 20.35 s (the machine's yardstick, idle, measured before the run). Every bench runs every deck
+that it reads in its own run folder (benches/spice.py). The loop bench (39.3 minutes of run
+folders over three corners), the loop step bench (27.5 at ss_hot alone, the longest single run),
+the model (29.4 over four runs), noise (19.7) and spur (16.8) benches are most of it, the last two running the
 loop bench's lock point themselves. doc/notes/run-times.md has the ledger bench by bench, and
 signoff/pending lists the miss and the benches over their ceilings.
 
@@ -122,8 +124,8 @@ at 10 kHz and extended above it as 1/f, which over-reads a source behind the tai
 rj_ps is the worst of f_ref 97.5, 100 and 102.5 MHz with the middle tap's frequency on target and
 0.6 band step either side.
 
-All three planted faults are caught in the CI run of ff8573e (412 s after the spec check's
-2767 s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
+All three planted faults are caught in the CI run of 73e6b3d (400 s after the spec check's
+2759 s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
 tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench, and
 tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines swapped in cp) fails the
 own model row bandwidth_tt. Each of the two circuit faults is aimed at a row held at tt, so it
@@ -155,13 +157,14 @@ tank_caps, the switched bank, the varactor pair and its port resistor, is drawn 
 script (layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 192.7 µm, the two
 halves mirror images about the axis that holds the bank switches and Cf. Its own configuration
 (signoff/tank_caps.toml, run by `make test` before the PLL's) judges DRC, LVS against the
-schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of ff8573e, the planted layout fault
+schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of 73e6b3d, the planted layout fault
 caught by LVS).
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. In the CI run of
-ff8573e both tank_caps and the PLL ended in SIGNOFF PASS.
-signoff/pending also holds the project's own misses: CI's core time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
+73e6b3d tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN, its one failure the own row
+bandwidth_sscold.
+signoff/pending also holds the project's own misses: the model's bandwidth at ss cold, CI's core time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
 of two benches, K_vco's flatness (R14), and drst's clock edge.
 
 Plots (each names its run; the scripts beside them redraw them): doc/plots/tuning.png (every

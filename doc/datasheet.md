@@ -10,8 +10,9 @@ three 2/3 cells feeds the detector. The control logic (ctrl) searches the band b
 the lock.
 
 Every figure here comes from one clean run of the project's CI (`bash .ci/run`, which runs
-`signoff run signoff/lazor.toml`) of commit ff8573e on a clean clone, unless its row names another
-run. tank_caps and the PLL both ended in SIGNOFF PASS there. The "from"
+`signoff run signoff/lazor.toml`) of commit 73e6b3d on a clean clone, unless its row names another
+run. tank_caps ended in SIGNOFF PASS there and the PLL in SIGNOFF OPEN, its one failure the own
+row bandwidth_sscold (on signoff/pending). The "from"
 column says whether a figure comes from transistor schematics ("schematic"), from schematics with
 the drawn and extracted tank_caps ("extracted"), from the behavioural loop fed by the block
 benches ("model") or from the noise budget ("estimate"). Every bench that holds tank_caps
@@ -72,33 +73,35 @@ drawn tank_caps' extraction in place of its schematic.
 
 | parameter | min | typ | max | limit | from | bench |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 31 at vctrl 1.2 V (GHz) | 1.978 (ss_hot) | 2.091 | 2.201 (ff_cold) | ≤ 2.34 | extracted | osc |
+| lowest frequency, band 31 at vctrl 1.2 V (GHz) | 1.978 (ss_hot) | 2.090 | 2.198 (ff_cold) | ≤ 2.34 | extracted | osc |
 | highest frequency, band 0 at vctrl 0.6 V (GHz) | 2.517 (ss_hot) | 2.624 | 2.716 (ff_cold) | ≥ 2.46 | extracted | osc |
-| overlap of adjacent bands (% of a step) | 30.6 (ss_hot) | 84.3 | 126.8 (ff_cold) | ≥ 25 | extracted | osc |
+| overlap of adjacent bands (% of a step) | 29.5 (ss_hot) | 95.4 | 151.9 (ff_cold) | ≥ 25 | extracted | osc |
 | clock duty cycle at 0.5 pF (%) | 50.29 (ff_cold) | 50.87 | 50.88 (ss cold) | 45-55 | extracted | osc |
 | clock edge, 20-80 % at 0.5 pF (ps) | 36.0 (ff_cold) | 43.9 | 54.8 (ss cold) | ≤ 60 | extracted | osc |
-| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 0.1 MHz steps, lock point and ±0.6 band step of search error | 1.532 (ss_hot) | 1.87-2.19 | 2.250 (ff_cold) | 1.5-2.5 | model | model |
-| phase margin (deg), least of the same | 59.72 (ss_hot) | 61.94 | 61.84 (ff_cold) | ≥ 55 | model | model |
-| transistor loop's crossover and margin where the trim leaves it fastest (101.3 MHz, band 3, code 24) | | | 2.473 MHz, 59.79° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
-| lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ff_cold) | 19.26 | 20.75 (ss_hot) | ≤ 25 | model | model |
+| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 0.1 MHz steps, lock point and ±0.6 band step of search error | 1.511 (ss_hot) | 1.83-2.26 | 2.710 (ss cold, own row, missed) | 1.5-2.5 | model | model |
+| phase margin (deg), least of the same | 59.40 (ss cold) | 60.71 | 61.80 (ff_cold) | ≥ 55 | model | model |
+| transistor loop's crossover and margin where the trim leaves it fastest (101.3 MHz, band 3, code 24) | | | 2.433 MHz, 60.01° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
+| lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ss cold) | 19.26 | 20.75 (ss_hot) | ≤ 25 | model | model |
 | frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.000 (ss_hot) | ≤ 10 | model | model |
-| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.552 (tt) | 0.552 | 0.794 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
-| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -85.5 (tt) | -85.5 | -69.9 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
+| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.556 (ff_cold) | 0.637 | 0.794 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
+| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -87.0 (ff_cold) | -74.0 | -69.9 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
 | static phase error, worst of 30 mismatch samples, untrimmed (ps); ss_hot and ff_cold from `signoff sim` of spe on fffa50a, CI judges tt | 69.5 (ff_cold) | 86.9 | 129.7 (ss_hot) | ≤ 150 | schematic | spe |
-| power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.64 (ss_hot) | 29.46 | 32.37 (ff_cold) | ≤ 36 at tt | extracted | loop |
-| transistor loop's phase-step response over the model's | 1.042 (ss_hot) | 1.083 | 1.100 (ff_cold) | 0.8-1.2 | extracted | loop |
+| power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.59 (ss_hot) | 29.57 | 32.08 (ff_cold) | ≤ 36 at tt | extracted | loop |
+| transistor loop's phase-step response over the model's | 1.055 (ss_hot) | 1.123 | 1.143 (ff_cold) | 0.8-1.2 | extracted | loop |
 | lock of the transistor loop from the calibration (locked) | 1 | 1 | 1 | 1 | extracted | loop |
-| start-up from a 0 V supply to a steady /2 clock (ns) | 58.3 (ff_cold) | 81.3 | 138.6 (ss cold) | own, ≤ 500 | extracted | startup |
+| start-up from a 0 V supply to a steady /2 clock (ns) | 57.9 (ff_cold) | 81.3 | 139.0 (ss cold) | own, ≤ 500 | extracted | startup |
 | oscillator start-up margin on the bias cell | 2.25 (ss_hot) | 2.98 | 3.89 (ff_cold) | own, ≥ 2 | extracted | vco_tb |
-| tank_caps' least Q at 2.4 GHz, every code, vctrl 0.45 and 1.35 V | 29.2 (ss_hot) | 38.2 | 38.2 (tt) | ≥ 25 | extracted alone | tank_tb (tank_caps.toml) |
-| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.160 | | ≥ 0 | routed layout | flow |
-| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.088 | | ≥ 0 | routed layout | flow |
+| tank_caps' least Q at 2.4 GHz, every code, vctrl 0.45 and 1.35 V | 29.2 (ss_hot) | 38.1 | 38.1 (tt) | ≥ 25 | extracted alone | tank_tb (tank_caps.toml) |
+| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.153 | | ≥ 0 | routed layout | flow |
+| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.123 | | ≥ 0 | routed layout | flow |
 | ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 0, 0 | | 0 | routed layout | flow |
 
-Every figure above is from the CI run of ff8573e but the static phase error at ss_hot and ff_cold,
-whose run its row names. The tightest are the transistor loop's crossover where the band search
-and trim leave it fastest at ss_hot (2.473 MHz, 1.096 of the model's figure at that lock point)
-and the model's slowest lock point there (1.532 MHz): K_vco is not flat over the lock window, so
+Every figure above is from the CI run of 73e6b3d but the static phase error at ss_hot and ff_cold,
+whose run its row names. The model's fastest lock point at ss cold (2.710 MHz) misses the own row
+bandwidth_sscold and is on signoff/pending (doc/notes/model-bandwidth-ss-cold.md). The tightest
+met rows are the model's slowest lock point at ss_hot (1.511 MHz) and the transistor loop's
+crossover where the band search and trim leave it fastest there (2.433 MHz, 1.085 of the model's
+figure at that lock point): K_vco is not flat over the lock window, so
 the trim reads its gain on the lock's side of the middle tap, and the pump's charge per unit phase
 error in lock falls as vctrl rises (doc/notes/pump-gain-small-signal.md).
 
@@ -106,20 +109,20 @@ error in lock falls as vctrl rises (doc/notes/pump-gain-small-signal.md).
 
 The analog blocks' supplies over the last five reference cycles of the transistor loop in lock
 (loop bench, run b, extracted), and ctrl from its routed layout (flow bench, OpenSTA at tt with
-an input activity of 0.1), both in the CI run of ff8573e.
+an input activity of 0.1), both in the CI run of 73e6b3d.
 
 | block | tt (mW) | ss_hot (mW) | ff_cold (mW) |
 |---|---|---|---|
-| bias, pfd, cp, vtap | 2.12 | 2.18 | 2.67 |
-| vco (core and tank) | 4.81 | 4.94 | 5.01 |
+| bias, pfd, cp, vtap | 2.29 | 2.18 | 2.47 |
+| vco (core and tank) | 4.74 | 4.88 | 4.91 |
 | cml_buf | 2.77 | 2.67 | 2.99 |
-| clk_drv with both 0.5 pF loads | 19.15 | 17.31 | 21.06 |
+| clk_drv with both 0.5 pF loads | 19.17 | 17.31 | 21.06 |
 | divider and fcnt | 0.61 | 0.56 | 0.66 |
-| analog total (the power row) | 29.46 | 27.64 | 32.37 |
-| ctrl | 4.08 | | |
+| analog total (the power row) | 29.57 | 27.59 | 32.08 |
+| ctrl | 4.33 | | |
 
-The power row judges the transistor blocks at tt (29.46 against 36 mW). With ctrl the IP draws
-about 33.5 mW at tt.
+The power row judges the transistor blocks at tt (29.57 against 36 mW). With ctrl the IP draws
+about 33.9 mW at tt.
 
 ## Port from 130 nm
 

@@ -6,4 +6,5 @@
 - Fix (attempt 1, in place): vb is vdd less two diode-connected pfet_01v8 (W=5, L=0.15, wells on their sources) and the drop on Rt (13 um), with Rb (two legs of 10 um) to vss, all res_high_po_0p35 in tank_caps. vb follows the threshold: 0.175 V at tt, 0.254 V at ss_hot, 0.156 V at ff_cold and 0.017 V at ss cold, where both diodes are off (operating point of the extracted cell). The generator draws 8-10 uA, where the divider drew about 55 uA. A stronger rise at hot, tried first (two diodes below a 0.95 vdd tap, 0.41 V at ss_hot), flattened K_vco there but cut the least band overlap at ss_hot from 30.6 to 16.4 % (osc bench), and it lowered K until the trim's code passed 31 at 97.5 MHz (model bench). So the bias at ss_hot stays near the divider's.
   - `signoff sim` of model on the tree of this note: 1.828-2.256 MHz at tt, 1.511-2.251 at ss_hot, 1.903-2.182 at ff_cold, and 1.788-2.710 at ss cold (least margin 59.40 deg there). Before, on ff8573e's CI run: 1.869-2.188, 1.532-2.230 and 1.846-2.250.
   - osc at ss_hot: least overlap 29.5 % (30.6 before). tank_caps: DRC and LVS clean, SIGNOFF PASS.
+  - The CI run of 73e6b3d read the same model figures at every corner, loop_step at ss_hot 2.4332 MHz (60.01 deg, 1.0854 of the model), and every other row met; lazor ended in SIGNOFF OPEN on bandwidth_sscold alone.
 - Still open: the fast end at ss cold, 2.710 MHz at 102.3 MHz (band 6, code 21, lock at 0.829 V just below the middle tap), where the low pair's secant reads 0.8 of the slope at the lock. The slow end at ss_hot (1.511 MHz, band 7, code 27, the search error's point at 1.098 V) sits 0.7 % inside the row, so TRIM_K can't move down to meet it. The corners differ also in the pump's kept charge (pump_ratio_ss 0.90 at ss cold, 0.78 at ss_hot), which the trim does not see. The next attempt is the trim's pair: the pair centred on where the search says the loop will lock, both steps for a lock near the middle tap.

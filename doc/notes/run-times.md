@@ -5,7 +5,35 @@ one `bash .ci/run`, a yardstick being the seconds that the machine's yardstick r
 idle machine, because a later machine may have 2 cores and a CI run past 120 minutes lands
 nothing. .ci/run prints its own and its children's user and system time at its end, and `make
 test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md). The sections
-before the ones of ff8573e, 3f86a73 and a409e6f give the budget as the 150 core-minutes that it was then.
+before the ones of 73e6b3d, ff8573e, 3f86a73 and a409e6f give the budget as the 150 core-minutes that it was then.
+
+## The ledger: CI run of 73e6b3d
+
+The yardstick on this machine, idle, just before the run: 20.35 s (its yardstick_s; the budget is
+then 67.8 core-minutes, the aim 50.9). `bash .ci/run` on a clean clone of 73e6b3d with an empty
+HOME, nothing else on the machine: 53.2 minutes of wall, 182.3 core-minutes of user and 1.2 of
+system time, 183.6 in all: 541 yardsticks. tank_caps ended in SIGNOFF PASS and lazor in SIGNOFF
+OPEN (78 of 79 spec items, the own row bandwidth_sscold on signoff/pending); lazor's spec check
+took 2759 s and the three planted faults 400 s after it. The new line is the model bench's fourth
+run, at ss cold, for the own rows bandwidth_sscold and phase_margin_sscold (7.0 minutes).
+
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 39.3 (tt 13.0, ss_hot 12.3, ff_cold 14.0) | yes |
+| loop_step | ss_hot | 8 (the loop's) | 27.5 | yes |
+| model | 3 corners and ss cold | 4 | 29.4 (7.2, 6.9, 8.2, 7.0) | yes |
+| noise | 3 corners | 3 | 19.7 (6.4, 6.1, 7.2) | yes |
+| spur | 3 corners | 2 | 16.8 (5.4, 5.3, 6.2) | yes |
+| osc | 3 corners and ss cold | 3 | 15.7 (3.7, 3.6, 4.6, 3.8) | yes |
+| spe | 30 samples at tt | 20 s a sample | 4.8 (0.2 a sample) | no |
+| flow | once | 5 | 4.7 | no |
+| div_tb_release, div_tb_speed, fcnt_tb | 3 corners each | 1.5 | 2.8, 2.7, 2.8 (at most 1.5 a run) | no |
+| polarity, pfd_tb_pe | 3 corners each | 1.5 | 2.3, 1.6 | no |
+| startup | 3 corners and ss cold | 1.5 | 2.0 (0.5, 0.4, 0.6, 0.5) | no |
+| vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 0.8, 0.6, 0.6, 0.4 | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.3, 0.1, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | 400 s of wall after the spec check | |
+| sum of the run folders | | | 175.0 | |
 
 ## The ledger: CI run of ff8573e
 
