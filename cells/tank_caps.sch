@@ -103,9 +103,11 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -2300 120 0 0 {name=Rb1 L=10 model=res_hig
 C {sky130_fd_pr/res_high_po_0p35.sym} -2300 210 0 0 {name=Rb2 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 N -2300 150 -2300 180 {lab=rb1}
 N -2320 210 -2350 210 {lab=vss}
-T {vb 0.15 V at tt, 0.21 V at ss 125 C,
-0.02 V at ss 1.71 V -40 C, where both
-diodes are off and Rb1, Rb2 hold vb near vss} -2170 100 0 0 0.2 0.2 {}
+T {vb 0.175 V at tt, 0.254 V at ss 125 C,
+0.017 V at ss 1.71 V -40 C, where both
+diodes are off and Rb1, Rb2 hold vb near vss;
+there the 19 kOhm and the staggered gates'
+MIMs give an RC of about 35 ns} -2170 100 0 0 0.2 0.2 {}
 N -2300 -800 -2300 -300 {lab=vdd}
 N -2320 -270 -2350 -270 {lab=vss}
 N -2350 -270 -2350 -100 {lab=vss}

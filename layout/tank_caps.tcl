@@ -231,7 +231,8 @@ set yv [expr {$ys + 11.26}]
 set yb [expr {$ys + 6.26}]
 set yc0 [expr {$yv + 4.6}]
 
-# Rt on the axis, from the vdd rail down to vs
+# Rt on the axis, from the vdd rail (42.03 um above the vss rail, clear of the coupling caps'
+# bars) down to vs
 set yvt [expr {$ys + 42.03}]
 set c1 [expr {$yvt - [rty 13]}]
 dev res_high_po_0p35 0 $c1 0 l 13 guard 1

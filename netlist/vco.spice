@@ -5,8 +5,7 @@
 * unit in (frequency down); band 0 (00000) is the highest band.
 * ibias: 100 uA sunk by the bias cell (ibias_vco) from the core's diode-connected pfet.
 * vb: the staggered varactors' gate bias, made inside tank_caps from vdd less two pfet diodes so
-* that it follows the pfet threshold (0.16 V at tt, 0.02 V at ss, 1.71 V, -40 C); internal here,
-* probe it as v(xvco.vb).
+* that it follows the pfet threshold (doc/interfaces.md); internal here, probe it as v(xvco.vb).
 .subckt vco vdd vss outp outn vctrl band4 band3 band2 band1 band0 ibias pd
 xcore vdd vss outp outn ibias pd vco_core
 xtank outp outn vctrl band4 band3 band2 band1 band0 vb vdd vss tank_caps

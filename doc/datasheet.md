@@ -143,7 +143,7 @@ The port needed more than those three:
 | Calibration logic (ctrl): a binary band search by counting the /2 clock, a trim of the pump code to the oscillator gain measured between the two taps on the lock's side of the middle tap, lock detection and recovery | The band must be chosen at every start, and K_vco varies by about 2:1 over bands and corners, so the pump current is set to hold I_cp·K_vco; K_vco peaks inside the window at a vctrl that moves with temperature, so the slope on the lock's side is nearer the local slope than the secant over the whole window. |
 | Taps at 0.7, 0.9 and 1.1 V and window comparators at 0.6 and 1.2 V on vctrl | The search and trim run open loop at known control voltages, and the loop steps the band before vctrl reaches the ends of the varactor's range. |
 | Inversion-mode pfet_01v8 varactors with their gates AC-coupled to the tank, channel and well on vvar, fed from vctrl through the tank's port resistor (res_high_po, 1.47 kOhm at tt, 1.71 at ss_hot, 1.25 at ff_cold) | K_vco is negative, so the detector's outputs cross into the pump (the design review, R2). The resistor keeps the varactors' ripple current at twice the oscillation frequency inside the tank cell, where on vctrl it made the pump's charge depend on the phase error (doc/notes/vctrl-ripple-pump-gain.md). |
-| The staggered varactor group's gate bias is vdd less two pfet_01v8 diodes and a resistor drop, inside tank_caps (0.16 V at tt, 0.23 V at ss_hot, 0.14 V at ff_cold, 0.02 V at ss cold) | The pfet C-V step rises with the threshold, most at slow devices and cold. A fixed share of vdd left the tuning flat over the lower part of the lock window there, and the loop locked where K_vco was a third of the trim's reading. The diodes lower the bias by the threshold's rise and cut off at ss cold. |
+| The staggered varactor group's gate bias is vdd less two pfet_01v8 diodes and a resistor drop, inside tank_caps (0.175 V at tt, 0.254 V at ss_hot, 0.156 V at ff_cold, 0.017 V at ss cold) | The pfet C-V step rises with the threshold, most at slow devices and cold. A fixed share of vdd left the tuning flat over the lower part of the lock window there, and the loop locked where K_vco was a third of the trim's reading. The diodes lower the bias by the threshold's rise and cut off at ss cold. |
 | The filter is R = 10 kOhm and C1 = 45 pF with its own C2 of 0.8 pF at the pump's node, beside the varactors' port (about 0.9-1.0 pF) behind the port resistor; the pump's unit is 32 uA | With the port behind its resistor, the pump's node alone gave a quarter of each pulse back; 0.8 pF holds it, and the lower R with the doubled pump keeps the pole of R and the node well above the crossover (doc/notes/cp-node-port-resistor.md). |
 | A constant-gm bias cell with start-up feeds every block, and the pump's reference is k·vdd/R through a copy of the filter resistor | I_cp·R then holds over process and temperature. |
 | The divider is a TSPC /2 followed by three 2/3 cells, and the chain leaves reset through a retiming flip-flop (drst) | The first stage runs at up to 2.7 GHz, and a release at an arbitrary phase of the /2 clock gave extra fdiv pulses (the design review, R18). |

@@ -12,7 +12,7 @@ first (`band4 band3 band2 band1 band0`). Supplies are `vdd` and `vss`; a bench f
 | lpf | vctrl c1top vss | R (res_high_po, 10 kOhm) vctrl to c1top, C1 (cap_mim_m3_1, 45 pF) c1top to vss and C2 (cap_mim_m3_1, 0.8 pF) vctrl to vss. The loop's C2 is the whole vctrl node, about 2 pF: this C2, the pump and the taps, and the oscillator's port behind the tank's port resistor. |
 | vtap | vdd vss tap_en tap1 tap0 ibias vctrl c1top vlo vhi | tap1 tap0 = 00: 0.9 V, 01: 0.7 V, 10: 1.1 V (fractions of vdd: 0.5, 0.389, 0.611); tap_en = 1 drives vctrl and c1top from ≤ 12 kOhm; tap_en = 0: ladder off, leakage ≤ 10 nA. vlo = vctrl < 0.6 V, vhi = vctrl > 1.2 V (vdd/3 and 2 vdd/3). ibias: 20 uA sunk by bias (ibias_div). |
 | vco_core | vdd vss outp outn ibias pd | complementary cross-coupled pair, pfet tail from vdd mirrored from ibias (100 uA sunk by bias). |
-| tank_caps | outp outn vctrl band4 band3 band2 band1 band0 vb vdd vss | AC-coupled inversion-mode pfet_01v8 varactor pair (source, drain and well on vvar, fed from vctrl through a 1.5 kOhm res_high_po_0p69 that keeps the varactors' ripple at twice the oscillation frequency in the cell; the main group's gates to the tank through MIM and biased at vss, the staggered group's at vb, through res_high_po; vb is vdd less two pfet_01v8 diodes and a resistor drop, so it follows the pfet threshold: 0.16 V at tt, 0.23 V at ss_hot, 0.14 V at ff_cold and 0.02 V at ss, 1.71 V, -40 °C) and the binary cap_mim_m3_1 bank; band = 1 switches a unit in (frequency down). K_vco < 0: frequency falls as vctrl rises. |
+| tank_caps | outp outn vctrl band4 band3 band2 band1 band0 vb vdd vss | AC-coupled inversion-mode pfet_01v8 varactor pair (source, drain and well on vvar, fed from vctrl through a 1.5 kOhm res_high_po_0p69 that keeps the varactors' ripple at twice the oscillation frequency in the cell; the main group's gates to the tank through MIM and biased at vss, the staggered group's at vb, through res_high_po; vb is vdd less two pfet_01v8 diodes and a resistor drop, so it follows the pfet threshold: 0.175 V at tt, 0.254 V at ss_hot, 0.156 V at ff_cold and 0.017 V at ss, 1.71 V, -40 °C, operating point of the extracted cell) and the binary cap_mim_m3_1 bank; band = 1 switches a unit in (frequency down). K_vco < 0: frequency falls as vctrl rises. |
 | coil (netlist/coil.spice) | outp outn ct | pi model, Q = 11 at 2.4 GHz, centre tap ct. Not a leaf cell. |
 | cml_buf | vdd vss inp inn ibias outp outn | CML pair isolating the tank, then CML-to-CMOS; CMOS rail-to-rail outputs. ibias: 50 uA sunk by bias. |
 | clk_drv | vdd vss inp inn clk_p clk_n div_clk | tapered inverters into 0.5 pF on each of clk_p, clk_n; div_clk a small CMOS tap for the divider, in phase with clk_p. |
