@@ -47,23 +47,23 @@ CLEAR = 2                      # fcnt_window: cycles of clr after the band or ta
 HOLD = 2                       # and after en falls, before cnt is read
 
 # name: tap code (tap1, tap0), the tap before it as a fraction of vdd, settle, window; the trim's
-# pair is on the side of the middle tap that the search leaves the loop (model/cal.py, lock_side)
+# pair is the one that the search's counts choose (model/cal.py, trim_pair)
 WINDOW_NAMES = ("band", "lower", "upper")
 TAP_CODE = {"v07": (0, 1), "v09": (0, 0), "v11": (1, 0)}
 TAP_SHARE = {"v07": cal.TAP_LOW, "v09": cal.TAP_MID, "v11": cal.TAP_HIGH}
-SIDE_TAPS = {"low": ("v07", "v09"), "high": ("v09", "v11")}
+SIDE_TAPS = {"low": ("v07", "v09"), "high": ("v09", "v11"), "both": ("v07", "v11")}
 
 
 def tap_keys(side):
-    """The tap of each window on this side: {name: "v07" | "v09" | "v11"}."""
+    """The tap of each window on this pair: {name: "v07" | "v09" | "v11"}."""
     if side not in SIDE_TAPS:
-        raise BenchError("no side %r (low, high)" % (side,))
+        raise BenchError("no pair %r (low, high, both)" % (side,))
     lower, upper = SIDE_TAPS[side]
     return {"band": "v09", "lower": lower, "upper": upper}
 
 
 def windows(side):
-    """{name: (tap code, the tap before it, settle, cycles)} for the search's side."""
+    """{name: (tap code, the tap before it, settle, cycles)} for the search's pair."""
     keys = tap_keys(side)
     return {"band": ((0, 0), cal.TAP_MID, 16, cal.NEIGHBOUR_CYCLES),
             "lower": (TAP_CODE[keys["lower"]], cal.TAP_MID, 26, cal.TRIM_CYCLES),
@@ -215,7 +215,7 @@ def plan(env, osc_dir=None):
 
     band, code, ok, v_lock = model_bench.predict(m, F_REF)
     f_at = lambda v: model_bench.table_f(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
-    side = cal.lock_side(band, model_bench.search(m, F_REF)[2], N_DIV)
+    side = cal.trim_pair(band, model_bench.search(m, F_REF)[2], N_DIV)
     out = {"corner": env["corner"], "vdd": vdd, "band": band, "side": side, "code": code,
            "cal_ok": bool(ok),
            "v_lock": v_lock, "fit_ppm_all": fit_ppm,
@@ -319,7 +319,8 @@ def report(env):
         print_fig("within_tuning_%s" % name, int(within), "%d")
         print_fig("cpu_%s_s" % name, r["cpu_s"], "%.0f")
     if "lower" in got and "upper" in got:
-        code, dcount, ok = cal.trim_code(got["lower"], got["upper"], N_DIV)
+        code, dcount, ok = cal.trim_code(got["lower"], got["upper"], N_DIV,
+                                         steps=cal.PAIR_STEPS[pl["side"]])
         print_fig("dcount", dcount, "%d")
         print_fig("code", code, "%d")
         print_fig("cal_dcount", pl["windows"]["lower"]["cal_count"]

@@ -8,9 +8,10 @@
 At the corner that signoff sets:
  cal    the calibration arithmetic of model/cal.py on this corner's transistor oscillator: the band
         search by count at the 0.9 V tap with the neighbour check, the pump code from the counts
-        at the two taps on the lock's side of it; the chosen band's tuning, the divider's delay and first edge
-        after a release, the oscillator's vctrl port, the pump's DC current and its charge gain
-        into the real vctrl node, the filter and the rest of the node
+        at the two taps that the search's counts choose around the lock (model/cal.py,
+        trim_pair); the chosen band's tuning, the divider's delay and first edge after a
+        release, the oscillator's vctrl port, the pump's DC current and its charge gain into the
+        real vctrl node, the filter and the rest of the node
  a      settling run: transistor bias, pfd, cp, lpf and vtap around model/vcodiv.va (oscillator and
         divider, fitted above), from vctrl = c1top = 0.9 V and the sequencer's release, until it
         settles at 2 or 2.5 us, or for 3 us
@@ -323,10 +324,11 @@ def calibrate(env, fref=F_REF, taps=None):
         return cal.count(mid[band], fref, cycles)
 
     band, found, trace = cal.band_search(count_at, N_DIV)
-    side = cal.lock_side(band, trace, N_DIV) if found else "low"
+    side = cal.trim_pair(band, trace, N_DIV) if found else "low"
     f_taps = osc_freqs(env, band, list(cal.side_taps(side, taps)), "taps")
     code, dcount, in_range = cal.trim_code(cal.count(f_taps[0], fref, cal.TRIM_CYCLES),
-                                           cal.count(f_taps[1], fref, cal.TRIM_CYCLES), N_DIV)
+                                           cal.count(f_taps[1], fref, cal.TRIM_CYCLES), N_DIV,
+                                           steps=cal.PAIR_STEPS[side])
     return {"band": band, "found": found, "trace": trace, "f_mid": mid, "side": side, "code": code,
             "dcount": dcount, "in_range": in_range, "f_taps": f_taps}
 

@@ -53,12 +53,13 @@ STEP_SHARE = 0.01             # the step, as a share of the reference period
 RMS_MAX = 0.1                 # a worse fit is not a linear loop's response
 
 
-def fastest_code(f_taps, fref=F_REF):
-    """The trim's code (model/cal.py) when the count at the lower tap of its pair reads its floor
-    and the one at the upper tap one more: (code, dcount, in_range)."""
+def fastest_code(f_taps, fref=F_REF, pair="low"):
+    """The trim's code (model/cal.py) on its pair of taps when the count at the lower tap reads its
+    floor and the one at the upper tap one more: (code, dcount, in_range)."""
     cal = loop.cal
     return cal.trim_code(cal.count(f_taps[0], fref, cal.TRIM_CYCLES),
-                         cal.count(f_taps[1], fref, cal.TRIM_CYCLES) + 1, loop.N_DIV)
+                         cal.count(f_taps[1], fref, cal.TRIM_CYCLES) + 1, loop.N_DIV,
+                         steps=cal.PAIR_STEPS[pair])
 
 
 def model_loop(i_cp, kvco, r, c1, c2, cport, r3, t_div, fref=F_REF):
@@ -96,7 +97,7 @@ def main():
                          % (F_REF / 1e6, c["found"], c["in_range"]))
     # each 512-cycle count can read one more than its floor with the counter's phase, so the trim
     # can end one count short and one code higher: the loop runs at that code, its fastest
-    code, dcount, ok = fastest_code(c["f_taps"], F_REF)
+    code, dcount, ok = fastest_code(c["f_taps"], F_REF, c["side"])
     print_fig("code", code, "%d")
     if not ok:
         raise BenchError("the trim's fastest code at %.4g MHz is out of range" % (F_REF / 1e6))

@@ -28,7 +28,7 @@ Prints (name = number): lock_us (the slowest of the three cold starts, from the 
 lock), f_err_ppm (the largest mean frequency error over the last microsecond of a lock run),
 bw_mhz and pm_deg (model/loopmath.py at the local slope of the tuning where each run locked, and
 where a band-search error of 0.6 step either side of the 0.9 V tap would leave it, each with the
-trim's code on its side of the tap: bw_mhz is the one farthest from 2 MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
+trim's code on its pair of taps (the run's own; at a search error's point, that side's pair): bw_mhz is the one farthest from 2 MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
 """
 import contextlib
 import importlib.util
@@ -55,7 +55,9 @@ import beh  # noqa: E402  (model/beh.py: compile_va)
 P_DIV = 4
 N_DIV = 2 * (8 + P_DIV)
 F_REFS = (97.5e6, 100e6, 102.5e6)
-F_SWEEP = 0.1e6                # the reference's steps over its range for bw_mhz and pm_deg
+F_SWEEP = 5e3                  # the reference's steps over its range for bw_mhz and pm_deg: a
+                               # step moves each 512-cycle count by about 0.3 and the lock point
+                               # by about 2 mV, so every count, band and code is read
 PUMP_EARLY = (2, 12)           # reference cycles of the pump gain's windows: the first ten,
 PUMP_LATE = (40, 60)           # and the steady state, once what the node gives back has returned
 CODE_NOM = 14
@@ -722,14 +724,15 @@ def search(m, fref):
 def predict(m, fref):
     """Band and code that model/cal.py's arithmetic gives on the model's table at fref."""
     band, found, trace = search(m, fref)
-    code, _, ok = side_codes(m, band, fref)[cal.lock_side(band, trace, N_DIV)] if found else \
+    code, _, ok = side_codes(m, band, fref)[cal.trim_pair(band, trace, N_DIV)] if found else \
         (cal.CODE_MAX, 0, False)
     v_lock = solve_v(m["table"][band], N_DIV * fref, m["v0"], m["vmin"], m["vmax"])
     return band, code, found and ok, v_lock
 
 
 def side_codes(m, band, fref):
-    """model/cal.py's trim on each side of the middle tap, on band's row of the model's table."""
+    """model/cal.py's trim on each pair of taps (each side of the middle tap and both steps), on
+    band's row of the model's table."""
     f_at = lambda v: table_f(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
     return cal.side_codes(f_at, (m["v07"], m["v09"], m["v11"]), fref, N_DIV)
 
@@ -907,7 +910,7 @@ def main():
         print("model bench: a cold start gave no band or code: bw_mhz and pm_deg not given",
               file=sys.stderr)
         return 1
-    # every reference in the range, 0.1 MHz apart: the band and code that the arithmetic gives
+    # every reference in the range, F_SWEEP apart: the band and code that the arithmetic gives
     # and the lock points that a search error of 0.6 step either side of the tap would leave
     sweep = []
     for fref in np.arange(F_REFS[0], F_REFS[-1] + 1e3, F_SWEEP):

@@ -117,8 +117,8 @@ failing.
    * - R14
      - K_vco peaks at 0.9 V, so the secant trim misreads the local gain where the loop locks.
      - major
-     - Window at 0.6-1.2 V; the trim counts at the two taps on the lock's side of the middle tap;
-       bandwidth and margin rows taken as the worst over the lock points.
+     - Window at 0.6-1.2 V; the trim counts at two taps around where the search says the loop
+       will lock (doc/ctrl.md); bandwidth and margin rows taken as the worst over the lock points.
        K_vco is not flat within 10 % with pfet_01v8 varactors (five attempts recorded in
        doc/notes/vco-kvco-temperature.md): open, on signoff/pending (R14_window).
      - bandwidth and phase_margin over f_ref of 97.5, 100 and 102.5 MHz and 0.6 step either side
@@ -238,6 +238,7 @@ failing.
      - At ss, 1.71 V, -40 C the varactors' step rose above the lock window's lower half; bandwidth
        after trim spread 0.99-2.86 MHz.
      - major
-     - The staggered group's bias follows the pfet threshold (two diodes from vdd). The fast end,
-       2.71 MHz, stays open on signoff/pending.
+     - The staggered group's bias follows the pfet threshold (two diodes from vdd); a lock just
+       below the middle tap is trimmed on 0.7-1.1 V. The fast end, 2.57 MHz, stays open on
+       signoff/pending.
      - Rows bandwidth_sscold, phase_margin_sscold.

@@ -15,18 +15,26 @@ the target. The search ends on the lowest-frequency band at or above the target.
 that band or the next, so one more 128-cycle count gives the pair on both sides of the target,
 and the nearer is kept (the design review, R1).
 
-Trim: with the band chosen, the counts at two adjacent taps give the oscillator's gain on the side
-of the middle tap where the loop will lock. The search's last count of the chosen band says which
-side that is: at or above the target, the band is fast at 0.9 V and vctrl must rise to lock, so the
-trim counts at the 0.9 V and 1.1 V taps; below it, at the 0.7 V and 0.9 V taps. K_vco is not flat
-over 0.6-1.2 V and its peak moves with temperature (0.75 V at ss_hot, 0.90 V at tt), so the slope
-between adjacent taps is nearer the slope where the loop locks than the secant over both steps.
+Trim: with the band chosen, the counts at two taps give the oscillator's gain where the loop will
+lock. The search's 128-cycle counts of the chosen band and its pair say where that is. At or above
+the target, the band is fast at 0.9 V and vctrl must rise to lock: the trim counts at the 0.9 V
+and 1.1 V taps. Below it, vctrl must fall; when the lock is near the middle tap, within a
+NEAR_SHARE-th of the pair's band step,
+
+    near = NEAR_SHARE (target - count(band)) < count(pair's faster) - count(pair's slower)
+
+the trim counts at the 0.7 V and 1.1 V taps, across the middle tap, and else at 0.7 and 0.9 V.
+K_vco is not flat over 0.6-1.2 V and its peak moves with temperature (0.75 V at ss_hot, 0.85 V at
+tt, 0.95 V at ff_cold and at ss cold). At the cold corners it climbs by a third or more from the
+0.7 V tap to the middle one, so the low pair reads a lock just below the middle tap short, and the
+pair across the tap reads it nearer; above the tap the high pair spans the cold corners' peak.
 
     dcount = count(lower tap) - count(upper tap)     (positive: K_vco < 0)
-    code   = clamp(round(TRIM_K * N / (2 dcount)), 1, 31)
+    code   = clamp(round(TRIM_K * N * steps / (2 dcount)), 1, 31)
 
-TRIM_K stays the product over the two tap steps (0.7-1.1 V), as 2 dcount is that span's count, so
-that I_cp K_vco / N, and with it the crossover, holds. TRIM_K comes from the exact crossover of
+steps is the pair's span in tap steps (2 for 0.7-1.1 V, 1 for a side pair). TRIM_K stays the
+product over the two tap steps (0.7-1.1 V), whose count is 2 dcount of one step, so that
+I_cp K_vco / N, and with it the crossover, holds. TRIM_K comes from the exact crossover of
 model/loopmath.py at the design point (see trim_k_design).
 """
 
@@ -45,13 +53,25 @@ TRIM_CYCLES = 512
 CODE_MIN, CODE_MAX = 1, 31
 BANDS = 32
 
+# a lock below the middle tap is near it within a quarter of the band step (a band step is about
+# 0.2-0.45 V of vctrl at the middle tap over the corners). The side and the share were weighed on
+# the model bench's tuning at tt, ss_hot, ff_cold and ss cold (scratch runs on a4174da's cells):
+# the bandwidth after trim over the reference sweep and the search error's points spreads 1.688:1
+# over the four corners, against 1.821:1 with the side pairs alone, 1.719:1 with a quarter step
+# either side of the tap and 1.663:1 with 3/8 below it. 3/8 takes in the loop step bench's lock at
+# ss_hot (101.3 MHz, band 3, 4 counts short of the target on a pair's step of 13), where the pair
+# across the tap reads K_vco low, because it falls above the tap at ss_hot: code 26 for 24, and
+# the whole transistor loop crossed over at 2.605 MHz (`signoff sim` of loop_step on that tree).
+NEAR_SHARE = 4
+
 # trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover raised by
 # TRIM_CENTRE. K_vco is not flat over the lock window and the pump's charge per unit phase error
 # is not flat in vctrl: at ss_hot the loop locks fastest on the low side near K_vco's peak (0.76 V,
 # band 3 at 101.3 MHz, where the whole transistor loop crosses over 1.10 times the model's
 # figure) and slowest where a search error of 0.6 step on the high side leaves it near 1.10 V
 # (about 42 MHz/V against the high pair's 54). The raise puts the transistor loop's fastest point
-# and the model's slowest inside 1.5-2.5 MHz; the other corners' spreads are narrower.
+# and the model's slowest inside 1.5-2.5 MHz; tt's and ff_cold's spreads are narrower, and ss cold's
+# fast end is still above 2.5 MHz (signoff/pending).
 TRIM_CENTRE = 1.055
 TRIM_K = 57
 
@@ -133,50 +153,88 @@ def band_search(count_at, n):
     return band, True, trace
 
 
+def pair_counts(band, trace, n):
+    """The search's last 128-cycle counts around band: (count of band, count of the pair's faster
+    band, count of its slower band). The pair is (band, band + 1) when band's count is at or above
+    the target, else (band - 1, band)."""
+    last = {}
+    for b, cycles, c, _ in trace:
+        if cycles == NEIGHBOUR_CYCLES:
+            last[b] = c
+    if band not in last:
+        raise ValueError("pair_counts: band %d has no %d-cycle count in the trace"
+                         % (band, NEIGHBOUR_CYCLES))
+    c_band = last[band]
+    faster = band if c_band >= target(n, NEIGHBOUR_CYCLES) else band - 1
+    if faster not in last or faster + 1 not in last:
+        raise ValueError("pair_counts: the pair of band %d was not counted" % band)
+    return c_band, last[faster], last[faster + 1]
+
+
 def lock_side(band, trace, n):
-    """Which pair of taps the trim counts at: "high" (0.9 and 1.1 V) when the search's last
-    128-cycle count of band is at or above the target, the loop then locking above the middle tap;
-    "low" (0.7 and 0.9 V) when it is below."""
+    """Which side of the middle tap the loop will lock on: "high" when the search's last
+    128-cycle count of band is at or above the target, "low" when it is below."""
     for b, cycles, c, goal in reversed(trace):
         if b == band and cycles == NEIGHBOUR_CYCLES:
             return "high" if c >= goal else "low"
     raise ValueError("lock_side: band %d has no %d-cycle count in the trace" % (band, NEIGHBOUR_CYCLES))
 
 
-def side_taps(side, taps):
-    """The (lower, upper) tap voltages that the trim counts at, from taps = (low, mid, high)."""
-    if side == "high":
-        return taps[1], taps[2]
-    if side == "low":
-        return taps[0], taps[1]
-    raise ValueError("side must be 'low' or 'high', not %r" % (side,))
+def trim_pair(band, trace, n):
+    """The pair of taps that the trim counts at: "high" (0.9 and 1.1 V) when the lock is above the
+    middle tap, "both" (0.7 and 1.1 V) when it is below and near it (within a NEAR_SHARE-th of
+    the pair's step), else "low" (0.7 and 0.9 V)."""
+    c_band, c_fast, c_slow = pair_counts(band, trace, n)
+    goal = target(n, NEIGHBOUR_CYCLES)
+    if c_band >= goal:
+        return "high"
+    if NEAR_SHARE * (goal - c_band) < c_fast - c_slow:
+        return "both"
+    return "low"
 
+
+def side_taps(pair, taps):
+    """The (lower, upper) tap voltages that the trim counts at, from taps = (low, mid, high)."""
+    if pair == "high":
+        return taps[1], taps[2]
+    if pair == "low":
+        return taps[0], taps[1]
+    if pair == "both":
+        return taps[0], taps[2]
+    raise ValueError("pair must be 'low', 'high' or 'both', not %r" % (pair,))
+
+
+# tap steps that each pair spans
+PAIR_STEPS = {"low": 1, "high": 1, "both": 2}
 
 # where a search error leaves the loop, and so whose pair of taps the trim reads there: the target
-# above the band's middle-tap frequency ("faster") locks below the tap, and the other way round
+# above the band's middle-tap frequency ("faster") locks below the tap, and the other way round;
+# an error of half a band step or more is never near the middle tap
 SEARCH_ERROR_SIDE = {"faster": "low", "slower": "high"}
 
 
 def side_codes(f_at, taps, fref, n, trim_k=TRIM_K):
-    """The trim on each side of the middle tap: {side: (code, dcount, in_range)}, from f_at(v), the
-    band's frequency at vctrl v, and taps = (low, mid, high)."""
+    """The trim on each pair of taps: {pair: (code, dcount, in_range)} for "low", "high" and
+    "both", from f_at(v), the band's frequency at vctrl v, and taps = (low, mid, high)."""
     out = {}
-    for side in ("low", "high"):
-        lower, upper = side_taps(side, taps)
-        out[side] = trim_code(count(f_at(lower), fref, TRIM_CYCLES),
-                              count(f_at(upper), fref, TRIM_CYCLES), n, trim_k)
+    for pair in ("low", "high", "both"):
+        lower, upper = side_taps(pair, taps)
+        out[pair] = trim_code(count(f_at(lower), fref, TRIM_CYCLES),
+                              count(f_at(upper), fref, TRIM_CYCLES), n, trim_k, PAIR_STEPS[pair])
     return out
 
 
-def trim_code(count_lower, count_upper, n, trim_k=TRIM_K):
-    """Pump code from the counts at the lower and the upper of two adjacent taps. Returns (code,
-    dcount, in_range): in_range is False when dcount <= 0 or the unclamped code falls outside
-    1..31 (cal_err)."""
+def trim_code(count_lower, count_upper, n, trim_k=TRIM_K, steps=1):
+    """Pump code from the counts at the lower and the upper tap of a pair that spans `steps` tap
+    steps. Returns (code, dcount, in_range): in_range is False when dcount <= 0 or the unclamped
+    code falls outside 1..31 (cal_err)."""
+    if steps not in (1, 2):
+        raise ValueError("a pair spans 1 or 2 tap steps, not %r" % (steps,))
     dcount = count_lower - count_upper
     if dcount <= 0:
         return CODE_MAX, dcount, False
-    # round half up in integers, as the logic does: floor((2 K N + 2 d) / (4 d))
-    raw = (2 * trim_k * n + 2 * dcount) // (4 * dcount)
+    # round half up in integers, as the logic does: floor((2 K N steps + 2 d) / (4 d))
+    raw = (2 * trim_k * n * steps + 2 * dcount) // (4 * dcount)
     code = min(max(raw, CODE_MIN), CODE_MAX)
     return code, dcount, raw == code
 

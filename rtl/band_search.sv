@@ -4,7 +4,9 @@
 // 128-cycle trial is that band or the next one; we count the other, keep the nearer of the pair,
 // and move the pair by one band (once) when a short count has left it beside the target. above says
 // that the chosen band's count is at or above the target, so the loop will lock above the 0.9 V
-// tap; the trim counts on that side of it.
+// tap; near says that the count is below the target by less than a quarter of the pair's step
+// (count_low - count_high), so the loop will lock just below that tap. The trim counts at the 0.7
+// and 1.1 V taps when near, else at the two taps on the lock's side (model/cal.py).
 module band_search (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,7 +19,8 @@ module band_search (
     output logic [4:0]  band,
     output logic        done,
     output logic        found,
-    output logic        above
+    output logic        above,
+    output logic        near
 );
 
     localparam logic [1:0] LEN_32 = 2'd0, LEN_128 = 2'd1;
@@ -45,6 +48,12 @@ module band_search (
     logic slower_nearer;
     assign slower_nearer = goal_128 - count_high < count_low - goal_128;
 
+    // below the target by less than a quarter of the pair's step: 4 (goal - count_high) < step
+    // (read where count_low is at or above the target and count_high below it)
+    logic [15:0] below4, pair_step;
+    assign below4 = {goal_128 - count_high, 2'b00};
+    assign pair_step = {2'b00, count_low - count_high};
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
@@ -61,6 +70,7 @@ module band_search (
             done <= 1'b0;
             found <= 1'b0;
             above <= 1'b0;
+            near <= 1'b0;
         end else begin
             win_req <= 1'b0;
             if (!run) begin
@@ -76,6 +86,7 @@ module band_search (
                         done <= 1'b0;
                         found <= 1'b0;
                         above <= 1'b0;
+                        near <= 1'b0;
                         band <= 5'd16;
                         win_length <= LEN_32;
                         win_req <= 1'b1;
@@ -155,6 +166,7 @@ module band_search (
                             // the nearer of the pair; the faster one is at or above the target
                             band <= slower_nearer ? low + 5'd1 : low;
                             above <= !slower_nearer;
+                            near <= slower_nearer && below4 < pair_step;
                             found <= 1'b1;
                             state <= FINISH;
                         end

@@ -81,12 +81,13 @@ module ctrl (
         .cnt, .fcnt_en, .fcnt_clr, .done(win_done), .count(win_count)
     );
 
-    logic       search_done, search_found, search_above;
+    logic       search_done, search_found, search_above, search_near;
     logic [4:0] search_band;
     band_search u_search (
         .clk(ref_clk), .rst_n(reset_n), .run(search_run), .p,
         .win_done, .win_count, .win_req(search_req), .win_length(search_length),
-        .band(search_band), .done(search_done), .found(search_found), .above(search_above)
+        .band(search_band), .done(search_done), .found(search_found), .above(search_above),
+        .near(search_near)
     );
 
     logic       trim_done, trim_ok;
@@ -94,6 +95,7 @@ module ctrl (
     logic [1:0] trim_tap;
     trim u_trim (
         .clk(ref_clk), .rst_n(reset_n), .run(trim_run), .p, .trim_k, .above(search_above),
+        .near(search_near),
         .win_done, .win_count, .win_req(trim_req), .tap(trim_tap),
         .done(trim_done), .ok(trim_ok), .code(trim_code)
     );

@@ -1,9 +1,10 @@
-// Bandwidth trim. With the band chosen, fcnt counts 512 reference cycles at two adjacent taps on
-// the side of the 0.9 V tap where the loop will lock (above: 0.9 and 1.1 V; else 0.7 and 0.9 V);
-// their difference dcount is proportional to |K_vco| there. The pump code is then
-// round(TRIM_K N / (2 dcount)), clamped to 1..31, so that I_cp K_vco / N holds (TRIM_K is the
-// product over both tap steps, whose count is 2 dcount); a dcount of zero or less, or a code that
-// had to be clamped, is reported as out of range (cal_err).
+// Bandwidth trim. With the band chosen, fcnt counts 512 reference cycles at two taps around where
+// the loop will lock: 0.7 and 1.1 V when the search says that the lock is just below the 0.9 V
+// tap (near), else the two on its side (above: 0.9 and 1.1 V; below: 0.7 and 0.9 V). Their
+// difference dcount is proportional to |K_vco| there. The pump code is then round(TRIM_K N /
+// (2 dcount)) for a side pair and round(TRIM_K N / dcount) for the pair over both steps, clamped
+// to 1..31, so that I_cp K_vco / N holds (TRIM_K is the product over both tap steps); a dcount of
+// zero or less, or a code that had to be clamped, is reported as out of range (cal_err).
 module trim (
     input  logic        clk,
     input  logic        rst_n,
@@ -11,6 +12,7 @@ module trim (
     input  logic [2:0]  p,
     input  logic [7:0]  trim_k,
     input  logic        above,
+    input  logic        near,
     input  logic        win_done,
     input  logic [13:0] win_count,
     output logic        win_req,
@@ -35,9 +37,10 @@ module trim (
     assign dcount = {1'b0, count_lower} - {1'b0, win_count};
     assign shifted = {remainder, numerator[step]};
 
-    // 2 TRIM_K N = 4 TRIM_K (8 + p)
-    logic [15:0] twice_kn;
+    // 2 TRIM_K N = 4 TRIM_K (8 + p), twice that over both tap steps (at most 30600)
+    logic [15:0] twice_kn, span_kn;
     assign twice_kn = {4'd0, trim_k, 2'b00} * {12'd0, 1'b1, p};
+    assign span_kn = near ? {twice_kn[14:0], 1'b0} : twice_kn;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -64,7 +67,7 @@ module trim (
                     IDLE: begin
                         done <= 1'b0;
                         ok <= 1'b0;
-                        tap <= above ? TAP_MID : TAP_LOW;
+                        tap <= (above && !near) ? TAP_MID : TAP_LOW;
                         win_req <= 1'b1;
                         state <= LOWER;
                     end
@@ -72,7 +75,7 @@ module trim (
                     LOWER:
                         if (win_done) begin
                             count_lower <= win_count;
-                            tap <= above ? TAP_HIGH : TAP_MID;
+                            tap <= (above || near) ? TAP_HIGH : TAP_MID;
                             win_req <= 1'b1;
                             state <= UPPER;
                         end
@@ -85,8 +88,8 @@ module trim (
                                 ok <= 1'b0;
                                 state <= FINISH;
                             end else begin
-                                // round half up: (2 K N + 2 d) / (4 d)
-                                numerator <= twice_kn + {dcount, 1'b0};
+                                // round half up: (2 K N steps + 2 d) / (4 d)
+                                numerator <= span_kn + {dcount, 1'b0};
                                 denominator <= {dcount[13:0], 2'b00};
                                 quotient <= '0;
                                 remainder <= '0;

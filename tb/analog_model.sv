@@ -151,7 +151,8 @@ module analog_model (
         end
         count_now = f_constant ? window_count(f_first, window_cycles) : $rtoi($floor(acc));
         // forced: the 1.1 V tap reads its own count, and each tap step down force_dcount more,
-        // so either pair of adjacent taps differs by force_dcount
+        // so either pair of adjacent taps differs by force_dcount and the 0.7-1.1 V pair by twice
+        // that
         if (force_dcount >= 0 && tap_en && window_cycles == 512) begin
             count_now = window_count(f_vco(band, 1.1), 512);
             if (tap == 2'b01) count_now = count_now + 2 * force_dcount;

@@ -53,14 +53,15 @@ class Case:
         band, found, trace = cal.band_search(self.count_at, self.n)
         if not found:
             return 0, band, 0, 0, len(trace)
-        lower, upper = cal.side_taps(cal.lock_side(band, trace, self.n), (700, 900, 1100))
+        pair = cal.trim_pair(band, trace, self.n)
+        lower, upper = cal.side_taps(pair, (700, 900, 1100))
         if self.force_dcount >= 0:
             # the model's forced counts: 1.1 V its own, each tap step down force_dcount more
             base = cal.count(self.f(band, 1100), self.f_ref, cal.TRIM_CYCLES)
             counts = [base + (1100 - mv) // 200 * self.force_dcount for mv in (lower, upper)]
         else:
             counts = [cal.count(self.f(band, mv), self.f_ref, cal.TRIM_CYCLES) for mv in (lower, upper)]
-        code, _, ok = cal.trim_code(counts[0], counts[1], self.n)
+        code, _, ok = cal.trim_code(counts[0], counts[1], self.n, steps=cal.PAIR_STEPS[pair])
         return 1, band, code, int(ok), len(trace)
 
     def line(self):
@@ -97,6 +98,10 @@ def cases(table):
     nominal = placed(table, 13, 0.3)
     for d in (0, 1, 4000):
         out.append(Case("dcount_%d" % d, table, scale=nominal, force_dcount=d))
+    # a target within a quarter of a band step of the middle tap: the trim reads 0.7-1.1 V
+    for steps in (0.15, -0.15):
+        out.append(Case("trim_near_%s" % ("up" if steps > 0 else "down"), table,
+                        scale=placed(table, 13, steps)))
     out.append(Case("fcnt_one_high", table, scale=placed(table, 4, 0.1), bump=(4, 32, 1)))
     out.append(Case("fcnt_one_low", table, scale=placed(table, 4, -0.1), bump=(4, 32, -1)))
     # the first count (bit 4) sees no clock: read as "too slow", it would lose bit 4 of band 22

@@ -263,6 +263,7 @@ module logic_tb;
         logic [7:0] value;
         int cycles, rises, start, nominal, n26;
         real upper_v;
+        int goal_128, count_band, pair_step, off;
         real delays [6];
 
         delays = '{0.1, 2.5, 4.9, 5.1, 7.5, 9.9};
@@ -299,14 +300,19 @@ module logic_tb;
 
         // last count read back: the trim's count at the upper tap of its pair, 1.1 V when the
         // band's 128-cycle count at 0.9 V is at or above the target (the loop locks above the
-        // middle tap), else 0.9 V
+        // middle tap) or short of it by less than a quarter of the pair's step (just below the
+        // tap: 0.7-1.1 V), else 0.9 V
         case_name = "count_register";
         lock_nominal(RUN, cycles);
         reg_read(COUNT_LO, value);
         start = int'(value);
         reg_read(COUNT_HI, value);
         start = start + 256 * int'(value);
-        upper_v = (model.window_count(model.f_vco(band, 0.9), 128) >= c_n[nominal] / 2 * 128) ? 1.1 : 0.9;
+        goal_128 = c_n[nominal] / 2 * 128;
+        count_band = model.window_count(model.f_vco(band, 0.9), 128);
+        pair_step = model.window_count(model.f_vco(band - 1, 0.9), 128) - count_band;
+        off = goal_128 - count_band;
+        upper_v = (count_band >= goal_128 || 4 * off < pair_step) ? 1.1 : 0.9;
         check(start == model.window_count(model.f_vco(band, upper_v), 512),
               $sformatf("COUNT %0d is not the last (%.1f V) count", start, upper_v));
 

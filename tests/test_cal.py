@@ -168,6 +168,46 @@ def test_search_side_agrees_with_the_chosen_band():
         assert cal.lock_side(band, trace, N) == side
 
 
+def test_trim_over_both_steps():
+    """Over 0.7-1.1 V the count spans two tap steps: code = round(TRIM_K N / dcount)."""
+    assert cal.trim_code(1000 + 66, 1000, N, 45, steps=2) == (16, 66, True)   # 45 * 24 / 66
+    assert cal.trim_code(1000 + 48, 1000, N, 45, steps=2) == (23, 48, True)   # 22.5 rounds up
+    assert cal.trim_code(1000 + 2, 1000, N, 45, steps=2) == (31, 2, False)    # 540: clamped
+    with pytest.raises(ValueError):
+        cal.trim_code(1066, 1000, N, 45, steps=3)
+
+
+def test_trim_pair_near_the_middle_tap():
+    """The pair of taps: above the target the high pair; below it both steps (0.7-1.1 V) when the
+    chosen band's count is less than a quarter of the pair's step short of the target, else the
+    low pair."""
+    goal = cal.target(N, 128)
+    # pair (4, 5) with a step of 40 counts: 9 short is near (36 < 40), 10 is not (40)
+    for off, band, pair in ((0, 4, "high"), (9, 4, "high"), (9, 5, "both"), (10, 5, "low"),
+                            (1, 5, "both")):
+        trace = [(4, 128, goal + off if band == 4 else goal + 40 - off, goal),
+                 (5, 128, goal + off - 40 if band == 4 else goal - off, goal)]
+        assert cal.trim_pair(band, trace, N) == pair, (off, band)
+    # the pair's counts are the last ones of each band: band 5 is 14 short of a step of 58
+    trace = [(4, 128, goal + 2, goal), (5, 128, goal - 14, goal), (4, 128, goal + 44, goal)]
+    assert cal.trim_pair(5, trace, N) == "both"                   # 56 against 58
+    trace = [(4, 128, goal + 2, goal), (5, 128, goal - 15, goal), (4, 128, goal + 43, goal)]
+    assert cal.trim_pair(5, trace, N) == "low"                    # 60 against 58
+    with pytest.raises(ValueError):
+        cal.trim_pair(5, [(5, 128, goal - 2, goal)], N)          # the pair's other band uncounted
+    assert cal.side_taps("both", (0.7, 0.9, 1.1)) == (0.7, 1.1)
+    assert cal.PAIR_STEPS == {"low": 1, "high": 1, "both": 2}
+
+
+def test_search_pair_follows_the_target():
+    """A target 0.1 step above band 10's tap frequency locks just below the tap: both steps; 0.1
+    step below it locks above the tap: the high pair; 0.4 step above it: the low pair."""
+    for offset, pair in ((0.1, "both"), (-0.1, "high"), (0.4, "low"), (-0.4, "high")):
+        band, found, trace = cal.band_search(counter(table(10, offset)), N)
+        assert found and band == 10
+        assert cal.trim_pair(band, trace, N) == pair, offset
+
+
 def test_trim_k_from_exact_crossover():
     k = cal.trim_k_design()
     assert abs(k * cal.TRIM_CENTRE - cal.TRIM_K) <= 0.5
@@ -184,13 +224,15 @@ def test_trim_k_from_exact_crossover():
 
 
 def test_side_codes_read_each_pair():
-    """A tuning that falls 60 MHz/V below 0.9 V and 40 above: each side's code comes from its own
-    pair's counts, so the low side's (steeper) code is the smaller."""
+    """A tuning that falls 60 MHz/V below 0.9 V and 40 above: each pair's code comes from its own
+    counts, so the low side's (steeper) code is the smallest and the pair over both steps lies
+    between the sides'."""
     f_at = lambda v: 2.4e9 - (60e6 * (v - 0.9) if v < 0.9 else 40e6 * (v - 0.9))  # noqa: E731
     codes = cal.side_codes(f_at, (0.7, 0.9, 1.1), F_REF, N)
-    for side, (lower, upper) in (("low", (0.7, 0.9)), ("high", (0.9, 1.1))):
+    for side, (lower, upper) in (("low", (0.7, 0.9)), ("high", (0.9, 1.1)), ("both", (0.7, 1.1))):
         expect = cal.trim_code(cal.count(f_at(lower), F_REF, cal.TRIM_CYCLES),
-                               cal.count(f_at(upper), F_REF, cal.TRIM_CYCLES), N)
+                               cal.count(f_at(upper), F_REF, cal.TRIM_CYCLES), N,
+                               steps=cal.PAIR_STEPS[side])
         assert codes[side] == expect
-    assert codes["low"][0] < codes["high"][0]
+    assert codes["low"][0] < codes["both"][0] < codes["high"][0]
     assert cal.SEARCH_ERROR_SIDE == {"faster": "low", "slower": "high"}

@@ -17,7 +17,7 @@ sequencer walks through these steps, each a fixed count of reference cycles.
 | search, bits 4..2 | trial band, 18 cycles from the band change to the count (2 of them clear fcnt), fcnt counts the /2 clock for 32 cycles, 4 to read the count and ask for the next | 3 × 54 |
 | search, bits 1..0 | the same with 128-cycle counts | 2 × 150 |
 | pair | one more 128-cycle count, so that both bands around the target are counted | 150 |
-| trim | 512-cycle counts at two adjacent taps on the side of the 0.9 V tap where the loop will lock (0.9 and 1.1 V, or 0.7 and 0.9 V), 28 cycles of settling each | 2 × 544 |
+| trim | 512-cycle counts at two taps around where the loop will lock (0.9 and 1.1 V above the 0.9 V tap, 0.7 and 1.1 V just below it, 0.7 and 0.9 V farther below), 28 cycles of settling each | 2 × 544 |
 | park | 0.9 V tap, 2/3 chain held (div_rstb low) | 30 |
 | taps off | taps off, chain still held | 2 |
 | acquire | div_rstb released on a rising edge, pfd_rst on the falling edge after it | until lock |
@@ -56,25 +56,34 @@ fast), no band reaches the target. The sequencer then sets cal_err and never clo
 
 ## Trim
 
-The search's last 128-cycle count of the chosen band, taken at the 0.9 V tap, says on which side
-of that tap the loop will lock: at or above the target the band is fast there and vctrl must rise
-(K_vco < 0), below it vctrl must fall. With the band chosen, fcnt counts 512 cycles at the two
-taps on that side, 0.9 and 1.1 V or 0.7 and 0.9 V. K_vco is not flat over the lock window and its
-peak moves with temperature (0.75 V at ss_hot, 0.90 V at tt, 1.00 V at ff_cold), so the slope
-between the two taps on the lock's side is nearer the slope where the loop locks than the secant
-over both steps. The two counts' difference dcount is proportional to |K_vco| there, and the
-pump code is
+The search's last 128-cycle counts of the chosen band and of its pair, taken at the 0.9 V tap, say
+where the loop will lock. At or above the target the band is fast there and vctrl must rise
+(K_vco < 0), and fcnt counts 512 cycles at the 0.9 and 1.1 V taps. Below it vctrl must fall. When
+the chosen band's count is short of the target by less than a quarter of the pair's step
+(4·(target − count) < count of the faster band − count of the slower), the loop will lock just
+below the 0.9 V tap, and fcnt counts at the 0.7 and 1.1 V taps, across it; otherwise at 0.7 and
+0.9 V. K_vco is not flat over the lock window and its peak moves with temperature (about 0.75 V at
+ss_hot, 0.85 V at tt, 0.95 V at ff_cold and at ss cold). At the cold corners it climbs by a third or
+more from the 0.7 V tap to the middle one, so the low pair reads a lock just below the middle tap
+short, and the pair across the tap reads it nearer; above the tap, the high pair spans the cold
+corners' peak. The side and the quarter were weighed on the model bench's tuning at the four
+corners and on the loop step bench's lock at ss_hot, where K_vco falls above the tap and the pair
+across it would read it low (model/cal.py, NEAR_SHARE). The two counts' difference dcount is proportional to |K_vco| there,
+and the pump code is
 
-    code = clamp(round(TRIM_K · N / (2 · dcount)), 1, 31)
+    code = clamp(round(TRIM_K · N · steps / (2 · dcount)), 1, 31)
 
-computed as (2·TRIM_K·N + 2·dcount) div (4·dcount) by a 16-step restoring divider. TRIM_K is the
-product over both tap steps (0.7-1.1 V), whose count is about 2·dcount. It is 57 at reset.
+where steps is the pair's span in tap steps (1 for a side pair, 2 for 0.7-1.1 V), computed as
+(2·TRIM_K·N·steps + 2·dcount) div (4·dcount) by a 16-step restoring divider. TRIM_K is the
+product over both tap steps (0.7-1.1 V), whose count is about 2·dcount of one step. It is 57 at
+reset.
 model/loopmath.py's exact crossover gives 54 at the design point (model/cal.py,
 `trim_k_design`), and TRIM_CENTRE raises it 5.5 %: at ss_hot the whole transistor loop is
 fastest on the low side near K_vco's peak, where it crosses over about 1.10 times the model's
 figure (the loop step bench), and the model is slowest where a search error of 0.6 step on the
 high side leaves the loop near 1.10 V, where the slope is about 42 MHz/V against the high pair's
-54. 57 puts both inside 1.5-2.5 MHz; the other corners' spreads are narrower. For example, at
+54. 57 puts both inside 1.5-2.5 MHz, and tt's and ff_cold's spreads are narrower. At ss, 1.71 V
+and -40 °C the fast end is still above 2.5 MHz (signoff/pending, bandwidth_sscold). For example, at
 N = 24 and 48 MHz/V, dcount is 24 (25 at some counter phases) and the code 29 (27). A dcount
 of zero or less, or a code that had to be clamped, is out of range (R3). The code is still clamped and shown in ICP, but the
 sequencer sets cal_err and keeps the loop open.
@@ -174,6 +183,7 @@ number of count windows too, so ctrl and the loop bench's arithmetic cannot drif
 | search_bNN_upX, search_bNN_downX | targets 0.4, 0.6 and 0.9 band step above and below the centres of bands 4, 13 and 27 end on the nearest band (R1), with cal.py's code, and lock within 25 µs |
 | fref_97p5, fref_100, fref_102p5, n16, n26, n30 | the tt table as it is at both ends of the reference range; N = 16, 26 and 30 |
 | no_band_too_slow, no_band_too_fast | no band reaches the target: cal_err, and lock never claimed |
+| trim_near_up, trim_near_down | targets 0.15 band step above and below band 13's centre: the trim counts at 0.7 and 1.1 V for the lock just below the middle tap, at 0.9 and 1.1 V for the one above it |
 | dcount_0, dcount_1, dcount_4000 | trim counts forced (each tap step down reads dcount more): code clamped to 31, 31 and 1, cal_err (R3) |
 | fcnt_one_high, fcnt_one_low | bit 2's count one off: the pair moves and ends on the nearest band |
 | late_start, no_oscillation | a /2 clock that starts after the first count recalibrates once and locks; none at all gives four one-window attempts and cal_err |

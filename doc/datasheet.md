@@ -140,7 +140,7 @@ The port needed more than those three:
 
 | change | why |
 |---|---|
-| Calibration logic (ctrl): a binary band search by counting the /2 clock, a trim of the pump code to the oscillator gain measured between the two taps on the lock's side of the middle tap, lock detection and recovery | The band must be chosen at every start, and K_vco varies by about 2:1 over bands and corners, so the pump current is set to hold I_cp·K_vco; K_vco peaks inside the window at a vctrl that moves with temperature, so the slope on the lock's side is nearer the local slope than the secant over the whole window. |
+| Calibration logic (ctrl): a binary band search by counting the /2 clock, a trim of the pump code to the oscillator gain measured between two taps around the lock (the pair on its side of the middle tap, or 0.7 and 1.1 V for a lock just below it), lock detection and recovery | The band must be chosen at every start, and K_vco varies by about 2:1 over bands and corners, so the pump current is set to hold I_cp·K_vco; K_vco peaks inside the window at a vctrl that moves with temperature (near the middle tap at the cold corners), so a pair chosen by where the search says the loop will lock reads the local slope better than one pair for every lock. |
 | Taps at 0.7, 0.9 and 1.1 V and window comparators at 0.6 and 1.2 V on vctrl | The search and trim run open loop at known control voltages, and the loop steps the band before vctrl reaches the ends of the varactor's range. |
 | Inversion-mode pfet_01v8 varactors with their gates AC-coupled to the tank, channel and well on vvar, fed from vctrl through the tank's port resistor (res_high_po, 1.47 kOhm at tt, 1.71 at ss_hot, 1.25 at ff_cold) | K_vco is negative, so the detector's outputs cross into the pump (the design review, R2). The resistor keeps the varactors' ripple current at twice the oscillation frequency inside the tank cell, where on vctrl it made the pump's charge depend on the phase error (doc/notes/vctrl-ripple-pump-gain.md). |
 | The staggered varactor group's gate bias is vdd less two pfet_01v8 diodes and a resistor drop, inside tank_caps (0.175 V at tt, 0.254 V at ss_hot, 0.156 V at ff_cold, 0.017 V at ss cold) | The pfet C-V step rises with the threshold, most at slow devices and cold. A fixed share of vdd left the tuning flat over the lower part of the lock window there, and the loop locked where K_vco was a third of the trim's reading. The diodes lower the bias by the threshold's rise and cut off at ss cold. |
