@@ -35,7 +35,7 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` of commit 73e6b3d on a clean clone with an empty
+Every figure below comes from one `bash .ci/run` of commit 8d4b599 on a clean clone with an empty
 HOME, by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
 signoff/lazor.toml` (SIGNOFF OPEN: every row of the specification and 78 of 79 rows met, and the
 three planted faults caught; the own row bandwidth_sscold is missed and on signoff/pending). "ss cold"
@@ -53,12 +53,12 @@ stretch rows, band_overlap_designed (100 %) is not met.
 | clock_edge (≤ 60 ps) | osc, extracted | 43.9 | 52.6 | 36.0 | 54.8 |
 | vctrl port of the oscillator at 0.9 V, band 16, behind the port resistor (pF) | osc, extracted | 0.901 | 0.916 | 0.864 | 0.829 |
 | K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc, extracted | -50.0 / -68.5 / -39.5 | -45.2 / -48.0 / -25.1 | -43.4 / -80.9 / -57.6 | -37.0 / -78.9 / -54.7 |
-| bandwidth (1.5-2.5 MHz; ss cold: own row bandwidth_sscold): worst over f_ref 97.5-102.5 MHz in 0.1 MHz steps × the lock point and a search error of ±0.6 step (range) | model, extracted | 2.256 (1.83-2.26) | 1.511 (1.51-2.25) | 2.182 (1.90-2.18) | 2.710 (1.79-2.71), missed |
-| phase_margin (≥ 55°; ss cold: own row phase_margin_sscold), least of the same | model, extracted | 60.71 | 59.46 | 61.80 | 59.40 |
+| bandwidth (1.5-2.5 MHz; ss cold: own row bandwidth_sscold): worst over f_ref 97.5-102.5 MHz in 5 kHz steps × the lock point and a search error of ±0.6 step (range) | model, extracted | 2.264 (1.80-2.26) | 1.511 (1.51-2.32) | 2.215 (1.87-2.22) | 2.568 (1.79-2.57), missed |
+| phase_margin (≥ 55°; ss cold: own row phase_margin_sscold), least of the same | model, extracted | 60.61 | 59.02 | 61.71 | 60.28 |
 | lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model, extracted | 19.26 | 20.75 | 19.25 | 19.20 |
 | locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model, extracted | -0.000 | 0.000 | 0.000 | 0.000 |
-| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl, TRIM_K 57) | model, extracted | 14, 22 / 10, 21 / 7, 21 | 8, 24 / 5, 24 / 2, 23 | 21, 20 / 17, 19 / 13, 18 | 12, 22 / 9, 21 / 6, 21 |
-| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.51 | 1, yes, 0.59 | 1, yes, 0.42 | 1, yes, 0.34 |
+| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl, TRIM_K 57) | model, extracted | 14, 22 / 10, 21 / 7, 21 | 8, 26 / 5, 26 / 2, 25 | 21, 19 / 17, 18 / 13, 18 | 12, 21 / 9, 23 / 6, 20 |
+| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.51 | 1, yes, 0.57 | 1, yes, 0.42 | 1, yes, 0.34 |
 | measured for the model: the pump's steady charge gain over its DC current (code 14), t_div (ps), start-up (ns) | model, extracted | 0.774, 631, 81.3 | 0.781, 787, 116.3 | 0.744, 485, 57.9 | 0.905, 811, 139.0 |
 | example_crossover (212.8-235.2 kHz), example_phase_margin (59.85-66.15°) | linmath | 223.74, 62.66 | | | |
 | polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 2.34 | 1.70 | 2.64 | |
@@ -76,8 +76,8 @@ stretch rows, band_overlap_designed (100 %) is not met.
 | jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.637 | 0.794 | 0.556 | |
 | its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.577, 0.235 | 0.769, 0.145 | 0.408, 0.354 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
-| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.153, 0.123 | | | |
-| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | 0, 0; 4.33 | | | |
+| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.156, 0.137 | | | |
+| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | 0, 0; 4.29 | | | |
 | start-up from 0 V (own, ≤ 500 ns) | startup, extracted | 81.3 | 116.3 | 57.9 | 139.0 |
 | oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb, extracted | 2.98 | 2.25 | 3.89 | 2.38 |
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
@@ -85,25 +85,27 @@ stretch rows, band_overlap_designed (100 %) is not met.
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
 | tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.1 | 29.2 | 34.0 | |
-| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of 73e6b3d | **541 yardsticks, missed** (183.6 core-minutes at 20.35 s a yardstick; 53.2 minutes on 8 cores) | | | |
+| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of 8d4b599 | **523 yardsticks, missed** (214.0 core-minutes at 24.54 s a yardstick; 62.4 minutes on 8 cores) | | | |
 
 The whole transistor loop at ss_hot crosses over at 2.433 MHz where the search and trim leave it
 fastest (loop_step, 101.3 MHz, band 3 on the fast side of the middle tap, code 24), 1.085 of the
-model's 2.242 MHz at that lock point. The trim counts at the two taps on the side of the middle tap
-where the loop will lock (doc/ctrl.md), because K_vco is not flat over the lock window and its
-peak moves with temperature (near 0.75 V at ss_hot, 0.90 V at tt); the pump's charge per unit
-phase error in lock also falls as vctrl rises (doc/notes/pump-gain-small-signal.md). The rows
-hold there with about 3 % to spare on the transistor loop's fastest point and 0.7 % on the model's
-slowest point at ss_hot (1.511 MHz). At ss cold the model's fastest point, 2.710 MHz (a lock just
-below the middle tap, read by the low pair), misses the own row bandwidth_sscold; it is on
-signoff/pending (doc/notes/model-bandwidth-ss-cold.md). The plan's ±10 % flatness of K_vco is recorded attempt by
+model's 2.242 MHz at that lock point. The trim counts at two taps around where the search's counts
+say the loop will lock (doc/ctrl.md), because K_vco is not flat over the lock window and its
+peak moves with temperature (near 0.75 V at ss_hot, 0.85 V at tt, 0.95 V at ss cold); the pump's
+charge per unit phase error in lock also falls as vctrl rises
+(doc/notes/pump-gain-small-signal.md). The rows hold there with about 3 % to spare on the
+transistor loop's fastest point and 0.7 % on the model's slowest point at ss_hot (1.511 MHz). At
+ss cold the model's fastest point, 2.568 MHz at 102.44 MHz (a lock 0.788 V below the middle tap,
+read by the low pair), misses the own row bandwidth_sscold; it is on signoff/pending
+(doc/notes/model-bandwidth-ss-cold.md). The plan's ±10 % flatness of K_vco is recorded attempt by
 attempt in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending.
 
-CI's core time is over its budget: 183.6 core-minutes in the CI run of 73e6b3d, 541 yardsticks
-of 20.35 s (the machine's yardstick, idle, measured before the run). Every bench runs every deck
-that it reads in its own run folder (benches/spice.py). The loop bench (39.3 minutes of run
-folders over three corners), the loop step bench (27.5 at ss_hot alone, the longest single run),
-the model (29.4 over four runs), noise (19.7) and spur (16.8) benches are most of it, the last two running the
+CI's core time is over its budget: 214.0 core-minutes in the CI run of 8d4b599, 523 yardsticks
+of 24.54 s (the machine's yardstick, idle, measured before the run). Every bench runs every deck
+that it reads in its own run folder (benches/spice.py). The loop bench (42.1 minutes of run
+folders over three corners), the model (35.0 over four runs), the loop step bench (30.9 at ss_hot
+alone, the longest single run), noise (23.4), osc (21.6) and spur (19.7) benches are most of it,
+noise and spur running the
 loop bench's lock point themselves. doc/notes/run-times.md has the ledger bench by bench, and
 signoff/pending lists the miss and the benches over their ceilings.
 
@@ -124,8 +126,8 @@ at 10 kHz and extended above it as 1/f, which over-reads a source behind the tai
 rj_ps is the worst of f_ref 97.5, 100 and 102.5 MHz with the middle tap's frequency on target and
 0.6 band step either side.
 
-All three planted faults are caught in the CI run of 73e6b3d (400 s after the spec check's
-2759 s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
+All three planted faults are caught in the CI run of 8d4b599 (551 s after the spec check's
+3154 s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
 tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench, and
 tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines swapped in cp) fails the
 own model row bandwidth_tt. Each of the two circuit faults is aimed at a row held at tt, so it
@@ -157,12 +159,12 @@ tank_caps, the switched bank, the varactor pair and its port resistor, is drawn 
 script (layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 192.7 µm, the two
 halves mirror images about the axis that holds the bank switches and Cf. Its own configuration
 (signoff/tank_caps.toml, run by `make test` before the PLL's) judges DRC, LVS against the
-schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of 73e6b3d, the planted layout fault
+schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of 8d4b599, the planted layout fault
 caught by LVS).
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. In the CI run of
-73e6b3d tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN, its one failure the own row
+8d4b599 tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN, its one failure the own row
 bandwidth_sscold.
 signoff/pending also holds the project's own misses: the model's bandwidth at ss cold, CI's core time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
 of two benches, K_vco's flatness (R14), and drst's clock edge.

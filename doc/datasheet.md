@@ -10,7 +10,7 @@ three 2/3 cells feeds the detector. The control logic (ctrl) searches the band b
 the lock.
 
 Every figure here comes from one clean run of the project's CI (`bash .ci/run`, which runs
-`signoff run signoff/lazor.toml`) of commit 73e6b3d on a clean clone, unless its row names another
+`signoff run signoff/lazor.toml`) of commit 8d4b599 on a clean clone, unless its row names another
 run. tank_caps ended in SIGNOFF PASS there and the PLL in SIGNOFF OPEN, its one failure the own
 row bandwidth_sscold (on signoff/pending). The "from"
 column says whether a figure comes from transistor schematics ("schematic"), from schematics with
@@ -78,8 +78,8 @@ drawn tank_caps' extraction in place of its schematic.
 | overlap of adjacent bands (% of a step) | 29.5 (ss_hot) | 95.4 | 151.9 (ff_cold) | ≥ 25 | extracted | osc |
 | clock duty cycle at 0.5 pF (%) | 50.29 (ff_cold) | 50.87 | 50.88 (ss cold) | 45-55 | extracted | osc |
 | clock edge, 20-80 % at 0.5 pF (ps) | 36.0 (ff_cold) | 43.9 | 54.8 (ss cold) | ≤ 60 | extracted | osc |
-| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 0.1 MHz steps, lock point and ±0.6 band step of search error | 1.511 (ss_hot) | 1.83-2.26 | 2.710 (ss cold, own row, missed) | 1.5-2.5 | model | model |
-| phase margin (deg), least of the same | 59.40 (ss cold) | 60.71 | 61.80 (ff_cold) | ≥ 55 | model | model |
+| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 5 kHz steps, lock point and ±0.6 band step of search error | 1.511 (ss_hot) | 1.80-2.26 | 2.568 (ss cold, own row, missed) | 1.5-2.5 | model | model |
+| phase margin (deg), least of the same | 59.02 (ss_hot) | 60.61 | 61.71 (ff_cold) | ≥ 55 | model | model |
 | transistor loop's crossover and margin where the trim leaves it fastest (101.3 MHz, band 3, code 24) | | | 2.433 MHz, 60.01° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
 | lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ss cold) | 19.26 | 20.75 (ss_hot) | ≤ 25 | model | model |
 | frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.000 (ss_hot) | ≤ 10 | model | model |
@@ -92,24 +92,24 @@ drawn tank_caps' extraction in place of its schematic.
 | start-up from a 0 V supply to a steady /2 clock (ns) | 57.9 (ff_cold) | 81.3 | 139.0 (ss cold) | own, ≤ 500 | extracted | startup |
 | oscillator start-up margin on the bias cell | 2.25 (ss_hot) | 2.98 | 3.89 (ff_cold) | own, ≥ 2 | extracted | vco_tb |
 | tank_caps' least Q at 2.4 GHz, every code, vctrl 0.45 and 1.35 V | 29.2 (ss_hot) | 38.1 | 38.1 (tt) | ≥ 25 | extracted alone | tank_tb (tank_caps.toml) |
-| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.153 | | ≥ 0 | routed layout | flow |
-| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.123 | | ≥ 0 | routed layout | flow |
+| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.156 | | ≥ 0 | routed layout | flow |
+| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.137 | | ≥ 0 | routed layout | flow |
 | ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 0, 0 | | 0 | routed layout | flow |
 
-Every figure above is from the CI run of 73e6b3d but the static phase error at ss_hot and ff_cold,
-whose run its row names. The model's fastest lock point at ss cold (2.710 MHz) misses the own row
-bandwidth_sscold and is on signoff/pending (doc/notes/model-bandwidth-ss-cold.md). The tightest
+Every figure above is from the CI run of 8d4b599 but the static phase error at ss_hot and ff_cold,
+whose run its row names. The model's fastest lock point at ss cold (2.568 MHz at 102.44 MHz) misses
+the own row bandwidth_sscold and is on signoff/pending (doc/notes/model-bandwidth-ss-cold.md). The tightest
 met rows are the model's slowest lock point at ss_hot (1.511 MHz) and the transistor loop's
 crossover where the band search and trim leave it fastest there (2.433 MHz, 1.085 of the model's
 figure at that lock point): K_vco is not flat over the lock window, so
-the trim reads its gain on the lock's side of the middle tap, and the pump's charge per unit phase
+the trim reads its gain on two taps around where the search's counts say the loop will lock, and the pump's charge per unit phase
 error in lock falls as vctrl rises (doc/notes/pump-gain-small-signal.md).
 
 ## Power by block
 
 The analog blocks' supplies over the last five reference cycles of the transistor loop in lock
 (loop bench, run b, extracted), and ctrl from its routed layout (flow bench, OpenSTA at tt with
-an input activity of 0.1), both in the CI run of 73e6b3d.
+an input activity of 0.1), both in the CI run of 8d4b599.
 
 | block | tt (mW) | ss_hot (mW) | ff_cold (mW) |
 |---|---|---|---|
@@ -119,7 +119,7 @@ an input activity of 0.1), both in the CI run of 73e6b3d.
 | clk_drv with both 0.5 pF loads | 19.17 | 17.31 | 21.06 |
 | divider and fcnt | 0.61 | 0.56 | 0.66 |
 | analog total (the power row) | 29.57 | 27.59 | 32.08 |
-| ctrl | 4.33 | | |
+| ctrl | 4.29 | | |
 
 The power row judges the transistor blocks at tt (29.57 against 36 mW). With ctrl the IP draws
 about 33.9 mW at tt.

@@ -12,5 +12,5 @@
   - How the rule was weighed: the model bench's block figures at tt, ss_hot, ff_cold and ss cold (a scratch copy of benches/model.py that stopped after its block benches, on a4174da's cells), with cal.py's search and trim over 97.5-102.5 MHz in 50 kHz steps and the search error's points. The bandwidth spread over the four corners, max over min: 1.821 with the side pairs; 1.719 with 0.7-1.1 V for a lock within a quarter step either side of the tap; 1.663 with 0.7-1.1 V below the tap within 3/8 step; 1.688 within a quarter step below it.
   - Not kept, the quarter step either side: ss cold 2.596 MHz (`signoff sim` of model, 0.1 MHz steps), and above the tap the pair across it raised ss cold's fast end.
   - Not kept, 3/8 step below: ss cold 2.480 MHz in the model (0.1 MHz steps), but the loop step bench's lock at ss_hot (101.3 MHz, band 3, 4 counts short of the target on a pair's step of 13) then took the pair across the tap, where K_vco falls above the tap: code 26 for 24, and the whole transistor loop crossed over at 2.605 MHz (`signoff sim` of loop_step on that tree), out of 1.5-2.5.
-- The sweep: the model bench stepped the reference by 0.1 MHz. Between its steps the lock point and the code move, and a scratch sweep in 5 kHz steps on the same figures read ss cold's fast end at 2.568 MHz (102.435 MHz, band 6, code 21, 0.788 V, just beyond a quarter step and read by the low pair) where the 0.1 MHz sweep read 2.488. The bench now steps by 5 kHz, so no count, band or code between two steps is missed. `signoff sim` of model on the tree of this change, 5 kHz steps: ss cold 1.788-2.568 MHz (the fast end at 102.44 MHz, band 6, code 21, 0.788 V; least margin 60.28 deg), tt 1.799-2.264, ss_hot 1.511-2.317, ff_cold 1.870-2.215; lock 18.33-20.75 us. The side pairs alone read 2.758 MHz at ss cold in the same scratch sweep in 5 kHz steps.
+- The sweep: the model bench stepped the reference by 0.1 MHz. Between its steps the lock point and the code move, and a scratch sweep in 5 kHz steps on the same figures read ss cold's fast end at 2.568 MHz (102.435 MHz, band 6, code 21, 0.788 V, just beyond a quarter step and read by the low pair) where the 0.1 MHz sweep read 2.488. The bench now steps by 5 kHz, so no count, band or code between two steps is missed. `signoff sim` of model on the tree of this change, 5 kHz steps: ss cold 1.788-2.568 MHz (the fast end at 102.44 MHz, band 6, code 21, 0.788 V; least margin 60.28 deg), tt 1.799-2.264, ss_hot 1.511-2.317, ff_cold 1.870-2.215; lock 18.33-20.75 us. The side pairs alone read 2.758 MHz at ss cold in the same scratch sweep in 5 kHz steps. The CI run of 8d4b599 read the same model figures at every corner, loop_step at ss_hot unchanged (2.4332 MHz, 60.01 deg, 1.0854 of the model; its lock keeps the low pair), flow setup 0.156 and hold 0.137 ns, and every other row met; lazor ended in SIGNOFF OPEN on bandwidth_sscold alone.
 - Left open: the fast end at ss cold. The quarter step is the most that the loop step bench's lock at ss_hot allows, and farther below the tap the low pair still reads the lock short at this corner. The pump also keeps more of its charge at ss cold (0.90 of DC) than at ss_hot (0.78), and the whole transistor loop at ss_hot runs 1.085 times the model, so the two corners pull the trim apart. The ends sit close to the row on the met side too (ss_hot's slow end 0.7 % inside). At ss cold ctrl's codes in the model's three cold starts differ from the arithmetic's by one or two (band 9 at 100 MHz: 23 against 21); the cause was not looked into here, and the row reads each run's own code. A higher upper tap (1.2 V) spread 1.509 in the same scratch evaluation; it departs from the plan's 0.7, 0.9 and 1.1 V taps and reads ss_hot's locks above the tap low, where the pump's charge per unit phase error also changes with vctrl (doc/notes/pump-gain-small-signal.md); it was not tried on transistors.

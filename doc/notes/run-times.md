@@ -7,7 +7,39 @@ nothing. .ci/run prints its own and its children's user and system time at its e
 test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md). The sections
 before the ones of 73e6b3d, ff8573e, 3f86a73 and a409e6f give the budget as the 150 core-minutes that it was then.
 
-## The ledger: CI run of 73e6b3d
+## The ledger: CI run of 8d4b599
+
+The yardstick on this machine, idle, just before the run: 24.54 s (its yardstick_s; the budget is
+then 81.8 core-minutes, the aim 61.4). This is a new machine, about a fifth slower a yardstick
+than the one of 73e6b3d's run. `bash .ci/run` on a clean clone of 8d4b599 with an empty HOME,
+nothing else on the machine: 62.4 minutes of wall, 211.3 core-minutes of user and 2.6 of system
+time, 214.0 in all: 523 yardsticks. tank_caps ended in SIGNOFF PASS and lazor in SIGNOFF OPEN (78
+of 79 spec items, the own row bandwidth_sscold on signoff/pending); lazor's spec check took 3154 s
+and the three planted faults 551 s after it. The model bench now sweeps the reference in 5 kHz
+steps (1001 references where there were 51); no other bench's work moved.
+
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 42.1 (tt 14.0, ss_hot 13.1, ff_cold 15.0) | yes |
+| loop_step | ss_hot | 8 (the loop's) | 30.9 | yes |
+| model | 3 corners and ss cold | 4 | 35.0 (8.7, 8.0, 9.9, 8.4) | yes |
+| noise | 3 corners | 3 | 23.4 (7.2, 7.2, 9.0) | yes |
+| spur | 3 corners | 2 | 19.7 (6.5, 6.3, 6.9) | yes |
+| osc | 3 corners and ss cold | 3 | 21.6 (5.4, 5.1, 6.3, 4.8) | yes |
+| spe | 30 samples at tt | 20 s a sample | 5.6 (0.2 a sample) | no |
+| flow | once | 5 | 5.5 | yes |
+| div_tb_release, div_tb_speed, fcnt_tb | 3 corners each | 1.5 | 3.3, 2.9, 2.9 (at most 1.5 a run) | no |
+| polarity, pfd_tb_pe | 3 corners each | 1.5 | 2.6, 1.4 | no |
+| startup | 3 corners and ss cold | 1.5 | 2.2 (0.6, 0.5, 0.5, 0.6) | no |
+| vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 0.9, 0.8, 0.6, 0.5 | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.4, 0.2, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | 551 s of wall after the spec check | |
+| sum of the run folders | | | 202.4 | |
+
+Run folders are timed from their command file to their last file written, with six runs on eight
+cores.
+
+## CI run of 73e6b3d
 
 The yardstick on this machine, idle, just before the run: 20.35 s (its yardstick_s; the budget is
 then 67.8 core-minutes, the aim 50.9). `bash .ci/run` on a clean clone of 73e6b3d with an empty
