@@ -53,7 +53,7 @@ STEP_SHARE = 0.01             # the step, as a share of the reference period
 RMS_MAX = 0.1                 # a worse fit is not a linear loop's response
 
 
-def fastest_code(f_taps, fref=F_REF, pair="low"):
+def fastest_code(f_taps, fref, pair):
     """The trim's code (model/cal.py) on its pair of taps when the count at the lower tap reads its
     floor and the one at the upper tap one more: (code, dcount, in_range)."""
     cal = loop.cal

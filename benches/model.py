@@ -28,7 +28,9 @@ Prints (name = number): lock_us (the slowest of the three cold starts, from the 
 lock), f_err_ppm (the largest mean frequency error over the last microsecond of a lock run),
 bw_mhz and pm_deg (model/loopmath.py at the local slope of the tuning where each run locked, and
 where a band-search error of 0.6 step either side of the 0.9 V tap would leave it, each with the
-trim's code on its pair of taps (the run's own; at a search error's point, that side's pair): bw_mhz is the one farthest from 2 MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
+trim's code on its pair of taps (the run's own; at a search error's point, that side's pair);
+then every f_ref over the range in F_SWEEP steps the same way: bw_mhz is the one farthest from 2
+MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
 """
 import contextlib
 import importlib.util

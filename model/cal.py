@@ -153,24 +153,6 @@ def band_search(count_at, n):
     return band, True, trace
 
 
-def pair_counts(band, trace, n):
-    """The search's last 128-cycle counts around band: (count of band, count of the pair's faster
-    band, count of its slower band). The pair is (band, band + 1) when band's count is at or above
-    the target, else (band - 1, band)."""
-    last = {}
-    for b, cycles, c, _ in trace:
-        if cycles == NEIGHBOUR_CYCLES:
-            last[b] = c
-    if band not in last:
-        raise ValueError("pair_counts: band %d has no %d-cycle count in the trace"
-                         % (band, NEIGHBOUR_CYCLES))
-    c_band = last[band]
-    faster = band if c_band >= target(n, NEIGHBOUR_CYCLES) else band - 1
-    if faster not in last or faster + 1 not in last:
-        raise ValueError("pair_counts: the pair of band %d was not counted" % band)
-    return c_band, last[faster], last[faster + 1]
-
-
 def lock_side(band, trace, n):
     """Which side of the middle tap the loop will lock on: "high" when the search's last
     128-cycle count of band is at or above the target, "low" when it is below."""
@@ -182,13 +164,16 @@ def lock_side(band, trace, n):
 
 def trim_pair(band, trace, n):
     """The pair of taps that the trim counts at: "high" (0.9 and 1.1 V) when the lock is above the
-    middle tap, "both" (0.7 and 1.1 V) when it is below and near it (within a NEAR_SHARE-th of
-    the pair's step), else "low" (0.7 and 0.9 V)."""
-    c_band, c_fast, c_slow = pair_counts(band, trace, n)
-    goal = target(n, NEIGHBOUR_CYCLES)
-    if c_band >= goal:
+    middle tap (lock_side), "both" (0.7 and 1.1 V) when it is below and near it (band short of the
+    target by less than a NEAR_SHARE-th of the step to band - 1, the pair's faster band), else
+    "low" (0.7 and 0.9 V). Each count is the search's last 128-cycle count of that band."""
+    if lock_side(band, trace, n) == "high":
         return "high"
-    if NEAR_SHARE * (goal - c_band) < c_fast - c_slow:
+    last = {b: c for b, cycles, c, _ in trace if cycles == NEIGHBOUR_CYCLES}
+    if band - 1 not in last:
+        raise ValueError("trim_pair: band %d has no %d-cycle count in the trace"
+                         % (band - 1, NEIGHBOUR_CYCLES))
+    if NEAR_SHARE * (target(n, NEIGHBOUR_CYCLES) - last[band]) < last[band - 1] - last[band]:
         return "both"
     return "low"
 

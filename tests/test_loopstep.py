@@ -163,7 +163,7 @@ def test_fastest_code_is_one_count_short():
     f_low = 2.46e9
     f_high = f_low - 28.5 * 2 * f_ref / cal.TRIM_CYCLES        # 28 counts apart at their floors
     assert count(f_low) - count(f_high) == 28
-    code, dcount, ok = loopstep.fastest_code((f_low, f_high), f_ref)
+    code, dcount, ok = loopstep.fastest_code((f_low, f_high), f_ref, "low")
     assert dcount == 27 and ok
     assert code == cal.trim_code(count(f_low), count(f_high) + 1, 24)[0]
     assert code > cal.trim_code(count(f_low), count(f_high), 24)[0]
