@@ -8,9 +8,7 @@ T {cp: differential (current-steering) charge pump, I_cp = code x 32 uA, code = 
 T {Every up and dn source stays on. Its steering pair sends it into vctrl or into the dummy node dmy, which buffer A holds at vctrl.
 The sources are binary slices of 32 uA units (eight 4 uA sub-units of iref/5), gated by the code bits. en = 0 turns both polarities off.
 Matching: a replica half-unit (MPR, MNR) feeds node x, tied to vctrl through RX. Amplifier B moves vbn until x = vctrl, so each nfet
-unit sinks what a pfet unit sources at the present vctrl (I_dn = I_up over 0.4-1.4 V at every corner).
-Each source is cascoded (MPC, MNC in the slices, gates vcp and vcn from the generator at the right), so the sources' large drains do
-not swing with vctrl at each pulse and take part of its charge with them; the replica is cascoded the same way.} 40 -350 0 0 0.25 0.25 {}
+unit sinks what a pfet unit sources at the present vctrl (I_dn = I_up over 0.4-1.4 V at every corner).} 40 -350 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p0 lab=vdd}
 C {devices/iopin.sym} 40 700 0 1 {name=p1 lab=vss}
 C {devices/ipin.sym} 1400 220 0 0 {name=p2 lab=up}
@@ -49,9 +47,9 @@ C {parts/cp_slice.sym} 1500 560 0 0 {name=xbit3 weight=8}
 C {parts/cp_slice.sym} 1500 920 0 0 {name=xbit2 weight=4}
 C {parts/cp_slice.sym} 1500 1280 0 0 {name=xbit1 weight=2}
 C {parts/cp_slice.sym} 1500 1640 0 0 {name=xbit0 weight=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 260 0 0 {name=MPR L=1 W=8 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 300 0 0 {name=MPR L=1 W=8 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 400 0 0 {name=MPRS L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 740 0 0 {name=MNR L=1 W=3 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 700 0 0 {name=MNR L=1 W=3 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 600 0 0 {name=MNRS L=0.15 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2660 380 2 1 {name=RX L=54 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 300 0 0 {name=MPB L=1 W=8 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -223,21 +221,19 @@ dominant pole of buffer A; holds dmy
 while only one source steers into it.
 C_dmy 5f: wire load until the layout is drawn} 1900 850 0 0 0.2 0.2 {}
 
-N 2500 0 2500 230 {lab=vdd}
-N 2500 290 2500 300 {lab=xpc}
-N 2500 360 2500 370 {lab=xp}
+N 2500 0 2500 270 {lab=vdd}
+N 2500 330 2500 370 {lab=xp}
 N 2500 430 2500 570 {lab=x}
-N 2500 630 2500 640 {lab=xn}
-N 2500 700 2500 710 {lab=xnc}
-N 2500 770 2500 820 {lab=vss}
-C {devices/lab_pin.sym} 2460 260 0 0 {name=l80 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2500 260 0 1 {name=l81 sig_type=std_logic lab=vdd}
+N 2500 630 2500 670 {lab=xn}
+N 2500 730 2500 820 {lab=vss}
+C {devices/lab_pin.sym} 2460 300 0 0 {name=l80 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2500 300 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2460 400 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 400 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2460 600 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2500 600 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2460 740 0 0 {name=l86 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2500 740 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2460 700 0 0 {name=l86 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2500 700 0 1 {name=l87 sig_type=std_logic lab=vss}
 T {MPR 8/1 nf=2 m=2: replica up source,
 half a unit (8 uA), same sub-units.
 MPRS 1.0/0.15: replica of an on
@@ -283,67 +279,5 @@ C_vbn 5f: wire load until the layout is drawn} 2900 850 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 300 350 0 0 {name=w1 sig_type=std_logic lab=enb}
 C {devices/lab_wire.sym} 2000 640 0 0 {name=w2 sig_type=std_logic lab=dmy}
 C {devices/lab_wire.sym} 2600 500 0 0 {name=w3 sig_type=std_logic lab=x}
-C {devices/lab_wire.sym} 2500 365 0 0 {name=w4 sig_type=std_logic lab=xp}
-C {devices/lab_wire.sym} 2500 635 0 0 {name=w5 sig_type=std_logic lab=xn}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 330 0 0 {name=MPRC L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2460 330 0 0 {name=l95 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 2500 330 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 670 0 0 {name=MNRC L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2460 670 0 0 {name=l97 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 2500 670 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1600 110 0 1 {name=l100 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1600 290 0 1 {name=l101 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1600 470 0 1 {name=l102 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1600 650 0 1 {name=l103 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1600 830 0 1 {name=l104 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1600 1010 0 1 {name=l105 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1600 1190 0 1 {name=l106 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1600 1370 0 1 {name=l107 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1600 1550 0 1 {name=l108 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1600 1730 0 1 {name=l109 sig_type=std_logic lab=vcn}
-N 3560 120 3560 170 {lab=vdd}
-C {devices/lab_pin.sym} 3560 120 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3540 200 0 0 {name=MYP L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3560 200 0 1 {name=l111 sig_type=std_logic lab=vdd}
-N 3520 200 3500 200 {lab=ny}
-N 3500 200 3500 260 {lab=ny}
-N 3560 230 3560 260 {lab=ny}
-N 3500 260 3560 260 {lab=ny}
-N 3560 260 3560 290 {lab=ny}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3560 320 0 0 {name=RYP L=130 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3540 320 0 0 {name=l112 sig_type=std_logic lab=vss}
-N 3560 350 3560 390 {lab=vcp}
-C {devices/lab_wire.sym} 3560 370 0 0 {name=w6 sig_type=std_logic lab=vcp}
-C {sky130_fd_pr/nfet_01v8.sym} 3540 420 0 0 {name=MYN L=1 W=3 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3520 420 0 0 {name=l113 sig_type=std_logic lab=vbt}
-C {devices/lab_pin.sym} 3560 420 0 1 {name=l114 sig_type=std_logic lab=vss}
-N 3560 450 3560 480 {lab=vss}
-C {devices/lab_pin.sym} 3560 480 0 1 {name=l115 sig_type=std_logic lab=vss}
-N 3860 120 3860 170 {lab=vdd}
-C {devices/lab_pin.sym} 3860 120 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3840 200 0 0 {name=MXP L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3820 200 0 0 {name=l121 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 3860 200 0 1 {name=l122 sig_type=std_logic lab=vdd}
-N 3860 230 3860 290 {lab=vcn}
-C {devices/lab_wire.sym} 3860 260 0 0 {name=w7 sig_type=std_logic lab=vcn}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3860 320 0 0 {name=RXN L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3840 320 0 0 {name=l123 sig_type=std_logic lab=vss}
-N 3860 350 3860 370 {lab=nx}
-N 3860 370 3860 390 {lab=nx}
-N 3800 370 3860 370 {lab=nx}
-N 3800 370 3800 420 {lab=nx}
-N 3800 420 3820 420 {lab=nx}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 420 0 0 {name=MXN L=0.15 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3860 420 0 1 {name=l124 sig_type=std_logic lab=vss}
-N 3860 450 3860 480 {lab=vss}
-C {devices/lab_pin.sym} 3860 480 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {Cascode gates, each from 4 uA (MYN from vbt, MXP from vbp)
-on res_high_po 0.35 um wide, the filter's resistor type, so each
-drop holds with I_cp R. vcn: MXN, a diode at the nfet cascodes'
-density (0.5 um), plus the drop on RXN (70 um): MNS keeps about
-0.25 V. vcp: MYP, a diode at the pfet cascodes' density (1 um),
-less the drop on RYP (130 um): lower than the nfet side's mirror
-image, so that at vctrl 1.5 V the cascode drops little and MPS
-keeps its current (compliance over 0.3-1.5 V).} 3480 540 0 0 0.2 0.2 {} 3480 540 0 0 0.2 0.2 {}
-T {MPRC 2/0.15, MNRC 1/0.15: the
-replica's cascodes, at the slices' density} 2180 -60 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 2500 350 0 0 {name=w4 sig_type=std_logic lab=xp}
+C {devices/lab_wire.sym} 2500 650 0 0 {name=w5 sig_type=std_logic lab=xn}

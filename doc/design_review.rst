@@ -232,13 +232,13 @@ failing.
        read it a fifth low.
      - major
      - Port resistor, 0.8 pF C2, 10 kOhm R, doubled pump; the trim reads the tap pair on the
-       lock's side of the middle tap, with TRIM_K set again.
+       lock's side of the middle tap, TRIM_K 57.
      - Rows loop_step_bandwidth, loop_step_margin, loop_step_model.
    * - L2
      - At ss, 1.71 V, -40 C the varactors' step rose above the lock window's lower half; bandwidth
        after trim spread 0.99-2.86 MHz.
      - major
      - The staggered group's bias follows the pfet threshold (two diodes from vdd); a lock just
-       below the middle tap is trimmed on 0.7-1.1 V; the pump's sources are cascoded, so ss cold
-       no longer keeps more charge than the other corners; TRIM_K 49.
+       below the middle tap is trimmed on 0.7-1.1 V. The fast end, 2.57 MHz, stays open on
+       signoff/pending.
      - Rows bandwidth_sscold, phase_margin_sscold.

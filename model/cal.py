@@ -65,24 +65,24 @@ BANDS = 32
 NEAR_SHARE = 4
 
 # trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover raised by
-# TRIM_CENTRE. K_vco is not flat over the lock window, so the loop gain after trim spreads over
-# references and corners; the model bench's spread, max over min over tt, ss_hot, ff_cold and ss
-# cold, is about 1.52, and TRIM_CENTRE sets it inside 1.5-2.5 MHz: the slowest point is ss_hot's
-# search error on the high side (97.84 MHz, band 7, near 1.10 V, where the high pair's secant
-# over-reads the slope), the fastest ss_hot's locks just above the middle tap and ss cold's just
-# below it. 48 leaves ss_hot's slowest point under 1.5 MHz; 50 and 51 give the same slowest point
-# and a faster fastest one (scratch sweeps of the model bench's block figures, 5 kHz steps).
-TRIM_CENTRE = 1.012
-TRIM_K = 49
+# TRIM_CENTRE. K_vco is not flat over the lock window and the pump's charge per unit phase error
+# is not flat in vctrl: at ss_hot the loop locks fastest on the low side near K_vco's peak (0.76 V,
+# band 3 at 101.3 MHz, where the whole transistor loop crosses over 1.10 times the model's
+# figure) and slowest where a search error of 0.6 step on the high side leaves it near 1.10 V
+# (about 42 MHz/V against the high pair's 54). The raise puts the transistor loop's fastest point
+# and the model's slowest inside 1.5-2.5 MHz; tt's and ff_cold's spreads are narrower, and ss cold's
+# fast end is still above 2.5 MHz (signoff/pending).
+TRIM_CENTRE = 1.055
+TRIM_K = 57
 
 # The design point that TRIM_K is taken from: the filter and the vctrl node as the model bench
 # measured them at tt (R, C1, C2 of the pump's node with the filter's own 0.8 pF, and the
-# oscillator's 1.03 pF port behind the tank's 1.47 kOhm port resistor), and the pump's charge per
-# unit phase error for one code step into that node in the steady state: 28.09 uA, 0.909 of its DC
-# current at code 14, because the pump gives part of each pulse back as vctrl swings
+# oscillator's 0.89 pF port behind the tank's 1.47 kOhm port resistor), and the pump's charge per
+# unit phase error for one code step into that node in the steady state: 31.42 uA of DC current
+# times 0.796, because the pump gives part of each pulse back as vctrl swings
 # (doc/notes/model-pump-gain.md).
-DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=10.018e3, c1=47.021e-12, c2=0.9597e-12,
-              r3=1.4677e3, c3=1.0274e-12, icp_lsb=28.09e-6, vdd=1.8)
+DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=10.007e3, c1=47.01e-12, c2=0.958e-12,
+              r3=1.4677e3, c3=0.8905e-12, icp_lsb=25.01e-6, vdd=1.8)
 
 
 def count(f_vco, f_ref, cycles):

@@ -36,7 +36,7 @@ module regs (
                            COUNT_LO = 3'd5, COUNT_HI = 3'd6, TRIM_K = 3'd7;
 
     // TRIM_K from the exact crossover of model/loopmath.py at the design point (model/cal.py)
-    localparam logic [7:0] TRIM_K_RESET = 8'd49;
+    localparam logic [7:0] TRIM_K_RESET = 8'd57;
 
     logic lol_sticky;
 

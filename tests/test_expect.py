@@ -35,7 +35,7 @@ def test_forced_dcount_and_dead_oscillator():
     scale = expect.placed(table, 10, 0.3)
     assert expect.Case("d", table, scale=scale, force_dcount=0).expect()[2:4] == (31, 0)
     assert expect.Case("d", table, scale=scale, force_dcount=4000).expect()[2:4] == (1, 0)
-    assert expect.Case("d", table, scale=scale, force_dcount=56).expect()[2:4] == (11, 1)      # 49 * 24 / 112 = 10.5
+    assert expect.Case("d", table, scale=scale, force_dcount=72).expect()[2:4] == (10, 1)      # 57 * 24 / 144 = 9.5
     assert expect.Case("dead", table, scale=scale, start=-1).expect() == (0, 0, 0, 0, 0)
 
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp_slice: one binary slice of the pump, weight x 32 uA each way, cascoded sources} 40 -520 0 0 0.35 0.35 {}
+T {cp_slice: one binary slice of the pump, weight x 32 uA each way} 40 -520 0 0 0.35 0.35 {}
 T {Both sources stay on. The steering pairs send them into vctrl or into dmy, and icp = 0 turns them off at their gates.} 40 -470 0 0 0.2 0.2 {}
 N 40 -400 1740 -400 {lab=vdd}
 N 40 400 1740 400 {lab=vss}
@@ -34,15 +34,11 @@ N 760 290 760 340 {lab=vbn}
 N 680 340 760 340 {lab=vbn}
 N 1060 290 1060 400 {lab=vss}
 N 1480 -400 1480 -290 {lab=vdd}
-N 1480 -230 1480 -210 {lab=sp}
-N 1380 -150 1480 -150 {lab=tail_p}
-N 1480 -150 1620 -150 {lab=tail_p}
-N 1520 -180 1550 -180 {lab=vcp}
+N 1480 -230 1480 -150 {lab=tail_p}
+N 1380 -150 1620 -150 {lab=tail_p}
 N 1480 290 1480 400 {lab=vss}
-N 1480 230 1480 210 {lab=sn}
-N 1380 150 1480 150 {lab=tail_n}
-N 1480 150 1620 150 {lab=tail_n}
-N 1520 180 1550 180 {lab=vcn}
+N 1480 230 1480 150 {lab=tail_n}
+N 1380 150 1620 150 {lab=tail_n}
 N 1380 -90 1380 90 {lab=dmy}
 N 1300 0 1380 0 {lab=dmy}
 N 1620 -90 1620 90 {lab=vctrl}
@@ -58,8 +54,6 @@ C {devices/ipin.sym} 1580 120 0 0 {name=p8 lab=dn}
 C {devices/ipin.sym} 1340 120 0 0 {name=p9 lab=dnb}
 C {devices/iopin.sym} 1300 0 0 1 {name=p14 lab=dmy}
 C {devices/iopin.sym} 1740 0 0 0 {name=p15 lab=vctrl}
-C {devices/ipin.sym} 1550 -180 0 1 {name=p16 lab=vcp}
-C {devices/ipin.sym} 1550 180 0 1 {name=p17 lab=vcn}
 C {sky130_fd_pr/nfet_01v8.sym} 140 60 0 0 {name=MNB L=0.15 W=0.65 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 140 -60 0 0 {name=MPB L=0.15 W=1.3 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -300 2 1 {name=MNPG L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -127,13 +121,3 @@ C {devices/lab_wire.sym} 1200 -200 0 0 {name=w2 sig_type=std_logic lab=gate_p}
 C {devices/lab_wire.sym} 1200 200 0 0 {name=w3 sig_type=std_logic lab=gate_n}
 C {devices/lab_wire.sym} 1560 -150 0 0 {name=w4 sig_type=std_logic lab=tail_p}
 C {devices/lab_wire.sym} 1560 150 0 0 {name=w5 sig_type=std_logic lab=tail_n}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -180 0 1 {name=MPC L=0.15 W=4 nf=1 mult="'2*weight'" ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 180 0 1 {name=MNC L=0.15 W=2 nf=1 mult="'2*weight'" ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -180 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 180 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {MPC 4/0.15, m = 2 weight
-cascode (gate vcp): MPS's drain no
-longer switches with vctrl; 4 um
-keeps the drop small at vctrl 1.5 V} 1760 -300 0 0 0.2 0.2 {}
-T {MNC 2/0.15, m = 2 weight
-cascode for MNS (gate vcn)} 1760 230 0 0 0.2 0.2 {}

@@ -22,8 +22,6 @@ L 4 -100 80 -80 80 {}
 L 4 -100 110 -80 110 {}
 L 4 80 -30 100 -30 {}
 L 4 80 30 100 30 {}
-L 4 80 -90 100 -90 {}
-L 4 80 90 100 90 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=icp dir=in}
@@ -35,8 +33,6 @@ B 5 -102.5 77.5 -97.5 82.5 {name=dn dir=in}
 B 5 -102.5 107.5 -97.5 112.5 {name=dnb dir=in}
 B 5 97.5 -32.5 102.5 -27.5 {name=vctrl dir=inout}
 B 5 97.5 27.5 102.5 32.5 {name=dmy dir=inout}
-B 5 97.5 -92.5 102.5 -87.5 {name=vcp dir=in}
-B 5 97.5 87.5 102.5 92.5 {name=vcn dir=in}
 T {@symname} -45 -40 0 0 0.3 0.3 {}
 T {@name  weight=@weight} -45 -5 0 0 0.22 0.22 {}
 T {vdd} 5 -115 0 0 0.2 0.2 {}
@@ -50,5 +46,3 @@ T {dn} -75 73 0 0 0.2 0.2 {}
 T {dnb} -75 103 0 0 0.2 0.2 {}
 T {vctrl} 75 -37 0 1 0.2 0.2 {}
 T {dmy} 75 23 0 1 0.2 0.2 {}
-T {vcp} 75 -97 0 1 0.2 0.2 {}
-T {vcn} 75 83 0 1 0.2 0.2 {}

@@ -75,16 +75,16 @@ and the pump code is
 
 where steps is the pair's span in tap steps (1 for a side pair, 2 for 0.7-1.1 V), computed as
 (2·TRIM_K·N·steps + 2·dcount) div (4·dcount) by a 16-step restoring divider. TRIM_K is the
-product over both tap steps (0.7-1.1 V), whose count is about 2·dcount of one step. It is 49 at
+product over both tap steps (0.7-1.1 V), whose count is about 2·dcount of one step. It is 57 at
 reset.
-model/loopmath.py's exact crossover gives 48.4 at the design point (model/cal.py,
-`trim_k_design`), and TRIM_CENTRE raises it 1.2 %. K_vco is not flat over the lock window, so the
-loop gain after trim spreads over references and corners, about 1.52:1 on the model bench over
-tt, ss_hot, ff_cold and ss cold: the slowest point is a search error of 0.6 step on the high side
-at ss_hot, near 1.10 V, where the high pair's secant over-reads the slope, and the fastest are
-ss_hot's locks just above the middle tap and ss cold's just below it. 49 puts both inside
-1.5-2.5 MHz; 48 puts ss_hot's slowest point under 1.5 MHz. For example, at
-N = 24 and 48 MHz/V, dcount is 24 (25 at some counter phases) and the code 25 (24). A dcount
+model/loopmath.py's exact crossover gives 54 at the design point (model/cal.py,
+`trim_k_design`), and TRIM_CENTRE raises it 5.5 %: at ss_hot the whole transistor loop is
+fastest on the low side near K_vco's peak, where it crosses over about 1.10 times the model's
+figure (the loop step bench), and the model is slowest where a search error of 0.6 step on the
+high side leaves the loop near 1.10 V, where the slope is about 42 MHz/V against the high pair's
+54. 57 puts both inside 1.5-2.5 MHz, and tt's and ff_cold's spreads are narrower. At ss, 1.71 V
+and -40 °C the fast end is still above 2.5 MHz (signoff/pending, bandwidth_sscold). For example, at
+N = 24 and 48 MHz/V, dcount is 24 (25 at some counter phases) and the code 29 (27). A dcount
 of zero or less, or a code that had to be clamped, is out of range (R3). The code is still clamped and shown in ICP, but the
 sequencer sets cal_err and keeps the loop open.
 
@@ -156,7 +156,7 @@ pfd_rst are 1 and every other control output is 0, with band 16, icp 14 and p 4.
 | 4 | STATUS | 0 lock, 1 cal_done, 2 cal_err, 3 lol_sticky, 4 vlo, 5 vhi | 0 | read; writing 1 to bit 3 clears lol_sticky |
 | 5 | COUNT_LO | 7:0 of the last count | 0 | read |
 | 6 | COUNT_HI | 13:8 of the last count | 0 | read |
-| 7 | TRIM_K | 7:0 | 49 | read/write |
+| 7 | TRIM_K | 7:0 | 57 | read/write |
 
 With CTRL.manual set, the sequencer skips the search and the trim and closes the loop on the
 BAND and ICP values. cal_done then stays low, since nothing was calibrated.

@@ -61,7 +61,7 @@ recalibrates when CTRL.auto_recal is set. DIV selects N = 2·(8 + p), 16 to 30 (
 | 4 | STATUS | 0 lock, 1 cal_done, 2 cal_err, 3 lol_sticky, 4 vlo, 5 vhi | 0 | read; writing 1 to bit 3 clears lol_sticky |
 | 5 | COUNT_LO | 7:0 of the last count | 0 | read |
 | 6 | COUNT_HI | 13:8 of the last count | 0 | read |
-| 7 | TRIM_K | 7:0 | 49 | read/write |
+| 7 | TRIM_K | 7:0 | 57 | read/write |
 
 doc/ctrl.md describes the sequence, the search, the trim and the recovery.
 
@@ -145,7 +145,6 @@ The port needed more than those three:
 | Inversion-mode pfet_01v8 varactors with their gates AC-coupled to the tank, channel and well on vvar, fed from vctrl through the tank's port resistor (res_high_po, 1.47 kOhm at tt, 1.71 at ss_hot, 1.25 at ff_cold) | K_vco is negative, so the detector's outputs cross into the pump (the design review, R2). The resistor keeps the varactors' ripple current at twice the oscillation frequency inside the tank cell, where on vctrl it made the pump's charge depend on the phase error (doc/notes/vctrl-ripple-pump-gain.md). |
 | The staggered varactor group's gate bias is vdd less two pfet_01v8 diodes and a resistor drop, inside tank_caps (0.175 V at tt, 0.254 V at ss_hot, 0.156 V at ff_cold, 0.017 V at ss cold) | The pfet C-V step rises with the threshold, most at slow devices and cold. A fixed share of vdd left the tuning flat over the lower part of the lock window there, and the loop locked where K_vco was a third of the trim's reading. The diodes lower the bias by the threshold's rise and cut off at ss cold. |
 | The filter is R = 10 kOhm and C1 = 45 pF with its own C2 of 0.8 pF at the pump's node, beside the varactors' port (about 0.9-1.0 pF) behind the port resistor; the pump's unit is 32 uA | With the port behind its resistor, the pump's node alone gave a quarter of each pulse back; 0.8 pF holds it, and the lower R with the doubled pump keeps the pole of R and the node well above the crossover (doc/notes/cp-node-port-resistor.md). |
-| The pump's sources are cascoded (4/0.15 pfet and 2/0.15 nfet a unit; gates from diodes at the cascodes' density with drops on res_high_po) | Without them each source's large drain swung with vctrl while its switch was on and took part of each pulse's charge to the dummy node: the pump kept 0.74-0.78 of its DC charge per unit phase error at tt, ss_hot and ff_cold and 0.905 at ss cold, which put ss cold's bandwidth after trim above 2.5 MHz. The 130 um pfet drop keeps the compliance row at vctrl 1.5 V (doc/notes/model-bandwidth-ss-cold.md). |
 | A constant-gm bias cell with start-up feeds every block, and the pump's reference is k·vdd/R through a copy of the filter resistor | I_cp·R then holds over process and temperature. |
 | The divider is a TSPC /2 followed by three 2/3 cells, and the chain leaves reset through a retiming flip-flop (drst) | The first stage runs at up to 2.7 GHz, and a release at an arbitrary phase of the /2 clock gave extra fdiv pulses (the design review, R18). |
 | A CML buffer and tapered inverters drive two 0.5 pF loads | The converter's clock load replaces the 130 nm design's test buffer. |

@@ -22,3 +22,12 @@
   - At TRIM_K 57, `signoff sim` on 3cbbd18's tree: model 1.869-2.188 MHz at tt, 1.532-2.230 at ss_hot, 1.846-2.250 at ff_cold, least margin 59.72 deg; loop_step at ss_hot 2.4727 MHz (met), 59.79 deg, 1.0964 of the model; loop at tt model_match 1.083; noise at ss_hot 0.794 ps; spur at ss_hot -69.94 dBc. The rows hold with about 1 % (loop_step) and 2 % (the model's slowest point at ss_hot) to spare.
   - Still open behind it: the pump's kept charge falls with vctrl (the table above), and the lock window does not follow K_vco's peak with temperature. At ss, 1.71 V, -40 C the same model bench reads 0.993-2.860 MHz (codes 29-30; the search error's point at 0.556 V on band 11, where the tuning is flat), issue 28's fault.
 - Runs on the row: the design before the port resistor (2.516 MHz on e2acc0a's cells, doc/notes/loop-step-reference.md); attempt 1, the dummy capacitor bootstrapped to vctrl (not kept, doc/notes/vctrl-ripple-pump-gain.md); attempt 2, the tank's port resistor with a 0.8 pF C2, the doubled pump and a 10 kOhm R (2.5707 MHz on f827ad5, above; 2.6521 MHz with buffer A at scale 12 on a409e6f); attempt 3, the trim on the lock's side with TRIM_K 57 (2.4727 MHz, met, above).
+- Later (issue 28, attempt 3, not kept, doc/notes/model-bandwidth-ss-cold.md): part of the lost charge is the sources' own drains. Each source's large drain (MPS, 64 um a unit at L = 1) swings with vctrl while its switch is on, and what it takes goes to dmy when the switch steers back. Cascoding the sources (MPC, MNC) was tried and not kept. Scratch runs of the model bench's pump gain deck at ss_hot, code 14, cycles 40-60 read the kept current:
+
+| | middle tap | 1.05 V |
+|---|---|---|
+| before | 282.7 uA | 257.3 uA |
+| tail junctions taken out | 305.9 uA | not run |
+| cascoded | 327.5 uA | 298.9 uA |
+
+  With the cascodes the fall with vctrl stayed about 9 %, so that part of the mechanism is still not pinned down. Cascodes of 2/0.15 with less drop halved the fall, but failed the compliance row at vctrl 1.5 V.
