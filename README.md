@@ -35,7 +35,8 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` of commit 8d4b599 on a clean clone with an empty
+Every figure below, but CI's core time (from bf1ef0b, whose circuits, model and logic are the
+same), comes from one `bash .ci/run` of commit 8d4b599 on a clean clone with an empty
 HOME, by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
 signoff/lazor.toml` (SIGNOFF OPEN: every row of the specification and 78 of 79 rows met, and the
 three planted faults caught; the own row bandwidth_sscold is missed and on signoff/pending). "ss cold"
@@ -85,7 +86,7 @@ stretch rows, band_overlap_designed (100 %) is not met.
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
 | tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.1 | 29.2 | 34.0 | |
-| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of 8d4b599 | **523 yardsticks, missed** (214.0 core-minutes at 24.54 s a yardstick; 62.4 minutes on 8 cores) | | | |
+| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of bf1ef0b | **540 yardsticks, missed** (264.9 core-minutes at 29.45 s a yardstick; 77.2 minutes on 8 cores) | | | |
 
 The whole transistor loop at ss_hot crosses over at 2.433 MHz where the search and trim leave it
 fastest (loop_step, 101.3 MHz, band 3 on the fast side of the middle tap, code 24), 1.085 of the
@@ -96,12 +97,14 @@ charge per unit phase error in lock also falls as vctrl rises
 (doc/notes/pump-gain-small-signal.md). The rows hold there with about 3 % to spare on the
 transistor loop's fastest point and 0.7 % on the model's slowest point at ss_hot (1.511 MHz). At
 ss cold the model's fastest point, 2.568 MHz at 102.44 MHz (a lock 0.788 V below the middle tap,
-read by the low pair), misses the own row bandwidth_sscold; it is on signoff/pending
+read by the low pair), misses the own row bandwidth_sscold; it is on signoff/pending with three
+attempts recorded (the third, a cascoded pump, met the model's rows but lost the loop at ff_cold)
 (doc/notes/model-bandwidth-ss-cold.md). The plan's ±10 % flatness of K_vco is recorded attempt by
 attempt in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending.
 
-CI's core time is over its budget: 214.0 core-minutes in the CI run of 8d4b599, 523 yardsticks
-of 24.54 s (the machine's yardstick, idle, measured before the run). Every bench runs every deck
+CI's core time is over its budget: 264.9 core-minutes in the CI run of bf1ef0b, 540 yardsticks
+of 29.45 s (the machine's yardstick, idle, measured before the run); the bench minutes that
+follow are 8d4b599's run. Every bench runs every deck
 that it reads in its own run folder (benches/spice.py). The loop bench (42.1 minutes of run
 folders over three corners), the model (35.0 over four runs), the loop step bench (30.9 at ss_hot
 alone, the longest single run), noise (23.4), osc (21.6) and spur (19.7) benches are most of it,
