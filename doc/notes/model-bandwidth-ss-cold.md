@@ -29,6 +29,6 @@
   - TRIM_K 49 (TRIM_CENTRE 1.012 over the new design point's 48.4) was chosen on scratch sweeps of the model bench's block figures at the four corners. The spread, max over min, was 1.52 (1.70 before).
   - `signoff sim` of model on that tree met every row: tt 1.783-2.248 MHz, ss_hot 1.554-2.353, ff_cold 1.904-2.253, ss cold 1.627-2.342; least margin 58.85 deg; lock 19.20-20.75 us.
   - loop_step at ss_hot met: 2.3818 MHz, 62.23 deg, 1.0834 of the model. cp_tb_match, logic and flow were met.
-  - Why not kept: in the CI run of that commit (881b16f, stopped once this was seen), the loop bench's run b at ff_cold did not hold the loop. After the release the phase error ran away: -188, -391, then -1387 ps by cycle 13. vctrl climbed to 1.58 V, and step_ratio read 5.00, against 0.8-1.2 (model_match). The same deck rerun to 90 ns with more nodes saved took another path: vctrl fell after the release, and the cascode gates held (vcn 1.04-1.07 V, vcp 0.52 V). So the run b trajectory at ff_cold changes with the simulator's time steps. That was not found out further in the time left, and the design stays as before this attempt.
+  - Why not kept: in the CI run of that commit (881b16f, stopped once this was seen), the loop bench's run b at ff_cold did not hold the loop. After the release the phase error ran away: -188, -391, then -1387 ps by cycle 13. vctrl climbed to 1.58 V, and step_ratio read 5.00, against 0.8-1.2 (model_match). The same deck rerun to 90 ns with more nodes saved took another path: vctrl fell after the release, and the cascode gates held (vcn 1.04-1.07 V, vcp 0.52 V). So the run b trajectory at ff_cold changes with the run's end time or its saved nodes, which points to a loop that is not robust there; why was not found in the time left, and the design stays as before this attempt.
 - Attempts 1-3 are recorded; the row stays on signoff/pending until the whole specification is built.
 

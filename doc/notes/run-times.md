@@ -12,36 +12,32 @@ before the ones of 73e6b3d, ff8573e, 3f86a73 and a409e6f give the budget as the 
 The yardstick on this machine, idle, just before the run: 29.45 s (its yardstick_s; a first read
 right after a bench had ended gave 33.71 s; the budget is then 98.2 core-minutes, the aim 73.6).
 `bash .ci/run` on a clean clone of bf1ef0b (the circuits, model and logic of 7bed85d and 8d4b599)
-with an empty HOME, nothing else on the machine: 77.2 minutes of wall, 261.8 core-minutes
-of user and 3.1 of system time, 264.9 in all: 540 yardsticks. tank_caps ended in SIGNOFF PASS and lazor in SIGNOFF OPEN (78 of 79 spec items, the own row bandwidth_sscold on signoff/pending); the three planted faults were caught. lazor's spec
-check took 4034 s and the three planted faults 548 s after it. No bench's work moved
-since 8d4b599's run; the run folders' minutes (from each command file to its last file, six runs
-on eight cores):
+with an empty HOME, nothing else on the machine: 77.2 minutes of wall, 261.8 core-minutes of user
+and 3.1 of system time, 264.9 in all: 540 yardsticks. tank_caps ended in SIGNOFF PASS and lazor in
+SIGNOFF OPEN (78 of 79 spec items, the own row bandwidth_sscold on signoff/pending); lazor's spec
+check took 4034 s and the three planted faults, all caught, 548 s after it. No bench's work moved
+since 8d4b599's run.
 
-```
-bias_tb_startup 0.3 ff_cold 0.0 ss_hot 0.1 ss_hot_temp_-40 0.1 tt 0.1
-buf_tb 0.9 ff_cold 0.2 ss_hot 0.2 ss_hot_temp_-40 0.2 tt 0.2
-cp_tb_match 0.8 ff_cold 0.3 ss_hot 0.2 tt 0.3
-div_tb_release 3.7 ff_cold 1.6 ss_hot 1.1 tt 1.0
-div_tb_speed 3.5 ff_cold 1.5 ss_hot 1.0 tt 1.0
-fcnt_tb 3.5 ff_cold 1.9 ss_hot 0.8 tt 0.8
-flow 7.4 tt 7.4
-linmath 0.0 tt 0.0
-logic 0.5 tt 0.5
-loop 54.7 ff_cold 19.0 ss_hot 17.3 tt 18.4
-loop_step 40.7 ss_hot 40.7
-model 43.2 ff_cold 12.0 ss_hot 10.0 ss_hot_temp_-40 10.6 tt 10.6
-noise 28.3 ff_cold 10.6 ss_hot 8.9 tt 8.9
-osc 24.2 ff_cold 6.7 ss_hot 5.8 ss_hot_temp_-40 5.9 tt 5.7
-pfd_tb_pe 1.9 ff_cold 0.8 ss_hot 0.5 tt 0.6
-polarity 3.2 ff_cold 1.2 ss_hot 1.0 tt 1.0
-spe 6.3 (30 samples at tt, about 0.2 a sample)
-spur 24.7 ff_cold 8.9 ss_hot 7.7 tt 8.1
-startup 3.0 ff_cold 0.9 ss_hot 0.7 ss_hot_temp_-40 0.7 tt 0.7
-vco_tb 1.1 ff_cold 0.3 ss_hot 0.2 ss_hot_temp_-40 0.3 tt 0.2
-vtap_tb 0.7 ff_cold 0.2 ss_hot 0.2 ss_hot_temp_-40 0.1 tt 0.2
-sum 252.7
-```
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 54.7 (tt 18.4, ss_hot 17.3, ff_cold 19.0) | yes |
+| loop_step | ss_hot | 8 (the loop's) | 40.7 | yes |
+| model | 3 corners and ss cold | 4 | 43.2 (10.6, 10.0, 12.0, 10.6) | yes |
+| noise | 3 corners | 3 | 28.3 (8.9, 8.9, 10.6) | yes |
+| spur | 3 corners | 2 | 24.7 (8.1, 7.7, 8.9) | yes |
+| osc | 3 corners and ss cold | 3 | 24.2 (5.7, 5.8, 6.7, 5.9) | yes |
+| spe | 30 samples at tt | 20 s a sample | 6.3 (0.2 a sample) | no |
+| flow | once | 5 | 7.4 | yes |
+| div_tb_release, div_tb_speed, fcnt_tb | 3 corners each | 1.5 | 3.7, 3.5, 3.5 (ff_cold 1.6, 1.5, 1.9) | div_tb_release and fcnt_tb at ff_cold |
+| polarity, pfd_tb_pe | 3 corners each | 1.5 | 3.2, 1.9 (at most 1.2 a run) | no |
+| startup | 3 corners and ss cold | 1.5 | 3.0 (0.7, 0.7, 0.9, 0.7) | no |
+| vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 1.1, 0.9, 0.8, 0.7 | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.5, 0.3, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | 548 s of wall after the spec check | |
+| sum of the run folders | | | 252.7 | |
+
+Run folders are timed from their command file to their last file written, with six runs on eight
+cores.
 
 ## CI run of 8d4b599
 
