@@ -8,6 +8,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhi hi 0 {vdd}
 Vc vc 0 0.9
+Vb5 b5 0 0
 Vb4 b4 0 0
 Vb3 b3 0 0
 Vb2 b2 0 {vdd}
@@ -36,9 +37,9 @@ C1 v1 0 100p
 C2 v2 0 100p
 I1 i1 0 20u
 I2 i2 0 20u
-*  vdd vss up upb dn dnb en icp4..icp0 iref vctrl
-X1 vdd vss u1 ub1 d1 db1 hi b4 b3 b2 b1 b0 i1 v1 cp
-X2 vdd vss u2 ub2 d2 db2 en2 b4 b3 b2 b1 b0 i2 v2 cp
+*  vdd vss up upb dn dnb en icp5..icp0 iref vctrl
+X1 vdd vss u1 ub1 d1 db1 hi b5 b4 b3 b2 b1 b0 i1 v1 cp
+X2 vdd vss u2 ub2 d2 db2 en2 b5 b4 b3 b2 b1 b0 i2 v2 cp
 
 * Every vctrl point needs gmin stepping (the pump's replica loop), so the op iteration that
 * precedes it is skipped.

@@ -507,12 +507,12 @@ def measure_pump(env, code, vctrl):
     out = []
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
         deck = head(env, "loop bench: pump current %s" % name) + (
-            "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n" + bits(code, 5, "icp", vdd) +
+            "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n" + bits(code, 6, "icp", vdd) +
             "Vup up 0 %g\nVupb upb 0 %g\nVdn dn 0 %g\nVdnb dnb 0 %g\n"
             % (vdd * up, vdd * (1 - up), vdd * dn, vdd * (1 - dn)) +
             "xbias vdd 0 pd iref ibv ibb ibd bias\n"
             "Vbv ibv 0 1.0\nVbb ibb 0 1.0\nVbd ibd 0 1.0\n"
-            "xcp vdd 0 up upb dn dnb en icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
+            "xcp vdd 0 up upb dn dnb en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
             "Vc vctrl 0 %g\n.control\nset num_threads=1\nop\nlet i = i(Vc)*1e6\n"
             "echo \"i_ua = $&i\"\n.endc\n.end\n" % vctrl)
         out.append(values(run(deck, "pump_" + name, env["dir"]), ["i_ua"])["i_ua"])
@@ -521,7 +521,7 @@ def measure_pump(env, code, vctrl):
 
 
 def measure_pump_gain(env, code, vctrl, cport, delta=150e-12, fref=F_REF, r3=0.0,
-                      windows=((2, 12),), offsets=False):
+                      windows=((2, 12),), offsets=False, name="pump_gain"):
     """The detector and pump's charge per unit phase error into the real vctrl node: two copies
     of bias, pfd, cp (code), lpf, vtap and the oscillator's port (cport, behind the tank's r3),
     from vctrl = c1top = vctrl, with fdiv delta late in one and delta early in the other (ref and
@@ -537,9 +537,10 @@ def measure_pump_gain(env, code, vctrl, cport, delta=150e-12, fref=F_REF, r3=0.0
     vdd = env["vdd"]
     t_ref = 1.0 / fref
     clock = "{vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e))))"
-    lines = [head(env, "loop bench: detector and pump gain into the vctrl node"),
+    # KLU: Sparse finds no operating point for the two copies at ff, 1.89 V, 125 C
+    lines = [head(env, "loop bench: detector and pump gain into the vctrl node"), ".option klu\n",
              "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\nVte tap_en 0 0\nVt1 tap1 0 0\n"
-             "Vt0 tap0 0 0\n", bits(code, 5, "icp", vdd),
+             "Vt0 tap0 0 0\n", bits(code, 6, "icp", vdd),
              "Bref refs 0 v = %s\nxrb vdd 0 refs ref refbuf\n" % (clock % (fref, T0)),
              "Brst rst 0 v = %s\n" % smooth_step(T0 + 0.5 * t_ref + T_CLKQ, False)]
     for k, d in ((1, delta), (2, -delta)):
@@ -550,7 +551,7 @@ def measure_pump_gain(env, code, vctrl, cport, delta=150e-12, fref=F_REF, r3=0.0
             "xbias%d vdd 0 pd iref%d ibv%d ibb%d ibd%d bias\nVbv%d ibv%d 0 1.0\nVbb%d ibb%d 0 1.0\n"
             % ((k,) * 9) +
             "xpfd%d vdd 0 ref fb%d rst up%d upb%d dn%d dnb%d pe%d pfd\n" % ((k,) * 7) +
-            "xcp%d vdd 0 dn%d dnb%d up%d upb%d en icp4 icp3 icp2 icp1 icp0 iref%d cpo%d cp\n"
+            "xcp%d vdd 0 dn%d dnb%d up%d upb%d en icp5 icp4 icp3 icp2 icp1 icp0 iref%d cpo%d cp\n"
             % ((k,) * 7) +
             "Vm%d cpo%d vc%d 0\nxlpf%d vc%d c1t%d 0 lpf\n" % ((k,) * 6) + port +
             "xtap%d vdd 0 tap_en tap1 tap0 ibd%d vc%d c1t%d vlo%d vhi%d vtap\n" % ((k,) * 6))
@@ -570,7 +571,12 @@ def measure_pump_gain(env, code, vctrl, cport, delta=150e-12, fref=F_REF, r3=0.0
     # i(Vm) > 0: charge into vctrl. fdiv late (copy 1): the crossed pump discharges vctrl
     names = ["ieff%d_ua" % j for j in range(len(windows))]
     zoffs = ["zoff%d_ps" % j for j in range(len(windows))]
-    v = values(run("".join(lines), "pump_gain", env["dir"]), names + zoffs)
+    out = run("".join(lines), name, env["dir"])
+    # the copies must start from the operating point at vctrl: a failed one leaves vctrl near 0 V
+    # and reads a gain near zero without an error line
+    if re.search(r"source stepping failed", out, re.IGNORECASE):
+        raise BenchError("%s: no operating point at vctrl = %.3f V" % (name, vctrl))
+    v = values(out, names + zoffs)
     out = [v[n] * 1e-6 for n in names]
     zero = [v[n] * 1e-12 for n in zoffs]
     if len(windows) == 1:
@@ -585,9 +591,9 @@ def measure_node(env, code):
     vdd = env["vdd"]
     deck = head(env, "loop bench: the vctrl node") + (
         "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\nVrst prst 0 {vdd}\nVref ref 0 0\n"
-        "Vfd fdiv 0 0\n" + bits(code, 5, "icp", vdd) +
+        "Vfd fdiv 0 0\n" + bits(code, 6, "icp", vdd) +
         "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\n"
-        "xdp vdd 0 ref fdiv prst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
+        "xdp vdd 0 ref fdiv prst en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
         "Vte tap_en 0 0\nVt1 tap1 0 0\nVt0 tap0 0 0\n"
         "xtap vdd 0 tap_en tap1 tap0 ibd vctrl c1top vlo vhi vtap\n"
         "* the operating point through a choke, open at the measuring frequencies\n"
@@ -614,10 +620,10 @@ def settling_run(env, code, fit, cport, t_div, t_first, r3=0.0):
     osdi = beh.compile_va(env["dir"])
     deck = head(env, "loop bench, run a: transistor detector, pump, filter, taps and bias around "
                      "the behavioural oscillator and divider") + (
-        "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + bits(code, 5, "icp", vdd) +
+        "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + bits(code, 6, "icp", vdd) +
         reference("ref") + sequencer() +
         "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\n"
-        "xdp vdd 0 ref fdiv pfd_rst cp_en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
+        "xdp vdd 0 ref fdiv pfd_rst cp_en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
         "Vte tap_en 0 0\nVt1 tap1 0 0\nVt0 tap0 0 0\n"
         "xtap vdd 0 tap_en tap1 tap0 ibd vctrl c1top vlo vhi vtap\n"
         "* the behavioural oscillator and divider behind the tank's port resistor, its output\n"

@@ -12,7 +12,7 @@ Blocks, measured at this corner through the header and netlist that signoff give
           ramped band's slope through their frequency at the tap
  pfd      the detector's reset width
  pump     I_cp for every code, up and down, and its charge per unit phase error into the real
-          vctrl node at the nominal code (benches/loop.py)
+          vctrl node at the nominal code, at each tap (benches/loop.py)
  node     R, C1 and the rest of the vctrl node (benches/loop.py)
  divider  the delay from the oscillator to fdiv, the first edge after a release and the
           oscillator's vctrl port (benches/loop.py)
@@ -28,9 +28,10 @@ Prints (name = number): lock_us (the slowest of the three cold starts, from the 
 lock), f_err_ppm (the largest mean frequency error over the last microsecond of a lock run),
 bw_mhz and pm_deg (model/loopmath.py at the local slope of the tuning where each run locked, and
 where a band-search error of 0.6 step either side of the 0.9 V tap would leave it, each with the
-trim's code on its pair of taps (the run's own; at a search error's point, that side's pair);
-then every f_ref over the range in F_SWEEP steps the same way: bw_mhz is the one farthest from 2
-MHz, pm_deg the least), drift_steps and drift_lock_kept, and the block figures.
+trim's codes on its pair of taps (the run's own and those of each trim count one higher; at a
+search error's point, that side's pair) and the pump's gain at that vctrl; then every f_ref over
+the range in F_SWEEP steps the same way: bw_mhz is the one farthest from 2 MHz, pm_deg the
+least), drift_steps and drift_lock_kept, and the block figures.
 """
 import contextlib
 import importlib.util
@@ -61,7 +62,9 @@ F_SWEEP = 5e3                  # the reference's steps over its range for bw_mhz
                                # step moves each 512-cycle count by about 0.3 and the lock point
                                # by about 2 mV, so every count, band and code is read
 PUMP_EARLY = (2, 12)           # reference cycles of the pump gain's windows: the first ten,
-PUMP_LATE = (40, 60)           # and the steady state, once what the node gives back has returned
+PUMP_LATE = (20, 30)           # and the steady state, once what the node gives back has returned
+                               # (with an off slice's switches held open, cycles 2-12 already read
+                               # within 1 % of cycles 40-60 at tt, ss_hot, ss cold and ff_cold)
 CODE_NOM = 14
 FC_TARGET = 2e6
 SEARCH_ERR = 0.6               # band steps either side of the 0.9 V tap
@@ -198,27 +201,28 @@ def solve_v(coef, f_target, v0, vmin, vmax, lo=0.0, hi=1.8):
 
 
 def pump_codes(env, vctrl):
-    """DC pump current (A) of every code 1..31, into vctrl (up) and out of it (dn), in one run."""
+    """DC pump current (A) of every code, into vctrl (up) and out of it (dn), in one run."""
     vdd = env["vdd"]
     lines = [bench.head(env, "model bench: pump current of every code"),
-             "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n", bench.bits(0, 5, "icp", vdd),
+             "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n", bench.bits(0, 6, "icp", vdd),
              "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
              "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\nVbd ibd 0 1.0\n"
-             "xcp vdd 0 up upb dn dnb en icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
+             "xcp vdd 0 up upb dn dnb en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
              "Vc vctrl 0 %g\n.control\nset num_threads=1\n" % vctrl]
-    for code in range(1, 32):
-        for k in range(5):
+    codes = range(cal.CODE_MIN, cal.CODE_MAX + 1)
+    for code in codes:
+        for k in range(6):
             lines.append("alter vicp%d dc = %g\n" % (k, vdd if (code >> k) & 1 else 0.0))
         for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
             lines.append("alter vup dc = %g\nalter vupb dc = %g\nalter vdn dc = %g\n"
                          "alter vdnb dc = %g\nop\nlet i = i(vc)*1e6\necho \"i%s%02d_ua = $&i\"\n"
                          % (vdd * up, vdd * (1 - up), vdd * dn, vdd * (1 - dn), name, code))
     lines.append(".endc\n.end\n")
-    names = ["i%s%02d_ua" % (n, c) for c in range(1, 32) for n in ("up", "dn")]
+    names = ["i%s%02d_ua" % (n, c) for c in codes for n in ("up", "dn")]
     v = values(run("".join(lines), "pump_codes", env["dir"]), names)
     # i(Vc) > 0: current delivered into vctrl (up); dn gives < 0
-    i_up = {c: v["iup%02d_ua" % c] * 1e-6 for c in range(1, 32)}
-    i_dn = {c: -v["idn%02d_ua" % c] * 1e-6 for c in range(1, 32)}
+    i_up = {c: v["iup%02d_ua" % c] * 1e-6 for c in codes}
+    i_dn = {c: -v["idn%02d_ua" % c] * 1e-6 for c in codes}
     return i_up, i_dn
 
 
@@ -450,14 +454,14 @@ def model_deck(m, fref, osdi, lib, drift=0.0, t_drift=1.0, t_stop=T_LOCKRUN):
         "* first; 100 ps from a ref edge to ctrl's outputs",
         "Actrl [%s zero zero zero we clk2 vhi vlo pe rst_n ref]" % " ".join(reversed(wdata)),
         "+ [fcnt_en cal_err cal_done lock pd div_rstb pfd_rst cp_en p2 p1 p0 tap1 tap0 tap_en",
-        "+ icp4 icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0] ctrl_m",
+        "+ icp5 icp4 icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0] ctrl_m",
         ".model ctrl_m d_cosim(simulation=\"%s\" delay=100e-12)" % lib,
         "Aan [band0 band1 band2 band3 band4 pd div_rstb fcnt_en] [b0a b1a b2a b3a b4a pda rstba ena]"
         " dac_vdd",
         ".model dac_vdd dac_bridge(out_low=0 out_high=%g out_undef=%g input_load=1e-15"
         " t_rise=10e-12 t_fall=10e-12)" % (vdd, vdd / 2),
-        "Aan1 [icp0 icp1 icp2 icp3 icp4 tap_en tap0 tap1 cp_en] [i0a i1a i2a i3a i4a tena t0a t1a"
-        " cpena] dac_one",
+        "Aan1 [icp0 icp1 icp2 icp3 icp4 icp5 tap_en tap0 tap1 cp_en]",
+        "+ [i0a i1a i2a i3a i4a i5a tena t0a t1a cpena] dac_one",
         ".model dac_one dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15"
         " t_rise=10e-12 t_fall=10e-12)",
         "",
@@ -499,7 +503,7 @@ def model_deck(m, fref, osdi, lib, drift=0.0, t_drift=1.0, t_stop=T_LOCKRUN):
         "* pump, crossed (up discharges vctrl): the measured current of each code, scaled by the",
         "* measured charge per unit phase error into the node; it fades within 0.2 V of a rail",
         "Aupd [up dn] [upa dna] dac_one",
-        "Bcode code 0 v = v(i0a) + 2*v(i1a) + 4*v(i2a) + 8*v(i3a) + 16*v(i4a)",
+        "Bcode code 0 v = v(i0a) + 2*v(i1a) + 4*v(i2a) + 8*v(i3a) + 16*v(i4a) + 32*v(i5a)",
         "Bidn idn 0 v = %s" % ternary("v(code)", i_dn),
         "Biup iup 0 v = %s" % ternary("v(code)", i_up),
         "Bcp vctrl 0 i = v(cpena)*(v(upa)*v(idn)*0.5*(1 + tanh((v(vctrl) - 0.2)/0.05))",
@@ -551,7 +555,8 @@ def port_resistor_line(m, node, var):
 
 
 EVENT_NODES = ("ref", "fdiv", "lock", "cal_done", "cal_err", "pe", "vlo", "vhi", "band0", "band1",
-               "band2", "band3", "band4", "icp0", "icp1", "icp2", "icp3", "icp4", "div_rstb",
+               "band2", "band3", "band4", "icp0", "icp1", "icp2", "icp3", "icp4", "icp5",
+               "div_rstb",
                "pfd_rst", "pd")
 
 
@@ -634,7 +639,7 @@ def cold_start(m, fref, osdi, lib, workdir, drift=0.0):
         raise BenchError("the model run stopped at %.3f us" % (t_end * 1e6))
     ev = {n: read_events(os.path.join(workdir, "ev_%s.txt" % n)) for n in EVENT_NODES}
     band_bits = [ev["band%d" % k] for k in range(5)]
-    icp_bits = [ev["icp%d" % k] for k in range(5)]
+    icp_bits = [ev["icp%d" % k] for k in range(6)]
 
     t_enable = T0 + K_WRITE / fref
     locks = [t for t in edges_of(ev["lock"]) if t > t_enable]
@@ -648,6 +653,10 @@ def cold_start(m, fref, osdi, lib, workdir, drift=0.0):
     r["vctrl"] = float(np.interp(T_LOCKRUN, w["time"], w["v(vctrl)"]))
     fdiv = np.array(edges_of(ev["fdiv"]))
     win = fdiv[(fdiv >= T_LOCKRUN - 1e-6) & (fdiv <= T_LOCKRUN)]
+    if r["cal_err"]:
+        # ctrl keeps the loop open and the chain held: no lock, and no frequency to read
+        r["f_err_ppm"] = None
+        return r
     if len(win) < 50:
         raise BenchError("%d fdiv edges in the last microsecond of the lock run" % len(win))
     r["f_err_ppm"] = (mean_frequency(win) / fref - 1.0) * 1e6
@@ -695,18 +704,32 @@ def lock_points(m, band, v_lock):
     return pts
 
 
+def pump_ratio_at(m, v):
+    """The pump's steady charge per unit phase error at vctrl v, as a share of its DC current at
+    the middle tap: straight lines between the taps where it was measured (m["pump_ratio_at"],
+    (vctrl, share) in rising vctrl), carried on beyond the end taps."""
+    pts = m["pump_ratio_at"]
+    vs = [p[0] for p in pts]
+    if len(pts) < 2 or any(b <= a for a, b in zip(vs, vs[1:])):
+        raise BenchError("the pump's gain needs two or more taps in rising vctrl, not %r" % (pts,))
+    k = min(max(int(np.searchsorted(vs, v)) - 1, 0), len(pts) - 2)
+    (va, ra), (vb, rb) = pts[k], pts[k + 1]
+    return ra + (rb - ra) * (v - va) / (vb - va)
+
+
 def loop_figures(m, band, code, v, fref):
     """Crossover (Hz) and margin (deg) of model/loopmath.py at the band's local slope at v.
 
-    The pump's gain here is its steady charge per unit phase error into the real node
-    (pump_ratio_ss of its DC current): what the pump takes back as vctrl swings returns over
+    The pump's gain here is its steady charge per unit phase error into the real node at v
+    (pump_ratio_at of its DC current): what the pump takes back as vctrl swings returns over
     about a hundred nanoseconds, inside the loop's response, and the whole transistor loop's
-    step response fits this gain (doc/notes/model-pump-gain.md). The cold starts' pump keeps
-    pump_ratio, the share in the node over the first ten cycles."""
+    step response fits this gain (doc/notes/model-pump-gain.md). It falls as vctrl rises, so it
+    is read at each tap. The cold starts' pump keeps pump_ratio, the share in the node over the
+    first ten cycles at the middle tap."""
     k = table_k(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])
     if k >= 0:
         raise BenchError("band %d's tuning does not fall at %.3f V (K = %.3g Hz/V)" % (band, v, k))
-    icp = 0.5 * (m["i_up"][code] + m["i_dn"][code]) * m["pump_ratio_ss"]
+    icp = 0.5 * (m["i_up"][code] + m["i_dn"][code]) * pump_ratio_at(m, v)
     tau = loopmath.sampling_delay(fref, m["tdiv"])
     fc, pm = loopmath.margin(icp, k, N_DIV, m["r"], m["c1"], m["c2"], tau, m["r3"], m["cport"])
     return fc, pm, k
@@ -724,12 +747,13 @@ def search(m, fref):
 
 
 def predict(m, fref):
-    """Band and code that model/cal.py's arithmetic gives on the model's table at fref."""
+    """Band, code, whether both were found, lock point and pair of taps that model/cal.py's
+    arithmetic gives on the model's table at fref."""
     band, found, trace = search(m, fref)
-    code, _, ok = side_codes(m, band, fref)[cal.trim_pair(band, trace, N_DIV)] if found else \
-        (cal.CODE_MAX, 0, False)
+    pair = cal.trim_pair(band, trace, N_DIV) if found else None
+    code, _, ok = side_codes(m, band, fref)[pair] if found else (cal.CODE_MAX, 0, False)
     v_lock = solve_v(m["table"][band], N_DIV * fref, m["v0"], m["vmin"], m["vmax"])
-    return band, code, found and ok, v_lock
+    return band, code, found and ok, v_lock, pair
 
 
 def side_codes(m, band, fref):
@@ -739,12 +763,18 @@ def side_codes(m, band, fref):
     return cal.side_codes(f_at, (m["v07"], m["v09"], m["v11"]), fref, N_DIV)
 
 
-def point_code(m, band, fref, name, code):
-    """The code at a lock point of lock_points: the run's (or the arithmetic's) own at "lock"; at
-    a search error's point the trim's on that point's side (cal.SEARCH_ERROR_SIDE)."""
-    if name == "lock":
-        return code
-    return side_codes(m, band, fref)[cal.SEARCH_ERROR_SIDE[name]][0]
+def point_codes(m, band, fref, name, code, pair):
+    """The codes at a lock point of lock_points, with each trim count at its floor or one more
+    (the counter's phase): on the lock's own pair at "lock", with its own code, and at a search
+    error's point on that point's side (cal.SEARCH_ERROR_SIDE)."""
+    if name != "lock":
+        pair = cal.SEARCH_ERROR_SIDE[name]
+    f_at = lambda v: table_f(m["table"][band], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
+    codes, ok = cal.phase_codes(f_at, (m["v07"], m["v09"], m["v11"]), pair, fref, N_DIV)
+    if not ok:
+        raise BenchError("at %.4f MHz, band %d, the %s pair's codes %s leave 1..%d at some counter "
+                         "phase" % (fref / 1e6, band, pair, codes, cal.CODE_MAX))
+    return sorted(set(codes + ([code] if name == "lock" else [])))
 
 
 def measure_blocks(env):
@@ -789,10 +819,10 @@ def measure_blocks(env):
     lap("pfd")
 
     m["i_up"], m["i_dn"] = pump_codes(env, m["v09"])
-    for c in (1, CODE_NOM, 31):
+    for c in (cal.CODE_MIN, CODE_NOM, cal.CODE_MAX):
         print_fig("icp%02d_up_ua" % c, m["i_up"][c] * 1e6, "%.3f")
         print_fig("icp%02d_dn_ua" % c, m["i_dn"][c] * 1e6, "%.3f")
-    mism = max(abs(m["i_up"][c] / m["i_dn"][c] - 1) for c in range(1, 32)) * 100
+    mism = max(abs(m["i_up"][c] / m["i_dn"][c] - 1) for c in m["i_up"]) * 100
     print_fig("icp_mismatch_pct", mism, "%.2f")
     lap("pump")
 
@@ -803,7 +833,7 @@ def measure_blocks(env):
     lap("node")
 
     # the divider and the oscillator's port where the 100 MHz cold start should lock
-    band, _, _, v_lock = predict(m, 100e6)
+    band, _, _, v_lock, _ = predict(m, 100e6)
     m["tdiv"], m["tfirst"], hops, m["cport"] = bench.chain_deck(env, band, v_lock)
     print_fig("tdiv_ps", m["tdiv"] * 1e12, "%.1f")
     print_fig("tfirst_ns", m["tfirst"] * 1e9, "%.4f")
@@ -821,6 +851,21 @@ def measure_blocks(env):
     print_fig("icp%02d_ss_ua" % CODE_NOM, i_ss * 1e6, "%.3f")
     print_fig("pump_ratio", m["pump_ratio"], "%.4f")
     print_fig("pump_ratio_ss", m["pump_ratio_ss"], "%.4f")
+
+    # the steady share at the outer taps too, against the same DC current, since it falls as
+    # vctrl rises and the loop locks anywhere in 0.6-1.2 V
+    m["pump_ratio_at"] = []
+    for name, v in (("0p7", m["v07"]), ("0p9", m["v09"]), ("1p1", m["v11"])):
+        if name == "0p9":
+            ratio = m["pump_ratio_ss"]
+        else:
+            i_v = bench.measure_pump_gain(env, CODE_NOM, v, m["cport"], r3=m["r3"],
+                                          windows=(PUMP_LATE,), name="pump_gain_" + name)
+            ratio = i_v / i_dc
+            print_fig("pump_ratio_ss_%s" % name, ratio, "%.4f")
+        if not 0.3 < ratio < 1.5:
+            raise BenchError("the pump keeps %.3f of its DC current at %.3f V" % (ratio, v))
+        m["pump_ratio_at"].append((v, ratio))
     lap("pump_gain")
 
     err = fcnt_count(env)
@@ -844,7 +889,7 @@ def main():
 
     runs = []
     for fref in F_REFS:
-        band, code, ok, v_lock = predict(m, fref)
+        band, code, ok, v_lock, pair = predict(m, fref)
         tag = "%.1f" % (fref / 1e6)
         print("cal_%s_band = %d" % (tag.replace(".", "p"), band))
         print("cal_%s_code = %d" % (tag.replace(".", "p"), code))
@@ -858,7 +903,7 @@ def main():
             print_fig("drift_mhz_per_us", drift / 1e12, "%.3f")
         clock = time.time()
         r = cold_start(m, fref, osdi, lib, os.path.join(env["dir"], "run_" + tag), drift)
-        r.update(pred_band=band, pred_code=code)
+        r.update(pred_band=band, pred_code=code, pair=pair)
         visited = [r["band"]] + [b for _, b in r.get("drift_steps", [])]
         unramped = [b for b in visited if b is not None and b not in m["ramped"]]
         if unramped:
@@ -872,11 +917,12 @@ def main():
                 print_fig("run_%s_%s" % (tag, k), r[k], "%d")
         print_fig("run_%s_cal_err" % tag, int(r["cal_err"]), "%d")
         print_fig("run_%s_vctrl" % tag, r["vctrl"], "%.4f")
-        print_fig("run_%s_f_err_ppm" % tag, r["f_err_ppm"], "%.3f")
+        if r["f_err_ppm"] is not None:
+            print_fig("run_%s_f_err_ppm" % tag, r["f_err_ppm"], "%.3f")
         if r["lock_us"] is not None:
             print_fig("run_%s_lock_us" % tag, r["lock_us"], "%.3f")
         print_fig("run_%s_matches_cal" % tag, int(r["band"] == band and r["code"] == code), "%d")
-        if drift:
+        if drift and not r["cal_err"]:
             steps = r["drift_steps"]
             print_fig("drift_steps", len(steps), "%d")
             if steps:
@@ -892,37 +938,46 @@ def main():
     else:
         print("model bench: a cold start did not lock (or set cal_err): lock_us not given",
               file=sys.stderr)
-    print_fig("f_err_ppm", max((r["f_err_ppm"] for r in runs), key=abs), "%.3f")
+    errs = [r["f_err_ppm"] for r in runs if r["f_err_ppm"] is not None]
+    if len(errs) == len(runs):
+        print_fig("f_err_ppm", max(errs, key=abs), "%.3f")
+    else:
+        print("model bench: a cold start ended in cal_err: f_err_ppm not given", file=sys.stderr)
 
     bws, pms = [], []
     for r in runs:
         if r["band"] is None or r["code"] is None or r["cal_err"]:
             continue
         tag = ("%.1f" % (r["fref"] / 1e6)).replace(".", "p")
+        # the run's own pair where it ended in the arithmetic's band, else the side it locked on
+        pair = r["pair"] if r["band"] == r["pred_band"] else \
+            ("high" if r["vctrl"] > m["v09"] else "low")
         for name, v in lock_points(m, r["band"], r["vctrl"]):
-            code = point_code(m, r["band"], r["fref"], name, r["code"])
-            fc, pm, k = loop_figures(m, r["band"], code, v, r["fref"])
+            figs = [loop_figures(m, r["band"], c, v, r["fref"])
+                    for c in point_codes(m, r["band"], r["fref"], name, r["code"], pair)]
+            fc = worst_bw([f[0] for f in figs])
             print_fig("bw_%s_%s_mhz" % (tag, name), fc / 1e6, "%.4f")
-            print_fig("pm_%s_%s_deg" % (tag, name), pm, "%.2f")
-            print_fig("k_%s_%s_mhzv" % (tag, name), k / 1e6, "%.3f")
+            print_fig("pm_%s_%s_deg" % (tag, name), min(f[1] for f in figs), "%.2f")
+            print_fig("k_%s_%s_mhzv" % (tag, name), figs[0][2] / 1e6, "%.3f")
             print_fig("v_%s_%s" % (tag, name), v, "%.4f")
             bws.append(fc)
-            pms.append(pm)
+            pms.append(min(f[1] for f in figs))
     if len(bws) != 3 * len(runs):
         print("model bench: a cold start gave no band or code: bw_mhz and pm_deg not given",
               file=sys.stderr)
         return 1
-    # every reference in the range, F_SWEEP apart: the band and code that the arithmetic gives
-    # and the lock points that a search error of 0.6 step either side of the tap would leave
+    # every reference in the range, F_SWEEP apart: the band and codes that the arithmetic gives
+    # (each trim count at its floor or one more) and the lock points that a search error of 0.6
+    # step either side of the tap would leave
     sweep = []
     for fref in np.arange(F_REFS[0], F_REFS[-1] + 1e3, F_SWEEP):
-        band, code, ok, v_lock = predict(m, fref)
+        band, code, ok, v_lock, pair = predict(m, fref)
         if not ok:
             raise BenchError("the arithmetic finds no band or code at %.4g MHz" % (fref / 1e6))
         for name, v in lock_points(m, band, v_lock):
-            point = point_code(m, band, fref, name, code)
-            fc, pm, _ = loop_figures(m, band, point, v, fref)
-            sweep.append((fc, pm, fref, band, point, v))
+            for point in point_codes(m, band, fref, name, code, pair):
+                fc, pm, _ = loop_figures(m, band, point, v, fref)
+                sweep.append((fc, pm, fref, band, point, v))
     lo, hi = min(sweep), max(sweep)
     low_pm = min(sweep, key=lambda x: x[1])
     for end, x in (("min", lo), ("max", hi)):

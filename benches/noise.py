@@ -349,10 +349,10 @@ def pump_noise(env, code, vctrl, f):
     vdd = env["vdd"]
     deck = bench.head(env, "noise bench: pump output noise, up and dn on").replace(
         ".option method=trap\n", "") + (
-        "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n" + bench.bits(code, 5, "icp", vdd) +
+        "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n" + bench.bits(code, 6, "icp", vdd) +
         "Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0\n"
         "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\nVbd ibd 0 1.0\n"
-        "xcp vdd 0 up upb dn dnb en icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
+        "xcp vdd 0 up upb dn dnb en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl cp\n"
         "Vhc hc 0 %.6g\nVsc hc vctrl 0\nHc oc 0 Vsc 1\nVdum dum 0 0 ac 1\n"
         ".control\nset num_threads=1\nset filetype=binary\n"
         "noise v(oc) Vdum dec 10 %g %g 1\nsetplot noise1\nwrite pump_noise.raw all\n"
@@ -474,13 +474,13 @@ def detector_jitter(env, code, vctrl):
     refbuf, fdiv 50 ps behind."""
     vdd = env["vdd"]
     clock = "{vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e))))"
-    circuit = ("Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n" + bench.bits(code, 5, "icp", vdd) +
+    circuit = ("Vdd vdd 0 {vdd}\nVpd pd 0 0\nVen en 0 {vdd}\n" + bench.bits(code, 6, "icp", vdd) +
                "Bref refs 0 v = %s\nxrb vdd 0 refs ref refbuf\n" % (clock % (bench.F_REF, bench.T0)) +
                "Bfb fbs 0 v = %s\nxfb vdd 0 fbs fdiv refbuf\n"
                % (clock % (bench.F_REF, bench.T0 + 50e-12)) +
                "Brst rst 0 v = %s\n" % bench.smooth_step(bench.T0 + 0.5 * bench.T_REF, False) +
                "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\nVbd ibd 0 1.0\n"
-               "xdp vdd 0 ref fdiv rst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
+               "xdp vdd 0 ref fdiv rst en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
                "Vc vctrl 0 %.6g\nVc1 c1top 0 %.6g\n" % (vctrl, vctrl))
     t_stop = bench.T0 + 1.35 * bench.T_REF
     return edge_jitter(env, "pfd_edges", "noise bench: detector edges", circuit, t_stop,

@@ -21,13 +21,14 @@ Brst  prst  0 v = {vdd/2} * (1 - tanh((time - 7.5n) / 30p))
 * pump code 14 (448 uA), its 20 uA reference and the oscillator's 100 uA through the bias cell's
 * output mirrors
 Ven   en    0 {vdd}
+Vc5   icp5  0 0
 Vc4   icp4  0 0
 Vc3   icp3  0 {vdd}
 Vc2   icp2  0 {vdd}
 Vc1   icp1  0 {vdd}
 Vc0   icp0  0 0
 Xiref vdd 0 iref nmirror i=20u l=4 w=4 units=4
-xdp   vdd 0 ref fdiv prst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump
+xdp   vdd 0 ref fdiv prst en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump
 * oscillator at a middle band (01111)
 Vb4   b4 0 0
 Vb3   b3 0 {vdd}

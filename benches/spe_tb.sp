@@ -24,12 +24,13 @@ Bprst prsts 0 v = {vdd/2}*(1 - tanh((time - 5.1n)/30p))
 
 * pump code 14 (448 uA)
 Ven en 0 {vdd}
+Vc5 icp5 0 0
 Vc4 icp4 0 0
 Vc3 icp3 0 {vdd}
 Vc2 icp2 0 {vdd}
 Vc1 icp1 0 {vdd}
 Vc0 icp0 0 0
-xdp vdd 0 ref fdiv prst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump
+xdp vdd 0 ref fdiv prst en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump
 Cpe pe 0 10f                 ; ctrl's synchroniser input
 
 * Instances added after xdp keep its devices' mismatch draws, so the samples stay the same.

@@ -143,14 +143,14 @@ def ripple_deck(env, code, vlock, cport, r3=0.0):
     t_end = T_START + CYCLES * loop.T_REF
     fdiv = "{vdd/2}*(1 + tanh(44*sin(2*pi*%g*(time - %.6e - spe))))" % (loop.F_REF, loop.T0)
     return loop.head(env, "spur bench: detector, pump and filter in lock at icp %d" % code) + (
-        "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + loop.bits(code, 5, "icp", vdd) +
+        "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + loop.bits(code, 6, "icp", vdd) +
         ".param spe=%g\n" % SPE_FIRST[0] + loop.reference("ref") +
         "Bfbs fbs 0 v = %s\nxfb vdd 0 fbs fdiv refbuf\n" % fdiv +
         "* the pump enabled from the start, the detector released on a falling ref edge\n"
         "Vcpen cp_en 0 {vdd}\nBprst prsts 0 v = %s\nxrst vdd 0 prsts pfd_rst refbuf\n"
         % loop.smooth_step(T_REL, False) +
         "xbias vdd 0 pd iref ibv ibb ibd bias\nVbv ibv 0 1.0\nVbb ibb 0 1.0\n"
-        "xdp vdd 0 ref fdiv pfd_rst cp_en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
+        "xdp vdd 0 ref fdiv pfd_rst cp_en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe detpump\n"
         "Vte tap_en 0 0\nVt1 tap1 0 0\nVt0 tap0 0 0\n"
         "xtap vdd 0 tap_en tap1 tap0 ibd vctrl c1top vlo vhi vtap\n"
         "* ctrl's inputs\nCpe pe 0 10f\nCvlo vlo 0 10f\nCvhi vhi 0 10f\n"

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {cp: differential (current-steering) charge pump, I_cp = code x 32 uA, code = icp4..icp0} 40 -420 0 0 0.4 0.4 {}
+T {cp: differential (current-steering) charge pump, I_cp = code x 32 uA, code = icp5..icp0} 40 -420 0 0 0.4 0.4 {}
 T {Every up and dn source stays on. Its steering pair sends it into vctrl or into the dummy node dmy, which buffer A holds at vctrl.
-The sources are binary slices of 32 uA units (eight 4 uA sub-units of iref/5), gated by the code bits. en = 0 turns both polarities off.
+The sources are binary slices of 32 uA units (eight 4 uA sub-units of iref/5), gated by the code bits, and an off slice holds its switches open. en = 0 turns both polarities off.
 Matching: a replica half-unit (MPR, MNR) feeds node x, tied to vctrl through RX. Amplifier B moves vbn until x = vctrl, so each nfet
 unit sinks what a pfet unit sources at the present vctrl (I_dn = I_up over 0.4-1.4 V at every corner).} 40 -350 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p0 lab=vdd}
@@ -16,6 +16,7 @@ C {devices/ipin.sym} 1400 250 0 0 {name=p3 lab=upb}
 C {devices/ipin.sym} 1400 280 0 0 {name=p4 lab=dn}
 C {devices/ipin.sym} 1400 310 0 0 {name=p5 lab=dnb}
 C {devices/ipin.sym} 40 350 0 0 {name=p6 lab=en}
+C {devices/ipin.sym} 1400 1910 0 0 {name=p14 lab=icp5}
 C {devices/ipin.sym} 1400 110 0 0 {name=p7 lab=icp4}
 C {devices/ipin.sym} 1400 470 0 0 {name=p8 lab=icp3}
 C {devices/ipin.sym} 1400 830 0 0 {name=p9 lab=icp2}
@@ -47,6 +48,7 @@ C {parts/cp_slice.sym} 1500 560 0 0 {name=xbit3 weight=8}
 C {parts/cp_slice.sym} 1500 920 0 0 {name=xbit2 weight=4}
 C {parts/cp_slice.sym} 1500 1280 0 0 {name=xbit1 weight=2}
 C {parts/cp_slice.sym} 1500 1640 0 0 {name=xbit0 weight=1}
+C {parts/cp_slice.sym} 1500 2000 0 0 {name=xbit5 weight=32}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 300 0 0 {name=MPR L=1 W=8 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 400 0 0 {name=MPRS L=0.15 W=1.0 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 700 0 0 {name=MNR L=1 W=3 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -189,8 +191,20 @@ T {bit 0: 32 uA} 1520 1790 0 0 0.2 0.2 {}
 N 1600 1610 1700 1610 {lab=vctrl}
 N 1600 1670 1780 1670 {lab=dmy}
 
-N 1700 100 1700 1610 {lab=vctrl}
-N 1780 230 1780 1670 {lab=dmy}
+C {devices/lab_pin.sym} 1400 1940 0 0 {name=l95 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1400 1970 0 0 {name=l96 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1400 2020 0 0 {name=l97 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 1400 2050 0 0 {name=l98 sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 1400 2080 0 0 {name=l99 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1400 2110 0 0 {name=l100 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1500 1860 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1500 2140 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {bit 5: 1024 uA, for the weakest tuning slope (fast devices hot)} 1520 2150 0 0 0.2 0.2 {}
+N 1600 1970 1700 1970 {lab=vctrl}
+N 1600 2030 1780 2030 {lab=dmy}
+
+N 1700 100 1700 1970 {lab=vctrl}
+N 1780 230 1780 2030 {lab=dmy}
 N 1700 100 3300 100 {lab=vctrl}
 
 N 1880 100 1880 360 {lab=vctrl}

@@ -6,7 +6,8 @@ again after the model (R17-R22), each time by readers who had no part in the wor
 concrete cases through it. A second review of the plan raised five more cases, S1-S5 here (the "second review, case 1" to "case 5" that signoff/lazor.toml's reasons name). Every
 finding below was checked against the plan's own figures or a run before the plan changed, and
 no requirement was eased. L1 came later, from the whole transistor loop's step response at
-ss_hot set beside the model's, and L2 from the model run at ss, 1.71 V, -40 C. The table gives the failing case, how bad it was, what was done,
+ss_hot set beside the model's, L2 from the model run at ss, 1.71 V, -40 C, and L3 and L4 from
+the cold start at ff, 1.89 V, 125 C and the transistor loop's slow end at ss_hot. The table gives the failing case, how bad it was, what was done,
 and the test or run that fails if the fault comes back.
 
 Severity: *critical*, the loop does not lock or calibrate at some corner; *major*, a binding row
@@ -239,6 +240,19 @@ failing.
        after trim spread 0.99-2.86 MHz.
      - major
      - The staggered group's bias follows the pfet threshold (two diodes from vdd); a lock just
-       below the middle tap is trimmed on 0.7-1.1 V. The fast end, 2.57 MHz, stays open on
-       signoff/pending.
+       below the middle tap is trimmed on 0.7-1.1 V. The fast end (2.57 MHz) was met once off
+       pump slices held their switches open (L3).
      - Rows bandwidth_sscold, phase_margin_sscold.
+   * - L3
+     - At ff, 1.89 V, 125 C the trim asked for pump codes above 31, so calibration ended in
+       cal_err and the loop never locked.
+     - critical
+     - A sixth pump slice (codes 1-63); an off slice holds its switches open; TRIM_K 45.
+     - Own rows lock_time_ffhot, bandwidth_ffhot, phase_margin_ffhot.
+   * - L4
+     - At ss_hot the transistor loop's slow end crossed over at 1.40 MHz with the lowest code
+       that the counts' phases allow.
+     - major
+     - The model reads both count phases and the pump's gain at each tap. The model's slow end,
+       1.400 MHz, stays open on signoff/pending.
+     - Row bandwidth at ss_hot.

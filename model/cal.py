@@ -30,7 +30,7 @@ tt, 0.95 V at ff_cold and at ss cold). At the cold corners it climbs by a third 
 pair across the tap reads it nearer; above the tap the high pair spans the cold corners' peak.
 
     dcount = count(lower tap) - count(upper tap)     (positive: K_vco < 0)
-    code   = clamp(round(TRIM_K * N * steps / (2 dcount)), 1, 31)
+    code   = clamp(round(TRIM_K * N * steps / (2 dcount)), 1, 63)
 
 steps is the pair's span in tap steps (2 for 0.7-1.1 V, 1 for a side pair). TRIM_K stays the
 product over the two tap steps (0.7-1.1 V), whose count is 2 dcount of one step, so that
@@ -50,7 +50,7 @@ SEARCH_CYCLES = (32, 32, 32, 128, 128)
 NEIGHBOUR_CYCLES = 128
 TRIM_CYCLES = 512
 
-CODE_MIN, CODE_MAX = 1, 31
+CODE_MIN, CODE_MAX = 1, 63
 BANDS = 32
 
 # a lock below the middle tap is near it within a quarter of the band step (a band step is about
@@ -64,25 +64,22 @@ BANDS = 32
 # the whole transistor loop crossed over at 2.605 MHz (`signoff sim` of loop_step on that tree).
 NEAR_SHARE = 4
 
-# trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover raised by
-# TRIM_CENTRE. K_vco is not flat over the lock window and the pump's charge per unit phase error
-# is not flat in vctrl: at ss_hot the loop locks fastest on the low side near K_vco's peak (0.76 V,
-# band 3 at 101.3 MHz, where the whole transistor loop crosses over 1.10 times the model's
-# figure) and slowest where a search error of 0.6 step on the high side leaves it near 1.10 V
-# (about 42 MHz/V against the high pair's 54). The raise puts the transistor loop's fastest point
-# and the model's slowest inside 1.5-2.5 MHz; tt's and ff_cold's spreads are narrower, and ss cold's
-# fast end is still above 2.5 MHz (signoff/pending).
-TRIM_CENTRE = 1.055
-TRIM_K = 57
+# trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover times
+# TRIM_CENTRE. With an off slice's switches held open, the pump keeps 0.88-1.06 of its DC charge at
+# every corner and tap (the model bench), so the design point is taken as it is. The transistor
+# loop's fastest point at ss_hot (the loop step bench) and the model's slowest are the rows that
+# bound it.
+TRIM_CENTRE = 1.0
+TRIM_K = 45
 
 # The design point that TRIM_K is taken from: the filter and the vctrl node as the model bench
 # measured them at tt (R, C1, C2 of the pump's node with the filter's own 0.8 pF, and the
 # oscillator's 0.89 pF port behind the tank's 1.47 kOhm port resistor), and the pump's charge per
 # unit phase error for one code step into that node in the steady state: 31.42 uA of DC current
-# times 0.796, because the pump gives part of each pulse back as vctrl swings
-# (doc/notes/model-pump-gain.md).
+# times 0.950 (the model bench at tt on the pump whose off slices hold their switches open;
+# doc/notes/pump-off-slice-charge.md).
 DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=10.007e3, c1=47.01e-12, c2=0.958e-12,
-              r3=1.4677e3, c3=0.8905e-12, icp_lsb=25.01e-6, vdd=1.8)
+              r3=1.4677e3, c3=0.8905e-12, icp_lsb=29.85e-6, vdd=1.8)
 
 
 def count(f_vco, f_ref, cycles):
@@ -209,10 +206,26 @@ def side_codes(f_at, taps, fref, n, trim_k=TRIM_K):
     return out
 
 
+def phase_codes(f_at, taps, pair, fref, n, trim_k=TRIM_K):
+    """The codes that the trim on `pair` can give once the counter's phase is counted: each
+    512-cycle count is its floor or one more, so dcount is one less, the same or one more than
+    from the floors. Returns (codes, in_range): codes ordered from the highest to the lowest,
+    in_range False when any of them falls outside 1..63."""
+    lower, upper = side_taps(pair, taps)
+    c_lower = count(f_at(lower), fref, TRIM_CYCLES)
+    c_upper = count(f_at(upper), fref, TRIM_CYCLES)
+    codes, ok = [], True
+    for extra in (-1, 0, 1):
+        code, _, good = trim_code(c_lower + extra, c_upper, n, trim_k, PAIR_STEPS[pair])
+        codes.append(code)
+        ok = ok and good
+    return codes, ok
+
+
 def trim_code(count_lower, count_upper, n, trim_k=TRIM_K, steps=1):
     """Pump code from the counts at the lower and the upper tap of a pair that spans `steps` tap
     steps. Returns (code, dcount, in_range): in_range is False when dcount <= 0 or the unclamped
-    code falls outside 1..31 (cal_err)."""
+    code falls outside 1..63 (cal_err)."""
     if steps not in (1, 2):
         raise ValueError("a pair spans 1 or 2 tap steps, not %r" % (steps,))
     dcount = count_lower - count_upper

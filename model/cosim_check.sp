@@ -37,13 +37,13 @@ Ain [rst_n reg_we low low low low low low high high low low high low low low]
 Actrl [d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_a2 d_a1 d_a0 d_we d_clk2 d_vhi d_vlo d_pe
 + d_rst_n d_ref]
 + [d_fcnt_en d_cal_err d_cal_done d_lock d_pd d_div_rstb d_pfd_rst d_cp_en d_p2 d_p1 d_p0 d_tap1
-+ d_tap0 d_tap_en d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0]
++ d_tap0 d_tap_en d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0]
 + ctrl_cosim
 .model ctrl_cosim d_cosim(simulation="build/model/ctrl_cosim.so" delay=100e-12)
 
 Aout [d_fcnt_en d_cal_err d_cal_done d_lock d_pd d_div_rstb d_pfd_rst d_cp_en d_p2 d_p1 d_p0 d_tap1
-+ d_tap0 d_tap_en d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0]
-+ [fcnt_en cal_err cal_done lock pd div_rstb pfd_rst cp_en p2 p1 p0 tap1 tap0 tap_en icp4 icp3
++ d_tap0 d_tap_en d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0]
++ [fcnt_en cal_err cal_done lock pd div_rstb pfd_rst cp_en p2 p1 p0 tap1 tap0 tap_en icp5 icp4 icp3
 + icp2 icp1 icp0 band4 band3 band2 band1 band0] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
 + t_rise=20e-12 t_fall=20e-12)
@@ -57,7 +57,7 @@ Aout [d_fcnt_en d_cal_err d_cal_done d_lock d_pd d_div_rstb d_pfd_rst d_cp_en d_
 set num_threads=1
 tran 1n $&tstop
 eprint d_fcnt_en d_cal_err d_cal_done d_lock d_pd d_div_rstb d_pfd_rst d_cp_en d_p2 d_p1 d_p0
-+ d_tap1 d_tap0 d_tap_en d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0
++ d_tap1 d_tap0 d_tap_en d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0
 let half = vdd / 2
 meas tran t_cal_err when v(cal_err)=half rise=1
 let cal_err_cycle = (t_cal_err - twrite) * fref

@@ -5,21 +5,21 @@
 // | in_bits | signal    | out_bits | signal   |
 // |---------|-----------|----------|----------|
 // | 0       | ref_clk   | 4:0      | band     |
-// | 1       | rst_n     | 9:5      | icp      |
-// | 2       | pe        | 10       | tap_en   |
-// | 3       | vlo       | 12:11    | tap      |
-// | 4       | vhi       | 15:13    | p        |
-// | 5       | clk2      | 16       | cp_en    |
-// | 6       | reg_we    | 17       | pfd_rst  |
-// | 9:7     | reg_addr  | 18       | div_rstb |
-// | 17:10   | reg_wdata | 19       | pd       |
-// |         |           | 20       | lock     |
-// |         |           | 21       | cal_done |
-// |         |           | 22       | cal_err  |
-// |         |           | 23       | fcnt_en  |
+// | 1       | rst_n     | 10:5     | icp      |
+// | 2       | pe        | 11       | tap_en   |
+// | 3       | vlo       | 13:12    | tap      |
+// | 4       | vhi       | 16:14    | p        |
+// | 5       | clk2      | 17       | cp_en    |
+// | 6       | reg_we    | 18       | pfd_rst  |
+// | 9:7     | reg_addr  | 19       | div_rstb |
+// | 17:10   | reg_wdata | 20       | pd       |
+// |         |           | 21       | lock     |
+// |         |           | 22       | cal_done |
+// |         |           | 23       | cal_err  |
+// |         |           | 24       | fcnt_en  |
 module ctrl_cosim (
     input  logic [17:0] in_bits,
-    output logic [23:0] out_bits
+    output logic [24:0] out_bits
 );
 
     logic        ref_clk, rst_n, pe, vlo, vhi, clk2, reg_we;
@@ -28,7 +28,8 @@ module ctrl_cosim (
     assign {reg_wdata, reg_addr, reg_we, clk2, vhi, vlo, pe, rst_n, ref_clk} = in_bits;
 
     logic [13:0] cnt;
-    logic [4:0]  band, icp;
+    logic [4:0]  band;
+    logic [5:0]  icp;
     logic [1:0]  tap;
     logic [2:0]  p;
     logic        tap_en, cp_en, pfd_rst, div_rstb, pd, lock, cal_done, cal_err;

@@ -7,9 +7,9 @@
 * The detector is crossed into the pump (the design review, R2): K_vco is negative, so when ref
 * leads fdiv (the oscillator is slow) the pfd's up must DISCHARGE vctrl to raise the frequency.
 * pfd up -> cp dn, pfd dn -> cp up.
-.subckt detpump vdd vss ref fdiv pfd_rst en icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe
+.subckt detpump vdd vss ref fdiv pfd_rst en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl c1top pe
 xpfd vdd vss ref fdiv pfd_rst up upb dn dnb pe pfd
-xcp  vdd vss dn dnb up upb en icp4 icp3 icp2 icp1 icp0 iref vctrl cp
+xcp  vdd vss dn dnb up upb en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl cp
 xlpf vctrl c1top vss lpf
 .ends detpump
 
@@ -25,12 +25,12 @@ xlpf vctrl c1top vss lpf
 * oscillator's residual error, never a state left by the operating point (the design review, R9,
 * R12 and R13).
 .subckt pll vdd vdd_vco vdd_buf vdd_drv vdd_div vss ref pd pfd_rst div_rstb cp_en
-+ band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 tap_en tap1 tap0 p2 p1 p0
++ band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 tap_en tap1 tap0 p2 p1 p0
 + fcnt_en fcnt_clr clk_p clk_n vctrl c1top fdiv pe vlo vhi
 + cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
 * bias: every output sinks its current from a diode-connected pfet in the block it feeds
 xbias vdd vss pd iref_cp ibias_vco ibias_buf ibias_div bias
-xdp   vdd vss ref fdiv pfd_rst cp_en icp4 icp3 icp2 icp1 icp0 iref_cp vctrl c1top pe detpump
+xdp   vdd vss ref fdiv pfd_rst cp_en icp5 icp4 icp3 icp2 icp1 icp0 iref_cp vctrl c1top pe detpump
 * calibration taps onto vctrl and c1top, and the vlo/vhi window comparators
 xtap  vdd vss tap_en tap1 tap0 ibias_div vctrl c1top vlo vhi vtap
 * oscillator: vco_core, tank_caps and coil

@@ -17,7 +17,7 @@ module ctrl (
     output logic [7:0]  reg_rdata,
 
     output logic [4:0]  band,
-    output logic [4:0]  icp,
+    output logic [5:0]  icp,
     output logic        tap_en,
     output logic [1:0]  tap,
     output logic [2:0]  p,
@@ -56,7 +56,8 @@ module ctrl (
 
     // registers
     logic       enable, cal_start, manual, ld_en, auto_recal, div_write;
-    logic [4:0] band_manual, icp_manual;
+    logic [4:0] band_manual;
+    logic [5:0] icp_manual;
     logic [7:0] trim_k;
     logic       lol;
     logic [13:0] win_count;
@@ -91,7 +92,7 @@ module ctrl (
     );
 
     logic       trim_done, trim_ok;
-    logic [4:0] trim_code;
+    logic [5:0] trim_code;
     logic [1:0] trim_tap;
     trim u_trim (
         .clk(ref_clk), .rst_n(reset_n), .run(trim_run), .p, .trim_k, .above(search_above),

@@ -18,12 +18,12 @@ module regs (
     output logic [2:0]  p,
     output logic        div_write,
     output logic [4:0]  band_manual,
-    output logic [4:0]  icp_manual,
+    output logic [5:0]  icp_manual,
     output logic [7:0]  trim_k,
 
     input  logic        lol,
     input  logic [4:0]  band,
-    input  logic [4:0]  icp,
+    input  logic [5:0]  icp,
     input  logic        lock,
     input  logic        cal_done,
     input  logic        cal_err,
@@ -36,7 +36,7 @@ module regs (
                            COUNT_LO = 3'd5, COUNT_HI = 3'd6, TRIM_K = 3'd7;
 
     // TRIM_K from the exact crossover of model/loopmath.py at the design point (model/cal.py)
-    localparam logic [7:0] TRIM_K_RESET = 8'd57;
+    localparam logic [7:0] TRIM_K_RESET = 8'd45;
 
     logic lol_sticky;
 
@@ -50,7 +50,7 @@ module regs (
             p <= 3'd4;
             div_write <= 1'b0;
             band_manual <= 5'd16;
-            icp_manual <= 5'd14;
+            icp_manual <= 6'd14;
             trim_k <= TRIM_K_RESET;
             lol_sticky <= 1'b0;
         end else begin
@@ -71,7 +71,7 @@ module regs (
                         div_write <= 1'b1;
                     end
                     BAND: band_manual <= reg_wdata[4:0];
-                    ICP: icp_manual <= reg_wdata[4:0];
+                    ICP: icp_manual <= reg_wdata[5:0];
                     STATUS: if (reg_wdata[3] && !lol) lol_sticky <= 1'b0;
                     TRIM_K: trim_k <= reg_wdata;
                     default: ;
@@ -89,7 +89,7 @@ module regs (
             CTRL:     reg_rdata = {3'd0, auto_recal, ld_en, manual, 1'b0, enable};
             DIV:      reg_rdata = {5'd0, p};
             BAND:     reg_rdata = {3'd0, band};
-            ICP:      reg_rdata = {3'd0, icp};
+            ICP:      reg_rdata = {2'd0, icp};
             STATUS:   reg_rdata = {2'd0, vhi_s, vlo_s, lol_sticky, cal_err, cal_done, lock};
             COUNT_LO: reg_rdata = count_low;
             COUNT_HI: reg_rdata = count_high;

@@ -16,7 +16,7 @@ module seq (
     input  logic       ld_en,
     input  logic       auto_recal,
     input  logic [4:0] band_manual,
-    input  logic [4:0] icp_manual,
+    input  logic [5:0] icp_manual,
 
     input  logic       vlo_s,
     input  logic       vhi_s,
@@ -30,7 +30,7 @@ module seq (
     input  logic [4:0] search_band,
     input  logic       trim_done,
     input  logic       trim_ok,
-    input  logic [4:0] trim_code,
+    input  logic [5:0] trim_code,
     input  logic [1:0] trim_tap,
 
     output logic       search_run,
@@ -44,7 +44,7 @@ module seq (
     output logic       tap_en,
     output logic [1:0] tap,
     output logic [4:0] band,
-    output logic [4:0] icp,
+    output logic [5:0] icp,
     output logic       cal_done,
     output logic       cal_err
 );
@@ -67,7 +67,8 @@ module seq (
     logic       stepped, stepped_n;
     logic [9:0] stable, stable_n;
     logic [1:0] tries, tries_n;
-    logic [4:0] band_n, icp_n;
+    logic [4:0] band_n;
+    logic [5:0] icp_n;
     logic       cal_done_n, cal_err_n;
     logic       count_zero;
 
@@ -203,7 +204,7 @@ module seq (
             stable <= '0;
             tries <= '0;
             band <= 5'd16;
-            icp <= 5'd14;
+            icp <= 6'd14;
             cal_done <= 1'b0;
             cal_err <= 1'b0;
             search_run <= 1'b0;

@@ -3,7 +3,7 @@
 // tap (near), else the two on its side (above: 0.9 and 1.1 V; below: 0.7 and 0.9 V). Their
 // difference dcount is proportional to |K_vco| there. The pump code is then round(TRIM_K N /
 // (2 dcount)) for a side pair and round(TRIM_K N / dcount) for the pair over both steps, clamped
-// to 1..31, so that I_cp K_vco / N holds (TRIM_K is the product over both tap steps); a dcount of
+// to 1..63, so that I_cp K_vco / N holds (TRIM_K is the product over both tap steps); a dcount of
 // zero or less, or a code that had to be clamped, is reported as out of range (cal_err).
 module trim (
     input  logic        clk,
@@ -19,7 +19,7 @@ module trim (
     output logic [1:0]  tap,
     output logic        done,
     output logic        ok,
-    output logic [4:0]  code
+    output logic [5:0]  code
 );
 
     localparam logic [1:0] TAP_MID = 2'b00, TAP_LOW = 2'b01, TAP_HIGH = 2'b10;
@@ -55,7 +55,7 @@ module trim (
             tap <= TAP_MID;
             done <= 1'b0;
             ok <= 1'b0;
-            code <= 5'd14;
+            code <= 6'd14;
         end else begin
             win_req <= 1'b0;
             if (!run) begin
@@ -84,7 +84,7 @@ module trim (
                         if (win_done) begin
                             tap <= TAP_MID;
                             if (dcount[14] || dcount == 15'd0) begin
-                                code <= 5'd31;
+                                code <= 6'd63;
                                 ok <= 1'b0;
                                 state <= FINISH;
                             end else begin
@@ -109,10 +109,10 @@ module trim (
                     end
 
                     CLAMP: begin
-                        if (quotient == 16'd0) code <= 5'd1;
-                        else if (quotient > 16'd31) code <= 5'd31;
-                        else code <= quotient[4:0];
-                        ok <= (quotient != 16'd0) && (quotient <= 16'd31);
+                        if (quotient == 16'd0) code <= 6'd1;
+                        else if (quotient > 16'd63) code <= 6'd63;
+                        else code <= quotient[5:0];
+                        ok <= (quotient != 16'd0) && (quotient <= 16'd63);
                         state <= FINISH;
                     end
 

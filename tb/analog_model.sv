@@ -6,7 +6,7 @@
 module analog_model (
     input  logic        ref_clk,
     input  logic [4:0]  band,
-    input  logic [4:0]  icp,
+    input  logic [5:0]  icp,
     input  logic        tap_en,
     input  logic [1:0]  tap,
     input  logic [2:0]  p,

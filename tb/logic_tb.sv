@@ -20,7 +20,8 @@ module logic_tb;
     logic [7:0]  reg_rdata;
     logic [13:0] cnt;
     logic        vlo, vhi, pe;
-    logic [4:0]  band, icp;
+    logic [4:0]  band;
+    logic [5:0]  icp;
     logic        tap_en, fcnt_en, fcnt_clr, cp_en, pfd_rst, div_rstb, pd, lock, cal_done, cal_err;
     logic [1:0]  tap;
     logic [2:0]  p;
@@ -229,7 +230,7 @@ module logic_tb;
         if (c_found[i] != 0 && c_ok[i] != 0) begin
             check(lock === 1'b1, "no lock");
             check(band == c_band[i][4:0], $sformatf("band %0d, cal.py gives %0d", band, c_band[i]));
-            check(icp == c_code[i][4:0], $sformatf("pump code %0d, cal.py gives %0d", icp, c_code[i]));
+            check(icp == c_code[i][5:0], $sformatf("pump code %0d, cal.py gives %0d", icp, c_code[i]));
             check(cal_done && !cal_err, "cal_done or cal_err wrong at lock");
             check(cycles <= limit, $sformatf("lock after %0d cycles, over %0d (25 us)", cycles, limit));
             if (c_start[i] <= 20)
@@ -243,7 +244,7 @@ module logic_tb;
             check(cal_err === 1'b1, "cal_err not set");
             check(lock_rises == rises && lock === 1'b0, "lock claimed");
             if (c_found[i] != 0)
-                check(icp == c_code[i][4:0], $sformatf("clamped code %0d, cal.py gives %0d", icp, c_code[i]));
+                check(icp == c_code[i][5:0], $sformatf("clamped code %0d, cal.py gives %0d", icp, c_code[i]));
             // a count of zero ends an attempt at once: four attempts of one window each
             if (c_start[i] < 0)
                 check(windows - first_window == 4, $sformatf("%0d count windows without a clock, not 4", windows - first_window));
@@ -324,7 +325,7 @@ module logic_tb;
         start = windows;
         reg_write(CTRL, RUN_MANUAL);
         wait_for(2000, cycles);
-        check(lock === 1'b1 && band == c_band[nominal][4:0] && icp == c_code[nominal][4:0],
+        check(lock === 1'b1 && band == c_band[nominal][4:0] && icp == c_code[nominal][5:0],
               "manual codes not used, or no lock");
         check(windows == start && !cal_done, "counted in manual mode");
         $display("lock_cycles_manual = %0d", cycles);
@@ -388,7 +389,7 @@ module logic_tb;
         check(lock === 1'b0 && pfd_rst === 1'b1, "loop not opened by a DIV write");
         wait_for(5000, cycles);
         check(lock === 1'b1, "no lock at N = 26");
-        check(band == c_band[n26][4:0] && icp == c_code[n26][4:0],
+        check(band == c_band[n26][4:0] && icp == c_code[n26][5:0],
               $sformatf("band %0d code %0d at N = 26, cal.py gives %0d %0d", band, icp, c_band[n26], c_code[n26]));
 
         // cal_start while locked

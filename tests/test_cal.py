@@ -115,7 +115,7 @@ def test_search_no_band_reaches_target_fails():
     assert not found and band == 31
 
 
-# trim: code = clamp(round(TRIM_K N / (2 dcount)), 1, 31) over one tap step, out of range flagged (R3)
+# trim: code = clamp(round(TRIM_K N / (2 dcount)), 1, 63) over one tap step, out of range flagged (R3)
 
 def test_trim_known():
     """TRIM_K 45 here, so that the rounding cases stay as written."""
@@ -130,14 +130,15 @@ def test_trim_known():
 
 
 def test_trim_sign_and_range():
-    assert cal.trim_code(1000, 1033, N, 45) == (31, -33, False)      # swapped taps: K_vco > 0
-    assert cal.trim_code(1000, 1000, N, 45) == (31, 0, False)        # dcount 0
-    assert cal.trim_code(1001, 1000, N, 45) == (31, 1, False)        # 540: clamped
+    assert cal.trim_code(1000, 1033, N, 45) == (63, -33, False)      # swapped taps: K_vco > 0
+    assert cal.trim_code(1000, 1000, N, 45) == (63, 0, False)        # dcount 0
+    assert cal.trim_code(1001, 1000, N, 45) == (63, 1, False)        # 540: clamped
     assert cal.trim_code(5000, 1000, N, 45) == (1, 4000, False)      # 0.14: clamped
-    code, _, ok = cal.trim_code(1000 + 18, 1000, N, 46)
-    assert (code, ok) == (31, True)                              # 30.7, the top code
-    code, _, ok = cal.trim_code(1000 + 17, 1000, N, 46)
-    assert (code, ok) == (31, False)                             # 32.5: clamped
+    assert cal.trim_code(1000 + 12, 1000, N, 45) == (45, 12, True)   # weak slope: bit 5 set
+    code, _, ok = cal.trim_code(1000 + 4, 1000, N, 21)
+    assert (code, ok) == (63, True)                              # 63.0, the top code
+    code, _, ok = cal.trim_code(1000 + 3, 1000, N, 16)
+    assert (code, ok) == (63, False)                             # 64: clamped
 
 
 def test_lock_side_from_the_last_pair_count():
@@ -172,7 +173,7 @@ def test_trim_over_both_steps():
     """Over 0.7-1.1 V the count spans two tap steps: code = round(TRIM_K N / dcount)."""
     assert cal.trim_code(1000 + 66, 1000, N, 45, steps=2) == (16, 66, True)   # 45 * 24 / 66
     assert cal.trim_code(1000 + 48, 1000, N, 45, steps=2) == (23, 48, True)   # 22.5 rounds up
-    assert cal.trim_code(1000 + 2, 1000, N, 45, steps=2) == (31, 2, False)    # 540: clamped
+    assert cal.trim_code(1000 + 2, 1000, N, 45, steps=2) == (63, 2, False)    # 540: clamped
     with pytest.raises(ValueError):
         cal.trim_code(1066, 1000, N, 45, steps=3)
 
@@ -236,3 +237,15 @@ def test_side_codes_read_each_pair():
         assert codes[side] == expect
     assert codes["low"][0] < codes["both"][0] < codes["high"][0]
     assert cal.SEARCH_ERROR_SIDE == {"faster": "low", "slower": "high"}
+
+
+def test_phase_codes_span_one_count_either_way():
+    """A pair 25.6 counts apart: dcount 25, 26 or 27 with the counter's phase, so codes 27, 26 and
+    25 at TRIM_K 57 and N = 24; a slope that asks for more than 63 at one phase is out of range."""
+    fref = 100e6
+    f_at = lambda v: 2.4e9 - 50e6 * (v - 0.9)  # noqa: E731
+    codes, ok = cal.phase_codes(f_at, (0.7, 0.9, 1.1), "high", fref, N, 57)
+    assert (codes, ok) == ([27, 26, 25], True)
+    weak = lambda v: 2.4e9 - 20e6 * (v - 0.9)  # noqa: E731
+    codes, ok = cal.phase_codes(weak, (0.7, 0.9, 1.1), "high", fref, N, 57)
+    assert (codes, ok) == ([63, 62, 57], False)

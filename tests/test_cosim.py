@@ -13,7 +13,7 @@ T_REF = 10e-9
 T_WRITE = 45e-9
 DELAY = 100e-12          # d_cosim's output delay in the deck
 BAND_BITS = ["d_band%d" % k for k in range(4, -1, -1)]
-ICP_BITS = ["d_icp%d" % k for k in range(4, -1, -1)]
+ICP_BITS = ["d_icp%d" % k for k in range(5, -1, -1)]
 P_BITS = ["d_p%d" % k for k in range(2, -1, -1)]
 
 

@@ -33,9 +33,9 @@ def test_case_ends_on_nearest_band(steps, band):
 def test_forced_dcount_and_dead_oscillator():
     table = synthetic()
     scale = expect.placed(table, 10, 0.3)
-    assert expect.Case("d", table, scale=scale, force_dcount=0).expect()[2:4] == (31, 0)
+    assert expect.Case("d", table, scale=scale, force_dcount=0).expect()[2:4] == (63, 0)
     assert expect.Case("d", table, scale=scale, force_dcount=4000).expect()[2:4] == (1, 0)
-    assert expect.Case("d", table, scale=scale, force_dcount=72).expect()[2:4] == (10, 1)      # 57 * 24 / 144 = 9.5
+    assert expect.Case("d", table, scale=scale, force_dcount=72).expect()[2:4] == (8, 1)       # 45 * 24 / 144 = 7.5
     assert expect.Case("dead", table, scale=scale, start=-1).expect() == (0, 0, 0, 0, 0)
 
 

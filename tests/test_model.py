@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 _spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
 mb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(mb)
+cal = mb.cal
 
 V0, VMIN, VMAX = 0.9, 0.6, 1.2
 
@@ -26,7 +27,8 @@ def table_m(curves=None, **kw):
     table, _ = mb.fit_table(curves or synthetic_curves(), V0)
     m = dict(table=table, v0=V0, vmin=VMIN, vmax=VMAX, v09=0.9, v07=0.7, v11=1.1,
              i_up={c: c * 16e-6 for c in range(1, 32)}, i_dn={c: c * 16e-6 for c in range(1, 32)},
-             pump_ratio=1.0, pump_ratio_ss=1.0, r=24e3, c1=24e-12, c2=0.25e-12, cport=0.8e-12,
+             pump_ratio=1.0, pump_ratio_ss=1.0, pump_ratio_at=((0.7, 1.0), (0.9, 1.0), (1.1, 1.0)),
+             r=24e3, c1=24e-12, c2=0.25e-12, cport=0.8e-12,
              r3=0.0, tdiv=0.65e-9)
     m.update(kw)
     return m
@@ -179,7 +181,8 @@ def test_lock_points_at_a_search_error_of_0p6_step():
 
 def test_loop_figures_use_local_slope_and_pump_code():
     import loopmath
-    m = table_m(synthetic_curves(k=-50e6, k3=-100e6), pump_ratio=0.5, pump_ratio_ss=0.8)
+    m = table_m(synthetic_curves(k=-50e6, k3=-100e6), pump_ratio=0.5, pump_ratio_ss=0.8,
+                pump_ratio_at=((0.7, 0.8), (0.9, 0.8), (1.1, 0.8)))
     fc, pm, k = mb.loop_figures(m, 13, 16, 1.1, 100e6)
     assert k == pytest.approx(-50e6 - 3 * 100e6 * 0.04, rel=1e-6)
     want = loopmath.margin(16 * 16e-6 * 0.8, k, 24, 24e3, 24e-12, 1.05e-12,
@@ -198,15 +201,49 @@ def test_loop_figures_use_local_slope_and_pump_code():
         mb.loop_figures(rising, 13, 16, 0.9, 100e6)
 
 
+def test_pump_gain_follows_vctrl():
+    """Straight lines between the taps, carried on past the end ones, in either order of the
+    shares; a single tap or taps out of order fail."""
+    m = table_m(pump_ratio_at=((0.7, 0.9), (0.9, 0.8), (1.1, 0.6)))
+    assert mb.pump_ratio_at(m, 0.8) == pytest.approx(0.85)
+    assert mb.pump_ratio_at(m, 1.0) == pytest.approx(0.7)
+    assert mb.pump_ratio_at(m, 1.2) == pytest.approx(0.5)
+    assert mb.pump_ratio_at(m, 0.6) == pytest.approx(0.95)
+    rising = table_m(pump_ratio_at=((0.7, 0.6), (0.9, 0.8), (1.1, 0.9)))
+    assert mb.pump_ratio_at(rising, 1.0) == pytest.approx(0.85)
+    # the crossover scales with the share at the lock point
+    m = table_m(synthetic_curves(k=-50e6, k3=0.0),
+                pump_ratio_at=((0.7, 1.0), (0.9, 1.0), (1.1, 0.5)))
+    fc_tap = mb.loop_figures(m, 13, 16, 0.9, 100e6)[0]
+    assert mb.loop_figures(m, 13, 16, 1.1, 100e6)[0] < 0.7 * fc_tap
+    for bad in (((0.9, 0.8),), ((0.9, 0.8), (0.7, 0.9))):
+        with pytest.raises(BenchError):
+            mb.pump_ratio_at(table_m(pump_ratio_at=bad), 1.0)
+
+
+def test_point_codes_take_the_counts_both_ways():
+    """Each trim count at its floor or one more: dcount one either side, so three codes, and the
+    run's own code joins them at the lock point."""
+    m = table_m(synthetic_curves(k=-50e6, k3=0.0))
+    fref = 100e6
+    f_at = lambda v: mb.table_f(m["table"][13], v, m["v0"], m["vmin"], m["vmax"])  # noqa: E731
+    lower = cal.count(f_at(0.9), fref, cal.TRIM_CYCLES)
+    upper = cal.count(f_at(1.1), fref, cal.TRIM_CYCLES)
+    want = sorted({cal.trim_code(lower + e, upper, 24)[0] for e in (-1, 0, 1)})
+    assert len(want) == 3
+    assert mb.point_codes(m, 13, fref, "slower", 0, None) == want
+    assert mb.point_codes(m, 13, fref, "lock", 40, "high") == sorted(want + [40])
+
+
 def test_ternary_picks_each_code_in_ngspice(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    table = {c: c * 1e-6 + (0.5e-6 if c == 17 else 0.0) for c in range(1, 32)}
+    table = {c: c * 1e-6 + (0.5e-6 if c == 17 else 0.0) for c in range(1, 64)}
     deck = ["ternary check"]
-    for c in (0, 1, 16, 17, 31):
+    for c in (0, 1, 16, 17, 32, 63):
         deck.append("Vc%d c%d 0 %g" % (c, c, c + 0.04))
         deck.append("B%d o%d 0 v = %s" % (c, c, mb.ternary("v(c%d)" % c, table)))
-    deck += [".control", "op"] + ["print v(o%d)" % c for c in (0, 1, 16, 17, 31)] + \
+    deck += [".control", "op"] + ["print v(o%d)" % c for c in (0, 1, 16, 17, 32, 63)] + \
         [".endc", ".end"]
     path = tmp_path / "t.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -217,7 +254,8 @@ def test_ternary_picks_each_code_in_ngspice(tmp_path):
     assert got[1] == pytest.approx(1e-6)
     assert got[16] == pytest.approx(16e-6)
     assert got[17] == pytest.approx(17.5e-6)
-    assert got[31] == pytest.approx(31e-6)
+    assert got[32] == pytest.approx(32e-6)
+    assert got[63] == pytest.approx(63e-6)
 
 
 # fcnt's deck: read 5.4 ns after the enable falls, whatever the count

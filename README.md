@@ -24,7 +24,7 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
         │ pfd │──(x)───►│  cp  │───────►│ lpf │──┬───►│ vco: vco_core, tank_caps,│──►│ cml_buf │──►│ clk_drv │──────► converter
  fdiv ─►│     │ crossed │      │        └─────┘  │    │      coil (pi model)     │   └─────────┘   └────┬────┘ clk_n (0.5 pF each)
         └──┬──┘ (R2)    └──▲───┘   vtap: taps,   │    └─────────────▲────────────┘                      │ div_clk
-           │ pe            │ icp<4:0>  window ───┘                  │ band<4:0>                         ▼
+           │ pe            │ icp<5:0>  window ───┘                  │ band<4:0>                         ▼
            │               │           comparators (vlo, vhi)       │                              ┌──────┐
            ▼               │        bias (constant-gm) ─► every block's reference current          │ div2 │──► fcnt ─► cnt<13:0>
  ┌─────────────────────────┴───────────────────────────────────────┴──┐                           └──┬───┘

@@ -71,22 +71,19 @@ corners and on the loop step bench's lock at ss_hot, where K_vco falls above the
 across it would read it low (model/cal.py, NEAR_SHARE). The two counts' difference dcount is proportional to |K_vco| there,
 and the pump code is
 
-    code = clamp(round(TRIM_K · N · steps / (2 · dcount)), 1, 31)
+    code = clamp(round(TRIM_K · N · steps / (2 · dcount)), 1, 63)
 
 where steps is the pair's span in tap steps (1 for a side pair, 2 for 0.7-1.1 V), computed as
 (2·TRIM_K·N·steps + 2·dcount) div (4·dcount) by a 16-step restoring divider. TRIM_K is the
-product over both tap steps (0.7-1.1 V), whose count is about 2·dcount of one step. It is 57 at
-reset.
-model/loopmath.py's exact crossover gives 54 at the design point (model/cal.py,
-`trim_k_design`), and TRIM_CENTRE raises it 5.5 %: at ss_hot the whole transistor loop is
-fastest on the low side near K_vco's peak, where it crosses over about 1.10 times the model's
-figure (the loop step bench), and the model is slowest where a search error of 0.6 step on the
-high side leaves the loop near 1.10 V, where the slope is about 42 MHz/V against the high pair's
-54. 57 puts both inside 1.5-2.5 MHz, and tt's and ff_cold's spreads are narrower. At ss, 1.71 V
-and -40 °C the fast end is still above 2.5 MHz (signoff/pending, bandwidth_sscold). For example, at
-N = 24 and 48 MHz/V, dcount is 24 (25 at some counter phases) and the code 29 (27). A dcount
-of zero or less, or a code that had to be clamped, is out of range (R3). The code is still clamped and shown in ICP, but the
-sequencer sets cal_err and keeps the loop open.
+product over both tap steps (0.7-1.1 V), whose count is about 2·dcount of one step. It is 45 at
+reset, the exact crossover of model/loopmath.py at the design point (model/cal.py,
+`trim_k_design`). The pump has six bits because the tuning slope over a tap step falls to
+31-42 MHz/V with fast devices at 125 °C, where the code reaches the mid-30s. For example, at
+N = 24 and 48 MHz/V, dcount is 24 (25 at some counter phases) and the code 23 (22). Each count
+can be its floor or one more, depending on the counter's phase, so a code can move by a step or
+two between calibrations at the same reference. A dcount of zero or less, or a code that had to
+be clamped, is out of range (R3). The code is still clamped and shown in ICP, but the sequencer
+sets cal_err and keeps the loop open.
 
 model/cal.py holds these formulas once, for the loop bench and the logic testbench.
 
@@ -133,7 +130,7 @@ acquisition with the loop closed, and a time-out sets cal_err.
 | vlo, vhi, pe | in | window comparators and the detector's phase-error flag, asynchronous |
 | reg_we, reg_addr[2:0], reg_wdata[7:0] | in | register write, taken on the rising edge |
 | reg_rdata[7:0] | out | register read, combinational from reg_addr |
-| band[4:0], icp[4:0] | out | bank code and pump code |
+| band[4:0], icp[5:0] | out | bank code and pump code |
 | tap_en, tap[1:0] | out | taps on; 00 = 0.9 V, 01 = 0.7 V, 10 = 1.1 V |
 | p[2:0] | out | divider setting, N = 2·(8 + p) |
 | fcnt_en, fcnt_clr | out | count window and clear |
@@ -152,11 +149,11 @@ pfd_rst are 1 and every other control output is 0, with band 16, icp 14 and p 4.
 | 0 | CTRL | 0 enable, 1 cal_start, 2 manual, 3 ld_en, 4 auto_recal | 0x18 | read/write; cal_start is a pulse and reads 0 |
 | 1 | DIV | 2:0 p | 4 (N = 24) | read/write; a write while enabled recalibrates |
 | 2 | BAND | 4:0 | 16 | a write sets the manual band; a read gives the band in use |
-| 3 | ICP | 4:0 | 14 | a write sets the manual pump code; a read gives the code in use |
+| 3 | ICP | 5:0 | 14 | a write sets the manual pump code; a read gives the code in use |
 | 4 | STATUS | 0 lock, 1 cal_done, 2 cal_err, 3 lol_sticky, 4 vlo, 5 vhi | 0 | read; writing 1 to bit 3 clears lol_sticky |
 | 5 | COUNT_LO | 7:0 of the last count | 0 | read |
 | 6 | COUNT_HI | 13:8 of the last count | 0 | read |
-| 7 | TRIM_K | 7:0 | 57 | read/write |
+| 7 | TRIM_K | 7:0 | 45 | read/write |
 
 With CTRL.manual set, the sequencer skips the search and the trim and closes the loop on the
 BAND and ICP values. cal_done then stays low, since nothing was calibrated.
@@ -184,7 +181,7 @@ number of count windows too, so ctrl and the loop bench's arithmetic cannot drif
 | fref_97p5, fref_100, fref_102p5, n16, n26, n30 | the tt table as it is at both ends of the reference range; N = 16, 26 and 30 |
 | no_band_too_slow, no_band_too_fast | no band reaches the target: cal_err, and lock never claimed |
 | trim_near_up, trim_near_down | targets 0.15 band step above and below band 13's centre: the trim counts at 0.7 and 1.1 V for the lock just below the middle tap, at 0.9 and 1.1 V for the one above it |
-| dcount_0, dcount_1, dcount_4000 | trim counts forced (each tap step down reads dcount more): code clamped to 31, 31 and 1, cal_err (R3) |
+| dcount_0, dcount_1, dcount_4000 | trim counts forced (each tap step down reads dcount more): code clamped to 63, 63 and 1, cal_err (R3) |
 | fcnt_one_high, fcnt_one_low | bit 2's count one off: the pair moves and ends on the nearest band |
 | late_start, no_oscillation | a /2 clock that starts after the first count recalibrates once and locks; none at all gives four one-window attempts and cal_err |
 | registers_at_reset, registers_write, count_register, manual | reset values (TRIM_K against cal.py), writes, the last count (the upper tap of the trim's pair), manual codes |

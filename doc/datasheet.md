@@ -22,7 +22,7 @@ simulates its extraction.
 
 The reference enters at `ref`. After `rst_n` is released, a write of CTRL.enable = 1 starts the
 calibration: about 0.5 µs of bias settling, the binary band search at the 0.9 V tap, the trim at
-the two taps on the side of it where the loop will lock, and the release. STATUS.lock rises within 25 µs at every corner. In
+the two taps on the side of it where the loop will lock, and the release. STATUS.lock rises within 25 µs at every corner, ff, 1.89 V, 125 °C included. In
 lock, the window comparators step the band by one when vctrl leaves 0.6-1.2 V, and a loss of lock
 recalibrates when CTRL.auto_recal is set. DIV selects N = 2·(8 + p), 16 to 30 (24 at reset).
 
@@ -35,7 +35,7 @@ recalibrates when CTRL.auto_recal is set. DIV selects N = 2·(8 + p), 16 to 30 (
 | reference | 97.5-102.5 MHz, square, through the reference buffer (benches/refbuf.spice) |
 | N | 24 (DIV.p = 4) |
 | load | 0.5 pF on each of clk_p and clk_n |
-| corners | tt: tt, 1.8 V, 27 °C; ss_hot: ss, 1.71 V, 125 °C, resistors and capacitors high; ff_cold: ff, 1.89 V, -40 °C, resistors and capacitors low; ss cold: ss_hot at -40 °C |
+| corners | tt: tt, 1.8 V, 27 °C; ss_hot: ss, 1.71 V, 125 °C, resistors and capacitors high; ff_cold: ff, 1.89 V, -40 °C, resistors and capacitors low; ss cold: ss_hot at -40 °C; ff hot: ff_cold at 125 °C |
 
 ## Pins
 
@@ -57,11 +57,11 @@ recalibrates when CTRL.auto_recal is set. DIV selects N = 2·(8 + p), 16 to 30 (
 | 0 | CTRL | 0 enable, 1 cal_start, 2 manual, 3 ld_en, 4 auto_recal | 0x18 | read/write; cal_start is a pulse and reads 0 |
 | 1 | DIV | 2:0 p, N = 2·(8 + p) | 4 (N = 24) | read/write; a write while enabled recalibrates |
 | 2 | BAND | 4:0 | 16 | a write sets the manual band; a read gives the band in use |
-| 3 | ICP | 4:0 | 14 | a write sets the manual pump code; a read gives the code in use |
+| 3 | ICP | 5:0 | 14 | a write sets the manual pump code; a read gives the code in use |
 | 4 | STATUS | 0 lock, 1 cal_done, 2 cal_err, 3 lol_sticky, 4 vlo, 5 vhi | 0 | read; writing 1 to bit 3 clears lol_sticky |
 | 5 | COUNT_LO | 7:0 of the last count | 0 | read |
 | 6 | COUNT_HI | 13:8 of the last count | 0 | read |
-| 7 | TRIM_K | 7:0 | 57 | read/write |
+| 7 | TRIM_K | 7:0 | 45 | read/write |
 
 doc/ctrl.md describes the sequence, the search, the trim and the recovery.
 

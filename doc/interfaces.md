@@ -8,7 +8,7 @@ first (`band4 band3 band2 band1 band0`). Supplies are `vdd` and `vss`; a bench f
 |---|---|---|
 | bias | vdd vss pd iref_cp ibias_vco ibias_buf ibias_div | every output **sinks** its current (an nfet mirror drain in bias); the block fed places a diode-connected pfet from vdd at that pin. iref_cp = 20 uA at typical, made as k·vdd/R through a res_high_po copy of the filter resistor; ibias_vco = 100 uA, ibias_buf = 50 uA, ibias_div = 20 uA (feeds vtap's comparators), all from the constant-gm core. pd = 1 powers down. |
 | pfd | vdd vss ref fb rst up upb dn dnb pe | up high while ref leads fb, dn while fb leads ref; reset path delayed 150-250 ps (no dead zone). rst = 1 holds both flip-flops clear (up = dn = 0) whatever the operating point left; released on a falling ref edge, the first pulse is the real phase error (R9). pe: a pulse longer than about 1 ns (or one still running) is flagged; pe changes only on the falling ref edge, so it is stable around the rising edge (R4) and a stalled fb still raises it (second review, case 4). |
-| cp | vdd vss up upb dn dnb en icp4 icp3 icp2 icp1 icp0 iref vctrl | up sources I_cp into vctrl, dn sinks it. I_cp = code · 32 uA (code 1..31), referenced to iref (20 uA sunk by bias). en = 0 turns the pump off. Steered differential switches, unity-gain buffer holding the dummy branch at vctrl. |
+| cp | vdd vss up upb dn dnb en icp5 icp4 icp3 icp2 icp1 icp0 iref vctrl | up sources I_cp into vctrl, dn sinks it. I_cp = code · 32 uA (code 1..63), referenced to iref (20 uA sunk by bias). en = 0 turns the pump off. Steered differential switches, unity-gain buffer holding the dummy branch at vctrl. |
 | lpf | vctrl c1top vss | R (res_high_po, 10 kOhm) vctrl to c1top, C1 (cap_mim_m3_1, 45 pF) c1top to vss and C2 (cap_mim_m3_1, 0.8 pF) vctrl to vss. The loop's C2 is the whole vctrl node, about 2 pF: this C2, the pump and the taps, and the oscillator's port behind the tank's port resistor. |
 | vtap | vdd vss tap_en tap1 tap0 ibias vctrl c1top vlo vhi | tap1 tap0 = 00: 0.9 V, 01: 0.7 V, 10: 1.1 V (fractions of vdd: 0.5, 0.389, 0.611); tap_en = 1 drives vctrl and c1top from ≤ 12 kOhm; tap_en = 0: ladder off, leakage ≤ 10 nA. vlo = vctrl < 0.6 V, vhi = vctrl > 1.2 V (vdd/3 and 2 vdd/3). ibias: 20 uA sunk by bias (ibias_div). |
 | vco_core | vdd vss outp outn ibias pd | complementary cross-coupled pair, pfet tail from vdd mirrored from ibias (100 uA sunk by bias). |

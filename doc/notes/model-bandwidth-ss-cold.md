@@ -1,4 +1,4 @@
-# Model: the bandwidth after trim at ss, 1.71 V, -40 C leaves 1.5-2.5 MHz (open)
+# Model: the bandwidth after trim at ss, 1.71 V, -40 C leaves 1.5-2.5 MHz (met after the pump's off slices were gated)
 
 - What failed: at slow devices, 1.71 V and -40 C (ss_hot run cold, resistors and capacitors high) the model's bandwidth after band search and trim spread over 0.993-2.860 MHz, against 1.5-2.5 MHz. Run: `signoff sim signoff/lazor.toml model --corner ss_hot --at temp=-40` on 3cbbd18's tree (codes 29-30, least margin 58.43 deg). The slowest point was the search error's point on the faster side, 0.556 V on band 11, where K_vco was 20 MHz/V against the low pair's secant of about 60. The rows ran at tt, ss_hot and ff_cold only, so nothing failed.
 - Cause: the pfet_01v8 C-V step rises with the threshold, and most at slow devices and cold. With the main group's gates at vss and the staggered group's at a fixed share of vdd (0.248 V at 1.71 V), K_vco peaked at 1.05 V there and lost most of its slope below 0.7 V, while the band search leaves the lock point anywhere within about half a band step of the 0.85 V tap. The tank's swing is also smallest there (0.52 V differential at band 31), so the steps are not smoothed.
@@ -31,4 +31,9 @@
   - loop_step at ss_hot met: 2.3818 MHz, 62.23 deg, 1.0834 of the model. cp_tb_match, logic and flow were met.
   - Why not kept: in the CI run of that commit (881b16f, stopped once this was seen), the loop bench's run b at ff_cold did not hold the loop. After the release the phase error ran away: -188, -391, then -1387 ps by cycle 13. vctrl climbed to 1.58 V, and step_ratio read 5.00, against 0.8-1.2 (model_match). The same deck rerun to 90 ns with more nodes saved took another path: vctrl fell after the release, and the cascode gates held (vcn 1.04-1.07 V, vcp 0.52 V). So the run b trajectory at ff_cold changes with the run's end time or its saved nodes, which points to a loop that is not robust there; why was not found in the time left, and the design stays as before this attempt.
 - Attempts 1-3 are recorded; the row stays on signoff/pending until the whole specification is built.
-
+- Met since the pump's off slices hold their switches open (doc/notes/pump-off-slice-charge.md): the
+  pump's kept share at ss cold (1.060 at the middle tap) is now within 8 % of ss_hot's (0.988), where
+  it was 16 % above it, and TRIM_K is 45 at the new design point. `signoff sim signoff/lazor.toml
+  model --corner ss_hot --at temp=-40` on the tree of the commit that gated them, with each trim
+  count taken at its floor and one more and the pump's gain at each tap: 1.537-2.398 MHz (the fast
+  end at 102.44 MHz, band 6, code 17, 0.788 V), least margin 60.28 deg.
