@@ -54,6 +54,14 @@ module ctrl (
     logic pe_s, vhi_s, vlo_s;
     assign {pe_s, vhi_s, vlo_s} = flags_s;
 
+    // vlo and vhi once more on the rising edge, since the sequencer's band step logic does not
+    // fit in the half period after the falling edge at the slow corner
+    logic vhi_r, vlo_r;
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) {vhi_r, vlo_r} <= 2'b00;
+        else {vhi_r, vlo_r} <= {vhi_s, vlo_s};
+    end
+
     // registers
     logic       enable, cal_start, manual, ld_en, auto_recal, div_write;
     logic [4:0] band_manual;
@@ -110,7 +118,7 @@ module ctrl (
     seq u_seq (
         .clk(ref_clk), .rst_n(reset_n),
         .enable, .cal_start, .div_write, .manual, .ld_en, .auto_recal, .band_manual, .icp_manual,
-        .vlo_s, .vhi_s, .lock, .lol,
+        .vlo_s(vlo_r), .vhi_s(vhi_r), .lock, .lol,
         .win_done, .win_count, .search_done, .search_found, .search_band,
         .trim_done, .trim_ok, .trim_code, .trim_tap,
         .search_run, .trim_run, .lock_active, .pe_mask, .pd, .cp_en, .hold_pfd, .div_rstb, .tap_en, .tap,

@@ -100,7 +100,8 @@ error (R9, R13). When the loop opens again, pfd_rst rises at once, on the same r
 
 `lock_det` uses pe alone. pe, vlo and vhi come from the analog side through two flip-flops on the
 falling reference edge; the detector changes pe on that edge too, so it is read away from the
-rising edge (R4). Lock is declared after 64 cycles with pe clear. In lock, pe in 4 of the last 16
+rising edge (R4). vlo and vhi pass one more flip-flop on the rising edge before the sequencer,
+because its band step logic does not fit in the half period at the slow corner. Lock is declared after 64 cycles with pe clear. In lock, pe in 4 of the last 16
 cycles drops lock and sets STATUS.lol_sticky.
 
 In lock, vlo steps the band one code down (faster) and vhi one code up (slower), with the loop
