@@ -26,6 +26,7 @@ Prints step_fc_mhz and step_pm_deg (the crossover and margin of the fitted loop)
 model_pm_deg (model/loopmath.py with that pump gain and the local slope of the tuning),
 step_fc_ratio (the two crossovers' ratio) and the block figures.
 """
+import concurrent.futures
 import os
 import sys
 import time
@@ -154,10 +155,16 @@ def main():
     t_stop = t_rel + (N_PRE + N_AFTER + 1) * t_ref + 3e-9
     step = STEP_SHARE * t_ref
     errs = []
-    for sign, name in ((1, "step_up"), (-1, "step_down")):
-        w = loop.transistor_loop(env, band, code, v0, v0, t_stop,
-                                 ((t_align, spe0 - e_first), (t_switch, sign * step)), name,
-                                 F_REF, t_hold)
+
+    # the two runs side by side, each ngspice on one thread: one alone takes about 40 minutes
+    def stepped(sign, name):
+        return loop.transistor_loop(env, band, code, v0, v0, t_stop,
+                                    ((t_align, spe0 - e_first), (t_switch, sign * step)), name,
+                                    F_REF, t_hold)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(stepped, 1, "step_up"), pool.submit(stepped, -1, "step_down")]
+        waves = [r.result() for r in runs]
+    for w in waves:
         t = w["time"]
         ref = rising_edges(t, w["v(ref)"], vdd / 2)
         fdiv = rising_edges(t, w["v(fdiv)"], vdd / 2)

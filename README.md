@@ -35,15 +35,13 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 
 ## Results
 
-Every figure below, but CI's core time (from bf1ef0b, whose circuits, model and logic are the
-same), comes from one `bash .ci/run` of commit 8d4b599 on a clean clone with an empty
+Every figure below comes from one `bash .ci/run` of commit d8e61d0 on a clean clone with an empty
 HOME, by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
-signoff/lazor.toml` (SIGNOFF OPEN: every row of the specification and 78 of 79 rows met, and the
-three planted faults caught; the own row bandwidth_sscold is missed and on signoff/pending). "ss cold"
-is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the second review's case 5). Every bench that
-holds tank_caps (osc, loop, loop_step, model, noise, spur, startup, polarity, vco_tb) simulates
-its extracted layout (capacitance only, `make layout`); the other cells are schematics. Of the
-stretch rows, band_overlap_designed (100 %) is not met.
+signoff/lazor.toml` (CI_SUMMARY). "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the
+second review's case 5), and "ff hot" is ff, 1.89 V, 125 °C. Every bench that holds tank_caps
+(osc, loop, loop_step, model, noise, spur, startup, polarity, vco_tb) simulates its extracted
+layout (capacitance only, `make layout`); the other cells are schematics. Of the stretch rows,
+band_overlap_designed (100 %) is not met.
 
 | row (limit) | bench | tt | ss_hot | ff_cold | ss cold |
 |---|---|---|---|---|---|
@@ -54,23 +52,24 @@ stretch rows, band_overlap_designed (100 %) is not met.
 | clock_edge (≤ 60 ps) | osc, extracted | 43.9 | 52.6 | 36.0 | 54.8 |
 | vctrl port of the oscillator at 0.9 V, band 16, behind the port resistor (pF) | osc, extracted | 0.901 | 0.916 | 0.864 | 0.829 |
 | K_vco of band 10 at 0.6 / 0.9 / 1.2 V (MHz/V) | osc, extracted | -50.0 / -68.5 / -39.5 | -45.2 / -48.0 / -25.1 | -43.4 / -80.9 / -57.6 | -37.0 / -78.9 / -54.7 |
-| bandwidth (1.5-2.5 MHz; ss cold: own row bandwidth_sscold): worst over f_ref 97.5-102.5 MHz in 5 kHz steps × the lock point and a search error of ±0.6 step (range) | model, extracted | 2.264 (1.80-2.26) | 1.511 (1.51-2.32) | 2.215 (1.87-2.22) | 2.568 (1.79-2.57), missed |
-| phase_margin (≥ 55°; ss cold: own row phase_margin_sscold), least of the same | model, extracted | 60.61 | 59.02 | 61.71 | 60.28 |
+| bandwidth (1.5-2.5 MHz): worst over f_ref 97.5-102.5 MHz in 5 kHz steps × the lock point and a search error of ±0.6 step × each trim count at its floor and one more, the pump's gain at the lock point (range) | model, extracted | 1.649 (1.65-2.26) | 1.400 (1.40-2.42), missed | 1.723 (1.72-2.15) | 1.537 (1.54-2.40) |
+| phase_margin (≥ 55°), least of the same | model, extracted | 59.74 | 57.39 | 61.38 | 60.28 |
 | lock_time (≤ 25 µs): enable write to lock, slowest of the three cold starts | model, extracted | 19.26 | 20.75 | 19.25 | 19.20 |
 | locked_frequency (≤ 10 ppm): last microsecond of each lock run, largest | model, extracted | -0.000 | 0.000 | 0.000 | 0.000 |
-| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl, TRIM_K 57) | model, extracted | 14, 22 / 10, 21 / 7, 21 | 8, 26 / 5, 26 / 2, 25 | 21, 19 / 17, 18 / 13, 18 | 12, 21 / 9, 23 / 6, 20 |
-| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.51 | 1, yes, 0.57 | 1, yes, 0.42 | 1, yes, 0.34 |
-| measured for the model: the pump's steady charge gain over its DC current (code 14), t_div (ps), start-up (ns) | model, extracted | 0.774, 631, 81.3 | 0.781, 787, 116.3 | 0.744, 485, 57.9 | 0.905, 811, 139.0 |
+| ff hot (ff, 1.89 V, 125 °C): lock_time_ffhot (≤ 25 µs), bandwidth_ffhot (1.5-2.5 MHz), phase_margin_ffhot (≥ 55°), own rows; codes at 97.5 / 100 / 102.5 MHz | model, extracted | | | 19.27, 1.528 (1.53-2.20), 60.07; 32 / 32 / 28 | |
+| band and pump code at 97.5 / 100 / 102.5 MHz (the co-simulated ctrl, TRIM_K 45) | model, extracted | 14, 17 / 10, 16 / 7, 17 | 8, 21 / 5, 21 / 2, 20 | 21, 15 / 17, 14 / 13, 14 | 12, 18 / 9, 16 / 6, 16 |
+| drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.51 | 1, yes, 0.54 | 1, yes, 0.41 | 1, yes, 0.40 |
+| measured for the model: the pump's steady charge gain over its DC current (code 14, middle tap), t_div (ps), start-up (ns) | model, extracted | 0.954, 631, 81.3 | 0.988, 787, 116.3 | 0.882, 485, 57.9 | 1.060, 811, 139.0 |
 | example_crossover (212.8-235.2 kHz), example_phase_margin (59.85-66.15°) | linmath | 223.74, 62.66 | | | |
 | polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 2.34 | 1.70 | 2.64 | |
-| band and pump code from the calibration arithmetic on the transistor oscillator at 100 MHz | loop (cal), extracted | 10, 21 | 4, 27 | 17, 18 | |
-| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a), extracted | -3.31, 2.5 | -5.43, 2.5 | -0.55, 2.0 | |
+| band and pump code from the calibration arithmetic on the transistor oscillator at 100 MHz | loop (cal), extracted | 10, 16 | 4, 22 | 17, 14 | |
+| run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a), extracted | -4.20, 2.5 | -2.64, 3.0 | -1.69, 2.0 | |
 | run b: oscillator cycles in each fdiv period | loop (run b), extracted | 24 | 24 | 24 | |
-| run b: first fdiv edge after the release against its ref edge (own, within ±150 ps), the pump's zero-charge static phase error | loop (run b), extracted | 58.47, 58.51 | 73.59, 73.59 | 40.08, 40.08 | |
-| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model), extracted | 253.8, 226.1 | 238.5, 226.1 | 256.6, 224.4 | |
+| run b: first fdiv edge after the release against its ref edge (own, within ±150 ps), the pump's zero-charge static phase error | loop (run b), extracted | 25.42, 25.47 | 29.69, 29.67 | 24.56, 24.55 | |
+| run b: fall of the phase error over 10 cycles after a 300 ps step (ps), model's | loop (run b, model), extracted | 243.2, 224.3 | 228.3, 226.2 | 243.3, 220.7 | |
 | lock_typical, lock_corners (locked = 1) | loop, extracted | 1 | 1 | 1 | |
-| model_match: step_ratio (0.8-1.2) | loop, extracted | 1.123 | 1.055 | 1.143 | |
-| power (≤ 36 mW at tt) | loop (run b), extracted | 29.57 | | | |
+| model_match: step_ratio (0.8-1.2) | loop, extracted | 1.084 | 1.009 | 1.103 | |
+| power (≤ 36 mW at tt) | loop (run b), extracted | 29.45 | | | |
 | loop_step: the whole loop's crossover after a 1 % phase step at 101.3 MHz, band 3, code 24 (own, 1.5-2.5 MHz), its margin (own, ≥ 55°), over the model's (own, 0.8-1.2) | loop_step, extracted | | 2.433; 60.01; 1.085 | | |
 | ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | -74.0 | -69.9 | -87.0 | |
 | static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 86.9 (sample 12) | | | |
@@ -86,36 +85,40 @@ stretch rows, band_overlap_designed (100 %) is not met.
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
 | tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.1 | 29.2 | 34.0 | |
-| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of bf1ef0b | **540 yardsticks, missed** (264.9 core-minutes at 29.45 s a yardstick; 77.2 minutes on 8 cores) | | | |
+| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of d8e61d0 | **YARD yardsticks, missed** (CORE core-minutes at 33.33 s a yardstick; WALL minutes on 8 cores) | | | |
 
-The whole transistor loop at ss_hot crosses over at 2.433 MHz where the search and trim leave it
-fastest (loop_step, 101.3 MHz, band 3 on the fast side of the middle tap, code 24), 1.085 of the
-model's 2.242 MHz at that lock point. The trim counts at two taps around where the search's counts
-say the loop will lock (doc/ctrl.md), because K_vco is not flat over the lock window and its
-peak moves with temperature (near 0.75 V at ss_hot, 0.85 V at tt, 0.95 V at ss cold); the pump's
-charge per unit phase error in lock also falls as vctrl rises
-(doc/notes/pump-gain-small-signal.md). The rows hold there with about 3 % to spare on the
-transistor loop's fastest point and 0.7 % on the model's slowest point at ss_hot (1.511 MHz). At
-ss cold the model's fastest point, 2.568 MHz at 102.44 MHz (a lock 0.788 V below the middle tap,
-read by the low pair), misses the own row bandwidth_sscold; it is on signoff/pending with three
-attempts recorded (the third, a cascoded pump, met the model's rows but lost the loop at ff_cold)
-(doc/notes/model-bandwidth-ss-cold.md). The plan's ±10 % flatness of K_vco is recorded attempt by
-attempt in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending.
+The whole transistor loop at ss_hot crosses over at LS_FC MHz at 101.3 MHz (loop_step, band 3 on
+the fast side of the middle tap near K_vco's peak, code 19), LS_RATIO of the model's LS_MODEL MHz at
+that lock point. That point was the fastest before the pump's off slices held their switches open;
+the model's fastest at ss_hot is now 2.421 MHz at 102.38 MHz (band 2 just above the middle tap),
+and the transistor loop's fastest point is not located (loop_step_fast_end on signoff/pending).
+The trim counts at two taps around where the search's counts say the loop will lock (doc/ctrl.md),
+because K_vco is not flat over the lock window and its peak moves with temperature (near 0.75 V
+at ss_hot, 0.85 V at tt, 0.95 V at ss cold). Every pump slice whose code bit is 0 holds its
+switches open, so the pump keeps 0.87-1.06 of its DC charge per unit phase error at every corner
+and tap (doc/notes/pump-off-slice-charge.md). The model takes each trim count at its floor and
+one more and the pump's gain at the lock point. At ss_hot its slowest point, 1.400 MHz at 97.84
+MHz (band 7, code 21, the search error's point at 1.098 V, where K_vco is below the high pair's
+secant), misses the bandwidth row and is on signoff/pending: ss_hot's spread, 1.73:1, is wider
+than the row's 1.67:1. At ss cold the bandwidth now holds (1.537-2.398 MHz). At ff, 1.89 V, 125
+°C the trim uses the pump's sixth bit (code 32 at 97.5 and 100 MHz) and the loop locks within
+19.27 µs at 1.528-2.196 MHz. The plan's ±10 % flatness of K_vco is recorded attempt by attempt
+in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending. The routed ctrl has
+two m3.6 errors at input pin stubs (logic_drc on signoff/pending,
+doc/notes/flow-flags-half-period.md).
 
-CI's core time is over its budget: 264.9 core-minutes in the CI run of bf1ef0b, 540 yardsticks
-of 29.45 s (the machine's yardstick, idle, measured before the run); the bench minutes that
-follow are 8d4b599's run. Every bench runs every deck
-that it reads in its own run folder (benches/spice.py). The loop bench (42.1 minutes of run
-folders over three corners), the model (35.0 over four runs), the loop step bench (30.9 at ss_hot
-alone, the longest single run), noise (23.4), osc (21.6) and spur (19.7) benches are most of it,
-noise and spur running the
-loop bench's lock point themselves. doc/notes/run-times.md has the ledger bench by bench, and
-signoff/pending lists the miss and the benches over their ceilings.
+CI's core time is over its budget: CORE core-minutes in the CI run of d8e61d0, YARD yardsticks
+of 33.33 s (the machine's yardstick, measured before the run). Every bench runs every deck that it
+reads in its own run folder (benches/spice.py). The model (105.1 minutes of run folders over five
+runs), the loop bench (94.3 over three corners), noise (47.4), spur (44.1), the loop step bench
+(LSMIN at ss_hot alone) and osc (28.7) are most of it, noise and spur running the loop bench's lock
+point themselves. doc/notes/run-times.md has the ledger bench by bench, and signoff/pending lists
+the misses and the benches over their ceilings.
 
 The spur bench loads vctrl with the oscillator's measured port behind the port resistor, not the
 running oscillator (doc/notes/spur-oscillator-on-vctrl.md). The spe row is judged on its 30 samples
-at tt; the same samples read 129.7 ps at ss_hot and 69.5 ps at ff_cold (`signoff sim
-signoff/lazor.toml spe --corner ss_hot`, and ff_cold, on fffa50a; doc/notes/spe-cp-dummy-offset.md).
+at tt; they have not been run at ss_hot and ff_cold on the pump whose off slices hold their
+switches open (doc/notes/spe-cp-dummy-offset.md has the earlier pump's figures).
 
 The jitter is an estimate (benches/noise.py, model/noise.py): ngspice has no periodic noise
 analysis and its devices are silent in transient. The oscillator's impulse sensitivity comes
@@ -129,8 +132,8 @@ at 10 kHz and extended above it as 1/f, which over-reads a source behind the tai
 rj_ps is the worst of f_ref 97.5, 100 and 102.5 MHz with the middle tap's frequency on target and
 0.6 band step either side.
 
-All three planted faults are caught in the CI run of 8d4b599 (551 s after the spec check's
-3154 s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
+All three planted faults are caught in the CI run of d8e61d0 (FAULT_S s after the spec check's
+SPEC_S s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
 tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench, and
 tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines swapped in cp) fails the
 own model row bandwidth_tt. Each of the two circuit faults is aimed at a row held at tt, so it
@@ -162,15 +165,15 @@ tank_caps, the switched bank, the varactor pair and its port resistor, is drawn 
 script (layout/tank_caps.tcl, `make layout`, doc/plots/layout.png): 138.0 × 192.7 µm, the two
 halves mirror images about the axis that holds the bank switches and Cf. Its own configuration
 (signoff/tank_caps.toml, run by `make test` before the PLL's) judges DRC, LVS against the
-schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of 8d4b599, the planted layout fault
+schematic, and tank_q on the extracted cell (SIGNOFF PASS in the CI run of d8e61d0, the planted layout fault
 caught by LVS).
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. In the CI run of
-8d4b599 tank_caps ended in SIGNOFF PASS and the PLL in SIGNOFF OPEN, its one failure the own row
-bandwidth_sscold.
-signoff/pending also holds the project's own misses: the model's bandwidth at ss cold, CI's core time, the benches over their ceilings, the joint counter bench's trim windows, the ideal drives
-of two benches, K_vco's flatness (R14), and drst's clock edge.
+d8e61d0 tank_caps ended in SIGNOFF PASS and the PLL in CI_SUMMARY2.
+signoff/pending also holds the project's own misses: the transistor loop's fastest point at
+ss_hot not located, CI's core time, the benches over their ceilings, the joint counter bench's
+trim windows, the ideal drives of two benches, K_vco's flatness (R14), and drst's clock edge.
 
 Plots (each names its run; the scripts beside them redraw them): doc/plots/tuning.png (every
 band's tuning curve, osc bench, tt), doc/plots/lock_tt.png (run a's lock transient and run b's

@@ -10,9 +10,8 @@ three 2/3 cells feeds the detector. The control logic (ctrl) searches the band b
 the lock.
 
 Every figure here comes from one clean run of the project's CI (`bash .ci/run`, which runs
-`signoff run signoff/lazor.toml`) of commit 8d4b599 on a clean clone, unless its row names another
-run. tank_caps ended in SIGNOFF PASS there and the PLL in SIGNOFF OPEN, its one failure the own
-row bandwidth_sscold (on signoff/pending). The "from"
+`signoff run signoff/lazor.toml`) of commit d8e61d0 on a clean clone, unless its row names another
+run. tank_caps ended in SIGNOFF PASS there and the PLL in CI_SUMMARY_DS. The "from"
 column says whether a figure comes from transistor schematics ("schematic"), from schematics with
 the drawn and extracted tank_caps ("extracted"), from the behavioural loop fed by the block
 benches ("model") or from the noise budget ("estimate"). Every bench that holds tank_caps
@@ -78,51 +77,55 @@ drawn tank_caps' extraction in place of its schematic.
 | overlap of adjacent bands (% of a step) | 29.5 (ss_hot) | 95.4 | 151.9 (ff_cold) | ≥ 25 | extracted | osc |
 | clock duty cycle at 0.5 pF (%) | 50.29 (ff_cold) | 50.87 | 50.88 (ss cold) | 45-55 | extracted | osc |
 | clock edge, 20-80 % at 0.5 pF (ps) | 36.0 (ff_cold) | 43.9 | 54.8 (ss cold) | ≤ 60 | extracted | osc |
-| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 5 kHz steps, lock point and ±0.6 band step of search error | 1.511 (ss_hot) | 1.80-2.26 | 2.568 (ss cold, own row, missed) | 1.5-2.5 | model | model |
-| phase margin (deg), least of the same | 59.02 (ss_hot) | 60.61 | 61.71 (ff_cold) | ≥ 55 | model | model |
-| transistor loop's crossover and margin where the trim leaves it fastest (101.3 MHz, band 3, code 24) | | | 2.433 MHz, 60.01° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
+| loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 5 kHz steps, lock point and ±0.6 band step of search error, each trim count at its floor and one more | 1.400 (ss_hot, missed: the slow end misses 1.5 MHz) | 1.65-2.26 | 2.421 (ss_hot) | 1.5-2.5 | model | model |
+| phase margin (deg), least of the same | 57.39 (ss_hot) | 59.74 | 61.38 (ff_cold) | ≥ 55 | model | model |
+| transistor loop's crossover and margin at 101.3 MHz (band 3 on the fast side of the middle tap, code 19) | | | LS_FC MHz, LS_PM° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
 | lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ss cold) | 19.26 | 20.75 (ss_hot) | ≤ 25 | model | model |
+| cold start at ff, 1.89 V, 125 °C: lock time (µs), bandwidth after trim (MHz), least margin (deg); the trim's codes reach 32 | | | 19.27, 1.528-2.196, 60.07 | ≤ 25, 1.5-2.5, ≥ 55 (own) | model | model |
 | frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.000 (ss_hot) | ≤ 10 | model | model |
-| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.556 (ff_cold) | 0.637 | 0.794 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
-| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | -87.0 (ff_cold) | -74.0 | -69.9 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
-| static phase error, worst of 30 mismatch samples, untrimmed (ps); ss_hot and ff_cold from `signoff sim` of spe on fffa50a, CI judges tt | 69.5 (ff_cold) | 86.9 | 129.7 (ss_hot) | ≤ 150 | schematic | spe |
-| power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.59 (ss_hot) | 29.57 | 32.08 (ff_cold) | ≤ 36 at tt | extracted | loop |
-| transistor loop's phase-step response over the model's | 1.055 (ss_hot) | 1.123 | 1.143 (ff_cold) | 0.8-1.2 | extracted | loop |
+| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | JIT_MIN | JIT_TT | JIT_MAX | ≤ 1.5 (stretch 1.2) | estimate | noise |
+| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | SPUR_MIN | SPUR_TT | SPUR_MAX | ≤ -40 (stretch -45) | extracted | spur |
+| static phase error, worst of 30 mismatch samples, untrimmed (ps); CI judges tt, and ss_hot and ff_cold have not been run on the pump whose off slices hold their switches open | | SPE_TT | | ≤ 150 | schematic | spe |
+| power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.57 (ss_hot) | 29.45 | 31.96 (ff_cold) | ≤ 36 at tt | extracted | loop |
+| transistor loop's phase-step response over the model's | 1.009 (ss_hot) | 1.084 | 1.103 (ff_cold) | 0.8-1.2 | extracted | loop |
 | lock of the transistor loop from the calibration (locked) | 1 | 1 | 1 | 1 | extracted | loop |
 | start-up from a 0 V supply to a steady /2 clock (ns) | 57.9 (ff_cold) | 81.3 | 139.0 (ss cold) | own, ≤ 500 | extracted | startup |
 | oscillator start-up margin on the bias cell | 2.25 (ss_hot) | 2.98 | 3.89 (ff_cold) | own, ≥ 2 | extracted | vco_tb |
 | tank_caps' least Q at 2.4 GHz, every code, vctrl 0.45 and 1.35 V | 29.2 (ss_hot) | 38.1 | 38.1 (tt) | ≥ 25 | extracted alone | tank_tb (tank_caps.toml) |
-| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.156 | | ≥ 0 | routed layout | flow |
-| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.137 | | ≥ 0 | routed layout | flow |
-| ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 0, 0 | | 0 | routed layout | flow |
+| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | FLOW_SETUP | | ≥ 0 | routed layout | flow |
+| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | FLOW_HOLD | | ≥ 0 | routed layout | flow |
+| ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | FLOW_DRC, FLOW_LVS (DRC missed: two m3.6 at input pin stubs) | | 0 | routed layout | flow |
 
-Every figure above is from the CI run of 8d4b599 but the static phase error at ss_hot and ff_cold,
-whose run its row names. The model's fastest lock point at ss cold (2.568 MHz at 102.44 MHz) misses
-the own row bandwidth_sscold and is on signoff/pending (doc/notes/model-bandwidth-ss-cold.md). The tightest
-met rows are the model's slowest lock point at ss_hot (1.511 MHz) and the transistor loop's
-crossover where the band search and trim leave it fastest there (2.433 MHz, 1.085 of the model's
-figure at that lock point): K_vco is not flat over the lock window, so
-the trim reads its gain on two taps around where the search's counts say the loop will lock, and the pump's charge per unit phase
-error in lock falls as vctrl rises (doc/notes/pump-gain-small-signal.md).
+Every figure above is from the CI run of d8e61d0 but the static phase error at ss_hot and ff_cold,
+whose run its row names. At ss_hot the slow end of the bandwidth misses 1.5 MHz: the model reads
+1.400 MHz at 97.84 MHz (band 7, code 21, a search error of 0.6 band step leaving the lock at
+1.098 V, where K_vco is below the high pair's secant), with each trim count at its floor and one
+more and the pump's gain at that vctrl. The whole transistor loop has not been run at that point
+since the pump's off slices hold their switches open. The row is on signoff/pending
+(doc/notes/loop-ss-hot-slow-end.md). Every slice of the pump whose code bit is 0 holds its
+switches open, so the pump keeps 0.87-1.06 of its DC charge per unit phase error at every corner
+and tap (doc/notes/pump-off-slice-charge.md). The transistor loop's crossover is taken at 101.3
+MHz, which is no longer where the model is fastest at ss_hot (2.421 MHz at 102.38 MHz), and the
+transistor loop's fastest point is not located (signoff/pending).
 
 ## Power by block
 
 The analog blocks' supplies over the last five reference cycles of the transistor loop in lock
 (loop bench, run b, extracted), and ctrl from its routed layout (flow bench, OpenSTA at tt with
-an input activity of 0.1), both in the CI run of 8d4b599.
+an input activity of 0.1), both in the CI run of d8e61d0.
 
 | block | tt (mW) | ss_hot (mW) | ff_cold (mW) |
 |---|---|---|---|
-| bias, pfd, cp, vtap | 2.29 | 2.18 | 2.47 |
-| vco (core and tank) | 4.74 | 4.88 | 4.91 |
+| bias, pfd, cp, vtap | 2.17 | 2.15 | 2.36 |
+| vco (core and tank) | 4.74 | 4.89 | 4.91 |
 | cml_buf | 2.77 | 2.67 | 2.99 |
-| clk_drv with both 0.5 pF loads | 19.17 | 17.31 | 21.06 |
+| clk_drv with both 0.5 pF loads | 19.16 | 17.31 | 21.05 |
 | divider and fcnt | 0.61 | 0.56 | 0.66 |
-| analog total (the power row) | 29.57 | 27.59 | 32.08 |
-| ctrl | 4.29 | | |
+| analog total (the power row) | 29.45 | 27.57 | 31.96 |
+| ctrl | FLOW_POWER | | |
 
-The power row judges the transistor blocks at tt (29.57 against 36 mW). With ctrl the IP draws
-about 33.9 mW at tt.
+The power row judges the transistor blocks at tt (29.45 against 36 mW). With ctrl the IP draws
+about IP_POWER mW at tt.
 
 ## Port from 130 nm
 

@@ -7,6 +7,38 @@ nothing. .ci/run prints its own and its children's user and system time at its e
 test` runs signoff six benches at a time on eight cores (doc/notes/ci-jobs.md). The sections
 before the ones of 73e6b3d, ff8573e, 3f86a73 and a409e6f give the budget as the 150 core-minutes that it was then.
 
+## The ledger: CI run of d8e61d0
+
+The yardstick on this machine just before the run: 33.33 s (its yardstick_s, read a few seconds
+after the last scratch bench had been stopped; the budget is then 111.1 core-minutes, the aim
+83.3). `bash .ci/run` on a clean clone of d8e61d0 with an empty HOME, nothing else on the
+machine: WALL minutes of wall, USER core-minutes of user and SYS of system time, CORE in all:
+YARD yardsticks. tank_caps ended in SIGNOFF PASS and lazor in SUMMARY; lazor's spec check took
+SPEC_S s and the three planted faults FAULT_S s after it. The pump's gated switches (16 more
+devices a slice) and the model bench's pump gain at three taps made the loop, noise, spur and
+model benches about twice as long as in bf1ef0b's run.
+
+| bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
+|---|---|---|---|---|
+| loop | 3 corners | 8 | 94.3 (tt 30.2, ss_hot 30.0, ff_cold 34.1) | yes |
+| loop_step | ss_hot | 8 (the loop's) | LSMIN | yes |
+| model | 3 corners, ss cold and ff hot | 4 | 105.1 (19.4, 19.6, 22.7, 22.9, 20.5) | yes |
+| noise | 3 corners | 3 | 47.4 (15.6, 14.3, 17.5) | yes |
+| spur | 3 corners | 2 | 44.1 (14.5, 15.0, 14.6) | yes |
+| osc | 3 corners and ss cold | 3 | 28.7 (6.9, 6.6, 8.7, 6.5) | yes |
+| spe | 30 samples at tt | 20 s a sample | 13.7 (at most 0.8 a sample) | yes, 0.8 against 0.33 |
+| flow | once | 5 | 8.0 | yes |
+| div_tb_release, div_tb_speed, fcnt_tb | 3 corners each | 1.5 | 6.1, 3.9, 4.7 (at most 2.7, 1.9, 2.4) | all three |
+| polarity, pfd_tb_pe | 3 corners each | 1.5 | 5.4, 3.4 (at most 2.1, 1.5) | polarity |
+| startup | 3 corners and ss cold | 1.5 | 3.2 (at most 0.9) | no |
+| vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 1.3, 1.2, 2.6, 0.9 (at most 0.4, 0.3, 1.1, 0.3) | no |
+| logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.7, 0.4, 0.0 | no |
+| the three planted faults | model and polarity at tt, logic | | FAULT_S s of wall after the spec check | |
+| sum of the run folders | | | SUMRF | |
+
+Run folders are timed from their command file to their last file written, with six runs on eight
+cores, so a run's minutes include the wait for a core.
+
 ## The ledger: CI run of bf1ef0b
 
 The yardstick on this machine, idle, just before the run: 29.45 s (its yardstick_s; a first read
