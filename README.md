@@ -36,8 +36,12 @@ release itself: the 2/3 chain (div_rstb) is released on a rising reference edge 
 ## Results
 
 Every figure below comes from one `bash .ci/run` of commit d8e61d0 on a clean clone with an empty
-HOME, by bench and corner: `signoff run signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run
-signoff/lazor.toml` (CI_SUMMARY). "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the
+HOME, by bench and corner, unless its row names another run: `signoff run
+signoff/tank_caps.toml` (SIGNOFF PASS) and `signoff run signoff/lazor.toml`. That lazor run did not
+pass: with the pump's gated switches the spur bench at tt and ff_cold and the loop step bench ran
+past their time-outs (15 and 75 minutes), so their rows gave no figure. 88ad6aa gives them 45 and
+120 minutes and runs the loop step bench's two stepped runs side by side; it has not been through
+CI. The model, loop, noise, spe, osc, flow and block benches' figures below are that run's. "ss cold" is ss, 1.71 V, -40 °C (the ss_hot corner run cold, the
 second review's case 5), and "ff hot" is ff, 1.89 V, 125 °C. Every bench that holds tank_caps
 (osc, loop, loop_step, model, noise, spur, startup, polarity, vco_tb) simulates its extracted
 layout (capacitance only, `make layout`); the other cells are schematics. Of the stretch rows,
@@ -61,7 +65,7 @@ band_overlap_designed (100 %) is not met.
 | drift through vhi after lock: band steps (own, exactly 1), lock kept (own), peak phase error (ns) | model, extracted | 1, yes, 0.51 | 1, yes, 0.54 | 1, yes, 0.41 | 1, yes, 0.40 |
 | measured for the model: the pump's steady charge gain over its DC current (code 14, middle tap), t_div (ps), start-up (ns) | model, extracted | 0.954, 631, 81.3 | 0.988, 787, 116.3 | 0.882, 485, 57.9 | 1.060, 811, 139.0 |
 | example_crossover (212.8-235.2 kHz), example_phase_margin (59.85-66.15°) | linmath | 223.74, 62.66 | | | |
-| polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 2.34 | 1.70 | 2.64 | |
+| polarity: df with ref leading (own, ≥ 1 MHz) | polarity, extracted | 3.03 | 2.44 | 3.14 | |
 | band and pump code from the calibration arithmetic on the transistor oscillator at 100 MHz | loop (cal), extracted | 10, 16 | 4, 22 | 17, 14 | |
 | run a: mean frequency error over its last 0.5 us (ppm), where it stopped (us) | loop (run a), extracted | -4.20, 2.5 | -2.64, 3.0 | -1.69, 2.0 | |
 | run b: oscillator cycles in each fdiv period | loop (run b), extracted | 24 | 24 | 24 | |
@@ -70,14 +74,14 @@ band_overlap_designed (100 %) is not met.
 | lock_typical, lock_corners (locked = 1) | loop, extracted | 1 | 1 | 1 | |
 | model_match: step_ratio (0.8-1.2) | loop, extracted | 1.084 | 1.009 | 1.103 | |
 | power (≤ 36 mW at tt) | loop (run b), extracted | 29.45 | | | |
-| loop_step: the whole loop's crossover after a 1 % phase step at 101.3 MHz, band 3, code 24 (own, 1.5-2.5 MHz), its margin (own, ≥ 55°), over the model's (own, 0.8-1.2) | loop_step, extracted | | 2.433; 60.01; 1.085 | | |
-| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | -74.0 | -69.9 | -87.0 | |
-| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 86.9 (sample 12) | | | |
-| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.637 | 0.794 | 0.556 | |
-| its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.577, 0.235 | 0.769, 0.145 | 0.408, 0.354 | |
+| loop_step: the whole loop's crossover after a 1 % phase step at 101.3 MHz, band 3, code 19 (own, 1.5-2.5 MHz), its margin (own, ≥ 55°), over the model's (own, 0.8-1.2) | loop_step, extracted | | **not measured** (past its 75-minute time-out) | | |
+| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | **not measured** (past its time-out) | -94.7 | **not measured** (past its time-out) | |
+| static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 46.5 (sample 23) | | | |
+| jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.529 | 0.686 | 0.539 | |
+| its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.458, 0.230 | 0.656, 0.149 | 0.351, 0.386 | |
 | logic_bench: failed checks (0), Icarus and Verilator | logic | 0 | | | |
-| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.156, 0.137 | | | |
-| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | 0, 0; 4.29 | | | |
+| logic_setup, logic_hold: worst slack of the routed ctrl at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (≥ 0 ns) | flow | 0.206, 0.128 | | | |
+| logic_drc (KLayout deck), logic_lvs (Magic and Netgen) (0 each); ctrl's power at tt, input activity 0.1 (mW) | flow | **2, missed**, 0; 4.52 | | | |
 | start-up from 0 V (own, ≤ 500 ns) | startup, extracted | 81.3 | 116.3 | 57.9 | 139.0 |
 | oscillator start-up margin on the bias cell (own, ≥ 2) | vco_tb, extracted | 2.98 | 2.25 | 3.89 | 2.38 |
 | output chain alone: edge (ps), duty (%) (own, ≤ 60, 45-55) | buf_tb | 43.5, 50.8 | 52.0, 50.7 | 35.4, 50.3 | 54.3, 50.3 |
@@ -85,11 +89,12 @@ band_overlap_designed (100 %) is not met.
 | vtap trips vlo / vhi (own, 0.55-0.65 / 1.12-1.28 V) | vtap_tb | 0.597 / 1.201 | 0.567 / 1.141 | 0.627 / 1.260 | |
 | tap settling to 1 mV (own, ≤ 300 ns) | vtap_tb | 213 | 260 | 169 | 264 |
 | tank_q: least Q of the extracted tank_caps at 2.4 GHz over every code, vctrl 0.45 and 1.35 V (≥ 25) | tank_tb (tank_caps.toml), extracted | 38.1 | 29.2 | 34.0 | |
-| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of d8e61d0 | **YARD yardsticks, missed** (CORE core-minutes at 33.33 s a yardstick; WALL minutes on 8 cores) | | | |
+| CI's core time (≤ 200 yardsticks, aim 150), user plus system of `bash .ci/run` | .ci/run of bf1ef0b | **540 yardsticks, missed** (264.9 core-minutes at 29.45 s a yardstick; 77.2 minutes on 8 cores); d8e61d0's run had not ended when this was written | | | |
 
-The whole transistor loop at ss_hot crosses over at LS_FC MHz at 101.3 MHz (loop_step, band 3 on
-the fast side of the middle tap near K_vco's peak, code 19), LS_RATIO of the model's LS_MODEL MHz at
-that lock point. That point was the fastest before the pump's off slices held their switches open;
+The whole transistor loop at ss_hot has not been stepped on the gated pump: loop_step (101.3
+MHz, band 3 on the fast side of the middle tap near K_vco's peak, code 19, the model's 2.009 MHz
+there) passed its time-out in the CI run of d8e61d0. The loop bench's step at 100 MHz reads 1.009
+of the model's response at ss_hot (model_match). The 101.3 MHz point was the fastest before the pump's off slices held their switches open;
 the model's fastest at ss_hot is now 2.421 MHz at 102.38 MHz (band 2 just above the middle tap),
 and the transistor loop's fastest point is not located (loop_step_fast_end on signoff/pending).
 The trim counts at two taps around where the search's counts say the loop will lock (doc/ctrl.md),
@@ -107,11 +112,12 @@ in doc/notes/vco-kvco-temperature.md, and R14_window is on signoff/pending. The 
 two m3.6 errors at input pin stubs (logic_drc on signoff/pending,
 doc/notes/flow-flags-half-period.md).
 
-CI's core time is over its budget: CORE core-minutes in the CI run of d8e61d0, YARD yardsticks
-of 33.33 s (the machine's yardstick, measured before the run). Every bench runs every deck that it
+CI's core time is over its budget: 264.9 core-minutes in the CI run of bf1ef0b, 540 yardsticks of
+29.45 s; the run of d8e61d0 had not ended when this was written, and its run folders (minutes below,
+including each run's wait for a core) about doubled the loop, model, noise and spur benches. Every bench runs every deck that it
 reads in its own run folder (benches/spice.py). The model (105.1 minutes of run folders over five
 runs), the loop bench (94.3 over three corners), noise (47.4), spur (44.1), the loop step bench
-(LSMIN at ss_hot alone) and osc (28.7) are most of it, noise and spur running the loop bench's lock
+(past 75 minutes at ss_hot alone) and osc (28.7) are most of it, noise and spur running the loop bench's lock
 point themselves. doc/notes/run-times.md has the ledger bench by bench, and signoff/pending lists
 the misses and the benches over their ceilings.
 
@@ -132,8 +138,8 @@ at 10 kHz and extended above it as 1/f, which over-reads a source behind the tai
 rj_ps is the worst of f_ref 97.5, 100 and 102.5 MHz with the middle tap's frequency on target and
 0.6 band step either side.
 
-All three planted faults are caught in the CI run of d8e61d0 (FAULT_S s after the spec check's
-SPEC_S s): tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
+All three planted faults were caught in the CI run of 8d4b599 (551 s after the spec check's
+3154 s); d8e61d0's run had not reached them when this was written: tests/faults/uncrossed_pump.patch fails the own row polarity_tt,
 tests/faults/search_farther.patch (ctrl keeps the farther band) fails logic_bench, and
 tests/faults/cp_weights_swapped.patch (the pump's bit 4 and bit 3 lines swapped in cp) fails the
 own model row bandwidth_tt. Each of the two circuit faults is aimed at a row held at tt, so it
@@ -170,7 +176,8 @@ caught by LVS).
 
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed with its
 reason on signoff/pending, the one list of what is not met or not built yet. In the CI run of
-d8e61d0 tank_caps ended in SIGNOFF PASS and the PLL in CI_SUMMARY2.
+d8e61d0 tank_caps ended in SIGNOFF PASS, and the PLL's spec check failed on the spur and loop step
+benches' time-outs (above).
 signoff/pending also holds the project's own misses: the transistor loop's fastest point at
 ss_hot not located, CI's core time, the benches over their ceilings, the joint counter bench's
 trim windows, the ideal drives of two benches, K_vco's flatness (R14), and drst's clock edge.

@@ -78,7 +78,8 @@ where steps is the pair's span in tap steps (1 for a side pair, 2 for 0.7-1.1 V)
 product over both tap steps (0.7-1.1 V), whose count is about 2·dcount of one step. It is 45 at
 reset, the exact crossover of model/loopmath.py at the design point (model/cal.py,
 `trim_k_design`). The pump has six bits because the tuning slope over a tap step falls to
-31-42 MHz/V with fast devices at 125 °C, where the code reaches the mid-30s. For example, at
+31-42 MHz/V with fast devices at 125 °C, where the code passes 31 (32 at 97.5 and 100 MHz in
+the model bench). For example, at
 N = 24 and 48 MHz/V, dcount is 24 (25 at some counter phases) and the code 23 (22). Each count
 can be its floor or one more, depending on the counter's phase, so a code can move by a step or
 two between calibrations at the same reference. A dcount of zero or less, or a code that had to

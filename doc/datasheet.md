@@ -11,7 +11,9 @@ the lock.
 
 Every figure here comes from one clean run of the project's CI (`bash .ci/run`, which runs
 `signoff run signoff/lazor.toml`) of commit d8e61d0 on a clean clone, unless its row names another
-run. tank_caps ended in SIGNOFF PASS there and the PLL in CI_SUMMARY_DS. The "from"
+run. tank_caps ended in SIGNOFF PASS there. The PLL's spec check did not pass: with the pump's gated
+switches the spur bench at tt and ff_cold and the loop step bench ran past their time-outs, so
+those rows have no figure from it (88ad6aa raises the time-outs and has not been through CI). The "from"
 column says whether a figure comes from transistor schematics ("schematic"), from schematics with
 the drawn and extracted tank_caps ("extracted"), from the behavioural loop fed by the block
 benches ("model") or from the noise budget ("estimate"). Every bench that holds tank_caps
@@ -79,22 +81,22 @@ drawn tank_caps' extraction in place of its schematic.
 | clock edge, 20-80 % at 0.5 pF (ps) | 36.0 (ff_cold) | 43.9 | 54.8 (ss cold) | ≤ 60 | extracted | osc |
 | loop bandwidth after trim (MHz), over f_ref 97.5-102.5 MHz in 5 kHz steps, lock point and ±0.6 band step of search error, each trim count at its floor and one more | 1.400 (ss_hot, missed: the slow end misses 1.5 MHz) | 1.65-2.26 | 2.421 (ss_hot) | 1.5-2.5 | model | model |
 | phase margin (deg), least of the same | 57.39 (ss_hot) | 59.74 | 61.38 (ff_cold) | ≥ 55 | model | model |
-| transistor loop's crossover and margin at 101.3 MHz (band 3 on the fast side of the middle tap, code 19) | | | LS_FC MHz, LS_PM° (ss_hot) | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
+| transistor loop's crossover and margin at 101.3 MHz (band 3 on the fast side of the middle tap, code 19) | | | not measured: the bench passed its time-out in that run | 1.5-2.5 MHz, ≥ 55° (own) | extracted | loop_step |
 | lock time from the enable write, slowest of 97.5, 100, 102.5 MHz (µs) | 19.20 (ss cold) | 19.26 | 20.75 (ss_hot) | ≤ 25 | model | model |
 | cold start at ff, 1.89 V, 125 °C: lock time (µs), bandwidth after trim (MHz), least margin (deg); the trim's codes reach 32 | | | 19.27, 1.528-2.196, 60.07 | ≤ 25, 1.5-2.5, ≥ 55 (own) | model | model |
 | frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.000 (ss_hot) | ≤ 10 | model | model |
-| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | JIT_MIN | JIT_TT | JIT_MAX | ≤ 1.5 (stretch 1.2) | estimate | noise |
-| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc) | SPUR_MIN | SPUR_TT | SPUR_MAX | ≤ -40 (stretch -45) | extracted | spur |
-| static phase error, worst of 30 mismatch samples, untrimmed (ps); CI judges tt, and ss_hot and ff_cold have not been run on the pump whose off slices hold their switches open | | SPE_TT | | ≤ 150 | schematic | spe |
+| random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.529 (tt) | 0.529 | 0.686 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
+| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc); tt and ff_cold passed the bench's time-out in that run | | | -94.7 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
+| static phase error, worst of 30 mismatch samples, untrimmed (ps); CI judges tt, and ss_hot and ff_cold have not been run on the pump whose off slices hold their switches open | | 46.5 (sample 23) | | ≤ 150 | schematic | spe |
 | power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.57 (ss_hot) | 29.45 | 31.96 (ff_cold) | ≤ 36 at tt | extracted | loop |
 | transistor loop's phase-step response over the model's | 1.009 (ss_hot) | 1.084 | 1.103 (ff_cold) | 0.8-1.2 | extracted | loop |
 | lock of the transistor loop from the calibration (locked) | 1 | 1 | 1 | 1 | extracted | loop |
 | start-up from a 0 V supply to a steady /2 clock (ns) | 57.9 (ff_cold) | 81.3 | 139.0 (ss cold) | own, ≤ 500 | extracted | startup |
 | oscillator start-up margin on the bias cell | 2.25 (ss_hot) | 2.98 | 3.89 (ff_cold) | own, ≥ 2 | extracted | vco_tb |
 | tank_caps' least Q at 2.4 GHz, every code, vctrl 0.45 and 1.35 V | 29.2 (ss_hot) | 38.1 | 38.1 (tt) | ≥ 25 | extracted alone | tank_tb (tank_caps.toml) |
-| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | FLOW_SETUP | | ≥ 0 | routed layout | flow |
-| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | FLOW_HOLD | | ≥ 0 | routed layout | flow |
-| ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | FLOW_DRC, FLOW_LVS (DRC missed: two m3.6 at input pin stubs) | | 0 | routed layout | flow |
+| ctrl's worst setup slack, ss_100C_1v60, 5 % derate (ns) | | 0.206 | | ≥ 0 | routed layout | flow |
+| ctrl's worst hold slack, ff_n40C_1v95, 5 % derate (ns) | | 0.128 | | ≥ 0 | routed layout | flow |
+| ctrl's DRC errors (KLayout deck) and LVS mismatches (Magic, Netgen) | | 2, 0 (DRC missed: two m3.6 at input pin stubs) | | 0 | routed layout | flow |
 
 Every figure above is from the CI run of d8e61d0 but the static phase error at ss_hot and ff_cold,
 whose run its row names. At ss_hot the slow end of the bandwidth misses 1.5 MHz: the model reads
@@ -122,10 +124,10 @@ an input activity of 0.1), both in the CI run of d8e61d0.
 | clk_drv with both 0.5 pF loads | 19.16 | 17.31 | 21.05 |
 | divider and fcnt | 0.61 | 0.56 | 0.66 |
 | analog total (the power row) | 29.45 | 27.57 | 31.96 |
-| ctrl | FLOW_POWER | | |
+| ctrl | 4.52 | | |
 
 The power row judges the transistor blocks at tt (29.45 against 36 mW). With ctrl the IP draws
-about IP_POWER mW at tt.
+about 34.0 mW at tt.
 
 ## Port from 130 nm
 

@@ -11,20 +11,23 @@ before the ones of 73e6b3d, ff8573e, 3f86a73 and a409e6f give the budget as the 
 
 The yardstick on this machine just before the run: 33.33 s (its yardstick_s, read a few seconds
 after the last scratch bench had been stopped; the budget is then 111.1 core-minutes, the aim
-83.3). `bash .ci/run` on a clean clone of d8e61d0 with an empty HOME, nothing else on the
-machine: WALL minutes of wall, USER core-minutes of user and SYS of system time, CORE in all:
-YARD yardsticks. tank_caps ended in SIGNOFF PASS and lazor in SUMMARY; lazor's spec check took
-SPEC_S s and the three planted faults FAULT_S s after it. The pump's gated switches (16 more
-devices a slice) and the model bench's pump gain at three taps made the loop, noise, spur and
-model benches about twice as long as in bf1ef0b's run.
+83.3). `bash .ci/run` on a clean clone of d8e61d0 with an empty HOME, started at 17:06 with
+nothing else on the machine but two spur runs of `signoff sim` from 18:40: it had not ended when
+this was written (about 95 minutes in), so its core time and wall were not read. tank_caps ended
+in SIGNOFF PASS. In lazor's spec check the spur bench at tt and ff_cold passed its 15-minute
+time-out and the loop step bench its 75 minutes (its two stepped runs, one after the other, took
+about 40 minutes each), so those rows gave no figure and the check fails. The pump's gated
+switches (16 more devices a slice) and the model bench's pump gain at three taps made the loop,
+noise, spur and model benches about twice as long as in bf1ef0b's run. 88ad6aa gives spur 45
+minutes and loop_step 120, with its two stepped runs side by side; it has not been through CI.
 
 | bench | runs in CI | ceiling (min a run) | in CI (min, all runs) | over its ceiling |
 |---|---|---|---|---|
 | loop | 3 corners | 8 | 94.3 (tt 30.2, ss_hot 30.0, ff_cold 34.1) | yes |
-| loop_step | ss_hot | 8 (the loop's) | LSMIN | yes |
+| loop_step | ss_hot | 8 (the loop's) | past 75 (stopped) | yes |
 | model | 3 corners, ss cold and ff hot | 4 | 105.1 (19.4, 19.6, 22.7, 22.9, 20.5) | yes |
 | noise | 3 corners | 3 | 47.4 (15.6, 14.3, 17.5) | yes |
-| spur | 3 corners | 2 | 44.1 (14.5, 15.0, 14.6) | yes |
+| spur | 3 corners | 2 | 44.1 (14.5, 15.0, 14.6; tt and ff_cold stopped at their time-out) | yes |
 | osc | 3 corners and ss cold | 3 | 28.7 (6.9, 6.6, 8.7, 6.5) | yes |
 | spe | 30 samples at tt | 20 s a sample | 13.7 (at most 0.8 a sample) | yes, 0.8 against 0.33 |
 | flow | once | 5 | 8.0 | yes |
@@ -33,8 +36,8 @@ model benches about twice as long as in bf1ef0b's run.
 | startup | 3 corners and ss cold | 1.5 | 3.2 (at most 0.9) | no |
 | vco_tb, buf_tb, cp_tb_match, vtap_tb | 3 corners, and ss cold for all but cp | 1.5 | 1.3, 1.2, 2.6, 0.9 (at most 0.4, 0.3, 1.1, 0.3) | no |
 | logic, bias_tb_startup, linmath | once; 3 corners and ss cold; once | 1, 1.5, 0.1 | 0.7, 0.4, 0.0 | no |
-| the three planted faults | model and polarity at tt, logic | | FAULT_S s of wall after the spec check | |
-| sum of the run folders | | | SUMRF | |
+| the three planted faults | model and polarity at tt, logic | | not reached when this was written | |
+| sum of the run folders | | | 341.3 without loop_step | |
 
 Run folders are timed from their command file to their last file written, with six runs on eight
 cores, so a run's minutes include the wait for a core.
