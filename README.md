@@ -75,7 +75,7 @@ band_overlap_designed (100 %) is not met.
 | model_match: step_ratio (0.8-1.2) | loop, extracted | 1.084 | 1.009 | 1.103 | |
 | power (≤ 36 mW at tt) | loop (run b), extracted | 29.45 | | | |
 | loop_step: the whole loop's crossover after a 1 % phase step at 101.3 MHz, band 3, code 19 (own, 1.5-2.5 MHz), its margin (own, ≥ 55°), over the model's (own, 0.8-1.2) | loop_step, extracted | | **not measured** (past its 75-minute time-out) | | |
-| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref | spur, extracted | **not measured** (past its time-out) | -94.7 | **not measured** (past its time-out) | |
+| ref_spur (≤ -40 dBc, stretch -45): worst of f_ref, 2 f_ref, 3 f_ref; tt and ff_cold from `signoff sim` of spur on 88ad6aa (16.8 and 20.1 minutes a run), past the 15-minute time-out in the CI run | spur, extracted | -90.2 | -94.7 | -87.2 | |
 | static_phase_error (≤ 150 ps, worst of 30 mismatch samples, untrimmed) | spe | 46.5 (sample 23) | | | |
 | jitter (≤ 1.5 ps, stretch 1.2): random jitter 10 kHz-50 MHz, an estimate, worst of nine lock points | noise, extracted | 0.529 | 0.686 | 0.539 | |
 | its largest parts (ps): the pump, the bias line through the tail | noise, extracted | 0.458, 0.230 | 0.656, 0.149 | 0.351, 0.386 | |

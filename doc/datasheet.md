@@ -86,7 +86,7 @@ drawn tank_caps' extraction in place of its schematic.
 | cold start at ff, 1.89 V, 125 °C: lock time (µs), bandwidth after trim (MHz), least margin (deg); the trim's codes reach 32 | | | 19.27, 1.528-2.196, 60.07 | ≤ 25, 1.5-2.5, ≥ 55 (own) | model | model |
 | frequency error in lock, last microsecond (ppm) | -0.000 (tt) | -0.000 | 0.000 (ss_hot) | ≤ 10 | model | model |
 | random jitter, 10 kHz-50 MHz, worst of nine lock points (ps rms, an estimate) | 0.529 (tt) | 0.529 | 0.686 (ss_hot) | ≤ 1.5 (stretch 1.2) | estimate | noise |
-| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc); tt and ff_cold passed the bench's time-out in that run | | | -94.7 (ss_hot) | ≤ -40 (stretch -45) | extracted | spur |
+| reference spur, worst of f_ref, 2 f_ref, 3 f_ref (dBc); tt and ff_cold from `signoff sim signoff/lazor.toml spur` on 88ad6aa, since they passed the bench's time-out in that run | -94.7 (ss_hot) | -90.2 | -87.2 (ff_cold) | ≤ -40 (stretch -45) | extracted | spur |
 | static phase error, worst of 30 mismatch samples, untrimmed (ps); CI judges tt, and ss_hot and ff_cold have not been run on the pump whose off slices hold their switches open | | 46.5 (sample 23) | | ≤ 150 | schematic | spe |
 | power of the analog blocks in lock, both 0.5 pF loads (mW) | 27.57 (ss_hot) | 29.45 | 31.96 (ff_cold) | ≤ 36 at tt | extracted | loop |
 | transistor loop's phase-step response over the model's | 1.009 (ss_hot) | 1.084 | 1.103 (ff_cold) | 0.8-1.2 | extracted | loop |
