@@ -16,7 +16,9 @@ nothing else on the machine but two spur runs of `signoff sim` from 18:40: it ha
 this was written (about 95 minutes in), so its core time and wall were not read. tank_caps ended
 in SIGNOFF PASS. In lazor's spec check the spur bench at tt and ff_cold passed its 15-minute
 time-out and the loop step bench its 75 minutes (its two stepped runs, one after the other, took
-about 40 minutes each), so those rows gave no figure and the check fails. The pump's gated
+about 40 minutes each), so those rows gave no figure: lazor's spec check ended in ERROR, 76 of 82
+items passed in 7194 s, its errors those four rows and its fails bandwidth and logic_drc (open on
+signoff/pending). The pump's gated
 switches (16 more devices a slice) and the model bench's pump gain at three taps made the loop,
 noise, spur and model benches about twice as long as in bf1ef0b's run. 88ad6aa gives spur 45
 minutes and loop_step 120, with its two stepped runs side by side; it has not been through CI.
