@@ -64,7 +64,9 @@ F_SWEEP = 5e3                  # the reference's steps over its range for bw_mhz
 PUMP_EARLY = (2, 12)           # reference cycles of the pump gain's windows: the first ten,
 PUMP_LATE = (20, 30)           # and the steady state, once what the node gives back has returned
                                # (with an off slice's switches held open, cycles 2-12 already read
-                               # within 1 % of cycles 40-60 at tt, ss_hot, ss cold and ff_cold)
+                               # within 1 % of cycles 40-60 at tt, ss_hot, ss cold and ff_cold; at
+                               # ff, 1.89 V, 125 C cycles 20-30 read 0.872 against 0.905, so the
+                               # model's gain there is 4 % low)
 CODE_NOM = 14
 FC_TARGET = 2e6
 SEARCH_ERR = 0.6               # band steps either side of the 0.9 V tap

@@ -65,10 +65,9 @@ BANDS = 32
 NEAR_SHARE = 4
 
 # trim target, the ctrl's TRIM_K register at reset: the design point's exact crossover times
-# TRIM_CENTRE. With an off slice's switches held open, the pump keeps 0.88-1.06 of its DC charge at
-# every corner and tap (the model bench), so the design point is taken as it is. The transistor
-# loop's fastest point at ss_hot (the loop step bench) and the model's slowest are the rows that
-# bound it.
+# TRIM_CENTRE. With an off slice's switches held open, the pump keeps 0.86-1.06 of its DC charge at
+# every corner and tap (the model bench), so the design point is taken as it is. ss_hot's spread
+# (1.40-2.42 MHz in the model) is wider than 1.5-2.5 MHz allows, and its fast end bounds TRIM_K.
 TRIM_CENTRE = 1.0
 TRIM_K = 45
 
@@ -76,10 +75,10 @@ TRIM_K = 45
 # measured them at tt (R, C1, C2 of the pump's node with the filter's own 0.8 pF, and the
 # oscillator's 0.89 pF port behind the tank's 1.47 kOhm port resistor), and the pump's charge per
 # unit phase error for one code step into that node in the steady state: 31.42 uA of DC current
-# times 0.950 (the model bench at tt on the pump whose off slices hold their switches open;
-# doc/notes/pump-off-slice-charge.md).
+# times 0.954 (the model bench at tt in the CI run of d8e61d0, the pump's off slices holding their
+# switches open; doc/notes/pump-off-slice-charge.md).
 DESIGN = dict(fc_hz=2e6, kvco_hz=48e6, n=24, f_ref=100e6, r=10.007e3, c1=47.01e-12, c2=0.958e-12,
-              r3=1.4677e3, c3=0.8905e-12, icp_lsb=29.85e-6, vdd=1.8)
+              r3=1.4677e3, c3=0.8905e-12, icp_lsb=29.97e-6, vdd=1.8)
 
 
 def count(f_vco, f_ref, cycles):

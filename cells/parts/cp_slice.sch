@@ -232,4 +232,4 @@ C {devices/lab_pin.sym} 2520 300 0 1 {name=g39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2660 300 0 1 {name=g40 sig_type=std_logic lab=vss}
 T {Switch drivers, m = weight: NAND (1/0.15 each) for the pfet pair, NOR (2/0.15 up, 0.5/0.15 down)
 for the nfet pair. With icp = 1 each passes its input inverted, one gate delay on every edge.
-An off slice's tails float, and switching them lost a code-dependent share of each pulse.} 1960 -520 0 0 0.2 0.2 {}
+Held open, an off slice's floating tails carry no charge between vctrl and dmy.} 1960 -520 0 0 0.2 0.2 {}

@@ -96,11 +96,11 @@ MHz, band 3 on the fast side of the middle tap near K_vco's peak, code 19, the m
 there) passed its time-out in the CI run of d8e61d0. The loop bench's step at 100 MHz reads 1.009
 of the model's response at ss_hot (model_match). The 101.3 MHz point was the fastest before the pump's off slices held their switches open;
 the model's fastest at ss_hot is now 2.421 MHz at 102.38 MHz (band 2 just above the middle tap),
-and the transistor loop's fastest point is not located (loop_step_fast_end on signoff/pending).
+and the transistor loop's fastest point is not located (doc/notes/loop-ss-hot-slow-end.md).
 The trim counts at two taps around where the search's counts say the loop will lock (doc/ctrl.md),
 because K_vco is not flat over the lock window and its peak moves with temperature (near 0.75 V
 at ss_hot, 0.85 V at tt, 0.95 V at ss cold). Every pump slice whose code bit is 0 holds its
-switches open, so the pump keeps 0.87-1.06 of its DC charge per unit phase error at every corner
+switches open, so the pump keeps 0.86-1.06 of its DC charge per unit phase error at every corner
 and tap (doc/notes/pump-off-slice-charge.md). The model takes each trim count at its floor and
 one more and the pump's gain at the lock point. At ss_hot its slowest point, 1.400 MHz at 97.84
 MHz (band 7, code 21, the search error's point at 1.098 V, where K_vco is below the high pair's

@@ -105,10 +105,10 @@ whose run its row names. At ss_hot the slow end of the bandwidth misses 1.5 MHz:
 more and the pump's gain at that vctrl. The whole transistor loop has not been run at that point
 since the pump's off slices hold their switches open. The row is on signoff/pending
 (doc/notes/loop-ss-hot-slow-end.md). Every slice of the pump whose code bit is 0 holds its
-switches open, so the pump keeps 0.87-1.06 of its DC charge per unit phase error at every corner
+switches open, so the pump keeps 0.86-1.06 of its DC charge per unit phase error at every corner
 and tap (doc/notes/pump-off-slice-charge.md). The transistor loop's crossover is taken at 101.3
 MHz, which is no longer where the model is fastest at ss_hot (2.421 MHz at 102.38 MHz), and the
-transistor loop's fastest point is not located (signoff/pending).
+transistor loop's fastest point is not located (doc/notes/loop-ss-hot-slow-end.md).
 
 ## Power by block
 

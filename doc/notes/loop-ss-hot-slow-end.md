@@ -15,3 +15,11 @@
   taps, in straight lines between them (benches/model.py, `point_codes` and `pump_ratio_at`).
 - Fix: the off slices hold their switches open, so the pump's gain is within 4 % over 0.66-1.05 V
   at ss_hot, and TRIM_K follows the new design point (45).
+- Left: loop_step still steps the whole transistor loop at 101.3 MHz (band 3, code 19, 0.76 V at
+  ss_hot; the model's 2.009 MHz there), which was the fastest point before the pump's off slices
+  held their switches open. The model's fastest point at ss_hot is now 2.421 MHz at 102.38 MHz
+  (band 2, code 23, 0.864 V). On transistors the search ends in band 1 at 102.38 MHz (lock 1.017 V,
+  code 22) and in band 2 below the tap at 102.12 MHz (0.764 V, code 19) (the first minutes of
+  `signoff sim signoff/lazor.toml loop_step --corner ss_hot` at each reference, stopped there), so
+  the transistor loop's fastest point is not located. No row fails on it, so it is not on
+  signoff/pending.
